@@ -1,0 +1,60 @@
+// Tracking-gear figures of a closed loop run
+#pragma once
+
+#include <cstddef>
+#include <ostream>
+#include <vector>
+
+#include "prilok/waveform.hpp"
+
+namespace prilok {
+
+// SI units throughout
+struct LoopSettings {
+    double vdd = 0.0;
+    int ratio = 0;
+    double reference_period = 10e-9;
+    std::size_t track_cycles = 100;
+    double window = 100e-12;
+    std::size_t skip_feedback_edges = 0;
+};
+
+struct LoopEdges {
+    std::vector<double> reference;
+    std::vector<double> feedback;
+    std::vector<double> output;
+    double track_start = 0.0;
+};
+
+struct TrackingFigures {
+    double first_phase_error = 0.0;
+    double window_start = 0.0;
+    double window_end = 0.0;
+    std::size_t paired_edges = 0;
+    double limit_cycle_pp = 0.0;
+    double phase_error_mean = 0.0;
+    double phase_error_max_abs = 0.0;
+    double out_cycles_per_ref = 0.0;
+    std::size_t out_cycles_min = 0;
+    std::size_t out_cycles_max = 0;
+    bool locked = false;
+};
+
+struct LoopFigures {
+    double track_start = 0.0;
+    TrackingFigures tracking;
+    bool track_held = false;
+    double analog_power = 0.0;
+};
+
+void check_settings(const LoopSettings& settings);
+
+// Edge-list part, shared with the event-driven model
+TrackingFigures measure_tracking(const LoopEdges& edges, const LoopSettings& settings);
+
+// Whole waveform with columns time, ref, fb, out, gear1, gear0 and ianalog
+LoopFigures measure_loop(const Waveform& wave, const LoopSettings& settings);
+
+void write_figures(std::ostream& out, const LoopFigures& figures);
+
+}  // namespace prilok
