@@ -25,13 +25,16 @@ RATIO = 8
 RATIO_CODE = 2
 TRACK_CYCLES = 100
 TARGET_ERROR = 150e-12
+BASE_DELAY = 2e-9
+TARGET_PERIOD = 1 / TARGET
+LIMIT_CYCLES = 600
 KP_TIME = 0.4e-12
 KI_HZ = 640.0
 FRAC_BITS = 12
 
 # Logic timing, in reference cycles
 RESET_CYCLES = 2
-CLOSE_CYCLE = 20
+CLOSE_CYCLE = 14
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -43,22 +46,18 @@ class BenchError(Exception):
 class Runner:
     """Runs ngspice in the run folder and keeps the children's CPU time."""
 
-    def __init__(self, run_dir, kit_init=None):
-        self.run_dir = Path(run_dir)
+    def __init__(self, run_dir):
+        self.run_dir = Path(run_dir).resolve()
         self.run_dir.mkdir(parents=True, exist_ok=True)
-        self.kit_init = kit_init
         self.cpu = {}
 
     def ngspice(self, deck_name, text, label):
         deck = self.run_dir / deck_name
         deck.write_text(text)
         log = self.run_dir / (deck.stem + ".log")
-        env = dict(os.environ)
-        if self.kit_init:
-            env["SPICE_USERINIT_DIR"] = str(self.kit_init)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.run_dir, env=env,
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.run_dir,
                                     stdout=handle, stderr=subprocess.STDOUT)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
@@ -71,8 +70,8 @@ class Runner:
 def check_log(output, log, returncode):
     if returncode != 0:
         raise BenchError(f"ngspice exited with {returncode}, see {log}")
-    for pattern in (r"^\s*Error", r"error:", r"doAnalyses: TRAN:  Timestep too small",
-                    r"failed", r"cannot open", r"Cannot open"):
+    for pattern in (r"^[ \t]*Error", r"error:", r"Timestep too small", r"^ *meas .* failed!",
+                    r"simulation\(s\) aborted", r"[Cc]annot open", r"[Cc]ould not find"):
         match = re.search(pattern, output, re.MULTILINE)
         if match:
             line = output[output.rfind("\n", 0, match.start()) + 1:].split("\n", 1)[0]
@@ -144,20 +143,21 @@ def dco_deck(header, netlist, vdd, codes, steps):
         "cw_fb fb_clk 0 10f",
         "cw_out out 0 10f",
         "cload out 0 100f",
-        ".ic v(ph0)=0",
+        f".ic v(xring.n0)={vdd}",
         ".options method=trap",
         "",
         ".control",
     ]
-    tstop = 40 * period_guess + 20e-9
+    # 16 periods after 10 ns of settling, down to 400 MHz
+    tstop = 10e-9 + 24 / 400e6
     tstep = period_guess / steps
     for index, (band, fine) in enumerate(codes):
         for node, bit in code_nodes(band, fine).items():
             lines.append(f"alter v{node} dc = {vdd * bit}")
         lines += [
             f"tran {tstep:.4g} {tstop:.4g} 0 {tstep:.4g}",
-            f"meas tran first when v(out)={vdd / 2} rise=20",
-            f"meas tran last when v(out)={vdd / 2} rise=36",
+            f"meas tran first when v(out)={vdd / 2} rise=4 td=10n",
+            f"meas tran last when v(out)={vdd / 2} rise=20 td=10n",
             f"let period_{index} = (last - first) / 16",
             f"let idco_{index} = v(idco)[length(idco) - 1]",
             f"let ibias_{index} = v(ibias)[length(ibias) - 1]",
@@ -296,8 +296,8 @@ def loop_deck(header, netlist, vdd, ref_delay, idco, ibias, tstep, tstop, wave, 
         "input_load=1f t_rise=20p t_fall=20p",
         "",
         "* start-up presets",
-        f".ic v(xana.ph0)=0 v(xana.idco)={idco:.6g} v(xana.ibias)={ibias:.6g}",
-        ".options method=trap",
+        f".ic v(xana.xring.n0)={vdd} v(xana.idco)={idco:.6g} v(xana.ibias)={ibias:.6g}",
+        ".options method=trap klu",
         "",
         ".control",
         "set wr_singlescale",
@@ -306,8 +306,6 @@ def loop_deck(header, netlist, vdd, ref_delay, idco, ibias, tstep, tstop, wave, 
     ]
     if stop_on_done:
         lines.append(f"stop when v(done) > {vdd / 2}")
-    if stop_after_restart:
-        lines.append(f"stop when v(fb) > {vdd / 2}")
     lines += [
         f"tran {tstep:.4g} {tstop:.4g} 0 {tstep:.4g}",
     ]
@@ -369,26 +367,48 @@ def print_figures(values):
     sys.stdout.flush()
 
 
-def tune_reference(runner, header, netlist, vdd, dco, tstep, target):
+def tune_delay(restart_error, target):
     """Reference delay that gives the wanted error at the first fb edge after the close.
 
-    The DCO runs free until the close, so a later reference moves the error
-    one for one as long as the divider restarts on the same DCO edge. The
-    first error, taken with no delay, is the divider's natural restart."""
+    A later reference lowers the error, a little less than one for one because
+    the code writes before the close move with it, until the divider's release
+    crosses a DCO edge and the error jumps by a DCO period. The reachable
+    errors span one DCO period above the divider's restart latency, so when
+    neither +target nor -target lies among them we keep the error seen that
+    comes nearest to either. The first error, at the base delay, is the divider's natural restart."""
+    points = [(BASE_DELAY, restart_error(BASE_DELAY))]
+    for aim in (target, -target):
+        for _ in range(3):
+            (delay, error), slope = points[-1], -1.0
+            if len(points) >= 2:
+                slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+                if not -1.5 < slope < -0.3:
+                    slope = -1.0
+            delay += (aim - error) / slope
+            points.append((delay, restart_error(delay)))
+            if abs(points[-1][1] - aim) < 10e-12:
+                return points[-1][0], [error for _, error in points]
+            # A miss by a large part of a DCO period means a jump, so this aim is out of reach
+            if abs(points[-1][1] - aim) > TARGET_PERIOD / 3:
+                break
+    best = min(points, key=lambda point: abs(abs(point[1]) - target))
+    print(f"# {target * 1e12:.0f} ps is out of the divider's reach; the restart errors were "
+          + ", ".join(f"{error * 1e12:.1f}" for _, error in points) + " ps")
+    return best[0], [error for _, error in points]
+
+
+def tune_reference(runner, header, netlist, vdd, dco, tstep, target):
     stop = (CLOSE_CYCLE + 4) * REF_PERIOD
-    delays = [0.0]
-    errors = []
-    for attempt in range(4):
-        deck = loop_deck(header, netlist, vdd, delays[-1], dco["idco"], dco["ibias"], tstep,
+    attempt = [0]
+
+    def restart_error(delay):
+        deck = loop_deck(header, netlist, vdd, delay, dco["idco"], dco["ibias"], tstep,
                          stop, None, False, True)
-        text = runner.ngspice(f"restart_{attempt}.sp", deck, "restart")
-        (error,) = need(figures(text), ["restart_error"], f"restart_{attempt}")
-        errors.append(error)
-        if abs(error - target) < 10e-12:
-            return delays[-1], errors
-        delays.append(delays[-1] + error - target)
-    raise BenchError(f"the reference delay did not bring the first phase error to "
-                     f"{target * 1e12:.0f} ps: " + ", ".join(f"{e * 1e12:.1f} ps" for e in errors))
+        text = runner.ngspice(f"restart_{attempt[0]}.sp", deck, "restart")
+        attempt[0] += 1
+        return need(figures(text), ["restart_error"], f"restart_{attempt[0] - 1}")[0]
+
+    return tune_delay(restart_error, target)
 
 
 def transistor_loop(steps):
@@ -407,7 +427,7 @@ def transistor_loop(steps):
     delay, errors = tune_reference(runner, header, netlist, vdd, dco, tstep, TARGET_ERROR)
 
     # Whole loop from the 64x gear
-    limit = (CLOSE_CYCLE + 2000) * REF_PERIOD
+    limit = (CLOSE_CYCLE + LIMIT_CYCLES) * REF_PERIOD
     deck = loop_deck(header, netlist, vdd, delay, dco["idco"], dco["ibias"], tstep, limit,
                      "loop.wave", True, False)
     runner.ngspice("loop.sp", deck, "loop")
@@ -440,10 +460,10 @@ def slice_loop():
     (run_dir / "loop_preset.hex").write_text(
         preset_words(dco["band"], dco["fine"], 3, kp, ki, CLOSE_CYCLE, 0))
     period = 1.0 / TARGET
-    delay, errors = tune_reference(runner, header, netlist, vdd, dco, period / 50, 0.0)
-    results = {"restart_phase_error_ps": errors[0] * 1e12}
+    delay = BASE_DELAY
+    results = {}
     slices = {}
-    # The slice runs from the close for 100 ns and more, all in the tracking gear
+    # The slice closes on the divider's natural restart and runs 120 ns in the tracking gear
     tstop = (CLOSE_CYCLE + 12) * REF_PERIOD
     for steps in (50, 100, 200):
         label = f"slice{steps}"
@@ -461,6 +481,9 @@ def slice_loop():
         slices[steps] = limit_cycle
         results[f"slice_{steps}_limit_cycle_pp_ps"] = limit_cycle
         results[f"slice_{steps}_cpu_s"] = runner.cpu[label]
+        if steps == 50:
+            (first,) = need(figures(result.stdout), ["first_phase_error_ps"], label)
+            results["restart_phase_error_ps"] = first
     results["slice_50_200_difference_ps"] = abs(slices[50] - slices[200])
     results["slice_50_200_agree"] = int(abs(slices[50] - slices[200]) <= 1.0)
     print(f"# corner {corner}, 100 ns slices in the tracking gear")
@@ -472,7 +495,7 @@ def slice_loop():
 BEHAVIOURAL_DCO = {"base_mhz": 350.0, "band_mhz": 37.0, "fine_mhz": 0.1445}
 
 
-def behavioural_loop(run_dir):
+def behavioural_loop(run_dir, target):
     runner = Runner(run_dir)
     link_logic(run_dir)
     vdd = 1.2
@@ -511,21 +534,22 @@ def behavioural_loop(run_dir):
         lines += [".endc", ""]
         (Path(run_dir) / "loop_params.sp").write_text("\n".join(lines))
 
-    delay = 1e-12
-    params(delay, (CLOSE_CYCLE + 4) * REF_PERIOD, False, None)
-    text = runner.ngspice("loop_behavioural.sp", (LOOP / "loop_behavioural.sp").read_text(),
-                          "restart")
-    (restart,) = need(figures(text), ["restart_error"], "behavioural restart")
-    delay += restart - TARGET_ERROR
+    def restart_error(delay):
+        params(delay, (CLOSE_CYCLE + 4) * REF_PERIOD, False, None)
+        text = runner.ngspice("loop_behavioural.sp", (LOOP / "loop_behavioural.sp").read_text(),
+                              "restart")
+        return need(figures(text), ["restart_error"], "behavioural restart")[0]
 
-    params(delay, (CLOSE_CYCLE + 2000) * REF_PERIOD, True, "loop.wave")
+    delay, errors = tune_delay(restart_error, target)
+
+    params(delay, (CLOSE_CYCLE + LIMIT_CYCLES) * REF_PERIOD, True, "loop.wave")
     runner.ngspice("loop_behavioural.sp", (LOOP / "loop_behavioural.sp").read_text(), "loop")
-    _, measured = run_measure(runner, Path(run_dir) / "loop.wave", vdd)
+    _, measured = run_measure(runner, runner.run_dir / "loop.wave", vdd)
 
     # The behavioural deck has no analog supply to speak of
     measured.pop("analog_power_mw", None)
     results = dict(measured)
-    results["restart_phase_error_ps"] = restart * 1e12
+    results["restart_phase_error_ps"] = errors[0] * 1e12
     results["reference_delay_ps"] = delay * 1e12
     results["kp_track"] = kp
     results["ki_track"] = ki
@@ -541,6 +565,8 @@ def main():
     parser.add_argument("--run-dir", default=str(BUILD / "loop" / "behavioural"),
                         help="run folder of the behavioural loop")
     parser.add_argument("--steps", type=int, default=50, help="time steps a DCO cycle")
+    parser.add_argument("--target-ps", type=float, default=TARGET_ERROR * 1e12,
+                        help="first phase error of the behavioural loop")
     arguments = parser.parse_args()
     try:
         if arguments.mode == "loop":
@@ -548,7 +574,7 @@ def main():
         elif arguments.mode == "slice":
             slice_loop()
         else:
-            behavioural_loop(arguments.run_dir)
+            behavioural_loop(arguments.run_dir, arguments.target_ps * 1e-12)
     except (BenchError, OSError, subprocess.SubprocessError) as error:
         print(f"pll_loop: error: {error}", file=sys.stderr)
         return 1

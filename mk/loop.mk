@@ -17,5 +17,12 @@ loop-behavioural: $(LOOP_BUILD)/loop_logic.vvp $(BUILD)/bin/loop_measure
 loop-tt: all
 	signoff sim $(CONFIG) pll_loop --corner tt
 
+# The slice prints no signoff rows, so it runs outside signoff on the same header and cells
+LOOP_CELLS := $(addprefix spice/,pll_bias.sp pll_dac.sp pll_ring.sp pll_refbuf.sp pll_bbpd.sp pll_div.sp pll_outbuf.sp)
+
 loop-slice: all
-	PRILOK_LOOP_MODE=slice signoff sim $(CONFIG) pll_loop --corner slow
+	@mkdir -p $(LOOP_BUILD)/slice
+	cat $(LOOP_CELLS) > $(LOOP_BUILD)/slice/cells.spice
+	SIGNOFF_DIR=$(CURDIR)/$(LOOP_BUILD)/slice SIGNOFF_HEADER=$(CURDIR)/$(BUILD)/kit/slow.spice \
+	SIGNOFF_NETLIST=$(CURDIR)/$(LOOP_BUILD)/slice/cells.spice SIGNOFF_VDD=1.14 SIGNOFF_CORNER=slow \
+	SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/kit python3 benches/pll_loop.py --mode slice

@@ -20,10 +20,9 @@ rctl ctl 0 1meg
 adco ctl dco_d dco_model
 .model dco_model d_osc cntl_array=[1 2000] freq_array=[1e6 2000e6] duty_cycle=0.5
 + init_phase=0 rise_delay=1p fall_delay=1p
-vref_ctl ref_ctl 0 {ref_mhz}
-aref ref_ctl ref_d ref_model
-.model ref_model d_osc cntl_array=[1 2000] freq_array=[1e6 2000e6] duty_cycle=0.5
-+ init_phase=0 rise_delay={ref_delay} fall_delay={ref_delay}
+vref ref_src 0 pulse(0 1 {ref_delay} 1p 1p {0.5e-6/ref_mhz - 1p} {1e-6/ref_mhz})
+aref [ref_src] [ref_d] ref_bridge
+.model ref_bridge adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
 
 * divide by 8, held low by div_rst, first rising edge on the eighth DCO edge after release
 aone one one_model

@@ -1,0 +1,40 @@
+* Prilok ring DCO: three inverters on current-starved shared rails, with a tap inverter on every node
+
+.subckt pll_ring vdd vss idco en ph0 ph1 ph2
+
+* rail bias from idco
+xdiode idco idco vdd vdd sg13_lv_pmos w=48u l=0.26u ng=12 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ VSG about 0.7 V at the top code at slow (pmos L 0.26 table)
+xnmirror vbn idco vdd vdd sg13_lv_pmos w=12u l=0.26u ng=3 ad=4.08p as=4.08p pd=24.68u ps=24.68u $ quarter copy, saves power in the vbn branch
+xndiode vbn vbn vss vss sg13_lv_nmos w=6u l=0.26u ng=2 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ a quarter of the DAC current, same L as the sink
+
+* shared rails
+* One source and one sink serve all three inverters. The oscillation currents of the three stages
+* cancel on pv and sv, so the inverters keep their full gain and the ring starts even at the bottom code.
+xsource pv idco vdd vdd sg13_lv_pmos w=96u l=0.26u ng=24 ad=32.64p as=32.64p pd=192.7u ps=192.7u $ twice the diode, 2L for flicker noise
+xsink sv vbn vss vss sg13_lv_nmos w=48u l=0.26u ng=16 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ matches the source, 8 times the vbn diode at a quarter of its current
+
+* stage 0, held with n0 high while en is low
+xip0 n0 n2 pv vdd sg13_lv_pmos w=96u l=0.13u ng=12 ad=32.64p as=32.64p pd=192.7u ps=192.7u $ minimum L, a 2L core topped out near 1.1 GHz at slow
+xin0 n0 n2 a0 vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ width sets the node charge, so 800 MHz takes about 0.7 mA of ring current
+xen0 a0 en sv vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ as wide as the NMOS above it, so the series drop stays small
+xpu0 n0 en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ only holds the node, no speed needed
+xtn0 ph0 n0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ a tenth of the ring NMOS, a light and equal load on every node
+xtp0 ph0 n0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ twice the NMOS for a mid-rail threshold
+
+* stage 1, enable devices tied off for equal loads
+xip1 n1 n0 pv vdd sg13_lv_pmos w=96u l=0.13u ng=12 ad=32.64p as=32.64p pd=192.7u ps=192.7u $ minimum L, a 2L core topped out near 1.1 GHz at slow
+xin1 n1 n0 a1 vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ width sets the node charge, so 800 MHz takes about 0.7 mA of ring current
+xen1 a1 vdd sv vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ as wide as the NMOS above it, so the series drop stays small
+xpu1 n1 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ only holds the node, no speed needed
+xtn1 ph1 n1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ a tenth of the ring NMOS, a light and equal load on every node
+xtp1 ph1 n1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ twice the NMOS for a mid-rail threshold
+
+* stage 2, enable devices tied off for equal loads
+xip2 n2 n1 pv vdd sg13_lv_pmos w=96u l=0.13u ng=12 ad=32.64p as=32.64p pd=192.7u ps=192.7u $ minimum L, a 2L core topped out near 1.1 GHz at slow
+xin2 n2 n1 a2 vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ width sets the node charge, so 800 MHz takes about 0.7 mA of ring current
+xen2 a2 vdd sv vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ as wide as the NMOS above it, so the series drop stays small
+xpu2 n2 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ only holds the node, no speed needed
+xtn2 ph2 n2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ a tenth of the ring NMOS, a light and equal load on every node
+xtp2 ph2 n2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ twice the NMOS for a mid-rail threshold
+
+.ends pll_ring
