@@ -31,7 +31,7 @@ xload_early_b q_early_b qn_early_b ref_clk early_b vdd vdd 0 sg13g2_dfrbp_1
 * vectors die with their plot at each tran, so the search state is kept in variables
 
 * centre the search where the two crossings line up, since the buffer delays move with the corner
-tran 10p 1.2n
+tran 10p 2n
 let vhalf = v(vdd)[0] / 2
 set vhalf = $&vhalf
 meas tran t_ref when v(ref_clk)=$vhalf rise=1
@@ -41,15 +41,19 @@ let late_side = t_ref - t_fb + 40e-12
 set early_side = $&early_side
 set late_side = $&late_side
 
+* Each decision is read at 2 ns, about 1.4 ns after the ref_clk edge. The logic samples early at
+* the next reference edge, and at slow the detector output takes over 0.5 ns to settle, so an
+* earlier read would count that delay as offset.
+
 * early must be high with fb_clk well ahead and low with it well behind
 alterparam dly = $early_side
 reset
-tran 10p 1.2n
+tran 10p 2n
 let decision = v(early)[length(v(early)) - 1] gt $vhalf
 set early_at_lo = $&decision
 alterparam dly = $late_side
 reset
-tran 10p 1.2n
+tran 10p 2n
 let decision = v(early)[length(v(early)) - 1] gt $vhalf
 set early_at_hi = $&decision
 
@@ -59,7 +63,7 @@ if $early_at_lo = 1 & $early_at_hi = 0
     set mid = $&mid
     alterparam dly = $mid
     reset
-    tran 10p 1.2n
+    tran 10p 2n
     let decision = v(early)[length(v(early)) - 1] gt $vhalf
     if decision = 1
       set early_side = $mid
@@ -74,7 +78,7 @@ if $early_at_lo = 1 & $early_at_hi = 0
   set mid = $&mid
   alterparam dly = $mid
   reset
-  tran 10p 1.2n
+  tran 10p 2n
   meas tran t_ref when v(ref_clk)=$vhalf rise=1
   meas tran t_fb when v(fb_clk)=$vhalf rise=1
   let offset_ps = (t_fb - t_ref) * 1e12

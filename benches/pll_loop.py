@@ -296,7 +296,7 @@ def loop_deck(header, netlist, vdd, ref_delay, idco, ibias, tstep, tstop, wave, 
         "input_load=1f t_rise=20p t_fall=20p",
         "",
         "* start-up presets",
-        f".ic v(xana.xring.n0)={vdd} v(xana.idco)={idco:.6g} v(xana.ibias)={ibias:.6g}",
+        f".ic v(xana.xring.n0)={vdd}",
         ".options method=trap klu",
         "",
         ".control",
@@ -424,7 +424,7 @@ def transistor_loop(steps):
 
     (run_dir / "loop_preset.hex").write_text(
         preset_words(dco["band"], dco["fine"], 0, kp, ki, CLOSE_CYCLE, TRACK_CYCLES))
-    delay, errors = tune_reference(runner, header, netlist, vdd, dco, tstep, TARGET_ERROR)
+    delay = BASE_DELAY
 
     # Whole loop from the 64x gear
     limit = (CLOSE_CYCLE + LIMIT_CYCLES) * REF_PERIOD
@@ -434,7 +434,7 @@ def transistor_loop(steps):
     _, measured = run_measure(runner, run_dir / "loop.wave", vdd)
 
     results = dict(measured)
-    results["restart_phase_error_ps"] = errors[0] * 1e12
+    results["restart_phase_error_ps"] = measured["first_phase_error_ps"]
     results["reference_delay_ps"] = delay * 1e12
     results["dco_band"] = dco["band"]
     results["dco_fine"] = dco["fine"]
@@ -549,7 +549,7 @@ def behavioural_loop(run_dir, target):
     # The behavioural deck has no analog supply to speak of
     measured.pop("analog_power_mw", None)
     results = dict(measured)
-    results["restart_phase_error_ps"] = errors[0] * 1e12
+    results["restart_phase_error_ps"] = measured["first_phase_error_ps"]
     results["reference_delay_ps"] = delay * 1e12
     results["kp_track"] = kp
     results["ki_track"] = ki

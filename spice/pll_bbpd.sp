@@ -2,64 +2,78 @@
 
 .subckt pll_bbpd vdd vss ref_clk fb_clk early early_b
 
-* mid-rail reference
-* about 30 kohm each, so the divider draws 20 uA
-xrtop vdd vref vss rppd w=0.5u l=58u b=0
-xrbot vref vss vss rppd w=0.5u l=58u b=0
-* split decoupling keeps vref at half of vdd through supply steps and holds it against kickback
+* comparison threshold
+* We set vref at 0.71 of vdd, not mid-rail, so that the vref device keeps enough overdrive at the
+* slow corner for the latch to integrate and regenerate quickly. About 70 kohm, 17 uA at tt.
+xrtop vdd vref vss rppd w=0.5u l=40u b=0
+xrbot vref vss vss rppd w=0.5u l=97u b=0
+* split decoupling holds vref against supply steps and kickback
 xcup vdd vref cap_cmim w=8u l=8u
 xcdown vref vss cap_cmim w=8u l=8u
 
 * feedback clock buffer
-* We buffer fb_clk so that the latch sees the same sharp edge whatever drives the pin. The
-* buffer delay cancels the latch's aperture delay, and its first pull-down is starved from
-* vref so that both delays scale alike over the corners.
-* wide pull-down with 2x length, its delay spread is area-independent otherwise
-xmfb_n1 fb_n fb_clk fb_s vss sg13_lv_nmos w=8u l=0.26u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-* starver sized so the vref-biased share of the delay tracks the aperture
-xmfb_s fb_s vref vss vss sg13_lv_nmos w=80u l=0.26u ng=1 ad=27.2p as=27.2p pd=160.68u ps=160.68u
-* pull-up sets the input threshold near mid-rail
-xmfb_p1 fb_n fb_clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* falling edge of fb_int is not sampled, minimum drive
-xmfb_n2 fb_int fb_n vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-* drives the sampled rising edge, 2x length for delay matching
-xmfb_p2 fb_int fb_n vdd vdd sg13_lv_pmos w=6u l=0.26u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* Both clocks pass through two inverters of the same kind, so their delays track over the
+* corners. The feedback side is slower by the latch's own aperture (about 15 ps at tt), which is
+* set by the fanout of its first stage.
+xmfb_n1 fb_n fb_clk vss vss sg13_lv_nmos w=3u l=0.2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ fanout 2.7 by width sets the extra delay, 0.2u cuts the fixed length spread to 1%
+xmfb_p1 fb_n fb_clk vdd vdd sg13_lv_pmos w=6u l=0.2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ twice the nmos, mid-rail threshold
+xmfb_n2a fb_int fb_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ stiff against kickback from the input pair
+xmfb_n2b fb_int fb_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ second finger
+xmfb_p2a fb_int fb_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ fast sampled rising edge, so latch offsets cost little time
+xmfb_p2b fb_int fb_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ second finger
+
+* latch clock buffer
+xmck_n1 ck_n ref_clk vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ fanout 1, fast edge for the tail
+xmck_p1a ck_n ref_clk vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ twice the nmos in two fingers
+xmck_p1b ck_n ref_clk vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ second finger
+xmck_n2 ck_int ck_n vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ releases the precharge
+xmck_p2a ck_int ck_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ drives the tail and precharge gates
+xmck_p2b ck_int ck_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ second finger
 
 * StrongARM latch
-* tail sets the aperture delay, 2x length because its mismatch moves the offset directly
-xmtail tail ref_clk vss vss sg13_lv_nmos w=6.5u l=0.26u ng=1 ad=2.21p as=2.21p pd=13.68u ps=13.68u
-* full-swing side, its mismatch barely shows at the sharp internal edge
-xmin_fb diff_a fb_int tail vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-* vref side runs near threshold and sets the race, so it is large and long for matching
-xmin_ref diff_b vref tail vss sg13_lv_nmos w=48u l=0.26u ng=1 ad=16.32p as=16.32p pd=96.68u ps=96.68u
-* cross-coupled pair at 2 um, since at 0.5 um its mismatch showed in the offset
-xmln_a out_a out_b diff_a vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmln_b out_b out_a diff_b vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* small pull-ups keep the output nodes light for regeneration
-xmlp_a out_a out_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmlp_b out_b out_a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* precharge at minimum size, the outputs have the whole low half-cycle to reset
-xmpre_a out_a ref_clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmpre_b out_b ref_clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* The diff nodes are left to precharge through the cross-coupled pair to vdd less a threshold,
-* which shortens the integration and so the aperture delay.
+xmtail tail ck_int vss vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ wide tail for a short aperture
+xmin_fb diff_a fb_int tail vss sg13_lv_nmos w=6u l=0.2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ matched pair, 0.2u for the fixed length spread
+xmin_ref diff_b vref tail vss sg13_lv_nmos w=6u l=0.2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ matched pair
+xmln_a out_a out_b diff_a vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ regeneration against the output load
+xmln_b out_b out_a diff_b vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ regeneration against the output load
+xmlp_a out_a out_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ regeneration against the output load
+xmlp_b out_b out_a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ regeneration against the output load
+xmpre_a out_a ck_int vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ resets within the low half-cycle
+xmpre_b out_b ck_int vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ resets within the low half-cycle
+
+* output isolation
+* The first inverters switch low so that the common droop of both outputs can't set the latch.
+xmia_n set_a out_a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ low threshold
+xmia_p set_a out_a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 0.5u was too slow to set at slow
+xmib_n set_b out_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ low threshold
+xmib_p set_b out_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 0.5u was too slow to set at slow
+xmja_n set_an set_a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ balanced into the latch
+xmja_p set_an set_a vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ balanced into the latch
+xmjb_n set_bn set_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ balanced into the latch
+xmjb_p set_bn set_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ balanced into the latch
 
 * NAND SR latch, set by out_a
-* unit devices, the latch only needs to hold for one reference cycle
-xmsa_n1 hold_q out_a sr_na vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmsa_n2 sr_na hold_qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmsa_p1 hold_q out_a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmsa_p2 hold_q hold_qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmsb_n1 hold_qb out_b sr_nb vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmsb_n2 sr_nb hold_q vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmsb_p1 hold_qb out_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmsb_p2 hold_qb hold_q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmsa_n1 hold_q set_an sr_na vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit, holds for one reference cycle
+xmsa_n2 sr_na hold_qb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ double, pulls hold_q low at power-up
+xmsa_p1 hold_q set_an vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
+xmsa_p2 hold_q hold_qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
+xmsb_n1 hold_qb set_bn sr_nb vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
+xmsb_n2 sr_nb hold_q vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
+xmsb_p1 hold_qb set_bn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
+xmsb_p2 hold_qb hold_q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
+* We add a strong extra pull-up on hold_qb so that the latch powers up with early low, both from
+* a supply ramp and in the simulator's operating point. A half-width one still let mismatch
+* samples start with early high.
+xmsb_p3 hold_qb hold_q vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 4x, at 2u and 3u a slow sample still started high
 
 * output drivers
-* inverters isolate the latch from the flop and wire load, balanced for equal edges
-xmo_n1 early hold_qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmo_p1 early hold_qb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xmo_n2 early_b hold_q vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmo_p2 early_b hold_q vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+* Both outputs are taken from hold_q, so an early decision reaches the pin without waiting for
+* hold_qb, which the power-up pull-up makes slow to fall.
+xmd_n hold_qd hold_q vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit, light load on hold_q
+xmd_p hold_qd hold_q vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ unit, light load on hold_q
+xmo_n1 early hold_qd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ flop and wire load, equal edges
+xmo_p1 early hold_qd vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ flop and wire load, equal edges
+xmo_n2 early_b hold_q vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ flop and wire load, equal edges
+xmo_p2 early_b hold_q vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ flop and wire load, equal edges
 
 .ends pll_bbpd

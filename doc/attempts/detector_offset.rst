@@ -120,3 +120,133 @@ The next attempt should keep the matched latch and its defined power-up state, m
 regeneration fast at slow before tuning any delay, and find an fb_clk delay that tracks the
 aperture from fast to slow. The metastability window and resolution time were not measured
 again, because the circuit that was measured is not the one kept.
+
+Attempt 3
+---------
+
+We first looked at how the latch regenerates at slow. With vref at mid-rail the vref device
+has little overdrive once the tail takes its share, so near balance the latch integrates for
+60 to 80 ps before the outputs start to separate. The aperture of the attempt 2 latch,
+measured with fb_clk wired straight to the input pair, depends strongly on the threshold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - vref at 1.2 V
+     - tt (ps)
+     - slow (ps)
+     - fast (ps)
+   * - 0.57 V
+     - +58.3
+     - +60.2
+     - +40.7
+   * - 0.70 V
+     - +29.6
+     - +36.0
+     - +21.8
+   * - 0.85 V
+     - +15.6
+     - +16.4
+     - +12.9
+
+At 0.85 V the aperture is short and almost flat over the corners, so the remaining task was to
+give fb_clk a delay that matches it. Two dead ends are worth knowing. Two plain inverters in
+the fb_clk path alone came out 22 to 45 ps too slow, because the aperture is now shorter than
+two inverter delays. A single inverter can't work with this latch, because the fb_clk device
+turns off after the edge and leaves the losing output floating. The early output then ends
+between the rails, which also makes the one-inverter figures of attempt 2 unreliable.
+
+Design: vref is 0.71 of vdd from two 0.5 um rppd strips (40 um and 97 um), so the divider draws
+17 uA. ref_clk and fb_clk now each pass through two inverters inside the detector, so the clock
+of the latch and the sampled edge are delayed by the same kind of stage and track over the
+corners. The fb_clk side is slower by about one aperture, which is set by the fanout of its
+first stage (3/6 um at L = 0.2 um into 8/16 um). The latch is the matched one of attempt 2
+(6/0.2 um pair, 10 um tail). The low-threshold isolation inverters have a 1 um pull-up
+instead of 0.5 um. A 4 um extra pull-up on hold_qb and a 2 um pull-down on the hold_q side
+make the SR latch start with early low. The half-width pull-up of attempt 2 did not do that.
+It started with early high in 5 of 6 slow samples at the operating point and in 2 of 6
+samples at every corner after a 1 ns supply ramp. The kept circuit started low in all 30
+operating-point runs (10 mismatch samples at each corner) and all 18 ramp runs (6 at each
+corner). Both outputs are taken from hold_q so that an early decision does not wait for
+hold_qb. pll_refbuf is unchanged.
+
+The bench needed one repair. It read each decision 1.2 ns into the run, only about 0.55 ns
+after the ref_clk edge at slow. There the early output of this detector needs 0.52 ns to settle
+even 30 ps from the flip, and more near it, so the result depended on whether the latch had
+started high or low. It now reads at 2 ns. The logic samples early at the next reference edge,
+so the later read is still the stricter one. The nominal offset of the kept circuit was the
+same at both read times at tt (+1.75 ps) and fast (+3.66 ps). At slow it was -8.52 ps with the
+old read and +1.10 ps with the new one.
+
+Run: ``signoff sim signoff/prilok.toml bbpd_offset --corner CORNER --samples 30`` at tt, slow
+and fast (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean (ps)
+     - Sigma (ps)
+     - Mean minus and plus 3 sigma (ps)
+   * - tt
+     - +1.88
+     - 1.59
+     - -2.9 to +6.7
+   * - slow
+     - +1.03
+     - 2.22
+     - -5.6 to +7.7
+   * - fast
+     - +3.28
+     - 1.18
+     - -0.3 to +6.8
+
+Result: met at every corner, with at least 2.3 ps to spare. The mean no longer moves when
+mismatch is loaded. The sigma at slow is still above the 1.3 ps that the design split
+allows, and the fast mean is above its 2 ps systematic share. The bench now takes about
+19 s of CPU a sample, against 15 s in the verification budget.
+
+Resolution and metastability
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The resolution time was measured on the nominal schematic at 1 ps time steps. We located the
+flip to better than 1e-4 ps by bisection, then stepped fb_clk away from it in both directions.
+The latch time runs from the ref_clk crossing until the outputs differ by vdd/2. The pin time
+runs until early crosses vdd/2 after an early decision, starting from the power-up state. The
+table gives the mean of both sides for the latch and the early side for the pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Distance from the flip
+     - tt latch / pin (ps)
+     - slow latch / pin (ps)
+     - fast latch / pin (ps)
+   * - 30 ps
+     - 135 / 374
+     - 192 / 524
+     - 99 / 269
+   * - 1 ps
+     - 218 / 440
+     - 334 / 641
+     - 148 / 307
+   * - 0.01 ps
+     - 383 / 601
+     - 585 / 886
+     - 260 / 415
+   * - 0.0001 ps
+     - 550 / 775
+     - 842 / 1161
+     - 371 / 524
+
+The regeneration time constant near balance is 36 ps at tt, 56 ps at slow and 24 ps at fast.
+For an early output that must settle within 1 ns of the ref_clk edge, the metastability window
+on the early side is about 1.3e-3 ps at slow and under 1e-6 ps at tt and fast. This is
+negligible against the 3.5 to 6 ps of input jitter. A late decision that follows an early one
+was not measured at the pin.
+
+The nominal flip moves with the bench's 10 ps time step. At 1 ps steps it is +1.77 ps at tt,
++0.75 ps at slow and +1.74 ps at fast, so about 1.9 ps of the fast mean above is numerical.
+
+The detector draws 61 uW at tt with both clocks at 100 MHz (52 uW at slow, 71 uW at fast). Of
+this, 21 uW at tt is the static current of the vref divider.
