@@ -4,8 +4,7 @@ Design review
 The plan was reviewed by reading and arithmetic before any circuit was drawn up, and the
 faults below were fixed in it. A second reading of the plan and the specification added the
 cases S1 to S6. Each row names the test or run that covers it, and says plainly where that
-test is not built yet. Nothing in this table was taken on trust: a case marked "covered"
-names a run whose result is in the README.
+test is not built yet. The changes made to the plan during design follow the table.
 
 .. list-table::
    :header-rows: 1
@@ -69,8 +68,8 @@ names a run whose result is in the README.
      - A beta multiplier's current rises 0.3 to 0.5% a kelvin, so the DCO drifts 8 to 12 bands
        over temperature and the fine code runs out within a few kelvin.
      - A CTAT branch in the bias, and band hops in the tracking gear (see also S5).
-     - The bias's drift over -40 to 105 C is measured on its own bench. The band hop and the
-       temperature ramp in the model are not built yet.
+     - dco_tune prints drift_cold_pct and drift_hot_pct at band 16, fine 256. The band hop
+       and the temperature ramp in the model are not built yet.
    * - R8
      - medium
      - The transistor loop needs 90k to 525k time points, which is 6 to 35 minutes a corner.
@@ -96,10 +95,12 @@ names a run whose result is in the README.
      - high
      - The relative current noise of a 20 uA reference diode alone gives about 12 ps rms at
        800 MHz, over the jitter limit, and it is missing from the budget.
-     - The bias sources 100 uA in strong inversion, and the bias and DAC noise enter the
-       jitter row's DCO noise.
-     - The bias's relative noise is measured on its bench. The jitter row needs the model,
-       which is not built yet.
+     - The bias sources 100 uA, and the bias and DAC noise must enter the jitter row's DCO
+       noise.
+     - Still open. The bias's relative output noise from .noise at tt is 2.6e-7 per root hertz
+       at 100 kHz and 1.8e-7 at 1 MHz, which by estimate alone gives about 24 ps rms at
+       800 MHz with a 1 MHz loop. A filter on the DAC's gate line, bypassed at start-up, is
+       needed. The jitter row needs the model, which is not built yet.
    * - S4
      - high
      - A DCO step of 5 MHz while locked makes early change sign every 80 cycles, so the
@@ -113,7 +114,9 @@ names a run whose result is in the README.
        LSBs is off by 5%, and the masked loss-of-lock never fires.
      - Fine range wide enough for the whole temperature drift from any start-up code, and
        hops only with lock deasserted.
-     - The band hop is not built yet. The rule is carried in its pending row.
+     - The bias now cancels the ring's own drift, so the DCO at a fixed code moves by less
+       than 1% from -40 to 105 C (dco_tune), well inside the fine range of about 4.5% each
+       way. The band hop is not built yet and its rule is carried in its pending row.
    * - S6
      - medium
      - Compared at one crossing time in the 64x gear, the model agrees with the transistors
@@ -121,3 +124,37 @@ names a run whose result is in the README.
      - Apply the phase step to a settled loop in the 4x gear and compare the whole recovery.
      - step_error_pct needs the model, which is not built yet. The rule is carried in its
        pending row.
+
+Changes to the plan
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Change
+     - Reason
+     - Test or run
+   * - ki falls by 8 at each gear shift, not 16
+     - With a fall of 16 the 64x gear's integral step (17 fine LSB a cycle) exceeds its
+       proportional step (13.7 LSB), and that gear slips cycles because its own limit cycle
+       sets the detector gain. In a model of the RTL arithmetic 42 of 200 random starts never
+       reached the tracking gear. With 8, all 200 did within 321 cycles.
+     - The logic's unit test (four closed-loop cases through all gears), the behavioural loop
+       and pll_loop.
+   * - The bias sources 100 uA, and its output falls about 0.17% a kelvin
+     - 100 uA lowers the reference chain's relative noise (case S3). The falling current
+       cancels the ring's own rise at a fixed current (finding R7).
+     - dco_tune's drift figures at every corner.
+   * - The ring's three stages share one starved rail at each side
+     - Starving each stage on its own stopped the ring at low current (see the design
+       failures).
+     - dco_tune runs every band at every corner and starts the ring at each code.
+   * - The detector compares at 0.71 of vdd, with matched two-inverter paths on ref_clk and
+       fb_clk inside the block
+     - At mid-rail the NMOS input pair has almost no overdrive at slow, so near balance the
+       latch did not regenerate, and the offset at slow missed the limit twice.
+     - bbpd_offset with 30 mismatch samples at every corner (recorded attempts).
+   * - The fine DAC legs are PMOS units on their own gate line, scaled by 1/16 into idco
+     - A fine LSB leg derived from the band unit would be a near-minimum device (case S2).
+     - dco_tune; the mismatch run at the carries is not built yet.
