@@ -114,3 +114,12 @@ Loop: bias released from a forced state
   sped up by 4.5% over 1.2 us while the loop was in its 64x gear, so the loop slipped cycles.
   The loop deck now starts the bias from its own operating point and puts an initial
   condition only on one ring node.
+
+Loop: spiral after a gear shift at slow
+  At slow the loop restarted 1.7 ns late, and the 64x and 16x gears each ended on a 64-cycle
+  window that counted as balanced while the phase error was crossing zero with a frequency
+  error left. The 4x gear then spiralled with a period of about 400 cycles and an amplitude
+  of 1.2 ns, and had not reached the tracking gear after 6 us. This is the case of finding R4
+  met at a gear shift rather than at lock. The fix, not yet in, is to shift only when each
+  half of the window is balanced too, which a zero crossing inside the window never is, and
+  to test it in the logic bench from restart errors of up to one DCO period.
