@@ -31,16 +31,18 @@ test is not built yet. The changes made to the plan during design follow the tab
        acquisition gear needs 6 to 25 us.
      - The integrator is preset from the calibration, and the divider is restarted on a
        ref_clk edge (port div_rst). Four gears.
-     - pll_loop prints restart_phase_error_ps, the error of the divider's own restart, and
-       first_phase_error_ps. The cold start from reset needs the band search and the model,
-       and is not built yet.
+     - pll_loop prints first_phase_error_ps, the error of the divider's own restart: 1262 ps
+       at tt and 1703 ps at slow, so R2's 0.5 ns is missed and stays on the pending list. The
+       cold start from reset needs the band search and the model, and is not built yet.
    * - R3
      - high
      - One shift from kp to kp/16 leaves the integrator far off, so early stays one-sided
        for hundreds of cycles and the limit cycle reaches 50 to 260 ps.
      - Four gears. At every shift the integrator is loaded with its 64-cycle mean.
-     - limit_cycle_pp_ps over the 100 tracking cycles of pll_loop, after the gears. The
-       100-seed logic bench is not built yet.
+     - limit_cycle_pp_ps over the 100 tracking cycles of pll_loop, after the gears: 7.5 ps at
+       tt. At slow a shift on a window balanced at a zero crossing left the 4x gear spiralling,
+       which is the failure this finding describes, met again at a shift (see the design
+       failures). The 100-seed logic bench is not built yet.
    * - R4
      - high
      - A 64-cycle window across a zero crossing of a spiralling loop counts about 32 early,
@@ -75,7 +77,9 @@ test is not built yet. The changes made to the plan during design follow the tab
      - The transistor loop needs 90k to 525k time points, which is 6 to 35 minutes a corner.
      - 50 steps a DCO cycle once a 100 ns slice shows the limit cycle within 1 ps of 200 steps,
        and the two-run split if a corner takes over 30 minutes.
-     - make loop-slice runs the slice at slow. The times are in the README.
+     - make loop-slice runs the slice at slow. The slice so far ran out of lock, and the
+       comparison in lock is on the pending list. The whole tt loop took 26 CPU minutes. The
+       times are in the README.
    * - S1
      - high
      - With 3.5 to 6 ps of detector jitter the early decisions are nearly a coin toss, so an

@@ -33,7 +33,38 @@ Every figure below comes from the schematic (transistor netlists with junction a
 estimated wire loads), never from an extracted layout, because nothing is drawn yet. Jitter is
 not reported in this revision. The runs are named by their bench in `signoff/prilok.toml`.
 
-RESULTS_TABLE
+The figures come from the clean-clone run of `.ci/run` on commit 1710bf8 (`signoff run
+signoff/prilok.toml`), one row a figure. The detector and duty figures are over the mismatch
+samples (30 and 20 a corner, fixed seeds). The loop figures come from the whole transistor loop
+with the logic in d_cosim, at 50 time steps a DCO cycle.
+
+| Figure (limit) | tt | slow | fast | Bench |
+|---|---|---|---|---|
+| Lowest frequency, MHz (at most 560) | 380.2 | 331.6 | 442.1 | dco_tune |
+| Highest frequency, MHz (at least 840) | 1548.8 | 1273.3 | 1856.7 | dco_tune |
+| Band overlap, % of a band (at least 25), lowest pair | 104.0 | 85.4 | 115.6 | dco_tune |
+| Frequency at band 16, fine 256, MHz | 1085.1 | 915.0 | 1281.4 | dco_tune |
+| Drift at that code, -40 and 105 C against 27 C, % | +0.61, +0.52 | +0.53, +0.34 | +0.77, +0.70 | dco_tune |
+| Fine step at the 800 MHz band, kHz | 158.1 | 112.7 | 210.4 | dco_tune |
+| Ring and DAC power at 800 MHz, mW | 1.64 | 1.54 | 1.78 | dco_tune |
+| Detector offset, mean and 3 sigma, ps (within 10) | 1.9, -2.9 to 6.7 | 1.0, -5.6 to 7.7 | 3.3, -0.3 to 6.8 | bbpd_offset |
+| Duty at the 100 fF load, % (46 to 54) | 46.7 to 52.5 | 48.7 to 53.5 | 44.1 to 51.9 (missed) | clock_duty |
+| Locked (1) | 1 | not reached | timed out | pll_loop |
+| Limit cycle in the tracking gear, ps peak to peak (at most 30) | 7.5 | none | none | pll_loop |
+| Mean phase error in the tracking gear, ps | -13.7 | none | none | pll_loop |
+| Analog power locked at 800 MHz, mW (at most 9) | 2.36 | | | pll_loop |
+| First phase error after the divider restart, ps | 1262 | 1703 | none | pll_loop |
+| Tracking gear reached after the close, us | 2.72 | not by 4.64 | none | pll_loop |
+
+The spread r of the frequency at band 16, fine 256 between fast and slow is 1.40, and the span
+at slow (1273.3 over 331.6 MHz) is 2.74 r, above the plan's 2.5 r.
+
+At fast the loop bench reached its 60-minute time-out before its cycle limit, so there is no
+fast figure from the loop. At slow the loop does not reach the tracking gear. Its 64x and 16x
+gears each ended on a window that was balanced while the phase error crossed zero, and the 4x
+gear was left spiralling with about 1.2 ns of amplitude. The duty cycle misses at fast at the lowest band, where the ring's
+own duty is already about 56%. Both rows are on the pending list, with the detector offset's and
+duty cycle's attempts in `doc/attempts/`.
 
 ## Tools
 
@@ -78,4 +109,16 @@ Run the tests (build, unit tests, `signoff run` on the whole configuration, the 
 
 ## Timing
 
-TIMING_TEXT
+The whole transistor loop at tt took 1541 CPU seconds in that run (108 s for the DCO
+measurements that set the preset and the gains, 1433 s for the loop itself), under the 30 minutes
+a corner that the specification allows before its two-run split. A run that does not reach the
+tracking gear stops at 450 reference cycles after the close, and the bench's time-out is 60
+minutes. The clean-clone run of `.ci/run` took 3613 s of wall time on this machine's 8 cores, set by the
+fast loop's time-out. The slow loop reached its cycle limit after about 25 minutes, and the fast
+corner simulates more slowly than the others.
+
+Finding R8 asks for a 100 ns slice of the closed loop at slow at 50, 100 and 200 steps a DCO
+cycle. The slice that `make loop-slice` ran started out of lock, where the phase drifted by
+72.9, 54.2 and 46.7 ps in 120 ns at 50, 100 and 200 steps (125, 138 and 224 CPU seconds), a
+0.03% difference of the simulated DCO frequency between step sizes. The comparison in lock that
+R8 asks for before 50 steps is used is not run yet, and is on the pending list.
