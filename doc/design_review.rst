@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed by reading and arithmetic before any circuit was drawn up, and the
-faults below were fixed in it. A second reading of the plan and the specification added the
-cases S1 to S6. Each row names the test or run that covers it, and says plainly where that
-test is not built yet. The changes made to the plan during design follow the table.
+The plan (Prilok architecture) was reviewed by reading and arithmetic before any circuit was
+drawn up, and the faults R1 to R8 were fixed in it. A second reading of the plan and the
+Prilok specification added the cases S1 to S6. Each row names the test or run that covers it,
+and says plainly where that test is not built yet. The changes made to the plan during design follow the table.
 
 .. list-table::
    :header-rows: 1

@@ -64,7 +64,7 @@ DCO: fine DAC compressed at slow
   are now an eighth of their leg's width and the fine-sum diode is twice as wide.
 
 DCO: core too slow at twice the minimum length
-  A ring core at 0.26 um topped out near 1.1 GHz at slow, short of the plan's 1.25 GHz. The
+  A ring core at 0.26 um topped out near 1.1 GHz at slow, short of the 1.25 GHz of Prilok architecture (section Budgets). The
   core is at minimum length, and the starving devices stay at 0.26 um for flicker noise.
 
 DCO: duty far off with an unequal sink

@@ -57,7 +57,7 @@ with the logic in d_cosim, at 50 time steps a DCO cycle.
 | Tracking gear reached after the close, us | 2.72 | not by 4.64 | none | pll_loop |
 
 The spread r of the frequency at band 16, fine 256 between fast and slow is 1.40, and the span
-at slow (1273.3 over 331.6 MHz) is 2.74 r, above the plan's 2.5 r.
+at slow (1273.3 over 331.6 MHz) is 2.74 r, above the 2.5 r that Prilok architecture (section Budgets) asks for.
 
 At fast the loop bench reached its 60-minute time-out before its cycle limit, so there is no
 fast figure from the loop. At slow the loop does not reach the tracking gear. Its 64x and 16x
@@ -118,7 +118,8 @@ fast loop's time-out. The slow loop reached its cycle limit after about 25 minut
 corner simulates more slowly than the others.
 
 Finding R8 asks for a 100 ns slice of the closed loop at slow at 50, 100 and 200 steps a DCO
-cycle. The slice that `make loop-slice` ran started out of lock, where the phase drifted by
+cycle. The one slice run so far (`make loop-slice`, on the blocks before the bias was retuned)
+started out of lock, where the phase drifted by
 72.9, 54.2 and 46.7 ps in 120 ns at 50, 100 and 200 steps (125, 138 and 224 CPU seconds), a
 0.03% difference of the simulated DCO frequency between step sizes. The comparison in lock that
 R8 asks for before 50 steps is used is not run yet, and is on the pending list.
