@@ -123,3 +123,25 @@ Loop: spiral after a gear shift at slow
   met at a gear shift rather than at lock. The fix, not yet in, is to shift only when each
   half of the window is balanced too, which a zero crossing inside the window never is, and
   to test it in the logic bench from restart errors of up to one DCO period.
+
+Detector: latch slow to regenerate at slow
+  Two attempts missed the offset at slow (3 sigma of -14.2 to +11.3 ps, then -73.7 to
+  +31.3 ps). With the reference at mid-rail (0.57 V at 1.14 V) the NMOS input pair had almost
+  no overdrive once the tail took its share, so near balance both latch outputs sat near
+  0.6 V for over 200 ps and the SR latch kept its power-up state. The reference moved to 0.71
+  of vdd, where the latch's own delay is short and nearly flat over corners, and ref_clk and
+  fb_clk each pass two matched inverters inside the block. The third attempt meets the limit
+  at every corner (worst +7.7 ps at slow).
+
+Detector: undefined power-up state
+  Both SR latch nodes sat near 0.89 V at the operating point, so early was undefined until the
+  first ref_clk edge, and a weak skew gave early high in 5 of 6 slow samples. A 4 um extra
+  pull-up on hold_qb and a 2 um pull-down on the hold_q side now start it with early low in
+  every operating-point and supply-ramp run.
+
+Output: duty at fast, lowest band
+  At fast the lowest band gives 44.07% at worst at the 100 fF load (7 of 60 values below 46%).
+  The ring's own ph0 duty there is about 56%, from its slow starved edges at the lowest
+  current, and the AC-coupled first stage of the buffer centres its threshold on the mean of
+  ph0 but does not remove that asymmetry. This one is open, with a tap referenced to the
+  rails' common mode as the next attempt.
