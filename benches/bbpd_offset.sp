@@ -1,6 +1,5 @@
 * bbpd_offset: detector offset against the reference edge
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param dly=0
 .option method=trap

@@ -1,6 +1,5 @@
 * clock_duty: duty cycle of clk_out at the 100 fF PHY clock load, lowest, middle and highest band at fine 256
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param b4=0 b3=0 b2=0 b1=0 b0=0
 .param tstop=60n
@@ -32,6 +31,7 @@ xdrv_f3 fine3 code_lo vdd vss sg13g2_buf_1
 xdrv_f2 fine2 code_lo vdd vss sg13g2_buf_1
 xdrv_f1 fine1 code_lo vdd vss sg13g2_buf_1
 xdrv_f0 fine0 code_lo vdd vss sg13g2_buf_1
+xdrv_bypass filter_bypass code_lo vdd vss sg13g2_buf_1
 
 * bias on from the start, ring released at 0.5 ns by the inverted power-down
 xdrv_pd pd code_lo vdd vss sg13g2_buf_1
@@ -41,7 +41,7 @@ xdrv_en en pd_ring_in vdd vss sg13g2_inv_1
 * blocks
 xbias vdd vss pd ibias pll_bias
 xdac vdd vss ibias band4 band3 band2 band1 band0
-+ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 idco pll_dac
++ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 filter_bypass idco pll_dac
 xring vdd vss idco en ph0 ph1 ph2 pll_ring
 xoutbuf vdd vss ph0 clk_out pll_outbuf
 

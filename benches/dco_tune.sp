@@ -1,5 +1,4 @@
 * Prilok DCO tuning: bias, DAC and ring across every band at fine 0, 256 and 511
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies
 vdco vdd_dco 0 {vdd}
@@ -10,7 +9,7 @@ vss vss 0 0
 * bias, DAC and ring
 xbias vdd_bias vss pd ibias pll_bias
 xdac vdd_dco vss ibias band4 band3 band2 band1 band0
-+ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 idco pll_dac
++ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 filter_bypass idco pll_dac
 xring vdd_dco vss idco en ph0 ph1 ph2 pll_ring
 
 * wire loads, estimated as in the analog top
@@ -30,6 +29,10 @@ vpd_bias pd_bias_in 0 0
 xpd_bias pd pd_bias_in vdd_logic vss sg13g2_buf_1
 vpd_ring pd_ring_in 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0)
 xpd_ring en pd_ring_in vdd_logic vss sg13g2_inv_1
+
+* gate-line filter in circuit, as while locked
+vbypass bypass_in 0 0
+xdrive_bypass filter_bypass bypass_in vdd_logic vss sg13g2_buf_1
 
 * code bits, each through a kit buffer
 vcode_b4 code_b4 0 0

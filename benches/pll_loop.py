@@ -119,6 +119,8 @@ def dco_deck(header, netlist, vdd, codes, steps):
         "vpd pd_in 0 0",
         "xpd pd pd_in vddd 0 sg13g2_buf_1",
         "xen en pd vddd 0 sg13g2_inv_1",
+        "vbypass bypass_in 0 0",
+        "xbypass filter_bypass bypass_in vddd 0 sg13g2_buf_1",
     ]
     for name in [f"band{i}" for i in range(4, -1, -1)] + [f"fine{i}" for i in range(8, -1, -1)]:
         lines.append(f"v{name} {name}_in 0 0")
@@ -127,7 +129,7 @@ def dco_deck(header, netlist, vdd, codes, steps):
         "",
         "xbias vdda 0 pd ibias pll_bias",
         "xdac vdda 0 ibias band4 band3 band2 band1 band0 "
-        "fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 idco pll_dac",
+        "fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 filter_bypass idco pll_dac",
         "xring vdda 0 idco en ph0 ph1 ph2 pll_ring",
         "xdiv vdda 0 ph1 div_sel1 div_sel0 div_rst fb_clk pll_div",
         "xoutbuf vdda 0 ph0 out pll_outbuf",
@@ -263,7 +265,9 @@ def loop_deck(header, netlist, vdd, ref_delay, idco, ibias, tstep, tstop, wave, 
         "",
         "xana vdda 0 ref_in band4 band3 band2 band1 band0",
         "+ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0",
-        "+ div_sel1 div_sel0 div_rst pd en ref fb early early_b out prilok_analog",
+        "+ div_sel1 div_sel0 div_rst pd en filter_bypass ref fb early early_b out prilok_analog",
+        "vbypass bypass_in 0 0",
+        "xbypass filter_bypass bypass_in vddd 0 sg13g2_buf_1",
         "cload out 0 100f",
         "",
         "* logic inputs, each loaded by a kit inverter as the logic's first gate",
@@ -560,7 +564,7 @@ def behavioural_loop(run_dir, target):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--mode", choices=["loop", "slice", "behavioural"],
+    parser.add_argument("--mode", choices=["model", "loop", "slice", "behavioural"],
                         default=os.environ.get("PRILOK_LOOP_MODE", "loop"))
     parser.add_argument("--run-dir", default=str(BUILD / "loop" / "behavioural"),
                         help="run folder of the behavioural loop")
@@ -569,7 +573,11 @@ def main():
                         help="first phase error of the behavioural loop")
     arguments = parser.parse_args()
     try:
-        if arguments.mode == "loop":
+        if arguments.mode == "model":
+            sys.path.insert(0, str(ROOT / "benches"))
+            import pll_blocks
+            pll_blocks.model_bench(*corner_inputs())
+        elif arguments.mode == "loop":
             transistor_loop(arguments.steps)
         elif arguments.mode == "slice":
             slice_loop()

@@ -1,7 +1,7 @@
 * Prilok tuning DAC: binary NMOS band legs and a PMOS fine DAC scaled into idco
 
 .subckt pll_dac vdd vss ibias band4 band3 band2 band1 band0
-+ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 idco
++ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 filter_bypass idco
 
 * band reference
 xref ibias ibias vss vss sg13_lv_nmos w=10u l=0.52u ng=5 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ 5 units, so a unit carries 20 uA

@@ -3,13 +3,13 @@
 .subckt prilok_analog vdd vss ref_in
 + band4 band3 band2 band1 band0
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ div_sel1 div_sel0 div_rst pd en
++ div_sel1 div_sel0 div_rst pd en filter_bypass
 + ref_clk fb_clk early early_b clk_out
 
 * bias and oscillator
 xbias vdd vss pd ibias pll_bias
 xdac vdd vss ibias band4 band3 band2 band1 band0
-+ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 idco pll_dac
++ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 filter_bypass idco pll_dac
 xring vdd vss idco en ph0 ph1 ph2 pll_ring
 
 * reference path and detector
