@@ -1,42 +1,39 @@
-* clock_duty: duty cycle of clk_out at the 100 fF PHY clock load, lowest, middle and highest band at fine 256
-
-
-.param b4=0 b3=0 b2=0 b1=0 b0=0
-.param tstop=60n
+* clock_duty: duty cycle of clk_out at the 100 fF PHY clock load at the codes nearest 560, 600, 700, 800 and 840 MHz
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* band code through kit buffers
-vb4 b4_in 0 {b4*vdd}
-vb3 b3_in 0 {b3*vdd}
-vb2 b2_in 0 {b2*vdd}
-vb1 b1_in 0 {b1*vdd}
-vb0 b0_in 0 {b0*vdd}
-xdrv_b4 band4 b4_in vdd vss sg13g2_buf_1
-xdrv_b3 band3 b3_in vdd vss sg13g2_buf_1
-xdrv_b2 band2 b2_in vdd vss sg13g2_buf_1
-xdrv_b1 band1 b1_in vdd vss sg13g2_buf_1
-xdrv_b0 band0 b0_in vdd vss sg13g2_buf_1
+* band code, set by the search below
+* Every code bit comes through a kit inverter, so the sources hold the inverted levels.
+vb4 band4_n 0 {vdd}
+vb3 band3_n 0 {vdd}
+vb2 band2_n 0 {vdd}
+vb1 band1_n 0 {vdd}
+vb0 band0_n 0 {vdd}
+xdrv_b4 band4 band4_n vdd vss sg13g2_inv_1
+xdrv_b3 band3 band3_n vdd vss sg13g2_inv_1
+xdrv_b2 band2 band2_n vdd vss sg13g2_inv_1
+xdrv_b1 band1 band1_n vdd vss sg13g2_inv_1
+xdrv_b0 band0 band0_n vdd vss sg13g2_inv_1
 
-* fine code 256
-vhi code_hi 0 {vdd}
-vlo code_lo 0 0
-xdrv_f8 fine8 code_hi vdd vss sg13g2_buf_1
-xdrv_f7 fine7 code_lo vdd vss sg13g2_buf_1
-xdrv_f6 fine6 code_lo vdd vss sg13g2_buf_1
-xdrv_f5 fine5 code_lo vdd vss sg13g2_buf_1
-xdrv_f4 fine4 code_lo vdd vss sg13g2_buf_1
-xdrv_f3 fine3 code_lo vdd vss sg13g2_buf_1
-xdrv_f2 fine2 code_lo vdd vss sg13g2_buf_1
-xdrv_f1 fine1 code_lo vdd vss sg13g2_buf_1
-xdrv_f0 fine0 code_lo vdd vss sg13g2_buf_1
-xdrv_bypass filter_bypass code_lo vdd vss sg13g2_buf_1
+* fine code 256, gate-line filter in, bias on
+vhigh high_n 0 0
+vlow low_n 0 {vdd}
+xdrv_f8 fine8 high_n vdd vss sg13g2_inv_1
+xdrv_f7 fine7 low_n vdd vss sg13g2_inv_1
+xdrv_f6 fine6 low_n vdd vss sg13g2_inv_1
+xdrv_f5 fine5 low_n vdd vss sg13g2_inv_1
+xdrv_f4 fine4 low_n vdd vss sg13g2_inv_1
+xdrv_f3 fine3 low_n vdd vss sg13g2_inv_1
+xdrv_f2 fine2 low_n vdd vss sg13g2_inv_1
+xdrv_f1 fine1 low_n vdd vss sg13g2_inv_1
+xdrv_f0 fine0 low_n vdd vss sg13g2_inv_1
+xdrv_bypass filter_bypass low_n vdd vss sg13g2_inv_1
+xdrv_pd pd low_n vdd vss sg13g2_inv_1
 
-* bias on from the start, ring released at 0.5 ns by the inverted power-down
-xdrv_pd pd code_lo vdd vss sg13g2_buf_1
-vpd_ring pd_ring_in 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
-xdrv_en en pd_ring_in vdd vss sg13g2_inv_1
+* ring released at once
+vrun run_n 0 pwl(0 {vdd} 20p {vdd} 70p 0)
+xdrv_en en run_n vdd vss sg13g2_inv_1
 
 * blocks
 xbias vdd vss pd ibias pll_bias
@@ -46,14 +43,16 @@ xring vdd vss idco en ph0 ph1 ph2 pll_ring
 xoutbuf vdd vss ph0 clk_out pll_outbuf
 
 * divider on ph1, held in reset at 8 so that ph1 carries its real load
-xdrv_sel1 div_sel1 code_hi vdd vss sg13g2_buf_1
-xdrv_sel0 div_sel0 code_lo vdd vss sg13g2_buf_1
-xdrv_rst div_rst code_hi vdd vss sg13g2_buf_1
+xdrv_sel1 div_sel1 high_n vdd vss sg13g2_inv_1
+xdrv_sel0 div_sel0 low_n vdd vss sg13g2_inv_1
+xdrv_rst div_rst high_n vdd vss sg13g2_inv_1
 xdiv vdd vss ph1 div_sel1 div_sel0 div_rst fb_clk pll_div
 
-* The output buffer's coupling settles with an 8 ns time constant. We start its gate near
-* the running bias (ph0 sits low while the ring is held), which saves about 20 ns a band.
-.ic v(xoutbuf.gate)=0
+* start near the running point
+* The held ring leaves its rails at vdd and ground, and they take about 10 ns to come back on
+* their own. Starting them near their running levels, with the buffer's gate a little above
+* the held ph0, brings the first code within 0.1% of its settled duty in about 4 ns.
+.ic v(xring.pv)=0.9 v(xring.sv)=0.28 v(xoutbuf.gate)=0.36
 
 * estimated wire loads, as on the analog top
 cw_ibias ibias vss 10f
@@ -71,37 +70,187 @@ cload clk_out vss 100f
 
 .control
 set noaskquit
+let vh = @vdd[dc]
+let half = vh/2
+let low = 0.3*vh
+let high = 0.7*vh
 
-* one whole period after 24 ns, with a longer run at band 0 where the period can pass 4 ns
-foreach band 0 16 31
-  set stop = 30n
-  if $band = 0
-    set stop = 34n
-    alterparam b4=0
-    alterparam b3=0
-    alterparam b2=0
-    alterparam b1=0
-    alterparam b0=0
+* One transient runs through every code. It pauses after each measured cycle, the code
+* sources are altered, and it resumes. A visit measures one whole cycle of clk_out after one
+* whole settling cycle, and the first visit (band 0) after 4 ns of start-up instead.
+let f_band = vector(32)*0
+let d_band = vector(32)*0
+compose targets values 560 600 700 800 840
+let k = -1
+let b = 0
+let visits = 0
+let failed = 0
+
+while k < 5
+
+  * band code b
+  let level = (1 - floor(b/16))*vh
+  alter vb4 dc = $&level
+  let level = (1 - floor(b/8) + 2*floor(b/16))*vh
+  alter vb3 dc = $&level
+  let level = (1 - floor(b/4) + 2*floor(b/8))*vh
+  alter vb2 dc = $&level
+  let level = (1 - floor(b/2) + 2*floor(b/4))*vh
+  alter vb1 dc = $&level
+  let level = (1 - b + 2*floor(b/2))*vh
+  alter vb0 dc = $&level
+
+  * settling cycle
+  if visits = 0
+    stop when time > 4e-9
+    tran 20p 1u
+    delete all
+  else
+    stop when v(clk_out) < $&low
+    resume
+    delete all
+    stop when v(clk_out) > $&high
+    resume
+    delete all
   end
-  if $band = 16
-    alterparam b4=1
+  stop when v(clk_out) < $&low
+  resume
+  delete all
+  let t_start = time[length(time) - 1]
+
+  * measured cycle
+  stop when v(clk_out) > $&high
+  resume
+  delete all
+  stop when v(clk_out) < $&low
+  resume
+  delete all
+  stop when v(clk_out) > $&high
+  resume
+  delete all
+  meas tran t_rise1 when v(clk_out)=$&half rise=1 td=$&t_start
+  meas tran t_rise2 when v(clk_out)=$&half rise=2 td=$&t_start
+  meas tran t_fall when v(clk_out)=$&half fall=1 td=$&t_start
+  let f_now = 1e-6/(t_rise2 - t_rise1)
+  let d_now = 100*(t_fall - t_rise1)/(t_rise2 - t_rise1)
+  let f_band[$&b] = f_now
+  let d_band[$&b] = d_now
+  let visits = visits + 1
+  echo "visit $&visits: band $&b fine 256, $&f_now MHz, duty $&d_now %"
+
+  * Band 0 lies below the output range at fast and slow, so no row judges it.
+  if k < 0
+    echo "duty_band0_pct = $&d_now"
+    let k = 0
   end
-  if $band = 31
-    alterparam b3=1
-    alterparam b2=1
-    alterparam b1=1
-    alterparam b0=1
+
+  * Choose the code for each target from the bands measured so far, or name the next band
+  * to visit. The frequency rises with the band, so the target is bracketed by the highest
+  * measured band below it and the lowest at or above it.
+  let need = 0
+  while need = 0 & k < 5
+    let target = targets[$&k]
+    let b_lo = -1
+    let b_hi = 32
+    let i = 0
+    while i < 32
+      let f_i = f_band[$&i]
+      if f_i > 0
+        if f_i < target
+          let b_lo = i
+        else
+          if b_hi = 32
+            let b_hi = i
+          end
+        end
+      end
+      let i = i + 1
+    end
+
+    let pick = -1
+    if b_hi = 0
+      let pick = 0
+    end
+    if b_lo = 31
+      let pick = 31
+    end
+    if b_lo >= 0 & b_hi = b_lo + 1
+      let f_lo = f_band[$&b_lo]
+      let f_hi = f_band[$&b_hi]
+      if target - f_lo < f_hi - target
+        let pick = b_lo
+      else
+        let pick = b_hi
+      end
+    end
+
+    * A band that is not monotonic takes the nearest band measured.
+    if pick < 0 & b_lo > b_hi
+      let best = 1e9
+      let i = 0
+      while i < 32
+        let f_i = f_band[$&i]
+        let distance = abs(f_i - target)
+        if f_i > 0 & distance < best
+          let best = distance
+          let pick = i
+        end
+        let i = i + 1
+      end
+    end
+
+    if pick >= 0
+      let d_pick = d_band[$&pick]
+      let f_pick = f_band[$&pick]
+      echo "duty_pct = $&d_pick"
+      echo "target $&target MHz: band $&pick fine 256 at $&f_pick MHz"
+      let k = k + 1
+    else
+      * next band by interpolation, or by extrapolation from the two highest bands measured
+      let f_lo = f_band[$&b_lo]
+      if b_hi < 32
+        let f_hi = f_band[$&b_hi]
+        let next = b_lo + floor((target - f_lo)*(b_hi - b_lo)/(f_hi - f_lo) + 0.5)
+        if next < b_lo + 1
+          let next = b_lo + 1
+        end
+        if next > b_hi - 1
+          let next = b_hi - 1
+        end
+      else
+        let slope = 0.1*f_lo
+        let i = b_lo - 1
+        while i >= 0
+          let f_i = f_band[$&i]
+          if f_i > 0
+            let slope = (f_lo - f_i)/(b_lo - i)
+            break
+          end
+          let i = i - 1
+        end
+        let next = b_lo + floor((target - f_lo)/slope + 0.5)
+        if next < b_lo + 1
+          let next = b_lo + 1
+        end
+        if next > 31
+          let next = 31
+        end
+      end
+      let b = next
+      let need = 1
+    end
   end
-  reset
-  tran 10p $stop
-  let half = v(vdd)[0] / 2
-  meas tran period_start when v(clk_out)=$&half rise=1 from=24n
-  meas tran period_end when v(clk_out)=$&half rise=2 from=24n
-  meas tran high_end when v(clk_out)=$&half fall=1 from=period_start
-  let duty_pct = 100 * (high_end - period_start) / (period_end - period_start)
-  echo "band $band"
-  print duty_pct
-  destroy all
+
+  * Eleven visits are enough for a monotonic band; the cap keeps a broken one from running on.
+  if k < 5 & visits >= 16
+    let failed = 1
+    break
+  end
+end
+
+if failed = 1
+  echo "code search stopped after $&visits visits without a code for $&target MHz"
+  echo "duty_pct = 0"
 end
 .endc
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Closed-loop bench of the Prilok PLL: transistor loop, R8 time-step slice and behavioural loop."""
+"""Closed-loop bench of the Prilok PLL: settling run, transistor run and the model's comparison."""
 
 import argparse
 import math
@@ -15,26 +15,47 @@ ROOT = Path(__file__).resolve().parent.parent
 LOOP = ROOT / "benches" / "loop"
 BUILD = ROOT / "build"
 LOGIC = BUILD / "loop" / "loop_logic.vvp"
+SETTLE = BUILD / "loop" / "loop_settle.vvp"
 MEASURE = BUILD / "bin" / "loop_measure"
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
-    "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+MODEL = BUILD / "bin" / "prilok_model"
 
 REF_PERIOD = 10e-9
+REF_DELAY = 2e-9
 TARGET = 800e6
+TARGET_PERIOD = 1 / TARGET
 RATIO = 8
 RATIO_CODE = 2
-TRACK_CYCLES = 100
-TARGET_ERROR = 150e-12
-BASE_DELAY = 2e-9
-TARGET_PERIOD = 1 / TARGET
-LIMIT_CYCLES = 450
 KP_TIME = 0.4e-12
-KI_HZ = 640.0
+KI_HZ = 80.0 * RATIO
 FRAC_BITS = 12
+STEPS = 50
 
-# Logic timing, in reference cycles
-RESET_CYCLES = 2
-CLOSE_CYCLE = 14
+# Register sequence, in reference cycles. The wrapper writes from two cycles
+# after reset and closes once the seven writes are in.
+RESET_CYCLES = 1
+CLOSE_CYCLE = 10
+
+# Settling run
+SETTLE_TRACK_CYCLES = 100
+SETTLE_GUARD_CYCLES = 1500
+SETTLE_STEP = 25e-12
+
+# Transistor run: the first error is measured at the fb edge after the
+# reference step, which lands two cycles after the close.
+STEP_ERROR = 150e-12
+FIRST_CYCLE = CLOSE_CYCLE + 2
+HOLD_MIN = 6
+HOLD_MAX = 18
+TRANSISTOR_TRACK_CYCLES = 30
+CORRECTION_CYCLES = 10
+
+# Whole transistor loop through the gears, outside CI
+WHOLE_GUARD_CYCLES = 700
+
+# The settling run judges lock by loop_measure's rule (every edge of the last
+# 100 tracking cycles within 100 ps and eight DCO cycles a reference cycle),
+# because the logic does not assert its own lock output yet.
+SETTLE_LOCK_RULE = "measure"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -44,24 +65,31 @@ class BenchError(Exception):
 
 
 class Runner:
-    """Runs ngspice in the run folder and keeps the children's CPU time."""
+    """Runs ngspice and the tools in the run folder and keeps their CPU time by part."""
 
     def __init__(self, run_dir):
         self.run_dir = Path(run_dir).resolve()
         self.run_dir.mkdir(parents=True, exist_ok=True)
         self.cpu = {}
 
+    def command(self, arguments, label, log_name=None):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        if log_name:
+            with open(self.run_dir / log_name, "w") as handle:
+                result = subprocess.run(arguments, cwd=self.run_dir, stdout=handle,
+                                        stderr=subprocess.STDOUT, text=True)
+        else:
+            result = subprocess.run(arguments, cwd=self.run_dir, capture_output=True, text=True)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        self.cpu[label] = self.cpu.get(label, 0.0) + seconds
+        return result
+
     def ngspice(self, deck_name, text, label):
         deck = self.run_dir / deck_name
         deck.write_text(text)
         log = self.run_dir / (deck.stem + ".log")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.run_dir,
-                                    stdout=handle, stderr=subprocess.STDOUT)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        self.cpu[label] = self.cpu.get(label, 0.0) + seconds
+        result = self.command(["ngspice", "-b", deck.name], label, log.name)
         output = log.read_text(errors="replace")
         check_log(output, log, result.returncode)
         return output
@@ -103,16 +131,45 @@ def code_nodes(band, fine):
     return bits
 
 
-# Oscillator: bias, DAC and ring with their next stages, codes from kit buffers
+def corner_inputs():
+    try:
+        run_dir = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ.get("SIGNOFF_CORNER", "?")
+    except KeyError as error:
+        raise BenchError(f"{error.args[0]} is not set: run this bench through signoff")
+    return run_dir, header, netlist, vdd, corner
 
-def dco_deck(header, netlist, vdd, codes, steps):
-    """One deck, one transient per code, each printing the mean period of the last 16 cycles."""
-    period_guess = 1.0 / TARGET
+
+def copy_program(source, run_dir):
+    if not source.exists():
+        raise BenchError(f"{source} is missing: build it with make")
+    target = Path(run_dir) / source.name
+    if target.exists() or target.is_symlink():
+        target.unlink()
+    shutil.copy(source, target)
+
+
+def print_group(comment, values):
+    print(f"# {comment}")
+    for name, value in values.items():
+        if isinstance(value, float):
+            print(f"{name} = {value:.6g}")
+        else:
+            print(f"{name} = {value}")
+    sys.stdout.flush()
+
+
+# Oscillator and divider: bias, DAC, ring, divider and output buffer, codes from kit buffers
+
+def dco_deck(header, netlist, vdd, codes, steps, lowest):
+    """One transient per code, each printing the mean period of 16 cycles and the divider's restart."""
     lines = [
-        "* Prilok oscillator at a few codes, with the loop's loads",
+        "* Prilok oscillator and divider at a few codes, with the loop's loads",
         f".include {header}",
         f".include {netlist}",
-        f".include {STDCELLS}",
         "",
         f"vana vdda 0 {vdd}",
         f"vdig vddd 0 {vdd}",
@@ -121,6 +178,13 @@ def dco_deck(header, netlist, vdd, codes, steps):
         "xen en pd vddd 0 sg13g2_inv_1",
         "vbypass bypass_in 0 0",
         "xbypass filter_bypass bypass_in vddd 0 sg13g2_buf_1",
+        f"vsel1 sel1_in 0 {vdd}",
+        "xsel1 div_sel1 sel1_in vddd 0 sg13g2_buf_1",
+        "vsel0 sel0_in 0 0",
+        "xsel0 div_sel0 sel0_in vddd 0 sg13g2_buf_1",
+        "* divider held for 12 ns, then released",
+        f"vdivrst divrst_in 0 pwl(0 {vdd} 12n {vdd} 12.05n 0)",
+        "xdivrst div_rst divrst_in vddd 0 sg13g2_buf_1",
     ]
     for name in [f"band{i}" for i in range(4, -1, -1)] + [f"fine{i}" for i in range(8, -1, -1)]:
         lines.append(f"v{name} {name}_in 0 0")
@@ -133,9 +197,8 @@ def dco_deck(header, netlist, vdd, codes, steps):
         "xring vdda 0 idco en ph0 ph1 ph2 pll_ring",
         "xdiv vdda 0 ph1 div_sel1 div_sel0 div_rst fb_clk pll_div",
         "xoutbuf vdda 0 ph0 out pll_outbuf",
-        "vsel1 div_sel1 0 {vdd}".replace("{vdd}", str(vdd)),
-        "vsel0 div_sel0 0 0",
-        "vdivrst div_rst 0 0",
+        "xdetector vdda 0 ref_clk fb_clk early early_b pll_bbpd",
+        "vrefclk ref_clk 0 0",
         "* wire loads as in the analog top",
         "cw_ibias ibias 0 10f",
         "cw_idco idco 0 15f",
@@ -150,45 +213,55 @@ def dco_deck(header, netlist, vdd, codes, steps):
         "",
         ".control",
     ]
-    # 16 periods after 10 ns of settling, down to 400 MHz
-    tstop = 10e-9 + 24 / 400e6
-    tstep = period_guess / steps
+    # 16 periods after 10 ns of settling, at the lowest frequency expected
+    tstop = 10e-9 + 22 / lowest
+    tstep = TARGET_PERIOD / steps
+    half = vdd / 2
     for index, (band, fine) in enumerate(codes):
         for node, bit in code_nodes(band, fine).items():
             lines.append(f"alter v{node} dc = {vdd * bit}")
         lines += [
             f"tran {tstep:.4g} {tstop:.4g} 0 {tstep:.4g}",
-            f"meas tran first when v(out)={vdd / 2} rise=4 td=10n",
-            f"meas tran last when v(out)={vdd / 2} rise=20 td=10n",
+            f"meas tran first when v(out)={half} rise=4 td=10n",
+            f"meas tran last when v(out)={half} rise=20 td=10n",
+            f"meas tran release when v(div_rst)={half} fall=1",
+            f"meas tran ph1_first when v(ph1)={half} rise=1 td=$&release",
+            f"meas tran fb_first when v(fb_clk)={half} rise=1 td=$&release",
+            f"meas tran fb_third when v(fb_clk)={half} rise=3 td=$&release",
             f"let period_{index} = (last - first) / 16",
+            f"let from_{index} = fb_third - period_{index}",
+            f"meas tran ph1_before when v(ph1)={half} rise=1 td=$&from_{index}",
+            f"let restart_{index} = fb_first - ph1_first",
+            f"let delay_{index} = fb_third - ph1_before",
+            f"let first_{index} = ph1_first - release",
             f"let idco_{index} = v(idco)[length(idco) - 1]",
-            f"let ibias_{index} = v(ibias)[length(ibias) - 1]",
-            f"echo dco_code_{index} = {band * 512 + fine}",
-            f"print period_{index} idco_{index} ibias_{index}",
+            f"print period_{index} restart_{index} delay_{index} first_{index} idco_{index}",
             "destroy all",
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def measure_dco(runner, header, netlist, vdd, codes, steps, tag):
-    text = runner.ngspice(f"dco_{tag}.sp", dco_deck(header, netlist, vdd, codes, steps), "blocks")
+def measure_dco(runner, header, netlist, vdd, codes, tag, lowest):
+    text = runner.ngspice(f"dco_{tag}.sp", dco_deck(header, netlist, vdd, codes, STEPS, lowest),
+                          "blocks")
     values = figures(text)
     results = []
     for index, code in enumerate(codes):
-        period, idco, ibias = need(values, [f"period_{index}", f"idco_{index}", f"ibias_{index}"],
-                                   f"dco_{tag}")
+        period, restart, delay, first, idco = need(
+            values, [f"period_{index}", f"restart_{index}", f"delay_{index}", f"first_{index}",
+                     f"idco_{index}"], f"dco_{tag}")
         if not period > 0:
             raise BenchError(f"dco_{tag}: no oscillation at band {code[0]} fine {code[1]}")
-        results.append({"band": code[0], "fine": code[1], "freq": 1.0 / period,
-                        "idco": idco, "ibias": ibias})
+        results.append({"band": code[0], "fine": code[1], "freq": 1.0 / period, "period": period,
+                        "restart": restart, "delay": delay, "first": first, "idco": idco})
     return results
 
 
-def find_codes(runner, header, netlist, vdd, steps):
-    """Band and fine code for 800 MHz, and the fine step there, from three short sets."""
+def find_codes(runner, header, netlist, vdd):
+    """Band and fine code for 800 MHz, the DCO near it and the divider, from three short sets."""
     coarse = measure_dco(runner, header, netlist, vdd, [(8, 256), (16, 256), (24, 256)],
-                         steps, "bands")
+                         "bands", 400e6)
     points = [(point["band"], point["freq"]) for point in coarse]
     band = None
     for (band_low, freq_low), (band_high, freq_high) in zip(points, points[1:]):
@@ -201,7 +274,7 @@ def find_codes(runner, header, netlist, vdd, steps):
         band = points[0][0] + (TARGET - points[0][1]) / slope
     band = min(31, max(0, round(band)))
 
-    span = measure_dco(runner, header, netlist, vdd, [(band, 128), (band, 384)], steps, "fine")
+    span = measure_dco(runner, header, netlist, vdd, [(band, 128), (band, 384)], "fine", 500e6)
     slope = (span[1]["freq"] - span[0]["freq"]) / 256.0
     if slope <= 0:
         raise BenchError(f"the oscillator does not speed up with the fine code at band {band}")
@@ -211,16 +284,20 @@ def find_codes(runner, header, netlist, vdd, steps):
     centre = round(centre)
 
     local = measure_dco(runner, header, netlist, vdd, [(band, centre - 16), (band, centre + 16)],
-                        steps, "step")
+                        "step", 700e6)
     step = (local[1]["freq"] - local[0]["freq"]) / 32.0
     if step <= 0:
         raise BenchError("the fine step at the 800 MHz code is not positive")
     fine = centre - 16 + (TARGET - local[0]["freq"]) / step
     if not 0 <= fine < 511:
         raise BenchError(f"the 800 MHz fine code {fine:.2f} is outside the DAC")
-    nearest = local[0] if abs(fine - local[0]["fine"]) < abs(fine - local[1]["fine"]) else local[1]
-    return {"band": band, "fine": fine, "step": step, "coarse": coarse, "span": span,
-            "local": local, "idco": nearest["idco"], "ibias": nearest["ibias"]}
+
+    # Divider: the restart and delay seen at the code nearer 800 MHz
+    nearest = min(local, key=lambda point: abs(point["freq"] - TARGET))
+    curve = sorted({point["fine"]: point["freq"] for point in span + local}.items())
+    return {"band": band, "fine": fine, "step": step, "coarse": coarse, "curve": curve,
+            "restart": nearest["restart"], "delay": nearest["delay"], "first": nearest["first"],
+            "divider_period": nearest["period"], "idco": nearest["idco"]}
 
 
 def gains(step):
@@ -231,28 +308,159 @@ def gains(step):
     return round(kp * (1 << FRAC_BITS)), max(1, round(ki * (1 << FRAC_BITS)))
 
 
-def preset_words(band, fine, gear, kp, ki, close_cycle, track_cycles):
+def preset_words(dco, gear, kp, ki, track_cycles, hold=False, gear_from=0, gear_until=0,
+                 gear_end=3):
+    fine = dco["fine"]
     whole = int(math.floor(fine))
     frac = int(round((fine - whole) * (1 << FRAC_BITS)))
     if frac == 1 << FRAC_BITS:
         whole, frac = whole + 1, 0
-    words = [RATIO_CODE, band, whole, frac, gear, kp, ki, RESET_CYCLES, close_cycle, track_cycles]
+    words = [RATIO_CODE, dco["band"], whole, frac, gear, kp, ki, RESET_CYCLES, CLOSE_CYCLE,
+             track_cycles, int(hold), gear_from, gear_until, gear_end]
     return "".join(f"{word:04x}\n" for word in words)
 
 
-# Transistor loop
+def write_tables(run_dir, dco):
+    """The DCO points and the divider in the model's table format, for the record."""
+    lines = ["# Prilok DCO near 800 MHz, written by pll_loop", "band fine period_s"]
+    for fine, freq in dco["curve"]:
+        lines.append(f"{dco['band']} {fine} {1 / freq:.9e}")
+    (run_dir / "loop_dco.tsv").write_text("\n".join(lines) + "\n")
+    lines = ["# Prilok divider at the 800 MHz code, written by pll_loop", "name value",
+             f"delay_s {dco['delay']:.6e}", f"restart_latency_s {dco['restart']:.6e}"]
+    (run_dir / "loop_divider.tsv").write_text("\n".join(lines) + "\n")
 
-def loop_deck(header, netlist, vdd, ref_delay, idco, ibias, tstep, tstop, wave, stop_on_done,
-              stop_after_restart):
-    logic_out = ("band4 band3 band2 band1 band0 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 "
-                 "fine0 div_sel1 div_sel0 div_rst pd gear1 gear0 done").split()
-    driven = logic_out[:18]
+
+# Measurement
+
+def run_measure(runner, wave, vdd, track_cycles, label, extra=()):
+    if not MEASURE.exists():
+        raise BenchError(f"{MEASURE} is missing: build it with make")
+    result = runner.command([str(MEASURE), "--wave", str(wave), "--vdd", str(vdd),
+                             "--ratio", str(RATIO), "--track-cycles", str(track_cycles), *extra],
+                            label)
+    if result.returncode != 0:
+        raise BenchError(f"loop_measure failed on {wave}: " +
+                         (result.stderr.strip() or result.stdout.strip()))
+    values = figures(result.stdout)
+    need(values, ["first_phase_error_ps", "limit_cycle_pp_ps", "locked", "track_held"],
+         "loop_measure")
+    return values
+
+
+def gear_write_cycle(log_text):
+    match = re.search(r"loop_logic: gear \d+ written at ref edge (\d+)", log_text)
+    if not match:
+        raise BenchError("the wrapper never wrote the tracking gear")
+    return int(match.group(1))
+
+
+# Settling run: fitted DCO and divider around the logic
+
+def settle_deck(vdd, dco):
+    names = ("band4 band3 band2 band1 band0 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 "
+             "fine0 div_sel1 div_sel0 div_rst pd filter_bypass gear1 gear0 lock done").split()
+    fines = [fine for fine, _ in dco["curve"]]
+    freqs = [freq for _, freq in dco["curve"]]
+    # Straight on past the end points, so the code can wander anywhere in the DAC
+    low = freqs[0] - (freqs[1] - freqs[0]) / (fines[1] - fines[0]) * (fines[0] + 1)
+    high = freqs[-1] + (freqs[-1] - freqs[-2]) / (fines[-1] - fines[-2]) * (512 - fines[-1])
+    control = [-1] + fines + [512]
+    frequency = [low] + freqs + [high]
+    weights = " + ".join(f"{1 << bit}*v(f{bit})" for bit in range(9))
+    half = vdd / 2
+    lines = [
+        "* Prilok settling run: DCO and divider fitted to the corner, around the logic",
+        "",
+        "* logic, divider and detector",
+        "alogic [fb_d dco_d ref_d]",
+        "+ [" + " ".join(name + "_d" for name in names) + " divided_d early_d] logic_model",
+        f".model logic_model d_cosim simulation=\"ivlng\" sim_args=[\"{SETTLE.name}\"] delay=1p",
+        "adelay divided_d fb_d delay_model",
+        f".model delay_model d_buffer rise_delay={dco['delay']:.6e} fall_delay={dco['delay']:.6e}",
+        "+ input_load=1f",
+        "",
+        "* fine code on node ctl",
+        "abits [" + " ".join(f"fine{bit}_d" for bit in range(9)) + "]",
+        "+ [" + " ".join(f"f{bit}" for bit in range(9)) + "] code_bridge",
+        ".model code_bridge dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1f "
+        "t_rise=10p t_fall=10p",
+        f"bctl ctl 0 v={{{weights}}}",
+        "rctl ctl 0 1meg",
+        "",
+        "* oscillator, frequency against fine code at the preset band",
+        "adco ctl dco_d dco_model",
+        ".model dco_model d_osc cntl_array=[" + " ".join(f"{value:g}" for value in control) + "]",
+        "+ freq_array=[" + " ".join(f"{value:.9e}" for value in frequency) + "]",
+        "+ duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p",
+        "",
+        "* reference",
+        f"vref ref_src 0 pulse(0 1 {REF_DELAY:.6e} 1p 1p {REF_PERIOD / 2 - 1e-12:.6e} "
+        f"{REF_PERIOD:.6e})",
+        "aref [ref_src] [ref_d] ref_bridge",
+        ".model ref_bridge adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p",
+        "",
+        "* nodes for the wave file",
+        "aview [ref_d fb_d dco_d gear1_d gear0_d lock_d done_d div_rst_d]",
+        "+ [ref fb out gear1 gear0 lock done div_rst] view_bridge",
+        f".model view_bridge dac_bridge out_low=0 out_high={vdd} out_undef={half} input_load=1f",
+        "+ t_rise=20p t_fall=20p",
+        "",
+        ".options method=trap",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+        f"stop when v(done) > {half}",
+        f"tran {SETTLE_STEP:.4g} {(CLOSE_CYCLE + SETTLE_GUARD_CYCLES) * REF_PERIOD:.4g} 0 "
+        f"{SETTLE_STEP:.4g}",
+        "wrdata settle.wave ref fb out gear1 gear0 lock done div_rst",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def settling_run(runner, vdd, dco, kp, ki):
+    run_dir = runner.run_dir
+    copy_program(SETTLE, run_dir)
+    (run_dir / "loop_preset.hex").write_text(preset_words(dco, 0, kp, ki, SETTLE_TRACK_CYCLES))
+    # The first fb edge follows the DCO edge after the release that the divider measurement saw
+    edge = 1 + round((dco["restart"] - dco["delay"]) / dco["divider_period"])
+    if edge < 1:
+        raise BenchError(f"the divider's restart ({dco['restart'] * 1e12:.0f} ps) is shorter "
+                         f"than its delay ({dco['delay'] * 1e12:.0f} ps)")
+    (run_dir / "loop_divider.hex").write_text(f"{edge:08x}\n")
+    text = runner.ngspice("settle.sp", settle_deck(vdd, dco), "settle")
+    if "loop_settle: error" in text or "loop_logic: error" in text:
+        raise BenchError("the settling run's logic stopped on its preset files")
+    values = run_measure(runner, run_dir / "settle.wave", vdd, SETTLE_TRACK_CYCLES, "settle")
+    if SETTLE_LOCK_RULE == "measure":
+        locked = int(values["locked"] == 1 and values["track_held"] == 1)
+    else:
+        locked = int(values.get("lock_held", 0) == 1)
+    return {"locked": locked, "first_phase_error_ps": values["first_phase_error_ps"],
+            "track_start_ns": values["track_start_ns"],
+            "limit_cycle_pp_ps": values["limit_cycle_pp_ps"],
+            "phase_error_mean_ps": values["phase_error_mean_ps"],
+            "divider_first_edge": edge}
+
+
+# Transistor run: every analog block, started in lock, with the logic in d_cosim
+
+LOGIC_OUT = ("band4 band3 band2 band1 band0 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 "
+             "fine0 div_sel1 div_sel0 div_rst pd filter_bypass gear1 gear0 lock done").split()
+DRIVEN = LOGIC_OUT[:19]
+
+
+def loop_deck(header, netlist, vdd, tstep, tstop, control):
+    half = vdd / 2
     lines = [
         "* Prilok closed loop on transistors with the logic in d_cosim",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'spice' / 'prilok_analog.sp'}",
-        f".include {STDCELLS}",
         "",
         "* supplies, analog apart for its power",
         f"vana vdda 0 {vdd}",
@@ -260,19 +468,17 @@ def loop_deck(header, netlist, vdd, ref_delay, idco, ibias, tstep, tstop, wave, 
         "bianalog ianalog 0 v=i(vana)",
         "",
         "* 100 MHz reference through 50 ohm",
-        f"vref ref_src 0 pulse(0 {vdd} {ref_delay:.6e} 300p 300p 4.7n 10n)",
+        f"vref ref_src 0 pulse(0 {vdd} {REF_DELAY:.6e} 300p 300p 4.7n 10n)",
         "rref ref_src ref_in 50",
         "",
         "xana vdda 0 ref_in band4 band3 band2 band1 band0",
         "+ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0",
         "+ div_sel1 div_sel0 div_rst pd en filter_bypass ref fb early early_b out prilok_analog",
-        "vbypass bypass_in 0 0",
-        "xbypass filter_bypass bypass_in vddd 0 sg13g2_buf_1",
         "cload out 0 100f",
         "",
         "* logic inputs, each loaded by a kit inverter as the logic's first gate",
         "ain [early fb ref] [early_d fb_d ref_d] in_bridge",
-        f".model in_bridge adc_bridge in_low={vdd / 2} in_high={vdd / 2} "
+        f".model in_bridge adc_bridge in_low={half} in_high={half} "
         "rise_delay=10p fall_delay=10p",
         "xload_early early_l early vddd 0 sg13g2_inv_1",
         "xload_fb fb_l fb vddd 0 sg13g2_inv_1",
@@ -280,26 +486,26 @@ def loop_deck(header, netlist, vdd, ref_delay, idco, ibias, tstep, tstop, wave, 
         "",
         "* logic",
         "alogic [early_d fb_d ref_d]",
-        "+ [" + " ".join(name + "_d" for name in logic_out) + "] logic_model",
+        "+ [" + " ".join(name + "_d" for name in LOGIC_OUT) + "] logic_model",
         f".model logic_model d_cosim simulation=\"ivlng\" sim_args=[\"{LOGIC.name}\"] delay=10p",
         "",
         "* logic outputs, through kit cells into the analog blocks",
-        "aout [" + " ".join(name + "_d" for name in driven) + "]",
-        "+ [" + " ".join(name + "_b" for name in driven) + "] out_bridge",
-        f".model out_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} "
+        "aout [" + " ".join(name + "_d" for name in DRIVEN) + "]",
+        "+ [" + " ".join(name + "_b" for name in DRIVEN) + "] out_bridge",
+        f".model out_bridge dac_bridge out_low=0 out_high={vdd} out_undef={half} "
         "input_load=1f t_rise=50p t_fall=50p",
     ]
-    for name in driven:
+    for name in DRIVEN:
         lines.append(f"xbuf_{name} {name} {name}_b vddd 0 sg13g2_buf_1")
     lines += [
         "xinv_en en pd_b vddd 0 sg13g2_inv_1",
         "",
-        "* gear bits and the run's end, for the wave file",
-        "aview [gear1_d gear0_d done_d] [gear1 gear0 done] view_bridge",
-        f".model view_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} "
+        "* gear, lock and the run's end, for the wave file",
+        "aview [gear1_d gear0_d lock_d done_d] [gear1 gear0 lock done] view_bridge",
+        f".model view_bridge dac_bridge out_low=0 out_high={vdd} out_undef={half} "
         "input_load=1f t_rise=20p t_fall=20p",
         "",
-        "* start-up presets",
+        "* ring started from one node, the rest from the operating point",
         f".ic v(xana.xring.n0)={vdd}",
         ".options method=trap klu",
         "",
@@ -308,269 +514,254 @@ def loop_deck(header, netlist, vdd, ref_delay, idco, ibias, tstep, tstop, wave, 
         "set wr_vecnames",
         "set numdgt=12",
     ]
-    if stop_on_done:
-        lines.append(f"stop when v(done) > {vdd / 2}")
-    lines += [
-        f"tran {tstep:.4g} {tstop:.4g} 0 {tstep:.4g}",
-    ]
-    if stop_after_restart:
-        lines += [
-            f"meas tran restart_fb when v(fb)={vdd / 2} rise=1",
-            "let restart_from = restart_fb - 5n",
-            f"meas tran restart_ref when v(ref)={vdd / 2} rise=1 td=$&restart_from",
-            "let restart_error = restart_fb - restart_ref",
-            "print restart_fb restart_ref restart_error",
-        ]
-    if wave:
-        lines.append(f"wrdata {wave} ref fb out gear1 gear0 ianalog")
+    lines += control
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def run_measure(runner, wave, vdd, extra=()):
-    if not MEASURE.exists():
-        raise BenchError(f"{MEASURE} is missing: build it with make")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run([str(MEASURE), "--wave", str(wave), "--vdd", str(vdd),
-                             "--ratio", str(RATIO), "--track-cycles", str(TRACK_CYCLES), *extra],
-                            cwd=runner.run_dir, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    runner.cpu["measure"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    if result.returncode != 0:
-        raise BenchError("loop_measure failed: " + (result.stderr.strip() or result.stdout.strip()))
-    values = figures(result.stdout)
-    need(values, ["first_phase_error_ps", "limit_cycle_pp_ps", "locked", "analog_power_mw"],
+def step_control(vdd, tstep, tstop, target, wave):
+    """Stops at the divider's first fb edge after its release, then steps the reference phase.
+
+    The run stops before the close, once div_rst is high and once it falls, so
+    the fb edge that follows is the release's whatever the divider did while
+    the loop was open. The reference moves later by the first error less the set error, so every
+    later fb edge meets its reference edge that much late. The source is
+    altered while both its old and its new pulse are high, which keeps
+    ref_in free of any extra edge."""
+    half = vdd / 2
+    close = REF_DELAY + CLOSE_CYCLE * REF_PERIOD
+    return [
+        f"stop when time > {close - 2e-9:.6e}",
+        f"tran {tstep:.4g} {tstop:.4g} 0 {tstep:.4g}",
+        "delete all",
+        f"stop when v(div_rst) > {half}",
+        "resume",
+        "delete all",
+        f"stop when v(div_rst) < {half}",
+        "resume",
+        "delete all",
+        f"stop when v(fb) > {half}",
+        "resume",
+        f"meas tran release when v(div_rst)={half} fall=1 td={close - 2e-9:.6e}",
+        f"meas tran fb_release when v(fb)={half} rise=1 td=$&release",
+        "let ref_from = fb_release - 5n",
+        f"meas tran ref_release when v(ref)={half} rise=1 td=$&ref_from",
+        f"let reference_shift = fb_release - ref_release - {target:.6e}",
+        f"let reference_delay = {REF_DELAY:.6e} + reference_shift",
+        "let alter_at = fb_release + 2.5n",
+        "print release fb_release ref_release reference_shift",
+        "delete all",
+        "stop when time > $&alter_at",
+        "resume",
+        f"alter @vref[pulse] = [ 0 {vdd} $&reference_delay 300p 300p 4.7n 10n ]",
+        "delete all",
+        f"stop when v(done) > {half}",
+        "resume",
+        f"wrdata {wave} ref fb out gear1 gear0 lock div_rst ianalog",
+    ]
+
+
+def transistor_run(runner, header, netlist, vdd, dco, kp, ki):
+    run_dir = runner.run_dir
+    copy_program(LOGIC, run_dir)
+    (run_dir / "loop_preset.hex").write_text(
+        preset_words(dco, 0, kp, ki, TRANSISTOR_TRACK_CYCLES, hold=True,
+                     gear_from=FIRST_CYCLE + HOLD_MIN, gear_until=FIRST_CYCLE + HOLD_MAX))
+    tstep = TARGET_PERIOD / STEPS
+    tstop = (FIRST_CYCLE + HOLD_MAX + TRANSISTOR_TRACK_CYCLES + 10) * REF_PERIOD
+    deck = loop_deck(header, netlist, vdd, tstep, tstop,
+                     step_control(vdd, tstep, tstop, STEP_ERROR, "loop.wave"))
+    text = runner.ngspice("loop.sp", deck, "transistor")
+    if "loop_logic: error" in text:
+        raise BenchError("the transistor run's logic stopped on its preset file")
+    (shift,) = need(figures(text), ["reference_shift"], "transistor run")
+    if not 0 < shift < 2.4e-9:
+        raise BenchError(f"the reference step of {shift * 1e12:.0f} ps falls outside the "
+                         "reference's high time")
+    gear_edge = gear_write_cycle(text)
+
+    # First error at the fb edge after the step, 4 ns past the divider's release
+    release = need(figures(text), ["fb_release"], "transistor run")[0]
+    values = run_measure(runner, run_dir / "loop.wave", vdd, TRANSISTOR_TRACK_CYCLES - 4,
+                         "transistor_measure",
+                         ["--from-ns", f"{(release + 4e-9) * 1e9:.4f}",
+                          "--curve", "transistor.curve",
+                          "--correction-cycles", str(CORRECTION_CYCLES)])
+    need(values, ["analog_power_mw", "first_edge_index", "correction_zero_cycle",
+                  "correction_right_sign", "correction_count_ok", "curve_cycles"],
          "loop_measure")
-    return result.stdout, values
+    hold_cycles = gear_edge - int(values["first_edge_index"])
+    locked = int(values["correction_right_sign"] == 1 and values["correction_count_ok"] == 1
+                 and values["locked"] == 1 and values["track_held"] == 1)
+    return {"locked": locked, "first_phase_error_ps": values["first_phase_error_ps"],
+            "limit_cycle_pp_ps": values["limit_cycle_pp_ps"],
+            "analog_power_mw": values["analog_power_mw"],
+            "phase_error_mean_ps": values["phase_error_mean_ps"],
+            "correction_zero_cycle": values["correction_zero_cycle"],
+            "hold_cycles": hold_cycles, "curve_cycles": int(values["curve_cycles"]),
+            "reference_shift_ps": shift * 1e12}
 
 
-def link_logic(run_dir):
-    if not LOGIC.exists():
-        raise BenchError(f"{LOGIC} is missing: build it with make")
-    target = Path(run_dir) / LOGIC.name
-    if target.exists() or target.is_symlink():
-        target.unlink()
-    shutil.copy(LOGIC, target)
+def comparison(runner, inputs, dco, kp, ki, transistor):
+    run_dir = runner.run_dir
+    if not MODEL.exists():
+        raise BenchError(f"{MODEL} is missing, so step_error_pct has no value")
+
+    # Corner tables for the model, by the block bench's own writer
+    sys.path.insert(0, str(ROOT / "benches"))
+    import pll_blocks
+    writer = getattr(pll_blocks, "write_step_tables", None)
+    if writer is None:
+        raise BenchError("pll_blocks has no write_step_tables, so the model has no tables and "
+                         "step_error_pct has no value")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    writer(*inputs)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    runner.cpu["tables"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    start = ["# Transistor run's start, written by pll_loop", "name value",
+             f"band {dco['band']}", f"fine {dco['fine']:.6f}", f"kp {kp}", f"ki {ki}",
+             "gear_start 0", f"hold_cycles {transistor['hold_cycles']}", "gear_end 3",
+             f"cycles {transistor['curve_cycles']}",
+             f"first_error_s {transistor['first_phase_error_ps'] * 1e-12:.6e}", f"ratio {RATIO}"]
+    (run_dir / "step_start.tsv").write_text("\n".join(start) + "\n")
+    result = runner.command([str(MODEL), "step", "--tables", str(run_dir), "--start",
+                             "step_start.tsv", "--out", "model.curve"], "comparison")
+    if result.returncode != 0:
+        raise BenchError("prilok_model step failed: " + result.stderr.strip())
+    result = runner.command([str(MODEL), "compare", "--transistor", "transistor.curve",
+                             "--model", "model.curve"], "comparison")
+    if result.returncode != 0:
+        raise BenchError("prilok_model compare failed: " + result.stderr.strip())
+    (error,) = need(figures(result.stdout), ["step_error_pct"], "prilok_model compare")
+    return error
 
 
-def corner_inputs():
-    try:
-        run_dir = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ.get("SIGNOFF_CORNER", "?")
-    except KeyError as error:
-        raise BenchError(f"{error.args[0]} is not set: run this bench through signoff")
-    return run_dir, header, netlist, vdd, corner
+def two_run_split():
+    run_dir, header, netlist, vdd, corner = corner_inputs()
+    runner = Runner(run_dir)
 
+    dco = find_codes(runner, header, netlist, vdd)
+    kp, ki = gains(dco["step"])
+    write_tables(runner.run_dir, dco)
+    print_group(f"blocks at corner {corner}: 800 MHz code, fine step, divider (transistors)", {
+        "dco_band": dco["band"], "dco_fine": dco["fine"],
+        "dco_fine_step_khz": dco["step"] / 1e3, "kp_track": kp, "ki_track": ki,
+        "divider_restart_ps": dco["restart"] * 1e12, "divider_delay_ps": dco["delay"] * 1e12})
 
-def print_figures(values):
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    settle = settling_run(runner, vdd, dco, kp, ki)
+    transistor = transistor_run(runner, header, netlist, vdd, dco, kp, ki)
+
+    print_group("settling run: fitted DCO and divider around the logic, from the divider's "
+                "restart through the gears", {
+                    "settle_locked": settle["locked"],
+                    "settle_first_phase_error_ps": settle["first_phase_error_ps"],
+                    "settle_track_start_ns": settle["track_start_ns"],
+                    "settle_limit_cycle_pp_ps": settle["limit_cycle_pp_ps"]})
+    print_group("transistor run: every analog block, in lock, reference step, 64x gear held, "
+                "then the tracking gear", {
+                    "transistor_locked": transistor["locked"],
+                    "correction_zero_cycle": transistor["correction_zero_cycle"],
+                    "hold_cycles": transistor["hold_cycles"],
+                    "phase_error_mean_ps": transistor["phase_error_mean_ps"]})
+    print("# settling run and transistor run together")
+    print(f"locked = {int(settle['locked'] and transistor['locked'])}")
+    print("# transistor run")
+    print(f"limit_cycle_pp_ps = {transistor['limit_cycle_pp_ps']:.6g}")
+    print("# transistor run")
+    print(f"analog_power_mw = {transistor['analog_power_mw']:.6g}")
+    print("# transistor run, first fb edge after the reference step")
+    print(f"first_phase_error_ps = {transistor['first_phase_error_ps']:.6g}")
     sys.stdout.flush()
 
+    failure = None
+    try:
+        step_error = comparison(runner, (run_dir, header, netlist, vdd, corner), dco, kp, ki,
+                                transistor)
+        print("# model against the transistor run, same start and gear schedule")
+        print(f"step_error_pct = {step_error:.6g}")
+    except BenchError as error:
+        print("# step_error_pct not measured, see the error below")
+        failure = error
 
-def tune_delay(restart_error, target):
-    """Reference delay that gives the wanted error at the first fb edge after the close.
-
-    A later reference lowers the error, a little less than one for one because
-    the code writes before the close move with it, until the divider's release
-    crosses a DCO edge and the error jumps by a DCO period. The reachable
-    errors span one DCO period above the divider's restart latency, so when
-    neither +target nor -target lies among them we keep the error seen that
-    comes nearest to either. The first error, at the base delay, is the divider's natural restart."""
-    points = [(BASE_DELAY, restart_error(BASE_DELAY))]
-    for aim in (target, -target):
-        for _ in range(3):
-            (delay, error), slope = points[-1], -1.0
-            if len(points) >= 2:
-                slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
-                if not -1.5 < slope < -0.3:
-                    slope = -1.0
-            delay += (aim - error) / slope
-            points.append((delay, restart_error(delay)))
-            if abs(points[-1][1] - aim) < 10e-12:
-                return points[-1][0], [error for _, error in points]
-            # A miss by a large part of a DCO period means a jump, so this aim is out of reach
-            if abs(points[-1][1] - aim) > TARGET_PERIOD / 3:
-                break
-    best = min(points, key=lambda point: abs(abs(point[1]) - target))
-    print(f"# {target * 1e12:.0f} ps is out of the divider's reach; the restart errors were "
-          + ", ".join(f"{error * 1e12:.1f}" for _, error in points) + " ps")
-    return best[0], [error for _, error in points]
+    print_group(f"CPU seconds at corner {corner}", {
+        "blocks_cpu_s": runner.cpu.get("blocks", 0.0),
+        "settle_cpu_s": runner.cpu.get("settle", 0.0),
+        "transistor_cpu_s": runner.cpu.get("transistor", 0.0)
+        + runner.cpu.get("transistor_measure", 0.0),
+        "tables_cpu_s": runner.cpu.get("tables", 0.0),
+        "comparison_cpu_s": runner.cpu.get("comparison", 0.0)})
+    # Only step_error_pct is missing then, so its row fails and the others stand
+    if failure:
+        print(f"pll_loop: error: {failure}", file=sys.stderr)
 
 
-def tune_reference(runner, header, netlist, vdd, dco, tstep, target):
-    stop = (CLOSE_CYCLE + 4) * REF_PERIOD
-    attempt = [0]
+# Whole transistor loop through the gears, from the divider's own restart
 
-    def restart_error(delay):
-        deck = loop_deck(header, netlist, vdd, delay, dco["idco"], dco["ibias"], tstep,
-                         stop, None, False, True)
-        text = runner.ngspice(f"restart_{attempt[0]}.sp", deck, "restart")
-        attempt[0] += 1
-        return need(figures(text), ["restart_error"], f"restart_{attempt[0] - 1}")[0]
-
-    return tune_delay(restart_error, target)
-
-
-def transistor_loop(steps):
+def whole_loop():
     run_dir, header, netlist, vdd, corner = corner_inputs()
     runner = Runner(run_dir)
-    link_logic(run_dir)
-
-    # Oscillator at the corner
-    dco = find_codes(runner, header, netlist, vdd, steps)
+    dco = find_codes(runner, header, netlist, vdd)
     kp, ki = gains(dco["step"])
-    period = 1.0 / TARGET
-    tstep = period / steps
+    copy_program(LOGIC, run_dir)
+    (run_dir / "loop_preset.hex").write_text(preset_words(dco, 0, kp, ki, SETTLE_TRACK_CYCLES))
+    tstep = TARGET_PERIOD / STEPS
+    tstop = (CLOSE_CYCLE + WHOLE_GUARD_CYCLES) * REF_PERIOD
+    control = [
+        f"stop when v(done) > {vdd / 2}",
+        f"tran {tstep:.4g} {tstop:.4g} 0 {tstep:.4g}",
+        "wrdata loop.wave ref fb out gear1 gear0 lock ianalog",
+    ]
+    runner.ngspice("whole.sp", loop_deck(header, netlist, vdd, tstep, tstop, control), "loop")
+    values = run_measure(runner, run_dir / "loop.wave", vdd, SETTLE_TRACK_CYCLES, "measure")
+    print_group(f"whole transistor loop at corner {corner}, {STEPS} steps a DCO cycle", {
+        "locked": int(values["locked"] == 1 and values["track_held"] == 1),
+        "first_phase_error_ps": values["first_phase_error_ps"],
+        "track_start_ns": values["track_start_ns"],
+        "limit_cycle_pp_ps": values["limit_cycle_pp_ps"],
+        "phase_error_mean_ps": values["phase_error_mean_ps"],
+        "analog_power_mw": values["analog_power_mw"],
+        "dco_band": dco["band"], "dco_fine": dco["fine"], "kp_track": kp, "ki_track": ki,
+        "blocks_cpu_s": runner.cpu.get("blocks", 0.0), "loop_cpu_s": runner.cpu.get("loop", 0.0)})
 
-    (run_dir / "loop_preset.hex").write_text(
-        preset_words(dco["band"], dco["fine"], 0, kp, ki, CLOSE_CYCLE, TRACK_CYCLES))
-    delay = BASE_DELAY
 
-    # Whole loop from the 64x gear
-    limit = (CLOSE_CYCLE + LIMIT_CYCLES) * REF_PERIOD
-    deck = loop_deck(header, netlist, vdd, delay, dco["idco"], dco["ibias"], tstep, limit,
-                     "loop.wave", True, False)
-    runner.ngspice("loop.sp", deck, "loop")
-    _, measured = run_measure(runner, run_dir / "loop.wave", vdd)
-
-    results = dict(measured)
-    results["restart_phase_error_ps"] = measured["first_phase_error_ps"]
-    results["reference_delay_ps"] = delay * 1e12
-    results["dco_band"] = dco["band"]
-    results["dco_fine"] = dco["fine"]
-    results["dco_fine_step_khz"] = dco["step"] / 1e3
-    results["kp_track"] = kp
-    results["ki_track"] = ki
-    for point in dco["coarse"]:
-        results[f"dco_band{point['band']}_mhz"] = point["freq"] / 1e6
-    results["blocks_cpu_s"] = runner.cpu.get("blocks", 0.0)
-    results["restart_cpu_s"] = runner.cpu.get("restart", 0.0)
-    results["loop_cpu_s"] = runner.cpu.get("loop", 0.0)
-    print(f"# corner {corner}, transistor loop at {steps} steps a DCO cycle")
-    print_figures(results)
-
+# Finding R8: 100 ns in lock in the tracking gear at 50 and 200 steps a DCO cycle
 
 def slice_loop():
-    """Finding R8: 100 ns of the closed loop in the tracking gear at 50, 100 and 200 steps."""
     run_dir, header, netlist, vdd, corner = corner_inputs()
     runner = Runner(run_dir)
-    link_logic(run_dir)
-    dco = find_codes(runner, header, netlist, vdd, 50)
+    dco = find_codes(runner, header, netlist, vdd)
     kp, ki = gains(dco["step"])
-    (run_dir / "loop_preset.hex").write_text(
-        preset_words(dco["band"], dco["fine"], 3, kp, ki, CLOSE_CYCLE, 0))
-    period = 1.0 / TARGET
-    delay = BASE_DELAY
+    copy_program(LOGIC, run_dir)
+    # The slice closes in the tracking gear, and the reference step puts the
+    # fb edges on their reference edges, so 10 cycles of lock follow
+    (run_dir / "loop_preset.hex").write_text(preset_words(dco, 3, kp, ki, 14))
+    tstop = (CLOSE_CYCLE + 30) * REF_PERIOD
     results = {}
     slices = {}
-    # The slice closes on the divider's natural restart and runs 120 ns in the tracking gear
-    tstop = (CLOSE_CYCLE + 12) * REF_PERIOD
-    for steps in (50, 100, 200):
+    for steps in (50, 200):
         label = f"slice{steps}"
-        deck = loop_deck(header, netlist, vdd, delay, dco["idco"], dco["ibias"], period / steps,
-                         tstop, f"{label}.wave", False, False)
-        runner.ngspice(f"{label}.sp", deck, label)
-        if not MEASURE.exists():
-            raise BenchError(f"{MEASURE} is missing: build it with make")
-        result = subprocess.run([str(MEASURE), "--wave", f"{label}.wave", "--vdd", str(vdd),
-                                 "--ratio", str(RATIO), "--track-cycles", "10"],
-                                cwd=run_dir, capture_output=True, text=True)
-        if result.returncode != 0:
-            raise BenchError(f"loop_measure failed on {label}: " + result.stderr.strip())
-        (limit_cycle,) = need(figures(result.stdout), ["limit_cycle_pp_ps"], label)
-        slices[steps] = limit_cycle
-        results[f"slice_{steps}_limit_cycle_pp_ps"] = limit_cycle
+        tstep = TARGET_PERIOD / steps
+        text = runner.ngspice(f"{label}.sp", loop_deck(
+            header, netlist, vdd, tstep, tstop,
+            step_control(vdd, tstep, tstop, 0.0, f"{label}.wave")), label)
+        (release,) = need(figures(text), ["fb_release"], label)
+        values = run_measure(runner, run_dir / f"{label}.wave", vdd, 10, "measure",
+                             ["--from-ns", f"{(release + 4e-9) * 1e9:.4f}"])
+        slices[steps] = values["limit_cycle_pp_ps"]
+        results[f"slice_{steps}_limit_cycle_pp_ps"] = values["limit_cycle_pp_ps"]
+        results[f"slice_{steps}_first_phase_error_ps"] = values["first_phase_error_ps"]
+        results[f"slice_{steps}_window_ns"] = values["window_end_ns"] - values["window_start_ns"]
         results[f"slice_{steps}_cpu_s"] = runner.cpu[label]
-        if steps == 50:
-            (first,) = need(figures(result.stdout), ["first_phase_error_ps"], label)
-            results["restart_phase_error_ps"] = first
     results["slice_50_200_difference_ps"] = abs(slices[50] - slices[200])
     results["slice_50_200_agree"] = int(abs(slices[50] - slices[200]) <= 1.0)
-    print(f"# corner {corner}, 100 ns slices in the tracking gear")
-    print_figures(results)
-
-
-# Behavioural loop
-
-BEHAVIOURAL_DCO = {"base_mhz": 350.0, "band_mhz": 37.0, "fine_mhz": 0.1445}
-
-
-def behavioural_loop(run_dir, target):
-    runner = Runner(run_dir)
-    link_logic(run_dir)
-    vdd = 1.2
-    shutil.copy(LOOP / "loop_behavioural.sp", Path(run_dir) / "loop_behavioural.sp")
-
-    band = 11
-    step = BEHAVIOURAL_DCO["fine_mhz"] * 1e6
-    fine = (TARGET / 1e6 - BEHAVIOURAL_DCO["base_mhz"] - band * BEHAVIOURAL_DCO["band_mhz"]) / \
-        BEHAVIOURAL_DCO["fine_mhz"]
-    kp, ki = gains(step)
-    (Path(run_dir) / "loop_preset.hex").write_text(
-        preset_words(band, fine, 0, kp, ki, CLOSE_CYCLE, TRACK_CYCLES))
-
-    def params(ref_delay, tstop, stop_on_done, wave):
-        lines = [
-            f".param vdd={vdd} ref_mhz={REF_PERIOD ** -1 / 1e6:g} ref_delay={ref_delay:.6e}",
-            ".param dco_base_mhz={base_mhz} dco_band_mhz={band_mhz} dco_fine_mhz={fine_mhz}"
-            .format(**BEHAVIOURAL_DCO),
-            ".control",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "set numdgt=12",
-        ]
-        if stop_on_done:
-            lines.append(f"stop when v(done) > {vdd / 2}")
-        lines.append(f"tran 25p {tstop:.4g} 0 25p")
-        lines += [
-            f"meas tran restart_fb when v(fb)={vdd / 2} rise=1",
-            "let restart_from = restart_fb - 5n",
-            f"meas tran restart_ref when v(ref)={vdd / 2} rise=1 td=$&restart_from",
-            "let restart_error = restart_fb - restart_ref",
-            "print restart_error",
-        ]
-        if wave:
-            lines.append(f"wrdata {wave} ref fb out gear1 gear0 ianalog")
-        lines += [".endc", ""]
-        (Path(run_dir) / "loop_params.sp").write_text("\n".join(lines))
-
-    def restart_error(delay):
-        params(delay, (CLOSE_CYCLE + 4) * REF_PERIOD, False, None)
-        text = runner.ngspice("loop_behavioural.sp", (LOOP / "loop_behavioural.sp").read_text(),
-                              "restart")
-        return need(figures(text), ["restart_error"], "behavioural restart")[0]
-
-    delay, errors = tune_delay(restart_error, target)
-
-    params(delay, (CLOSE_CYCLE + LIMIT_CYCLES) * REF_PERIOD, True, "loop.wave")
-    runner.ngspice("loop_behavioural.sp", (LOOP / "loop_behavioural.sp").read_text(), "loop")
-    _, measured = run_measure(runner, runner.run_dir / "loop.wave", vdd)
-
-    # The behavioural deck has no analog supply to speak of
-    measured.pop("analog_power_mw", None)
-    results = dict(measured)
-    results["restart_phase_error_ps"] = measured["first_phase_error_ps"]
-    results["reference_delay_ps"] = delay * 1e12
-    results["kp_track"] = kp
-    results["ki_track"] = ki
-    results["loop_cpu_s"] = runner.cpu["loop"]
-    print("# behavioural oscillator, divider and detector around the logic")
-    print_figures(results)
+    print_group(f"corner {corner}, slices in lock in the tracking gear (transistors)", results)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--mode", choices=["model", "loop", "slice", "behavioural"],
+    parser.add_argument("--mode", choices=["model", "loop", "whole", "slice"],
                         default=os.environ.get("PRILOK_LOOP_MODE", "loop"))
-    parser.add_argument("--run-dir", default=str(BUILD / "loop" / "behavioural"),
-                        help="run folder of the behavioural loop")
-    parser.add_argument("--steps", type=int, default=50, help="time steps a DCO cycle")
-    parser.add_argument("--target-ps", type=float, default=TARGET_ERROR * 1e12,
-                        help="first phase error of the behavioural loop")
     arguments = parser.parse_args()
     try:
         if arguments.mode == "model":
@@ -578,11 +769,11 @@ def main():
             import pll_blocks
             pll_blocks.model_bench(*corner_inputs())
         elif arguments.mode == "loop":
-            transistor_loop(arguments.steps)
-        elif arguments.mode == "slice":
-            slice_loop()
+            two_run_split()
+        elif arguments.mode == "whole":
+            whole_loop()
         else:
-            behavioural_loop(arguments.run_dir, arguments.target_ps * 1e-12)
+            slice_loop()
     except (BenchError, OSError, subprocess.SubprocessError) as error:
         print(f"pll_loop: error: {error}", file=sys.stderr)
         return 1

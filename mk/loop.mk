@@ -1,28 +1,46 @@
-# Closed-loop benches: logic for d_cosim, behavioural loop, transistor loop and the R8 slice
+# Closed-loop benches: wrappers for d_cosim, the whole transistor loop and the R8 slice
 LOOP_BUILD := $(BUILD)/loop
-LOOP_RTL := rtl/prilok_pkg.sv $(filter-out rtl/prilok_pkg.sv,$(wildcard rtl/*.sv))
+LOOP_RTL := rtl/prilok_pkg.sv $(filter-out rtl/prilok_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 
-BUILD_TARGETS += $(LOOP_BUILD)/loop_logic.vvp
+BUILD_TARGETS += $(LOOP_BUILD)/loop_logic.vvp $(LOOP_BUILD)/loop_settle.vvp
 
-.PHONY: loop-behavioural loop-tt loop-slice
+.PHONY: loop-tt loop-corners loop-slice
 
 # Icarus warns that it ignores unique on case, which is expected here
 $(LOOP_BUILD)/loop_logic.vvp: benches/loop/loop_logic.sv $(LOOP_RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-loop-behavioural: $(LOOP_BUILD)/loop_logic.vvp $(BUILD)/bin/loop_measure
-	python3 benches/pll_loop.py --mode behavioural --run-dir $(LOOP_BUILD)/behavioural
+$(LOOP_BUILD)/loop_settle.vvp: benches/loop/loop_settle.sv benches/loop/loop_logic.sv $(LOOP_RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
 
 loop-tt: all
-	signoff sim $(CONFIG) pll_loop --corner tt
+	signoff sim $(CONFIG) pll_loop --corner tt --out $(LOOP_BUILD)/tt
 
-# The slice prints no signoff rows, so it runs outside signoff on the same header and cells
+# Runs outside signoff take the corner headers of build/kit and the cells joined in one file,
+# with the kit's standard cells that signoff's [spice] include would bring
 LOOP_CELLS := $(addprefix spice/,pll_bias.sp pll_dac.sp pll_ring.sp pll_refbuf.sp pll_bbpd.sp pll_div.sp pll_outbuf.sp)
+LOOP_STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+LOOP_VDD_tt := 1.2
+LOOP_VDD_slow := 1.14
+LOOP_VDD_fast := 1.26
+
+# loop_run MODE CORNER FOLDER
+define loop_run
+	@mkdir -p $(3)
+	{ cat $(LOOP_CELLS); echo ".include $(LOOP_STDCELLS)"; } > $(3)/cells.spice
+	set -o pipefail; SIGNOFF_DIR=$(CURDIR)/$(3) SIGNOFF_HEADER=$(CURDIR)/$(BUILD)/kit/$(2).spice \
+	SIGNOFF_NETLIST=$(CURDIR)/$(3)/cells.spice SIGNOFF_VDD=$(LOOP_VDD_$(2)) SIGNOFF_CORNER=$(2) \
+	SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/kit python3 benches/pll_loop.py --mode $(1) \
+	  | tee $(3)/figures.txt
+endef
+
+# The whole transistor loop through the gears at every corner, one after another
+loop-corners: all
+	$(call loop_run,whole,tt,$(LOOP_BUILD)/whole_tt)
+	$(call loop_run,whole,slow,$(LOOP_BUILD)/whole_slow)
+	$(call loop_run,whole,fast,$(LOOP_BUILD)/whole_fast)
 
 loop-slice: all
-	@mkdir -p $(LOOP_BUILD)/slice
-	cat $(LOOP_CELLS) > $(LOOP_BUILD)/slice/cells.spice
-	SIGNOFF_DIR=$(CURDIR)/$(LOOP_BUILD)/slice SIGNOFF_HEADER=$(CURDIR)/$(BUILD)/kit/slow.spice \
-	SIGNOFF_NETLIST=$(CURDIR)/$(LOOP_BUILD)/slice/cells.spice SIGNOFF_VDD=1.14 SIGNOFF_CORNER=slow \
-	SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/kit python3 benches/pll_loop.py --mode slice
+	$(call loop_run,slice,slow,$(LOOP_BUILD)/slice)

@@ -1,17 +1,14 @@
 // Loop logic of the Prilok clock, clocked by ref_clk.
-// The register block sets the mode. In hold and preset modes the DAC takes the
-// preset codes and the divider is held, and a close request in preset mode
-// loads the filter, releases the divider and closes the loop. In manual mode
-// the DAC takes the manual fine code with the divider running and the loop open.
+// The sequencer brings the DCO to its band and preset code and closes the loop,
+// and the filter then takes each detector decision at the next edge and
+// registers the dithered fine code at that same edge. Only the feedback counter
+// runs on fb_clk. The register port chooses normal, preset or manual operation.
 `timescale 1ns / 1ps
 
 module prilok_logic (
   input  logic        clk,
   input  logic        rst_n,
-  /* verilator lint_off UNUSEDSIGNAL */
-  // The feedback counter of the band search is not in this revision
   input  logic        fb_clk,
-  /* verilator lint_on UNUSEDSIGNAL */
   input  logic        early,
   input  logic [3:0]  reg_addr,
   input  logic [15:0] reg_wdata,
@@ -19,6 +16,7 @@ module prilok_logic (
   output logic [15:0] reg_rdata,
   output logic [4:0]  band,
   output logic [8:0]  fine,
+  output logic        filter_bypass,
   output logic [1:0]  div_sel,
   output logic        div_rst,
   output logic        pd,
@@ -31,9 +29,17 @@ module prilok_logic (
 
   logic        rst_sync_n;
 
+  // Registers
+  logic [1:0]  ratio;
+  logic [1:0]  mode;
   logic [1:0]  mode_next;
   logic        power_down_next;
+  logic        gear_hold;
+  logic        gain_override;
   logic        close;
+  logic        restart;
+  logic        ratio_write;
+  logic        gear_write;
   logic [4:0]  preset_band;
   logic [8:0]  preset_fine;
   logic [11:0] preset_frac;
@@ -42,23 +48,34 @@ module prilok_logic (
   logic [15:0] ki_track;
   logic [8:0]  manual_fine;
 
-  logic        early_sampled;
+  // Sequencer
+  logic [8:0]  fine_open;
   logic        closed;
-  logic        closed_next;
-  logic [1:0]  armed;
   logic        active;
+  logic        filter_load;
+  logic [20:0] filter_preset;
+  logic [1:0]  filter_gear;
+  logic        gear_set;
+  logic [15:0] kp_use;
+  logic [15:0] ki_use;
+  state_t      state;
+  logic        measuring;
+  logic [1:0]  restarts;
+  logic [9:0]  fine_step;
+  logic [3:0]  error_code;
+  logic [11:0] count_last;
 
+  // Filter and dither
+  logic [11:0] edges;
   logic [8:0]  integ_integer;
   logic [8:0]  level_integer;
   logic [7:0]  level_fraction;
   logic [1:0]  gear;
+  logic        shift;
+  logic        window_end;
+  logic [20:0] window_mean;
   logic [8:0]  dsm_code;
-
-  // Lock, loss of lock and calibration error are held low in this revision,
-  // which has no band search, calibration or lock detector.
-  assign lock    = 1'b0;
-  assign lol     = 1'b0;
-  assign cal_err = 1'b0;
+  logic [8:0]  fine_loop;
 
   prilok_reset_sync u_reset_sync (
     .clk        (clk),
@@ -67,108 +84,150 @@ module prilok_logic (
   );
 
   prilok_regs u_regs (
+    .clk              (clk),
+    .rst_n            (rst_sync_n),
+    .reg_addr         (reg_addr),
+    .reg_wdata        (reg_wdata),
+    .reg_we           (reg_we),
+    .reg_rdata        (reg_rdata),
+    .status_lock      (lock),
+    .status_lol       (lol),
+    .status_cal_err   (cal_err),
+    .status_gear      (gear),
+    .status_closed    (closed),
+    .status_bypass    (filter_bypass),
+    .status_state     (state),
+    .status_restarts  (restarts),
+    .status_band      (band),
+    .status_fine      (closed ? integ_integer : fine),
+    .status_fine_step (fine_step),
+    .status_error     (error_code),
+    .status_kp        (kp_use),
+    .status_ki        (ki_use),
+    .status_count     (count_last),
+    .measuring        (measuring),
+    .ratio            (ratio),
+    .mode             (mode),
+    .mode_next        (mode_next),
+    .power_down       (pd),
+    .power_down_next  (power_down_next),
+    .gear_hold        (gear_hold),
+    .gain_override    (gain_override),
+    .close            (close),
+    .restart          (restart),
+    .ratio_write      (ratio_write),
+    .gear_write       (gear_write),
+    .preset_band      (preset_band),
+    .preset_fine      (preset_fine),
+    .preset_frac      (preset_frac),
+    .preset_gear      (preset_gear),
+    .kp_track         (kp_track),
+    .ki_track         (ki_track),
+    .manual_fine      (manual_fine)
+  );
+
+  prilok_fb_counter u_counter (
+    .clk    (clk),
+    .rst_n  (rst_sync_n),
+    .fb_clk (fb_clk),
+    .edges  (edges)
+  );
+
+  prilok_sequencer u_sequencer (
     .clk             (clk),
     .rst_n           (rst_sync_n),
-    .reg_addr        (reg_addr),
-    .reg_wdata       (reg_wdata),
-    .reg_we          (reg_we),
-    .reg_rdata       (reg_rdata),
-    .status_lock     (lock),
-    .status_lol      (lol),
-    .status_cal_err  (cal_err),
-    .status_gear     (gear),
-    .status_closed   (closed),
-    .status_band     (band),
-    .status_fine     (integ_integer),
-    .ratio           (div_sel),
+    .ratio           (ratio),
+    .mode            (mode),
     .mode_next       (mode_next),
-    .power_down      (pd),
     .power_down_next (power_down_next),
+    .gear_hold       (gear_hold),
+    .gain_override   (gain_override),
     .close           (close),
+    .restart         (restart),
+    .ratio_write     (ratio_write),
+    .gear_write      (gear_write),
     .preset_band     (preset_band),
     .preset_fine     (preset_fine),
     .preset_frac     (preset_frac),
     .preset_gear     (preset_gear),
     .kp_track        (kp_track),
     .ki_track        (ki_track),
-    .manual_fine     (manual_fine)
+    .manual_fine     (manual_fine),
+    .early           (early),
+    .edges           (edges),
+    .integ_integer   (integ_integer),
+    .gear            (gear),
+    .shift           (shift),
+    .window_end      (window_end),
+    .window_mean     (window_mean),
+    .band            (band),
+    .fine_open       (fine_open),
+    .div_sel         (div_sel),
+    .div_rst         (div_rst),
+    .filter_bypass   (filter_bypass),
+    .closed          (closed),
+    .active          (active),
+    .filter_load     (filter_load),
+    .filter_preset   (filter_preset),
+    .filter_gear     (filter_gear),
+    .gear_set        (gear_set),
+    .kp_use          (kp_use),
+    .ki_use          (ki_use),
+    .lock            (lock),
+    .lol             (lol),
+    .cal_err         (cal_err),
+    .state           (state),
+    .measuring       (measuring),
+    .restarts        (restarts),
+    .fine_step       (fine_step),
+    .error_code      (error_code),
+    .count_last      (count_last)
   );
 
-  assign band = preset_band;
-
-  // The detector latch holds its decision for a whole cycle, so one flop
-  // samples it, and the fine code answers on the second edge after a decision.
-  always_ff @(posedge clk or negedge rst_sync_n) begin
-    if (!rst_sync_n)
-      early_sampled <= 1'b0;
-    else
-      early_sampled <= early;
-  end
-
-  // Loop state
-  always_comb begin
-    if (close)
-      closed_next = 1'b1;
-    else if (mode_next != ModePreset || power_down_next)
-      closed_next = 1'b0;
-    else
-      closed_next = closed;
-  end
-
-  // The first two samples after closing belong to decisions taken while the
-  // divider was held, so the filter waits for them to pass.
-  assign active = closed && armed[1] && !close;
-
-  always_ff @(posedge clk or negedge rst_sync_n) begin
-    if (!rst_sync_n) begin
-      closed  <= 1'b0;
-      armed   <= 2'b00;
-      div_rst <= 1'b1;
-    end else begin
-      closed  <= closed_next;
-      armed   <= close ? 2'b00 : {armed[0], 1'b1};
-      div_rst <= !closed_next && (mode_next != ModeManual);
-    end
-  end
-
+  // The filter takes early straight from the detector's SR latch, which holds
+  // the decision for the whole cycle, so fine answers at the next edge.
   prilok_loop_filter u_filter (
     .clk            (clk),
     .rst_n          (rst_sync_n),
-    .load           (close),
-    .preset_integ   ({preset_fine, preset_frac}),
-    .preset_gear    (preset_gear),
+    .load           (filter_load),
+    .preset_integ   (filter_preset),
+    .preset_gear    (filter_gear),
+    .gear_set       (gear_set),
+    .gear_value     (reg_wdata[1:0]),
+    .gear_hold      (gear_hold),
     .active         (active),
-    .early          (early_sampled),
-    .kp_track       (kp_track),
-    .ki_track       (ki_track),
+    .early          (early),
+    .kp_track       (kp_use),
+    .ki_track       (ki_use),
     .integ_integer  (integ_integer),
     .level_integer  (level_integer),
     .level_fraction (level_fraction),
-    .gear           (gear)
+    .gear           (gear),
+    .shift          (shift),
+    .window_end     (window_end),
+    .window_mean    (window_mean)
   );
 
   prilok_dsm u_dsm (
     .clk            (clk),
     .rst_n          (rst_sync_n),
-    .clear          (close),
-    .advance        (closed),
+    .clear          (filter_load),
+    .advance        (active),
     .level_integer  (level_integer),
     .level_fraction (level_fraction),
     .code           (dsm_code)
   );
 
-  // DAC fine code
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n)
-      fine <= 9'd256;
-    else if (close)
-      fine <= preset_fine;
-    else if (closed_next)
-      fine <= dsm_code;
-    else if (mode_next == ModeManual)
-      fine <= manual_fine;
-    else
-      fine <= preset_fine;
+      fine_loop <= 9'd256;
+    else if (filter_load)
+      fine_loop <= filter_preset[20:12];
+    else if (active)
+      fine_loop <= dsm_code;
   end
+
+  // DAC fine code
+  assign fine = closed ? fine_loop : fine_open;
 
 endmodule

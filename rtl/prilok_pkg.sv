@@ -1,13 +1,14 @@
-// Register addresses and modes
+// Shared constants of the loop logic
 `timescale 1ns / 1ps
 
 package prilok_pkg;
 
+  // Register addresses
   localparam logic [3:0] AddrCtrl       = 4'd0;
   localparam logic [3:0] AddrPresetBand = 4'd1;
   localparam logic [3:0] AddrPresetFine = 4'd2;
   localparam logic [3:0] AddrPresetFrac = 4'd3;
-  localparam logic [3:0] AddrPresetGear = 4'd4;
+  localparam logic [3:0] AddrGear       = 4'd4;
   localparam logic [3:0] AddrKpTrack    = 4'd5;
   localparam logic [3:0] AddrKiTrack    = 4'd6;
   localparam logic [3:0] AddrManualFine = 4'd7;
@@ -16,9 +17,70 @@ package prilok_pkg;
   localparam logic [3:0] AddrFine       = 4'd10;
   localparam logic [3:0] AddrFineStep   = 4'd11;
   localparam logic [3:0] AddrError      = 4'd12;
+  localparam logic [3:0] AddrKpUsed     = 4'd13;
+  localparam logic [3:0] AddrKiUsed     = 4'd14;
+  localparam logic [3:0] AddrCount      = 4'd15;
 
-  localparam logic [1:0] ModeHold   = 2'd0;
+  // Modes
+  localparam logic [1:0] ModeNormal = 2'd0;
   localparam logic [1:0] ModePreset = 2'd1;
   localparam logic [1:0] ModeManual = 2'd2;
+
+  // Divider codes
+  localparam logic [1:0] Ratio6 = 2'd0;
+  localparam logic [1:0] Ratio8 = 2'd2;
+
+  // Error codes
+  localparam logic [3:0] ErrorNone      = 4'd0;
+  localparam logic [3:0] ErrorBandEnd   = 4'd1;
+  localparam logic [3:0] ErrorExhausted = 4'd2;
+  localparam logic [3:0] ErrorStep      = 4'd3;
+
+  // Refused writes
+  localparam logic [3:0] RefusedRatio      = 4'd1;
+  localparam logic [3:0] RefusedMode       = 4'd2;
+  localparam logic [3:0] RefusedBand       = 4'd3;
+  localparam logic [3:0] RefusedRatioWrite = 4'd4;
+
+  // Sequencer states, as read in STATUS
+  typedef enum logic [3:0] {
+    StateOff          = 4'd0,
+    StatePowerUp      = 4'd1,
+    StateSearch       = 4'd2,
+    StateCalibrate    = 4'd3,
+    StateCompute      = 4'd4,
+    StateClose        = 4'd5,
+    StateAcquire      = 4'd6,
+    StateLocked       = 4'd7,
+    StateRatioChange  = 4'd8,
+    StateStopped      = 4'd9,
+    StatePreset       = 4'd10,
+    StatePresetClosed = 4'd11,
+    StateManual       = 4'd12
+  } state_t;
+
+  // Tracking gains from the fine step D: kp = KpTime x N / D and
+  // ki = KiTime x N / (10 D), in 2^-12 of a fine LSB.
+  localparam int KpTime = 1566;
+  localparam int KiTime = 313;
+
+  // Sequence lengths in reference cycles
+  localparam int PowerUpCycles = 32;
+  localparam int SettleCycles  = 4;
+  localparam int MaskCycles    = 256;
+  localparam int OneSidedLimit = 128;
+  localparam int AcquireLimit  = 2048;
+
+  // Integrator means of two lock windows may differ by this much (2^-12 LSB).
+  // A tracking loop with 6 ps rms detector jitter reaches 167 at 99.9%.
+  localparam int LockLimit = 256;
+
+  // No run of equal decisions in the lock windows may reach this length
+  localparam int LockRunLimit = 32;
+
+  // Fine-code guard and the acquisition code range
+  localparam int GuardCodes = 8;
+  localparam int CodeLow    = 128;
+  localparam int CodeHigh   = 384;
 
 endpackage

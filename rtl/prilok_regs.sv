@@ -14,14 +14,29 @@ module prilok_regs (
   input  logic        status_cal_err,
   input  logic [1:0]  status_gear,
   input  logic        status_closed,
+  input  logic        status_bypass,
+  input  logic [3:0]  status_state,
+  input  logic [1:0]  status_restarts,
   input  logic [4:0]  status_band,
   input  logic [8:0]  status_fine,
+  input  logic [9:0]  status_fine_step,
+  input  logic [3:0]  status_error,
+  input  logic [15:0] status_kp,
+  input  logic [15:0] status_ki,
+  input  logic [11:0] status_count,
+  input  logic        measuring,
 
   output logic [1:0]  ratio,
+  output logic [1:0]  mode,
   output logic [1:0]  mode_next,
   output logic        power_down,
   output logic        power_down_next,
+  output logic        gear_hold,
+  output logic        gain_override,
   output logic        close,
+  output logic        restart,
+  output logic        ratio_write,
+  output logic        gear_write,
   output logic [4:0]  preset_band,
   output logic [8:0]  preset_fine,
   output logic [11:0] preset_frac,
@@ -33,75 +48,107 @@ module prilok_regs (
 
   import prilok_pkg::*;
 
-  logic [1:0] mode;
-  logic       ratio_refused;
-  logic       ctrl_write;
+  logic       refused;
+  logic [3:0] refused_code;
+  logic [3:0] refusal;
+  logic       writable;
 
-  assign ctrl_write = reg_we && (reg_addr == AddrCtrl);
+  // Refusal of this write, if any
+  always_comb begin
+    refusal = 4'd0;
+    if (reg_we && reg_addr == AddrCtrl) begin
+      if (reg_wdata[1:0] == 2'd3)
+        refusal = RefusedRatio;
+      else if (reg_wdata[3:2] == 2'd3)
+        refusal = RefusedMode;
+      else if (measuring && mode == ModeNormal && reg_wdata[3:2] == ModeNormal
+               && reg_wdata[1:0] != ratio)
+        refusal = RefusedRatioWrite;
+    end else if (reg_we && reg_addr == AddrPresetBand && status_closed) begin
+      refusal = RefusedBand;
+    end
+  end
+
+  assign writable = reg_we && !reg_addr[3] && refusal == 4'd0;
 
   // Values taken at this edge
-  assign mode_next       = ctrl_write ? reg_wdata[3:2] : mode;
-  assign power_down_next = ctrl_write ? reg_wdata[5] : power_down;
+  assign mode_next       = (writable && reg_addr == AddrCtrl) ? reg_wdata[3:2] : mode;
+  assign power_down_next = (writable && reg_addr == AddrCtrl) ? reg_wdata[5] : power_down;
 
-  // A close request counts only when the same write selects preset mode
-  // and does not power down, so a stray bit 4 cannot start the loop.
-  assign close = ctrl_write && reg_wdata[4] && (reg_wdata[3:2] == ModePreset) && !reg_wdata[5];
+  // Strobes of an accepted write
+  assign close       = writable && reg_addr == AddrCtrl && reg_wdata[4]
+                       && reg_wdata[3:2] == ModePreset && !reg_wdata[5];
+  assign restart     = writable && reg_addr == AddrCtrl && reg_wdata[8];
+  assign ratio_write = writable && reg_addr == AddrCtrl && reg_wdata[1:0] != ratio;
+  assign gear_write  = writable && reg_addr == AddrGear;
 
-  // Writes
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      ratio         <= 2'd2;
-      ratio_refused <= 1'b0;
-      mode          <= ModeHold;
+      ratio         <= Ratio8;
+      mode          <= ModeNormal;
       power_down    <= 1'b0;
-      preset_band   <= 5'd16;
+      gear_hold     <= 1'b0;
+      gain_override <= 1'b0;
+      preset_band   <= 5'd0;
       preset_fine   <= 9'd256;
       preset_frac   <= 12'd0;
       preset_gear   <= 2'd0;
       kp_track      <= 16'd874;
       ki_track      <= 16'd17;
-      manual_fine   <= 9'd256;
-    end else if (reg_we) begin
-      case (reg_addr)
-        AddrCtrl: begin
-          if (reg_wdata[1:0] == 2'd3) begin
-            ratio_refused <= 1'b1;
-          end else begin
+      manual_fine   <= 9'd0;
+      refused       <= 1'b0;
+      refused_code  <= 4'd0;
+    end else begin
+      if (refusal != 4'd0) begin
+        refused      <= 1'b1;
+        refused_code <= refusal;
+      end else if (writable) begin
+        refused <= 1'b0;
+      end
+
+      if (writable) begin
+        case (reg_addr)
+          AddrCtrl: begin
             ratio         <= reg_wdata[1:0];
-            ratio_refused <= 1'b0;
+            mode          <= reg_wdata[3:2];
+            power_down    <= reg_wdata[5];
+            gear_hold     <= reg_wdata[6];
+            gain_override <= reg_wdata[7];
           end
-          mode       <= reg_wdata[3:2];
-          power_down <= reg_wdata[5];
-        end
-        AddrPresetBand: preset_band <= reg_wdata[4:0];
-        AddrPresetFine: preset_fine <= reg_wdata[8:0];
-        AddrPresetFrac: preset_frac <= reg_wdata[11:0];
-        AddrPresetGear: preset_gear <= reg_wdata[1:0];
-        AddrKpTrack:    kp_track    <= reg_wdata;
-        AddrKiTrack:    ki_track    <= reg_wdata;
-        AddrManualFine: manual_fine <= reg_wdata[8:0];
-        default: ;
-      endcase
+          AddrPresetBand: preset_band <= reg_wdata[4:0];
+          AddrPresetFine: preset_fine <= reg_wdata[8:0];
+          AddrPresetFrac: preset_frac <= reg_wdata[11:0];
+          AddrGear:       preset_gear <= reg_wdata[1:0];
+          AddrKpTrack:    kp_track    <= reg_wdata;
+          AddrKiTrack:    ki_track    <= reg_wdata;
+          AddrManualFine: manual_fine <= reg_wdata[8:0];
+          default: ;
+        endcase
+      end
     end
   end
 
   // Reads
   always_comb begin
     case (reg_addr)
-      AddrCtrl:       reg_rdata = {10'd0, power_down, 1'b0, mode, ratio};
+      AddrCtrl:       reg_rdata = {8'd0, gain_override, gear_hold, power_down, 1'b0, mode, ratio};
       AddrPresetBand: reg_rdata = {11'd0, preset_band};
       AddrPresetFine: reg_rdata = {7'd0, preset_fine};
       AddrPresetFrac: reg_rdata = {4'd0, preset_frac};
-      AddrPresetGear: reg_rdata = {14'd0, preset_gear};
+      AddrGear:       reg_rdata = {14'd0, preset_gear};
       AddrKpTrack:    reg_rdata = kp_track;
       AddrKiTrack:    reg_rdata = ki_track;
       AddrManualFine: reg_rdata = {7'd0, manual_fine};
-      AddrStatus:     reg_rdata = {9'd0, ratio_refused, status_closed, status_gear,
-                                   status_cal_err, status_lol, status_lock};
+      AddrStatus:     reg_rdata = {2'd0, status_restarts, status_state, status_bypass, refused,
+                                   status_closed, status_gear, status_cal_err, status_lol,
+                                   status_lock};
       AddrBand:       reg_rdata = {11'd0, status_band};
       AddrFine:       reg_rdata = {7'd0, status_fine};
-      AddrFineStep:   reg_rdata = 16'd0;
-      AddrError:      reg_rdata = 16'd0;
+      AddrFineStep:   reg_rdata = {6'd0, status_fine_step};
+      AddrError:      reg_rdata = {8'd0, refused_code, status_error};
+      AddrKpUsed:     reg_rdata = status_kp;
+      AddrKiUsed:     reg_rdata = status_ki;
+      AddrCount:      reg_rdata = {4'd0, status_count};
       default:        reg_rdata = 16'd0;
     endcase
   end

@@ -2,38 +2,27 @@
 
 .subckt pll_bbpd vdd vss ref_clk fb_clk early early_b
 
-* comparison threshold
-* We set vref at 0.71 of vdd, not mid-rail, so that the vref device keeps enough overdrive at the
-* slow corner for the latch to integrate and regenerate quickly. About 70 kohm, 17 uA at tt.
-xrtop vdd vref vss rppd w=0.5u l=40u b=0
-xrbot vref vss vss rppd w=0.5u l=97u b=0
-* split decoupling holds vref against supply steps and kickback
-xcup vdd vref cap_cmim w=8u l=8u
-xcdown vref vss cap_cmim w=8u l=8u
-
-* feedback clock buffer
-* Both clocks pass through two inverters of the same kind, so their delays track over the
-* corners. The feedback side is slower by the latch's own aperture (about 15 ps at tt), which is
-* set by the fanout of its first stage.
-xmfb_n1 fb_n fb_clk vss vss sg13_lv_nmos w=3u l=0.2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ fanout 2.7 by width sets the extra delay, 0.2u cuts the fixed length spread to 1%
-xmfb_p1 fb_n fb_clk vdd vdd sg13_lv_pmos w=6u l=0.2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ twice the nmos, mid-rail threshold
-xmfb_n2a fb_int fb_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ stiff against kickback from the input pair
-xmfb_n2b fb_int fb_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ second finger
-xmfb_p2a fb_int fb_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ fast sampled rising edge, so latch offsets cost little time
-xmfb_p2b fb_int fb_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ second finger
+* matched input chains
+xmrn1 ref_n ref_clk vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmrp1 ref_n ref_clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmrn2 ref_d ref_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmrp2 ref_d ref_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
+xmfn1 fb_n fb_clk vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfp1 fb_n fb_clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfn2 fb_d fb_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfp2 fb_d fb_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
 
 * latch clock buffer
-xmck_n1 ck_n ref_clk vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ fanout 1, fast edge for the tail
-xmck_p1a ck_n ref_clk vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ twice the nmos in two fingers
-xmck_p1b ck_n ref_clk vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ second finger
-xmck_n2 ck_int ck_n vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ releases the precharge
-xmck_p2a ck_int ck_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ drives the tail and precharge gates
-xmck_p2b ck_int ck_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ second finger
+xmck_n1 ck_n ref_clk vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
+xmck_p1 ck_n ref_clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmck_n2 ck_int ck_n vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmck_p2a ck_int ck_n vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.7u ps=24.7u
+xmck_p2b ck_int ck_n vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.7u ps=24.7u
 
 * StrongARM latch
 xmtail tail ck_int vss vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ wide tail for a short aperture
-xmin_fb diff_a fb_int tail vss sg13_lv_nmos w=6u l=0.2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ matched pair, 0.2u for the fixed length spread
-xmin_ref diff_b vref tail vss sg13_lv_nmos w=6u l=0.2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ matched pair
+xmin_fb diff_a fb_d tail vss sg13_lv_nmos w=6u l=0.2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ matched pair, 0.2u for the fixed length spread
+xmin_ref diff_b ref_d tail vss sg13_lv_nmos w=6u l=0.2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ matched pair
 xmln_a out_a out_b diff_a vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ regeneration against the output load
 xmln_b out_b out_a diff_b vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ regeneration against the output load
 xmlp_a out_a out_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ regeneration against the output load

@@ -3,17 +3,18 @@
 .subckt pll_outbuf vdd vss in clk_out
 
 * input coupling
-* About 150 fF and 52 kohm, a time constant of 8 ns. The gate then moves by about 0.12 V
-* in a half period at 300 MHz, and the duty settles to 0.1% about 35 ns after the ring starts.
-xcc in gate cap_cmim w=10u l=10u
-xrf stage1 gate vss rppd w=0.5u l=100u b=0
+* ph0 swings only between the ring's rails, about 0.3 to 0.9 V, and its centre moves with the
+* code and with mismatch. About 55 fF and 15 kohm (a time constant near 1 ns) centre it on the
+* first stage's trip point and follow a change of code within two cycles.
+xcc in gate cap_cmim w=6u l=6u
+xrf stage1 gate vss rppd w=0.5u l=30u b=0
 
 * self-biased first stage
 * The resistor holds the gate at the average of the stage's own output, so ph0 is sliced
 * near the middle of its swing whatever its DC level. Note that with the ring stopped the
 * gate sits at the trip point and the whole chain draws crossover current.
-xmn1 stage1 gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ fanout 3 into stage 2, load on ph0 close to the divider's
-xmp1 stage1 gate vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 2:1 for equal edges, duty error within 0.3% over corners
+xmn1 stage1 gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ fanout 3 into stage 2
+xmp1 stage1 gate vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 2:1 for equal edges
 
 * taper
 xmn2 stage2 stage1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ fanout 3

@@ -3,22 +3,24 @@
 
 module loop_logic (
   input  logic [2:0]  pins_in,
-  output logic [20:0] pins_out
+  output logic [22:0] pins_out
 );
 
-  localparam int Words = 10;
+  localparam int Words = 14;
 
   localparam logic [3:0] AddrCtrl       = 4'd0;
   localparam logic [3:0] AddrPresetBand = 4'd1;
   localparam logic [3:0] AddrPresetFine = 4'd2;
   localparam logic [3:0] AddrPresetFrac = 4'd3;
-  localparam logic [3:0] AddrPresetGear = 4'd4;
+  localparam logic [3:0] AddrGear       = 4'd4;
   localparam logic [3:0] AddrKpTrack    = 4'd5;
   localparam logic [3:0] AddrKiTrack    = 4'd6;
   localparam logic [3:0] AddrStatus     = 4'd8;
+  localparam logic [3:0] AddrFine       = 4'd10;
 
   localparam logic [15:0] ModePreset = 16'd1 << 2;
   localparam logic [15:0] Close      = 16'd1 << 4;
+  localparam logic [15:0] GearHold   = 16'd1 << 6;
 
   logic        ref_clk;
   logic        fb_clk;
@@ -35,22 +37,28 @@ module loop_logic (
   logic [1:0]  div_sel;
   logic        div_rst;
   logic        pd;
+  logic        filter_bypass;
   logic        lock;
   logic        lol;
   logic        cal_err;
 
   logic [15:0] preset [0:Words-1];
+  logic [15:0] ctrl;
   logic [15:0] cycle;
   logic [15:0] track_cycles;
+  logic [15:0] status;
   logic [1:0]  gear;
   logic        closed;
+  logic        gear_written;
+  logic        gear_due;
   logic        done;
 
   assign {early, fb_clk, ref_clk} = pins_in;
-  assign pins_out = {band, fine, div_sel, div_rst, pd, gear, done};
+  assign pins_out = {band, fine, div_sel, div_rst, pd, filter_bypass, gear, lock, done};
 
-  // Preset words, one a line in this order:
-  // ratio code, band, fine, fraction, gear, kp, ki, reset cycles, close cycle, tracking cycles
+  // Preset words, one a line in this order: ratio code, band, fine, fraction,
+  // starting gear, kp, ki, reset cycles, close cycle, tracking cycles, gear hold,
+  // first and last cycle of the GEAR write, and the gear written
   initial begin
     for (int i = 0; i < Words; i++)
       preset[i] = 16'hxxxx;
@@ -60,65 +68,94 @@ module loop_logic (
         $display("loop_logic: error: loop_preset.hex is missing or has no word %0d", i);
         $finish;
       end
-    $display("loop_logic: preset ratio %0d band %0d fine %0d frac %0d gear %0d kp %0d ki %0d close at %0d",
-             preset[0], preset[1], preset[2], preset[3], preset[4], preset[5], preset[6], preset[8]);
+    $display("loop_logic: preset ratio %0d band %0d fine %0d frac %0d gear %0d kp %0d ki %0d close at %0d hold %0d",
+             preset[0], preset[1], preset[2], preset[3], preset[4], preset[5], preset[6],
+             preset[8], preset[10]);
   end
+
+  assign ctrl = ModePreset | (preset[10] != 16'd0 ? GearHold : 16'd0) | preset[0];
 
   prilok_logic u_logic (
-    .clk       (ref_clk),
-    .rst_n     (rst_n),
-    .fb_clk    (fb_clk),
-    .early     (early),
-    .reg_addr  (reg_addr),
-    .reg_wdata (reg_wdata),
-    .reg_we    (reg_we),
-    .reg_rdata (reg_rdata),
-    .band      (band),
-    .fine      (fine),
-    .div_sel   (div_sel),
-    .div_rst   (div_rst),
-    .pd        (pd),
-    .lock      (lock),
-    .lol       (lol),
-    .cal_err   (cal_err)
+    .clk           (ref_clk),
+    .rst_n         (rst_n),
+    .fb_clk        (fb_clk),
+    .early         (early),
+    .reg_addr      (reg_addr),
+    .reg_wdata     (reg_wdata),
+    .reg_we        (reg_we),
+    .reg_rdata     (reg_rdata),
+    .band          (band),
+    .fine          (fine),
+    .filter_bypass (filter_bypass),
+    .div_sel       (div_sel),
+    .div_rst       (div_rst),
+    .pd            (pd),
+    .lock          (lock),
+    .lol           (lol),
+    .cal_err       (cal_err)
   );
 
-  // Status is read on every cycle without a write, and the read is
-  // combinational, so the gear bits follow each clock edge.
-  assign gear   = (reg_addr == AddrStatus) ? reg_rdata[4:3] : 2'd0;
-  assign closed = (reg_addr == AddrStatus) && reg_rdata[5];
-
-  // Register sequence, starting once the reset synchroniser has let go
+  // Two reads a cycle on the combinational read port. FINE is addressed while
+  // ref_clk is high and taken at the falling edge, STATUS while it is low and
+  // taken at the rising edge, so a write is presented from the falling edge
+  // to the rising edge that takes it (STATUS is then not read in that cycle).
   initial begin
-    rst_n     = 1'b0;
-    cycle     = 16'd0;
-    reg_we    = 1'b0;
-    reg_addr  = AddrStatus;
-    reg_wdata = 16'd0;
+    rst_n        = 1'b0;
+    cycle        = 16'd0;
+    reg_we       = 1'b0;
+    reg_addr     = AddrStatus;
+    reg_wdata    = 16'd0;
+    status       = 16'd0;
+    gear_written = 1'b0;
   end
 
+  assign gear   = status[4:3];
+  assign closed = status[5];
+
+  // The GEAR write waits from its first cycle until FINE reads PRESET_FINE,
+  // which is where the held gear has taken as many late decisions as early
+  // ones, and is made at its last cycle in any case. Writing the tracking gear
+  // with the integrator a few held-gear steps off would leave a drift that the
+  // tracking gear takes hundreds of cycles to remove.
+  assign gear_due = !gear_written && preset[11] != 16'd0 && cycle >= preset[11] &&
+                    ((reg_addr == AddrFine && reg_rdata[8:0] == preset[2][8:0]) ||
+                     cycle >= preset[12]);
+
   always @(posedge ref_clk) begin
+    if (reg_addr == AddrStatus)
+      status <= reg_rdata;
     cycle <= cycle + 16'd1;
     if (cycle + 16'd1 >= preset[7])
       rst_n <= 1'b1;
-
-    reg_we    <= 1'b1;
-    reg_addr  <= AddrStatus;
+    reg_we    <= 1'b0;
+    reg_addr  <= AddrFine;
     reg_wdata <= 16'd0;
-    case (cycle + 16'd1 - preset[7])
-      16'd4:  begin reg_addr <= AddrCtrl;       reg_wdata <= ModePreset | preset[0]; end
-      16'd5:  begin reg_addr <= AddrPresetBand; reg_wdata <= preset[1]; end
-      16'd6:  begin reg_addr <= AddrPresetFine; reg_wdata <= preset[2]; end
-      16'd7:  begin reg_addr <= AddrPresetFrac; reg_wdata <= preset[3]; end
-      16'd8:  begin reg_addr <= AddrPresetGear; reg_wdata <= preset[4]; end
-      16'd9:  begin reg_addr <= AddrKpTrack;    reg_wdata <= preset[5]; end
-      16'd10: begin reg_addr <= AddrKiTrack;    reg_wdata <= preset[6]; end
+  end
+
+  always @(negedge ref_clk) begin
+    reg_we     <= 1'b1;
+    reg_addr   <= AddrStatus;
+    case (cycle - preset[7])
+      16'd2: begin reg_addr <= AddrCtrl;       reg_wdata <= ctrl; end
+      16'd3: begin reg_addr <= AddrPresetBand; reg_wdata <= preset[1]; end
+      16'd4: begin reg_addr <= AddrPresetFine; reg_wdata <= preset[2]; end
+      16'd5: begin reg_addr <= AddrPresetFrac; reg_wdata <= preset[3]; end
+      16'd6: begin reg_addr <= AddrGear;       reg_wdata <= preset[4]; end
+      16'd7: begin reg_addr <= AddrKpTrack;    reg_wdata <= preset[5]; end
+      16'd8: begin reg_addr <= AddrKiTrack;    reg_wdata <= preset[6]; end
       default: reg_we <= 1'b0;
     endcase
-    if (cycle + 16'd1 == preset[8]) begin
+    if (cycle == preset[8]) begin
       reg_we    <= 1'b1;
       reg_addr  <= AddrCtrl;
-      reg_wdata <= ModePreset | Close | preset[0];
+      reg_wdata <= ctrl | Close;
+    end
+    if (gear_due) begin
+      reg_we       <= 1'b1;
+      reg_addr     <= AddrGear;
+      reg_wdata    <= preset[13];
+      gear_written <= 1'b1;
+      $display("loop_logic: gear %0d written at ref edge %0d", preset[13], cycle);
     end
   end
 

@@ -2,6 +2,7 @@
 
 #include <cmath>
 #include <cstdlib>
+#include <fstream>
 #include <map>
 #include <sstream>
 
@@ -29,13 +30,15 @@ std::size_t parse_count(const std::string& flag, const std::string& text) {
 
 const char* loop_measure_usage() {
     return "usage: loop_measure --wave FILE --vdd VOLTS --ratio N [--ref-period-ns 10]\n"
-           "                    [--track-cycles 100] [--window-ps 100] [--skip-fb-edges K]\n";
+           "                    [--track-cycles 100] [--window-ps 100] [--skip-fb-edges K]\n"
+           "                    [--from-ns T] [--correction-cycles N] [--curve FILE]\n";
 }
 
 LoopCommand parse_loop_arguments(const std::vector<std::string>& arguments) {
     static const char* const known[] = {"--wave",          "--vdd",          "--ratio",
                                         "--ref-period-ns", "--track-cycles", "--window-ps",
-                                        "--skip-fb-edges"};
+                                        "--skip-fb-edges", "--from-ns",   "--correction-cycles",
+                                        "--curve"};
     std::map<std::string, std::string> values;
     for (std::size_t index = 0; index < arguments.size(); index += 2) {
         const std::string& flag = arguments[index];
@@ -79,6 +82,21 @@ LoopCommand parse_loop_arguments(const std::vector<std::string>& arguments) {
     }
     if (values.count("--skip-fb-edges"))
         settings.skip_feedback_edges = parse_count("--skip-fb-edges", values["--skip-fb-edges"]);
+    if (values.count("--from-ns")) {
+        double from = parse_number("--from-ns", values["--from-ns"]);
+        if (from < 0.0) throw MeasureError("--from-ns must not be negative");
+        settings.from_time = from * 1e-9;
+    }
+    if (values.count("--correction-cycles")) {
+        settings.correction_cycles =
+            parse_count("--correction-cycles", values["--correction-cycles"]);
+        if (settings.correction_cycles < 1)
+            throw MeasureError("--correction-cycles must be at least 1");
+    }
+    if (values.count("--curve")) {
+        command.curve_path = values["--curve"];
+        if (command.curve_path.empty()) throw MeasureError("--curve needs a file name");
+    }
     return command;
 }
 
@@ -104,6 +122,12 @@ int run_loop_measure(const std::vector<std::string>& arguments, std::ostream& ou
             figures = measure_loop(wave, command.settings);
         } catch (const MeasureError& error) {
             throw MeasureError(command.wave_path + ": " + error.what());
+        }
+        if (!command.curve_path.empty()) {
+            std::ofstream curve(command.curve_path);
+            write_curve(curve, figures.tracking);
+            curve.close();
+            if (!curve) throw MeasureError("cannot write " + command.curve_path);
         }
         std::ostringstream text;
         write_figures(text, figures);

@@ -1,6 +1,8 @@
 #include "prilok/loop_measure.hpp"
 
 #include <algorithm>
+#include <cstdio>
+#include <iterator>
 #include <cmath>
 #include <limits>
 #include <optional>
@@ -41,8 +43,13 @@ TrackingFigures measure_tracking(const LoopEdges& edges, const LoopSettings& set
     check_sorted(edges.output, "out");
 
     TrackingFigures figures;
-    auto errors = pair_edges(edges.reference, edges.feedback, settings.reference_period,
+    std::vector<double> feedback;
+    std::copy_if(edges.feedback.begin(), edges.feedback.end(), std::back_inserter(feedback),
+                 [&](double edge) { return edge >= settings.from_time; });
+    auto errors = pair_edges(edges.reference, feedback, settings.reference_period,
                              settings.skip_feedback_edges);
+    for (std::size_t index = 0; index < errors.size(); ++index)
+        if (edges.reference[index] < settings.from_time) errors[index].reset();
 
     // First paired edge
     auto first = std::find_if(errors.begin(), errors.end(),
@@ -50,15 +57,17 @@ TrackingFigures measure_tracking(const LoopEdges& edges, const LoopSettings& set
     if (first == errors.end())
         throw MeasureError("no ref edge has an fb edge within half a reference period");
     figures.first_phase_error = **first;
+    figures.first_edge_index = static_cast<std::size_t>(first - errors.begin());
 
     // Tracking window
     const auto& reference = edges.reference;
+    double track_start = std::max(edges.track_start, settings.from_time);
     std::size_t begin = static_cast<std::size_t>(
-        std::lower_bound(reference.begin(), reference.end(), edges.track_start) - reference.begin());
+        std::lower_bound(reference.begin(), reference.end(), track_start) - reference.begin());
     std::size_t available = reference.size() - begin;
     if (available < settings.track_cycles)
         throw MeasureError("only " + std::to_string(available) + " ref edges at or after " +
-                           nanoseconds(edges.track_start) + " where " +
+                           nanoseconds(track_start) + " where " +
                            std::to_string(settings.track_cycles) + " are needed");
     std::size_t end = begin + settings.track_cycles - 1;
     figures.window_start = reference[begin];
@@ -101,6 +110,41 @@ TrackingFigures measure_tracking(const LoopEdges& edges, const LoopSettings& set
 
     figures.locked =
         every_edge_inside && total == static_cast<std::size_t>(settings.ratio) * periods;
+
+    // Curve
+    for (std::size_t index = figures.first_edge_index; index <= end; ++index)
+        if (errors[index])
+            figures.curve.push_back({index - figures.first_edge_index, *errors[index]});
+
+    // Correction after the first paired edge
+    if (settings.correction_cycles > 0) {
+        std::size_t from = figures.first_edge_index;
+        std::size_t cycles = settings.correction_cycles;
+        if (from + cycles >= reference.size())
+            throw MeasureError("only " + std::to_string(reference.size() - from - 1) +
+                               " ref edges follow the first paired edge where " +
+                               std::to_string(cycles) + " are needed for the correction");
+        double sign = figures.first_phase_error >= 0.0 ? 1.0 : -1.0;
+        figures.correction_zero_cycle = cycles + 1;
+        figures.correction_right_sign = true;
+        figures.correction_count_ok = true;
+        for (std::size_t k = 1; k <= cycles; ++k) {
+            const auto& error = errors[from + k];
+            if (!error) {
+                figures.correction_right_sign = false;
+                break;
+            }
+            if (sign * *error <= 0.0) {
+                figures.correction_zero_cycle = k;
+                break;
+            }
+        }
+        if (figures.correction_zero_cycle > cycles) figures.correction_right_sign = false;
+        for (std::size_t k = 0; k < cycles; ++k)
+            if (count_edges(edges.output, reference[from + k], reference[from + k + 1]) !=
+                static_cast<std::size_t>(settings.ratio))
+                figures.correction_count_ok = false;
+    }
     return figures;
 }
 
@@ -112,7 +156,6 @@ LoopFigures measure_loop(const Waveform& wave, const LoopSettings& settings) {
     const auto& out = wave.column("out");
     const auto& gear1 = wave.column("gear1");
     const auto& gear0 = wave.column("gear0");
-    const auto& ianalog = wave.column("ianalog");
     const double threshold = 0.5 * settings.vdd;
     const std::vector<const std::vector<double>*> gear_bits = {&gear1, &gear0};
 
@@ -137,7 +180,10 @@ LoopFigures measure_loop(const Waveform& wave, const LoopSettings& settings) {
                                            figures.tracking.window_end);
 
     // Analog power
-    double current = time_average(time, ianalog, figures.tracking.window_start,
+    figures.correction_cycles = settings.correction_cycles;
+    if (!wave.has("ianalog")) return figures;
+    figures.has_power = true;
+    double current = time_average(time, wave.column("ianalog"), figures.tracking.window_start,
                                   figures.tracking.window_end);
     figures.analog_power = -settings.vdd * current;
     if (figures.analog_power < 0.0)
@@ -155,6 +201,7 @@ void write_figures(std::ostream& out, const LoopFigures& figures) {
     auto count = [](std::size_t value) { return std::to_string(value); };
 
     line("first_phase_error_ps", format_decimal(tracking.first_phase_error * 1e12));
+    line("first_edge_index", count(tracking.first_edge_index));
     line("track_start_ns", format_decimal(figures.track_start * 1e9));
     line("window_start_ns", format_decimal(tracking.window_start * 1e9));
     line("window_end_ns", format_decimal(tracking.window_end * 1e9));
@@ -167,7 +214,22 @@ void write_figures(std::ostream& out, const LoopFigures& figures) {
     line("out_cycles_max", count(tracking.out_cycles_max));
     line("track_held", count(figures.track_held ? 1 : 0));
     line("locked", count(tracking.locked ? 1 : 0));
-    line("analog_power_mw", format_decimal(figures.analog_power * 1e3));
+    line("curve_cycles", count(tracking.curve.size()));
+    if (figures.correction_cycles > 0) {
+        line("correction_zero_cycle", count(tracking.correction_zero_cycle));
+        line("correction_right_sign", count(tracking.correction_right_sign ? 1 : 0));
+        line("correction_count_ok", count(tracking.correction_count_ok ? 1 : 0));
+    }
+    if (figures.has_power) line("analog_power_mw", format_decimal(figures.analog_power * 1e3));
+}
+
+void write_curve(std::ostream& out, const TrackingFigures& tracking) {
+    out << "cycle phase_error_s\n";
+    char text[64];
+    for (const auto& point : tracking.curve) {
+        std::snprintf(text, sizeof text, "%zu %.6e\n", point.cycle, point.phase_error);
+        out << text;
+    }
 }
 
 }  // namespace prilok

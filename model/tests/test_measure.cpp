@@ -124,6 +124,7 @@ struct Scene {
     double out_period = 10 * ns / 8;
     double gear1_rise = 40 * ns;
     double gear0_rise = 100 * ns;
+    std::optional<Pwl> gear1;
     std::optional<Pwl> gear0;
     std::optional<Pwl> ianalog;
     std::vector<std::string> dropped;
@@ -158,7 +159,9 @@ Signals build_signals(const Scene& scene) {
     signals.emplace_back("fb", clock_signal(fb_edges, 4.6 * ns, scene.vdd, edge));
     signals.emplace_back("out",
                          clock_signal(out_edges, scene.out_period / 2, scene.vdd, edge));
-    signals.emplace_back("gear1", step_signal(scene.gear1_rise, 0.0, scene.vdd, 100 * ps));
+    signals.emplace_back("gear1", scene.gear1 ? *scene.gear1
+                                              : step_signal(scene.gear1_rise, 0.0, scene.vdd,
+                                                            100 * ps));
     signals.emplace_back("gear0", scene.gear0 ? *scene.gear0
                                               : step_signal(scene.gear0_rise, 0.0, scene.vdd,
                                                             100 * ps));
@@ -543,6 +546,113 @@ void test_output_lines() {
     expect(run.err.empty(), "nothing on stderr");
 }
 
+
+void test_fb_early() {
+    Scene scene;
+    scene.fb_delay = [](int) { return -150 * ps; };
+    auto path = wave_file(scene);
+    Run run = measure(path);
+    expect_figure(run, "phase_error_mean_ps", -150, 0.05);
+    expect_figure(run, "out_cycles_per_ref", 8, 1e-9);
+    expect_figure(run, "locked", 0, 0);
+    expect_figure(measure(path, {"--window-ps", "200"}), "locked", 1, 0);
+}
+
+std::vector<std::string> arguments_for(const fs::path& path);
+
+Pwl levels(const std::vector<std::pair<double, double>>& steps, double vdd) {
+    Pwl signal;
+    signal.add(0.0, 0.0);
+    for (const auto& [time, level] : steps) {
+        signal.add(time - 50 * ps, level > 0.5 ? 0.0 : vdd);
+        signal.add(time + 50 * ps, level > 0.5 ? vdd : 0.0);
+    }
+    return signal;
+}
+
+void test_gear_sequence() {
+    // Gears 00, 01, 10 and 11 in turn; only 11 starts the tracking window
+    Scene scene;
+    scene.gear1 = levels({{70 * ns, 1}}, scene.vdd);
+    scene.gear0 = levels({{40 * ns, 1}, {70 * ns, 0}, {100 * ns, 1}}, scene.vdd);
+    scene.fb_delay = [](int k) { return k < 10 ? 400 * ps : 20 * ps; };
+    Run run = measure(wave_file(scene));
+    expect_figure(run, "track_start_ns", 100, 1e-4);
+    expect_figure(run, "window_start_ns", 102, 1e-4);
+    expect_figure(run, "phase_error_max_abs_ps", 20, 0.05);
+    expect_figure(run, "track_held", 1, 0);
+    expect_figure(run, "locked", 1, 0);
+
+    // A loop left in 01 or 10 never reaches the tracking gear
+    scene.gear0 = levels({{40 * ns, 1}, {70 * ns, 0}}, scene.vdd);
+    expect_failure(run_tool(arguments_for(wave_file(scene))), "never read 3");
+}
+
+void test_from_time() {
+    Scene scene;
+    scene.restart_edge = true;
+    scene.fb_delay = [](int) { return 20 * ps; };
+    Run run = measure(wave_file(scene), {"--from-ns", "10"});
+    expect_figure(run, "first_phase_error_ps", 20, 0.05);
+    expect_figure(run, "first_edge_index", 1, 0);
+}
+
+void test_correction() {
+    Scene scene;
+    // Latency lets the error grow for two cycles before it turns
+    scene.fb_delay = [](int k) {
+        if (k < 2) return (150 + 4 * k) * ps;
+        return k < 7 ? (230 - 40 * k) * ps : (k % 2 ? 3 : -3) * ps;
+    };
+    Run run = measure(wave_file(scene), {"--correction-cycles", "10"});
+    expect_figure(run, "first_phase_error_ps", 150, 0.05);
+    expect_figure(run, "correction_zero_cycle", 6, 0);
+    expect_figure(run, "correction_right_sign", 1, 0);
+    expect_figure(run, "correction_count_ok", 1, 0);
+
+    // An error that grows is a correction of the wrong sign
+    scene.fb_delay = [](int k) { return (150 + 10 * k) * ps; };
+    run = measure(wave_file(scene), {"--correction-cycles", "10"});
+    expect_figure(run, "correction_zero_cycle", 11, 0);
+    expect_figure(run, "correction_right_sign", 0, 0);
+
+    // Seven output cycles a reference cycle is the wrong count
+    scene.fb_delay = [](int k) { return k < 6 ? (150 - 40 * k) * ps : 0.0; };
+    scene.out_period = scene.period / 7;
+    run = measure(wave_file(scene), {"--correction-cycles", "10"});
+    expect_figure(run, "correction_right_sign", 1, 0);
+    expect_figure(run, "correction_count_ok", 0, 0);
+}
+
+void test_curve() {
+    Scene scene;
+    scene.fb_delay = [](int k) { return (k % 2 ? 5 : -5) * ps; };
+    fs::path curve = scratch / "loop.curve";
+    Run run = measure(wave_file(scene), {"--curve", curve.string()});
+    std::ifstream in(curve);
+    std::string header;
+    std::getline(in, header);
+    expect(header == "cycle phase_error_s", "curve header: " + header);
+    std::size_t lines = 0;
+    std::size_t cycle = 0;
+    double error = 0.0;
+    while (in >> cycle >> error) {
+        expect(cycle == lines, "curve cycles in order");
+        expect_near(error, (cycle % 2 ? 5 : -5) * ps, 0.05 * ps, "curve error");
+        ++lines;
+    }
+    expect(lines == 110, "curve runs to the window end: " + std::to_string(lines));
+    expect_figure(run, "curve_cycles", 110, 0);
+}
+
+void test_no_power_column() {
+    Scene scene;
+    scene.dropped = {"ianalog"};
+    Run run = measure(wave_file(scene));
+    expect(run.figures.count("analog_power_mw") == 0, "no power without ianalog");
+    expect_figure(run, "locked", 1, 0);
+}
+
 // Tool failures
 
 std::vector<std::string> arguments_for(const fs::path& path) {
@@ -614,6 +724,9 @@ void test_bad_arguments() {
         {"--wave", path, "--vdd", "1.2", "--ratio", "8", "--ratio", "7"},
         {"--wave", path, "--vdd", "1.2", "--ratio", "8", "--corner", "tt"},
         {"--wave", "--vdd", "1.2", "--ratio", "8"},
+        {"--wave", path, "--vdd", "1.2", "--ratio", "8", "--from-ns", "-1"},
+        {"--wave", path, "--vdd", "1.2", "--ratio", "8", "--correction-cycles", "0"},
+        {"--wave", path, "--vdd", "1.2", "--ratio", "8", "--curve"},
     };
     for (const auto& arguments : cases) {
         Run run = run_tool(arguments);
@@ -647,6 +760,12 @@ int main() {
         {"gear_glitch", test_gear_glitch},
         {"gear_drop", test_gear_drop},
         {"output_lines", test_output_lines},
+        {"fb_early", test_fb_early},
+        {"gear_sequence", test_gear_sequence},
+        {"from_time", test_from_time},
+        {"correction", test_correction},
+        {"curve", test_curve},
+        {"no_power_column", test_no_power_column},
         {"missing_column", test_missing_column},
         {"garbled_field", test_garbled_field},
         {"short_row", test_short_row},

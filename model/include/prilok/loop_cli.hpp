@@ -11,6 +11,7 @@ namespace prilok {
 
 struct LoopCommand {
     std::string wave_path;
+    std::string curve_path;  // empty: no curve file
     LoopSettings settings;
 };
 

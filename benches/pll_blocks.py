@@ -1,0 +1,1352 @@
+#!/usr/bin/env python3
+"""Prilok blocks at one corner, the loop model's tables from them, and the model's figures."""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "build" / "bin" / "prilok_model"
+
+TARGET = 800e6
+REF_PERIOD = 10e-9
+RATIOS = (6, 7, 8)
+SEEDS = 20
+FINE_TOP = 511
+STEP_CODES = (192, 320)
+
+# Transient resolution, in time steps a DCO cycle
+FREQUENCY_STEPS = 50
+TIMING_STEPS = 100
+
+# Phase kicks on the ring
+# At 60 steps a cycle the ISF and both noise coefficients agreed with 100 steps within 1%.
+KICK_STEPS = 60
+KICKS = 20
+KICK_CHARGE = 8e-15
+RAIL_CHARGE = 20e-15
+KICK_WIDTH = 10e-12
+KICK_SPACING = 2
+RAIL_SPACING = 7
+
+# Bias points over one ring cycle for .noise
+NOISE_POINTS = 12
+RAIL_POINTS = 4
+NOISE_SWEEP = "dec 3 1k 1g"
+IDCO_SWEEP = "dec 3 1k 100meg"
+JITTER_BAND = (10e3, 50e6)
+
+FIGURE = re.compile(r"^\s*(?:[A-Za-z0-9_]+\.)?([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eEinfa]+)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+class Runner:
+    """Runs ngspice in the run folder and keeps the children's CPU time."""
+
+    def __init__(self, run_dir):
+        self.run_dir = Path(run_dir).resolve()
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        self.cpu = {}
+
+    def timed(self, label, command, **options):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        result = subprocess.run(command, cwd=self.run_dir, **options)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        self.cpu[label] = self.cpu.get(label, 0.0) + seconds
+        return result
+
+    def ngspice(self, deck_name, text, label):
+        deck = self.run_dir / deck_name
+        deck.write_text(text)
+        log = self.run_dir / (deck.stem + ".log")
+        with open(log, "w") as handle:
+            result = self.timed(label, ["ngspice", "-b", deck.name], stdout=handle,
+                                stderr=subprocess.STDOUT)
+        output = log.read_text(errors="replace")
+        check_log(output, log, result.returncode)
+        return output
+
+    def path(self, name):
+        return self.run_dir / name
+
+
+def check_log(output, log, returncode):
+    if returncode != 0:
+        raise BenchError(f"ngspice exited with {returncode}, see {log}")
+    for pattern in (r"^[ \t]*Error", r"error:", r"Timestep too small", r"failed!",
+                    r"simulation\(s\) aborted", r"[Cc]annot open", r"[Cc]ould not find",
+                    r"no such vector", r"is not available"):
+        match = re.search(pattern, output, re.MULTILINE)
+        if match:
+            line = output[output.rfind("\n", 0, match.start()) + 1:].split("\n", 1)[0]
+            raise BenchError(f"{log}: {line.strip()}")
+
+
+def figures(text):
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return values
+
+
+def need(values, names, where):
+    missing = [name for name in names if name not in values or not math.isfinite(values[name])]
+    if missing:
+        raise BenchError(f"{where} printed no {', '.join(missing)}")
+    return [values[name] for name in names]
+
+
+def read_wave(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    with open(path) as handle:
+        names = handle.readline().split()
+        columns = [[] for _ in names]
+        for line in handle:
+            fields = line.split()
+            if len(fields) != len(names):
+                continue
+            for column, field in zip(columns, fields):
+                column.append(float(field))
+    if not names or not columns[0]:
+        raise BenchError(f"{path} holds no samples")
+    return dict(zip(names, columns))
+
+
+def crossings(time, values, level, rising=True):
+    """Linearly interpolated times at which values cross level in one direction."""
+    found = []
+    for index in range(1, len(time)):
+        low, high = values[index - 1], values[index]
+        if rising and low < level <= high or not rising and low > level >= high:
+            found.append(time[index - 1] + (level - low) * (time[index] - time[index - 1]) /
+                         (high - low))
+    return found
+
+
+def sample(time, values, when):
+    """Value at one time, linearly interpolated."""
+    low, high = 0, len(time) - 1
+    if not time[0] <= when <= time[-1]:
+        raise BenchError(f"no sample at {when:.4g} s")
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    share = 0.0 if span == 0 else (when - time[low]) / span
+    return values[low] + share * (values[high] - values[low])
+
+
+def slope(time, values, when):
+    """Time derivative at one time from the samples around it."""
+    index = max(1, min(len(time) - 1, next(i for i, t in enumerate(time) if t >= when)))
+    return (values[index] - values[index - 1]) / (time[index] - time[index - 1])
+
+
+def code_bits(band, fine):
+    bits = {}
+    for index in range(5):
+        bits[f"band{index}"] = (band >> index) & 1
+    for index in range(9):
+        bits[f"fine{index}"] = (fine >> index) & 1
+    return bits
+
+
+def subcircuit_nodes(netlist, name):
+    """Ports and inner nets of one subcircuit in the bench's netlist."""
+    ports, inner, inside = [], [], False
+    lines = Path(netlist).read_text().splitlines()
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    for line in joined:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".subckt" and fields[1] == name:
+            ports = [field for field in fields[2:] if "=" not in field]
+            inside = True
+            continue
+        if inside and fields[0].lower() == ".ends":
+            break
+        if inside and fields[0][0].lower() == "x":
+            # a device is x<name> d g s b <model> or a kit resistor or capacitor
+            nets = [field for field in fields[1:] if "=" not in field][:-1]
+            for net in nets:
+                if net not in ports and net not in inner:
+                    inner.append(net)
+    if not ports:
+        raise BenchError(f"{name} is not in {netlist}")
+    return ports, inner
+
+
+def transistors(netlist, name):
+    """(model, drain, gate, source) of every MOS device of one subcircuit."""
+    devices, inside, joined = [], False, []
+    for line in Path(netlist).read_text().splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    for line in joined:
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt" and fields[1] == name:
+            inside = True
+            continue
+        if inside and fields[0].lower() == ".ends":
+            break
+        if inside and fields[0][0].lower() == "x" and len(fields) > 5 and \
+                fields[5] in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            devices.append((fields[5], fields[1], fields[2], fields[3]))
+    if not devices:
+        raise BenchError(f"{name} in {netlist} has no MOS devices")
+    return devices
+
+
+def net_names(netlist, block, instance, port_nets):
+    """Map from a block's own node names to the bench's names for them."""
+    ports, inner = subcircuit_nodes(netlist, block)
+    if len(ports) != len(port_nets):
+        raise BenchError(f"{block} has {len(ports)} ports, the bench connects {len(port_nets)}")
+    names = dict(zip(ports, port_nets))
+    names.update({node: f"{instance}.{node}" for node in inner})
+    return names
+
+
+def inverter_tree(netlist, block, instance, port_nets, start, rising=True):
+    """Stages an edge passes from a net through inverting stages, in order.
+
+    A stage is an NMOS and a PMOS with the same gate and the same drain, which
+    takes in inverters and the output stack of a Schmitt trigger and leaves out
+    precharge, tail and input-pair devices. Each entry is (net, rising, net
+    before it)."""
+    devices = transistors(netlist, block)
+    names = net_names(netlist, block, instance, port_nets)
+    own = {bench: node for node, bench in names.items()}
+    supplies = {node for node, bench in names.items() if bench in ("0", "vdd", "vdda")}
+    tree, queue, seen = [], [(own[start], rising)], {own[start]}
+    while queue:
+        node, edge = queue.pop(0)
+        drains_n = {d for model, d, g, s in devices if g == node and model.endswith("nmos")}
+        drains_p = {d for model, d, g, s in devices if g == node and model.endswith("pmos")}
+        for drain in sorted(drains_n & drains_p):
+            if drain in seen or drain in supplies:
+                continue
+            seen.add(drain)
+            tree.append((names[drain], not edge, names[node]))
+            queue.append((drain, not edge))
+    return tree
+
+
+def causal_path(netlist, block, instance, port_nets, wave, end, end_time, stop, vdd):
+    """Stages behind one output edge, found backwards from the waveforms.
+
+    Among the gates of the devices that drive a net, the one that crossed
+    mid-rail last before the net did is taken as the stage's input, until the
+    stop net is reached. Entries are (net, rising, net before it), input first."""
+    devices = transistors(netlist, block)
+    names = net_names(netlist, block, instance, port_nets)
+    own = {bench: node for node, bench in names.items()}
+    time = wave["time"]
+    path, node, when = [], own[end], end_time
+    for _ in range(len(devices)):
+        rising = slope(time, wave[names[node]], when) > 0
+        best = None
+        for model, drain, gate, source in devices:
+            if drain != node or names[gate] not in wave:
+                continue
+            before = [t for t in crossings(time, wave[names[gate]], vdd / 2, True) +
+                      crossings(time, wave[names[gate]], vdd / 2, False) if t < when]
+            if before and (best is None or max(before) > best[1]):
+                best = (gate, max(before))
+        if best is None:
+            raise BenchError(f"{block}: no input found behind {names[node]}")
+        path.append((names[node], rising, names[best[0]]))
+        if names[best[0]] == stop:
+            return list(reversed(path))
+        node, when = best
+    raise BenchError(f"{block}: the path behind {end} never reaches {stop}")
+
+
+class Corner:
+    """Where the decks come from and what they are fed with."""
+
+    def __init__(self, run_dir, header, netlist, vdd, name):
+        self.runner = run_dir if isinstance(run_dir, Runner) else Runner(run_dir)
+        self.header = header
+        self.netlist = netlist
+        self.vdd = float(vdd)
+        self.name = name
+
+    def head(self, title):
+        return [f"* {title}", f".include {self.header}", f".include {self.netlist}", ""]
+
+
+# Oscillator: bias, DAC and ring with the loop's loads, codes from kit buffers
+
+def oscillator_lines(corner, kick=False, shared_fine=False):
+    vdd = corner.vdd
+    lines = [
+        "* supplies, and the logic's supply for the kit cells",
+        f"vana vdda 0 {vdd}",
+        f"vdig vddd 0 {vdd}",
+        "",
+        "* bias on, ring enabled just after the operating point",
+        "vpd pd_in 0 0",
+        "xpd pd pd_in vddd 0 sg13g2_buf_1",
+        f"vstart start_in 0 pwl(0 {vdd} 20p {vdd} 40p 0)",
+        "xstart stop start_in vddd 0 sg13g2_buf_1",
+        "xen en stop vddd 0 sg13g2_inv_1",
+        "",
+        "* gate-line filter in circuit, as while locked",
+        "vbypass bypass_in 0 0",
+        "xbypass filter_bypass bypass_in vddd 0 sg13g2_buf_1",
+        "",
+        "* code bits, each through a kit buffer",
+    ]
+    fine_nets = [f"fine{i}" for i in range(8, -1, -1)]
+    drivers = [f"band{i}" for i in range(4, -1, -1)]
+    if shared_fine:
+        lines.append("* Fine 0 and 511 set every fine bit alike, so one buffer drives them all.")
+        drivers.append("fine_all")
+        fine_nets = ["fine_all"] * 9
+    else:
+        drivers += fine_nets
+    for name in drivers:
+        lines.append(f"v{name} {name}_in 0 0")
+        lines.append(f"x{name} {name} {name}_in vddd 0 sg13g2_buf_1")
+    lines += [
+        "",
+        "xbias vdda 0 pd ibias pll_bias",
+        "xdac vdda 0 ibias band4 band3 band2 band1 band0",
+        "+ " + " ".join(fine_nets) + " filter_bypass idco pll_dac",
+        "xring vdda 0 idco en ph0 ph1 ph2 pll_ring",
+        "",
+        "* next stages",
+        "* A kit inv_2 stands in for the divider's clock inverter on ph1. The whole divider costs five",
+        "* times the simulation time and moved the period by less than 0.02% at 800 MHz.",
+        "xoutbuf vdda 0 ph0 clk_out pll_outbuf",
+        "xdivin ck_load ph1 vdda 0 sg13g2_inv_2",
+        "cload clk_out 0 100f",
+        "",
+        "* wire loads as in the analog top",
+        "cw_ibias ibias 0 10f",
+        "cw_idco idco 0 15f",
+        "cw_ph0 ph0 0 5f",
+        "cw_ph1 ph1 0 5f",
+        "cw_ph2 ph2 0 5f",
+        "cw_clk_out clk_out 0 10f",
+    ]
+    if kick:
+        lines += [
+            "",
+            "* charge kicks into a ring node and the two starved rails",
+            "ikick 0 xring.n0 pwl(0 0)",
+            "ikick_pv 0 xring.pv pwl(0 0)",
+            "ikick_sv 0 xring.sv pwl(0 0)",
+        ]
+    return lines
+
+
+def set_code(corner, band, fine, shared_fine=False):
+    bits = code_bits(band, fine)
+    if shared_fine:
+        if fine not in (0, FINE_TOP):
+            raise BenchError(f"fine {fine} needs a buffer for each fine bit")
+        bits = {node: bit for node, bit in bits.items() if node.startswith("band")}
+        bits["fine_all"] = fine // FINE_TOP
+    return [f"alter v{node} dc = {corner.vdd * bit}" for node, bit in bits.items()]
+
+
+def measure_codes(corner, codes, tag, first_period=1 / 150e6):
+    """Period of each code (band, fine) from one short transient, codes in rising order.
+
+    Each transient restarts the ring from its operating point and stops at the
+    fourth rising edge of ph0, so it holds two cycles of settling and the one
+    period measured, which lies within 0.03% of the settled period at 800 MHz. The deck carries its own estimate from code to code: a
+    band's first code starts from the first code of the band below, any other
+    code from the code before it, and neither is shorter than the period to come
+    while the current rises with the code. The first code is run twice, the
+    first time only for its estimate."""
+    vdd = corner.vdd
+    shared = all(fine in (0, FINE_TOP) for _, fine in codes)
+    lines = corner.head(f"Prilok oscillator at {len(codes)} codes, with the loop's loads")
+    lines += oscillator_lines(corner, shared_fine=shared)
+    lines += [".options method=trap", "", ".control",
+              f"set floor = {first_period:.6e}", f"set estimate = {first_period:.6e}"]
+    plan = [codes[0]] + list(codes)
+    previous_band = None
+    for index, (band, fine) in enumerate(plan):
+        source = "floor" if band != previous_band else "estimate"
+        lines += set_code(corner, band, fine, shared)
+        lines += [
+            f"let guess_{index} = ${source}",
+            f"let step = guess_{index} / {FREQUENCY_STEPS}",
+            f"let stop = 40e-12 + 4.9 * guess_{index}",
+            "let edge3 = -1",
+            "let edge4 = -1",
+            "tran $&step $&stop 0 $&step",
+            f"meas tran edge3 when v(ph0)={vdd / 2} rise=3",
+            f"meas tran edge4 when v(ph0)={vdd / 2} rise=4",
+            f"let period_{index} = edge4 - edge3",
+            f"meas tran vidco_{index} avg v(idco) from=edge3 to=edge4",
+            f"print guess_{index} period_{index} vidco_{index}",
+            f'set estimate = "$&period_{index}"',
+        ]
+        if source == "floor":
+            lines.append(f'set floor = "$&period_{index}"')
+        lines.append("destroy all")
+        previous_band = band if index > 0 else None
+    lines += [".endc", ".end", ""]
+    text = corner.runner.ngspice(f"dco_{tag}.sp", "\n".join(lines), "dco")
+    values = figures(text)
+    results = []
+    for index, (band, fine) in enumerate(plan):
+        guess, period, vidco = need(values, [f"guess_{index}", f"period_{index}",
+                                             f"vidco_{index}"], f"dco_{tag}")
+        if not 0 < period <= guess * 1.02:
+            raise BenchError(f"dco_{tag}: band {band} fine {fine} gave a period of {period:.4g} s "
+                             f"against an estimate of {guess:.4g} s")
+        if index > 0:
+            results.append({"band": band, "fine": fine, "period": period, "vidco": vidco})
+    return results
+
+
+def near_target(table, target=TARGET):
+    """Band whose span holds the target nearest its middle, and the fine code there."""
+    best = None
+    for band in sorted({row["band"] for row in table}):
+        rows = sorted((row for row in table if row["band"] == band), key=lambda row: row["fine"])
+        low, high = 1 / rows[0]["period"], 1 / rows[-1]["period"]
+        if not low <= target <= high:
+            continue
+        share = (target - low) / (high - low)
+        if best is None or abs(share - 0.5) < abs(best[1] - 0.5):
+            best = (band, share)
+    if best is None:
+        raise BenchError(f"no band reaches {target / 1e6:.0f} MHz")
+    return best[0]
+
+
+def fine_for(rows, target):
+    """Fine code of one band's measured rows at the target, linear between neighbours."""
+    rows = sorted(rows, key=lambda row: row["fine"])
+    for low, high in zip(rows, rows[1:]):
+        f_low, f_high = 1 / low["period"], 1 / high["period"]
+        if f_low <= target <= f_high:
+            return low["fine"] + (target - f_low) * (high["fine"] - low["fine"]) / (f_high - f_low)
+    raise BenchError(f"band {rows[0]['band']} does not reach {target / 1e6:.0f} MHz")
+
+
+def oscillator(corner, target=TARGET, table=None):
+    """Band, fine code and fine step at the target, with the table rows measured for it.
+
+    Without a table the bands are found from fine 0 and 511 of every band, as
+    the model's table holds them."""
+    if table is None:
+        table = measure_codes(corner, [(band, fine) for band in range(32)
+                                       for fine in (0, FINE_TOP)], "table")
+    band = near_target(table, target)
+    first = max(row["period"] for row in table if row["band"] == band)
+    local = measure_codes(corner, [(band, fine) for fine in STEP_CODES], "step", first * 1.01)
+    step = (1 / local[1]["period"] - 1 / local[0]["period"]) / (STEP_CODES[1] - STEP_CODES[0])
+    if not step > 0:
+        raise BenchError(f"the fine step at band {band} is not positive")
+    rows = [row for row in table if row["band"] == band] + local
+    fine = fine_for(rows, target)
+    return {"band": band, "fine": fine, "step": step, "table": table + local, "local": local}
+
+
+# Frozen bias points and .noise
+
+def node_roles(netlist, block, forced_extra=()):
+    """Nodes of a block that .noise holds at a bias point, and those it leaves to settle.
+
+    Every net that drives a gate is held, and so is every port. Stack nodes
+    that drive no gate settle at the held nodes' bias, so the noise of a series
+    device still reaches the node it drives."""
+    ports, inner = subcircuit_nodes(netlist, block)
+    gates = set()
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt" and fields[1] == block:
+            inside = True
+            continue
+        if inside and fields[0].lower() == ".ends":
+            break
+        if inside and fields[0][0].lower() == "x" and ("sg13_lv_nmos" in fields or
+                                                       "sg13_lv_pmos" in fields):
+            gates.add(fields[2])
+    held = [node for node in inner if node in gates or node in forced_extra]
+    loose = [node for node in inner if node not in held]
+    return ports, held, loose
+
+
+def fit_noise(freq, density):
+    """S(f) = white + flicker / f by relative least squares, both terms not negative."""
+    rows = [(1 / s, 1 / (f * s)) for f, s in zip(freq, density)]
+    saa = sum(a * a for a, _ in rows)
+    sab = sum(a * b for a, b in rows)
+    sbb = sum(b * b for _, b in rows)
+    sa = sum(a for a, _ in rows)
+    sb = sum(b for _, b in rows)
+    det = saa * sbb - sab * sab
+    white = (sa * sbb - sb * sab) / det
+    flicker = (saa * sb - sab * sa) / det
+    if white < 0:
+        white, flicker = 0.0, sb / sbb
+    if flicker < 0:
+        white, flicker = sa / saa, 0.0
+    return white, flicker
+
+
+def frozen_noise(corner, tag, instances, points, sweep=NOISE_SWEEP):
+    """Noise current into chosen nodes with their blocks held at sampled bias points.
+
+    instances: (instance line, instance name, block, port nets, extra held nodes).
+    points: (label, {node: voltage}, sense node). Each point holds every held
+    node at its voltage, runs .op and .noise, and reads the current and the
+    noise density in the holding source of the sensed node."""
+    held_nodes = []
+    lines = corner.head(f"Prilok {tag}: noise at bias points held from a transient")
+    for instance_line, name, block, port_nets, extra in instances:
+        ports, held, _ = node_roles(corner.netlist, block, extra)
+        lines.append(instance_line)
+        for net in port_nets:
+            if net != "0" and net not in held_nodes:
+                held_nodes.append(net)
+        held_nodes += [f"{name}.{node}" for node in held]
+    source = {node: f"vh{index}" for index, node in enumerate(held_nodes)}
+    first_values = points[0][1]
+    for node in held_nodes:
+        if node not in first_values:
+            raise BenchError(f"{tag}: no transient value for {node}")
+        lines.append(f"{source[node]} {node} 0 dc {first_values[node]:.6g}")
+    senses = []
+    for _, _, sense in points:
+        if sense not in source:
+            raise BenchError(f"{tag}: {sense} is not a held node")
+        if sense not in senses:
+            senses.append(sense)
+    for index, sense in enumerate(senses):
+        lines.append(f"hs{index} sense{index} 0 {source[sense]} 1")
+    lines += ["vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k", "", ".control"]
+    for index, (label, values, sense) in enumerate(points):
+        for node in held_nodes:
+            lines.append(f"alter {source[node]} dc = {values[node]:.6g}")
+        lines += [
+            "op",
+            f"let current_{index} = i({source[sense]})",
+            f"print current_{index}",
+            f"noise v(sense{senses.index(sense)}) vnoise_in {sweep}",
+            "setplot noise1",
+            f"wrdata {tag}_{index}.noise onoise_spectrum",
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    text = corner.runner.ngspice(f"{tag}.sp", "\n".join(lines), "noise")
+    values = figures(text)
+    results = []
+    for index, (label, _, sense) in enumerate(points):
+        (current,) = need(values, [f"current_{index}"], tag)
+        freq, density = [], []
+        for line in corner.runner.path(f"{tag}_{index}.noise").read_text().splitlines():
+            fields = line.split()
+            if len(fields) >= 2:
+                try:
+                    f, amplitude = float(fields[0]), float(fields[1])
+                except ValueError:
+                    continue
+                freq.append(f)
+                density.append(amplitude * amplitude)
+        if len(freq) < 5 or not all(math.isfinite(s) and s > 0 for s in density):
+            raise BenchError(f"{tag}: .noise at {label} gave no usable spectrum")
+        white, flicker = fit_noise(freq, density)
+        results.append({"label": label, "sense": sense, "current": abs(current),
+                        "white": white, "flicker": flicker, "freq": freq, "density": density})
+    return results
+
+
+def edge_jitter(corner, tag, instances, wave, path, start, vdd):
+    """rms time noise of an edge through a chain of stages, an estimate.
+
+    path: (node, rising, node before it) in the order the edge passes, each
+    node a held node of one of the instances; start maps the path's first
+    input to its crossing time. At the instant a stage's output crosses mid-rail the
+    blocks are held at the transient's voltages and .noise gives the noise
+    current into that output and the current that slews it. White noise
+    integrated over the half swing before the crossing, and flicker over the
+    jitter band, give the stage's time noise, and the stages add in power."""
+    time = wave["time"]
+    points = []
+    crossing_times = []
+    known = dict(start)
+    for node, rising, previous in path:
+        if node not in wave:
+            raise BenchError(f"{tag}: the transient did not record {node}")
+        after = known[previous] - 100e-12
+        found = [t for t in crossings(time, wave[node], vdd / 2, rising) if t > after]
+        if not found:
+            raise BenchError(f"{tag}: {node} does not cross mid-rail after {after:.4g} s")
+        when = found[0]
+        known[node] = when
+        crossing_times.append(when)
+        values = {name: sample(time, column, when) for name, column in wave.items()
+                  if name != "time"}
+        points.append((f"{node} at {when * 1e9:.4f} ns", values, node))
+    noise = frozen_noise(corner, tag, instances, points)
+    low, high = JITTER_BAND
+    total = 0.0
+    stages = []
+    for (node, _, _), when, result in zip(path, crossing_times, noise):
+        rate = abs(slope(time, wave[node], when))
+        window = vdd / 2 / rate
+        white = result["white"] / 2 * window / result["current"] ** 2
+        flicker = result["flicker"] * math.log(high / low) * (window / result["current"]) ** 2
+        stages.append({"node": node, "rms": math.sqrt(white + flicker), "slew": rate,
+                       "current": result["current"]})
+        total += white + flicker
+    return math.sqrt(total), stages
+
+
+def wave_nodes(netlist, name, block, port_nets, extra=()):
+    ports, held, loose = node_roles(netlist, block, extra)
+    return [net for net in port_nets if net != "0"] + [f"{name}.{node}" for node in held]
+
+
+def write_wave(name, nodes):
+    return ["set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+            f"wrdata {name} " + " ".join(f"v({node})" for node in nodes)]
+
+
+def wave_columns(path, nodes):
+    """Wave columns keyed by node name rather than by v(node)."""
+    raw = read_wave(path)
+    columns = {"time": raw["time"]}
+    for node in nodes:
+        key = f"v({node})"
+        if key not in raw:
+            raise BenchError(f"{path} has no column {key}")
+        columns[node] = raw[key]
+    return columns
+
+
+# Ring: phase response to charge kicks and device noise over the cycle
+
+RING_PORTS = "vdda 0 idco en ph0 ph1 ph2"
+RING_RAILS = ("pv", "sv")
+
+
+def kick_pulses(times, charge):
+    points = ["0 0"]
+    for when in times:
+        peak = 2 * charge / KICK_WIDTH
+        points += [f"{when - KICK_WIDTH / 2:.6e} 0", f"{when:.6e} {peak:.6e}",
+                   f"{when + KICK_WIDTH / 2:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def ring_kicks(corner, band, fine, period):
+    """Ring at one code with charge kicks into n0 at spread phases and into each rail.
+
+    Kicks come every KICK_SPACING cycles after four cycles of settling. The
+    phase steps by 11/KICKS of a cycle, so neighbouring kicks lie about half a
+    cycle apart and a slow drift of the period can't pass for the ISF, and no
+    step falls back by more than half a cycle, so a settled edge always lies
+    between two kicks."""
+    vdd = corner.vdd
+    settle = 40e-12 + 4.3 * period
+    node_kicks = [settle + (KICK_SPACING * index + ((11 * index) % KICKS + 0.5) / KICKS) * period
+                  for index in range(KICKS)]
+    rails_start = settle + KICK_SPACING * KICKS * period
+    rail_kicks = {"pv": rails_start + 0.25 * period,
+                  "sv": rails_start + (RAIL_SPACING + 0.25) * period}
+    stop = rails_start + (2 * RAIL_SPACING + 0.5) * period
+    lines = corner.head("Prilok ring: phase response to charge kicks")
+    for line in oscillator_lines(corner, kick=True):
+        if line.startswith("ikick "):
+            line = f"ikick 0 xring.n0 {kick_pulses(node_kicks, KICK_CHARGE)}"
+        elif line.startswith("ikick_pv "):
+            line = f"ikick_pv 0 xring.pv {kick_pulses([rail_kicks['pv']], RAIL_CHARGE)}"
+        elif line.startswith("ikick_sv "):
+            line = f"ikick_sv 0 xring.sv {kick_pulses([rail_kicks['sv']], RAIL_CHARGE)}"
+        lines.append(line)
+    step = period / KICK_STEPS
+    nodes = wave_nodes(corner.netlist, "xring", "pll_ring", RING_PORTS.split(), RING_RAILS)
+    lines += [".options method=trap", "", ".control"]
+    lines += set_code(corner, band, fine)
+    lines += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}"]
+    lines += write_wave("ring_kicks.wave", nodes)
+    lines += [".endc", ".end", ""]
+    corner.runner.ngspice("ring_kicks.sp", "\n".join(lines), "ring")
+    wave = wave_columns(corner.runner.path("ring_kicks.wave"), nodes)
+    return wave, node_kicks, rail_kicks
+
+
+def solve(matrix, vector):
+    """Least squares by normal equations and Gaussian elimination."""
+    size = len(matrix[0])
+    normal = [[sum(row[i] * row[j] for row in matrix) for j in range(size)] for i in range(size)]
+    right = [sum(row[i] * value for row, value in zip(matrix, vector)) for i in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(normal[row][column]))
+        if normal[pivot][column] == 0:
+            raise BenchError("the kick fit is singular")
+        normal[column], normal[pivot] = normal[pivot], normal[column]
+        right[column], right[pivot] = right[pivot], right[column]
+        for row in range(size):
+            if row != column:
+                factor = normal[row][column] / normal[column][column]
+                normal[row] = [a - factor * b for a, b in zip(normal[row], normal[column])]
+                right[row] -= factor * right[column]
+    return [right[index] / normal[index][index] for index in range(size)]
+
+
+def phase_steps(edges, kicks):
+    """Edge-time step of each kick, with the period and a slow drift fitted alongside.
+
+    kicks: (time, recovery) pairs. Edges closer than its recovery after a kick
+    are left out, and every other edge is a row of the fit."""
+    count = len(kicks)
+    base = edges[0]
+    scale = edges[-1] - base
+    rows, values = [], []
+    for number, edge in enumerate(edges):
+        if any(0 <= edge - when < recovery for when, recovery in kicks):
+            continue
+        position = (edge - base) / scale
+        row = [1.0, float(number), position * position]
+        row += [1.0 if edge > when else 0.0 for when, _ in kicks]
+        rows.append(row)
+        values.append(edge - base)
+    if len(rows) < count + 6:
+        raise BenchError(f"the kick run left {len(rows)} usable edges for {count} kicks")
+    solution = solve(rows, values)
+    residual = [value - sum(a * b for a, b in zip(row, solution))
+                for row, value in zip(rows, values)]
+    spread = math.sqrt(sum(r * r for r in residual) / max(1, len(rows) - len(solution)))
+    return solution[1], solution[3:], spread
+
+
+def ring_noise(corner, band, fine, period, kdco):
+    """White and flicker phase-noise coefficients of the ring's own devices, an estimate."""
+    vdd = corner.vdd
+    wave, node_kicks, rail_kicks = ring_kicks(corner, band, fine, period)
+    time = wave["time"]
+    edges = crossings(time, wave["xring.n0"], vdd / 2, True)
+    kicks = [(when, 0.5 * period) for when in node_kicks]
+    kicks += [(rail_kicks[rail], (RAIL_SPACING - 1.5) * period) for rail in RING_RAILS]
+    settled = [edge for edge in edges if edge > 40e-12 + 2.5 * period]
+    period_fit, steps, spread = phase_steps(settled, kicks)
+
+    # rad of phase advance per coulomb, against the phase after a rising n0 edge
+    response = []
+    for when, shift in zip(node_kicks, steps[:KICKS]):
+        last = max(edge for edge in edges if edge <= when)
+        response.append(((when - last) / period_fit, -2 * math.pi * shift / period_fit /
+                         KICK_CHARGE))
+    response.sort()
+    rail_gain = {rail: -shift / (period_fit * RAIL_CHARGE)
+                 for rail, shift in zip(RING_RAILS, steps[KICKS:])}
+
+    # bias points over the cycle before the first kick
+    cycle = [edge for edge in edges if edge < node_kicks[0]][-2:]
+    if len(cycle) < 2:
+        raise BenchError("the kick run has no whole cycle before its first kick")
+    start, length = cycle[0], cycle[1] - cycle[0]
+    names = [name for name in wave if name != "time"]
+    points = []
+    for index in range(NOISE_POINTS):
+        when = start + (index + 0.5) / NOISE_POINTS * length
+        values = {name: sample(time, wave[name], when) for name in names}
+        points.append((f"phase {(index + 0.5) / NOISE_POINTS:.3f}", values, "xring.n0"))
+    for index in range(RAIL_POINTS):
+        when = start + (index + 0.5) / RAIL_POINTS * length
+        values = {name: sample(time, wave[name], when) for name in names}
+        for node in ("xring.pv", "xring.sv", "idco"):
+            points.append((f"{node} at phase {(index + 0.5) / RAIL_POINTS:.3f}", values, node))
+    instance = (f"xring {RING_PORTS} pll_ring", "xring", "pll_ring", RING_PORTS.split(),
+                RING_RAILS)
+    noise = frozen_noise(corner, "ring_noise", [instance], points)
+    core = noise[:NOISE_POINTS]
+    rails = noise[NOISE_POINTS:]
+
+    # node noise at the kick phases, periodic linear interpolation
+    def at_phase(key, phase):
+        position = phase * NOISE_POINTS - 0.5
+        low = math.floor(position)
+        share = position - low
+        first = core[low % NOISE_POINTS][key]
+        second = core[(low + 1) % NOISE_POINTS][key]
+        return first + share * (second - first)
+
+    white_core = sum(h * h * at_phase("white", phase) for phase, h in response) / len(response)
+    flicker_core = sum(h * math.sqrt(at_phase("flicker", phase))
+                       for phase, h in response) / len(response)
+    stages = 3
+    parts = {"core": (stages * white_core / (4 * math.pi ** 2),
+                      stages * flicker_core ** 2 / (4 * math.pi ** 2))}
+
+    gains = {"xring.pv": rail_gain["pv"], "xring.sv": rail_gain["sv"], "idco": kdco}
+    for node, gain in gains.items():
+        chosen = [result for result in rails if result["sense"] == node]
+        parts[node] = (gain * gain * sum(result["white"] for result in chosen) / len(chosen),
+                       gain * gain * sum(result["flicker"] for result in chosen) / len(chosen))
+    white_c = sum(white for white, _ in parts.values())
+    flicker_c = sum(flicker for _, flicker in parts.values())
+
+    # ISF normalised to the node's full charge swing
+    steepest = max(range(NOISE_POINTS), key=lambda index: abs(
+        slope(time, wave["xring.n0"], start + (index + 0.5) / NOISE_POINTS * length)))
+    when = start + (steepest + 0.5) / NOISE_POINTS * length
+    capacitance = core[steepest]["current"] / abs(slope(time, wave["xring.n0"], when))
+    isf_rms = math.sqrt(sum(h * h for _, h in response) / len(response)) * capacitance * vdd
+    return {"white_c": white_c, "flicker_c": flicker_c, "isf_rms": isf_rms,
+            "response": response, "rail_gain": rail_gain, "fit_spread": spread,
+            "period": period_fit, "capacitance": capacitance, "core": core, "rails": rails,
+            "parts": parts}
+
+
+
+# DAC and bias: output current and its noise at the ring's idco voltage
+
+def dac_current(corner, codes, noise_code, vidco):
+    """DAC output current at each code, and its noise density at one code.
+
+    The idco pin is held at the voltage that the ring gave it at the noise
+    code, and the holding source takes the current that the ring's diode
+    would take."""
+    vdd = corner.vdd
+    lines = corner.head("Prilok DAC and bias: idco current and noise")
+    for line in oscillator_lines(corner):
+        if line.startswith(("xring ", "xoutbuf ", "xdivin ", "cload ", "cw_ph", "cw_clk_out",
+                            "vstart ", "xstart ", "xen ")):
+            continue
+        lines.append(line)
+    lines += [f"vidco idco 0 dc {vidco:.6g}", "hsense sense 0 vidco 1",
+              "vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k", "", ".control"]
+    for index, (band, fine) in enumerate(codes):
+        lines += set_code(corner, band, fine)
+        lines += ["op", f"let idac_{index} = -i(vidco)", f"print idac_{index}", "destroy all"]
+    lines += set_code(corner, *noise_code)
+    lines += [f"noise v(sense) vnoise_in {IDCO_SWEEP}", "setplot noise1",
+              "wrdata idco.noise onoise_spectrum", "destroy all", ".endc", ".end", ""]
+    text = corner.runner.ngspice("idco.sp", "\n".join(lines), "noise")
+    values = figures(text)
+    currents = need(values, [f"idac_{index}" for index in range(len(codes))], "idco")
+    spectrum = []
+    for line in corner.runner.path("idco.noise").read_text().splitlines():
+        fields = line.split()
+        try:
+            spectrum.append((float(fields[0]), float(fields[1]) ** 2))
+        except (ValueError, IndexError):
+            continue
+    if not 10 <= len(spectrum) <= 20 or not all(s > 0 and math.isfinite(s) for _, s in spectrum):
+        raise BenchError(f"idco: .noise gave {len(spectrum)} usable rows")
+    return currents, spectrum
+
+
+# Detector: reference buffer and StrongARM at small input differences
+
+REFBUF_PORTS = "vdd 0 ref_in ref_clk"
+REF_HIGH = 5.0e-9
+BBPD_PORTS = "vdd 0 ref_clk fb_clk early early_b"
+
+
+def detector_lines(corner, delay):
+    vdd = corner.vdd
+    return [
+        f".param dly={delay:.6e}",
+        f"vdd vdd 0 {vdd}",
+        "",
+        "* reference from a CMOS oscillator through 50 ohm",
+        f"vref_src ref_src 0 pulse(0 {vdd} 200p 300p 300p 4.7n 10n)",
+        "rref_src ref_src ref_in 50",
+        "xrefbuf vdd 0 ref_in ref_clk pll_refbuf",
+        "",
+        "* feedback clock from a copy of the divider's output taper, fed by a kit buffer",
+        f"vfb_src fb_src 0 pulse({vdd} 0 {{480p+dly}} 60p 60p 4.9n 10n)",
+        "rfb_src fb_src fb_pre 50",
+        "xfb_q fb_q fb_pre vdd 0 sg13g2_buf_1",
+        "xmp_o1 fb_o1 fb_q vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p "
+        "pd=3.08u ps=3.08u",
+        "xmn_o1 fb_o1 fb_q 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p "
+        "pd=1.88u ps=1.88u",
+        "xmp_o2 fb_o2 fb_o1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p "
+        "pd=5.48u ps=5.48u",
+        "xmn_o2 fb_o2 fb_o1 0 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p "
+        "pd=3.08u ps=3.08u",
+        "xmp_out fb_clk fb_o2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p "
+        "pd=8.68u ps=8.68u",
+        "xmn_out fb_clk fb_o2 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p "
+        "pd=4.68u ps=4.68u",
+        "",
+        "xbbpd vdd 0 ref_clk fb_clk early early_b pll_bbpd",
+        "",
+        "* wire loads as in the analog top, and the logic's first gate on every net",
+        "cw_ref_clk ref_clk 0 20f",
+        "cw_fb_clk fb_clk 0 10f",
+        "cw_early early 0 10f",
+        "cw_early_b early_b 0 10f",
+        "xload_ref ref_l ref_clk vdd 0 sg13g2_inv_1",
+        "xload_fb fb_l fb_clk vdd 0 sg13g2_inv_1",
+        "xload_early early_l early vdd 0 sg13g2_inv_1",
+        "xload_early_b early_b_l early_b vdd 0 sg13g2_inv_1",
+        ".options method=trap",
+    ]
+
+
+def detector(corner, search_steps=10):
+    """Offset, regeneration time constant, clock to decision, window and time noise.
+
+    One deck: a run with aligned sources finds the pins' edges, a bisection
+    of the feedback delay finds the offset, and every run of the bisection
+    also gives the latch's resolution time at its input difference, from which
+    tau follows. A last run at the offset records the edges for .noise."""
+    vdd = corner.vdd
+    half = vdd / 2
+    step = 5e-12
+    stop = 1.6e-9
+    lines = corner.head("Prilok detector at small input differences")
+    lines += detector_lines(corner, 0.0)
+    probe = [
+        f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+        f"meas tran t_ref when v(ref_clk)={half} rise=1",
+        f"meas tran t_fb when v(fb_clk)={half} rise=1",
+        "let either = (v(xbbpd.set_a) + v(xbbpd.set_b) + abs(v(xbbpd.set_a) - v(xbbpd.set_b))) / 2",
+        f"meas tran t_set when either={half} rise=1",
+        "let difference = t_fb - t_ref",
+        "let resolve = t_set - t_ref",
+        f"let decision = v(early)[length(v(early)) - 1] gt {half}",
+        "echo probe $&dly_now $&difference $&resolve $&decision",
+    ]
+    lines += ["", ".control", "let dly_now = 0", "alterparam dly = 0", "reset"] + probe
+    lines += [
+        "let early_side = t_ref - t_fb - 40e-12",
+        "let late_side = t_ref - t_fb + 40e-12",
+        "set early_side = \"$&early_side\"",
+        "set late_side = \"$&late_side\"",
+        "",
+        "* large input, fb well ahead, for the clock to decision",
+        "let dly_now = $early_side - 60e-12",
+        "set dly_now = \"$&dly_now\"",
+        "alterparam dly = $dly_now",
+        "reset",
+    ] + probe + [
+        f"meas tran t_early when v(early)={half} rise=1",
+        "let clk_to_q = t_early - t_ref",
+        "print clk_to_q",
+        "",
+        "* bisection on the feedback delay",
+        f"repeat {search_steps}",
+        "  let dly_now = ($early_side + $late_side) / 2",
+        "  set mid = \"$&dly_now\"",
+        "  alterparam dly = $mid",
+        "  reset",
+    ] + ["  " + line for line in probe] + [
+        "  if decision = 1",
+        "    set early_side = $mid",
+        "  else",
+        "    set late_side = $mid",
+        "  end",
+        "end",
+        "",
+        "* at the offset, for the bias points of the edges",
+        "let dly_now = ($early_side + $late_side) / 2",
+        "set mid = \"$&dly_now\"",
+        "alterparam dly = $mid",
+        "reset",
+    ] + probe
+    nodes = (wave_nodes(corner.netlist, "xrefbuf", "pll_refbuf", REFBUF_PORTS.split()) +
+             [node for node in wave_nodes(corner.netlist, "xbbpd", "pll_bbpd",
+                                          BBPD_PORTS.split()) if node not in ("vdd", "ref_clk")])
+    lines += write_wave("detector.wave", nodes)
+    lines += [".endc", ".end", ""]
+    text = corner.runner.ngspice("detector.sp", "\n".join(lines), "detector")
+
+    probes = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] == ["probe"] and len(fields) == 5:
+            probes.append([float(field) for field in fields[1:]])
+    if len(probes) != search_steps + 3:
+        raise BenchError(f"detector: {len(probes)} runs reported, {search_steps + 3} expected")
+    values = figures(text)
+    (clk_to_q,) = need(values, ["clk_to_q"], "detector")
+    large = probes[1]
+    if large[3] != 1:
+        raise BenchError("detector: fb_clk 60 ps ahead of the bisection's early side "
+                         "was not called early")
+    search = probes[2:-1]
+    early = [probe[1] for probe in search if probe[3] == 1]
+    late = [probe[1] for probe in search if probe[3] == 0]
+    if not early or not late:
+        raise BenchError("detector: the bisection never saw both decisions")
+    offset = (max(early) + min(late)) / 2
+    if not max(early) < min(late):
+        raise BenchError("detector: early and late decisions overlap in the input difference")
+
+    # tau from resolution time against the log of the input difference
+    points = [(math.log(abs(probe[1] - offset)), probe[2]) for probe in search
+              if 0.2e-12 <= abs(probe[1] - offset) <= 5e-12]
+    if len(points) < 3:
+        raise BenchError(f"detector: {len(points)} runs between 0.2 and 5 ps for tau")
+    mean_x = sum(x for x, _ in points) / len(points)
+    mean_y = sum(y for _, y in points) / len(points)
+    tau = -sum((x - mean_x) * (y - mean_y) for x, y in points) / \
+        sum((x - mean_x) ** 2 for x, _ in points)
+    if not tau > 0:
+        raise BenchError(f"detector: resolution time does not grow as the input shrinks "
+                         f"(tau {tau:.3g} s)")
+
+    # window: the smallest difference that still resolves before ref_clk falls
+    resolve_large = large[2]
+    available = REF_HIGH - (clk_to_q - resolve_large)
+    smallest = min(points, key=lambda point: point[0])
+    log_window = smallest[0] - (available - smallest[1]) / tau
+    window = math.exp(max(log_window, math.log(1e-300)))
+
+    # time noise of the two clock paths at their switching points
+    nodes_wave = wave_columns(corner.runner.path("detector.wave"), nodes)
+    refbuf = (f"xrefbuf {REFBUF_PORTS} pll_refbuf", "xrefbuf", "pll_refbuf",
+              REFBUF_PORTS.split(), ())
+    bbpd = (f"xbbpd {BBPD_PORTS} pll_bbpd", "xbbpd", "pll_bbpd", BBPD_PORTS.split(), ())
+    reference = inverter_tree(corner.netlist, "pll_refbuf", "xrefbuf", REFBUF_PORTS.split(),
+                              "ref_in")
+    reference += inverter_tree(corner.netlist, "pll_bbpd", "xbbpd", BBPD_PORTS.split(),
+                               "ref_clk")
+    feedback = inverter_tree(corner.netlist, "pll_bbpd", "xbbpd", BBPD_PORTS.split(), "fb_clk")
+    if not any(node == "ref_clk" for node, _, _ in reference) or not feedback:
+        raise BenchError("detector: no inverting stages found on the reference or feedback path")
+    start = {"ref_in": crossings(nodes_wave["time"], nodes_wave["ref_in"], half, True)[0]}
+    ref_rms, ref_stages = edge_jitter(corner, "refbuf_noise", [refbuf, bbpd], nodes_wave,
+                                      reference, start, vdd)
+    start = {"fb_clk": crossings(nodes_wave["time"], nodes_wave["fb_clk"], half, True)[0]}
+    fb_rms, fb_stages = edge_jitter(corner, "fbbuf_noise", [refbuf, bbpd], nodes_wave,
+                                    feedback, start, vdd)
+    return {"offset_s": offset, "tau_s": tau, "clk_to_q_s": clk_to_q, "window_s": window,
+            "jitter_s": math.hypot(ref_rms, fb_rms), "reference_path_s": ref_rms,
+            "feedback_path_s": fb_rms, "stages": ref_stages + fb_stages}
+
+
+# Divider on a ring-like clock, with its loads
+
+DIV_PORTS = "vdda 0 ph1 div_sel1 div_sel0 div_rst fb_clk"
+
+
+def divider(corner, period, ratio_code=(1, 0)):
+    """Delay and restart latency of pll_div, and the time noise of its output edge.
+
+    ph1 comes from a tap inverter like the ring's, driven by a source with
+    ring-like edges at the 800 MHz period. div_rst is held for five cycles
+    and falls half a period before a falling ph1 edge, on which the divider
+    loads; two fb_clk rising edges follow, the first from the restart and the
+    second from the running count."""
+    vdd = corner.vdd
+    ratio = {(0, 0): 6, (0, 1): 7, (1, 0): 8}[ratio_code]
+    first_fall = 200e-12 + 0.5 * period
+    release = first_fall + 5 * period - 0.5 * period
+    stop = release + (2 * ratio + 1.5) * period
+    edge = 0.3 * period
+    lines = corner.head("Prilok divider on a ring-like clock")
+    lines += [
+        f"vana vdda 0 {vdd}",
+        f"vdig vddd 0 {vdd}",
+        "",
+        "* ring-like ph1 from a tap inverter like the ring's",
+        f"vring ring_node 0 pulse({vdd} 0 {200e-12 - edge / 2:.6e} {edge:.6e} {edge:.6e} "
+        f"{period / 2 - edge:.6e} {period:.6e})",
+        "xtn ph1 ring_node 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u",
+        "xtp ph1 ring_node vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=1.36p as=1.36p pd=8.68u "
+        "ps=8.68u",
+        "",
+        "* ratio and restart from the logic through kit buffers",
+        f"vsel1 sel1_in 0 {vdd * ratio_code[0]}",
+        f"vsel0 sel0_in 0 {vdd * ratio_code[1]}",
+        f"vrst rst_in 0 pwl(0 {vdd} {release - 25e-12:.6e} {vdd} {release + 25e-12:.6e} 0)",
+        "xsel1 div_sel1 sel1_in vddd 0 sg13g2_buf_1",
+        "xsel0 div_sel0 sel0_in vddd 0 sg13g2_buf_1",
+        "xrst div_rst rst_in vddd 0 sg13g2_buf_1",
+        "",
+        f"xdiv {DIV_PORTS} pll_div",
+        "",
+        "* next stages: the detector, held in precharge, and the logic's counter input",
+        "vref_low ref_low 0 0",
+        "xref_hold ref_clk ref_low vddd 0 sg13g2_buf_1",
+        "xbbpd vdda 0 ref_clk fb_clk early early_b pll_bbpd",
+        "xload_fb fb_l fb_clk vddd 0 sg13g2_inv_1",
+        "xload_early early_l early vddd 0 sg13g2_inv_1",
+        "xload_early_b early_b_l early_b vddd 0 sg13g2_inv_1",
+        "",
+        "* wire loads as in the analog top",
+        "cw_ph1 ph1 0 5f",
+        "cw_fb_clk fb_clk 0 10f",
+        "cw_ref_clk ref_clk 0 20f",
+        "cw_early early 0 10f",
+        "cw_early_b early_b 0 10f",
+        ".options method=trap",
+        "",
+        ".control",
+    ]
+    step = period / TIMING_STEPS
+    nodes = wave_nodes(corner.netlist, "xdiv", "pll_div", DIV_PORTS.split())
+    lines += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}"]
+    lines += write_wave("divider.wave", nodes)
+    lines += [".endc", ".end", ""]
+    corner.runner.ngspice("divider.sp", "\n".join(lines), "divider")
+    wave = wave_columns(corner.runner.path("divider.wave"), nodes)
+    time = wave["time"]
+    half = vdd / 2
+
+    released = crossings(time, wave["div_rst"], half, False)
+    falls = crossings(time, wave["ph1"], half, False)
+    rises = crossings(time, wave["fb_clk"], half, True)
+    if not released:
+        raise BenchError("divider: div_rst never fell")
+    after = [t for t in rises if t > released[0]]
+    if len(after) < 2:
+        raise BenchError(f"divider: {len(after)} fb_clk rising edges after the restart, 2 expected")
+    first_edge = min(t for t in falls if t > released[0])
+    restart = after[0] - first_edge
+    running = after[1] - max(t for t in falls if t < after[1])
+    cycles = round((after[1] - after[0]) / period)
+    if cycles != ratio:
+        raise BenchError(f"divider: fb_clk period of {cycles} clock cycles at ratio {ratio}")
+    if not 0 < restart < period:
+        raise BenchError(f"divider: restart latency of {restart:.4g} s is not within one period")
+
+    instance = (f"xdiv {DIV_PORTS} pll_div", "xdiv", "pll_div", DIV_PORTS.split(), ())
+    path = causal_path(corner.netlist, "pll_div", "xdiv", DIV_PORTS.split(), wave, "fb_clk",
+                       after[1], "ph1", vdd)
+    start = {"ph1": max(t for t in falls if t < after[1])}
+    rms, stages = edge_jitter(corner, "divider_noise", [instance], wave, path, start, vdd)
+    return {"delay_s": running, "restart_latency_s": restart, "jitter_s": rms,
+            "stages": stages}
+
+
+# Tables for the model
+
+ESTIMATE = ("# Every value below is an estimate from simulated sensitivities and device noise "
+            "(schematic with estimated wire loads).")
+
+
+def write_table(path, columns, rows, notes):
+    lines = [f"# {note}" for note in notes] + [" ".join(columns)]
+    for row in rows:
+        numbers = []
+        for value in row:
+            if isinstance(value, int):
+                numbers.append(str(value))
+            else:
+                if not math.isfinite(value):
+                    raise BenchError(f"{path.name}: a value is not finite")
+                numbers.append(f"{value:.9g}")
+        lines.append(" ".join(numbers))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_tables(folder, corner_name, table, detector_result, divider_result, noise, spectrum):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    origin = f"Written by benches/pll_blocks.py at corner {corner_name}."
+    write_table(folder / "dco.tsv", ["band", "fine", "period_s"],
+                sorted((row["band"], row["fine"], row["period"]) for row in table),
+                [origin, "Periods from transients of bias, DAC and ring with the loop's loads "
+                 "(schematic with estimated wire loads)."])
+    if detector_result is not None:
+        text = [f"# {origin}", "# offset, tau, clock to decision and window from transients; "
+                "jitter_s an estimate from .noise at the switching points.", "name value"]
+        text += [f"{name} {detector_result[name]:.9g}" for name in
+                 ("offset_s", "tau_s", "clk_to_q_s", "window_s", "jitter_s")]
+        (folder / "detector.tsv").write_text("\n".join(text) + "\n")
+    if divider_result is not None:
+        text = [f"# {origin}", "# delay and restart latency from one transient; jitter_s an "
+                "estimate from .noise at the switching points.", "name value"]
+        text += [f"{name} {divider_result[name]:.9g}" for name in
+                 ("delay_s", "restart_latency_s", "jitter_s")]
+        (folder / "divider.tsv").write_text("\n".join(text) + "\n")
+    if noise is not None:
+        text = [f"# {origin}", ESTIMATE, "name value"]
+        text += [f"{name} {noise[name]:.9g}" for name in
+                 ("f0_hz", "white_c", "flicker_c", "kdco_hz_per_a", "isf_rms")]
+        (folder / "dco_noise.tsv").write_text("\n".join(text) + "\n")
+    if spectrum is not None:
+        text = [f"# {origin}", ESTIMATE,
+                "# Bias and DAC current noise at idco, gate-line filter in (filter_bypass low).",
+                "freq_hz s_a2_per_hz"]
+        text += [f"{freq:.9g} {density:.9g}" for freq, density in spectrum]
+        (folder / "idco_noise.tsv").write_text("\n".join(text) + "\n")
+
+
+# Model program
+
+def run_model(runner, arguments):
+    if not MODEL.exists():
+        raise BenchError(f"{MODEL} is missing: build it with make")
+    result = runner.timed("model", [str(MODEL), *arguments], capture_output=True, text=True)
+    if result.returncode != 0:
+        message = result.stderr.strip() or result.stdout.strip()
+        raise BenchError(f"prilok_model {' '.join(arguments)} failed: {message}")
+    comments, values = [], []
+    for line in result.stdout.splitlines():
+        if not line.strip():
+            continue
+        if line.lstrip().startswith("#"):
+            comments.append(line.strip())
+            continue
+        match = FIGURE.match(line)
+        if not match or "." in line.split("=")[0]:
+            raise BenchError(f"prilok_model {' '.join(arguments)} printed '{line.strip()}'")
+        value = float(match.group(2))
+        if not math.isfinite(value):
+            raise BenchError(f"prilok_model {' '.join(arguments)}: {match.group(1)} is "
+                             f"not finite")
+        values.append((match.group(1), value, comments[-1] if comments else None))
+    return comments, values
+
+
+def model_figures(runner, tables):
+    """The model's figures on the tables, each printed once under its own name."""
+    folder = str(tables)
+    output = []
+    for ratio in RATIOS:
+        comments, values = run_model(runner, ["budget", "--tables", folder, "--ratio", str(ratio)])
+        names = [name for name, _, _ in values]
+        if "bandwidth_mhz" not in names:
+            raise BenchError(f"prilok_model budget at ratio {ratio} printed no bandwidth_mhz")
+        for name, value, _ in values:
+            if name == "bandwidth_mhz":
+                output.append((f"# ratio {ratio}", name, value))
+        if ratio == 8:
+            jitter = [(name, value, comment) for name, value, comment in values
+                      if name.startswith("jitter_")]
+            if "jitter_rms_ps" not in [name for name, _, _ in jitter]:
+                raise BenchError("prilok_model budget at ratio 8 printed no jitter_rms_ps")
+            for name, value, comment in jitter:
+                if comment is None or not comment.startswith("# estimate"):
+                    raise BenchError(f"prilok_model printed {name} without its estimate line")
+                output.append((comment, name, value))
+    for ratio in RATIOS:
+        _, values = run_model(runner, ["lock", "--tables", folder, "--ratio", str(ratio),
+                                       "--seeds", str(SEEDS)])
+        picked = [value for name, value, _ in values if name == "lock_time_us"]
+        if len(picked) != 1:
+            raise BenchError(f"prilok_model lock at ratio {ratio} printed {len(picked)} "
+                             "lock_time_us")
+        output.append((f"# ratio {ratio}, worst of {SEEDS} seeds", "lock_time_us", picked[0]))
+    _, values = run_model(runner, ["relock", "--tables", folder, "--from", "6", "--to", "8",
+                                   "--seeds", str(SEEDS)])
+    picked = [value for name, value, _ in values if name == "relock_us"]
+    if len(picked) != 1:
+        raise BenchError(f"prilok_model relock printed {len(picked)} relock_us")
+    output.append((f"# ratio 6 to 8, worst of {SEEDS} seeds", "relock_us", picked[0]))
+    return output
+
+
+# The bench
+
+def code_period(rows, fine):
+    """Period at a fine code between a band's measured codes, linear in frequency."""
+    rows = sorted(rows, key=lambda row: row["fine"])
+    for low, high in zip(rows, rows[1:]):
+        if low["fine"] <= fine <= high["fine"]:
+            share = (fine - low["fine"]) / (high["fine"] - low["fine"])
+            return 1 / (1 / low["period"] + share * (1 / high["period"] - 1 / low["period"]))
+    raise BenchError(f"fine {fine} lies outside band {rows[0]['band']}'s measured codes")
+
+
+def measure_blocks(corner):
+    """Every block measurement that the model's tables need, at one corner."""
+    found = oscillator(corner)
+    band, fine = found["band"], int(round(found["fine"]))
+    local = found["local"]
+    period = code_period([row for row in found["table"] if row["band"] == band], fine)
+
+    # oscillator gain from the DAC current at the two step codes
+    vidco = sum(row["vidco"] for row in local) / len(local)
+    currents, spectrum = dac_current(corner, [(band, code) for code in STEP_CODES], (band, fine),
+                                     vidco)
+    kdco = (1 / local[1]["period"] - 1 / local[0]["period"]) / (currents[1] - currents[0])
+    if not kdco > 0:
+        raise BenchError(f"the oscillator gain df/d(idco) at band {band} is not positive")
+
+    ring = ring_noise(corner, band, fine, period, kdco)
+    detector_result = detector(corner)
+    divider_result = divider(corner, period)
+    noise = {"f0_hz": 1 / ring["period"], "white_c": ring["white_c"],
+             "flicker_c": ring["flicker_c"], "kdco_hz_per_a": kdco, "isf_rms": ring["isf_rms"]}
+    return {"oscillator": found, "band": band, "fine": fine, "period": period, "ring": ring,
+            "detector": detector_result, "divider": divider_result, "noise": noise,
+            "spectrum": spectrum, "currents": currents}
+
+
+def print_lines(lines):
+    for comment, name, value in lines:
+        if comment:
+            print(comment)
+        print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+
+
+def model_bench(run_dir, header, netlist, vdd, corner_name):
+    try:
+        corner = Corner(run_dir, header, netlist, vdd, corner_name)
+        if not MODEL.exists():
+            raise BenchError(f"{MODEL} is missing: build it with make")
+        blocks = measure_blocks(corner)
+        tables = corner.runner.path("tables")
+        write_tables(tables, corner_name, blocks["oscillator"]["table"], blocks["detector"],
+                     blocks["divider"], blocks["noise"], blocks["spectrum"])
+        lines = model_figures(corner.runner, tables)
+    except BenchError as error:
+        raise SystemExit(f"pll_model: error: {error}")
+
+    found = blocks["oscillator"]
+    record = [
+        (f"# corner {corner_name}: blocks from the schematic with estimated wire loads, "
+         "figures from the model on their tables", "dco_band_800", blocks["band"]),
+        (None, "dco_fine_800", found["fine"]),
+        (None, "fine_step_khz", found["step"] / 1e3),
+        (None, "dco_f_min_mhz", min(1 / row["period"] for row in found["table"]) / 1e6),
+        (None, "dco_f_max_mhz", max(1 / row["period"] for row in found["table"]) / 1e6),
+        (None, "detector_offset_ps", blocks["detector"]["offset_s"] * 1e12),
+        (None, "detector_tau_ps", blocks["detector"]["tau_s"] * 1e12),
+        (None, "detector_clk_to_q_ps", blocks["detector"]["clk_to_q_s"] * 1e12),
+        ("# estimate: detector and divider time noise from .noise at their switching points",
+         "detector_jitter_fs", blocks["detector"]["jitter_s"] * 1e15),
+        (None, "divider_jitter_fs", blocks["divider"]["jitter_s"] * 1e15),
+        (None, "divider_delay_ps", blocks["divider"]["delay_s"] * 1e12),
+        (None, "divider_restart_ps", blocks["divider"]["restart_latency_s"] * 1e12),
+        ("# estimate: ring phase noise from the ISF of charge kicks and .noise over the cycle",
+         "isf_rms", blocks["ring"]["isf_rms"]),
+        (None, "kdco_mhz_per_ua", blocks["noise"]["kdco_hz_per_a"] * 1e-12),
+    ]
+    print_lines(record)
+    print_lines(lines)
+    runner = corner.runner
+    measured = sum(seconds for label, seconds in runner.cpu.items() if label != "model")
+    print_lines([("# CPU seconds of this corner", "blocks_cpu_s", measured),
+                 (None, "model_cpu_s", runner.cpu.get("model", 0.0))])

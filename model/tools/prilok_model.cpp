@@ -1,0 +1,218 @@
+#include <algorithm>
+#include <cmath>
+#include <cstdint>
+#include <exception>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "prilok/budget.hpp"
+#include "prilok/compare.hpp"
+#include "prilok/format.hpp"
+#include "prilok/loop_sim.hpp"
+#include "prilok/tables.hpp"
+
+namespace {
+
+using prilok::SimError;
+
+// Lock within 10 us is the row, so 30 us shows a miss without running on for ever
+constexpr long cycle_limit = 3000;
+
+const char* usage =
+    "usage: prilok_model budget  --tables DIR --ratio N\n"
+    "       prilok_model lock    --tables DIR --ratio N --seeds S\n"
+    "       prilok_model relock  --tables DIR --from N --to N --seeds S\n"
+    "       prilok_model step    --tables DIR --start FILE --out CURVE\n"
+    "       prilok_model compare --transistor CURVE --model CURVE\n"
+    "       prilok_model track-step --tables DIR [--tables DIR ...]\n";
+
+using Options = std::map<std::string, std::string>;
+
+Options parse_options(const std::vector<std::string>& arguments,
+                      const std::vector<std::string>& names) {
+    Options options;
+    for (std::size_t index = 1; index < arguments.size(); index += 2) {
+        const std::string& key = arguments[index];
+        if (key.rfind("--", 0) != 0) throw SimError("unexpected argument '" + key + "'");
+        std::string name = key.substr(2);
+        if (std::find(names.begin(), names.end(), name) == names.end())
+            throw SimError("unknown option " + key + " for " + arguments[0]);
+        if (index + 1 >= arguments.size()) throw SimError(key + " needs a value");
+        if (options.count(name)) throw SimError(key + " given twice");
+        options[name] = arguments[index + 1];
+    }
+    for (const auto& name : names)
+        if (!options.count(name)) throw SimError(arguments[0] + " needs --" + name);
+    return options;
+}
+
+long whole_number(const Options& options, const std::string& name, long low, long high) {
+    const std::string& text = options.at(name);
+    std::size_t used = 0;
+    long value = 0;
+    try {
+        value = std::stol(text, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used == 0 || used != text.size() || value < low || value > high)
+        throw SimError("--" + name + " must be a whole number from " + std::to_string(low) +
+                       " to " + std::to_string(high));
+    return value;
+}
+
+void figure(const std::string& name, double value, int decimals = 3) {
+    std::cout << name << " = " << prilok::format_decimal(value, decimals) << "\n";
+}
+
+int budget(const std::vector<std::string>& arguments) {
+    auto options = parse_options(arguments, {"tables", "ratio"});
+    int ratio = static_cast<int>(whole_number(options, "ratio", 6, 8));
+    auto tables = prilok::read_corner_tables(options["tables"]);
+    prilok::BudgetSettings settings;
+    settings.ratio = ratio;
+    auto result = prilok::solve_budget(tables, settings);
+
+    std::cout << "# tracking gear at band " << result.operating.band << ", fine "
+              << prilok::format_decimal(result.operating.fine, 2) << ", detector sigma "
+              << prilok::format_decimal(result.detector_sigma_s * 1e12, 3) << " ps\n";
+    figure("bandwidth_mhz", result.bandwidth_hz * 1e-6);
+
+    // Calibration counts forced by plus and minus 2
+    double lowest = result.bandwidth_hz;
+    double highest = result.bandwidth_hz;
+    for (int count_error : {-2, 2}) {
+        prilok::BudgetSettings forced = settings;
+        forced.count_error = count_error;
+        double bandwidth = prilok::solve_budget(tables, forced).bandwidth_hz;
+        lowest = std::min(lowest, bandwidth);
+        highest = std::max(highest, bandwidth);
+    }
+    std::cout << "# bandwidth with the calibration count difference forced by -2, 0 and +2\n";
+    figure("bandwidth_min_mhz", lowest * 1e-6);
+    figure("bandwidth_max_mhz", highest * 1e-6);
+    std::cout << "# estimate: linear budget from simulated block noise, 10 kHz to 50 MHz\n";
+    figure("jitter_rms_ps", result.jitter_rms_s * 1e12);
+    for (const auto& source : result.sources) figure("jitter_" + source.name + "_ps", source.rms_s * 1e12);
+    return 0;
+}
+
+// Worst over seeds 1 to S; a seed that does not lock counts as the cycle limit
+int lock_figure(const std::string& name, long seeds,
+                const std::function<prilok::LockOutcome(std::uint64_t)>& scenario) {
+    double worst = -1.0;
+    long locked = 0;
+    std::string worst_timeline;
+    long worst_seed = 0;
+    double limit = cycle_limit * prilok::reference_period_s;
+    for (long seed = 1; seed <= seeds; ++seed) {
+        auto outcome = scenario(static_cast<std::uint64_t>(seed));
+        double time = outcome.time_s;
+        if (outcome.locked) {
+            ++locked;
+        } else {
+            std::cout << "# seed " << seed << " did not lock, counted as the " << cycle_limit
+                      << "-cycle limit: " << outcome.reason << "\n";
+            time = limit;
+        }
+        if (time > worst) {
+            worst = time;
+            worst_seed = seed;
+            worst_timeline = outcome.timeline;
+        }
+    }
+    std::cout << "# " << locked << " of " << seeds << " seeds locked; seed " << worst_seed
+              << " (us:state,gear):" << worst_timeline << "\n";
+    figure(name, worst * 1e6);
+    return 0;
+}
+
+int lock(const std::vector<std::string>& arguments) {
+    auto options = parse_options(arguments, {"tables", "ratio", "seeds"});
+    int ratio = static_cast<int>(whole_number(options, "ratio", 6, 8));
+    long seeds = whole_number(options, "seeds", 1, 10000);
+    auto tables = prilok::read_corner_tables(options["tables"]);
+    return lock_figure("lock_time_us", seeds, [&](std::uint64_t seed) {
+        return prilok::run_lock(tables, ratio, seed, cycle_limit);
+    });
+}
+
+int relock(const std::vector<std::string>& arguments) {
+    auto options = parse_options(arguments, {"tables", "from", "to", "seeds"});
+    int from = static_cast<int>(whole_number(options, "from", 6, 8));
+    int to = static_cast<int>(whole_number(options, "to", 6, 8));
+    if (from == to) throw SimError("--from and --to must differ");
+    long seeds = whole_number(options, "seeds", 1, 10000);
+    auto tables = prilok::read_corner_tables(options["tables"]);
+    return lock_figure("relock_us", seeds, [&](std::uint64_t seed) {
+        return prilok::run_relock(tables, from, to, seed, cycle_limit);
+    });
+}
+
+// Every --tables folder is one corner
+int track_step(const std::vector<std::string>& arguments) {
+    std::vector<prilok::CornerTables> corners;
+    for (std::size_t index = 1; index < arguments.size(); index += 2) {
+        if (arguments[index] != "--tables")
+            throw SimError("unknown option " + arguments[index] + " for track-step");
+        if (index + 1 >= arguments.size()) throw SimError("--tables needs a value");
+        corners.push_back(prilok::read_corner_tables(arguments[index + 1]));
+    }
+    if (corners.empty()) throw SimError("track-step needs --tables");
+    auto choice = prilok::choose_tracking_step(corners);
+    if (!choice.met)
+        std::cout << "# no step from 0.4 to 0.7 ps keeps 30% above 1 MHz at every corner and ratio\n";
+    std::cout << "# worst at corner " << choice.worst_corner + 1 << " of " << corners.size()
+              << ", ratio " << choice.worst_ratio << "\n";
+    figure("kp_ps", choice.kp_s * 1e12);
+    figure("worst_bandwidth_mhz", choice.worst_bandwidth_hz * 1e-6);
+    figure("best_bandwidth_mhz", choice.best_bandwidth_hz * 1e-6);
+    return 0;
+}
+
+int step(const std::vector<std::string>& arguments) {
+    auto options = parse_options(arguments, {"tables", "start", "out"});
+    auto tables = prilok::read_corner_tables(options["tables"]);
+    auto start = prilok::read_step_start(options["start"]);
+    auto curve = prilok::run_step(tables, start);
+    if (curve.empty()) throw SimError("step: no cycle had an fb_clk edge within half a period");
+    prilok::write_curve(options["out"], curve);
+    figure("model_first_error_ps", curve.front().phase_error_s * 1e12);
+    return 0;
+}
+
+int compare(const std::vector<std::string>& arguments) {
+    auto options = parse_options(arguments, {"transistor", "model"});
+    auto transistor = prilok::read_curve(options["transistor"]);
+    auto model = prilok::read_curve(options["model"]);
+    auto result = prilok::compare_curves(transistor, model);
+    std::cout << "# recovery window cycles " << result.first_cycle << " to " << result.last_cycle
+              << ", step " << prilok::format_decimal(result.step_s * 1e12, 2)
+              << " ps, largest difference at cycle " << result.worst_cycle << "\n";
+    figure("step_error_pct", result.step_error_pct, 2);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    std::vector<std::string> arguments(argv + 1, argv + argc);
+    try {
+        if (arguments.empty()) throw SimError("no command\n" + std::string(usage));
+        const std::string& command = arguments[0];
+        if (command == "budget") return budget(arguments);
+        if (command == "lock") return lock(arguments);
+        if (command == "relock") return relock(arguments);
+        if (command == "step") return step(arguments);
+        if (command == "track-step") return track_step(arguments);
+        if (command == "compare") return compare(arguments);
+        throw SimError("unknown command '" + command + "'\n" + usage);
+    } catch (const std::exception& error) {
+        std::cout.flush();
+        std::cerr << "prilok_model: error: " << error.what() << "\n";
+        return 1;
+    }
+}

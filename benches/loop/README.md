@@ -1,13 +1,13 @@
 # Closed-loop benches
 
-The closed loop runs in ngspice with the logic in d_cosim. `loop_logic.sv` wraps `prilok_logic` for Icarus with one input vector and one output vector, and make compiles it with the RTL into `build/loop/loop_logic.vvp`. The wrapper plays the part of the register master. It holds reset, writes the preset through the register port, closes the loop and then reads STATUS on every cycle to bring the gear out.
+The closed loop runs in ngspice with the logic in d_cosim. `loop_logic.sv` wraps `prilok_logic` for Icarus with one input vector and one output vector, and make compiles it with the RTL into `build/loop/loop_logic.vvp`. The wrapper plays the part of the register master. It holds reset, writes the preset through the register port, closes the loop, and reads FINE while ref_clk is high and STATUS while it is low, so that the gear comes out and the tracking gear can be written at the right moment.
 
 | Vector | Bits, first to last |
 |---|---|
 | input | early, fb_clk, ref_clk |
-| output | band[4:0], fine[8:0], div_sel[1:0], div_rst, pd, gear[1:0], done |
+| output | band[4:0], fine[8:0], div_sel[1:0], div_rst, pd, filter_bypass, gear[1:0], lock, done |
 
-The done bit is the bench's own. It rises once the loop has spent the requested number of cycles closed in the tracking gear, and the decks stop the transient on it.
+The gear comes from STATUS, so it follows the logic by one reference cycle. The done bit is the bench's own. It rises once the loop has spent the requested number of cycles closed in the tracking gear, and the decks stop the transient on it.
 
 ## Preset file
 
@@ -19,21 +19,41 @@ The bench writes `loop_preset.hex` into the run folder, one hexadecimal word a l
 | 1 | PRESET_BAND |
 | 2 | PRESET_FINE |
 | 3 | PRESET_FRAC |
-| 4 | PRESET_GEAR |
+| 4 | GEAR before the close (the gear the filter starts in) |
 | 5 | KP_TRACK |
 | 6 | KI_TRACK |
 | 7 | reset cycles |
 | 8 | cycle of the CLOSE write |
 | 9 | tracking cycles before done |
+| 10 | gear hold (CTRL bit 6), 1 to set it with the preset mode |
+| 11 | first cycle of the GEAR write while closed (0 for none) |
+| 12 | last cycle of the GEAR write |
+| 13 | gear written |
+
+Cycles count the rising edges of ref_clk from the first, which is cycle 0, and a write named for cycle n is taken at that edge. CTRL (preset mode, the ratio and the gear hold) is written two cycles after reset, then PRESET_BAND, PRESET_FINE, PRESET_FRAC, GEAR, KP_TRACK and KI_TRACK, one a cycle.
+
+The GEAR write waits from its first cycle for the cycle in which FINE reads PRESET_FINE, and is made at its last cycle if that never comes. In the held 64x gear every decision moves the integrator by one 64x integral step (1.5 to 2.5 fine LSB), so FINE reads the preset only when the gear has taken as many late decisions as early ones since the close. The tracking gear then starts from the code the loop was preset to. Started a few 64x steps away, it would drift by several picoseconds a cycle against a proportional step of 0.4 ps, and take hundreds of cycles to recover. The wrapper prints the cycle of the write, and the bench passes it to the model.
 
 ## Runs
 
-`make loop-behavioural` closes the loop around a d_osc oscillator, a flip-flop divider and a flip-flop detector, all XSPICE, with 25 ps steps. It proves the wrapper, the gears and the measurement without any transistor.
+`pll_loop` (signoff bench, every corner) uses the specification's two-run split. The script first measures the oscillator that `$SIGNOFF_NETLIST` gives (bias, DAC and ring, loaded by the divider, the detector and the output buffer) at three bands and four fine codes near 800 MHz, which yields the band and fine code for 800 MHz and the fine step there, and the divider's delay and restart latency from the same transients. The tracking gains follow from that step (0.4 ps a reference cycle and 640 Hz a cycle).
 
-`make loop-tt` runs the signoff bench `pll_loop` at the typical corner. The script first measures the oscillator that `$SIGNOFF_NETLIST` gives (bias, DAC and ring, loaded by the divider and the output buffer) at three bands and four fine codes, which yields the band and fine code for 800 MHz and the fine step there. The tracking gains follow from that step (0.4 ps a reference cycle and 640 Hz a cycle). Short restart runs then set the reference delay so that the first fb edge after the close lands 150 ps from its reference edge, and the last run goes from the 64x gear through the gears to 100 cycles in the tracking gear at 50 steps a DCO cycle. `loop_measure` reads the wave file.
+| Run | What it simulates | Figures |
+|---|---|---|
+| settling | `loop_settle.sv` (the logic, a divider counting the DCO's edges after the release, and a flip-flop detector) around a d_osc DCO whose frequency follows the measured points against fine, and an XSPICE buffer with the divider's delay; from the preset code and the divider's own restart error through the gears by the logic's rules, then 100 cycles in the tracking gear, at 25 ps steps | settle_locked, settle_first_phase_error_ps |
+| transistor | `prilok_analog` with the logic in d_cosim, preset in lock at the measured code with the 64x gear held; the reference is stepped after the divider's first edge so that later fb edges come 150 ps late, the held gear corrects it, then GEAR is set to 3 for 30 cycles, at 50 steps a DCO cycle | locked (with the settling run), limit_cycle_pp_ps, analog_power_mw, first_phase_error_ps |
+| comparison | `prilok_model step` on the transistor run's start (codes, gains, first error, the cycle of the GEAR write) and `prilok_model compare` | step_error_pct |
 
-`make loop-slice` runs the same script in slice mode at the slow corner. It closes straight into the tracking gear and runs about 120 ns at 50, 100 and 200 steps a DCO cycle, and prints the CPU time and the limit cycle of each.
+The reference step is made in ngspice itself. The transient stops at the divider's first fb edge after the close, measures its error against the reference edge before it, and moves the reference source later by that error less 150 ps while both the old and the new pulse are high, so no extra edge reaches ref_in.
 
-Every logic output that reaches an analog block goes through a dac_bridge with 50 ps edges and a kit buffer (sg13g2_buf_1) on its own digital supply, and en comes from pd through sg13g2_inv_1. The logic reads ref_clk, fb_clk and early through adc_bridge at mid-rail, and a kit inverter on each of those nets stands for the logic's input load. The analog blocks have their own supply source, which is the one the power figure comes from.
+The settling run judges lock by `loop_measure`'s rule (every fb edge of the last 100 cycles within 100 ps of its reference edge, eight DCO cycles in every reference cycle, and the gear held at 3), because the logic does not drive its lock output yet. The transistor run counts as locked when the error crosses zero within ten cycles of the first error (a correction of the wrong sign runs away instead, and with the loop's latency the error may still grow for a cycle or two before it turns), eight DCO cycles fall in each of those reference cycles, and the tracking gear then keeps every edge within 100 ps with eight DCO cycles a reference cycle.
 
-Note that the reachable first phase errors span one DCO period above the divider's restart latency. When neither +150 ps nor -150 ps is reachable, the bench keeps the smallest error that it saw and prints the list.
+`make loop-corners` runs the whole transistor loop through the gears at each corner in turn, from the preset code and the divider's own restart error to 100 cycles in the tracking gear, and prints its figures and CPU time a corner. It takes tens of CPU minutes a corner, so it stays outside CI.
+
+`make loop-slice` runs finding R8's slice at the slow corner. It closes in lock in the tracking gear (the reference step above with no set error) and measures 10 cycles at 50 and at 200 steps a DCO cycle, and prints each limit cycle, their difference and the CPU time of each. A difference within 1 ps supports 50 steps a cycle.
+
+`loop_measure` reads every wave file. It pairs each reference edge with the nearest fb edge within half a period, finds the tracking gear where both gear bits stay high for half a period, and writes the phase error a cycle from the first paired edge for the comparison.
+
+## Connections
+
+Every logic output that reaches an analog block goes through a dac_bridge with 50 ps edges and a kit buffer (sg13g2_buf_1) on its own digital supply, and en comes from pd through sg13g2_inv_1. The logic reads ref_clk, fb_clk and early through adc_bridge at mid-rail, and a kit inverter on each of those nets stands for the logic's input load. The analog blocks have their own supply source, which is the one the power figure comes from. The ring is started from one node, and the rest of the analog blocks from the operating point at the reset codes.
