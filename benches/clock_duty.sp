@@ -17,42 +17,31 @@ xdrv_b1 band1 band1_n vdd vss sg13g2_inv_1
 xdrv_b0 band0 band0_n vdd vss sg13g2_inv_1
 
 * fine code 256, gate-line filter in, bias on
+* The static bits share two inverters; each is a gate load, so the fanout does no harm.
 vhigh high_n 0 0
 vlow low_n 0 {vdd}
-xdrv_f8 fine8 high_n vdd vss sg13g2_inv_1
-xdrv_f7 fine7 low_n vdd vss sg13g2_inv_1
-xdrv_f6 fine6 low_n vdd vss sg13g2_inv_1
-xdrv_f5 fine5 low_n vdd vss sg13g2_inv_1
-xdrv_f4 fine4 low_n vdd vss sg13g2_inv_1
-xdrv_f3 fine3 low_n vdd vss sg13g2_inv_1
-xdrv_f2 fine2 low_n vdd vss sg13g2_inv_1
-xdrv_f1 fine1 low_n vdd vss sg13g2_inv_1
-xdrv_f0 fine0 low_n vdd vss sg13g2_inv_1
-xdrv_bypass filter_bypass low_n vdd vss sg13g2_inv_1
-xdrv_pd pd low_n vdd vss sg13g2_inv_1
+xdrv_high code_high high_n vdd vss sg13g2_inv_1
+xdrv_low code_low low_n vdd vss sg13g2_inv_1
 
 * ring released at once
 vrun run_n 0 pwl(0 {vdd} 20p {vdd} 70p 0)
 xdrv_en en run_n vdd vss sg13g2_inv_1
 
 * blocks
-xbias vdd vss pd ibias pll_bias
+xbias vdd vss code_low ibias pll_bias
 xdac vdd vss ibias band4 band3 band2 band1 band0
-+ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 filter_bypass idco pll_dac
++ code_high code_low code_low code_low code_low code_low code_low code_low code_low code_low idco pll_dac
 xring vdd vss idco en ph0 ph1 ph2 pll_ring
 xoutbuf vdd vss ph0 clk_out pll_outbuf
 
 * divider on ph1, held in reset at 8 so that ph1 carries its real load
-xdrv_sel1 div_sel1 high_n vdd vss sg13g2_inv_1
-xdrv_sel0 div_sel0 low_n vdd vss sg13g2_inv_1
-xdrv_rst div_rst high_n vdd vss sg13g2_inv_1
-xdiv vdd vss ph1 div_sel1 div_sel0 div_rst fb_clk pll_div
+xdiv vdd vss ph1 code_high code_low code_high fb_clk pll_div
 
 * start near the running point
-* The held ring leaves its rails at vdd and ground, and they take about 10 ns to come back on
-* their own. Starting them near their running levels, with the buffer's gate a little above
-* the held ph0, brings the first code within 0.1% of its settled duty in about 4 ns.
-.ic v(xring.pv)=0.9 v(xring.sv)=0.28 v(xoutbuf.gate)=0.36
+* The held ring leaves its rails at vdd and ground, and they take more than 10 ns to come
+* back on their own. We start them near their running levels, and the buffer's gate as far
+* below the held ph0 as it runs below ph0's mean.
+.ic v(xring.pv)=0.9 v(xring.sv)=0.28 v(xoutbuf.gate)=0.24
 
 * estimated wire loads, as on the analog top
 cw_ibias ibias vss 10f
@@ -66,7 +55,9 @@ cw_clk_out clk_out vss 10f
 * PHY clock load
 cload clk_out vss 100f
 
-.options method=trap
+* The operating point goes straight to source stepping, about 250 iterations, where the
+* default gmin stepping took 900 to 1700.
+.options method=trap noopiter gminsteps=0
 
 .control
 set noaskquit
@@ -75,14 +66,19 @@ let half = vh/2
 let low = 0.3*vh
 let high = 0.7*vh
 
-* One transient runs through every code. It pauses after each measured cycle, the code
-* sources are altered, and it resumes. A visit measures one whole cycle of clk_out after one
-* whole settling cycle, and the first visit (band 0) after 4 ns of start-up instead.
+* One transient runs through every code. After each measured cycle it pauses, the band
+* sources are altered and it resumes. A code whose duty is kept is measured after three
+* settling cycles (12 ns of start-up for band 0). A code visited only to bracket a target
+* needs just its frequency, which has settled by the first whole cycle after the switch.
+let start = 12e-9
+let settle_full = 3
+let settle_probe = 0
 let f_band = vector(32)*0
 let d_band = vector(32)*0
 compose targets values 560 600 700 800 840
 let k = -1
 let b = 0
+let probe = 0
 let visits = 0
 let failed = 0
 
@@ -100,18 +96,26 @@ while k < 5
   let level = (1 - b + 2*floor(b/2))*vh
   alter vb0 dc = $&level
 
-  * settling cycle
+  * settling
   if visits = 0
-    stop when time > 4e-9
-    tran 20p 1u
+    stop when time > $&start
+    tran 30p 1u
     delete all
   else
-    stop when v(clk_out) < $&low
-    resume
-    delete all
-    stop when v(clk_out) > $&high
-    resume
-    delete all
+    let settle = settle_full
+    if probe = 1
+      let settle = settle_probe
+    end
+    let cycle = 0
+    while cycle < settle
+      stop when v(clk_out) < $&low
+      resume
+      delete all
+      stop when v(clk_out) > $&high
+      resume
+      delete all
+      let cycle = cycle + 1
+    end
   end
   stop when v(clk_out) < $&low
   resume
@@ -134,19 +138,23 @@ while k < 5
   let f_now = 1e-6/(t_rise2 - t_rise1)
   let d_now = 100*(t_fall - t_rise1)/(t_rise2 - t_rise1)
   let f_band[$&b] = f_now
-  let d_band[$&b] = d_now
   let visits = visits + 1
-  echo "visit $&visits: band $&b fine 256, $&f_now MHz, duty $&d_now %"
+  if probe = 1
+    echo "visit $&visits: band $&b fine 256 at $&f_now MHz (frequency only)"
+  else
+    let d_band[$&b] = d_now
+    echo "visit $&visits: band $&b fine 256 at $&f_now MHz, duty $&d_now %"
+  end
 
-  * Band 0 lies below the output range at fast and slow, so no row judges it.
+  * Band 0 lies below the output range at every corner, so it is printed under its own name.
   if k < 0
     echo "duty_band0_pct = $&d_now"
     let k = 0
   end
 
   * Choose the code for each target from the bands measured so far, or name the next band
-  * to visit. The frequency rises with the band, so the target is bracketed by the highest
-  * measured band below it and the lowest at or above it.
+  * to visit. The frequency rises with the band, so the target lies between the highest
+  * band measured below it and the lowest measured at or above it.
   let need = 0
   while need = 0 & k < 5
     let target = targets[$&k]
@@ -184,7 +192,7 @@ while k < 5
       end
     end
 
-    * A band that is not monotonic takes the nearest band measured.
+    * If the frequency is not monotonic in the band, the nearest band measured is taken.
     if pick < 0 & b_lo > b_hi
       let best = 1e9
       let i = 0
@@ -201,22 +209,23 @@ while k < 5
 
     if pick >= 0
       let d_pick = d_band[$&pick]
-      let f_pick = f_band[$&pick]
-      echo "duty_pct = $&d_pick"
-      echo "target $&target MHz: band $&pick fine 256 at $&f_pick MHz"
-      let k = k + 1
+      if d_pick > 0
+        let f_pick = f_band[$&pick]
+        echo "duty_pct = $&d_pick"
+        echo "target $&target MHz: band $&pick fine 256 at $&f_pick MHz"
+        let k = k + 1
+      else
+        let b = pick
+        let probe = 0
+        let need = 1
+      end
     else
-      * next band by interpolation, or by extrapolation from the two highest bands measured
+      * Next band by interpolation, or by extrapolation from the two highest bands measured.
+      * A band pushed off its rounded position only brackets the target.
       let f_lo = f_band[$&b_lo]
       if b_hi < 32
         let f_hi = f_band[$&b_hi]
         let next = b_lo + floor((target - f_lo)*(b_hi - b_lo)/(f_hi - f_lo) + 0.5)
-        if next < b_lo + 1
-          let next = b_lo + 1
-        end
-        if next > b_hi - 1
-          let next = b_hi - 1
-        end
       else
         let slope = 0.1*f_lo
         let i = b_lo - 1
@@ -229,19 +238,25 @@ while k < 5
           let i = i - 1
         end
         let next = b_lo + floor((target - f_lo)/slope + 0.5)
-        if next < b_lo + 1
-          let next = b_lo + 1
-        end
         if next > 31
           let next = 31
         end
+      end
+      let probe = 0
+      if next < b_lo + 1
+        let next = b_lo + 1
+        let probe = 1
+      end
+      if next > b_hi - 1
+        let next = b_hi - 1
+        let probe = 1
       end
       let b = next
       let need = 1
     end
   end
 
-  * Eleven visits are enough for a monotonic band; the cap keeps a broken one from running on.
+  * A monotonic band needs about ten visits; the cap stops a broken one.
   if k < 5 & visits >= 16
     let failed = 1
     break

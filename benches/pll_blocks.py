@@ -116,8 +116,10 @@ def read_wave(path):
         columns = [[] for _ in names]
         for line in handle:
             fields = line.split()
-            if len(fields) != len(names):
+            if not fields:
                 continue
+            if len(fields) != len(names):
+                raise BenchError(f"{path}: a row of {len(fields)} values under {len(names)} names")
             for column, field in zip(columns, fields):
                 column.append(float(field))
     if not names or not columns[0]:
@@ -167,17 +169,22 @@ def code_bits(band, fine):
     return bits
 
 
-def subcircuit_nodes(netlist, name):
-    """Ports and inner nets of one subcircuit in the bench's netlist."""
-    ports, inner, inside = [], [], False
-    lines = Path(netlist).read_text().splitlines()
+def netlist_lines(netlist):
+    """Lines of a netlist with continuations joined and trailing comments cut."""
     joined = []
-    for line in lines:
+    for line in Path(netlist).read_text().splitlines():
+        line = line.split(" $", 1)[0]
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:]
         else:
             joined.append(line)
-    for line in joined:
+    return joined
+
+
+def subcircuit_nodes(netlist, name):
+    """Ports and inner nets of one subcircuit in the bench's netlist."""
+    ports, inner, inside = [], [], False
+    for line in netlist_lines(netlist):
         fields = line.split()
         if not fields or fields[0].startswith("*"):
             continue
@@ -200,13 +207,8 @@ def subcircuit_nodes(netlist, name):
 
 def transistors(netlist, name):
     """(model, drain, gate, source) of every MOS device of one subcircuit."""
-    devices, inside, joined = [], False, []
-    for line in Path(netlist).read_text().splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    for line in joined:
+    devices, inside = [], False
+    for line in netlist_lines(netlist):
         fields = line.split()
         if not fields:
             continue
@@ -243,7 +245,7 @@ def inverter_tree(netlist, block, instance, port_nets, start, rising=True):
     devices = transistors(netlist, block)
     names = net_names(netlist, block, instance, port_nets)
     own = {bench: node for node, bench in names.items()}
-    supplies = {node for node, bench in names.items() if bench in ("0", "vdd", "vdda")}
+    supplies = set(subcircuit_nodes(netlist, block)[0][:2])
     tree, queue, seen = [], [(own[start], rising)], {own[start]}
     while queue:
         node, edge = queue.pop(0)
@@ -344,7 +346,7 @@ def oscillator_lines(corner, kick=False, shared_fine=False):
         "",
         "* next stages",
         "* A kit inv_2 stands in for the divider's clock inverter on ph1. The whole divider costs five",
-        "* times the simulation time and moved the period by less than 0.02% at 800 MHz.",
+        "* times the simulation time and moved the period by less than 0.05% at 800 MHz.",
         "xoutbuf vdda 0 ph0 clk_out pll_outbuf",
         "xdivin ck_load ph1 vdda 0 sg13g2_inv_2",
         "cload clk_out 0 100f",
@@ -378,16 +380,33 @@ def set_code(corner, band, fine, shared_fine=False):
     return [f"alter v{node} dc = {corner.vdd * bit}" for node, bit in bits.items()]
 
 
-def measure_codes(corner, codes, tag, first_period=1 / 150e6):
+def settled_period(first, second, third):
+    """Last of three successive periods, carried on to where the rails settle.
+
+    After the start the period settles by a ratio of about 0.6 a cycle, so
+    the sixth period still lies 0.3% short at 800 MHz. A trend of more than
+    2 ps that shrinks from one period to the next is extended as a geometric
+    series, which came within 0.03% of a 40 ns run, and anything else is
+    taken as settled."""
+    step, next_step = second - first, third - second
+    if abs(step) > 2e-12 and step * next_step > 0 and abs(next_step) < abs(step):
+        ratio = min(next_step / step, 0.7)
+        return third + next_step * ratio / (1 - ratio)
+    return third
+
+
+def measure_codes(corner, codes, tag, first_period=1 / 250e6):
     """Period of each code (band, fine) from one short transient, codes in rising order.
 
     Each transient restarts the ring from its operating point and stops at the
-    fourth rising edge of ph0, so it holds two cycles of settling and the one
-    period measured, which lies within 0.03% of the settled period at 800 MHz. The deck carries its own estimate from code to code: a
-    band's first code starts from the first code of the band below, any other
-    code from the code before it, and neither is shorter than the period to come
-    while the current rises with the code. The first code is run twice, the
-    first time only for its estimate."""
+    seventh rising edge of the ring node n0, and the last three periods give
+    the settled one (settled_period). The tap ph0 is no use here: at the low
+    bands its swing takes several cycles to reach mid-rail. The deck
+    carries its own estimate from code to code: a band's first code starts from
+    the first code of the band below and any other code from the code before
+    it, and neither is shorter than the period to come while the current rises
+    with the code. The first code is run twice, the first time over ten periods
+    of a low guess and only for its estimate."""
     vdd = corner.vdd
     shared = all(fine in (0, FINE_TOP) for _, fine in codes)
     lines = corner.head(f"Prilok oscillator at {len(codes)} codes, with the loop's loads")
@@ -402,15 +421,17 @@ def measure_codes(corner, codes, tag, first_period=1 / 150e6):
         lines += [
             f"let guess_{index} = ${source}",
             f"let step = guess_{index} / {FREQUENCY_STEPS}",
-            f"let stop = 40e-12 + 4.9 * guess_{index}",
-            "let edge3 = -1",
-            "let edge4 = -1",
+            f"let stop = 40e-12 + {10 if index == 0 else 7.9} * guess_{index}",
             "tran $&step $&stop 0 $&step",
-            f"meas tran edge3 when v(ph0)={vdd / 2} rise=3",
-            f"meas tran edge4 when v(ph0)={vdd / 2} rise=4",
-            f"let period_{index} = edge4 - edge3",
-            f"meas tran vidco_{index} avg v(idco) from=edge3 to=edge4",
-            f"print guess_{index} period_{index} vidco_{index}",
+        ]
+        for edge in range(4, 8):
+            lines.append(f"meas tran edge{edge} when v(xring.n0)={vdd / 2} rise={edge}")
+        lines += [
+            f"let first_{index} = edge5 - edge4",
+            f"let second_{index} = edge6 - edge5",
+            f"let period_{index} = edge7 - edge6",
+            f"meas tran vidco_{index} avg v(idco) from=edge6 to=edge7",
+            f"print guess_{index} first_{index} second_{index} period_{index} vidco_{index}",
             f'set estimate = "$&period_{index}"',
         ]
         if source == "floor":
@@ -422,8 +443,10 @@ def measure_codes(corner, codes, tag, first_period=1 / 150e6):
     values = figures(text)
     results = []
     for index, (band, fine) in enumerate(plan):
-        guess, period, vidco = need(values, [f"guess_{index}", f"period_{index}",
-                                             f"vidco_{index}"], f"dco_{tag}")
+        guess, first, second, period, vidco = need(
+            values, [f"guess_{index}", f"first_{index}", f"second_{index}", f"period_{index}",
+                     f"vidco_{index}"], f"dco_{tag}")
+        period = settled_period(first, second, period)
         if not 0 < period <= guess * 1.02:
             raise BenchError(f"dco_{tag}: band {band} fine {fine} gave a period of {period:.4g} s "
                              f"against an estimate of {guess:.4g} s")
@@ -482,27 +505,28 @@ def oscillator(corner, target=TARGET, table=None):
 def node_roles(netlist, block, forced_extra=()):
     """Nodes of a block that .noise holds at a bias point, and those it leaves to settle.
 
-    Every net that drives a gate is held, and so is every port. Stack nodes
-    that drive no gate settle at the held nodes' bias, so the noise of a series
+    Every port and every net that drives a gate is held. Stack nodes that
+    drive no gate settle at the held nodes' bias, so the noise of a series
     device still reaches the node it drives."""
     ports, inner = subcircuit_nodes(netlist, block)
-    gates = set()
-    inside = False
-    for line in Path(netlist).read_text().splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0].lower() == ".subckt" and fields[1] == block:
-            inside = True
-            continue
-        if inside and fields[0].lower() == ".ends":
-            break
-        if inside and fields[0][0].lower() == "x" and ("sg13_lv_nmos" in fields or
-                                                       "sg13_lv_pmos" in fields):
-            gates.add(fields[2])
+    gates = {gate for _, _, gate, _ in transistors(netlist, block)}
     held = [node for node in inner if node in gates or node in forced_extra]
     loose = [node for node in inner if node not in held]
     return ports, held, loose
+
+
+def read_spectrum(path):
+    """(frequency, density in A^2/Hz) from a wrdata file of onoise_spectrum through 1 ohm."""
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            rows.append((float(fields[0]), float(fields[1]) ** 2))
+        except (ValueError, IndexError):
+            raise BenchError(f"{path}: unreadable line '{line.strip()}'")
+    return rows
 
 
 def fit_noise(freq, density):
@@ -572,16 +596,9 @@ def frozen_noise(corner, tag, instances, points, sweep=NOISE_SWEEP):
     results = []
     for index, (label, _, sense) in enumerate(points):
         (current,) = need(values, [f"current_{index}"], tag)
-        freq, density = [], []
-        for line in corner.runner.path(f"{tag}_{index}.noise").read_text().splitlines():
-            fields = line.split()
-            if len(fields) >= 2:
-                try:
-                    f, amplitude = float(fields[0]), float(fields[1])
-                except ValueError:
-                    continue
-                freq.append(f)
-                density.append(amplitude * amplitude)
+        spectrum = read_spectrum(corner.runner.path(f"{tag}_{index}.noise"))
+        freq = [f for f, _ in spectrum]
+        density = [s for _, s in spectrum]
         if len(freq) < 5 or not all(math.isfinite(s) and s > 0 for s in density):
             raise BenchError(f"{tag}: .noise at {label} gave no usable spectrum")
         white, flicker = fit_noise(freq, density)
@@ -595,9 +612,9 @@ def edge_jitter(corner, tag, instances, wave, path, start, vdd):
 
     path: (node, rising, node before it) in the order the edge passes, each
     node a held node of one of the instances; start maps the path's first
-    input to its crossing time. At the instant a stage's output crosses mid-rail the
-    blocks are held at the transient's voltages and .noise gives the noise
-    current into that output and the current that slews it. White noise
+    input to its crossing time. At the instant a stage's output crosses
+    mid-rail the blocks are held at the transient's voltages, and .noise gives
+    the noise current into that output and the current that slews it. White noise
     integrated over the half swing before the crossing, and flicker over the
     jitter band, give the stage's time noise, and the stages add in power."""
     time = wave["time"]
@@ -633,7 +650,7 @@ def edge_jitter(corner, tag, instances, wave, path, start, vdd):
 
 
 def wave_nodes(netlist, name, block, port_nets, extra=()):
-    ports, held, loose = node_roles(netlist, block, extra)
+    _, held, _ = node_roles(netlist, block, extra)
     return [net for net in port_nets if net != "0"] + [f"{name}.{node}" for node in held]
 
 
@@ -672,7 +689,7 @@ def kick_pulses(times, charge):
 def ring_kicks(corner, band, fine, period):
     """Ring at one code with charge kicks into n0 at spread phases and into each rail.
 
-    Kicks come every KICK_SPACING cycles after four cycles of settling. The
+    Kicks come every two cycles after four cycles of settling. The
     phase steps by 11/KICKS of a cycle, so neighbouring kicks lie about half a
     cycle apart and a slow drift of the period can't pass for the ISF, and no
     step falls back by more than half a cycle, so a settled edge always lies
@@ -752,7 +769,13 @@ def phase_steps(edges, kicks):
 
 
 def ring_noise(corner, band, fine, period, kdco):
-    """White and flicker phase-noise coefficients of the ring's own devices, an estimate."""
+    """White and flicker phase-noise coefficients of the ring's own devices, an estimate.
+
+    The core's noise enters at the three ring nodes through the ISF from the
+    kicks on n0, the stages being alike. The flicker current at a node is taken
+    as one source whose strength follows the bias point, so it is upconverted
+    by the ISF's weighted mean. The rail devices' noise enters at pv and sv,
+    and the idco diode's at idco, each through its measured frequency gain."""
     vdd = corner.vdd
     wave, node_kicks, rail_kicks = ring_kicks(corner, band, fine, period)
     time = wave["time"]
@@ -761,6 +784,10 @@ def ring_noise(corner, band, fine, period, kdco):
     kicks += [(rail_kicks[rail], (RAIL_SPACING - 1.5) * period) for rail in RING_RAILS]
     settled = [edge for edge in edges if edge > 40e-12 + 2.5 * period]
     period_fit, steps, spread = phase_steps(settled, kicks)
+    typical = math.sqrt(sum(step * step for step in steps[:KICKS]) / KICKS)
+    if not spread < 0.25 * typical:
+        raise BenchError(f"the kick run's edges scatter by {spread * 1e12:.2f} ps against "
+                         f"steps of {typical * 1e12:.2f} ps")
 
     # rad of phase advance per coulomb, against the phase after a rising n0 edge
     response = []
@@ -830,7 +857,6 @@ def ring_noise(corner, band, fine, period, kdco):
             "parts": parts}
 
 
-
 # DAC and bias: output current and its noise at the ring's idco voltage
 
 def dac_current(corner, codes, noise_code, vidco):
@@ -857,13 +883,7 @@ def dac_current(corner, codes, noise_code, vidco):
     text = corner.runner.ngspice("idco.sp", "\n".join(lines), "noise")
     values = figures(text)
     currents = need(values, [f"idac_{index}" for index in range(len(codes))], "idco")
-    spectrum = []
-    for line in corner.runner.path("idco.noise").read_text().splitlines():
-        fields = line.split()
-        try:
-            spectrum.append((float(fields[0]), float(fields[1]) ** 2))
-        except (ValueError, IndexError):
-            continue
+    spectrum = read_spectrum(corner.runner.path("idco.noise"))
     if not 10 <= len(spectrum) <= 20 or not all(s > 0 and math.isfinite(s) for _, s in spectrum):
         raise BenchError(f"idco: .noise gave {len(spectrum)} usable rows")
     return currents, spectrum
@@ -1229,18 +1249,33 @@ def run_model(runner, arguments):
 
 
 def model_figures(runner, tables):
-    """The model's figures on the tables, each printed once under its own name."""
+    """The model's figures on the tables, and the commands that failed.
+
+    Every command runs even when one before it fails, so a run that fails
+    still shows all that the model could give; the bench then exits non-zero."""
     folder = str(tables)
-    output = []
-    for ratio in RATIOS:
-        comments, values = run_model(runner, ["budget", "--tables", folder, "--ratio", str(ratio)])
-        names = [name for name, _, _ in values]
-        if "bandwidth_mhz" not in names:
-            raise BenchError(f"prilok_model budget at ratio {ratio} printed no bandwidth_mhz")
-        for name, value, _ in values:
-            if name == "bandwidth_mhz":
-                output.append((f"# ratio {ratio}", name, value))
-        if ratio == 8:
+    output, failures = [], []
+
+    def attempt(arguments, pick):
+        try:
+            comments, values = run_model(runner, arguments)
+            pick(comments, values)
+        except BenchError as error:
+            failures.append(str(error))
+
+    def single(name, comment):
+        def pick(_, values):
+            picked = [value for found, value, _ in values if found == name]
+            if len(picked) != 1:
+                raise BenchError(f"prilok_model printed {len(picked)} {name}")
+            output.append((comment, name, picked[0]))
+        return pick
+
+    def budget(ratio):
+        def pick(_, values):
+            single("bandwidth_mhz", f"# ratio {ratio}")(None, values)
+            if ratio != 8:
+                return
             jitter = [(name, value, comment) for name, value, comment in values
                       if name.startswith("jitter_")]
             if "jitter_rms_ps" not in [name for name, _, _ in jitter]:
@@ -1249,21 +1284,16 @@ def model_figures(runner, tables):
                 if comment is None or not comment.startswith("# estimate"):
                     raise BenchError(f"prilok_model printed {name} without its estimate line")
                 output.append((comment, name, value))
+        return pick
+
     for ratio in RATIOS:
-        _, values = run_model(runner, ["lock", "--tables", folder, "--ratio", str(ratio),
-                                       "--seeds", str(SEEDS)])
-        picked = [value for name, value, _ in values if name == "lock_time_us"]
-        if len(picked) != 1:
-            raise BenchError(f"prilok_model lock at ratio {ratio} printed {len(picked)} "
-                             "lock_time_us")
-        output.append((f"# ratio {ratio}, worst of {SEEDS} seeds", "lock_time_us", picked[0]))
-    _, values = run_model(runner, ["relock", "--tables", folder, "--from", "6", "--to", "8",
-                                   "--seeds", str(SEEDS)])
-    picked = [value for name, value, _ in values if name == "relock_us"]
-    if len(picked) != 1:
-        raise BenchError(f"prilok_model relock printed {len(picked)} relock_us")
-    output.append((f"# ratio 6 to 8, worst of {SEEDS} seeds", "relock_us", picked[0]))
-    return output
+        attempt(["budget", "--tables", folder, "--ratio", str(ratio)], budget(ratio))
+    for ratio in RATIOS:
+        attempt(["lock", "--tables", folder, "--ratio", str(ratio), "--seeds", str(SEEDS)],
+                single("lock_time_us", f"# ratio {ratio}, worst of {SEEDS} seeds"))
+    attempt(["relock", "--tables", folder, "--from", "6", "--to", "8", "--seeds", str(SEEDS)],
+            single("relock_us", f"# ratio 6 to 8, worst of {SEEDS} seeds"))
+    return output, failures
 
 
 # The bench
@@ -1320,7 +1350,7 @@ def model_bench(run_dir, header, netlist, vdd, corner_name):
         tables = corner.runner.path("tables")
         write_tables(tables, corner_name, blocks["oscillator"]["table"], blocks["detector"],
                      blocks["divider"], blocks["noise"], blocks["spectrum"])
-        lines = model_figures(corner.runner, tables)
+        lines, failures = model_figures(corner.runner, tables)
     except BenchError as error:
         raise SystemExit(f"pll_model: error: {error}")
 
@@ -1342,11 +1372,20 @@ def model_bench(run_dir, header, netlist, vdd, corner_name):
         (None, "divider_restart_ps", blocks["divider"]["restart_latency_s"] * 1e12),
         ("# estimate: ring phase noise from the ISF of charge kicks and .noise over the cycle",
          "isf_rms", blocks["ring"]["isf_rms"]),
+        (None, "dco_white_c", blocks["noise"]["white_c"]),
+        (None, "dco_flicker_c", blocks["noise"]["flicker_c"]),
         (None, "kdco_mhz_per_ua", blocks["noise"]["kdco_hz_per_a"] * 1e-12),
     ]
+    parts = blocks["ring"]["parts"]
+    record.append(("# estimate: white and flicker coefficients by where the noise enters: " +
+                   ", ".join(f"{node} {white:.3g} and {flicker:.3g}"
+                             for node, (white, flicker) in parts.items()),
+                   "ring_rail_gain_mhz_per_ua", blocks["ring"]["rail_gain"]["pv"] * 1e-12))
     print_lines(record)
     print_lines(lines)
     runner = corner.runner
     measured = sum(seconds for label, seconds in runner.cpu.items() if label != "model")
     print_lines([("# CPU seconds of this corner", "blocks_cpu_s", measured),
                  (None, "model_cpu_s", runner.cpu.get("model", 0.0))])
+    if failures:
+        raise SystemExit("pll_model: error: " + "; ".join(failures))

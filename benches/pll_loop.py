@@ -35,8 +35,10 @@ STEPS = 50
 RESET_CYCLES = 1
 CLOSE_CYCLE = 10
 
-# Settling run
-SETTLE_TRACK_CYCLES = 100
+# Settling run. The logic asserts lock at the end of its second 64-cycle
+# window in the tracking gear, so the run goes on for 200 cycles there.
+SETTLE_TRACK_CYCLES = 200
+MEASURE_CYCLES = 100
 SETTLE_GUARD_CYCLES = 1500
 SETTLE_STEP = 25e-12
 
@@ -52,10 +54,10 @@ CORRECTION_CYCLES = 10
 # Whole transistor loop through the gears, outside CI
 WHOLE_GUARD_CYCLES = 700
 
-# The settling run judges lock by loop_measure's rule (every edge of the last
-# 100 tracking cycles within 100 ps and eight DCO cycles a reference cycle),
-# because the logic does not assert its own lock output yet.
-SETTLE_LOCK_RULE = "measure"
+# The settling run judges lock by the logic's own lock output, which must rise
+# in the tracking gear and stay high to the end of the run. loop_measure's rule
+# (every edge of 100 tracking cycles within 100 ps, eight DCO cycles in every
+# reference cycle) is printed beside it.
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -162,10 +164,105 @@ def print_group(comment, values):
     sys.stdout.flush()
 
 
-# Oscillator and divider: bias, DAC, ring, divider and output buffer, codes from kit buffers
+# Oscillator in the loop: the blocks from the block bench's script, then the
+# code that runs at 800 MHz while the fine code dithers as the loop dithers it
 
-def dco_deck(header, netlist, vdd, codes, steps, lowest):
-    """One transient per code, each printing the mean period of 16 cycles and the divider's restart."""
+PATTERN_CYCLES = 8
+PATTERN_SETTLE = 20e-9
+
+
+def dither(fraction, cycles):
+    """First-order delta-sigma sequence of the fraction, one bit a reference cycle."""
+    accumulator = 0.0
+    bits = []
+    for _ in range(cycles):
+        accumulator += fraction
+        bits.append(1 if accumulator >= 1.0 else 0)
+        accumulator -= bits[-1]
+    return bits
+
+
+def dither_deck(header, netlist, vdd, band, codes, steps=STEPS):
+    """Oscillator, divider and detector with the fine code stepping once a reference cycle."""
+    edge = 50e-12
+    lines = [
+        "* Prilok oscillator with a dithered fine code, with the loop's loads",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        f"vana vdda 0 {vdd}",
+        f"vdig vddd 0 {vdd}",
+        "vpd pd_in 0 0",
+        "xpd pd pd_in vddd 0 sg13g2_buf_1",
+        "xen en pd vddd 0 sg13g2_inv_1",
+        "vbypass bypass_in 0 0",
+        "xbypass filter_bypass bypass_in vddd 0 sg13g2_buf_1",
+        f"vsel1 sel1_in 0 {vdd}",
+        "xsel1 div_sel1 sel1_in vddd 0 sg13g2_buf_1",
+        "vsel0 sel0_in 0 0",
+        "xsel0 div_sel0 sel0_in vddd 0 sg13g2_buf_1",
+        "vdivrst divrst_in 0 0",
+        "xdivrst div_rst divrst_in vddd 0 sg13g2_buf_1",
+        "vrefin ref_in 0 0",
+        "xrefbuf vdda 0 ref_in ref_clk pll_refbuf",
+        "",
+        "* code bits through kit buffers, the fine code held for 20 ns and then",
+        "* stepped at every 10 ns as the delta-sigma steps it",
+    ]
+    for index in range(5):
+        level = vdd * ((band >> index) & 1)
+        lines.append(f"vband{index} band{index}_in 0 {level}")
+        lines.append(f"xband{index} band{index} band{index}_in vddd 0 sg13g2_buf_1")
+    for index in range(9):
+        levels = [vdd * ((code >> index) & 1) for code in codes]
+        points = [(0.0, levels[0])]
+        for cycle in range(1, len(codes)):
+            if levels[cycle] != levels[cycle - 1]:
+                when = PATTERN_SETTLE + cycle * REF_PERIOD
+                points += [(when, levels[cycle - 1]), (when + edge, levels[cycle])]
+        pwl = " ".join(f"{time:.6e} {level:g}" for time, level in points)
+        lines.append(f"vfine{index} fine{index}_in 0 pwl({pwl})")
+        lines.append(f"xfine{index} fine{index} fine{index}_in vddd 0 sg13g2_buf_1")
+    lines += analog_lines(vdd) + ["", ".control"]
+    start = PATTERN_SETTLE + REF_PERIOD
+    stop = start + (len(codes) - 2) * REF_PERIOD
+    tstep = TARGET_PERIOD / steps
+    half = vdd / 2
+    lines += [
+        f"tran {tstep:.4g} {stop + 2 * TARGET_PERIOD:.4g} 0 {tstep:.4g}",
+        f"meas tran edge_start when v(ph1)={half} rise=1 td={start:.6e}",
+        f"meas tran edge_stop when v(ph1)={half} rise=1 td={stop:.6e}",
+        "print edge_start edge_stop",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines), start, stop
+
+
+def dithered_code(runner, header, netlist, vdd, band, fine, step, tag, steps=STEPS):
+    """Mean frequency over whole reference cycles with the fine code dithered about fine."""
+    whole = int(math.floor(fine))
+    bits = dither(fine - whole, PATTERN_CYCLES)
+    codes = [whole] + [whole + bit for bit in bits] + [whole]
+    deck, start, stop = dither_deck(header, netlist, vdd, band, codes, steps)
+    text = runner.ngspice(f"dither_{tag}.sp", deck, "blocks")
+    edge_start, edge_stop = need(figures(text), ["edge_start", "edge_stop"], f"dither_{tag}")
+    # The window from the first ph1 edge after the dither starts to the first
+    # after it ends holds a whole number of DCO periods
+    periods = round((edge_stop - edge_start) * TARGET)
+    if periods < 1:
+        raise BenchError(f"dither_{tag}: the oscillator did not run")
+    frequency = periods / (edge_stop - edge_start)
+    mean = whole + sum(bits) / len(bits)
+    return mean, frequency, mean + (TARGET - frequency) / step
+
+
+def static_deck(header, netlist, vdd, codes, settle, periods, lowest, divider):
+    """One transient per code, each printing the mean period and the divider's restart.
+
+    The divider counts falling ph1 edges, so its delay and restart latency are
+    taken from those."""
     lines = [
         "* Prilok oscillator and divider at a few codes, with the loop's loads",
         f".include {header}",
@@ -182,86 +279,111 @@ def dco_deck(header, netlist, vdd, codes, steps, lowest):
         "xsel1 div_sel1 sel1_in vddd 0 sg13g2_buf_1",
         "vsel0 sel0_in 0 0",
         "xsel0 div_sel0 sel0_in vddd 0 sg13g2_buf_1",
-        "* divider held for 12 ns, then released",
-        f"vdivrst divrst_in 0 pwl(0 {vdd} 12n {vdd} 12.05n 0)",
+        "* divider held while the ring starts, then released",
+        f"vdivrst divrst_in 0 pwl(0 {vdd} {settle:.4g} {vdd} {settle + 50e-12:.4g} 0)",
         "xdivrst div_rst divrst_in vddd 0 sg13g2_buf_1",
+        "vrefin ref_in 0 0",
+        "xrefbuf vdda 0 ref_in ref_clk pll_refbuf",
     ]
     for name in [f"band{i}" for i in range(4, -1, -1)] + [f"fine{i}" for i in range(8, -1, -1)]:
         lines.append(f"v{name} {name}_in 0 0")
         lines.append(f"x{name} {name} {name}_in vddd 0 sg13g2_buf_1")
-    lines += [
-        "",
-        "xbias vdda 0 pd ibias pll_bias",
-        "xdac vdda 0 ibias band4 band3 band2 band1 band0 "
-        "fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 filter_bypass idco pll_dac",
-        "xring vdda 0 idco en ph0 ph1 ph2 pll_ring",
-        "xdiv vdda 0 ph1 div_sel1 div_sel0 div_rst fb_clk pll_div",
-        "xoutbuf vdda 0 ph0 out pll_outbuf",
-        "xdetector vdda 0 ref_clk fb_clk early early_b pll_bbpd",
-        "vrefclk ref_clk 0 0",
-        "* wire loads as in the analog top",
-        "cw_ibias ibias 0 10f",
-        "cw_idco idco 0 15f",
-        "cw_ph0 ph0 0 5f",
-        "cw_ph1 ph1 0 5f",
-        "cw_ph2 ph2 0 5f",
-        "cw_fb fb_clk 0 10f",
-        "cw_out out 0 10f",
-        "cload out 0 100f",
-        f".ic v(xring.n0)={vdd}",
-        ".options method=trap",
-        "",
-        ".control",
-    ]
-    # 16 periods after 10 ns of settling, at the lowest frequency expected
-    tstop = 10e-9 + 22 / lowest
-    tstep = TARGET_PERIOD / steps
+    lines += analog_lines(vdd, divider) + ["", ".control"]
+    tstop = settle + (periods + (6 if divider else 3)) / lowest
+    tstep = TARGET_PERIOD / STEPS
     half = vdd / 2
     for index, (band, fine) in enumerate(codes):
         for node, bit in code_nodes(band, fine).items():
             lines.append(f"alter v{node} dc = {vdd * bit}")
         lines += [
             f"tran {tstep:.4g} {tstop:.4g} 0 {tstep:.4g}",
-            f"meas tran first when v(out)={half} rise=4 td=10n",
-            f"meas tran last when v(out)={half} rise=20 td=10n",
-            f"meas tran release when v(div_rst)={half} fall=1",
-            f"meas tran ph1_first when v(ph1)={half} rise=1 td=$&release",
-            f"meas tran fb_first when v(fb_clk)={half} rise=1 td=$&release",
-            f"meas tran fb_third when v(fb_clk)={half} rise=3 td=$&release",
-            f"let period_{index} = (last - first) / 16",
-            f"let from_{index} = fb_third - period_{index}",
-            f"meas tran ph1_before when v(ph1)={half} rise=1 td=$&from_{index}",
-            f"let restart_{index} = fb_first - ph1_first",
-            f"let delay_{index} = fb_third - ph1_before",
-            f"let first_{index} = ph1_first - release",
-            f"let idco_{index} = v(idco)[length(idco) - 1]",
-            f"print period_{index} restart_{index} delay_{index} first_{index} idco_{index}",
-            "destroy all",
+            f"meas tran first when v(ph1)={half} rise=2 td={settle:.4g}",
+            f"meas tran last when v(ph1)={half} rise={periods + 2} td={settle:.4g}",
+            f"let period_{index} = (last - first) / {periods}",
+            f"print period_{index}",
         ]
+        if divider:
+            lines += [
+                f"meas tran release when v(div_rst)={half} fall=1",
+                f"meas tran ph1_first when v(ph1)={half} fall=1 td=$&release",
+                f"meas tran fb_first when v(fb_clk)={half} rise=1 td=$&release",
+                f"meas tran fb_second when v(fb_clk)={half} rise=2 td=$&release",
+                f"let from_{index} = fb_second - period_{index}",
+                f"meas tran ph1_before when v(ph1)={half} fall=1 td=$&from_{index}",
+                f"let restart_{index} = fb_first - ph1_first",
+                f"let delay_{index} = fb_second - ph1_before",
+                f"print restart_{index} delay_{index}",
+            ]
+        lines.append("destroy all")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def measure_dco(runner, header, netlist, vdd, codes, tag, lowest):
-    text = runner.ngspice(f"dco_{tag}.sp", dco_deck(header, netlist, vdd, codes, STEPS, lowest),
-                          "blocks")
+def analog_lines(vdd, divider=True):
+    """Bias, DAC, ring, divider, detector and output buffer with the top's wire loads.
+
+    Without the divider, a kit inv_2 stands for its clock input on ph1 and the
+    detector goes too, because the divider takes most of the simulation time."""
+    lines = [
+        "",
+        "xbias vdda 0 pd ibias pll_bias",
+        "xdac vdda 0 ibias band4 band3 band2 band1 band0 "
+        "fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 filter_bypass idco pll_dac",
+        "xring vdda 0 idco en ph0 ph1 ph2 pll_ring",
+        "xoutbuf vdda 0 ph0 out pll_outbuf",
+    ]
+    if divider:
+        lines += [
+            "xdiv vdda 0 ph1 div_sel1 div_sel0 div_rst fb_clk pll_div",
+            "xdetector vdda 0 ref_clk fb_clk early early_b pll_bbpd",
+        ]
+    else:
+        lines.append("xdivin ph1_load ph1 vdda 0 sg13g2_inv_2")
+    lines += [
+        "* wire loads as in the analog top",
+        "cw_ibias ibias 0 10f",
+        "cw_idco idco 0 15f",
+        "cw_ph0 ph0 0 5f",
+        "cw_ph1 ph1 0 5f",
+        "cw_ph2 ph2 0 5f",
+        "cw_ref ref_clk 0 20f",
+        "cw_out out 0 10f",
+        "cload out 0 100f",
+    ]
+    if divider:
+        lines += ["cw_fb fb_clk 0 10f", "cw_early early 0 10f", "cw_early_b early_b 0 10f"]
+    return lines + [f".ic v(xring.n0)={vdd}", ".options method=trap"]
+
+
+def measure_static(runner, inputs, codes, tag, settle, periods, lowest, divider=False):
+    _, header, netlist, vdd, _ = inputs
+    text = runner.ngspice(f"dco_{tag}.sp", static_deck(header, netlist, vdd, codes, settle,
+                                                        periods, lowest, divider), "blocks")
     values = figures(text)
     results = []
     for index, code in enumerate(codes):
-        period, restart, delay, first, idco = need(
-            values, [f"period_{index}", f"restart_{index}", f"delay_{index}", f"first_{index}",
-                     f"idco_{index}"], f"dco_{tag}")
+        (period,) = need(values, [f"period_{index}"], f"dco_{tag}")
         if not period > 0:
             raise BenchError(f"dco_{tag}: no oscillation at band {code[0]} fine {code[1]}")
-        results.append({"band": code[0], "fine": code[1], "freq": 1.0 / period, "period": period,
-                        "restart": restart, "delay": delay, "first": first, "idco": idco})
+        result = {"band": code[0], "fine": code[1], "freq": 1.0 / period, "period": period}
+        if divider:
+            result["restart"], result["delay"] = need(
+                values, [f"restart_{index}", f"delay_{index}"], f"dco_{tag}")
+        results.append(result)
     return results
 
 
-def find_codes(runner, header, netlist, vdd):
-    """Band and fine code for 800 MHz, the DCO near it and the divider, from three short sets."""
-    coarse = measure_dco(runner, header, netlist, vdd, [(8, 256), (16, 256), (24, 256)],
-                         "bands", 400e6)
+def find_codes(runner, inputs):
+    """Band, fine code and fine step for 800 MHz, the DCO's curve there and the divider.
+
+    Three bands at mid-code find the band and two codes a quarter from the
+    fine ends find the code, with a kit inverter for the divider's input. Two
+    codes 16 either side of it, with the divider and the detector, give the
+    fine step and the divider's delay and restart. The code itself comes from dithered runs with
+    the loop's loads, whose mean frequency differs from the static codes' by
+    the DAC's switching kicks."""
+    coarse = measure_static(runner, inputs, [(8, 256), (16, 256), (24, 256)], "bands",
+                            5e-9, 4, 400e6)
     points = [(point["band"], point["freq"]) for point in coarse]
     band = None
     for (band_low, freq_low), (band_high, freq_high) in zip(points, points[1:]):
@@ -274,7 +396,7 @@ def find_codes(runner, header, netlist, vdd):
         band = points[0][0] + (TARGET - points[0][1]) / slope
     band = min(31, max(0, round(band)))
 
-    span = measure_dco(runner, header, netlist, vdd, [(band, 128), (band, 384)], "fine", 500e6)
+    span = measure_static(runner, inputs, [(band, 128), (band, 384)], "fine", 5e-9, 8, 500e6)
     slope = (span[1]["freq"] - span[0]["freq"]) / 256.0
     if slope <= 0:
         raise BenchError(f"the oscillator does not speed up with the fine code at band {band}")
@@ -283,21 +405,40 @@ def find_codes(runner, header, netlist, vdd):
         raise BenchError(f"800 MHz lies at fine {centre:.1f} of band {band}, outside the fine range")
     centre = round(centre)
 
-    local = measure_dco(runner, header, netlist, vdd, [(band, centre - 16), (band, centre + 16)],
-                        "step", 700e6)
+    local = measure_static(runner, inputs, [(band, centre - 16), (band, centre + 16)], "step",
+                           8e-9, 16, 700e6, divider=True)
     step = (local[1]["freq"] - local[0]["freq"]) / 32.0
     if step <= 0:
         raise BenchError("the fine step at the 800 MHz code is not positive")
     fine = centre - 16 + (TARGET - local[0]["freq"]) / step
-    if not 0 <= fine < 511:
+    nearest = min(local, key=lambda point: abs(point["freq"] - TARGET))
+
+    # Dithered runs, a second one where the first landed more than half a code away
+    _, header, netlist, vdd, _ = inputs
+    points = []
+    for attempt in range(2):
+        mean, frequency, fine = dithered_code(runner, header, netlist, vdd, band, fine, step,
+                                              str(attempt))
+        points.append((mean, frequency))
+        if abs(fine - mean) <= 0.5:
+            break
+    if not 1 <= fine <= 510:
         raise BenchError(f"the 800 MHz fine code {fine:.2f} is outside the DAC")
 
-    # Divider: the restart and delay seen at the code nearer 800 MHz
-    nearest = min(local, key=lambda point: abs(point["freq"] - TARGET))
+    # Frequency against fine at the band, moved so that it meets the dithered point
     curve = sorted({point["fine"]: point["freq"] for point in span + local}.items())
-    return {"band": band, "fine": fine, "step": step, "coarse": coarse, "curve": curve,
-            "restart": nearest["restart"], "delay": nearest["delay"], "first": nearest["first"],
-            "divider_period": nearest["period"], "idco": nearest["idco"]}
+    offset = points[-1][1] - interpolate(curve, points[-1][0])
+    curve = [(code, frequency + offset) for code, frequency in curve]
+    return {"band": band, "fine": fine, "step": step, "curve": curve, "coarse": coarse,
+            "dither": points, "dither_offset": offset, "period": nearest["period"],
+            "restart": nearest["restart"], "delay": nearest["delay"]}
+
+
+def interpolate(curve, code):
+    for (low, f_low), (high, f_high) in zip(curve, curve[1:]):
+        if low <= code <= high:
+            return f_low + (code - low) * (f_high - f_low) / (high - low)
+    raise BenchError(f"fine {code:.2f} lies outside the measured codes")
 
 
 def gains(step):
@@ -318,17 +459,6 @@ def preset_words(dco, gear, kp, ki, track_cycles, hold=False, gear_from=0, gear_
     words = [RATIO_CODE, dco["band"], whole, frac, gear, kp, ki, RESET_CYCLES, CLOSE_CYCLE,
              track_cycles, int(hold), gear_from, gear_until, gear_end]
     return "".join(f"{word:04x}\n" for word in words)
-
-
-def write_tables(run_dir, dco):
-    """The DCO points and the divider in the model's table format, for the record."""
-    lines = ["# Prilok DCO near 800 MHz, written by pll_loop", "band fine period_s"]
-    for fine, freq in dco["curve"]:
-        lines.append(f"{dco['band']} {fine} {1 / freq:.9e}")
-    (run_dir / "loop_dco.tsv").write_text("\n".join(lines) + "\n")
-    lines = ["# Prilok divider at the 800 MHz code, written by pll_loop", "name value",
-             f"delay_s {dco['delay']:.6e}", f"restart_latency_s {dco['restart']:.6e}"]
-    (run_dir / "loop_divider.tsv").write_text("\n".join(lines) + "\n")
 
 
 # Measurement
@@ -427,7 +557,7 @@ def settling_run(runner, vdd, dco, kp, ki):
     copy_program(SETTLE, run_dir)
     (run_dir / "loop_preset.hex").write_text(preset_words(dco, 0, kp, ki, SETTLE_TRACK_CYCLES))
     # The first fb edge follows the DCO edge after the release that the divider measurement saw
-    edge = 1 + round((dco["restart"] - dco["delay"]) / dco["divider_period"])
+    edge = 1 + round((dco["restart"] - dco["delay"]) / dco["period"])
     if edge < 1:
         raise BenchError(f"the divider's restart ({dco['restart'] * 1e12:.0f} ps) is shorter "
                          f"than its delay ({dco['delay'] * 1e12:.0f} ps)")
@@ -435,12 +565,12 @@ def settling_run(runner, vdd, dco, kp, ki):
     text = runner.ngspice("settle.sp", settle_deck(vdd, dco), "settle")
     if "loop_settle: error" in text or "loop_logic: error" in text:
         raise BenchError("the settling run's logic stopped on its preset files")
-    values = run_measure(runner, run_dir / "settle.wave", vdd, SETTLE_TRACK_CYCLES, "settle")
-    if SETTLE_LOCK_RULE == "measure":
-        locked = int(values["locked"] == 1 and values["track_held"] == 1)
-    else:
-        locked = int(values.get("lock_held", 0) == 1)
-    return {"locked": locked, "first_phase_error_ps": values["first_phase_error_ps"],
+    values = run_measure(runner, run_dir / "settle.wave", vdd, MEASURE_CYCLES, "settle")
+    need(values, ["lock_held"], "loop_measure")
+    return {"locked": int(values["lock_held"] == 1),
+            "measure_locked": int(values["locked"] == 1 and values["track_held"] == 1),
+            "lock_rise_ns": values.get("lock_rise_ns", -1.0),
+            "first_phase_error_ps": values["first_phase_error_ps"],
             "track_start_ns": values["track_start_ns"],
             "limit_cycle_pp_ps": values["limit_cycle_pp_ps"],
             "phase_error_mean_ps": values["phase_error_mean_ps"],
@@ -602,23 +732,34 @@ def transistor_run(runner, header, netlist, vdd, dco, kp, ki):
             "reference_shift_ps": shift * 1e12}
 
 
+def model_tables(runner, inputs):
+    """The model's tables at the corner, by the block bench's own measurements and writer."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import pll_blocks
+    run_dir, header, netlist, vdd, corner_name = inputs
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        corner = pll_blocks.Corner(run_dir, header, netlist, vdd, corner_name)
+        found = pll_blocks.oscillator(corner)
+        rows = [row for row in found["table"] if row["band"] == found["band"]]
+        period = pll_blocks.code_period(rows, int(round(found["fine"])))
+        detector = pll_blocks.detector(corner)
+        divider = pll_blocks.divider(corner, period)
+        pll_blocks.write_tables(run_dir, corner_name, found["table"], detector, divider, None,
+                                None)
+    except pll_blocks.BenchError as error:
+        raise BenchError(f"the model's tables: {error}")
+    finally:
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        runner.cpu["tables"] = (after.ru_utime - before.ru_utime) + \
+            (after.ru_stime - before.ru_stime)
+
+
 def comparison(runner, inputs, dco, kp, ki, transistor):
     run_dir = runner.run_dir
     if not MODEL.exists():
         raise BenchError(f"{MODEL} is missing, so step_error_pct has no value")
-
-    # Corner tables for the model, by the block bench's own writer
-    sys.path.insert(0, str(ROOT / "benches"))
-    import pll_blocks
-    writer = getattr(pll_blocks, "write_step_tables", None)
-    if writer is None:
-        raise BenchError("pll_blocks has no write_step_tables, so the model has no tables and "
-                         "step_error_pct has no value")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    writer(*inputs)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    runner.cpu["tables"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-
+    model_tables(runner, inputs)
     start = ["# Transistor run's start, written by pll_loop", "name value",
              f"band {dco['band']}", f"fine {dco['fine']:.6f}", f"kp {kp}", f"ki {ki}",
              "gear_start 0", f"hold_cycles {transistor['hold_cycles']}", "gear_end 3",
@@ -641,12 +782,13 @@ def two_run_split():
     run_dir, header, netlist, vdd, corner = corner_inputs()
     runner = Runner(run_dir)
 
-    dco = find_codes(runner, header, netlist, vdd)
+    inputs = (run_dir, header, netlist, vdd, corner)
+    dco = find_codes(runner, inputs)
     kp, ki = gains(dco["step"])
-    write_tables(runner.run_dir, dco)
-    print_group(f"blocks at corner {corner}: 800 MHz code, fine step, divider (transistors)", {
+    print_group(f"blocks at corner {corner}: 800 MHz code dithered, fine step, divider (transistors)", {
         "dco_band": dco["band"], "dco_fine": dco["fine"],
         "dco_fine_step_khz": dco["step"] / 1e3, "kp_track": kp, "ki_track": ki,
+        "dither_offset_khz": dco["dither_offset"] / 1e3,
         "divider_restart_ps": dco["restart"] * 1e12, "divider_delay_ps": dco["delay"] * 1e12})
 
     settle = settling_run(runner, vdd, dco, kp, ki)
@@ -655,6 +797,8 @@ def two_run_split():
     print_group("settling run: fitted DCO and divider around the logic, from the divider's "
                 "restart through the gears", {
                     "settle_locked": settle["locked"],
+                    "settle_lock_rise_ns": settle["lock_rise_ns"],
+                    "settle_measure_locked": settle["measure_locked"],
                     "settle_first_phase_error_ps": settle["first_phase_error_ps"],
                     "settle_track_start_ns": settle["track_start_ns"],
                     "settle_limit_cycle_pp_ps": settle["limit_cycle_pp_ps"]})
@@ -676,8 +820,7 @@ def two_run_split():
 
     failure = None
     try:
-        step_error = comparison(runner, (run_dir, header, netlist, vdd, corner), dco, kp, ki,
-                                transistor)
+        step_error = comparison(runner, inputs, dco, kp, ki, transistor)
         print("# model against the transistor run, same start and gear schedule")
         print(f"step_error_pct = {step_error:.6g}")
     except BenchError as error:
@@ -701,7 +844,7 @@ def two_run_split():
 def whole_loop():
     run_dir, header, netlist, vdd, corner = corner_inputs()
     runner = Runner(run_dir)
-    dco = find_codes(runner, header, netlist, vdd)
+    dco = find_codes(runner, (run_dir, header, netlist, vdd, corner))
     kp, ki = gains(dco["step"])
     copy_program(LOGIC, run_dir)
     (run_dir / "loop_preset.hex").write_text(preset_words(dco, 0, kp, ki, SETTLE_TRACK_CYCLES))
@@ -713,9 +856,12 @@ def whole_loop():
         "wrdata loop.wave ref fb out gear1 gear0 lock ianalog",
     ]
     runner.ngspice("whole.sp", loop_deck(header, netlist, vdd, tstep, tstop, control), "loop")
-    values = run_measure(runner, run_dir / "loop.wave", vdd, SETTLE_TRACK_CYCLES, "measure")
+    values = run_measure(runner, run_dir / "loop.wave", vdd, MEASURE_CYCLES, "measure")
+    need(values, ["lock_held"], "loop_measure")
     print_group(f"whole transistor loop at corner {corner}, {STEPS} steps a DCO cycle", {
-        "locked": int(values["locked"] == 1 and values["track_held"] == 1),
+        "locked": int(values["lock_held"] == 1),
+        "lock_rise_ns": values.get("lock_rise_ns", -1.0),
+        "measure_locked": int(values["locked"] == 1 and values["track_held"] == 1),
         "first_phase_error_ps": values["first_phase_error_ps"],
         "track_start_ns": values["track_start_ns"],
         "limit_cycle_pp_ps": values["limit_cycle_pp_ps"],
@@ -730,17 +876,24 @@ def whole_loop():
 def slice_loop():
     run_dir, header, netlist, vdd, corner = corner_inputs()
     runner = Runner(run_dir)
-    dco = find_codes(runner, header, netlist, vdd)
+    dco = find_codes(runner, (run_dir, header, netlist, vdd, corner))
     kp, ki = gains(dco["step"])
     copy_program(LOGIC, run_dir)
     # The slice closes in the tracking gear, and the reference step puts the
-    # fb edges on their reference edges, so 10 cycles of lock follow
-    (run_dir / "loop_preset.hex").write_text(preset_words(dco, 3, kp, ki, 14))
+    # fb edges on their reference edges, so 10 cycles of lock follow. The
+    # ring runs a little faster at finer steps, so each step count takes its
+    # own dithered code; with the other's code the tracking gear would drift.
     tstop = (CLOSE_CYCLE + 30) * REF_PERIOD
     results = {}
     slices = {}
     for steps in (50, 200):
         label = f"slice{steps}"
+        fine = dco["fine"]
+        if steps != STEPS:
+            _, _, fine = dithered_code(runner, header, netlist, vdd, dco["band"], fine,
+                                       dco["step"], label, steps)
+        (run_dir / "loop_preset.hex").write_text(
+            preset_words(dict(dco, fine=fine), 3, kp, ki, 14))
         tstep = TARGET_PERIOD / steps
         text = runner.ngspice(f"{label}.sp", loop_deck(
             header, netlist, vdd, tstep, tstop,
@@ -749,12 +902,14 @@ def slice_loop():
         values = run_measure(runner, run_dir / f"{label}.wave", vdd, 10, "measure",
                              ["--from-ns", f"{(release + 4e-9) * 1e9:.4f}"])
         slices[steps] = values["limit_cycle_pp_ps"]
+        results[f"slice_{steps}_fine"] = fine
         results[f"slice_{steps}_limit_cycle_pp_ps"] = values["limit_cycle_pp_ps"]
-        results[f"slice_{steps}_first_phase_error_ps"] = values["first_phase_error_ps"]
+        results[f"slice_{steps}_phase_error_mean_ps"] = values["phase_error_mean_ps"]
         results[f"slice_{steps}_window_ns"] = values["window_end_ns"] - values["window_start_ns"]
         results[f"slice_{steps}_cpu_s"] = runner.cpu[label]
     results["slice_50_200_difference_ps"] = abs(slices[50] - slices[200])
     results["slice_50_200_agree"] = int(abs(slices[50] - slices[200]) <= 1.0)
+    results["blocks_cpu_s"] = runner.cpu.get("blocks", 0.0)
     print_group(f"corner {corner}, slices in lock in the tracking gear (transistors)", results)
 
 

@@ -4,7 +4,7 @@ LOOP_RTL := rtl/prilok_pkg.sv $(filter-out rtl/prilok_pkg.sv,$(sort $(wildcard r
 
 BUILD_TARGETS += $(LOOP_BUILD)/loop_logic.vvp $(LOOP_BUILD)/loop_settle.vvp
 
-.PHONY: loop-tt loop-corners loop-slice
+.PHONY: loop-tt loop-corners loop-slice $(addprefix loop-whole-,tt slow fast)
 
 # Icarus warns that it ignores unique on case, which is expected here
 $(LOOP_BUILD)/loop_logic.vvp: benches/loop/loop_logic.sv $(LOOP_RTL)
@@ -37,10 +37,12 @@ define loop_run
 endef
 
 # The whole transistor loop through the gears at every corner, one after another
-loop-corners: all
-	$(call loop_run,whole,tt,$(LOOP_BUILD)/whole_tt)
-	$(call loop_run,whole,slow,$(LOOP_BUILD)/whole_slow)
-	$(call loop_run,whole,fast,$(LOOP_BUILD)/whole_fast)
+LOOP_CORNERS := tt slow fast
 
-loop-slice: all
+loop-corners: $(addprefix loop-whole-,$(LOOP_CORNERS))
+
+$(addprefix loop-whole-,$(LOOP_CORNERS)): loop-whole-%: kit $(LOOP_BUILD)/loop_logic.vvp $(BUILD)/bin/loop_measure
+	$(call loop_run,whole,$*,$(LOOP_BUILD)/whole_$*)
+
+loop-slice: kit $(LOOP_BUILD)/loop_logic.vvp $(BUILD)/bin/loop_measure
 	$(call loop_run,slice,slow,$(LOOP_BUILD)/slice)

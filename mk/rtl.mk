@@ -1,7 +1,7 @@
 # Loop logic: lint, synthesis and unit test
 
-RTL_SOURCES := rtl/prilok_pkg.sv rtl/prilok_reset_sync.sv rtl/prilok_dsm.sv \
-               rtl/prilok_loop_filter.sv rtl/prilok_regs.sv rtl/prilok_divider.sv \
+RTL_SOURCES := rtl/prilok_pkg.sv rtl/prilok_reset_sync.sv rtl/prilok_loop_filter.sv \
+               rtl/prilok_regs.sv rtl/prilok_divider.sv \
                rtl/prilok_fb_counter.sv rtl/prilok_sequencer.sv rtl/prilok_logic.sv
 RTL_TESTBENCH := tests/rtl/tb_prilok_logic.sv
 

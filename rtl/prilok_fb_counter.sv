@@ -2,7 +2,7 @@
 // Two 12-bit counters run on the rising and the falling edge of fb_clk and are
 // kept in Gray code, so a ref_clk sample caught mid-change is off by at most one.
 // Each crosses through its own two-flop synchroniser, and the sum is the count
-// of both edges, read modulo 4096 as differences between samples.
+// of both edges, registered and read modulo 4096 as differences between samples.
 `timescale 1ns / 1ps
 
 module prilok_fb_counter (
@@ -75,6 +75,13 @@ module prilok_fb_counter (
 
   assign rise_count = to_binary(rise_sync);
   assign fall_count = to_binary(fall_sync);
-  assign edges      = rise_count + fall_count;
+
+  // The sum is registered to keep the Gray decode out of the window arithmetic
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      edges <= 12'd0;
+    else
+      edges <= rise_count + fall_count;
+  end
 
 endmodule

@@ -68,8 +68,6 @@ module prilok_logic (
   // Filter and dither
   logic [11:0] edges;
   logic [8:0]  integ_integer;
-  logic [8:0]  level_integer;
-  logic [7:0]  level_fraction;
   logic [1:0]  gear;
   logic        shift;
   logic        window_end;
@@ -200,22 +198,11 @@ module prilok_logic (
     .kp_track       (kp_use),
     .ki_track       (ki_use),
     .integ_integer  (integ_integer),
-    .level_integer  (level_integer),
-    .level_fraction (level_fraction),
+    .code           (dsm_code),
     .gear           (gear),
     .shift          (shift),
     .window_end     (window_end),
     .window_mean    (window_mean)
-  );
-
-  prilok_dsm u_dsm (
-    .clk            (clk),
-    .rst_n          (rst_sync_n),
-    .clear          (filter_load),
-    .advance        (active),
-    .level_integer  (level_integer),
-    .level_fraction (level_fraction),
-    .code           (dsm_code)
   );
 
   always_ff @(posedge clk or negedge rst_sync_n) begin

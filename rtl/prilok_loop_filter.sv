@@ -20,16 +20,12 @@ module prilok_loop_filter (
   input  logic [15:0] kp_track,
   input  logic [15:0] ki_track,
   output logic [8:0]  integ_integer,
-  output logic [8:0]  level_integer,
-  output logic [7:0]  level_fraction,
+  output logic [8:0]  code,
   output logic [1:0]  gear,
   output logic        shift,
   output logic        window_end,
   output logic [20:0] window_mean
 );
-
-  localparam int Width = 30;
-  localparam logic signed [Width-1:0] Top = Width'((1 << 21) - 1);
 
   // Half-window balance, from the spread of a loop at its limit cycle with
   // 6 ps rms detector jitter (at most 3 off in a half of 16, 5 in a half of 32)
@@ -37,19 +33,56 @@ module prilok_loop_filter (
   localparam int SlackLong  = 5;
   localparam int RunLimit   = 8;
 
-  function automatic logic [20:0] saturate(input logic signed [Width-1:0] value);
-    if (value < 0)
-      return 21'd0;
-    else if (value > Top)
-      return 21'h1fffff;
-    else
-      return value[20:0];
+  // Steps beyond the integrator's range are held at its top, which leaves
+  // every saturated result unchanged and keeps the adders at 22 bits
+  function automatic logic [20:0] clip(input logic [25:0] value);
+    return value[25:21] != 5'd0 ? 21'h1fffff : value[20:0];
   endfunction
 
-  logic [21:0] kp_gear;
-  logic [24:0] ki_gear;
-  logic signed [Width-1:0] kp_signed;
-  logic signed [Width-1:0] ki_signed;
+  function automatic logic [20:0] add_up(input logic [20:0] base, input logic [20:0] step);
+    logic [21:0] sum;
+    sum = {1'b0, base} + {1'b0, step};
+    return sum[21] ? 21'h1fffff : sum[20:0];
+  endfunction
+
+  function automatic logic [20:0] add_down(input logic [20:0] base, input logic [20:0] step);
+    logic [21:0] difference;
+    difference = {1'b0, base} - {1'b0, step};
+    return difference[21] ? 21'd0 : difference[20:0];
+  endfunction
+
+  // Proportional step and first-order dither in one sum: the code is the
+  // whole part of the step's result plus the accumulator, which keeps the
+  // fraction's top 8 bits. A result beyond either end of the integrator is
+  // handled as the saturated value would be.
+  /* verilator lint_off UNUSEDSIGNAL */
+  function automatic logic [16:0] dither(input logic [20:0] base, input logic [20:0] step,
+                                         input logic up, input logic [7:0] accumulator);
+    logic [22:0] plain;
+    logic [22:0] with_accumulator;
+    logic        beyond;
+    if (up) begin
+      plain            = {2'd0, base} + {2'd0, step};
+      with_accumulator = {2'd0, base} + {2'd0, step} + {11'd0, accumulator, 4'd0};
+      beyond           = plain[21];
+    end else begin
+      plain            = {2'd0, base} - {2'd0, step};
+      with_accumulator = {2'd0, base} - {2'd0, step} + {11'd0, accumulator, 4'd0};
+      beyond           = plain[22];
+    end
+    if (beyond)
+      return up ? {9'd511, accumulator - 8'd1} : {9'd0, accumulator};
+    else if (with_accumulator[21])
+      return {9'd511, with_accumulator[11:4]};
+    else
+      return {with_accumulator[20:12], with_accumulator[11:4]};
+  endfunction
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  logic [20:0] kp_gear;
+  logic [20:0] ki_gear;
+  logic [20:0] both_gear;
+  logic [1:0]  gear_next;
 
   logic        long_window;
   logic [5:0]  window_cycle;
@@ -61,9 +94,16 @@ module prilok_loop_filter (
   logic [26:0] integ_sum;
 
   logic [20:0] integ;
-  logic [20:0] pi_next;
-  logic [20:0] integ_step;
+  logic [20:0] integ_up;
+  logic [20:0] integ_down;
+  logic [7:0]  accumulator;
+  logic [16:0] pi_up;
+  logic [16:0] pi_down;
+  logic [16:0] mean_up;
+  logic [16:0] mean_down;
   logic [20:0] integ_next;
+  logic [16:0] pi_next;
+  logic [7:0]  accumulator_next;
   logic [26:0] integ_sum_next;
   logic        second_half_now;
   logic [5:0]  first_half_next;
@@ -74,40 +114,22 @@ module prilok_loop_filter (
   logic        half_ok_first;
   logic        half_ok_second;
 
-  // Gear gains: kp falls by 4 and ki by 8 at each shift
-  always_comb begin
-    case (gear)
-      2'd0: begin
-        kp_gear = {kp_track, 6'd0};
-        ki_gear = {ki_track, 9'd0};
-      end
-      2'd1: begin
-        kp_gear = {2'd0, kp_track, 4'd0};
-        ki_gear = {3'd0, ki_track, 6'd0};
-      end
-      2'd2: begin
-        kp_gear = {4'd0, kp_track, 2'd0};
-        ki_gear = {6'd0, ki_track, 3'd0};
-      end
-      default: begin
-        kp_gear = {6'd0, kp_track};
-        ki_gear = {9'd0, ki_track};
-      end
-    endcase
-  end
+  // Every candidate below comes from registers through one adder, and the
+  // decision only selects among them, so early arrives late in the cycle.
+  assign integ_up   = add_up(integ, ki_gear);
+  assign integ_down = add_down(integ, ki_gear);
+  assign pi_up      = dither(integ, both_gear, 1'b1, accumulator);
+  assign pi_down    = dither(integ, both_gear, 1'b0, accumulator);
+  assign mean_up    = dither(window_mean, kp_gear, 1'b1, accumulator);
+  assign mean_down  = dither(window_mean, kp_gear, 1'b0, accumulator);
 
-  // Early means the DCO is fast, so both steps go down
-  assign kp_signed = early ? -Width'(kp_gear) : Width'(kp_gear);
-  assign ki_signed = early ? -Width'(ki_gear) : Width'(ki_gear);
-
-  assign integ_step = active ? saturate(Width'(integ) + ki_signed) : integ;
-
-  // Window statistics
+  // Window statistics, with the mean taken over the integrator values held
+  // in the window's cycles
   assign long_window      = gear[1];
   assign second_half_now  = long_window ? window_cycle[5] : window_cycle[4];
   assign first_half_next  = first_half + {5'd0, early && !second_half_now};
   assign second_half_next = second_half + {5'd0, early && second_half_now};
-  assign integ_sum_next   = integ_sum + {6'd0, integ_step};
+  assign integ_sum_next   = integ_sum + {6'd0, integ};
 
   // A run is counted from its start even when that lies before the window, so
   // a window that opens on the tail of a long run does not pass as settled.
@@ -139,16 +161,72 @@ module prilok_loop_filter (
   assign balanced = half_ok_first && half_ok_second && !run_broken_next;
   assign shift    = window_end && balanced && !gear_hold && (gear != 2'd3);
 
-  assign integ_next = shift ? window_mean : integ_step;
+  // Early means the DCO is fast, so both steps go down
+  always_comb begin
+    if (!active) begin
+      integ_next = integ;
+      pi_next    = {integ[20:12], accumulator};
+    end else if (shift) begin
+      integ_next = window_mean;
+      pi_next    = early ? mean_down : mean_up;
+    end else begin
+      integ_next = early ? integ_down : integ_up;
+      pi_next    = early ? pi_down : pi_up;
+    end
+  end
 
-  // Proportional path and the dither's share
-  assign pi_next = active ? saturate(Width'(integ_next) + kp_signed) : integ_next;
-  assign {level_integer, level_fraction} = 17'(pi_next >> 4);
+  assign {code, accumulator_next} = pi_next;
   assign integ_integer = integ[20:12];
+
+  // Gains of the gear in force from this edge: kp falls by 4 and ki by 8 at
+  // each shift. They are registered, so a change of KP_TRACK or KI_TRACK
+  // reaches the loop one cycle later.
+  always_comb begin
+    if (load)
+      gear_next = preset_gear;
+    else if (gear_set)
+      gear_next = gear_value;
+    else if (shift)
+      gear_next = gear + 2'd1;
+    else
+      gear_next = gear;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      kp_gear   <= 21'd0;
+      ki_gear   <= 21'd0;
+      both_gear <= 21'd0;
+    end else begin
+      case (gear_next)
+        2'd0: begin
+          kp_gear   <= clip({4'd0, kp_track, 6'd0});
+          ki_gear   <= clip({1'd0, ki_track, 9'd0});
+          both_gear <= clip({4'd0, kp_track, 6'd0} + {1'd0, ki_track, 9'd0});
+        end
+        2'd1: begin
+          kp_gear   <= clip({6'd0, kp_track, 4'd0});
+          ki_gear   <= clip({4'd0, ki_track, 6'd0});
+          both_gear <= clip({6'd0, kp_track, 4'd0} + {4'd0, ki_track, 6'd0});
+        end
+        2'd2: begin
+          kp_gear   <= clip({8'd0, kp_track, 2'd0});
+          ki_gear   <= clip({7'd0, ki_track, 3'd0});
+          both_gear <= clip({8'd0, kp_track, 2'd0} + {7'd0, ki_track, 3'd0});
+        end
+        default: begin
+          kp_gear   <= clip({10'd0, kp_track});
+          ki_gear   <= clip({10'd0, ki_track});
+          both_gear <= clip({10'd0, kp_track} + {10'd0, ki_track});
+        end
+      endcase
+    end
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       integ        <= 21'd256 << 12;
+      accumulator  <= 8'd0;
       gear         <= 2'd0;
       window_cycle <= 6'd0;
       first_half   <= 6'd0;
@@ -158,6 +236,7 @@ module prilok_loop_filter (
       last_early   <= 1'b0;
       integ_sum    <= 27'd0;
     end else if (load) begin
+      accumulator  <= 8'd0;
       integ        <= preset_integ;
       gear         <= preset_gear;
       window_cycle <= 6'd0;
@@ -168,6 +247,7 @@ module prilok_loop_filter (
       integ_sum    <= 27'd0;
     end else begin
       if (active) begin
+        accumulator <= accumulator_next;
         integ      <= integ_next;
         last_early <= early;
         run_length <= run_length_next;

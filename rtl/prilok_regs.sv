@@ -52,22 +52,20 @@ module prilok_regs (
   logic [3:0] refused_code;
   logic [3:0] refusal;
   logic       writable;
+  logic       ctrl_write;
+  logic [1:0] new_ratio;
+  logic [1:0] new_mode;
 
   // Refusal of this write, if any
-  always_comb begin
-    refusal = 4'd0;
-    if (reg_we && reg_addr == AddrCtrl) begin
-      if (reg_wdata[1:0] == 2'd3)
-        refusal = RefusedRatio;
-      else if (reg_wdata[3:2] == 2'd3)
-        refusal = RefusedMode;
-      else if (measuring && mode == ModeNormal && reg_wdata[3:2] == ModeNormal
-               && reg_wdata[1:0] != ratio)
-        refusal = RefusedRatioWrite;
-    end else if (reg_we && reg_addr == AddrPresetBand && status_closed) begin
-      refusal = RefusedBand;
-    end
-  end
+  assign ctrl_write = reg_we && reg_addr == AddrCtrl;
+  assign new_ratio  = reg_wdata[1:0];
+  assign new_mode   = reg_wdata[3:2];
+  assign refusal = (ctrl_write && new_ratio == 2'd3) ? RefusedRatio
+                 : (ctrl_write && new_mode == 2'd3) ? RefusedMode
+                 : (ctrl_write && measuring && mode == ModeNormal && new_mode == ModeNormal
+                    && new_ratio != ratio) ? RefusedRatioWrite
+                 : (reg_we && reg_addr == AddrPresetBand && status_closed) ? RefusedBand
+                 : 4'd0;
 
   assign writable = reg_we && !reg_addr[3] && refusal == 4'd0;
 

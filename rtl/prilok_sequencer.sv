@@ -143,6 +143,7 @@ module prilok_sequencer
   logic        code_high;
   logic [2:0]  ratio_step;
   logic        code_out;
+  logic        deciding;
   logic [11:0] first_low;
 
   // Loop watch
@@ -155,7 +156,7 @@ module prilok_sequencer
   logic [11:0] edges_window;
   logic [11:0] edges_previous;
   logic [11:0] expected_edges;
-  logic [4:0]  fail_band;
+  logic [1:0]  failures;
   logic        close_event;
   logic        guard_hit;
   logic        masked;
@@ -215,19 +216,24 @@ module prilok_sequencer
                   && ((drift[11] ? (drift < 12'hffe) : (drift > 12'd2))
                       || one_sided == 8'(OneSidedLimit - 2) && early == last_early);
 
-  // Gains in use
-  assign kp_use = (mode == ModeNormal && !gain_override) ? kp_cal : kp_track;
-  assign ki_use = (mode == ModeNormal && !gain_override) ? ki_cal : ki_track;
+  // Failures since the last lock
+  assign restarts = failures;
 
-  // The divider ratio moves only while div_rst is high from the edge before,
-  // and every close restarts the divider for at least one cycle
-  assign div_rst_next = div_rst_want || close_event || (div_sel != div_sel_want);
+
+  // The divider ratio moves only while div_rst is high from the edge before.
+  // Every close restarts the divider for at least one cycle, and a restart,
+  // power-down or mode change holds it from the edge that takes the write.
+  assign div_rst_next = div_rst_want || close_event || (div_sel != div_sel_want)
+                        || restart || power_down_next || mode_next != mode;
 
   always_comb begin
     div_sel_want = ratio;
     div_rst_want = 1'b1;
     case (state)
-      StatePowerUp:   div_sel_want = Ratio8;
+      StatePowerUp: begin
+        div_sel_want = Ratio8;
+        div_rst_want = timer >= 12'(SettleCycles);
+      end
       StateSearch: begin
         div_sel_want = Ratio8;
         div_rst_want = 1'b0;
@@ -236,7 +242,6 @@ module prilok_sequencer
         div_sel_want = Ratio6;
         div_rst_want = 1'b0;
       end
-      StateCompute:   div_sel_want = ratio;
       StateAcquire, StateLocked, StatePresetClosed, StateManual:
         div_rst_want = 1'b0;
       default: ;
@@ -283,8 +288,8 @@ module prilok_sequencer
   assign first_magnitude = first_offset < 0 ? 13'(-first_offset) : 13'(first_offset);
   assign step_now      = window_count - count_low;
   assign low_scaled    = 24'(448) * 24'(low_offset);
-  assign code_low      = low_scaled < $signed(24'(3 * (CodeLow - 32)) * $signed({12'd0, step_now}));
-  assign code_high     = low_scaled > $signed(24'(3 * (CodeHigh - 32)) * $signed({12'd0, step_now}));
+  assign code_low      = low_scaled < $signed(24'(3 * (CodeLow - 32)) * $signed({12'd0, step_count}));
+  assign code_high     = low_scaled > $signed(24'(3 * (CodeHigh - 32)) * $signed({12'd0, step_count}));
   assign ratio_step    = ratio >= ratio_closed ? 3'(ratio - ratio_closed) : 3'(ratio_closed - ratio);
 
   assign all_done     = divide_done && kp_done && ki_done;
@@ -352,6 +357,7 @@ module prilok_sequencer
       fine_step       <= 10'd0;
       compute_step    <= 2'd0;
       code_out        <= 1'b0;
+      deciding        <= 1'b0;
       first_low       <= 12'd0;
       code            <= 13'sd256;
       kp_cal          <= 16'd0;
@@ -362,6 +368,8 @@ module prilok_sequencer
       close_code      <= 9'd256;
       ratio_closed    <= Ratio8;
       divide_start    <= 1'b0;
+      kp_use          <= 16'd0;
+      ki_use          <= 16'd0;
       mask_count      <= 9'd0;
       one_sided       <= 8'd0;
       lock_run        <= 6'd0;
@@ -378,10 +386,13 @@ module prilok_sequencer
       lol             <= 1'b0;
       cal_err         <= 1'b0;
       error_code      <= ErrorNone;
-      fail_band       <= 5'd0;
-      restarts        <= 2'd0;
+      failures        <= 2'd0;
     end else begin
       divide_start <= 1'b0;
+
+      // Gains in use
+      kp_use <= (mode == ModeNormal && !gain_override) ? kp_cal : kp_track;
+      ki_use <= (mode == ModeNormal && !gain_override) ? ki_cal : ki_track;
 
       // Divider outputs
       div_rst <= div_rst_next;
@@ -437,6 +448,7 @@ module prilok_sequencer
           track_windows <= track_windows + 2'd1;
         if (lock_now && !lock) begin
           lock           <= 1'b1;
+          failures       <= 2'd0;
           lol            <= 1'b0;
           expected_edges <= edges + 12'd2;
         end
@@ -464,7 +476,7 @@ module prilok_sequencer
         lol           <= 1'b0;
         cal_err       <= 1'b0;
         error_code    <= ErrorNone;
-        restarts      <= 2'd0;
+        failures      <= 2'd0;
         fine_step     <= 10'd0;
         neighbour_tried <= 1'b0;
         short_search  <= 1'b0;
@@ -486,15 +498,17 @@ module prilok_sequencer
             band      <= 5'd16;
             fine_open <= 9'd256;
             timer     <= 12'(PowerUpCycles - 1);
+            settling  <= 1'b0;
           end
         endcase
       end else begin
-        if (timer != 12'd0 && !(settling && div_rst))
+        if (timer != 12'd0 && !(settling && div_rst) && !(state == StateAcquire && gear_hold))
           timer <= timer - 12'd1;
 
         case (state)
 
-          // Bias and ring settle with the filter bypassed
+          // Bias and ring settle with the filter bypassed. The divider runs for
+          // the last few cycles at band 16, so the first search window opens at once.
           StatePowerUp: begin
             if (timer == 12'd0) begin
               state        <= StateSearch;
@@ -504,8 +518,10 @@ module prilok_sequencer
               zero_pass    <= 1'b0;
               short_search <= 1'b0;
               band         <= 5'd16;
-              settling     <= 1'b1;
-              timer        <= 12'(SettleCycles - 1);
+              settling     <= 1'b0;
+              edges_start  <= edges;
+              long_window  <= 1'b0;
+              timer        <= 12'd31;
             end
           end
 
@@ -621,16 +637,21 @@ module prilok_sequencer
                 state      <= StateStopped;
                 cal_err    <= 1'b1;
                 error_code <= ErrorStep;
-              end else if (!neighbour_tried && (code_low && band != 5'd0
-                                                || code_high && band != 5'd31)) begin
-                // Outside the middle half, so the neighbour is calibrated too
+              end else begin
+                step_count <= step_now;
+                deciding   <= 1'b1;
+              end
+            end else if (deciding) begin
+              // The code's place against the middle half, from the registered counts
+              deciding <= 1'b0;
+              if (!neighbour_tried && (code_low && band != 5'd0 || code_high && band != 5'd31)) begin
                 neighbour_tried <= 1'b1;
                 first_band      <= band;
                 first_low       <= count_low;
-                first_step      <= step_now[9:0];
+                first_step      <= step_count[9:0];
                 band            <= code_low ? band - 5'd1 : band + 5'd1;
+                timer           <= 12'(SettleCycles - 1);
               end else begin
-                step_count   <= step_now;
                 code_out     <= code_low || code_high;
                 state        <= StateCompute;
                 compute_step <= 2'd0;
@@ -727,17 +748,17 @@ module prilok_sequencer
               lock <= 1'b0;
               lol  <= 1'b1;
               if (state != StatePresetClosed) begin
-                // Back to the band search, counting failures of this band
+                // Back to the band search. Failures are counted until the next
+                // lock, so two bands that fail in turn cannot restart forever.
                 closed        <= 1'b0;
                 filter_bypass <= 1'b1;
-                if (fail_band == band && restarts == 2'd2) begin
-                  restarts   <= 2'd3;
+                if (failures == 2'd2) begin
+                  failures   <= 2'd3;
                   state      <= StateStopped;
                   cal_err    <= 1'b1;
                   error_code <= ErrorExhausted;
                 end else begin
-                  restarts     <= fail_band == band ? restarts + 2'd1 : 2'd1;
-                  fail_band    <= band;
+                  failures     <= failures + 2'd1;
                   state        <= StateSearch;
                   trial_bit    <= 3'd4;
                   result       <= 5'd0;

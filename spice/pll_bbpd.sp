@@ -3,14 +3,14 @@
 .subckt pll_bbpd vdd vss ref_clk fb_clk early early_b
 
 * matched input chains
-xmrn1 ref_n ref_clk vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmrp1 ref_n ref_clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmrn2 ref_d ref_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmrp2 ref_d ref_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-xmfn1 fb_n fb_clk vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmfp1 fb_n fb_clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmfn2 fb_d fb_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmfp2 fb_d fb_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
+xmrn1 ref_n ref_clk vss vss sg13_lv_nmos w=4u l=0.2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmrp1 ref_n ref_clk vdd vdd sg13_lv_pmos w=4u l=0.2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmrn2 ref_d ref_n vss vss sg13_lv_nmos w=4u l=0.2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmrp2 ref_d ref_n vdd vdd sg13_lv_pmos w=8u l=0.2u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
+xmfn1 fb_n fb_clk vss vss sg13_lv_nmos w=4u l=0.2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfp1 fb_n fb_clk vdd vdd sg13_lv_pmos w=4u l=0.2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfn2 fb_d fb_n vss vss sg13_lv_nmos w=4u l=0.2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfp2 fb_d fb_n vdd vdd sg13_lv_pmos w=8u l=0.2u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
 
 * latch clock buffer
 xmck_n1 ck_n ref_clk vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u

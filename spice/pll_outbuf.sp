@@ -4,10 +4,12 @@
 
 * input coupling
 * ph0 swings only between the ring's rails, about 0.3 to 0.9 V, and its centre moves with the
-* code and with mismatch. About 55 fF and 15 kohm (a time constant near 1 ns) centre it on the
-* first stage's trip point and follow a change of code within two cycles.
-xcc in gate cap_cmim w=6u l=6u
-xrf stage1 gate vss rppd w=0.5u l=30u b=0
+* code and with mismatch. About 100 fF and 31 kohm centre it on the first stage's trip point.
+* A shorter time constant settles faster after a change of code, but at 1 ns the gate sagged
+* back to the trip point within a half period at slow and the first stage no longer switched
+* rail to rail.
+xcc in gate cap_cmim w=8u l=8u
+xrf stage1 gate vss rppd w=0.5u l=60u b=0
 
 * self-biased first stage
 * The resistor holds the gate at the average of the stage's own output, so ph0 is sliced

@@ -51,6 +51,11 @@ module loop_logic (
   logic        closed;
   logic        gear_written;
   logic        gear_due;
+  logic signed [31:0] preset_units;
+  logic signed [31:0] step_units;
+  logic signed [31:0] distance;
+  logic signed [31:0] steps_now;
+  logic signed [31:0] steps_next;
   logic        done;
 
   assign {early, fb_clk, ref_clk} = pins_in;
@@ -112,14 +117,23 @@ module loop_logic (
   assign gear   = status[4:3];
   assign closed = status[5];
 
-  // The GEAR write waits from its first cycle until FINE reads PRESET_FINE,
-  // which is where the held gear has taken as many late decisions as early
-  // ones, and is made at its last cycle in any case. Writing the tracking gear
-  // with the integrator a few held-gear steps off would leave a drift that the
-  // tracking gear takes hundreds of cycles to remove.
+  // The GEAR write waits from its first cycle for the edge after which the
+  // integrator is back at the preset, and is made at its last cycle in any
+  // case. Writing the tracking gear with the integrator a few held-gear steps
+  // off would leave a drift that the tracking gear takes hundreds of cycles to
+  // remove. In the held gear the integrator is the preset plus a whole number
+  // of integral steps, each over one fine LSB, so FINE gives that number, and
+  // the decision in the latch gives the step that the filter takes at the edge
+  // of the write, which still uses the held gear.
+  assign preset_units = {preset[2], 12'd0} + {16'd0, preset[3]};
+  assign step_units   = {16'd0, preset[6]} << (5'd9 - 5'd3 * {3'd0, preset[4][1:0]});
+  assign distance     = {reg_rdata, 12'd0} + 32'sd2048 - preset_units;
+  assign steps_now    = distance >= 0 ? (distance + step_units / 2) / step_units
+                                      : -((-distance + step_units / 2) / step_units);
+  assign steps_next   = steps_now + (early ? -32'sd1 : 32'sd1);
+
   assign gear_due = !gear_written && preset[11] != 16'd0 && cycle >= preset[11] &&
-                    ((reg_addr == AddrFine && reg_rdata[8:0] == preset[2][8:0]) ||
-                     cycle >= preset[12]);
+                    ((reg_addr == AddrFine && steps_next == 0) || cycle >= preset[12]);
 
   always @(posedge ref_clk) begin
     if (reg_addr == AddrStatus)

@@ -32,8 +32,8 @@ module loop_settle (
     .pins_out (logic_out)
   );
 
-  // Divider fit: the DCO rising edge after the release that the first fb_clk
-  // edge follows. The divider's delay is an XSPICE buffer between divided and
+  // Divider fit: the falling DCO edge after the release that the first
+  // fb_clk edge follows. The divider's delay is an XSPICE buffer between divided and
   // fb_clk, because a delay inside the logic's simulator can lose an edge.
   initial begin
     fit[0] = 32'hxxxxxxxx;
@@ -43,11 +43,12 @@ module loop_settle (
       $finish;
     end
     first_edge = fit[0];
-    $display("loop_settle: first fb edge on DCO edge %0d", first_edge);
+    $display("loop_settle: first fb edge on falling DCO edge %0d", first_edge);
   end
 
-  // Divider: divided rises on the first_edge-th DCO rising edge after div_rst
-  // falls and on every ratio-th edge after it, high for half the ratio
+  // Divider: divided rises on the first_edge-th falling DCO edge after div_rst
+  // falls and on every ratio-th edge after it, high for half the ratio, as
+  // pll_div counts the falling edges of ph1
   assign ratio = 4'd6 + {2'd0, div_sel};
 
   initial begin
@@ -57,7 +58,7 @@ module loop_settle (
     divided = 1'b0;
   end
 
-  always @(posedge dco or posedge div_rst) begin
+  always @(negedge dco or posedge div_rst) begin
     if (div_rst) begin
       waiting <= first_edge[7:0] - 8'd1;
       phase   <= 4'd0;

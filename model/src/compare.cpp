@@ -23,11 +23,35 @@ double parse_number(const std::string& text, const std::string& where) {
     return value;
 }
 
-// First cycle whose error has left the step's sign
-long crossing(const std::map<long, double>& curve, double step) {
-    for (const auto& [cycle, error] : curve)
-        if (error * step <= 0.0) return cycle;
-    return curve.rbegin()->first;
+// Time, in cycles, at which a curve first reaches zero, interpolated between the two
+// cycles around it; the last cycle if it never does
+double crossing(const std::map<long, double>& curve, double step) {
+    auto previous = curve.end();
+    for (auto point = curve.begin(); point != curve.end(); ++point) {
+        if (point->second * step <= 0.0) {
+            if (previous == curve.end() || point->first != previous->first + 1)
+                return static_cast<double>(point->first);
+            double share = previous->second / (previous->second - point->second);
+            return static_cast<double>(previous->first) + share;
+        }
+        previous = point;
+    }
+    return static_cast<double>(curve.rbegin()->first);
+}
+
+double value_at(const std::map<long, double>& curve, double time) {
+    long cycle = static_cast<long>(std::floor(time));
+    auto here = curve.find(cycle);
+    if (here == curve.end())
+        throw SimError("compare: cycle " + std::to_string(cycle) +
+                       " of the recovery is missing from a curve");
+    double share = time - static_cast<double>(cycle);
+    if (share == 0.0) return here->second;
+    auto next = curve.find(cycle + 1);
+    if (next == curve.end())
+        throw SimError("compare: cycle " + std::to_string(cycle + 1) +
+                       " of the recovery is missing from a curve");
+    return here->second + share * (next->second - here->second);
 }
 
 }  // namespace
@@ -75,12 +99,14 @@ void write_curve(const std::string& path, const Curve& curve) {
     if (!file) throw SimError(path + ": write failed");
 }
 
-// The recovery runs from the step to the first cycle at which either curve reaches
-// zero or crosses it. Up to there both loops see the same one-sided decisions, so
-// the curves differ only through the loop gain, and a gain off by a factor of two
-// in either direction reads about 50%. Past it both curves ring into their limit
-// cycles, whose phase against each other says nothing about the gain. A curve that
-// never crosses leaves the window open to the end of the shorter curve.
+// The recovery runs from the step to the moment at which either curve first reaches
+// zero, interpolated between cycles. Up to there both loops see the same one-sided
+// decisions, so the curves differ only through the loop gain, and a gain off by a
+// factor of two in either direction reads about 50%. Past it both curves ring into
+// their limit cycles, whose phase against each other says nothing about the gain. A
+// curve that never crosses leaves the window open to the end of the shorter curve.
+// Between cycles both curves are taken as straight lines, so the largest difference
+// lies at a cycle or at the window's end.
 Comparison compare_curves(const Curve& transistor, const Curve& model) {
     if (transistor.empty() || model.empty()) throw SimError("compare: empty curve");
     if (transistor.front().cycle != model.front().cycle)
@@ -96,22 +122,22 @@ Comparison compare_curves(const Curve& transistor, const Curve& model) {
     result.step_s = transistor.front().phase_error_s;
     if (result.step_s == 0.0) throw SimError("compare: the transistor curve starts at zero error");
     result.first_cycle = transistor.front().cycle;
-    long end = std::min(transistor.back().cycle, model.back().cycle);
-    result.last_cycle = std::min(end, std::min(crossing(measured, result.step_s),
-                                               crossing(modelled, result.step_s)));
+    double end = static_cast<double>(std::min(transistor.back().cycle, model.back().cycle));
+    end = std::min(end, std::min(crossing(measured, result.step_s),
+                                 crossing(modelled, result.step_s)));
+    result.window_end = end;
+    result.last_cycle = static_cast<long>(std::ceil(end));
 
-    for (long cycle = result.first_cycle; cycle <= result.last_cycle; ++cycle) {
-        auto left = measured.find(cycle);
-        auto right = modelled.find(cycle);
-        if (left == measured.end() || right == modelled.end())
-            throw SimError("compare: cycle " + std::to_string(cycle) +
-                           " of the recovery is missing from a curve");
-        double difference = std::fabs(left->second - right->second);
+    auto consider = [&](double time) {
+        double difference = std::fabs(value_at(measured, time) - value_at(modelled, time));
         if (difference > result.largest_difference_s) {
             result.largest_difference_s = difference;
-            result.worst_cycle = cycle;
+            result.worst_cycle = static_cast<long>(std::round(time));
         }
-    }
+    };
+    for (long cycle = result.first_cycle; static_cast<double>(cycle) < end; ++cycle)
+        consider(static_cast<double>(cycle));
+    consider(end);
     result.step_error_pct = 100.0 * result.largest_difference_s / std::fabs(result.step_s);
     return result;
 }

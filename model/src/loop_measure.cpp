@@ -179,6 +179,26 @@ LoopFigures measure_loop(const Waveform& wave, const LoopSettings& settings) {
                                            figures.tracking.window_start,
                                            figures.tracking.window_end);
 
+    // Logic's lock output
+    if (wave.has("lock")) {
+        const auto& lock = wave.column("lock");
+        figures.has_lock = true;
+        auto rises = rising_edges(time, lock, threshold);
+        auto rise = std::find_if(rises.begin(), rises.end(),
+                                 [&](double edge) { return edge >= figures.track_start; });
+        if (rise != rises.end() && lock.back() > threshold) {
+            figures.lock_seen = true;
+            figures.lock_rise = *rise;
+            const std::vector<const std::vector<double>*> lock_bit = {&lock};
+            figures.lock_held = all_above_between(time, lock_bit, threshold,
+                                                  *rise + 0.5 * settings.reference_period,
+                                                  time.back());
+        } else {
+            figures.lock_seen = rise != rises.end();
+            if (figures.lock_seen) figures.lock_rise = *rise;
+        }
+    }
+
     // Analog power
     figures.correction_cycles = settings.correction_cycles;
     if (!wave.has("ianalog")) return figures;
@@ -219,6 +239,11 @@ void write_figures(std::ostream& out, const LoopFigures& figures) {
         line("correction_zero_cycle", count(tracking.correction_zero_cycle));
         line("correction_right_sign", count(tracking.correction_right_sign ? 1 : 0));
         line("correction_count_ok", count(tracking.correction_count_ok ? 1 : 0));
+    }
+    if (figures.has_lock) {
+        line("lock_seen", count(figures.lock_seen ? 1 : 0));
+        if (figures.lock_seen) line("lock_rise_ns", format_decimal(figures.lock_rise * 1e9));
+        line("lock_held", count(figures.lock_held ? 1 : 0));
     }
     if (figures.has_power) line("analog_power_mw", format_decimal(figures.analog_power * 1e3));
 }

@@ -7,7 +7,6 @@
 #include <map>
 #include <random>
 #include <sstream>
-#include <type_traits>
 #include <utility>
 
 #include "Vprilok_logic.h"
@@ -19,29 +18,11 @@ namespace {
 
 constexpr double pi = 3.14159265358979323846;
 constexpr double never = std::numeric_limits<double>::infinity();
-constexpr unsigned status_address = 8;
-
 // Edges after the release of rst_n before the logic takes a write
 constexpr long reset_sync_cycles = 2;
 
 // Cycles that lock must then hold, without loss of lock, to count
 constexpr long lock_confirm_cycles = 256;
-
-// Ports that later revisions of the logic add
-
-template <typename Top, typename = void>
-struct HasFilterBypass : std::false_type {};
-template <typename Top>
-struct HasFilterBypass<Top, std::void_t<decltype(std::declval<Top&>().filter_bypass)>>
-    : std::true_type {};
-
-template <typename Top>
-bool filter_bypass_of(Top& top) {
-    if constexpr (HasFilterBypass<Top>::value)
-        return top.filter_bypass != 0;
-    else
-        return false;
-}
 
 unsigned ratio_of(unsigned div_sel) {
     switch (div_sel & 3u) {
@@ -134,7 +115,6 @@ struct LoopSim::State {
     std::vector<std::pair<double, bool>> feedback_history;
 
     // Detector
-    bool early_pending = false;
     bool early_next = false;
     double early_time = never;
 
@@ -155,10 +135,7 @@ struct LoopSim::State {
             jitter = *options.jitter;
             noisy = true;
         }
-        for (const auto& pole : jitter.dco_frequency) {
-            (void)pole;
-            pole_state.push_back(gauss(random));
-        }
+        while (pole_state.size() < jitter.dco_frequency.size()) pole_state.push_back(gauss(random));
 
         top->clk = 0;
         top->rst_n = 0;
@@ -386,11 +363,11 @@ struct LoopSim::State {
         record.div_rst = div_rst;
         record.div_sel = div_sel;
         record.pd = pd;
-        record.filter_bypass = filter_bypass_of(*top);
+        record.filter_bypass = top->filter_bypass;
         record.lock = top->lock;
         record.lol = top->lol;
         record.cal_err = top->cal_err;
-        record.status = read(status_address);
+        record.status = read(reg::status);
         record.gear = (record.status >> 3) & 3u;
         record.sequencer = (record.status >> 8) & 15u;
         record.dco_frequency_hz = dco_running ? dco_frequency : 0.0;

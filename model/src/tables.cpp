@@ -202,21 +202,21 @@ std::pair<const DcoPoint*, const DcoPoint*> segment(const std::vector<DcoPoint>&
 
 }  // namespace
 
+// The fine DAC adds current linearly and the ring's frequency follows the current closely
+// over a band, so we interpolate in frequency, as the block bench does.
 double DcoTable::period_s(int band, double fine) const {
     auto [low, high] = segment(points(band), fine);
     double fraction = (fine - low->fine) / (high->fine - low->fine);
-    double period = low->period_s + fraction * (high->period_s - low->period_s);
-    if (!(period > 0))
-        throw MeasureError("DCO period extrapolated to a non-positive value in band " +
+    double frequency = 1.0 / low->period_s + fraction * (1.0 / high->period_s - 1.0 / low->period_s);
+    if (!(frequency > 0))
+        throw MeasureError("DCO frequency extrapolated to a non-positive value in band " +
                            std::to_string(band));
-    return period;
+    return 1.0 / frequency;
 }
 
 double DcoTable::fine_step_hz(int band, double fine) const {
     auto [low, high] = segment(points(band), fine);
-    double period = period_s(band, fine);
-    double period_slope = (high->period_s - low->period_s) / (high->fine - low->fine);
-    return -period_slope / (period * period);
+    return (1.0 / high->period_s - 1.0 / low->period_s) / (high->fine - low->fine);
 }
 
 double DcoTable::idco_a(int band, double fine) const {

@@ -127,6 +127,7 @@ struct Scene {
     std::optional<Pwl> gear1;
     std::optional<Pwl> gear0;
     std::optional<Pwl> ianalog;
+    std::optional<Pwl> lock;
     std::vector<std::string> dropped;
 
     double end() const { return first_ref + ref_count * period; }
@@ -167,6 +168,8 @@ Signals build_signals(const Scene& scene) {
                                                             100 * ps));
     signals.emplace_back("ianalog",
                          scene.ianalog ? *scene.ianalog : step_signal(50 * ns, -mA, -mA, ns));
+
+    if (scene.lock) signals.emplace_back("lock", *scene.lock);
 
     Signals kept;
     for (auto& signal : signals)
@@ -653,6 +656,28 @@ void test_no_power_column() {
     expect_figure(run, "locked", 1, 0);
 }
 
+void test_lock_output() {
+    Scene scene;
+    Run run = measure(wave_file(scene));
+    expect(run.figures.count("lock_seen") == 0, "no lock figures without a lock column");
+
+    scene.lock = levels({{500 * ns, 1}}, scene.vdd);
+    run = measure(wave_file(scene));
+    expect_figure(run, "lock_seen", 1, 0);
+    expect_figure(run, "lock_rise_ns", 500, 1e-4);
+    expect_figure(run, "lock_held", 1, 0);
+
+    // Lock that falls again is not held
+    scene.lock = levels({{500 * ns, 1}, {800 * ns, 0}, {900 * ns, 1}}, scene.vdd);
+    expect_figure(measure(wave_file(scene)), "lock_held", 0, 0);
+
+    // Lock before the tracking gear does not count
+    scene.lock = levels({{50 * ns, 1}, {80 * ns, 0}}, scene.vdd);
+    run = measure(wave_file(scene));
+    expect_figure(run, "lock_seen", 0, 0);
+    expect_figure(run, "lock_held", 0, 0);
+}
+
 // Tool failures
 
 std::vector<std::string> arguments_for(const fs::path& path) {
@@ -766,6 +791,7 @@ int main() {
         {"correction", test_correction},
         {"curve", test_curve},
         {"no_power_column", test_no_power_column},
+        {"lock_output", test_lock_output},
         {"missing_column", test_missing_column},
         {"garbled_field", test_garbled_field},
         {"short_row", test_short_row},

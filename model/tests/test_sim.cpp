@@ -244,6 +244,8 @@ void test_noise_levels() {
             auto records = run_records(sim, 2000);
             for (std::size_t index = 1; index < records.size(); ++index) {
                 double step = *records[index].phase_error_s - *records[index - 1].phase_error_s;
+                // The open loop slips, so the pairing wraps by a whole period now and then
+                if (std::fabs(step) > 0.5 * reference_period) continue;
                 sum += step;
                 squares += step * step;
                 ++count;
@@ -261,6 +263,27 @@ void test_noise_levels() {
     pole.dco_frequency.push_back({1e6, 1e-4});
     double expected = 1e-4 * reference_period * 1e-4 * reference_period;
     expect_near(increment_variance(pole) / expected, 1.0, 0.2, "Lorentzian term");
+}
+
+// Normal mode from reset, no noise: lock within the cycle limit, and the DCO then runs
+// at N x 100 MHz on average over the next 64 cycles
+void test_lock_from_reset() {
+    CornerTables tables = corner();
+    for (int ratio : {6, 8}) {
+        LoopSim sim(tables);
+        sim.reset();
+        sim.run(2);
+        if (ratio != 8) sim.write(reg::ctrl, ratio_field(ratio) | reg::restart);
+        bool locked = false;
+        sim.run(3000, [&](const CycleRecord& record) {
+            locked = record.lock;
+            return !locked;
+        });
+        expect(locked, "no lock at ratio " + std::to_string(ratio));
+        double sum = 0.0;
+        for (const auto& record : run_records(sim, 64)) sum += record.dco_frequency_hz;
+        expect_near(sum / 64, ratio * 100e6, 100e3, "frequency at lock, ratio " + std::to_string(ratio));
+    }
 }
 
 void test_compare_identical() {
@@ -282,6 +305,24 @@ void test_compare_gain_off() {
         expect(result.step_error_pct > 35.0 && result.step_error_pct < 70.0,
                "gain off by two should read about 50%");
     }
+}
+
+// Straight ramps: a curve twice as steep reaches zero halfway, 50% away from the other;
+// between cycles the crossing is interpolated
+void test_compare_known() {
+    auto ramp = [](double slope) {
+        Curve curve;
+        for (long cycle = 0; cycle <= 15; ++cycle) curve.push_back({cycle, 150 * ps - slope * cycle});
+        return curve;
+    };
+    Comparison half = compare_curves(ramp(15 * ps), ramp(30 * ps));
+    expect_near(half.step_error_pct, 50.0, 1e-9, "twice as steep");
+    expect_near(half.window_end, 5.0, 1e-9, "window end at the crossing");
+    Comparison between = compare_curves(ramp(15 * ps), ramp(40 * ps));
+    expect_near(between.window_end, 3.75, 1e-9, "crossing between cycles");
+    expect_near(between.step_error_pct, 62.5, 1e-9, "difference at the crossing");
+    Comparison slower = compare_curves(ramp(30 * ps), ramp(15 * ps));
+    expect_near(slower.step_error_pct, 50.0, 1e-9, "half as steep");
 }
 
 void test_curve_files() {
@@ -415,9 +456,11 @@ int main() {
         {"ratio_and_frequency", test_ratio_and_frequency},
         {"step_start", test_step_start},
         {"seeds", test_seeds},
+        {"lock_from_reset", test_lock_from_reset},
         {"noise_levels", test_noise_levels},
         {"compare_identical", test_compare_identical},
         {"compare_gain_off", test_compare_gain_off},
+        {"compare_known", test_compare_known},
         {"curve_files", test_curve_files},
         {"bad_curves", test_bad_curves},
         {"start_file", test_start_file},

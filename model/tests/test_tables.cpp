@@ -168,19 +168,18 @@ void test_period_interpolation() {
     double at_256 = 1 / fixture_frequency_hz(9, 256);
     double at_511 = 1 / fixture_frequency_hz(9, 511);
 
-    // Linear in period between the measured codes, exact at them
+    // Linear in frequency between the measured codes, exact at them
     const double printed = 1e-9 * at_0;  // the table holds ten digits
     expect_near(dco.period_s(9, 0), at_0, printed, "period at code 0");
-    expect_near(dco.period_s(9, 128), (at_0 + at_256) / 2, printed, "period halfway to 256");
-    expect_near(dco.period_s(9, 256.25), at_256 + 0.25 / 255 * (at_511 - at_256), printed,
-                "period just past 256");
+    expect_near(dco.period_s(9, 128), 1 / fixture_frequency_hz(9, 128), printed,
+                "period halfway to 256");
+    expect_near(dco.period_s(9, 256.25), 1 / (fixture_frequency_hz(9, 256) + 0.25 * 0.15e6),
+                printed, "period just past 256");
 
-    // Slope of frequency, about 150 kHz a code, from the period's slope
-    double period_300 = at_256 + 44.0 / 255 * (at_511 - at_256);
+    // The fixture is linear in frequency, 150 kHz a code
     double step = dco.fine_step_hz(9, 300);
-    expect_near(step, -(at_511 - at_256) / 255 / (period_300 * period_300), 10.0,
-                "fine step at code 300");
-    expect_near(step, 0.15e6, 0.15e6 * 0.05, "fine step near 150 kHz");
+    expect_near(step, (1 / at_511 - 1 / at_256) / 255, 10.0, "fine step at code 300");
+    expect_near(step, 0.15e6, 0.15e6 * 0.002, "fine step of the fixture");
 
     expect_throw([&] { dco.period_s(9, -0.5); }, "fine below 0");
     expect_throw([&] { dco.period_s(9, 511.5); }, "fine above 511");
@@ -198,11 +197,9 @@ void test_end_segment() {
             text << band << ' ' << fine << ' ' << 1e-9 / (1 + 0.001 * band + 0.0002 * fine) << '\n';
     std::istringstream in(text.str());
     auto dco = prilok::parse_dco_table(in, "two_codes");
-    double at_32 = 1e-9 / (1 + 0.0002 * 32);
-    double at_480 = 1e-9 / (1 + 0.0002 * 480);
-    expect_near(dco.period_s(0, 0), at_32 - 32.0 / 448 * (at_480 - at_32), 1e-20,
-                "extrapolated to code 0");
-    expect_near(dco.period_s(0, 511), at_480 + 31.0 / 448 * (at_480 - at_32), 1e-20,
+    // The table is linear in frequency, so the end segment gives it exactly
+    expect_near(dco.period_s(0, 0), 1e-9, 1e-20, "extrapolated to code 0");
+    expect_near(dco.period_s(0, 511), 1e-9 / (1 + 0.0002 * 511), 1e-20,
                 "extrapolated to code 511");
 }
 

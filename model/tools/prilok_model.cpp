@@ -189,7 +189,8 @@ int compare(const std::vector<std::string>& arguments) {
     auto transistor = prilok::read_curve(options["transistor"]);
     auto model = prilok::read_curve(options["model"]);
     auto result = prilok::compare_curves(transistor, model);
-    std::cout << "# recovery window cycles " << result.first_cycle << " to " << result.last_cycle
+    std::cout << "# recovery window cycles " << result.first_cycle << " to "
+              << prilok::format_decimal(result.window_end, 2)
               << ", step " << prilok::format_decimal(result.step_s * 1e12, 2)
               << " ps, largest difference at cycle " << result.worst_cycle << "\n";
     figure("step_error_pct", result.step_error_pct, 2);

@@ -206,7 +206,7 @@ module tb_prilok_logic;
       length = ref_gear >= 2 ? 64 : 32;
       slack  = ref_gear >= 2 ? 5 : 3;
       shifted = 1'b0;
-      ref_sum += step;
+      ref_sum += ref_integ;
       ref_halves[ref_cycle >= length / 2] += early;
       ref_run = (ref_run == 0 || early != ref_last) ? 1 : ref_run + 1;
       ref_last = early;
@@ -274,6 +274,13 @@ module tb_prilok_logic;
   logic [1:0] gear_seen = 2'd0;
   int     closed_cycles = 0;
   bit     trace_on = 1'b0;
+  bit     lol_seen = 1'b0;
+
+  always @(posedge clk)
+    if (dut.filter_load)
+      lol_seen = 1'b0;
+    else if (lol)
+      lol_seen = 1'b1;
 
   always @(posedge clk) begin
     real amplitude;
@@ -346,7 +353,7 @@ module tb_prilok_logic;
         if (dut.state == 4'd5)
           tracking_cycle = -1;
       end
-      if (dut.state == 4'd1 && dut.rst_sync_n && div_rst && filter_bypass)
+      if (dut.state == 4'd1 && dut.rst_sync_n && filter_bypass)
         power_up_cycles++;
       if (dut.closed && dut.u_filter.gear == 2'd3 && tracking_cycle < 0)
         tracking_cycle = cycle_count;
@@ -515,7 +522,9 @@ module tb_prilok_logic;
 
   // Closed-loop cases from the divider's restart error and a frequency error
   real restart_case[5] = '{0.3, 0.8, 1.0, 1.26, 1.7};
-  int  error_case[5]   = '{-64, -32, 0, 32, 64};
+  // Frequency errors in fine codes from the preset at mid-code, up to 240,
+  // the largest whose target stays inside the fine guard
+  int  error_case[13]  = '{-240, -200, -160, -128, -64, -32, 0, 32, 64, 128, 160, 200, 240};
   // Largest phase over the window that ends in each shift. The spiral of a
   // window that shifts mid-swing reaches 570 to 1000 ps. A 16x window starts
   // from the 64x gear's limit cycle of about 2.5 kp (64 ps).
@@ -847,18 +856,21 @@ module tb_prilok_logic;
     all_ok = 1'b1;
     for (int jitter = 0; jitter < 2; jitter++) begin
       for (int restart = 0; restart < 5; restart++) begin
-        for (int error = 0; error < 5; error++) begin
+        for (int error = 0; error < 13; error++) begin
           jitter_ps  = jitter * 6.0;
           restart_ns = restart_case[restart];
           dco_base   = 0.8 - 16 * dco_band - (256.37 + error_case[error]) * dco_fine;
           trace_on = 1'b0;
           close_loop(16, 256, 0, 0);
           count = 0;
-          while (dut.u_filter.gear != 2'd3 && count < 2000) begin
+          while (dut.u_filter.gear != 2'd3 && count < 3000) begin
             @(negedge clk);
             count++;
           end
-          ok = (shift_count == 3) && dut.u_filter.gear == 2'd3 && !lol;
+          // Up to 128 codes the 64x gear's swing must stay clear of the fine guard
+          ok = (shift_count == 3) && dut.u_filter.gear == 2'd3;
+          if (error_case[error] >= -128 && error_case[error] <= 128)
+            ok &= !lol_seen;
           for (int shift = 0; shift < 3 && shift < shift_count; shift++) begin
             ok &= shift_amplitude[shift] <= amplitude_limit[shift];
             if (shift_amplitude[shift] > worst[shift])
@@ -877,16 +889,17 @@ module tb_prilok_logic;
             fine_mean += real'(fine) / 500.0;
           end
           ok &= (phase_high - phase_low < 10.0 + 6.0 * jitter_ps)
-                && magnitude(fine_mean - 256.37 - error_case[error]) < 0.5 && !lol;
+                && magnitude(fine_mean - 256.37 - error_case[error]) < 0.5 && lock && !lol;
           ok &= (ref_mismatches == 0);
           all_ok &= ok;
           check(ok, $sformatf({"restart %.2f ns, error %0d codes, jitter %.0f ps: tracking at cycle %0d,",
                                " shifts at %0d/%0d/%0d with phase within %.0f/%.0f/%.0f ps,",
-                               " then %.1f to %.1f ps, fine mean %.2f"},
+                               " then %.1f to %.1f ps, fine mean %.2f, guard %s"},
                               restart_ns, error_case[error], jitter_ps, count,
                               shift_cycle[0], shift_cycle[1], shift_cycle[2],
                               shift_amplitude[0], shift_amplitude[1], shift_amplitude[2],
-                              phase_low, phase_high, fine_mean));
+                              phase_low, phase_high, fine_mean,
+                              lol_seen ? "touched" : "clear"));
         end
       end
     end
@@ -1069,6 +1082,66 @@ module tb_prilok_logic;
                           entered[5] - entered[4], entered[6] - entered[5], tracking - entered[6],
                           count - tracking, (mean_value - (change == 0 ? 0.6 : 0.8)) * 1.0e6));
     end
+    reset_dut();
+
+    // Gear hold in normal mode: no automatic shift and no time-out, a GEAR
+    // write moves the filter at once with the integrator kept, and clearing
+    // the hold lets the gears step down to lock
+    dco_base = 0.1856 + 0.45 * dco_band;
+    jitter_ps = 6.0;
+    reset_dut();
+    write_reg(4'd0, ctrl_word(2, 0, 1'b0, 1'b0, 1'b1));
+    count = 0;
+    while (dut.state != 4'd6 && count < 1000) begin
+      @(negedge clk);
+      count++;
+    end
+    ok = 1'b1;
+    for (int cycle = 0; cycle < 3000; cycle++) begin
+      @(negedge clk);
+      ok &= dut.state == 4'd6 && dut.u_filter.gear == 2'd0 && !lock;
+    end
+    @(negedge clk);
+    reg_addr  = 4'd4;
+    reg_wdata = 16'd1;
+    reg_we    = 1'b1;
+    integ_before = dut.u_filter.integ;
+    @(posedge clk);
+    #1;
+    reg_we = 1'b0;
+    ok &= dut.u_filter.gear == 2'd1 && dut.u_sequencer.mask_count == 9'd256
+          && magnitude(real'(longint'(dut.u_filter.integ) - integ_before)) <= 512.0 * dut.ki_use;
+    write_reg(4'd0, ctrl_word(2, 0, 1'b0, 1'b0, 1'b0));
+    wait_cycles(1000, count, 1);
+    check(ok && lock && dut.u_filter.gear == 2'd3,
+          $sformatf({"gear_hold in normal mode holds the 64x gear for 3000 cycles, a GEAR write",
+                     " moves to 16x at once, and with the hold cleared the loop locks after %0d cycles"}, count));
+    reset_dut();
+
+    // Restart strobe during the calibration starts again from power-up
+    dco_base = 0.1856 + 0.45 * dco_band;
+    jitter_ps = 0.0;
+    reset_dut();
+    count = 0;
+    while (dut.state != 4'd3 && count < 1000) begin
+      @(negedge clk);
+      count++;
+    end
+    repeat (40) @(negedge clk);
+    write_reg(4'd0, ctrl_word(2, 0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1));
+    read_reg(4'd0, data);
+    ok = dut.state == 4'd1 && div_rst && filter_bypass && data[8] == 1'b0;
+    wait_cycles(1500, count, 1);
+    check(ok && lock, $sformatf("restart strobe during the calibration: power-up again, locked after %0d cycles", count));
+
+    // Power-down parks the outputs, and its release starts from power-up
+    write_reg(4'd0, ctrl_word(2, 0, 1'b0, 1'b1));
+    read_reg(4'd8, data);
+    ok = pd && div_rst && filter_bypass && !lock && data[11:8] == 4'd0 && fine == 9'd256;
+    write_reg(4'd0, ctrl_word(2, 0, 1'b0, 1'b0));
+    ok &= dut.state == 4'd1;
+    wait_cycles(1500, count, 1);
+    check(ok && lock, $sformatf("power-down parks the loop, its release locks again after %0d cycles", count));
     reset_dut();
 
     // Calibration failures and their codes

@@ -20,7 +20,8 @@ void write_curve(const std::string& path, const Curve& curve);
 struct Comparison {
     double step_s = 0.0;          // first transistor error
     long first_cycle = 0;
-    long last_cycle = 0;          // end of the recovery window
+    double window_end = 0.0;      // end of the recovery window, in cycles
+    long last_cycle = 0;          // first whole cycle at or after it
     long worst_cycle = 0;
     double largest_difference_s = 0.0;
     double step_error_pct = 0.0;

@@ -64,6 +64,10 @@ struct LoopFigures {
     double track_start = 0.0;
     TrackingFigures tracking;
     bool track_held = false;
+    bool has_lock = false;
+    bool lock_seen = false;        // the logic's lock output rose in the tracking gear
+    double lock_rise = 0.0;
+    bool lock_held = false;        // and stayed high to the end of the run
     bool has_power = false;
     double analog_power = 0.0;
     std::size_t correction_cycles = 0;
@@ -74,8 +78,9 @@ void check_settings(const LoopSettings& settings);
 // Edge-list part, shared with the event-driven model
 TrackingFigures measure_tracking(const LoopEdges& edges, const LoopSettings& settings);
 
-// Whole waveform with columns time, ref, fb, out, gear1 and gear0, and ianalog
-// for the power when the run has an analog supply
+// Whole waveform with columns time, ref, fb, out, gear1 and gear0, lock for the
+// logic's own lock output, and ianalog for the power when the run has an
+// analog supply
 LoopFigures measure_loop(const Waveform& wave, const LoopSettings& settings);
 
 void write_figures(std::ostream& out, const LoopFigures& figures);

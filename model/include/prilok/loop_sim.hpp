@@ -78,7 +78,7 @@ struct CycleRecord {
     bool cal_err = false;
     unsigned status = 0;                  // STATUS register
     unsigned sequencer = 0;               // STATUS[11:8]
-    bool filter_bypass = false;           // false while the RTL has no such port
+    bool filter_bypass = false;
     bool div_rst = false;
     unsigned div_sel = 0;
     bool pd = false;
@@ -165,8 +165,8 @@ StepStart read_step_start(const std::string& path);
 
 // Preset mode from reset with the start's codes and gains and the gear held, a
 // reference phase step that sets the first error, then GEAR written after the hold;
-// no random jitter, as in the transistor run. Cycle 0 is the first fb_clk edge
-// after the reference step.
+// no random jitter, as in the transistor run. Cycle 0 is the first reference edge
+// after the step.
 Curve run_step(const CornerTables& tables, const StepStart& start, std::uint64_t seed = 1);
 
 struct LockOutcome {

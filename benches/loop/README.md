@@ -36,19 +36,21 @@ The GEAR write waits from its first cycle for the cycle in which FINE reads PRES
 
 ## Runs
 
-`pll_loop` (signoff bench, every corner) uses the specification's two-run split. The script first measures the oscillator that `$SIGNOFF_NETLIST` gives (bias, DAC and ring, loaded by the divider, the detector and the output buffer) at three bands and four fine codes near 800 MHz, which yields the band and fine code for 800 MHz and the fine step there, and the divider's delay and restart latency from the same transients. The tracking gains follow from that step (0.4 ps a reference cycle and 640 Hz a cycle).
+`pll_loop` (signoff bench, every corner) uses the specification's two-run split. The script first measures the oscillator that `$SIGNOFF_NETLIST` gives (bias, DAC, ring and output buffer, with a kit inverter for the divider's input) at three bands, then at fine 128 and 384 of the band nearest 800 MHz. Two codes 16 either side of the code found are then run with the divider, the reference buffer and the detector in place, which gives the fine step there and the divider's delay and restart latency, both from falling ph1 edges (the divider counts those). The tracking gains follow from the step (0.4 ps a reference cycle and 640 Hz a cycle).
+
+The preset code comes from one or two further runs in which the fine code dithers about the code found, one step each reference cycle in the pattern of a first-order delta-sigma, for eight cycles. Their mean frequency is what the loop sees, and it can differ from the static codes' by the charge that the DAC puts into the ring at each change of code. The settling run's DCO curve is moved by the same offset.
 
 | Run | What it simulates | Figures |
 |---|---|---|
-| settling | `loop_settle.sv` (the logic, a divider counting the DCO's edges after the release, and a flip-flop detector) around a d_osc DCO whose frequency follows the measured points against fine, and an XSPICE buffer with the divider's delay; from the preset code and the divider's own restart error through the gears by the logic's rules, then 100 cycles in the tracking gear, at 25 ps steps | settle_locked, settle_first_phase_error_ps |
+| settling | `loop_settle.sv` (the logic, a divider counting the DCO's falling edges after the release, and a flip-flop detector) around a d_osc DCO whose frequency follows the measured points against fine, and an XSPICE buffer with the divider's delay; from the preset code and the divider's own restart error through the gears by the logic's rules, then 200 cycles in the tracking gear, at 25 ps steps | settle_locked (the logic's lock output), settle_measure_locked, settle_first_phase_error_ps |
 | transistor | `prilok_analog` with the logic in d_cosim, preset in lock at the measured code with the 64x gear held; the reference is stepped after the divider's first edge so that later fb edges come 150 ps late, the held gear corrects it, then GEAR is set to 3 for 30 cycles, at 50 steps a DCO cycle | locked (with the settling run), limit_cycle_pp_ps, analog_power_mw, first_phase_error_ps |
 | comparison | `prilok_model step` on the transistor run's start (codes, gains, first error, the cycle of the GEAR write) and `prilok_model compare` | step_error_pct |
 
-The reference step is made in ngspice itself. The transient stops at the divider's first fb edge after the close, measures its error against the reference edge before it, and moves the reference source later by that error less 150 ps while both the old and the new pulse are high, so no extra edge reaches ref_in.
+The reference step is made in ngspice itself. The transient stops at the divider's first fb edge after its release, measures its error against the reference edge before it, and moves the reference source later by that error less 150 ps while both the old and the new pulse are high, so no extra edge reaches ref_in.
 
-The settling run judges lock by `loop_measure`'s rule (every fb edge of the last 100 cycles within 100 ps of its reference edge, eight DCO cycles in every reference cycle, and the gear held at 3), because the logic does not drive its lock output yet. The transistor run counts as locked when the error crosses zero within ten cycles of the first error (a correction of the wrong sign runs away instead, and with the loop's latency the error may still grow for a cycle or two before it turns), eight DCO cycles fall in each of those reference cycles, and the tracking gear then keeps every edge within 100 ps with eight DCO cycles a reference cycle.
+The settling run judges lock by the logic's own lock output, which must rise in the tracking gear and stay high to the end of the run. The logic asserts it at the end of its second 64-cycle window in that gear, hence the 200 cycles. `loop_measure`'s rule (every fb edge of the first 100 tracking cycles within 100 ps of its reference edge, eight DCO cycles in every reference cycle, and the gear held at 3) is printed beside it. The transistor run counts as locked when the error crosses zero within ten cycles of the first error (a correction of the wrong sign runs away instead, and with the loop's latency the error may still grow for a cycle or two before it turns), eight DCO cycles fall in each of those reference cycles, and the tracking gear then keeps every edge within 100 ps with eight DCO cycles a reference cycle.
 
-`make loop-corners` runs the whole transistor loop through the gears at each corner in turn, from the preset code and the divider's own restart error to 100 cycles in the tracking gear, and prints its figures and CPU time a corner. It takes tens of CPU minutes a corner, so it stays outside CI.
+`make loop-corners` runs the whole transistor loop through the gears at each corner in turn, from the preset code and the divider's own restart error to 200 cycles in the tracking gear (lock by the logic's output, as in the settling run), and prints its figures and CPU time a corner. It takes tens of CPU minutes a corner, so it stays outside CI.
 
 `make loop-slice` runs finding R8's slice at the slow corner. It closes in lock in the tracking gear (the reference step above with no set error) and measures 10 cycles at 50 and at 200 steps a DCO cycle, and prints each limit cycle, their difference and the CPU time of each. A difference within 1 ps supports 50 steps a cycle.
 
