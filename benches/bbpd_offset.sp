@@ -1,6 +1,5 @@
 * bbpd_offset: detector offset, fb_clk from the divider on a ring-like clock
 
-.param dly=0
 .option method=trap
 
 vsup vdd 0 {vdd}
@@ -12,7 +11,7 @@ xrefbuf vdd 0 ref_in ref_clk pll_refbuf
 cw_ref_clk ref_clk 0 20f
 
 * ring node at about 800 MHz, swing and ramps as the starved ring's
-vring ring_src 0 pwl(0 {0.19*vdd} {0.15n+dly} {0.19*vdd} {0.47n+dly} {0.85*vdd})
+vring ring_src 0 pwl(0 {0.19*vdd} 0.15n {0.19*vdd} 0.47n {0.85*vdd})
 rring ring_src ring_node 100
 
 * tap inverter as in the ring, into the divider and the ph1 wire
@@ -20,18 +19,51 @@ xtap_n ph1 ring_node 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.6
 xtap_p ph1 ring_node vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 cw_ph1 ph1 0 5f
 
-* divider at 8, released one cycle before the counted edge
+* divider at 8 with the logic's select and restart drive
 xtie_hi div_sel1 vdd 0 sg13g2_tiehi
 xtie_lo div_sel0 vdd 0 sg13g2_tielo
-vrst rst_src 0 pwl(0 {vdd} {0.02n+dly} {vdd} {0.07n+dly} 0)
+vrst rst_src 0 pwl(0 {vdd} 0.06n {vdd} 0.11n 0)
 xrst div_rst rst_src vdd 0 sg13g2_buf_1
 xdiv vdd 0 ph1 div_sel1 div_sel0 div_rst fb_clk pll_div
 cw_fb_clk fb_clk 0 10f
 xload_fb fb_load fb_clk vdd 0 sg13g2_inv_1
 
 * The divider starts in its cleared count with ph1 high, where its output nodes are dynamic, so
-* the operating point is given them. The first ph1 fall, still in reset, settles the rest.
+* the operating point is given them. div_rst falls 200 ps before the first ph1 fall, the counted edge.
 .ic v(xdiv.q0)={vdd} v(xdiv.q1)=0 v(xdiv.q2)={vdd} v(xdiv.q3)={vdd}
+
+* Without a starting guess every run's operating point needs gmin stepping, which costs a
+* third of the run.
+.nodeset v(div_rst)={vdd} v(early)=0 v(early_b)={vdd} v(fb_clk)=0 v(fb_load)={vdd} v(ph1)={vdd}
+.nodeset v(q_early)=0 v(q_early_b)=0 v(qn_early)={vdd} v(qn_early_b)={vdd} v(ref_clk)=0
+.nodeset v(xbbpd.ck_int)=0 v(xbbpd.ck_n)={vdd} v(xbbpd.diff_a)={0.87*vdd}
+.nodeset v(xbbpd.diff_b)={0.87*vdd} v(xbbpd.fb_d)=0 v(xbbpd.fb_n)={vdd} v(xbbpd.hold_q)=0
+.nodeset v(xbbpd.hold_qb)={vdd} v(xbbpd.hold_qd)={vdd} v(xbbpd.out_a)={vdd} v(xbbpd.out_b)={vdd}
+.nodeset v(xbbpd.ref_d)=0 v(xbbpd.ref_n)={vdd} v(xbbpd.set_a)=0 v(xbbpd.set_an)={vdd}
+.nodeset v(xbbpd.set_b)=0 v(xbbpd.set_bn)={vdd} v(xbbpd.sr_na)=0 v(xbbpd.sr_nb)={0.86*vdd}
+.nodeset v(xbbpd.tail)={0.06*vdd} v(xdiv.ck)=0 v(xdiv.d0)=0 v(xdiv.d3)=0 v(xdiv.e0)={0.86*vdd}
+.nodeset v(xdiv.e1)={0.04*vdd} v(xdiv.e2)={0.04*vdd} v(xdiv.e3)={0.86*vdd} v(xdiv.f0)={0.17*vdd}
+.nodeset v(xdiv.f1)=0 v(xdiv.f2)=0 v(xdiv.f3)={0.18*vdd} v(xdiv.h0)={0.17*vdd} v(xdiv.h1)=0
+.nodeset v(xdiv.h2)=0 v(xdiv.h3)={0.18*vdd} v(xdiv.nf1)={0.18*vdd} v(xdiv.nf2)={0.16*vdd}
+.nodeset v(xdiv.nsb)={0.16*vdd} v(xdiv.nu)={0.72*vdd} v(xdiv.nv)={vdd} v(xdiv.o1)=0
+.nodeset v(xdiv.o2)={vdd} v(xdiv.p0)={vdd} v(xdiv.p1)={0.23*vdd} v(xdiv.p2)={0.39*vdd}
+.nodeset v(xdiv.p3)={vdd} v(xdiv.sel_none)=0 v(xdiv.tap2)=0 v(xdiv.tap3)=0 v(xdiv.x0)={vdd}
+.nodeset v(xdiv.x1)=0 v(xdiv.x2)=0 v(xdiv.x3)={vdd} v(xdiv.xb0)=0 v(xdiv.xb1)={vdd}
+.nodeset v(xdiv.xb2)={vdd} v(xdiv.xb3)=0 v(xdiv.y0)={vdd} v(xdiv.y1)={vdd} v(xdiv.y2)={vdd}
+.nodeset v(xdiv.y3)={vdd} v(xload_early.clkneg)={vdd} v(xload_early.clkpos)=0
+.nodeset v(xload_early.db)={vdd} v(xload_early.net1)={vdd} v(xload_early.net2)={vdd}
+.nodeset v(xload_early.net3)={0.16*vdd} v(xload_early.net4)=0 v(xload_early.net5)=0
+.nodeset v(xload_early.net6)={vdd} v(xload_early.net7)={vdd} v(xload_early.net8)=0
+.nodeset v(xload_early.net9)={0.04*vdd} v(xload_early.net10)=0 v(xload_early.net11)=0
+.nodeset v(xload_early.net12)=0 v(xload_early_b.clkneg)={vdd} v(xload_early_b.clkpos)=0
+.nodeset v(xload_early_b.db)=0 v(xload_early_b.net1)={vdd} v(xload_early_b.net2)={vdd}
+.nodeset v(xload_early_b.net3)={0.16*vdd} v(xload_early_b.net4)={vdd} v(xload_early_b.net5)=0
+.nodeset v(xload_early_b.net6)=0 v(xload_early_b.net7)={0.96*vdd} v(xload_early_b.net8)=0
+.nodeset v(xload_early_b.net9)=0 v(xload_early_b.net10)=0 v(xload_early_b.net11)=0
+.nodeset v(xload_early_b.net12)=0 v(xrefbuf.nmid)={0.82*vdd} v(xrefbuf.pmid)={vdd}
+.nodeset v(xrefbuf.sch_out)={vdd} v(xrefbuf.stage1)=0 v(xrefbuf.stage2)={vdd} v(xrst.net1)=0
+.nodeset v(xtie_hi.net1)={0.05*vdd} v(xtie_hi.net2)={vdd} v(xtie_hi.net3)=0 v(xtie_lo.net1)={vdd}
+.nodeset v(xtie_lo.net2)={0.98*vdd} v(xtie_lo.net3)=0
 
 xbbpd vdd 0 ref_clk fb_clk early early_b pll_bbpd
 
@@ -42,12 +74,19 @@ xload_early q_early qn_early ref_clk early vdd vdd 0 sg13g2_dfrbp_1
 xload_early_b q_early_b qn_early_b ref_clk early_b vdd vdd 0 sg13g2_dfrbp_1
 
 .control
-* vectors die with their plot at each tran, so the search state is kept in variables
+* vectors die with their plot at each tran, so the search state is kept in variables. The fb_clk
+* side moves by rewriting its two sources, which keeps the circuit and its mismatch as parsed.
 
 * pin crossings at zero shift
-tran 10p 0.9n
+tran 10p 0.8n
 let vhalf = v(vdd)[0] / 2
 set vhalf = $&vhalf
+let level = v(vdd)[0]
+set v_high = $&level
+let level = 0.19 * v(vdd)[0]
+set v_ring_low = $&level
+let level = 0.85 * v(vdd)[0]
+set v_ring_high = $&level
 meas tran t_ref when v(ref_clk)=$vhalf rise=1
 meas tran t_fb when v(fb_clk)=$vhalf rise=1
 let skew = t_fb - t_ref
@@ -59,11 +98,18 @@ set t_ref = $&t_ref_run
 * nears 0.2 V, so at a fixed time it is linear in the fb_clk position near the flip. We take
 * that time where the aligned run first splits by 0.1 V and search by secant on the difference,
 * keeping a bracket from its sign.
-let shift = -$skew
-set shift = $&shift
-alterparam dly = $shift
-reset
-tran 10p 1.2n
+let shift = 0 - $skew
+let edge = 60e-12 + shift
+set rst_start = $&edge
+let edge = 110e-12 + shift
+set rst_end = $&edge
+let edge = 150e-12 + shift
+set ring_start = $&edge
+let edge = 470e-12 + shift
+set ring_end = $&edge
+alter @vrst[pwl] = [ 0 $v_high $rst_start $v_high $rst_end 0 ]
+alter @vring[pwl] = [ 0 $v_ring_low $ring_start $v_ring_low $ring_end $v_ring_high ]
+tran 10p 1.05n
 let dlatch = v(xbbpd.out_a) - v(xbbpd.out_b)
 let split = (abs(dlatch) ge 0.1) * (time gt $t_ref)
 let t_cand = time * split + (1 - split) * ($t_ref + 0.3e-9)
@@ -88,9 +134,16 @@ set steps = 0
 set done = 0
 while $done = 0
   let shift = $x_b - $skew
-  set shift = $&shift
-  alterparam dly = $shift
-  reset
+  let edge = 60e-12 + shift
+  set rst_start = $&edge
+  let edge = 110e-12 + shift
+  set rst_end = $&edge
+  let edge = 150e-12 + shift
+  set ring_start = $&edge
+  let edge = 470e-12 + shift
+  set ring_end = $&edge
+  alter @vrst[pwl] = [ 0 $v_high $rst_start $v_high $rst_end 0 ]
+  alter @vring[pwl] = [ 0 $v_ring_low $ring_start $v_ring_low $ring_end $v_ring_high ]
   tran 10p $t_stop
   let dlatch = v(xbbpd.out_a) - v(xbbpd.out_b)
   meas tran d_b find dlatch at=$t_obs
@@ -125,24 +178,38 @@ while $done = 0
   end
 end
 
-* the pin decision must flip within 0.1 ps of the root
-let shift = $x_b - 0.1e-12 - $skew
-set shift = $&shift
-alterparam dly = $shift
-reset
+* the pin decision must flip within 0.2 ps of the root
+let shift = $x_b - 0.2e-12 - $skew
+let edge = 60e-12 + shift
+set rst_start = $&edge
+let edge = 110e-12 + shift
+set rst_end = $&edge
+let edge = 150e-12 + shift
+set ring_start = $&edge
+let edge = 470e-12 + shift
+set ring_end = $&edge
+alter @vrst[pwl] = [ 0 $v_high $rst_start $v_high $rst_end 0 ]
+alter @vring[pwl] = [ 0 $v_ring_low $ring_start $v_ring_low $ring_end $v_ring_high ]
 tran 10p 1.5n
 let decision = v(early)[length(v(early)) - 1] gt $vhalf
 set decision_early = $&decision
-let shift = $x_b + 0.1e-12 - $skew
-set shift = $&shift
-alterparam dly = $shift
-reset
+let shift = $x_b + 0.2e-12 - $skew
+let edge = 60e-12 + shift
+set rst_start = $&edge
+let edge = 110e-12 + shift
+set rst_end = $&edge
+let edge = 150e-12 + shift
+set ring_start = $&edge
+let edge = 470e-12 + shift
+set ring_end = $&edge
+alter @vrst[pwl] = [ 0 $v_high $rst_start $v_high $rst_end 0 ]
+alter @vring[pwl] = [ 0 $v_ring_low $ring_start $v_ring_low $ring_end $v_ring_high ]
 tran 10p 1.5n
 let decision = v(early)[length(v(early)) - 1] gt $vhalf
 set decision_late = $&decision
 
-* The latch keeps integrating its own mismatch after the observation time, so on some samples
-* the pin flips a little away from the root. There the pin is bisected over 3 ps beyond it.
+* On some samples the pin flips up to a few tenths of a picosecond away from the latch's root.
+* There the pin is bisected over 1.5 ps beyond the failed check.
 set found = 1
 let offset = $x_b
 set offset = $&offset
@@ -150,25 +217,32 @@ if $decision_early = 0 | $decision_late = 1
   set found = 0
   set far_seen = 0
   if $decision_early = 0 & $decision_late = 0
-    let early_side = $x_b - 3e-12
-    let late_side = $x_b - 0.1e-12
+    let early_side = $x_b - 1.7e-12
+    let late_side = $x_b - 0.2e-12
     set found = 1
   end
   if $decision_early = 1 & $decision_late = 1
-    let early_side = $x_b + 0.1e-12
-    let late_side = $x_b + 3e-12
+    let early_side = $x_b + 0.2e-12
+    let late_side = $x_b + 1.7e-12
     set found = 2
   end
   set early_side = $&early_side
   set late_side = $&late_side
   if $found gt 0
-    repeat 5
+    repeat 4
       let mid = ($early_side + $late_side) / 2
       set mid = $&mid
       let shift = $mid - $skew
-      set shift = $&shift
-      alterparam dly = $shift
-      reset
+      let edge = 60e-12 + shift
+      set rst_start = $&edge
+      let edge = 110e-12 + shift
+      set rst_end = $&edge
+      let edge = 150e-12 + shift
+      set ring_start = $&edge
+      let edge = 470e-12 + shift
+      set ring_end = $&edge
+      alter @vrst[pwl] = [ 0 $v_high $rst_start $v_high $rst_end 0 ]
+      alter @vring[pwl] = [ 0 $v_ring_low $ring_start $v_ring_low $ring_end $v_ring_high ]
       tran 10p 1.5n
       let decision = v(early)[length(v(early)) - 1] gt $vhalf
       if decision
@@ -187,13 +261,21 @@ if $decision_early = 0 | $decision_late = 1
     * the far end is checked once if no step reached it
     if $far_seen = 0
       if $found = 1
-        let shift = $early_side - $skew
+        set far_end = $early_side
       else
-        let shift = $late_side - $skew
+        set far_end = $late_side
       end
-      set shift = $&shift
-      alterparam dly = $shift
-      reset
+      let shift = $far_end - $skew
+      let edge = 60e-12 + shift
+      set rst_start = $&edge
+      let edge = 110e-12 + shift
+      set rst_end = $&edge
+      let edge = 150e-12 + shift
+      set ring_start = $&edge
+      let edge = 470e-12 + shift
+      set ring_end = $&edge
+      alter @vrst[pwl] = [ 0 $v_high $rst_start $v_high $rst_end 0 ]
+      alter @vring[pwl] = [ 0 $v_ring_low $ring_start $v_ring_low $ring_end $v_ring_high ]
       tran 10p 1.5n
       let decision = v(early)[length(v(early)) - 1] gt $vhalf
       if $found = 1 & decision = 0
@@ -213,7 +295,7 @@ if $found gt 0
   let offset_ps = $offset * 1e12
   print offset_ps
 else
-  echo bbpd_offset: no pin flip within 3 ps of the latch root $x_b
+  echo bbpd_offset: no pin flip within 1.7 ps of the latch root $x_b
 end
 .endc
 

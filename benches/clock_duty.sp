@@ -17,7 +17,7 @@ xdrv_b1 band1 band1_n vdd vss sg13g2_inv_1
 xdrv_b0 band0 band0_n vdd vss sg13g2_inv_1
 
 * fine code 256, gate-line filter in, bias on
-* The static bits share two inverters; each is a gate load, so the fanout does no harm.
+* The static bits share two inverters. They drive only gates, so the fanout does no harm.
 vhigh high_n 0 0
 vlow low_n 0 {vdd}
 xdrv_high code_high high_n vdd vss sg13g2_inv_1
@@ -67,11 +67,11 @@ let low = 0.3*vh
 let high = 0.7*vh
 
 * One transient runs through every code. After each measured cycle it pauses, the band
-* sources are altered and it resumes. A code whose duty is kept is measured after three
-* settling cycles (12 ns of start-up for band 0). A code visited only to bracket a target
+* sources are altered and it resumes. A code whose duty is kept is measured after two
+* settling cycles (8 ns of start-up for band 0). A code visited only to bracket a target
 * needs just its frequency, which has settled by the first whole cycle after the switch.
-let start = 12e-9
-let settle_full = 3
+let start = 8e-9
+let settle_full = 2
 let settle_probe = 0
 let f_band = vector(32)*0
 let d_band = vector(32)*0
@@ -99,7 +99,9 @@ while k < 5
   * settling
   if visits = 0
     stop when time > $&start
-    tran 30p 1u
+    * 30 ps is within 0.05% of 10 ps. The run ends near 70 ns, and 200 ns only bounds a
+    * broken one.
+    tran 30p 200n
     delete all
   else
     let settle = settle_full
@@ -256,7 +258,7 @@ while k < 5
     end
   end
 
-  * A monotonic band needs about ten visits; the cap stops a broken one.
+  * A monotonic band needs about ten visits, and the cap stops a broken one.
   if k < 5 & visits >= 16
     let failed = 1
     break

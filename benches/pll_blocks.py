@@ -2,7 +2,6 @@
 """Prilok blocks at one corner, the loop model's tables from them, and the model's figures."""
 
 import math
-import os
 import re
 import resource
 import subprocess
@@ -13,7 +12,6 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "build" / "bin" / "prilok_model"
 
 TARGET = 800e6
-REF_PERIOD = 10e-9
 RATIOS = (6, 7, 8)
 SEEDS = 20
 FINE_TOP = 511
@@ -345,8 +343,8 @@ def oscillator_lines(corner, kick=False, shared_fine=False):
         "xring vdda 0 idco en ph0 ph1 ph2 pll_ring",
         "",
         "* next stages",
-        "* A kit inv_2 stands in for the divider's clock inverter on ph1. The whole divider costs five",
-        "* times the simulation time and moved the period by less than 0.05% at 800 MHz.",
+        "* A kit inv_2 stands in for the divider's clock inverter on ph1. The whole divider",
+        "* costs five times the simulation time and moved the period by less than 0.05%.",
         "xoutbuf vdda 0 ph0 clk_out pll_outbuf",
         "xdivin ck_load ph1 vdda 0 sg13g2_inv_2",
         "cload clk_out 0 100f",
@@ -484,20 +482,32 @@ def fine_for(rows, target):
 def oscillator(corner, target=TARGET, table=None):
     """Band, fine code and fine step at the target, with the table rows measured for it.
 
-    Without a table the bands are found from fine 0 and 511 of every band, as
-    the model's table holds them."""
+    Without a table every band is measured at fine 0 and 511. Every band that
+    can lock at 600, 700 or 800 MHz then gets fine 256 as well, because the
+    frequency bends over a band's span, and the 800 MHz band gets the two codes
+    of the fine step."""
     if table is None:
         table = measure_codes(corner, [(band, fine) for band in range(32)
                                        for fine in (0, FINE_TOP)], "table")
     band = near_target(table, target)
-    first = max(row["period"] for row in table if row["band"] == band)
-    local = measure_codes(corner, [(band, fine) for fine in STEP_CODES], "step", first * 1.01)
+    extra = {(band, fine) for fine in STEP_CODES}
+    for output in (6 * 100e6, 7 * 100e6, 8 * 100e6, target):
+        for row in table:
+            if row["fine"] == 0 and 1 / row["period"] <= output:
+                top = [other for other in table if other["band"] == row["band"] and
+                       other["fine"] == FINE_TOP]
+                if top and 1 / top[0]["period"] >= output:
+                    extra.add((row["band"], 256))
+    codes = sorted(extra)
+    first = max(row["period"] for row in table if row["band"] == codes[0][0])
+    added = measure_codes(corner, codes, "codes", first * 1.01)
+    local = [row for row in added if row["band"] == band and row["fine"] in STEP_CODES]
     step = (1 / local[1]["period"] - 1 / local[0]["period"]) / (STEP_CODES[1] - STEP_CODES[0])
     if not step > 0:
         raise BenchError(f"the fine step at band {band} is not positive")
-    rows = [row for row in table if row["band"] == band] + local
+    rows = [row for row in table + added if row["band"] == band]
     fine = fine_for(rows, target)
-    return {"band": band, "fine": fine, "step": step, "table": table + local, "local": local}
+    return {"band": band, "fine": fine, "step": step, "table": table + added, "local": local}
 
 
 # Frozen bias points and .noise
@@ -950,13 +960,18 @@ def detector(corner, search_steps=10):
     half = vdd / 2
     step = 5e-12
     stop = 1.6e-9
+    # The latch's resolution is read where either set line rises.
+    inner = subcircuit_nodes(corner.netlist, "pll_bbpd")[1]
+    if not {"set_a", "set_b"} <= set(inner):
+        raise BenchError("pll_bbpd has no set_a and set_b, which the resolution time is read on")
     lines = corner.head("Prilok detector at small input differences")
     lines += detector_lines(corner, 0.0)
     probe = [
         f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
         f"meas tran t_ref when v(ref_clk)={half} rise=1",
         f"meas tran t_fb when v(fb_clk)={half} rise=1",
-        "let either = (v(xbbpd.set_a) + v(xbbpd.set_b) + abs(v(xbbpd.set_a) - v(xbbpd.set_b))) / 2",
+        "let either = (v(xbbpd.set_a) + v(xbbpd.set_b)"
+        " + abs(v(xbbpd.set_a) - v(xbbpd.set_b))) / 2",
         f"meas tran t_set when either={half} rise=1",
         "let difference = t_fb - t_ref",
         "let resolve = t_set - t_ref",
@@ -1169,56 +1184,57 @@ def divider(corner, period, ratio_code=(1, 0)):
 
 # Tables for the model
 
-ESTIMATE = ("# Every value below is an estimate from simulated sensitivities and device noise "
-            "(schematic with estimated wire loads).")
-
-
 def write_table(path, columns, rows, notes):
     lines = [f"# {note}" for note in notes] + [" ".join(columns)]
     for row in rows:
-        numbers = []
+        fields = []
         for value in row:
-            if isinstance(value, int):
-                numbers.append(str(value))
+            if isinstance(value, str):
+                fields.append(value)
+            elif isinstance(value, int):
+                fields.append(str(value))
+            elif math.isfinite(value):
+                fields.append(f"{value:.9g}")
             else:
-                if not math.isfinite(value):
-                    raise BenchError(f"{path.name}: a value is not finite")
-                numbers.append(f"{value:.9g}")
-        lines.append(" ".join(numbers))
+                raise BenchError(f"{path.name}: {row[0]} is not finite")
+        lines.append(" ".join(fields))
     path.write_text("\n".join(lines) + "\n")
 
 
 def write_tables(folder, corner_name, table, detector_result, divider_result, noise, spectrum):
+    """The model's tables; any of the last five may be None to leave its file out."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     origin = f"Written by benches/pll_blocks.py at corner {corner_name}."
+    estimate = ("Every value below is an estimate from simulated sensitivities and device "
+                "noise (schematic with estimated wire loads).")
     write_table(folder / "dco.tsv", ["band", "fine", "period_s"],
                 sorted((row["band"], row["fine"], row["period"]) for row in table),
                 [origin, "Periods from transients of bias, DAC and ring with the loop's loads "
                  "(schematic with estimated wire loads)."])
+    named = ["name", "value"]
     if detector_result is not None:
-        text = [f"# {origin}", "# offset, tau, clock to decision and window from transients; "
-                "jitter_s an estimate from .noise at the switching points.", "name value"]
-        text += [f"{name} {detector_result[name]:.9g}" for name in
-                 ("offset_s", "tau_s", "clk_to_q_s", "window_s", "jitter_s")]
-        (folder / "detector.tsv").write_text("\n".join(text) + "\n")
+        write_table(folder / "detector.tsv", named,
+                    [(name, detector_result[name]) for name in
+                     ("offset_s", "tau_s", "clk_to_q_s", "window_s", "jitter_s")],
+                    [origin, "Offset, tau, clock to decision and window come from transients, "
+                     "and jitter_s is an estimate from .noise at the switching points."])
     if divider_result is not None:
-        text = [f"# {origin}", "# delay and restart latency from one transient; jitter_s an "
-                "estimate from .noise at the switching points.", "name value"]
-        text += [f"{name} {divider_result[name]:.9g}" for name in
-                 ("delay_s", "restart_latency_s", "jitter_s")]
-        (folder / "divider.tsv").write_text("\n".join(text) + "\n")
+        write_table(folder / "divider.tsv", named,
+                    [(name, divider_result[name]) for name in
+                     ("delay_s", "restart_latency_s", "jitter_s")],
+                    [origin, "Delay and restart latency come from one transient, and jitter_s "
+                     "is an estimate from .noise at the switching points."])
     if noise is not None:
-        text = [f"# {origin}", ESTIMATE, "name value"]
-        text += [f"{name} {noise[name]:.9g}" for name in
-                 ("f0_hz", "white_c", "flicker_c", "kdco_hz_per_a", "isf_rms")]
-        (folder / "dco_noise.tsv").write_text("\n".join(text) + "\n")
+        write_table(folder / "dco_noise.tsv", named,
+                    [(name, noise[name]) for name in
+                     ("f0_hz", "white_c", "flicker_c", "kdco_hz_per_a", "isf_rms")],
+                    [origin, estimate,
+                     "isf_rms is normalised to the ring node's capacitance times vdd."])
     if spectrum is not None:
-        text = [f"# {origin}", ESTIMATE,
-                "# Bias and DAC current noise at idco, gate-line filter in (filter_bypass low).",
-                "freq_hz s_a2_per_hz"]
-        text += [f"{freq:.9g} {density:.9g}" for freq, density in spectrum]
-        (folder / "idco_noise.tsv").write_text("\n".join(text) + "\n")
+        write_table(folder / "idco_noise.tsv", ["freq_hz", "s_a2_per_hz"], spectrum,
+                    [origin, estimate, "Bias and DAC current noise at idco with the gate-line "
+                     "filter in (filter_bypass low)."])
 
 
 # Model program
@@ -1274,16 +1290,21 @@ def model_figures(runner, tables):
     def budget(ratio):
         def pick(_, values):
             single("bandwidth_mhz", f"# ratio {ratio}")(None, values)
+            # the spread over calibration counts forced by plus and minus 2, for the record
+            output.extend((None, name, value) for name, value, _ in values
+                          if name in ("bandwidth_min_mhz", "bandwidth_max_mhz"))
             if ratio != 8:
                 return
             jitter = [(name, value, comment) for name, value, comment in values
                       if name.startswith("jitter_")]
             if "jitter_rms_ps" not in [name for name, _, _ in jitter]:
                 raise BenchError("prilok_model budget at ratio 8 printed no jitter_rms_ps")
+            shown = None
             for name, value, comment in jitter:
                 if comment is None or not comment.startswith("# estimate"):
                     raise BenchError(f"prilok_model printed {name} without its estimate line")
-                output.append((comment, name, value))
+                output.append((comment if comment != shown else None, name, value))
+                shown = comment
         return pick
 
     for ratio in RATIOS:

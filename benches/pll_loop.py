@@ -12,7 +12,6 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LOOP = ROOT / "benches" / "loop"
 BUILD = ROOT / "build"
 LOGIC = BUILD / "loop" / "loop_logic.vvp"
 SETTLE = BUILD / "loop" / "loop_settle.vvp"
@@ -164,11 +163,11 @@ def print_group(comment, values):
     sys.stdout.flush()
 
 
-# Oscillator in the loop: the blocks from the block bench's script, then the
-# code that runs at 800 MHz while the fine code dithers as the loop dithers it
+# Oscillator and divider near 800 MHz, and the code that runs at 800 MHz while
+# the fine code dithers as the loop dithers it
 
-PATTERN_CYCLES = 8
-PATTERN_SETTLE = 20e-9
+PATTERN_CYCLES = 6
+PATTERN_SETTLE = 12e-9
 
 
 def dither(fraction, cycles):
@@ -206,7 +205,7 @@ def dither_deck(header, netlist, vdd, band, codes, steps=STEPS):
         "vrefin ref_in 0 0",
         "xrefbuf vdda 0 ref_in ref_clk pll_refbuf",
         "",
-        "* code bits through kit buffers, the fine code held for 20 ns and then",
+        "* code bits through kit buffers, the fine code held for 22 ns and then",
         "* stepped at every 10 ns as the delta-sigma steps it",
     ]
     for index in range(5):
@@ -425,12 +424,19 @@ def find_codes(runner, inputs):
     if not 1 <= fine <= 510:
         raise BenchError(f"the 800 MHz fine code {fine:.2f} is outside the DAC")
 
-    # Frequency against fine at the band, moved so that it meets the dithered point
-    curve = sorted({point["fine"]: point["freq"] for point in span + local}.items())
+    # Frequency against fine at the band: the wide codes, measured without the
+    # divider, are moved onto the local codes' line at the code found, and the
+    # whole curve then so that it meets the dithered point
+    wide = [(point["fine"], point["freq"]) for point in span]
+    near = [(point["fine"], point["freq"]) for point in local]
+    load = interpolate(near, centre) - interpolate(wide, centre)
+    curve = sorted([(code, frequency + load) for code, frequency in wide
+                    if not centre - 16 <= code <= centre + 16] + near)
     offset = points[-1][1] - interpolate(curve, points[-1][0])
     curve = [(code, frequency + offset) for code, frequency in curve]
     return {"band": band, "fine": fine, "step": step, "curve": curve, "coarse": coarse,
-            "dither": points, "dither_offset": offset, "period": nearest["period"],
+            "dither": points, "dither_offset": offset, "load_offset": load,
+            "period": nearest["period"],
             "restart": nearest["restart"], "delay": nearest["delay"]}
 
 
@@ -438,7 +444,10 @@ def interpolate(curve, code):
     for (low, f_low), (high, f_high) in zip(curve, curve[1:]):
         if low <= code <= high:
             return f_low + (code - low) * (f_high - f_low) / (high - low)
-    raise BenchError(f"fine {code:.2f} lies outside the measured codes")
+    # Straight on past the ends
+    (low, f_low), (high, f_high) = (curve[0], curve[1]) if code < curve[0][0] else \
+        (curve[-2], curve[-1])
+    return f_low + (code - low) * (f_high - f_low) / (high - low)
 
 
 def gains(step):
@@ -732,8 +741,13 @@ def transistor_run(runner, header, netlist, vdd, dco, kp, ki):
             "reference_shift_ps": shift * 1e12}
 
 
-def model_tables(runner, inputs):
-    """The model's tables at the corner, by the block bench's own measurements and writer."""
+def model_tables(runner, inputs, dco):
+    """The model's tables at the corner, by the block bench's own measurements and writer.
+
+    The DCO table gets this bench's points at the preset band too, moved by
+    the dither offset as the settling run's curve is, so that the model starts
+    at 800 MHz where the transistor run does. Between fine 0 and 511 alone it
+    would be off by megahertz there."""
     sys.path.insert(0, str(ROOT / "benches"))
     import pll_blocks
     run_dir, header, netlist, vdd, corner_name = inputs
@@ -745,8 +759,11 @@ def model_tables(runner, inputs):
         period = pll_blocks.code_period(rows, int(round(found["fine"])))
         detector = pll_blocks.detector(corner)
         divider = pll_blocks.divider(corner, period)
-        pll_blocks.write_tables(run_dir, corner_name, found["table"], detector, divider, None,
-                                None)
+        own = {(dco["band"], fine) for fine, _ in dco["curve"]}
+        table = [row for row in found["table"] if (row["band"], row["fine"]) not in own]
+        table += [{"band": dco["band"], "fine": fine, "period": 1 / frequency}
+                  for fine, frequency in dco["curve"]]
+        pll_blocks.write_tables(run_dir, corner_name, table, detector, divider, None, None)
     except pll_blocks.BenchError as error:
         raise BenchError(f"the model's tables: {error}")
     finally:
@@ -759,7 +776,7 @@ def comparison(runner, inputs, dco, kp, ki, transistor):
     run_dir = runner.run_dir
     if not MODEL.exists():
         raise BenchError(f"{MODEL} is missing, so step_error_pct has no value")
-    model_tables(runner, inputs)
+    model_tables(runner, inputs, dco)
     start = ["# Transistor run's start, written by pll_loop", "name value",
              f"band {dco['band']}", f"fine {dco['fine']:.6f}", f"kp {kp}", f"ki {ki}",
              "gear_start 0", f"hold_cycles {transistor['hold_cycles']}", "gear_end 3",
@@ -789,6 +806,7 @@ def two_run_split():
         "dco_band": dco["band"], "dco_fine": dco["fine"],
         "dco_fine_step_khz": dco["step"] / 1e3, "kp_track": kp, "ki_track": ki,
         "dither_offset_khz": dco["dither_offset"] / 1e3,
+        "divider_load_khz": dco["load_offset"] / 1e3,
         "divider_restart_ps": dco["restart"] * 1e12, "divider_delay_ps": dco["delay"] * 1e12})
 
     settle = settling_run(runner, vdd, dco, kp, ki)

@@ -36,7 +36,7 @@ TEST_TARGETS += model-test
 verilated: $(VERILATED_STAMP)
 
 # Plain -O2 and no host tuning, because the objects are shared between machines
-$(VERILATED_STAMP): $(VERILATED_RTL)
+$(VERILATED_STAMP): $(VERILATED_RTL) mk/model.mk
 	@test -n "$(VERILATOR_ROOT_DIR)" || { echo "model.mk: verilator not found" >&2; exit 1; }
 	@mkdir -p $(VERILATED_DIR)
 	$(VERILATOR) --cc --build -j 1 --top-module prilok_logic -Mdir $(VERILATED_DIR) \

@@ -1,9 +1,10 @@
 // Proportional-integral filter of the bang-bang loop with gear shifting.
 // Every active cycle the integrator moves one integral step against the detector
-// decision, and the proportional step is added on top of it for the dither. The
-// gains start in the preset gear and fall one gear at the end of a window whose
-// halves are each balanced and which holds no run of more than 8 equal decisions;
-// at that shift the integrator is loaded with its mean over the window.
+// decision, and the fine code is the integrator plus the proportional step with a
+// first-order dither on the fraction. The gains start in the preset gear and fall
+// one gear at the end of a window whose halves are each balanced and which holds
+// no run of more than 8 equal decisions. At that shift the integrator is loaded
+// with its mean over the window.
 `timescale 1ns / 1ps
 
 module prilok_loop_filter (

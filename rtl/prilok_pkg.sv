@@ -72,11 +72,15 @@ package prilok_pkg;
   localparam int AcquireLimit  = 2048;
 
   // Integrator means of two lock windows may differ by this much (2^-12 LSB).
-  // A tracking loop with 6 ps rms detector jitter reaches 167 at 99.9%.
-  localparam int LockLimit = 256;
+  // Detector jitter of 6 ps rms alone gives up to 167 at 99.9%, but with the
+  // ring's flicker noise a tracking loop's mean moves by over 1000 between
+  // windows, and a quarter LSB is still well inside the 100 kHz a lock allows.
+  localparam int LockLimit = 1024;
 
-  // No run of equal decisions in the lock windows may reach this length
-  localparam int LockRunLimit = 32;
+  // No run of equal decisions in the lock windows may reach this length. A
+  // loop slipping one period in more than 128 cycles makes runs of half the
+  // slip period, and faster slips show in the count.
+  localparam int LockRunLimit = 64;
 
   // Fine-code guard and the acquisition code range
   localparam int GuardCodes = 8;

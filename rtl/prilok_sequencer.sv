@@ -164,11 +164,11 @@ module prilok_sequencer
   logic [11:0] drift;
   logic [21:0] mean_difference;
   logic        lock_now;
-  logic [5:0]  lock_run;
+  logic [6:0]  lock_run;
   logic        long_run;
   logic        long_run_previous;
   logic        run_early;
-  logic [5:0]  lock_run_next;
+  logic [6:0]  lock_run_next;
   logic        run_too_long;
   logic        lost;
 
@@ -204,10 +204,10 @@ module prilok_sequencer
   // A loop that slips cycles slowly keeps its count and integrator mean
   // steady over two windows, but its decisions come in runs of half the
   // slip period, so a long run in either window also holds lock off.
-  assign lock_run_next = !active ? 6'd0
-                       : (early != run_early || lock_run == 6'd0) ? 6'd1
-                       : (lock_run == 6'd63 ? lock_run : lock_run + 6'd1);
-  assign run_too_long  = lock_run_next >= 6'(LockRunLimit);
+  assign lock_run_next = !active ? 7'd0
+                       : (early != run_early || lock_run == 7'd0) ? 7'd1
+                       : (lock_run == 7'd127 ? lock_run : lock_run + 7'd1);
+  assign run_too_long  = lock_run_next >= 7'(LockRunLimit);
 
   // Loss of lock while locked
   assign masked = mask_count != 9'd0;
@@ -372,7 +372,7 @@ module prilok_sequencer
       ki_use          <= 16'd0;
       mask_count      <= 9'd0;
       one_sided       <= 8'd0;
-      lock_run        <= 6'd0;
+      lock_run        <= 7'd0;
       long_run        <= 1'b0;
       long_run_previous <= 1'b0;
       run_early       <= 1'b0;

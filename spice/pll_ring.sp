@@ -18,7 +18,7 @@ xip0 n0 n2 pv vdd sg13_lv_pmos w=96u l=0.13u ng=12 ad=32.64p as=32.64p pd=192.7u
 xin0 n0 n2 a0 vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ width sets the node charge, so 800 MHz takes about 0.7 mA of ring current
 xen0 a0 en sv vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ as wide as the NMOS above it, so the series drop stays small
 xpu0 n0 en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ only holds the node, no speed needed
-xtn0 ph0 n0 sv vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ on the starved rails, so it trips where the ring does at any current and supply; ph0 swings from sv to pv
+xtn0 ph0 n0 sv vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ on the starved rails, so it trips where the ring does at any current and supply, and ph0 swings from sv to pv
 xtp0 ph0 n0 pv vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ twice the NMOS as in the ring, and small because its current comes out of the ring's own source
 
 * stage 1, enable devices tied off for equal loads
@@ -26,7 +26,7 @@ xip1 n1 n0 pv vdd sg13_lv_pmos w=96u l=0.13u ng=12 ad=32.64p as=32.64p pd=192.7u
 xin1 n1 n0 a1 vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ width sets the node charge, so 800 MHz takes about 0.7 mA of ring current
 xen1 a1 vdd sv vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ as wide as the NMOS above it, so the series drop stays small
 xpu1 n1 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ only holds the node, no speed needed
-xtn1 ph1 n1 sv vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ on the starved rails, so it trips where the ring does at any current and supply; ph1 swings from sv to pv
+xtn1 ph1 n1 sv vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ on the starved rails, so it trips where the ring does at any current and supply, and ph1 swings from sv to pv
 xtp1 ph1 n1 pv vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ twice the NMOS as in the ring, and small because its current comes out of the ring's own source
 
 * stage 2, enable devices tied off for equal loads
@@ -34,7 +34,7 @@ xip2 n2 n1 pv vdd sg13_lv_pmos w=96u l=0.13u ng=12 ad=32.64p as=32.64p pd=192.7u
 xin2 n2 n1 a2 vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ width sets the node charge, so 800 MHz takes about 0.7 mA of ring current
 xen2 a2 vdd sv vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ as wide as the NMOS above it, so the series drop stays small
 xpu2 n2 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ only holds the node, no speed needed
-xtn2 ph2 n2 sv vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ on the starved rails, so it trips where the ring does at any current and supply; ph2 swings from sv to pv
+xtn2 ph2 n2 sv vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ on the starved rails, so it trips where the ring does at any current and supply, and ph2 swings from sv to pv
 xtp2 ph2 n2 pv vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ twice the NMOS as in the ring, and small because its current comes out of the ring's own source
 
 .ends pll_ring

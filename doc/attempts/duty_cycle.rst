@@ -42,3 +42,152 @@ AC-coupled first stage centres its threshold on the mean of ph0 but does not rem
 asymmetry of the ring's slow, starved edges at the lowest current. The next attempt should
 make the ring's tap edges symmetric at low current (a tap referenced to the rails' common
 mode) before the buffer.
+
+Attempt 2
+---------
+
+Looking into attempt 1 showed that the ring itself is not asymmetric. Each ring node swings
+between the starved rails sv and pv (about 0.23 to 0.93 V at fast at the lowest band), and
+cut at the middle of its own swing it is high for 49.5 to 49.9% of the cycle at every corner
+and code we tried. The error came from the tap inverters, which sat on vdd and vss. Their
+trip point follows vdd and the process (about 0.655 V at fast, 0.605 V at tt and 0.56 V at
+slow), while the level that cuts a ring node at 50% stays between 0.57 and 0.62 V because the
+ring's own inverters run from sv and pv. Near the ring's slow edges each 10 mV between the
+two moves the duty by about 0.55%, so the tap's 83 mV at fast (568 MHz) gave ph0 a duty of
+55%. The buffer's coupling capacitor can't take that out, since ph0's edges are sharp by the
+time they reach it and the first stage passes the duty through. These figures come from
+nominal transient runs of bias, DAC, ring, buffer and divider (schematic).
+
+Design: the three tap inverters now sit on the ring's own rails, PMOS source on pv and NMOS
+source on sv, at 1.5u/3u (the ring's 2:1 ratio). They trip where the ring's inverters do, at
+any current, supply and corner, and they stay equal on every node. ph0, ph1 and ph2 now swing
+between sv and pv (about 0.2 to 1.0 V) instead of rail to rail. pll_div was checked with that
+swing at ratio 8 out of reset, and counted 8 at band 31, fine 511 at every corner (1532, 1259
+and 1838 MHz at tt, slow and fast) and at band 0, fine 0 at slow and fast (327 and 437 MHz),
+with ph1 between 0.18 and 1.03 V. In pll_outbuf the coupling capacitor is 8 x 8 um (97 fF)
+and the resistor 0.5 x 60 um rppd (31 kohm), so the buffer centres the reduced swing and
+settles within a few cycles after a change of code. A 1 ns version (6 x 6 um and 15 kohm)
+sagged back to the trip point within a half period at slow, and its first stage no longer
+switched rail to rail.
+
+The tap current now comes out of the ring's source, which slows the ring by about 1.1%.
+Taps of 2u/4u on the rails took 2.5% off the same code in a nominal transient of bias, DAC,
+ring, buffer and divider. The table gives dco_tune before and after the change
+(``signoff sim signoff/prilok.toml dco_tune --corner CORNER``, schematic, nominal).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f_min_mhz
+     - f_max_mhz
+     - f_fixed_mhz (band 16, fine 256)
+   * - tt
+     - 380.2 to 376.4
+     - 1548.8 to 1531.4
+     - 1085.1 to 1073.3
+   * - slow
+     - 331.6 to 327.8
+     - 1273.3 to 1258.3
+     - 915.0 to 903.6
+   * - fast
+     - 442.1 to 438.1
+     - 1856.7 to 1838.3
+     - 1281.4 to 1269.8
+
+range_low, range_high and band_overlap stay met (the smallest overlap is 85.5% at slow).
+
+Bench: clock_duty now measures at the codes nearest 560, 600, 700, 800 and 840 MHz, which
+span the output range of Prilok architecture (section Budgets). It finds them while it runs.
+A single transient starts at band 0, fine 256, then moves the band code from one measured
+cycle to the next. From the frequencies measured so far it predicts the band for each
+target and visits it, and then visits the neighbour on the far side of the target. Of the two
+bands that bracket the target, the nearer is taken and its duty is printed as duty_pct. A
+band that is visited only to bracket a target is timed for its frequency and not settled for
+its duty. A sample takes 8 to 11 visits.
+
+The duty at band 0 is printed as duty_band0_pct and no row judges it. Band 0 lies below the
+output range at every corner (about 430, 372 and 504 MHz at fine 256 at tt, slow and fast),
+so a locked loop never runs there. The specification's duty limit is taken over the
+output range, as the duty budget in Prilok architecture (section Budgets) states. The value
+is still printed, because it shows how the buffer behaves below the range. Where a sample's
+band 0 is itself the code nearest 560 MHz, as happens at fast, its duty is judged as that
+code's.
+
+Run: ``signoff sim signoff/prilok.toml clock_duty --corner CORNER --samples 20 -j 2``
+(schematic with estimated wire loads). Each cell gives the lowest and highest duty of the 20
+samples in percent, and in parentheses the bands chosen and their frequencies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band 0
+     - 560 MHz
+     - 600 MHz
+     - 700 MHz
+     - 800 MHz
+     - 840 MHz
+   * - tt
+     - 48.42 to 50.95
+     - 48.79 to 50.74 (bands 2 to 3, 546 to 581 MHz)
+     - 48.83 to 50.77 (bands 3 to 4, 580 to 624 MHz)
+     - 48.94 to 50.83 (bands 5 to 7, 681 to 719 MHz)
+     - 49.09 to 50.93 (bands 8 to 9, 782 to 818 MHz)
+     - 49.07 to 50.97 (bands 9 to 10, 822 to 856 MHz)
+   * - slow
+     - 47.66 to 50.57
+     - 48.89 to 50.91 (bands 4 to 6, 547 to 574 MHz)
+     - 48.91 to 50.95 (bands 5 to 7, 583 to 615 MHz)
+     - 49.35 to 51.31 (bands 8 to 10, 687 to 712 MHz)
+     - 49.51 to 51.57 (bands 11 to 13, 786 to 808 MHz)
+     - 49.56 to 51.54 (bands 13 to 15, 825 to 852 MHz)
+   * - fast
+     - 49.06 to 51.28
+     - 49.15 to 51.06 (bands 0 to 1, 534 to 579 MHz)
+     - 49.32 to 51.05 (bands 1 to 2, 574 to 628 MHz)
+     - 49.35 to 50.99 (bands 3 to 4, 670 to 731 MHz)
+     - 49.30 to 51.07 (bands 5 to 6, 776 to 827 MHz)
+     - 49.30 to 51.14 (bands 6 to 7, 818 to 861 MHz)
+
+Result: met at every corner. The lowest value is 48.79% (tt, 560 MHz) and the highest
+51.57% (slow, 800 MHz), so about 2.4% of margin is left on each side.
+
+Time step and settling. We compared one nominal run at fast and at slow with the time step
+changed in the same deck. The codes chosen were the same at every step. The table gives the
+largest difference from the 10 ps run over the six printed duties, and the CPU time of the
+ngspice run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Fast (%)
+     - Slow (%)
+     - CPU at fast and slow (s)
+   * - 10 ps
+     - reference
+     - reference
+     - 20.3 and 20.9
+   * - 20 ps
+     - 0.015
+     - 0.020
+     - 10.9 and 11.5
+   * - 30 ps
+     - 0.039
+     - 0.050
+     - 9.4 and 9.0
+   * - 40 ps
+     - 0.18
+     - 0.092
+     - 7.6 and 7.3
+
+The bench uses 30 ps, the coarsest step within 0.1% of the 10 ps run at both corners. We
+also reran the same two nominal decks with 60 ns of start-up and 20 settling cycles at every
+code (30 ps). The judged duties moved by 0.17% at most (slow, 560 MHz) and band 0 by 0.16%
+(fast), so with three settling cycles the printed duties lie within about 0.2% of fully
+settled ones.
+
+CPU: 192 to 216 s for the 20 samples of one corner (user plus system, ``-j 2``, two runs of
+the same bench on a shared machine), so 9.6 to 10.8 s a sample and at most 10.8 minutes for
+the 60 samples of the row. Attempt 1 took about 42 s a sample.

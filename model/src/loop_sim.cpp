@@ -36,6 +36,21 @@ unsigned high_cycles_of(unsigned ratio) { return ratio == 8 ? 4 : 3; }
 
 }  // namespace
 
+LoopTables loop_tables(const CornerTables& tables) {
+    return LoopTables{tables.dco, tables.detector, tables.divider};
+}
+
+LoopTables read_loop_tables(const std::string& folder) {
+    auto read = [&](const std::string& name, auto parser) {
+        std::string path = folder + "/" + name;
+        std::ifstream file(path, std::ios::binary);
+        if (!file) throw MeasureError("cannot open " + path);
+        return parser(file, path);
+    };
+    return LoopTables{read("dco.tsv", parse_dco_table), read("detector.tsv", parse_detector_table),
+                      read("divider.tsv", parse_divider_table)};
+}
+
 SimJitter sim_jitter(const TimeDomainLevels& levels) {
     SimJitter jitter;
     jitter.reference_s = levels.reference_edge_rms_s;
@@ -79,7 +94,7 @@ std::function<double(double)> frequency_ramp(double start_s, double end_s, doubl
 }
 
 struct LoopSim::State {
-    CornerTables tables;
+    LoopTables tables;
     SimOptions options;
     SimJitter jitter;
     bool noisy = false;
@@ -127,7 +142,7 @@ struct LoopSim::State {
 
     CycleRecord record;
 
-    State(const CornerTables& tables_in, const SimOptions& options_in)
+    State(const LoopTables& tables_in, const SimOptions& options_in)
         : tables(tables_in), options(options_in), top(std::make_unique<Vprilok_logic>(&context)),
           random(options_in.seed) {
         if (!(options.reference_period_s > 0.0)) throw SimError("reference period must be positive");
@@ -375,11 +390,14 @@ struct LoopSim::State {
     }
 };
 
-LoopSim::LoopSim(const CornerTables& tables, const SimOptions& options)
+LoopSim::LoopSim(const LoopTables& tables, const SimOptions& options)
     : state_(std::make_unique<State>(tables, options)) {}
 
+LoopSim::LoopSim(const CornerTables& tables, const SimOptions& options)
+    : LoopSim(loop_tables(tables), options) {}
+
 LoopSim::LoopSim(const std::string& table_folder, const SimOptions& options)
-    : LoopSim(read_corner_tables(table_folder), options) {}
+    : LoopSim(read_loop_tables(table_folder), options) {}
 
 LoopSim::~LoopSim() = default;
 
@@ -427,7 +445,7 @@ double LoopSim::next_reference_edge_s() const { return state_->reference_edge(st
 const CycleRecord& LoopSim::last() const { return state_->record; }
 double LoopSim::time_s() const { return state_->time; }
 long LoopSim::cycle() const { return state_->cycle; }
-const CornerTables& LoopSim::tables() const { return state_->tables; }
+const LoopTables& LoopSim::tables() const { return state_->tables; }
 std::optional<double> LoopSim::first_feedback_edge_s() const { return state_->first_feedback; }
 
 // Scenarios
@@ -501,7 +519,7 @@ StepStart read_step_start(const std::string& path) {
     return start;
 }
 
-Curve run_step(const CornerTables& tables, const StepStart& start, std::uint64_t seed) {
+Curve run_step(const LoopTables& tables, const StepStart& start, std::uint64_t seed) {
     SimOptions options;
     options.seed = seed;
     LoopSim sim(tables, options);
@@ -641,6 +659,7 @@ LockOutcome run_lock(const CornerTables& tables, int ratio, std::uint64_t seed, 
 
 LockOutcome run_relock(const CornerTables& tables, int from_ratio, int to_ratio,
                        std::uint64_t seed, long cycle_limit) {
+    // Noise levels of the ratio whose lock is timed
     SimOptions options;
     options.seed = seed;
     options.jitter = sim_jitter(tables, to_ratio);

@@ -197,7 +197,7 @@ void test_ratio_and_frequency() {
 void test_step_start() {
     CornerTables tables = corner();
     StepStart start = start_at_800();
-    Curve curve = run_step(tables, start);
+    Curve curve = run_step(loop_tables(tables), start);
     expect(curve.size() == static_cast<std::size_t>(start.cycles), "a cycle lost its fb edge");
     expect(curve.front().cycle == 0, "curve does not start at cycle 0");
     expect_near(curve.front().phase_error_s, start.first_error_s, 0.01 * ps, "first error");
@@ -287,7 +287,7 @@ void test_lock_from_reset() {
 }
 
 void test_compare_identical() {
-    Curve curve = run_step(corner(), start_at_800());
+    Curve curve = run_step(loop_tables(corner()), start_at_800());
     Comparison result = compare_curves(curve, curve);
     expect(result.step_error_pct == 0.0, "identical curves differ");
 }
@@ -295,9 +295,9 @@ void test_compare_identical() {
 // A DCO gain off by two, either way, must read about 50% and fail the 20% row
 void test_compare_gain_off() {
     StepStart start = start_at_800();
-    Curve transistor = run_step(corner(150e3), start);
+    Curve transistor = run_step(loop_tables(corner(150e3)), start);
     for (double fine_step : {300e3, 75e3}) {
-        Curve model = run_step(corner(fine_step), start);
+        Curve model = run_step(loop_tables(corner(fine_step)), start);
         Comparison result = compare_curves(transistor, model);
         std::cout << "      fine step " << fine_step * 1e-3 << " kHz against 150 kHz: step_error_pct "
                   << result.step_error_pct << '\n';
@@ -409,6 +409,42 @@ void test_bad_starts() {
     expect_throw([] { read_step_start(scratch + "/no_such_start"); }, "missing start");
 }
 
+// The step reads only the DCO, detector and divider tables, and each of them must be there
+void write_loop_folder(const std::string& folder, const CornerTables& tables) {
+    fs::create_directories(folder);
+    std::ofstream dco(folder + "/dco.tsv");
+    dco << "band fine period_s\n";
+    dco.precision(12);
+    for (int band = 0; band < dco_bands; ++band)
+        for (const auto& point : tables.dco.points(band))
+            dco << band << ' ' << point.fine << ' ' << point.period_s << '\n';
+    std::ofstream detector(folder + "/detector.tsv");
+    detector << "name value\noffset_s " << tables.detector.offset_s << "\ntau_s "
+             << tables.detector.tau_s << "\nclk_to_q_s " << tables.detector.clk_to_q_s
+             << "\nwindow_s " << tables.detector.window_s << "\njitter_s "
+             << tables.detector.jitter_s << '\n';
+    std::ofstream divider(folder + "/divider.tsv");
+    divider << "name value\ndelay_s " << tables.divider.delay_s << "\nrestart_latency_s "
+            << tables.divider.restart_latency_s << "\njitter_s " << tables.divider.jitter_s << '\n';
+}
+
+void test_step_tables() {
+    std::string folder = scratch + "/step_tables";
+    write_loop_folder(folder, corner());
+    Curve from_files = run_step(read_loop_tables(folder), start_at_800());
+    Curve direct = run_step(loop_tables(corner()), start_at_800());
+    expect(from_files.size() == direct.size(), "step from files differs in length");
+    for (std::size_t index = 0; index < direct.size(); ++index)
+        expect_near(from_files[index].phase_error_s, direct[index].phase_error_s, 0.01 * ps,
+                    "step from files at cycle " + std::to_string(index));
+    for (const char* name : {"dco.tsv", "detector.tsv", "divider.tsv"}) {
+        std::string partial = scratch + "/without_" + name;
+        write_loop_folder(partial, corner());
+        fs::remove(partial + "/" + name);
+        expect_throw([&] { read_loop_tables(partial); }, std::string("folder without ") + name);
+    }
+}
+
 // The program turns every error into exit status 1 and one stderr line
 void test_program_errors() {
     std::string program = "build/bin/prilok_model";
@@ -455,6 +491,7 @@ int main() {
         {"detector_sign", test_detector_sign},
         {"ratio_and_frequency", test_ratio_and_frequency},
         {"step_start", test_step_start},
+        {"step_tables", test_step_tables},
         {"seeds", test_seeds},
         {"lock_from_reset", test_lock_from_reset},
         {"noise_levels", test_noise_levels},

@@ -39,7 +39,8 @@ constexpr long gears_limit_cycles = 1000;
 constexpr int seeds = 100;
 
 // Sequencer states (STATUS[11:8])
-constexpr unsigned state_search = 2, state_calibrate = 3, state_locked = 7, state_stopped = 9;
+constexpr unsigned state_power_up = 1, state_search = 2, state_calibrate = 3, state_close = 5,
+                   state_locked = 7, state_stopped = 9;
 
 // Error codes and refused-write codes (ERROR[3:0], ERROR[7:4])
 constexpr unsigned error_band_end = 1;
@@ -165,6 +166,7 @@ struct Watch {
     bool cal_err_seen = false;
     bool div_sel_rule_broken = false;
     std::string div_sel_detail;
+    std::string bypass_detail;
     unsigned last_state = 0;
     std::optional<CycleRecord> previous;
 
@@ -208,6 +210,17 @@ struct Watch {
         if ((record.status >> 5) & 1u) closed_seen = true;
         if (closed_seen && record.sequencer == state_search && last_state != state_search)
             ++searches_after_close;
+
+        // Filter bypassed from power-up to the close, and in the loop while closed
+        bool closed = (record.status >> 5) & 1u;
+        bool opening = record.sequencer >= state_power_up && record.sequencer <= state_close;
+        bool bypass_wrong = (closed && record.filter_bypass) || (!closed && opening && !record.filter_bypass) ||
+                            record.filter_bypass != static_cast<bool>((record.status >> 7) & 1u);
+        if (bypass_wrong && bypass_detail.empty())
+            bypass_detail = "filter_bypass " + std::to_string(record.filter_bypass) + " in state " +
+                            std::to_string(record.sequencer) + ", closed " + std::to_string(closed) +
+                            ", STATUS[7] " + std::to_string((record.status >> 7) & 1u) + " at cycle " +
+                            std::to_string(record.cycle);
 
         if (previous) {
             if (previous->lock && record.band != previous->band) band_changed_while_locked = true;
@@ -404,6 +417,7 @@ void cold_start(Bench& bench, Runner& runner, const Table& table) {
                            : "no lock");
         bench.check(name + " div_sel moves only under div_rst", !watch.div_sel_rule_broken,
                     watch.div_sel_detail);
+        bench.check(name + " filter_bypass until the close", watch.bypass_detail.empty(), watch.bypass_detail);
     }
 }
 

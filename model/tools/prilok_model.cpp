@@ -18,7 +18,7 @@ namespace {
 
 using prilok::SimError;
 
-// Lock within 10 us is the row, so 30 us shows a miss without running on for ever
+// Three times the specification's 10 us, so a slow lock still shows its time
 constexpr long cycle_limit = 3000;
 
 const char* usage =
@@ -84,16 +84,25 @@ int budget(const std::vector<std::string>& arguments) {
     // Calibration counts forced by plus and minus 2
     double lowest = result.bandwidth_hz;
     double highest = result.bandwidth_hz;
+    std::string failure;
     for (int count_error : {-2, 2}) {
         prilok::BudgetSettings forced = settings;
         forced.count_error = count_error;
-        double bandwidth = prilok::solve_budget(tables, forced).bandwidth_hz;
-        lowest = std::min(lowest, bandwidth);
-        highest = std::max(highest, bandwidth);
+        try {
+            double bandwidth = prilok::solve_budget(tables, forced).bandwidth_hz;
+            lowest = std::min(lowest, bandwidth);
+            highest = std::max(highest, bandwidth);
+        } catch (const std::exception& error) {
+            failure = "count difference " + std::to_string(count_error) + ": " + error.what();
+        }
     }
-    std::cout << "# bandwidth with the calibration count difference forced by -2, 0 and +2\n";
-    figure("bandwidth_min_mhz", lowest * 1e-6);
-    figure("bandwidth_max_mhz", highest * 1e-6);
+    if (failure.empty()) {
+        std::cout << "# bandwidth with the calibration count difference forced by -2, 0 and +2\n";
+        figure("bandwidth_min_mhz", lowest * 1e-6);
+        figure("bandwidth_max_mhz", highest * 1e-6);
+    } else {
+        std::cout << "# no bandwidth_min_mhz or bandwidth_max_mhz, " << failure << "\n";
+    }
     std::cout << "# estimate: linear budget from simulated block noise, 10 kHz to 50 MHz\n";
     figure("jitter_rms_ps", result.jitter_rms_s * 1e12);
     for (const auto& source : result.sources) figure("jitter_" + source.name + "_ps", source.rms_s * 1e12);
@@ -174,8 +183,9 @@ int track_step(const std::vector<std::string>& arguments) {
 }
 
 int step(const std::vector<std::string>& arguments) {
+    // No random jitter here, so the noise tables are not read
     auto options = parse_options(arguments, {"tables", "start", "out"});
-    auto tables = prilok::read_corner_tables(options["tables"]);
+    auto tables = prilok::read_loop_tables(options["tables"]);
     auto start = prilok::read_step_start(options["start"]);
     auto curve = prilok::run_step(tables, start);
     if (curve.empty()) throw SimError("step: no cycle had an fb_clk edge within half a period");

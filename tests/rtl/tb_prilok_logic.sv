@@ -975,6 +975,17 @@ module tb_prilok_logic;
     ok &= data[7:4] == 4'd4;
     read_reg(4'd0, data);
     check(ok && data[1:0] == 2'd2, "ratio write during the band search is refused, ERROR[7:4] = 4");
+    count = 0;
+    while (dut.state != 4'd3 && count < 1000) begin
+      @(negedge clk);
+      count++;
+    end
+    write_reg(4'd0, ctrl_word(1, 0, 1'b0, 1'b0));
+    read_reg(4'd8, data);
+    ok = data[6] && data[11:8] == 4'd3;
+    read_reg(4'd0, data);
+    check(ok && data[1:0] == 2'd2 && div_sel == 2'd0,
+          "ratio write during the calibration is refused, the divider stays at 6");
 
     // Loss of lock from a 5 MHz DCO step, which early alone does not catch
     start_up_case(2, 0.1856 + 0.3 * dco_band, 0.00015, 0.8, 6.0);
@@ -1022,6 +1033,18 @@ module tb_prilok_logic;
     wait_cycles(1500, count, 1);
     check(lock && band != lowest, $sformatf("locks again on band %0d after %0d cycles", band, count));
 
+    // Ratio write while closed in preset mode opens the loop with the divider held
+    reset_dut();
+    dco_base = 0.8 - 16 * dco_band - 256.37 * dco_fine;
+    close_loop(16, 256, 0, 0);
+    repeat (20) @(negedge clk);
+    rst_errors = 0;
+    write_reg(4'd0, ctrl_word(0, 1, 1'b0, 1'b0));
+    repeat (2) @(negedge clk);
+    read_reg(4'd8, data);
+    check(!dut.closed && div_rst && div_sel == 2'd0 && filter_bypass && data[11:8] == 4'd10 && rst_errors == 0,
+          "ratio write while closed in preset mode opens the loop and holds the divider at the new ratio");
+
     // A loop slipping cycles never reads locked
     reset_dut();
     dco_base = 0.8 - 16 * dco_band - (256.37 + 25.0) * dco_fine;
@@ -1036,8 +1059,10 @@ module tb_prilok_logic;
 
     // Change of ratio while locked, 8 to 6 and back
     start_up_case(2, 0.1856 + 0.45 * dco_band, 0.00015, 1.0, 6.0);
-    for (int change = 0; change < 2; change++) begin
+    for (int change = 0; change < 3; change++) begin
       int predicted;
+      int from_ratio;
+      int to_ratio;
       int entered[16];
       int tracking;
       logic [3:0] last_state;
@@ -1045,7 +1070,9 @@ module tb_prilok_logic;
       bypass_errors = 0;
       foreach (entered[index])
         entered[index] = -1;
-      write_reg(4'd0, ctrl_word(change == 0 ? 0 : 2, 0, 1'b0, 1'b0));
+      from_ratio = change == 1 ? 6 : 8;
+      to_ratio   = change == 0 ? 6 : (change == 1 ? 8 : 7);
+      write_reg(4'd0, ctrl_word(to_ratio - 6, 0, 1'b0, 1'b0));
       ok = dut.state == 4'd8 && !dut.closed;
       @(negedge clk);
       ok &= div_rst;
@@ -1064,23 +1091,23 @@ module tb_prilok_logic;
           tracking = count;
         last_state = dut.state;
       end
-      ok &= lock && rst_errors == 0 && bypass_errors == 0 && div_sel == (change == 0 ? 2'd0 : 2'd2);
+      ok &= lock && rst_errors == 0 && bypass_errors == 0 && div_sel == 2'(to_ratio - 6);
       mean_value = 0.0;
       for (int cycle = 0; cycle < 256; cycle++) begin
         @(negedge clk);
         mean_value += dco_ghz(band, fine) / 256.0;
       end
       read_reg(4'd11, data);
-      ok &= magnitude(mean_value - (change == 0 ? 0.6 : 0.8)) < 0.0001
+      ok &= magnitude(mean_value - 0.1 * to_ratio) < 0.0001
             && predicted >= band - 1 && predicted <= band + 1;
       check(ok, $sformatf({"ratio %0d to %0d while locked: div_rst before div_sel, band %0d predicted,",
                            " %0d kept, step %0d, locked again after %0d cycles (prediction %0d,",
                            " two windows %0d, calibration %0d, gains %0d, close %0d, gears %0d,",
                            " lock %0d), %.1f kHz off"},
-                          change == 0 ? 8 : 6, change == 0 ? 6 : 8, predicted, band, data, count,
+                          from_ratio, to_ratio, predicted, band, data, count,
                           entered[2], entered[3] - entered[2], entered[4] - entered[3],
                           entered[5] - entered[4], entered[6] - entered[5], tracking - entered[6],
-                          count - tracking, (mean_value - (change == 0 ? 0.6 : 0.8)) * 1.0e6));
+                          count - tracking, (mean_value - 0.1 * to_ratio) * 1.0e6));
     end
     reset_dut();
 

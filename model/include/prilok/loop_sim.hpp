@@ -20,6 +20,18 @@ public:
     using std::runtime_error::runtime_error;
 };
 
+// The blocks that the time-domain run draws on; the noise tables only set its jitter
+struct LoopTables {
+    DcoTable dco;
+    DetectorTable detector;
+    DividerTable divider;
+};
+
+LoopTables loop_tables(const CornerTables& tables);
+
+// dco.tsv, detector.tsv and divider.tsv of one run folder
+LoopTables read_loop_tables(const std::string& folder);
+
 // Random jitter levels for the time-domain run; every level is rms and 0 turns its
 // source off
 struct NoisePole {
@@ -91,6 +103,7 @@ using CycleObserver = std::function<bool(const CycleRecord&)>;
 class LoopSim {
 public:
     // Starts at time 0 with rst_n low; call reset() to release it
+    explicit LoopSim(const LoopTables& tables, const SimOptions& options = {});
     explicit LoopSim(const CornerTables& tables, const SimOptions& options = {});
     LoopSim(const std::string& table_folder, const SimOptions& options = {});
     ~LoopSim();
@@ -123,7 +136,7 @@ public:
     const CycleRecord& last() const;
     double time_s() const;
     long cycle() const;
-    const CornerTables& tables() const;
+    const LoopTables& tables() const;
 
     // Divider release: time of the first fb_clk rising edge after div_rst last fell
     std::optional<double> first_feedback_edge_s() const;
@@ -167,7 +180,7 @@ StepStart read_step_start(const std::string& path);
 // reference phase step that sets the first error, then GEAR written after the hold;
 // no random jitter, as in the transistor run. Cycle 0 is the first reference edge
 // after the step.
-Curve run_step(const CornerTables& tables, const StepStart& start, std::uint64_t seed = 1);
+Curve run_step(const LoopTables& tables, const StepStart& start, std::uint64_t seed = 1);
 
 struct LockOutcome {
     bool locked = false;

@@ -51,7 +51,7 @@ def read_dco(path):
 
 
 class Dco:
-    """Period against code, linear in fine between a band's measured codes."""
+    """Frequency against code, linear in fine between a band's measured codes."""
 
     def __init__(self, rows):
         self.bands = {}
@@ -70,8 +70,7 @@ class Dco:
         while index < len(points) - 2 and fine > points[index + 1][0]:
             index += 1
         (fine_a, period_a), (fine_b, period_b) = points[index], points[index + 1]
-        period = period_a + (period_b - period_a) * (fine - fine_a) / (fine_b - fine_a)
-        return 1.0 / period
+        return 1.0 / period_a + (1.0 / period_b - 1.0 / period_a) * (fine - fine_a) / (fine_b - fine_a)
 
     def mid(self, band):
         return self.frequency(band, 256)
