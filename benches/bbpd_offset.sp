@@ -22,14 +22,15 @@ cw_ph1 ph1 0 5f
 * divider at 8 with the logic's select and restart drive
 xtie_hi div_sel1 vdd 0 sg13g2_tiehi
 xtie_lo div_sel0 vdd 0 sg13g2_tielo
-vrst rst_src 0 pwl(0 {vdd} 0.06n {vdd} 0.11n 0)
+vrst rst_src 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0)
 xrst div_rst rst_src vdd 0 sg13g2_buf_1
 xdiv vdd 0 ph1 div_sel1 div_sel0 div_rst fb_clk pll_div
 cw_fb_clk fb_clk 0 10f
 xload_fb fb_load fb_clk vdd 0 sg13g2_inv_1
 
 * The divider starts in its cleared count with ph1 high, where its output nodes are dynamic, so
-* the operating point is given them. div_rst falls 200 ps before the first ph1 fall, the counted edge.
+* the operating point is given them. div_rst ends 160 ps before the first ph1 fall, which is the
+* counted edge.
 .ic v(xdiv.q0)={vdd} v(xdiv.q1)=0 v(xdiv.q2)={vdd} v(xdiv.q3)={vdd}
 
 * Without a starting guess every run's operating point needs gmin stepping, which costs a
@@ -99,9 +100,9 @@ set t_ref = $&t_ref_run
 * that time where the aligned run first splits by 0.1 V and search by secant on the difference,
 * keeping a bracket from its sign.
 let shift = 0 - $skew
-let edge = 60e-12 + shift
+let edge = 100e-12 + shift
 set rst_start = $&edge
-let edge = 110e-12 + shift
+let edge = 150e-12 + shift
 set rst_end = $&edge
 let edge = 150e-12 + shift
 set ring_start = $&edge
@@ -134,9 +135,9 @@ set steps = 0
 set done = 0
 while $done = 0
   let shift = $x_b - $skew
-  let edge = 60e-12 + shift
+  let edge = 100e-12 + shift
   set rst_start = $&edge
-  let edge = 110e-12 + shift
+  let edge = 150e-12 + shift
   set rst_end = $&edge
   let edge = 150e-12 + shift
   set ring_start = $&edge
@@ -180,9 +181,9 @@ end
 
 * the pin decision must flip within 0.2 ps of the root
 let shift = $x_b - 0.2e-12 - $skew
-let edge = 60e-12 + shift
+let edge = 100e-12 + shift
 set rst_start = $&edge
-let edge = 110e-12 + shift
+let edge = 150e-12 + shift
 set rst_end = $&edge
 let edge = 150e-12 + shift
 set ring_start = $&edge
@@ -194,9 +195,9 @@ tran 10p 1.5n
 let decision = v(early)[length(v(early)) - 1] gt $vhalf
 set decision_early = $&decision
 let shift = $x_b + 0.2e-12 - $skew
-let edge = 60e-12 + shift
+let edge = 100e-12 + shift
 set rst_start = $&edge
-let edge = 110e-12 + shift
+let edge = 150e-12 + shift
 set rst_end = $&edge
 let edge = 150e-12 + shift
 set ring_start = $&edge
@@ -233,9 +234,9 @@ if $decision_early = 0 | $decision_late = 1
       let mid = ($early_side + $late_side) / 2
       set mid = $&mid
       let shift = $mid - $skew
-      let edge = 60e-12 + shift
+      let edge = 100e-12 + shift
       set rst_start = $&edge
-      let edge = 110e-12 + shift
+      let edge = 150e-12 + shift
       set rst_end = $&edge
       let edge = 150e-12 + shift
       set ring_start = $&edge
@@ -266,9 +267,9 @@ if $decision_early = 0 | $decision_late = 1
         set far_end = $late_side
       end
       let shift = $far_end - $skew
-      let edge = 60e-12 + shift
+      let edge = 100e-12 + shift
       set rst_start = $&edge
-      let edge = 110e-12 + shift
+      let edge = 150e-12 + shift
       set rst_end = $&edge
       let edge = 150e-12 + shift
       set ring_start = $&edge

@@ -99,7 +99,7 @@ while k < 5
   * settling
   if visits = 0
     stop when time > $&start
-    * 30 ps is within 0.05% of 10 ps. The run ends near 70 ns, and 200 ns only bounds a
+    * 30 ps is within 0.1% of 10 ps. The run ends near 70 ns, and 200 ns only bounds a
     * broken one.
     tran 30p 200n
     delete all

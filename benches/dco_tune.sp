@@ -1,4 +1,4 @@
-* Prilok DCO tuning: bias, DAC and ring across every band at fine 0, 256 and 511
+* Prilok DCO tuning: bias, DAC and ring across every band at fine 0 and 511
 
 * supplies
 vdco vdd_dco 0 {vdd}
@@ -25,211 +25,178 @@ xload0 load0 ph0 vdd_logic vss sg13g2_inv_2
 xload1 load1 ph1 vdd_logic vss sg13g2_inv_1
 
 * power-down and enable from kit cells
-vpd_bias pd_bias_in 0 0
-xpd_bias pd pd_bias_in vdd_logic vss sg13g2_buf_1
+vpd_bias pd_bias_in 0 {vdd}
+xpd_bias pd pd_bias_in vdd_logic vss sg13g2_inv_1
 vpd_ring pd_ring_in 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0)
 xpd_ring en pd_ring_in vdd_logic vss sg13g2_inv_1
 
 * gate-line filter in circuit, as while locked
-vbypass bypass_in 0 0
-xdrive_bypass filter_bypass bypass_in vdd_logic vss sg13g2_buf_1
+vbypass bypass_in 0 {vdd}
+xdrive_bypass filter_bypass bypass_in vdd_logic vss sg13g2_inv_1
 
-* code bits, each through a kit buffer
-vcode_b4 code_b4 0 0
-vcode_b3 code_b3 0 0
-vcode_b2 code_b2 0 0
-vcode_b1 code_b1 0 0
-vcode_b0 code_b0 0 0
-xdrive_b4 band4 code_b4 vdd_logic vss sg13g2_buf_1
-xdrive_b3 band3 code_b3 vdd_logic vss sg13g2_buf_1
-xdrive_b2 band2 code_b2 vdd_logic vss sg13g2_buf_1
-xdrive_b1 band1 code_b1 vdd_logic vss sg13g2_buf_1
-xdrive_b0 band0 code_b0 vdd_logic vss sg13g2_buf_1
-vcode_f8 code_f8 0 0
-vcode_f7 code_f7 0 0
-vcode_f6 code_f6 0 0
-vcode_f5 code_f5 0 0
-vcode_f4 code_f4 0 0
-vcode_f3 code_f3 0 0
-vcode_f2 code_f2 0 0
-vcode_f1 code_f1 0 0
-vcode_f0 code_f0 0 0
-xdrive_f8 fine8 code_f8 vdd_logic vss sg13g2_buf_1
-xdrive_f7 fine7 code_f7 vdd_logic vss sg13g2_buf_1
-xdrive_f6 fine6 code_f6 vdd_logic vss sg13g2_buf_1
-xdrive_f5 fine5 code_f5 vdd_logic vss sg13g2_buf_1
-xdrive_f4 fine4 code_f4 vdd_logic vss sg13g2_buf_1
-xdrive_f3 fine3 code_f3 vdd_logic vss sg13g2_buf_1
-xdrive_f2 fine2 code_f2 vdd_logic vss sg13g2_buf_1
-xdrive_f1 fine1 code_f1 vdd_logic vss sg13g2_buf_1
-xdrive_f0 fine0 code_f0 vdd_logic vss sg13g2_buf_1
+* code bits, each through a kit inverter
+* The sources hold the complement of each bit. Inverters rather than buffers keep the bench's
+* transistor count, and so its CPU time, down.
+vcode_b4 code_b4 0 {vdd}
+vcode_b3 code_b3 0 {vdd}
+vcode_b2 code_b2 0 {vdd}
+vcode_b1 code_b1 0 {vdd}
+vcode_b0 code_b0 0 {vdd}
+xdrive_b4 band4 code_b4 vdd_logic vss sg13g2_inv_1
+xdrive_b3 band3 code_b3 vdd_logic vss sg13g2_inv_1
+xdrive_b2 band2 code_b2 vdd_logic vss sg13g2_inv_1
+xdrive_b1 band1 code_b1 vdd_logic vss sg13g2_inv_1
+xdrive_b0 band0 code_b0 vdd_logic vss sg13g2_inv_1
+vcode_f8 code_f8 0 {vdd}
+vcode_f7 code_f7 0 {vdd}
+vcode_f6 code_f6 0 {vdd}
+vcode_f5 code_f5 0 {vdd}
+vcode_f4 code_f4 0 {vdd}
+vcode_f3 code_f3 0 {vdd}
+vcode_f2 code_f2 0 {vdd}
+vcode_f1 code_f1 0 {vdd}
+vcode_f0 code_f0 0 {vdd}
+xdrive_f8 fine8 code_f8 vdd_logic vss sg13g2_inv_1
+xdrive_f7 fine7 code_f7 vdd_logic vss sg13g2_inv_1
+xdrive_f6 fine6 code_f6 vdd_logic vss sg13g2_inv_1
+xdrive_f5 fine5 code_f5 vdd_logic vss sg13g2_inv_1
+xdrive_f4 fine4 code_f4 vdd_logic vss sg13g2_inv_1
+xdrive_f3 fine3 code_f3 vdd_logic vss sg13g2_inv_1
+xdrive_f2 fine2 code_f2 vdd_logic vss sg13g2_inv_1
+xdrive_f1 fine1 code_f1 vdd_logic vss sg13g2_inv_1
+xdrive_f0 fine0 code_f0 vdd_logic vss sg13g2_inv_1
 
 .control
 option method=trap
 let vh = @vlogic[dc]
 let vmid = vh/2
 
-* Each code restarts the ring from en and measures three periods of ph0. The window follows the last
-* frequency measured, which is never above the current one because the codes run upward.
+* Each code restarts the ring from en and measures two periods of ph0 after two periods of settling.
+* The window follows the last frequency measured, which is never above the current one because the
+* codes run upward. Forty points a period hold every frequency within 0.2% of eighty. The first code
+* takes its window from a low guess of its frequency and its time step from a high one, so that it
+* gets both its cycles and its points.
 set fest = 150
+set fgrid = 400
+set fprev_lo = 0
 set fprev_hi = 0
-set fprev_mid = 0
-set fbest = 0
 set bbest = -1
 set dbest = 1e9
 set fails = 0
-set fine_codes = ( 0 256 511 )
 
+* bands at fine 0 and 511
+* A band's step is the mean of its steps at the two ends of the fine range. Mid-code is run only
+* where the figures below need it, to keep the bench within its CPU share.
 foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let code = $band
-  let bit4 = floor(code/16)
-  let bit3 = floor(code/8) - 2*floor(code/16)
-  let bit2 = floor(code/4) - 2*floor(code/8)
-  let bit1 = floor(code/2) - 2*floor(code/4)
-  let bit0 = code - 2*floor(code/2)
-  let level = bit4*vh
-  alter vcode_b4 dc = $&level
-  let level = bit3*vh
-  alter vcode_b3 dc = $&level
-  let level = bit2*vh
-  alter vcode_b2 dc = $&level
-  let level = bit1*vh
-  alter vcode_b1 dc = $&level
-  let level = bit0*vh
-  alter vcode_b0 dc = $&level
+  let weight = 16
+  foreach source vcode_b4 vcode_b3 vcode_b2 vcode_b1 vcode_b0
+    let level = (1 - floor(code/weight) + 2*floor(code/(2*weight)))*vh
+    alter $source dc = $&level
+    let weight = weight/2
+  end
   set row = ""
 
-  foreach fine $fine_codes
+  foreach fine 0 511
     let code = $fine
-    let level = floor(code/256)*vh
-    alter vcode_f8 dc = $&level
-    let level = (floor(code/128) - 2*floor(code/256))*vh
-    alter vcode_f7 dc = $&level
-    let level = (floor(code/64) - 2*floor(code/128))*vh
-    alter vcode_f6 dc = $&level
-    let level = (floor(code/32) - 2*floor(code/64))*vh
-    alter vcode_f5 dc = $&level
-    let level = (floor(code/16) - 2*floor(code/32))*vh
-    alter vcode_f4 dc = $&level
-    let level = (floor(code/8) - 2*floor(code/16))*vh
-    alter vcode_f3 dc = $&level
-    let level = (floor(code/4) - 2*floor(code/8))*vh
-    alter vcode_f2 dc = $&level
-    let level = (floor(code/2) - 2*floor(code/4))*vh
-    alter vcode_f1 dc = $&level
-    let level = (code - 2*floor(code/2))*vh
-    alter vcode_f0 dc = $&level
+    let weight = 256
+    foreach source vcode_f8 vcode_f7 vcode_f6 vcode_f5 vcode_f4 vcode_f3 vcode_f2 vcode_f1 vcode_f0
+      let level = (1 - floor(code/weight) + 2*floor(code/(2*weight)))*vh
+      alter $source dc = $&level
+      let weight = weight/2
+    end
 
     let tstart = 0.8e-9 + 2/($fest*1e6)
-    let tstop = tstart + 4.3/($fest*1e6)
-    let tmax = 1/(80*$fest*1e6)
+    let tstop = tstart + 3.3/($fest*1e6)
+    let tmax = 1/(40*$fgrid*1e6)
     tran $&tmax $&tstop 0 $&tmax
 
     let trise1 = -1
-    let trise4 = -1
+    let trise3 = -1
     let tfall = -1
     meas tran trise1 when v(ph0)=$&vmid rise=1 td=$&tstart
-    meas tran trise4 when v(ph0)=$&vmid rise=4 td=$&tstart
+    meas tran trise3 when v(ph0)=$&vmid rise=3 td=$&tstart
     meas tran tfall when v(ph0)=$&vmid fall=1 td=$&trise1
-    meas tran idd avg i(vdco) from=$&trise1 to=$&trise4
-    if trise1 < 0 | trise4 < 0 | tfall < 0
+    meas tran idd avg i(vdco) from=$&trise1 to=$&trise3
+    if trise1 < 0 | trise3 < 0 | tfall < 0
       let failures = $fails + 1
       set fails = "$&failures"
       let freq = 0
       let duty = 0
     else
-      let freq = 3/(trise4 - trise1)/1e6
-      let duty = 100*(tfall - trise1)*3/(trise4 - trise1)
+      let freq = 2/(trise3 - trise1)/1e6
+      let duty = 100*(tfall - trise1)*2/(trise3 - trise1)
     end
     let power = -idd*vh*1e3
     set row = ( $row $&freq )
     set fest = "$&freq"
-
+    set fgrid = "$&freq"
     if $fine = 0
       set fnow_lo = "$&freq"
-      set ffloor = "$&freq"
-    end
-    if $fine = 256
-      set fnow_mid = "$&freq"
-      let distance = abs(freq - 800)
-      if distance < $dbest
-        set dbest = "$&distance"
-        set bbest = $band
-        set fbest = "$&freq"
-        set power_best = "$&power"
-      end
-      if $band = 16
-        set ffixed = "$&freq"
-        set duty_fixed = "$&duty"
-      end
-    end
-    if $fine = 511
+    else
       set fnow_hi = "$&freq"
-    end
-    if $band = 0 & $fine = 0
-      set fmin = "$&freq"
-    end
-    if $band = 31 & $fine = 511
-      set fmax = "$&freq"
     end
     echo code $band $fine duty $&duty power_mw $&power
     destroy all
   end
 
   echo band $band MHz $row
+  if $band = 0
+    set fmin = $fnow_lo
+  end
+  if $band = 31
+    set fmax = $fnow_hi
+  end
+  if $band = 16
+    let fmid = ($fnow_lo + $fnow_hi)/2
+    set ffixed_estimate = "$&fmid"
+  end
+  let distance = abs(($fnow_lo + $fnow_hi)/2 - 800)
+  if distance < $dbest
+    set dbest = "$&distance"
+    set bbest = $band
+    let fmid = ($fnow_lo + $fnow_hi)/2
+    set fbest = "$&fmid"
+  end
   if $band > 0
-    let overlap = 100*($fprev_hi - $fnow_lo)/($fnow_mid - $fprev_mid)
+    let overlap = 200*($fprev_hi - $fnow_lo)/($fnow_lo - $fprev_lo + $fnow_hi - $fprev_hi)
     if $band = 1
       set overlaps = ( $&overlap )
     else
       set overlaps = ( $overlaps $&overlap )
     end
   end
+  set fprev_lo = $fnow_lo
   set fprev_hi = $fnow_hi
-  set fprev_mid = $fnow_mid
-  set fest = $ffloor
+  set fest = $fnow_lo
+  set fgrid = $fnow_lo
 end
 
-* local fine step where 800 MHz lies
+* local fine step and power where 800 MHz lies
+let code = $bbest
+let weight = 16
+foreach source vcode_b4 vcode_b3 vcode_b2 vcode_b1 vcode_b0
+  let level = (1 - floor(code/weight) + 2*floor(code/(2*weight)))*vh
+  alter $source dc = $&level
+  let weight = weight/2
+end
 foreach fine 192 320
   let code = $fine
-  let level = floor(code/256)*vh
-  alter vcode_f8 dc = $&level
-  let level = (floor(code/128) - 2*floor(code/256))*vh
-  alter vcode_f7 dc = $&level
-  let level = (floor(code/64) - 2*floor(code/128))*vh
-  alter vcode_f6 dc = $&level
-  let level = (floor(code/32) - 2*floor(code/64))*vh
-  alter vcode_f5 dc = $&level
-  let level = (floor(code/16) - 2*floor(code/32))*vh
-  alter vcode_f4 dc = $&level
-  let level = (floor(code/8) - 2*floor(code/16))*vh
-  alter vcode_f3 dc = $&level
-  let level = (floor(code/4) - 2*floor(code/8))*vh
-  alter vcode_f2 dc = $&level
-  let level = (floor(code/2) - 2*floor(code/4))*vh
-  alter vcode_f1 dc = $&level
-  let level = (code - 2*floor(code/2))*vh
-  alter vcode_f0 dc = $&level
-  let code = $bbest
-  let level = floor(code/16)*vh
-  alter vcode_b4 dc = $&level
-  let level = (floor(code/8) - 2*floor(code/16))*vh
-  alter vcode_b3 dc = $&level
-  let level = (floor(code/4) - 2*floor(code/8))*vh
-  alter vcode_b2 dc = $&level
-  let level = (floor(code/2) - 2*floor(code/4))*vh
-  alter vcode_b1 dc = $&level
-  let level = (code - 2*floor(code/2))*vh
-  alter vcode_b0 dc = $&level
+  let weight = 256
+  foreach source vcode_f8 vcode_f7 vcode_f6 vcode_f5 vcode_f4 vcode_f3 vcode_f2 vcode_f1 vcode_f0
+    let level = (1 - floor(code/weight) + 2*floor(code/(2*weight)))*vh
+    alter $source dc = $&level
+    let weight = weight/2
+  end
   let tstart = 0.8e-9 + 2/($fbest*0.9e6)
   let tstop = tstart + 9.5/($fbest*0.9e6)
-  let tmax = 1/(80*$fbest*1e6)
+  let tmax = 1/(40*$fbest*1e6)
   tran $&tmax $&tstop 0 $&tmax
   let trise1 = -1
   let trise9 = -1
   meas tran trise1 when v(ph0)=$&vmid rise=1 td=$&tstart
   meas tran trise9 when v(ph0)=$&vmid rise=9 td=$&tstart
+  meas tran idd avg i(vdco) from=$&trise1 to=$&trise9
   if trise1 < 0 | trise9 < 0
     let failures = $fails + 1
     set fails = "$&failures"
@@ -237,51 +204,67 @@ foreach fine 192 320
   else
     let freq = 8/(trise9 - trise1)/1e6
   end
+  let power = -idd*vh*1e3
   if $fine = 192
     set fstep_lo = "$&freq"
+    set power_lo = "$&power"
   else
     set fstep_hi = "$&freq"
+    set power_hi = "$&power"
   end
-  echo code $bbest $fine MHz $&freq
+  echo code $bbest $fine MHz $&freq power_mw $&power
   destroy all
 end
 
-* drift at the fixed code
-* The temperature is stepped at this corner's process and supply, then the figures below give each end
-* against 27 C.
+* band 16 at fine 256, at the corner's own temperature and then stepped
+* The temperature is stepped at this corner's process and supply, then the drift figures give each
+* end against 27 C.
 foreach code_bit vcode_b4 vcode_f8
-  alter $code_bit dc = $&vh
-end
-foreach code_bit vcode_b3 vcode_b2 vcode_b1 vcode_b0 vcode_f7 vcode_f6 vcode_f5 vcode_f4 vcode_f3 vcode_f2 vcode_f1 vcode_f0
   alter $code_bit dc = 0
 end
-foreach temperature -40 27 105
-  option temp=$temperature
-  let tstart = 0.8e-9 + 2/($ffixed*0.8e6)
-  let tstop = tstart + 4.3/($ffixed*0.8e6)
-  let tmax = 1/(80*$ffixed*1e6)
+foreach code_bit vcode_b3 vcode_b2 vcode_b1 vcode_b0 vcode_f7 vcode_f6 vcode_f5 vcode_f4 vcode_f3 vcode_f2 vcode_f1 vcode_f0
+  alter $code_bit dc = $&vh
+end
+set run = 0
+foreach temperature own -40 27 105
+  if $run > 0
+    option temp=$temperature
+  end
+  let tstart = 0.8e-9 + 2/($ffixed_estimate*0.8e6)
+  let tstop = tstart + 3.3/($ffixed_estimate*0.8e6)
+  let tmax = 1/(40*$ffixed_estimate*1e6)
   tran $&tmax $&tstop 0 $&tmax
   let trise1 = -1
-  let trise4 = -1
+  let trise3 = -1
+  let tfall = -1
   meas tran trise1 when v(ph0)=$&vmid rise=1 td=$&tstart
-  meas tran trise4 when v(ph0)=$&vmid rise=4 td=$&tstart
-  if trise1 < 0 | trise4 < 0
+  meas tran trise3 when v(ph0)=$&vmid rise=3 td=$&tstart
+  meas tran tfall when v(ph0)=$&vmid fall=1 td=$&trise1
+  if trise1 < 0 | trise3 < 0 | tfall < 0
     let failures = $fails + 1
     set fails = "$&failures"
     let freq = 0
+    let duty = 0
   else
-    let freq = 3/(trise4 - trise1)/1e6
+    let freq = 2/(trise3 - trise1)/1e6
+    let duty = 100*(tfall - trise1)*2/(trise3 - trise1)
   end
   echo code 16 256 temp $temperature MHz $&freq
-  if $temperature = -40
+  if $run = 0
+    set ffixed = "$&freq"
+    set duty_fixed = "$&duty"
+  end
+  if $run = 1
     set fcold = "$&freq"
   end
-  if $temperature = 27
+  if $run = 2
     set froom = "$&freq"
   end
-  if $temperature = 105
+  if $run = 3
     set fhot = "$&freq"
   end
+  let next = $run + 1
+  set run = "$&next"
   destroy all
 end
 
@@ -300,7 +283,8 @@ end
 echo f_fixed_mhz = $ffixed
 echo ph0_duty_pct = $duty_fixed
 echo band_800 = $bbest
-echo dco_power_mw = $power_best
+let power = ($power_lo + $power_hi)/2
+echo dco_power_mw = $&power
 let step = 1e3*($fstep_hi - $fstep_lo)/128
 echo fine_step_khz = $&step
 let drift = 100*($fcold/$froom - 1)

@@ -378,64 +378,95 @@ def set_code(corner, band, fine, shared_fine=False):
     return [f"alter v{node} dc = {corner.vdd * bit}" for node, bit in bits.items()]
 
 
+def nodeset(corner, lines, setup, tag):
+    """A .nodeset line from the operating point of a deck's circuit at one setting.
+
+    Each transient of a deck starts from its own operating point, which took
+    about 500 Newton iterations of gmin stepping from scratch, a quarter of a
+    code's whole cost. From the nodes of one code in the middle of the deck it
+    converges in a few iterations at every code."""
+    deck = lines + [".options method=trap", "", ".control"] + setup + \
+        ["op", "print all", ".endc", ".end", ""]
+    text = corner.runner.ngspice(f"{tag}_op.sp", "\n".join(deck), "dco")
+    nodes = []
+    for line in text.splitlines():
+        match = re.match(r"^([A-Za-z0-9_.]+) = ([-+0-9.eE]+)$", line.strip())
+        if match and not match.group(1).startswith("n."):
+            nodes.append(f"v({match.group(1)})={float(match.group(2)):.6g}")
+    if len(nodes) < 20:
+        raise BenchError(f"{tag}_op printed {len(nodes)} node voltages")
+    return ".nodeset " + " ".join(nodes)
+
+
 def settled_period(first, second, third):
     """Last of three successive periods, carried on to where the rails settle.
 
-    After the start the period settles by a ratio of about 0.6 a cycle, so
-    the sixth period still lies 0.3% short at 800 MHz. A trend of more than
-    2 ps that shrinks from one period to the next is extended as a geometric
-    series, which came within 0.03% of a 40 ns run, and anything else is
-    taken as settled."""
+    A trend of more than 1 ps that shrinks from one period to the next is
+    extended as a geometric series, and anything else is taken as settled."""
     step, next_step = second - first, third - second
-    if abs(step) > 2e-12 and step * next_step > 0 and abs(next_step) < abs(step):
+    if abs(step) > 1e-12 and step * next_step > 0 and abs(next_step) < abs(step):
         ratio = min(next_step / step, 0.7)
         return third + next_step * ratio / (1 - ratio)
     return third
 
 
-def measure_codes(corner, codes, tag, first_period=1 / 250e6):
+def measure_codes(corner, codes, tag, first_period=None, guesses=None):
     """Period of each code (band, fine) from one short transient, codes in rising order.
 
     Each transient restarts the ring from its operating point and stops at the
-    seventh rising edge of the ring node n0, and the last three periods give
-    the settled one (settled_period). The tap ph0 is no use here: at the low
-    bands its swing takes several cycles to reach mid-rail. The deck
-    carries its own estimate from code to code: a band's first code starts from
-    the first code of the band below and any other code from the code before
-    it, and neither is shorter than the period to come while the current rises
-    with the code. The first code is run twice, the first time over ten periods
-    of a low guess and only for its estimate."""
+    fifth rising edge of the ring node n0, and the last three periods give the
+    settled one (settled_period). The tap ph0 is no use here, because at the
+    low bands its swing takes several cycles to reach mid-rail. The deck
+    carries its own estimate from code to code: a band's first code starts
+    from the first code of the band below and any other code from the code
+    before it, and neither is shorter than the period to come while the
+    current rises with the code. Without first_period, which must not be shorter than the
+    first code's period, the first code is run twice, the first time over ten
+    periods of a low guess and only for its estimate. guesses, a period for
+    each code that is not shorter than the code's own, replaces all of that."""
     vdd = corner.vdd
     shared = all(fine in (0, FINE_TOP) for _, fine in codes)
     lines = corner.head(f"Prilok oscillator at {len(codes)} codes, with the loop's loads")
     lines += oscillator_lines(corner, shared_fine=shared)
-    lines += [".options method=trap", "", ".control",
-              f"set floor = {first_period:.6e}", f"set estimate = {first_period:.6e}"]
-    plan = [codes[0]] + list(codes)
+    middle = codes[len(codes) // 2]
+    lines += [".options method=trap",
+              "* The output buffer's coupling capacitor starts charged as it runs, with ph0 at",
+              "* mid-rail, so the period is within 0.1% by the third cycle instead of the sixth.",
+              f".ic v(ph0)={vdd / 2}",
+              nodeset(corner, lines, set_code(corner, *middle, shared), f"dco_{tag}"),
+              "", ".control",
+              f"set floor = {first_period or 1 / 250e6:.6e}",
+              f"set estimate = {first_period or 1 / 250e6:.6e}"]
+    rehearsal = first_period is None
+    plan = [codes[0]] * rehearsal + list(codes)
     previous_band = None
     for index, (band, fine) in enumerate(plan):
         source = "floor" if band != previous_band else "estimate"
+        if guesses:
+            source = f"{guesses[(band, fine)]:.6e}"
+        else:
+            source = "$" + source
         lines += set_code(corner, band, fine, shared)
         lines += [
-            f"let guess_{index} = ${source}",
+            f"let guess_{index} = {source}",
             f"let step = guess_{index} / {FREQUENCY_STEPS}",
-            f"let stop = 40e-12 + {10 if index == 0 else 7.9} * guess_{index}",
+            f"let stop = 40e-12 + {10 if rehearsal and index == 0 else 5.9} * guess_{index}",
             "tran $&step $&stop 0 $&step",
         ]
-        for edge in range(4, 8):
+        for edge in range(2, 6):
             lines.append(f"meas tran edge{edge} when v(xring.n0)={vdd / 2} rise={edge}")
         lines += [
-            f"let first_{index} = edge5 - edge4",
-            f"let second_{index} = edge6 - edge5",
-            f"let period_{index} = edge7 - edge6",
-            f"meas tran vidco_{index} avg v(idco) from=edge6 to=edge7",
+            f"let first_{index} = edge3 - edge2",
+            f"let second_{index} = edge4 - edge3",
+            f"let period_{index} = edge5 - edge4",
+            f"meas tran vidco_{index} avg v(idco) from=edge4 to=edge5",
             f"print guess_{index} first_{index} second_{index} period_{index} vidco_{index}",
             f'set estimate = "$&period_{index}"',
         ]
-        if source == "floor":
+        if source == "$floor":
             lines.append(f'set floor = "$&period_{index}"')
         lines.append("destroy all")
-        previous_band = band if index > 0 else None
+        previous_band = None if rehearsal and index == 0 else band
     lines += [".endc", ".end", ""]
     text = corner.runner.ngspice(f"dco_{tag}.sp", "\n".join(lines), "dco")
     values = figures(text)
@@ -448,7 +479,7 @@ def measure_codes(corner, codes, tag, first_period=1 / 250e6):
         if not 0 < period <= guess * 1.02:
             raise BenchError(f"dco_{tag}: band {band} fine {fine} gave a period of {period:.4g} s "
                              f"against an estimate of {guess:.4g} s")
-        if index > 0:
+        if index >= rehearsal:
             results.append({"band": band, "fine": fine, "period": period, "vidco": vidco})
     return results
 
@@ -482,25 +513,31 @@ def fine_for(rows, target):
 def oscillator(corner, target=TARGET, table=None):
     """Band, fine code and fine step at the target, with the table rows measured for it.
 
-    Without a table every band is measured at fine 0 and 511. Every band that
-    can lock at 600, 700 or 800 MHz then gets fine 256 as well, because the
-    frequency bends over a band's span, and the 800 MHz band gets the two codes
-    of the fine step."""
+    Without a table every band is measured at fine 0 and 511. A band that
+    holds 600, 700 or 800 MHz between fine 64 and 448, where the calibration can
+    leave the code, then gets fine 256 as well, because the frequency bends
+    over a band's span, and the 800 MHz band gets the two codes of the fine
+    step."""
     if table is None:
         table = measure_codes(corner, [(band, fine) for band in range(32)
                                        for fine in (0, FINE_TOP)], "table")
     band = near_target(table, target)
     extra = {(band, fine) for fine in STEP_CODES}
+    ends = {}
+    for row in table:
+        ends.setdefault(row["band"], {})[row["fine"]] = 1 / row["period"]
     for output in (6 * 100e6, 7 * 100e6, 8 * 100e6, target):
-        for row in table:
-            if row["fine"] == 0 and 1 / row["period"] <= output:
-                top = [other for other in table if other["band"] == row["band"] and
-                       other["fine"] == FINE_TOP]
-                if top and 1 / top[0]["period"] >= output:
-                    extra.add((row["band"], 256))
+        for number, frequency in ends.items():
+            if 0 in frequency and FINE_TOP in frequency:
+                low, high = frequency[0], frequency[FINE_TOP]
+                code = (output - low) / (high - low) * FINE_TOP
+                if 64 <= code <= 448:
+                    extra.add((number, 256))
     codes = sorted(extra)
-    first = max(row["period"] for row in table if row["band"] == codes[0][0])
-    added = measure_codes(corner, codes, "codes", first * 1.01)
+    longest = {number: max(row["period"] for row in table if row["band"] == number)
+               for number, _ in codes}
+    added = measure_codes(corner, codes, "codes", longest[codes[0][0]],
+                          {code: longest[code[0]] * 1.01 for code in codes})
     local = [row for row in added if row["band"] == band and row["fine"] in STEP_CODES]
     step = (1 / local[1]["period"] - 1 / local[0]["period"]) / (STEP_CODES[1] - STEP_CODES[0])
     if not step > 0:
@@ -1406,7 +1443,7 @@ def model_bench(run_dir, header, netlist, vdd, corner_name):
     print_lines(lines)
     runner = corner.runner
     measured = sum(seconds for label, seconds in runner.cpu.items() if label != "model")
-    print_lines([("# CPU seconds of this corner", "blocks_cpu_s", measured),
-                 (None, "model_cpu_s", runner.cpu.get("model", 0.0))])
+    print_lines([("# CPU seconds of this corner", "blocks_cpu_s", measured)] +
+                [(None, f"{label}_cpu_s", seconds) for label, seconds in runner.cpu.items()])
     if failures:
         raise SystemExit("pll_model: error: " + "; ".join(failures))

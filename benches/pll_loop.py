@@ -702,6 +702,10 @@ def step_control(vdd, tstep, tstop, target, wave):
 
 def transistor_run(runner, header, netlist, vdd, dco, kp, ki):
     run_dir = runner.run_dir
+    # The wrapper counts the held gear's integral steps from FINE
+    if ki << 9 <= 1 << FRAC_BITS:
+        raise BenchError(f"KI_TRACK {ki} gives a 64x integral step of one fine LSB or less, "
+                         "so the wrapper cannot time the GEAR write")
     copy_program(LOGIC, run_dir)
     (run_dir / "loop_preset.hex").write_text(
         preset_words(dco, 0, kp, ki, TRANSISTOR_TRACK_CYCLES, hold=True,
@@ -898,10 +902,12 @@ def slice_loop():
     kp, ki = gains(dco["step"])
     copy_program(LOGIC, run_dir)
     # The slice closes in the tracking gear, and the reference step puts the
-    # fb edges on their reference edges, so 10 cycles of lock follow. The
-    # ring runs a little faster at finer steps, so each step count takes its
-    # own dithered code; with the other's code the tracking gear would drift.
-    tstop = (CLOSE_CYCLE + 30) * REF_PERIOD
+    # fb edges on their reference edges. The first three cycles after the
+    # step carry the close itself (filter_bypass falls, the delta-sigma
+    # starts), so the 10 cycles measured follow them. The ring runs a little
+    # faster at finer steps, so each step count takes its own dithered code;
+    # with the other's code the tracking gear would drift.
+    tstop = (CLOSE_CYCLE + 34) * REF_PERIOD
     results = {}
     slices = {}
     for steps in (50, 200):
@@ -911,14 +917,14 @@ def slice_loop():
             _, _, fine = dithered_code(runner, header, netlist, vdd, dco["band"], fine,
                                        dco["step"], label, steps)
         (run_dir / "loop_preset.hex").write_text(
-            preset_words(dict(dco, fine=fine), 3, kp, ki, 14))
+            preset_words(dict(dco, fine=fine), 3, kp, ki, 17))
         tstep = TARGET_PERIOD / steps
         text = runner.ngspice(f"{label}.sp", loop_deck(
             header, netlist, vdd, tstep, tstop,
             step_control(vdd, tstep, tstop, 0.0, f"{label}.wave")), label)
         (release,) = need(figures(text), ["fb_release"], label)
         values = run_measure(runner, run_dir / f"{label}.wave", vdd, 10, "measure",
-                             ["--from-ns", f"{(release + 4e-9) * 1e9:.4f}"])
+                             ["--from-ns", f"{(release + 34e-9) * 1e9:.4f}"])
         slices[steps] = values["limit_cycle_pp_ps"]
         results[f"slice_{steps}_fine"] = fine
         results[f"slice_{steps}_limit_cycle_pp_ps"] = values["limit_cycle_pp_ps"]

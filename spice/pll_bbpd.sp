@@ -3,26 +3,32 @@
 .subckt pll_bbpd vdd vss ref_clk fb_clk early early_b
 
 * matched input chains
-xmrn1 ref_n ref_clk vss vss sg13_lv_nmos w=4u l=0.2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* The latch compares buffered fb_clk with buffered ref_clk, not with a fixed level, so the
+* offset is the difference of two like delays. Near balance both inputs rise together and the
+* first to pass the pair's threshold wins.
+xmrn1 ref_n ref_clk vss vss sg13_lv_nmos w=4u l=0.2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as wide as the pmos, so the delay hardly follows the pin's edge rate
 xmrp1 ref_n ref_clk vdd vdd sg13_lv_pmos w=4u l=0.2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmrn2 ref_d ref_n vss vss sg13_lv_nmos w=4u l=0.2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmrp2 ref_d ref_n vdd vdd sg13_lv_pmos w=8u l=0.2u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
+xmrp2 ref_d ref_n vdd vdd sg13_lv_pmos w=8u l=0.2u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u $ 0.2u against the fixed length spread, the largest share of the sigma
 xmfn1 fb_n fb_clk vss vss sg13_lv_nmos w=4u l=0.2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmfp1 fb_n fb_clk vdd vdd sg13_lv_pmos w=4u l=0.2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmfn2 fb_d fb_n vss vss sg13_lv_nmos w=4u l=0.2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmfp2 fb_d fb_n vdd vdd sg13_lv_pmos w=8u l=0.2u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
 
 * latch clock buffer
-xmck_n1 ck_n ref_clk vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
+* Both stages are skewed towards the rising ck_int, so ck_int crosses mid-rail 18 ps (fast) to
+* 34 ps (slow) before the inputs do. A tail that comes after both inputs have settled sees no
+* difference, and the latch's own mismatch decides.
+xmck_n1 ck_n ref_clk vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u $ low threshold
 xmck_p1 ck_n ref_clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmck_n2 ck_int ck_n vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xmck_p2a ck_int ck_n vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.7u ps=24.7u
+xmck_p2a ck_int ck_n vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.7u ps=24.7u $ high threshold, two fingers
 xmck_p2b ck_int ck_n vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.7u ps=24.7u
 
 * StrongARM latch
-xmtail tail ck_int vss vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ wide tail for a short aperture
+xmtail tail ck_int vss vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ wide tail for fast regeneration
 xmin_fb diff_a fb_d tail vss sg13_lv_nmos w=6u l=0.2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ matched pair, 0.2u for the fixed length spread
-xmin_ref diff_b ref_d tail vss sg13_lv_nmos w=6u l=0.2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ matched pair
+xmin_ref diff_b ref_d tail vss sg13_lv_nmos w=6u l=0.2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ matched pair, ref side
 xmln_a out_a out_b diff_a vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ regeneration against the output load
 xmln_b out_b out_a diff_b vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ regeneration against the output load
 xmlp_a out_a out_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ regeneration against the output load

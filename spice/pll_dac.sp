@@ -1,4 +1,4 @@
-* Prilok tuning DAC: binary NMOS band legs and a PMOS fine DAC scaled into idco
+* Prilok tuning DAC: binary NMOS band legs and a steered PMOS fine DAC scaled into idco
 
 .subckt pll_dac vdd vss ibias band4 band3 band2 band1 band0
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 filter_bypass idco
@@ -6,50 +6,106 @@
 * band reference
 xref ibias ibias vss vss sg13_lv_nmos w=10u l=0.52u ng=5 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ 5 units, so a unit carries 20 uA
 
+* gate-line filter
+* The legs see the reference diode through a corner near 30 kHz, so the bias noise around the loop
+* bandwidth stays off the ring. The capacitor is a PMOS in accumulation (gate on gline, well at vss)
+* because an inverted thin-oxide NMOS leaks up to 20 nA per 1000 um2 when hot, and that current
+* through xfilter would shift gline when filter_bypass falls.
+xfilter ibias gline vss rppd w=0.5u l=485u b=0
+xfiltercap vss gline vss vss sg13_lv_pmos w=650u l=10u ng=65 ad=221p as=221p pd=1301u ps=1301u $ about 20 pF at the gate-line voltage
+xbypass ibias filter_bypass gline vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 8 um, because at 2 um the line took 1.2 us to settle within 1% at slow and cold
+* The half-width dummy takes back the switch's channel charge when filter_bypass falls. Without it
+* idco stepped 0.24% at tt at the release.
+xbypassdummy gline bypass_b gline vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xbypassinvp bypass_b filter_bypass vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xbypassinvn bypass_b filter_bypass vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
 * base leg, always on
-xbase db ibias vss vss sg13_lv_nmos w=12u l=0.52u ng=6 ad=4.08p as=4.08p pd=24.68u ps=24.68u $ 6 units keep the ring running at code 0
+xbase db gline vss vss sg13_lv_nmos w=12u l=0.52u ng=6 ad=4.08p as=4.08p pd=24.68u ps=24.68u $ 6 units keep the ring running at code 0
 xbases idco vdd db vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=4.08p as=4.08p pd=24.68u ps=24.68u $ tied on, same drop as the band switches
 
 * band legs
 * Series switches rather than steering to a dump node: an idle leg draws nothing, which keeps the
 * DAC inside its power share at the high bands.
-xband4 dband4 ibias vss vss sg13_lv_nmos w=32u l=0.52u ng=16 ad=10.88p as=10.88p pd=64.68u ps=64.68u $ 16 units
+xband4 dband4 gline vss vss sg13_lv_nmos w=32u l=0.52u ng=16 ad=10.88p as=10.88p pd=64.68u ps=64.68u $ 16 units
 xbands4 idco band4 dband4 vss sg13_lv_nmos w=32u l=0.13u ng=16 ad=10.88p as=10.88p pd=64.68u ps=64.68u $ drain switch as wide as its leg, small drop against the headroom on idco
-xband3 dband3 ibias vss vss sg13_lv_nmos w=16u l=0.52u ng=8 ad=5.44p as=5.44p pd=32.68u ps=32.68u $ 8 units
+xband3 dband3 gline vss vss sg13_lv_nmos w=16u l=0.52u ng=8 ad=5.44p as=5.44p pd=32.68u ps=32.68u $ 8 units
 xbands3 idco band3 dband3 vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=5.44p as=5.44p pd=32.68u ps=32.68u $ drain switch as wide as its leg, small drop against the headroom on idco
-xband2 dband2 ibias vss vss sg13_lv_nmos w=8u l=0.52u ng=4 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 4 units
+xband2 dband2 gline vss vss sg13_lv_nmos w=8u l=0.52u ng=4 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 4 units
 xbands2 idco band2 dband2 vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ drain switch as wide as its leg, small drop against the headroom on idco
-xband1 dband1 ibias vss vss sg13_lv_nmos w=4u l=0.52u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 2 units
+xband1 dband1 gline vss vss sg13_lv_nmos w=4u l=0.52u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 2 units
 xbands1 idco band1 dband1 vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ drain switch as wide as its leg, small drop against the headroom on idco
-xband0 dband0 ibias vss vss sg13_lv_nmos w=2u l=0.52u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 2u/0.52u, gm/ID about 10 at 20 uA (nmos L 0.5 table), sigma 4% a unit
+xband0 dband0 gline vss vss sg13_lv_nmos w=2u l=0.52u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 2u/0.52u, gm/ID about 10 at 20 uA (nmos L 0.5 table), sigma 4% a unit
 xbands0 idco band0 dband0 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drain switch as wide as its leg, small drop against the headroom on idco
 
 * fine reference, one band unit into the PMOS fine diode
-xfref fgate ibias vss vss sg13_lv_nmos w=2u l=0.52u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ one band unit
-xfdiode fgate fgate vdd vdd sg13_lv_pmos w=16u l=1u ng=16 ad=5.44p as=5.44p pd=32.68u ps=32.68u $ 16 fine units, so a unit carries a band unit / 16
+xfref fgate gline vss vss sg13_lv_nmos w=2u l=0.52u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ one band unit
+xfdiode fgate fgate vdd vdd sg13_lv_pmos w=32u l=2u ng=32 ad=10.88p as=10.88p pd=64.68u ps=64.68u $ 32 fine units, so a unit carries a band unit / 32
 
-* fine legs into the fine sum
-xfine8 dfine8 fgate vdd vdd sg13_lv_pmos w=256u l=1u ng=256 ad=87.04p as=87.04p pd=512.7u ps=512.7u $ 256 units
-xfines8 dfine8 fine8 fsum vss sg13_lv_nmos w=32u l=0.13u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u $ drain switch, width follows the leg current
-xfine7 dfine7 fgate vdd vdd sg13_lv_pmos w=128u l=1u ng=128 ad=43.52p as=43.52p pd=256.7u ps=256.7u $ 128 units
-xfines7 dfine7 fine7 fsum vss sg13_lv_nmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u $ drain switch, width follows the leg current
-xfine6 dfine6 fgate vdd vdd sg13_lv_pmos w=64u l=1u ng=64 ad=21.76p as=21.76p pd=128.7u ps=128.7u $ 64 units
-xfines6 dfine6 fine6 fsum vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ drain switch, width follows the leg current
-xfine5 dfine5 fgate vdd vdd sg13_lv_pmos w=32u l=1u ng=32 ad=10.88p as=10.88p pd=64.68u ps=64.68u $ 32 units
-xfines5 dfine5 fine5 fsum vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ drain switch, width follows the leg current
-xfine4 dfine4 fgate vdd vdd sg13_lv_pmos w=16u l=1u ng=16 ad=5.44p as=5.44p pd=32.68u ps=32.68u $ 16 units
-xfines4 dfine4 fine4 fsum vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drain switch, width follows the leg current
-xfine3 dfine3 fgate vdd vdd sg13_lv_pmos w=8u l=1u ng=8 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 8 units
-xfines3 dfine3 fine3 fsum vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drain switch, width follows the leg current
-xfine2 dfine2 fgate vdd vdd sg13_lv_pmos w=4u l=1u ng=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 4 units
-xfines2 dfine2 fine2 fsum vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ drain switch, width follows the leg current
-xfine1 dfine1 fgate vdd vdd sg13_lv_pmos w=2u l=1u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 2 units
-xfines1 dfine1 fine1 fsum vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ drain switch, width follows the leg current
-xfine0 dfine0 fgate vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 1u/1u at 1.25 uA, gm/ID about 10, sigma 1.9% a unit (pmos tables)
-xfines0 dfine0 fine0 fsum vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ drain switch, width follows the leg current
+* regulated common-gate stages
+* Each side's amplifier holds its node one PMOS VSG below vdd at a fixed current, whatever the
+* code puts through the side, so a leg's drain stays put when it changes sides.
+xsumcg fsum sumgate sum sum sg13_lv_pmos w=96u l=0.13u ng=24 ad=32.64p as=32.64p pd=192.7u ps=192.7u $ carries up to the whole fine current, well on its source to keep its VSG low at slow and cold
+xsumamp sumgate sum vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=10.88p as=10.88p pd=64.68u ps=64.68u $ weak inversion, VSG well under the legs' own
+xsumload sumgate gline vss vss sg13_lv_nmos w=0.5u l=1.04u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ about an eighth of a band unit
+xdumpcg vss dumpgate dump dump sg13_lv_pmos w=96u l=0.13u ng=24 ad=32.64p as=32.64p pd=192.7u ps=192.7u $ matches xsumcg
+xdumpamp dumpgate dump vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=10.88p as=10.88p pd=64.68u ps=64.68u $ matches xsumamp
+xdumpload dumpgate gline vss vss sg13_lv_nmos w=0.5u l=1.04u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches xsumload
+
+* switch drivers
+* The dump switch takes the fine bit itself and the sum switch its local complement. Each inverter
+* is sized with its switch so that every weight changes sides at the same delay. With a minimum
+* inverter on every bit, the 255 to 256 carry kicked the phase by 0.37 ps a toggle at tt.
+xdrvp8 nfine8 fine8 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xdrvn8 nfine8 fine8 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xdrvp7 nfine7 fine7 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xdrvn7 nfine7 fine7 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xdrvp6 nfine6 fine6 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xdrvn6 nfine6 fine6 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdrvp5 nfine5 fine5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdrvn5 nfine5 fine5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xdrvp4 nfine4 fine4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdrvn4 nfine4 fine4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xdrvp3 nfine3 fine3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdrvn3 nfine3 fine3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xdrvp2 nfine2 fine2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdrvn2 nfine2 fine2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xdrvp1 nfine1 fine1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdrvn1 nfine1 fine1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xdrvp0 nfine0 fine0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdrvn0 nfine0 fine0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* fine legs, each steered to the sum or the dump
+xfine8 dfine8 fgate vdd vdd sg13_lv_pmos w=256u l=2u ng=256 ad=87.04p as=87.04p pd=512.7u ps=512.7u $ 256 units
+xsum8 sum nfine8 dfine8 vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=10.88p as=10.88p pd=64.68u ps=64.68u
+xdump8 dump fine8 dfine8 vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=10.88p as=10.88p pd=64.68u ps=64.68u
+xfine7 dfine7 fgate vdd vdd sg13_lv_pmos w=128u l=2u ng=128 ad=43.52p as=43.52p pd=256.7u ps=256.7u $ 128 units
+xsum7 sum nfine7 dfine7 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xdump7 dump fine7 dfine7 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xfine6 dfine6 fgate vdd vdd sg13_lv_pmos w=64u l=2u ng=64 ad=21.76p as=21.76p pd=128.7u ps=128.7u $ 64 units
+xsum6 sum nfine6 dfine6 vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xdump6 dump fine6 dfine6 vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xfine5 dfine5 fgate vdd vdd sg13_lv_pmos w=32u l=2u ng=32 ad=10.88p as=10.88p pd=64.68u ps=64.68u $ 32 units
+xsum5 sum nfine5 dfine5 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xdump5 dump fine5 dfine5 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xfine4 dfine4 fgate vdd vdd sg13_lv_pmos w=16u l=2u ng=16 ad=5.44p as=5.44p pd=32.68u ps=32.68u $ 16 units
+xsum4 sum nfine4 dfine4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xdump4 dump fine4 dfine4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xfine3 dfine3 fgate vdd vdd sg13_lv_pmos w=8u l=2u ng=8 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 8 units
+xsum3 sum nfine3 dfine3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdump3 dump fine3 dfine3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xfine2 dfine2 fgate vdd vdd sg13_lv_pmos w=4u l=2u ng=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 4 units
+xsum2 sum nfine2 dfine2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xdump2 dump fine2 dfine2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xfine1 dfine1 fgate vdd vdd sg13_lv_pmos w=2u l=2u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 2 units
+xsum1 sum nfine1 dfine1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xdump1 dump fine1 dfine1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xfine0 dfine0 fgate vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 1 unit
+xsum0 sum nfine0 dfine0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xdump0 dump fine0 dfine0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * fine sum scaled into idco
-xfsum fsum fsum vss vss sg13_lv_nmos w=32u l=0.52u ng=16 ad=10.88p as=10.88p pd=64.68u ps=64.68u $ 16 outputs wide, VGS near 0.6 V at full scale
-xfout idco fsum vss vss sg13_lv_nmos w=2u l=0.52u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 4L against the VDS gap to the diode
+xfsum fsum fsum vss vss sg13_lv_nmos w=64u l=0.52u ng=32 ad=21.76p as=21.76p pd=128.7u ps=128.7u $ 64/7.2 against xfout sets the fine range to two band steps at tt
+xfout idco fsum vss vss sg13_lv_nmos w=7.2u l=0.52u ng=4 ad=2.448p as=2.448p pd=15.08u ps=15.08u
 
 .ends pll_dac

@@ -250,3 +250,166 @@ The nominal flip moves with the bench's 10 ps time step. At 1 ps steps it is +1.
 
 The detector draws 61 uW at tt with both clocks at 100 MHz (52 uW at slow, 71 uW at fast). Of
 this, 21 uW at tt is the static current of the vref divider.
+
+Attempt 4
+---------
+
+The bench came first. It drove fb_clk from a kit buf_8, whose edge is about twice as steep as the
+divider's output stage, so it read the fb_clk path too fast. bbpd_offset now takes fb_clk from
+pll_div itself at ratio 8. The divider is clocked by ph1 from an inverter sized like the ring's
+tap (2/4 um) with 5 fF of wire, and that inverter is driven by a ring-like node (0.19 to 0.85 of
+vdd, 320 ps ramps, about 800 MHz). fb_clk carries its 10 fF wire and a kit inverter as the logic's
+input besides the detector. The divider starts in its cleared count, is released from div_rst
+160 ps before the counted ph1 edge, and the fb_clk edge is moved across ref_clk by moving the
+ring node and div_rst together.
+
+On this bench the detector of attempt 3 read, with no mismatch (schematic, from a copy of the
+bench that bisects the pin over 40 ps either side, because its flip lay beyond the 12 ps bracket
+at slow and at the hot crossing):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset (ps)
+   * - tt
+     - -12.1
+   * - slow
+     - -18.5
+   * - fast
+     - -6.6
+   * - slow, -40 C
+     - -2.9
+   * - fast, 1.14 V, 105 C
+     - -20.2
+
+That detector therefore misses before any mismatch. Its offset is the fb_clk buffer's delay
+against the latch's aperture, and the two depend on the input edge, supply and temperature in
+different ways.
+
+Design: the StrongARM no longer compares fb_clk with a fixed level. Its two inputs are fb_clk and
+ref_clk, each buffered by two like inverters (4/4 um, then 4/8 um, both at L = 0.2 um), and the
+vref divider is gone. Near balance both inputs rise together and the first to pass the pair's
+threshold wins, so the offset is the difference of two equal delays. The latch clock has its own
+two stages from ref_clk, skewed towards the rising edge (a wide pull-down, then a wide pull-up),
+so ck_int crosses mid-rail 18 ps (fast) to 34 ps (slow) before the inputs do. The latch, the
+isolation inverters, the SR latch with its power-up pull-up and the output drivers are those of
+attempt 3, so the sign, the power-up state (early low) and the output drive are unchanged. The
+ref_clk pin sees about a quarter more gate area than before, and the fb_clk pin sees 4/4 um at L =
+0.2 um instead of 3/6 um.
+
+Three points of the sizing are worth knowing. With a 2/4 um first stage the offset was +3.0 to
++6.1 ps over the five corners, because ref_clk and fb_clk arrive with different edges (about 45
+and 39 ps from 20 to 80% at tt) and that stage's delay followed its input's edge. An NMOS as wide
+as the PMOS lowers its threshold enough to cancel that, which gave +0.5 to +1.4 ps at tt, slow and
+fast. That first sizing clocked the tail after both inputs had settled. The latch then saw no
+input difference near balance and the sigma at slow was 8.4 ps over 10 samples, although the
+nominal figures were good. Four-inverter input chains cured that but gave a sigma of 2.3 ps at
+slow, because the chains' mismatch grows with their delay. The kept design has two-stage chains
+and the skewed clock. The largest share of its sigma is the length spread of the second stage's
+PMOS, about 0.5 ps a sigma of that device at slow.
+
+The search needed to become cheaper. The latch difference out_a - out_b at a fixed time after the
+ref_clk edge is linear in the fb_clk position within a few picoseconds of the flip (at slow and
+220 ps after the edge, -0.61 to +0.56 V at 6 ps either side and 0.030 V at 0.3 ps). The bench
+takes that time from the run with aligned pins and searches by secant on the difference, within a
+bracket kept from its sign. The pin must then give early 0.2 ps before the root and late 0.2 ps
+after it. On 12 of the 150 samples below it flipped a little further out, and there the pin is
+bisected over 1.5 ps beyond the failed check. A starting guess for the operating point saves the
+gmin stepping that every run needed, and the fb_clk side is moved by rewriting its two sources
+rather than reparsing the circuit. The nominal tt figure at the bench's 10 ps step was 0.59 ps,
+against 0.55 ps with a pin bisection at 1 ps steps (1.17 against 1.07 ps at slow).
+
+Nominal offsets of the kept design, from ``signoff sim signoff/prilok.toml bbpd_offset --corner
+CORNER --samples 0`` (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset (ps)
+   * - tt
+     - +0.59
+   * - slow
+     - +1.17
+   * - fast
+     - +0.06
+   * - slow, -40 C
+     - +0.98
+   * - fast, 1.14 V, 105 C
+     - +0.62
+
+Run: ``signoff sim signoff/prilok.toml bbpd_offset --corner CORNER --samples 30 -j 2`` at tt, slow
+and fast, and with ``--corner slow --at temp=-40`` and ``--corner fast --at vdd=1.14 --at
+temp=105`` for the crossings (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean (ps)
+     - Sigma (ps)
+     - Mean minus and plus 3 sigma (ps)
+     - CPU a sample (s)
+   * - tt
+     - +0.39
+     - 1.33
+     - -3.6 to +4.4
+     - 5.2
+   * - slow
+     - +0.97
+     - 1.80
+     - -4.4 to +6.4
+     - 5.0
+   * - fast
+     - -0.19
+     - 0.96
+     - -3.1 to +2.7
+     - 4.5
+   * - slow, -40 C
+     - +0.60
+     - 1.57
+     - -4.1 to +5.3
+     - 5.1
+   * - fast, 1.14 V, 105 C
+     - +0.42
+     - 1.38
+     - -3.7 to +4.6
+     - 4.4
+
+Result: met at every corner and at both crossings, with at least 3.6 ps to spare. The nominal
+offset stays within 0.06 to 1.17 ps from fast to slow and across the crossings, against -8.8 to
++16.7 ps for attempt 3 on the old bench. The sigma at slow is still above the 1.3 ps of the design
+split. The 90 samples at tt, slow and fast take 7.3 CPU minutes (user plus system, signoff
+included).
+
+Resolution
+~~~~~~~~~~
+
+Measured on the nominal schematic with the bench's deck at 1 ps steps. The clock-to-early delay
+runs from the ref_clk crossing until early crosses vdd/2, with fb_clk 30 ps ahead of the flip. The
+time constant is taken from the growth of out_a - out_b from 0.02 to 0.2 V, 0.3 ps from the flip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Clock to early, 30 ps (ps)
+     - Clock to early, 0.3 ps (ps)
+     - Time constant (ps)
+   * - tt
+     - 348
+     - 444
+     - 33
+   * - slow
+     - 491
+     - 641
+     - 50
+   * - fast
+     - 249
+     - 305
+     - 21
+
+The detector resolves at least as fast as attempt 3 (36, 56 and 24 ps). For an early output that
+must settle within 1 ns of the ref_clk edge, the metastability window at slow is about 2e-4 ps
+(from the 0.3 ps delay and the time constant).

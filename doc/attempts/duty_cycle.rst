@@ -99,12 +99,14 @@ range_low, range_high and band_overlap stay met (the smallest overlap is 85.5% a
 
 Bench: clock_duty now measures at the codes nearest 560, 600, 700, 800 and 840 MHz, which
 span the output range of Prilok architecture (section Budgets). It finds them while it runs.
-A single transient starts at band 0, fine 256, then moves the band code from one measured
-cycle to the next. From the frequencies measured so far it predicts the band for each
-target and visits it, and then visits the neighbour on the far side of the target. Of the two
-bands that bracket the target, the nearer is taken and its duty is printed as duty_pct. A
-band that is visited only to bracket a target is timed for its frequency and not settled for
-its duty. A sample takes 8 to 11 visits.
+A single transient starts at band 0, fine 256, with the ring's rails and the buffer's gate
+near their running levels. It pauses after each measured cycle of clk_out, the band sources
+are altered, and it resumes. From the frequencies measured so far the deck predicts the band
+for each target and visits it, and then visits the neighbour on the far side of the target.
+Of the two bands that bracket the target, the nearer is taken and its duty is printed as
+duty_pct. A band whose duty may be kept is measured after two settling cycles (band 0 after
+8 ns of start-up). A band visited only to bracket a target is timed on the first whole cycle
+after the switch, because the frequency has settled by then. A sample takes 7 to 11 visits.
 
 The duty at band 0 is printed as duty_band0_pct and no row judges it. Band 0 lies below the
 output range at every corner (about 430, 372 and 504 MHz at fine 256 at tt, slow and fast),
@@ -129,34 +131,34 @@ samples in percent, and in parentheses the bands chosen and their frequencies.
      - 800 MHz
      - 840 MHz
    * - tt
-     - 48.42 to 50.95
-     - 48.79 to 50.74 (bands 2 to 3, 546 to 581 MHz)
-     - 48.83 to 50.77 (bands 3 to 4, 580 to 624 MHz)
-     - 48.94 to 50.83 (bands 5 to 7, 681 to 719 MHz)
-     - 49.09 to 50.93 (bands 8 to 9, 782 to 818 MHz)
-     - 49.07 to 50.97 (bands 9 to 10, 822 to 856 MHz)
+     - 48.37 to 51.06
+     - 48.80 to 50.87 (bands 2 to 3, 546 to 581 MHz)
+     - 48.79 to 50.77 (bands 3 to 4, 580 to 624 MHz)
+     - 48.90 to 50.77 (bands 5 to 7, 681 to 719 MHz)
+     - 49.05 to 50.90 (bands 8 to 9, 782 to 818 MHz)
+     - 49.12 to 50.99 (bands 9 to 10, 822 to 856 MHz)
    * - slow
-     - 47.66 to 50.57
-     - 48.89 to 50.91 (bands 4 to 6, 547 to 574 MHz)
-     - 48.91 to 50.95 (bands 5 to 7, 583 to 615 MHz)
-     - 49.35 to 51.31 (bands 8 to 10, 687 to 712 MHz)
-     - 49.51 to 51.57 (bands 11 to 13, 786 to 808 MHz)
-     - 49.56 to 51.54 (bands 13 to 15, 825 to 852 MHz)
+     - 47.30 to 50.56
+     - 48.91 to 50.95 (bands 4 to 6, 547 to 574 MHz)
+     - 48.90 to 50.95 (bands 5 to 7, 583 to 615 MHz)
+     - 49.42 to 51.34 (bands 8 to 10, 687 to 712 MHz)
+     - 49.59 to 51.59 (bands 11 to 13, 786 to 808 MHz)
+     - 49.60 to 51.59 (bands 13 to 15, 825 to 852 MHz)
    * - fast
-     - 49.06 to 51.28
-     - 49.15 to 51.06 (bands 0 to 1, 534 to 579 MHz)
-     - 49.32 to 51.05 (bands 1 to 2, 574 to 628 MHz)
-     - 49.35 to 50.99 (bands 3 to 4, 670 to 731 MHz)
-     - 49.30 to 51.07 (bands 5 to 6, 776 to 827 MHz)
-     - 49.30 to 51.14 (bands 6 to 7, 818 to 861 MHz)
+     - 49.10 to 51.49
+     - 49.16 to 51.12 (bands 0 to 1, 534 to 579 MHz)
+     - 49.32 to 51.03 (bands 1 to 2, 574 to 628 MHz)
+     - 49.33 to 50.98 (bands 3 to 4, 670 to 731 MHz)
+     - 49.27 to 51.10 (bands 5 to 6, 776 to 827 MHz)
+     - 49.27 to 50.94 (bands 6 to 7, 817 to 861 MHz)
 
-Result: met at every corner. The lowest value is 48.79% (tt, 560 MHz) and the highest
-51.57% (slow, 800 MHz), so about 2.4% of margin is left on each side.
+Result: met at every corner. The lowest value is 48.79% (tt, 600 MHz) and the highest
+51.59% (slow, 800 and 840 MHz), so about 2.4% of margin is left on each side.
 
 Time step and settling. We compared one nominal run at fast and at slow with the time step
 changed in the same deck. The codes chosen were the same at every step. The table gives the
 largest difference from the 10 ps run over the six printed duties, and the CPU time of the
-ngspice run.
+ngspice run (two runs at a time on a shared machine).
 
 .. list-table::
    :header-rows: 1
@@ -168,26 +170,27 @@ ngspice run.
    * - 10 ps
      - reference
      - reference
-     - 20.3 and 20.9
+     - 20.5 and 19.2
    * - 20 ps
-     - 0.015
-     - 0.020
-     - 10.9 and 11.5
+     - 0.018
+     - 0.023
+     - 12.0 and 11.7
    * - 30 ps
-     - 0.039
-     - 0.050
-     - 9.4 and 9.0
+     - 0.032
+     - 0.081
+     - 11.7 and 9.5
    * - 40 ps
-     - 0.18
-     - 0.092
-     - 7.6 and 7.3
+     - 0.116
+     - 0.107
+     - 8.3 and 8.3
 
 The bench uses 30 ps, the coarsest step within 0.1% of the 10 ps run at both corners. We
-also reran the same two nominal decks with 60 ns of start-up and 20 settling cycles at every
-code (30 ps). The judged duties moved by 0.17% at most (slow, 560 MHz) and band 0 by 0.16%
-(fast), so with three settling cycles the printed duties lie within about 0.2% of fully
-settled ones.
+also ran the same two nominal decks with 60 ns of start-up and 20 settling cycles at every
+code (30 ps). Against those, the bench's two settling cycles and 8 ns of start-up leave the
+judged duties high by 0.19% at most (slow, 800 MHz), and band 0 off by 0.34% (fast). A third
+settling cycle and 12 ns of start-up brought these to 0.17% and 0.16% for about 1 s more a
+sample.
 
-CPU: 192 to 216 s for the 20 samples of one corner (user plus system, ``-j 2``, two runs of
-the same bench on a shared machine), so 9.6 to 10.8 s a sample and at most 10.8 minutes for
-the 60 samples of the row. Attempt 1 took about 42 s a sample.
+CPU: 158 to 194 s for the 20 samples of one corner (user plus system, ``-j 2`` on a shared
+machine), so 7.9 to 9.7 s a sample and 8.7 minutes for the 60 samples of the row. Attempt 1
+took about 42 s a sample.

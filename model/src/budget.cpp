@@ -132,7 +132,6 @@ double bang_bang_gain_per_s(double sigma_s) {
 
 OperatingPoint find_operating_point(const DcoTable& dco, int ratio) {
     double target_hz = ratio * reference_hz;
-    double target_period_s = 1.0 / target_hz;
 
     OperatingPoint best;
     bool found = false;
@@ -143,9 +142,10 @@ OperatingPoint find_operating_point(const DcoTable& dco, int ratio) {
             const DcoPoint& high = points[upper];
             if (high.period_s == low.period_s) continue;
 
-            // End segments reach to codes 0 and 511
-            double fine = low.fine + (target_period_s - low.period_s) /
-                                         (high.period_s - low.period_s) * (high.fine - low.fine);
+            // Linear in frequency, as the table interpolates; end segments reach to 0 and 511
+            double low_hz = 1.0 / low.period_s;
+            double high_hz = 1.0 / high.period_s;
+            double fine = low.fine + (target_hz - low_hz) / (high_hz - low_hz) * (high.fine - low.fine);
             double from = upper == 1 ? 0.0 : low.fine;
             double to = upper + 1 == points.size() ? dco_fine_codes - 1.0 : high.fine;
             if (fine < from || fine > to) continue;

@@ -24,6 +24,38 @@ constexpr long reset_sync_cycles = 2;
 // Cycles that lock must then hold, without loss of lock, to count
 constexpr long lock_confirm_cycles = 256;
 
+double parse_kick_table(std::istream& in, const std::string& source) {
+    std::string line;
+    bool header = false;
+    std::optional<double> kick;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        if (!line.empty() && line.back() == '\r') line.pop_back();
+        if (!line.empty() && line[0] == '#') continue;
+        std::istringstream words(line);
+        std::vector<std::string> fields;
+        for (std::string word; words >> word;) fields.push_back(word);
+        std::string where = source + ":" + std::to_string(number);
+        if (fields.empty()) throw SimError(where + " is blank");
+        if (!header) {
+            if (fields != std::vector<std::string>{"name", "value"})
+                throw SimError(where + ": columns must be 'name value'");
+            header = true;
+            continue;
+        }
+        if (fields.size() != 2 || fields[0] != "kick_s_per_code" || kick)
+            throw SimError(where + ": only one row kick_s_per_code is expected");
+        char* end = nullptr;
+        double value = std::strtod(fields[1].c_str(), &end);
+        if (end == fields[1].c_str() || *end != '\0' || !std::isfinite(value))
+            throw SimError(where + ": '" + fields[1] + "' is not a finite number");
+        kick = value;
+    }
+    if (!kick) throw SimError(source + " has no row kick_s_per_code");
+    return *kick;
+}
+
 unsigned ratio_of(unsigned div_sel) {
     switch (div_sel & 3u) {
         case 0: return 6;
@@ -47,8 +79,14 @@ LoopTables read_loop_tables(const std::string& folder) {
         if (!file) throw MeasureError("cannot open " + path);
         return parser(file, path);
     };
-    return LoopTables{read("dco.tsv", parse_dco_table), read("detector.tsv", parse_detector_table),
+    LoopTables tables{read("dco.tsv", parse_dco_table), read("detector.tsv", parse_detector_table),
                       read("divider.tsv", parse_divider_table)};
+    if (has_kick_table(folder)) tables.fine_kick_s_per_code = read("dac_kick.tsv", parse_kick_table);
+    return tables;
+}
+
+bool has_kick_table(const std::string& folder) {
+    return std::ifstream(folder + "/dac_kick.tsv").good();
 }
 
 SimJitter sim_jitter(const TimeDomainLevels& levels) {
@@ -116,6 +154,7 @@ struct LoopSim::State {
     double dco_phase = 0.0;
     double dco_frequency = 0.0;
     double dco_extra = 0.0;
+    double pending_kick = 0.0;
     double next_dco_edge = never;
     bool dco_running = false;
     std::vector<double> pole_state;
@@ -161,6 +200,7 @@ struct LoopSim::State {
         top->reg_we = 0;
         top->eval();
         take_outputs(0.0);
+        pending_kick = 0.0;
 
         double phase = options.initial_dco_phase;
         if (phase < 0.0) phase = uniform(random);
@@ -191,12 +231,22 @@ struct LoopSim::State {
         }
         dco_time = at;
         if (!dco_running) {
+            pending_kick = 0.0;
             next_dco_edge = never;
             return;
         }
         double period = tables.dco.period_s(static_cast<int>(band), static_cast<double>(fine));
         dco_frequency = (1.0 + relative_offset(at)) / period;
         if (!(dco_frequency > 0.0)) throw SimError("DCO frequency offset stops the oscillator");
+
+        // A kick that pulls the edge before now fires it now and carries the rest over
+        dco_phase += pending_kick * dco_frequency;
+        pending_kick = 0.0;
+        if (dco_phase >= 1.0) {
+            double excess = dco_phase - 1.0;
+            dco_edge(at);
+            dco_phase = excess;
+        }
         next_dco_edge = at + (1.0 - dco_phase) / dco_frequency + dco_extra;
     }
 
@@ -265,6 +315,10 @@ struct LoopSim::State {
 
     void take_outputs(double at) {
         band = top->band;
+        // The logic's flops take their reset values at the first edges, which is no code step
+        if (top->rst_n)
+            pending_kick += tables.fine_kick_s_per_code *
+                            (static_cast<double>(top->fine) - static_cast<double>(fine));
         fine = top->fine;
         pd = top->pd;
         bool reset_divider = top->div_rst;
@@ -631,10 +685,11 @@ LockOutcome wait_for_lock(LoopSim& sim, int ratio, double since, long cycle_limi
 
 }  // namespace
 
-LockOutcome run_lock(const CornerTables& tables, int ratio, std::uint64_t seed, long cycle_limit) {
+LockOutcome run_lock(const LoopTables& tables, const SimJitter& jitter, int ratio,
+                     std::uint64_t seed, long cycle_limit) {
     SimOptions options;
     options.seed = seed;
-    options.jitter = sim_jitter(tables, ratio);
+    options.jitter = jitter;
     LoopSim sim(tables, options);
     sim.reset();
     double release = sim.reset_release_s();
@@ -657,12 +712,11 @@ LockOutcome run_lock(const CornerTables& tables, int ratio, std::uint64_t seed, 
     return outcome;
 }
 
-LockOutcome run_relock(const CornerTables& tables, int from_ratio, int to_ratio,
-                       std::uint64_t seed, long cycle_limit) {
-    // Noise levels of the ratio whose lock is timed
+LockOutcome run_relock(const LoopTables& tables, const SimJitter& jitter, int from_ratio,
+                       int to_ratio, std::uint64_t seed, long cycle_limit) {
     SimOptions options;
     options.seed = seed;
-    options.jitter = sim_jitter(tables, to_ratio);
+    options.jitter = jitter;
     LoopSim sim(tables, options);
     sim.reset();
     double release = sim.reset_release_s();

@@ -162,6 +162,68 @@ void test_fine_step_ramp() {
                     8 * period_new - reference_period, 1e-16, "slope at fine 340");
 }
 
+void write_loop_folder(const std::string& folder, const CornerTables& tables) {
+    fs::create_directories(folder);
+    std::ofstream dco(folder + "/dco.tsv");
+    dco << "band fine period_s\n";
+    dco.precision(12);
+    for (int band = 0; band < dco_bands; ++band)
+        for (const auto& point : tables.dco.points(band))
+            dco << band << ' ' << point.fine << ' ' << point.period_s << '\n';
+    std::ofstream detector(folder + "/detector.tsv");
+    detector << "name value\noffset_s " << tables.detector.offset_s << "\ntau_s "
+             << tables.detector.tau_s << "\nclk_to_q_s " << tables.detector.clk_to_q_s
+             << "\nwindow_s " << tables.detector.window_s << "\njitter_s "
+             << tables.detector.jitter_s << '\n';
+    std::ofstream divider(folder + "/divider.tsv");
+    divider << "name value\ndelay_s " << tables.divider.delay_s << "\nrestart_latency_s "
+            << tables.divider.restart_latency_s << "\njitter_s " << tables.divider.jitter_s << '\n';
+}
+
+// A DAC kick moves the edges after a fine step by the kick times the step, and leaves
+// the slopes alone; the manual code starts at the reset code, so nothing kicks before
+void test_fine_kick() {
+    LoopTables plain = loop_tables(corner());
+    LoopTables kicked = plain;
+    kicked.fine_kick_s_per_code = 0.5 * ps;
+    std::vector<std::vector<CycleRecord>> runs;
+    for (const LoopTables* tables : {&plain, &kicked}) {
+        LoopSim sim(*tables);
+        open_loop(sim, 9, 256);
+        auto records = run_records(sim, 4);
+        sim.write(reg::manual_fine, 296);
+        records.push_back(sim.last());
+        for (const auto& record : run_records(sim, 6)) records.push_back(record);
+        runs.push_back(records);
+    }
+    std::size_t change = 0;
+    for (std::size_t index = 1; index < runs[0].size(); ++index)
+        if (runs[0][index].fine == 296 && runs[0][index - 1].fine == 256) change = index;
+    expect(change > 0 && change + 2 < runs[0].size(), "fine never moved to 296");
+    // The edge paired with the change cycle feels the kick only if it comes after that edge
+    std::size_t kicked_cycle = *runs[0][change].phase_error_s > 0.0 ? change : change + 1;
+    for (std::size_t index = 1; index < runs[0].size(); ++index) {
+        double before = *runs[1][index - 1].phase_error_s - *runs[0][index - 1].phase_error_s;
+        double after = *runs[1][index].phase_error_s - *runs[0][index].phase_error_s;
+        double expected = index == kicked_cycle ? -40 * 0.5 * ps : 0.0;
+        expect_near(after - before, expected, 1e-16, "kick at cycle " + std::to_string(index));
+    }
+}
+
+void test_kick_table() {
+    std::string folder = scratch + "/kick_tables";
+    write_loop_folder(folder, corner());
+    expect(read_loop_tables(folder).fine_kick_s_per_code == 0.0, "kick without dac_kick.tsv");
+    write_file("kick_tables/dac_kick.tsv", "# measured\nname value\nkick_s_per_code 1.5e-12\n");
+    expect_near(read_loop_tables(folder).fine_kick_s_per_code, 1.5 * ps, 1e-20, "kick from the table");
+    for (const char* text : {"name value\n", "name value\nkick 1e-12\n", "name value\nkick_s_per_code x\n",
+                             "name value\nkick_s_per_code 1e-12\nkick_s_per_code 1e-12\n",
+                             "kick_s_per_code 1e-12\n", "name value\nkick_s_per_code nan\n"}) {
+        write_file("kick_tables/dac_kick.tsv", text);
+        expect_throw([&] { read_loop_tables(folder); }, std::string("garbled kick table: ") + text);
+    }
+}
+
 // Early exactly when fb_clk comes less than the offset after the reference edge
 void test_detector_sign() {
     CornerTables tables = corner();
@@ -410,24 +472,6 @@ void test_bad_starts() {
 }
 
 // The step reads only the DCO, detector and divider tables, and each of them must be there
-void write_loop_folder(const std::string& folder, const CornerTables& tables) {
-    fs::create_directories(folder);
-    std::ofstream dco(folder + "/dco.tsv");
-    dco << "band fine period_s\n";
-    dco.precision(12);
-    for (int band = 0; band < dco_bands; ++band)
-        for (const auto& point : tables.dco.points(band))
-            dco << band << ' ' << point.fine << ' ' << point.period_s << '\n';
-    std::ofstream detector(folder + "/detector.tsv");
-    detector << "name value\noffset_s " << tables.detector.offset_s << "\ntau_s "
-             << tables.detector.tau_s << "\nclk_to_q_s " << tables.detector.clk_to_q_s
-             << "\nwindow_s " << tables.detector.window_s << "\njitter_s "
-             << tables.detector.jitter_s << '\n';
-    std::ofstream divider(folder + "/divider.tsv");
-    divider << "name value\ndelay_s " << tables.divider.delay_s << "\nrestart_latency_s "
-            << tables.divider.restart_latency_s << "\njitter_s " << tables.divider.jitter_s << '\n';
-}
-
 void test_step_tables() {
     std::string folder = scratch + "/step_tables";
     write_loop_folder(folder, corner());
@@ -488,6 +532,8 @@ void test_program_errors() {
 int main() {
     const std::vector<std::pair<std::string, std::function<void()>>> tests = {
         {"fine_step_ramp", test_fine_step_ramp},
+        {"fine_kick", test_fine_kick},
+        {"kick_table", test_kick_table},
         {"detector_sign", test_detector_sign},
         {"ratio_and_frequency", test_ratio_and_frequency},
         {"step_start", test_step_start},

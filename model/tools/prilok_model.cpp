@@ -68,6 +68,17 @@ void figure(const std::string& name, double value, int decimals = 3) {
     std::cout << name << " = " << prilok::format_decimal(value, decimals) << "\n";
 }
 
+// The loop's blocks, saying whether a DAC kick comes with them
+prilok::LoopTables loop_tables(const std::string& folder) {
+    auto tables = prilok::read_loop_tables(folder);
+    if (prilok::has_kick_table(folder))
+        std::cout << "# DAC kick " << prilok::format_decimal(tables.fine_kick_s_per_code * 1e12, 4)
+                  << " ps a fine code, from dac_kick.tsv\n";
+    else
+        std::cout << "# no dac_kick.tsv, so a fine code step moves the DCO frequency only\n";
+    return tables;
+}
+
 int budget(const std::vector<std::string>& arguments) {
     auto options = parse_options(arguments, {"tables", "ratio"});
     int ratio = static_cast<int>(whole_number(options, "ratio", 6, 8));
@@ -144,8 +155,10 @@ int lock(const std::vector<std::string>& arguments) {
     int ratio = static_cast<int>(whole_number(options, "ratio", 6, 8));
     long seeds = whole_number(options, "seeds", 1, 10000);
     auto tables = prilok::read_corner_tables(options["tables"]);
+    auto loop = loop_tables(options["tables"]);
+    auto jitter = prilok::sim_jitter(tables, ratio);
     return lock_figure("lock_time_us", seeds, [&](std::uint64_t seed) {
-        return prilok::run_lock(tables, ratio, seed, cycle_limit);
+        return prilok::run_lock(loop, jitter, ratio, seed, cycle_limit);
     });
 }
 
@@ -156,8 +169,10 @@ int relock(const std::vector<std::string>& arguments) {
     if (from == to) throw SimError("--from and --to must differ");
     long seeds = whole_number(options, "seeds", 1, 10000);
     auto tables = prilok::read_corner_tables(options["tables"]);
+    auto loop = loop_tables(options["tables"]);
+    auto jitter = prilok::sim_jitter(tables, to);
     return lock_figure("relock_us", seeds, [&](std::uint64_t seed) {
-        return prilok::run_relock(tables, from, to, seed, cycle_limit);
+        return prilok::run_relock(loop, jitter, from, to, seed, cycle_limit);
     });
 }
 
@@ -185,7 +200,7 @@ int track_step(const std::vector<std::string>& arguments) {
 int step(const std::vector<std::string>& arguments) {
     // No random jitter here, so the noise tables are not read
     auto options = parse_options(arguments, {"tables", "start", "out"});
-    auto tables = prilok::read_loop_tables(options["tables"]);
+    auto tables = loop_tables(options["tables"]);
     auto start = prilok::read_step_start(options["start"]);
     auto curve = prilok::run_step(tables, start);
     if (curve.empty()) throw SimError("step: no cycle had an fb_clk edge within half a period");

@@ -25,12 +25,18 @@ struct LoopTables {
     DcoTable dco;
     DetectorTable detector;
     DividerTable divider;
+
+    // Extra phase of a fine code step beyond its frequency change: the DCO's edges come
+    // this much earlier for every code up (later for every code down), 0 for none
+    double fine_kick_s_per_code = 0.0;
 };
 
 LoopTables loop_tables(const CornerTables& tables);
 
-// dco.tsv, detector.tsv and divider.tsv of one run folder
+// dco.tsv, detector.tsv and divider.tsv of one run folder, and dac_kick.tsv (name value,
+// row kick_s_per_code) where the folder has one
 LoopTables read_loop_tables(const std::string& folder);
+bool has_kick_table(const std::string& folder);
 
 // Random jitter levels for the time-domain run; every level is rms and 0 turns its
 // source off
@@ -190,13 +196,15 @@ struct LockOutcome {
     std::string timeline;  // us:sSTATEgGEAR at every change of sequencer state or gear
 };
 
-// Normal mode from reset at a ratio, with the budget's jitter, until lock or the limit;
-// lock counts only when it then holds for 256 cycles without loss of lock
-LockOutcome run_lock(const CornerTables& tables, int ratio, std::uint64_t seed,
-                     long cycle_limit);
+// Normal mode from reset at a ratio, with the given jitter (sim_jitter of the corner at
+// that ratio), until lock or the limit; lock counts only when it then holds for 256
+// cycles without loss of lock
+LockOutcome run_lock(const LoopTables& tables, const SimJitter& jitter, int ratio,
+                     std::uint64_t seed, long cycle_limit);
 
-// Lock at one ratio, write the other while locked and time the new lock
-LockOutcome run_relock(const CornerTables& tables, int from_ratio, int to_ratio,
-                       std::uint64_t seed, long cycle_limit);
+// Lock at one ratio, write the other while locked and time the new lock; the jitter is
+// that of the ratio timed
+LockOutcome run_relock(const LoopTables& tables, const SimJitter& jitter, int from_ratio,
+                       int to_ratio, std::uint64_t seed, long cycle_limit);
 
 }  // namespace prilok

@@ -32,7 +32,7 @@ The bench writes `loop_preset.hex` into the run folder, one hexadecimal word a l
 
 Cycles count the rising edges of ref_clk from the first, which is cycle 0, and a write named for cycle n is taken at that edge. CTRL (preset mode, the ratio and the gear hold) is written two cycles after reset, then PRESET_BAND, PRESET_FINE, PRESET_FRAC, GEAR, KP_TRACK and KI_TRACK, one a cycle.
 
-The GEAR write waits from its first cycle for the cycle in which FINE reads PRESET_FINE, and is made at its last cycle if that never comes. In the held 64x gear every decision moves the integrator by one 64x integral step (1.5 to 2.5 fine LSB), so FINE reads the preset only when the gear has taken as many late decisions as early ones since the close. The tracking gear then starts from the code the loop was preset to. Started a few 64x steps away, it would drift by several picoseconds a cycle against a proportional step of 0.4 ps, and take hundreds of cycles to recover. The wrapper prints the cycle of the write, and the bench passes it to the model.
+The GEAR write waits from its first cycle for the edge after which the integrator is back at the preset, and is made at its last cycle if that never comes. In the held 64x gear every decision moves the integrator by one 64x integral step (1.5 to 2.5 fine LSB), so FINE and the preset give the number of steps taken, and the decision held in the detector's latch gives the step that the filter still takes in the held gear at the edge of the write. The tracking gear then starts from the code the loop was preset to. Started a few 64x steps away, it would drift by several picoseconds a cycle against a proportional step of 0.4 ps, and take hundreds of cycles to recover. The rule needs an integral step above one fine LSB, which KI_TRACK of 9 or more gives. The wrapper prints the cycle of the write, and the bench passes it to the model.
 
 ## Runs
 
@@ -52,7 +52,7 @@ The settling run judges lock by the logic's own lock output, which must rise in 
 
 `make loop-corners` runs the whole transistor loop through the gears at each corner in turn, from the preset code and the divider's own restart error to 200 cycles in the tracking gear (lock by the logic's output, as in the settling run), and prints its figures and CPU time a corner. It takes tens of CPU minutes a corner, so it stays outside CI.
 
-`make loop-slice` runs finding R8's slice at the slow corner. It closes in lock in the tracking gear (the reference step above with no set error) and measures 10 cycles at 50 and at 200 steps a DCO cycle, and prints each limit cycle, their difference and the CPU time of each. A difference within 1 ps supports 50 steps a cycle.
+`make loop-slice` runs finding R8's slice at the slow corner. It closes in lock in the tracking gear (the reference step above with no set error) and measures 10 cycles, from the third after the step, at 50 and at 200 steps a DCO cycle, and prints each limit cycle, their difference and the CPU time of each. A difference within 1 ps supports 50 steps a cycle.
 
 `loop_measure` reads every wave file. It pairs each reference edge with the nearest fb edge within half a period, finds the tracking gear where both gear bits stay high for half a period, and writes the phase error a cycle from the first paired edge for the comparison.
 
