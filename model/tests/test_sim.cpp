@@ -1,6 +1,5 @@
 // Tests of the loop simulator, the step scenario and the comparison
 #include <cmath>
-#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>

@@ -399,6 +399,7 @@ void cold_start(Bench& bench, Runner& runner, const Table& table) {
         Watch watch;
         auto sim = runner.normal(table, {static_cast<std::uint64_t>(100 + ratio), ratio, {}, -1.0}, watch);
         bool locked = run_to_lock(*sim, watch, slow_lock_cycles);
+        std::string problem = locked ? lock_code_problem(*sim, ratio) : "no lock";
         long held = locked ? hold_lock(*sim, watch, lock_hold_cycles) : 0;
         double time = watch.lock_time_s.value_or(0.0);
         if (locked) bench.note(name + ": lock at " + fixed(us(time)) + " us");
@@ -408,8 +409,7 @@ void cold_start(Bench& bench, Runner& runner, const Table& table) {
                     !locked ? "no lock within 30 us (" + where(*sim) + ")"
                     : held < lock_hold_cycles ? "lock fell after " + std::to_string(held) + " cycles"
                                               : "lock at " + fixed(us(time)) + " us");
-        std::string problem = locked ? lock_code_problem(*sim, ratio) : "no lock";
-        bench.check(name + " band and fine", problem.empty(), problem);
+        bench.check(name + " band and fine at lock", problem.empty(), problem);
         bench.check(name + " lock within 100 kHz", locked && watch.judged_cycles > 0 &&
                                                      watch.worst_lock_error_hz <= lock_frequency_error_hz,
                     locked ? "windowed DCO frequency " + fixed(watch.worst_lock_error_hz / 1e3, 1) +
