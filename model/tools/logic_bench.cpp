@@ -232,10 +232,10 @@ struct Watch {
                                  std::to_string(record.cycle) + " without div_rst held";
             }
             if (record.gear != previous->gear && record.gear == previous->gear + 1) {
-                // Second half of the window only, so the entry from the gear before is left out
-                std::size_t half = previous->gear < 2 ? 16 : 32;
+                // The whole window before the shift
+                std::size_t window = previous->gear < 2 ? 32 : 64;
                 double amplitude = 0.0;
-                for (std::size_t index = recent_phase.size() > half ? recent_phase.size() - half : 0;
+                for (std::size_t index = recent_phase.size() > window ? recent_phase.size() - window : 0;
                      index < recent_phase.size(); ++index)
                     amplitude = std::max(amplitude, std::fabs(recent_phase[index]));
                 shifts.push_back({previous->gear, amplitude});
@@ -244,7 +244,7 @@ struct Watch {
 
         if (record.phase_error_s) {
             recent_phase.push_back(*record.phase_error_s);
-            if (recent_phase.size() > 32) recent_phase.pop_front();
+            if (recent_phase.size() > 64) recent_phase.pop_front();
         }
         if (record.gear != (previous ? previous->gear : record.gear) || record.div_rst)
             recent_phase.clear();
@@ -520,7 +520,7 @@ void restart_errors(Bench& bench, Runner& runner, const Table& table) {
                                               std::to_string(gears_limit_cycles) + " cycles"
                                         : "loss of lock on the way");
 
-            // Phase amplitude over the second half of the window before each shift: 100 ps
+            // Phase amplitude over the window before each shift: 100 ps
             // leaving 64x, 50 ps leaving 16x and 30 ps leaving 4x
             const double bounds[3] = {100e-12, 50e-12, 30e-12};
             std::string detail;
