@@ -94,7 +94,7 @@ model-test: $(MODEL_TEST_PROGRAMS) $(filter $(BUILD)/bin/prilok_model,$(MODEL_TO
 	@status=0; \
 	for program in $(MODEL_TEST_PROGRAMS); do \
 	  log=$(BUILD)/model-test/$$(basename $$program).log; \
-	  $$program > $$log 2>&1; code=$$?; \
+	  PRILOK_MODEL=$(BUILD)/bin/prilok_model $$program > $$log 2>&1; code=$$?; \
 	  last=$$(tail -n 1 $$log); \
 	  echo "$$(basename $$program): $$last"; \
 	  if [ $$code -ne 0 ] || ! echo "$$last" | grep -Eq '^[0-9]+ passed, 0 failed$$'; then \

@@ -349,32 +349,75 @@ TimeDomainLevels time_domain_levels(const CornerTables& tables, const BudgetSett
     return build_noise(tables, point).levels;
 }
 
-Budget solve_budget(const CornerTables& tables, const BudgetSettings& settings) {
+namespace {
+
+struct Prepared {
+    Budget budget;
+    NoiseModel model;
+};
+
+Prepared prepare_budget(const CornerTables& tables, const BudgetSettings& settings) {
     check_settings(settings);
     const auto& current = tables.idco_noise.freq_hz();
     if (current.front() > jitter_band_low_hz * (1 + 1e-9) ||
         current.back() < jitter_band_high_hz * (1 - 1e-9))
         throw MeasureError("current noise table does not cover 10 kHz to 50 MHz");
 
-    Budget budget;
-    budget.operating = find_operating_point(tables.dco, settings.ratio);
-    set_gains(budget.operating, tables.dco, settings);
-    NoiseModel model = build_noise(tables, budget.operating);
-    budget.levels = model.levels;
+    Prepared prepared;
+    prepared.budget.operating = find_operating_point(tables.dco, settings.ratio);
+    set_gains(prepared.budget.operating, tables.dco, settings);
+    prepared.model = build_noise(tables, prepared.budget.operating);
+    prepared.budget.levels = prepared.model.levels;
+    return prepared;
+}
+
+// Gains, bandwidth and output jitter at a detector jitter
+void finish_budget(Budget& budget, const NoiseModel& model, double sigma_s) {
+    budget.detector_sigma_s = sigma_s;
+    budget.gains = gains_at(budget.operating, sigma_s);
+    if (!loop_stable(budget.gains))
+        throw MeasureError("tracking loop is unstable at a detector jitter of " +
+                           std::to_string(sigma_s * 1e12) + " ps");
+    budget.bandwidth_hz = closed_loop_bandwidth_hz(budget.gains);
+
+    // Output jitter over the band
+    double total_s2 = 0.0;
+    for (const auto& source : model.sources) {
+        double variance_s2 = source_variance_s2(source, budget.gains, false, jitter_band_low_hz,
+                                                jitter_band_high_hz);
+        budget.sources.push_back({source.name, std::sqrt(variance_s2)});
+        total_s2 += variance_s2;
+    }
+    budget.jitter_rms_s = std::sqrt(total_s2);
+}
+
+}  // namespace
+
+Budget budget_at_sigma(const CornerTables& tables, const BudgetSettings& settings, double sigma_s) {
+    if (!(sigma_s > 0)) throw MeasureError("detector jitter must be positive");
+    Prepared prepared = prepare_budget(tables, settings);
+    finish_budget(prepared.budget, prepared.model, sigma_s);
+    return prepared.budget;
+}
+
+Budget solve_budget(const CornerTables& tables, const BudgetSettings& settings) {
+    Prepared prepared = prepare_budget(tables, settings);
+    Budget& budget = prepared.budget;
+    const NoiseModel& model = prepared.model;
 
     // Scan up from the stability edge to the first sigma that the loop's own
     // jitter falls below, then iterate down from there. Should there be more
     // than one fixed point, this finds the lowest, which is where a loop that
     // acquires through the gears settles.
     double sigma_s = 0.0;
-    for (double trial_s = 0.05e-12; trial_s < 1e-9; trial_s *= 1.1) {
+    for (double trial_s = 0.05e-12; trial_s < sigma_search_limit_s; trial_s *= 1.1) {
         LoopGains gains = gains_at(budget.operating, trial_s);
         if (loop_stable(gains) && detector_sigma_s(model, gains) <= trial_s) {
             sigma_s = trial_s;
             break;
         }
     }
-    if (!(sigma_s > 0)) throw MeasureError("detector jitter has no fixed point below 1 ns");
+    if (!(sigma_s > 0)) throw NoFixedPoint("detector jitter has no fixed point below 1 ns");
 
     bool converged = false;
     for (int iteration = 1; iteration <= max_iterations && !converged; ++iteration) {
@@ -389,20 +432,7 @@ Budget solve_budget(const CornerTables& tables, const BudgetSettings& settings) 
     }
     if (!converged) throw MeasureError("detector jitter did not settle to a fixed point");
 
-    budget.detector_sigma_s = sigma_s;
-    budget.gains = gains_at(budget.operating, sigma_s);
-    if (!loop_stable(budget.gains)) throw MeasureError("tracking loop is unstable at its fixed point");
-    budget.bandwidth_hz = closed_loop_bandwidth_hz(budget.gains);
-
-    // Output jitter over the band
-    double total_s2 = 0.0;
-    for (const auto& source : model.sources) {
-        double variance_s2 = source_variance_s2(source, budget.gains, false, jitter_band_low_hz,
-                                                jitter_band_high_hz);
-        budget.sources.push_back({source.name, std::sqrt(variance_s2)});
-        total_s2 += variance_s2;
-    }
-    budget.jitter_rms_s = std::sqrt(total_s2);
+    finish_budget(budget, model, sigma_s);
     return budget;
 }
 

@@ -24,6 +24,12 @@ constexpr double ps = 1e-12;
 constexpr double reference_period = 10e-9;
 std::string scratch;
 
+// model-test names the program it built; run by hand, the default build folder
+std::string model_program() {
+    const char* path = std::getenv("PRILOK_MODEL");
+    return path ? path : "build/bin/prilok_model";
+}
+
 struct Failure : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
@@ -488,9 +494,32 @@ void test_step_tables() {
     }
 }
 
+// Without a detector jitter fixed point the budget still gives its figures, as bounds
+void test_budget_bound() {
+    std::string program = model_program();
+    expect(fs::exists(program), program + " is not built");
+    std::string folder = scratch + "/noisy_tables";
+    write_loop_folder(folder, corner());
+    write_file("noisy_tables/dco_noise.tsv",
+               "name value\nf0_hz 800e6\nwhite_c 1e6\nflicker_c 1e12\nkdco_hz_per_a 1e12\nisf_rms 0.3\n");
+    write_file("noisy_tables/idco_noise.tsv",
+               "freq_hz s_a2_per_hz\n1e3 1e-20\n1e6 1e-20\n1e8 1e-20\n");
+    int status = std::system((program + " budget --tables " + folder + " --ratio 8 > " + scratch +
+                              "/budget.txt 2> " + scratch + "/budget_error.txt")
+                                 .c_str());
+    std::ifstream output(scratch + "/budget.txt");
+    std::string text((std::istreambuf_iterator<char>(output)), std::istreambuf_iterator<char>());
+    expect(WIFEXITED(status) && WEXITSTATUS(status) == 0, "budget without a fixed point failed");
+    expect(text.find("# no detector jitter fixed point below 1000 ps") != std::string::npos,
+           "no bound comment: " + text);
+    expect(text.find("\njitter_rms_ps = 1000\n") != std::string::npos, "no jitter bound: " + text);
+    expect(text.find("\nbandwidth_mhz = ") != std::string::npos, "no bandwidth: " + text);
+    expect(text.find("jitter_ring_ps") == std::string::npos, "sources listed at the bound");
+}
+
 // The program turns every error into exit status 1 and one stderr line
 void test_program_errors() {
-    std::string program = "build/bin/prilok_model";
+    std::string program = model_program();
     expect(fs::exists(program), program + " is not built");
     std::string curve = scratch + "/curve_ok.tsv";
     write_curve(curve, {{0, 150 * ps}, {1, -10 * ps}});
@@ -548,6 +577,7 @@ int main() {
         {"start_file", test_start_file},
         {"bad_starts", test_bad_starts},
         {"program_errors", test_program_errors},
+        {"budget_bound", test_budget_bound},
     };
 
     // Scratch folder

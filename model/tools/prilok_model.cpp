@@ -6,6 +6,7 @@
 #include <iostream>
 #include <map>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "prilok/budget.hpp"
@@ -79,40 +80,60 @@ prilok::LoopTables loop_tables(const std::string& folder) {
     return tables;
 }
 
+// The budget, or where the detector jitter has no fixed point, its bound at the search
+// limit; the second value says which
+std::pair<prilok::Budget, bool> budget_or_bound(const prilok::CornerTables& tables,
+                                                const prilok::BudgetSettings& settings) {
+    try {
+        return {prilok::solve_budget(tables, settings), false};
+    } catch (const prilok::NoFixedPoint&) {
+        return {prilok::budget_at_sigma(tables, settings, prilok::sigma_search_limit_s), true};
+    }
+}
+
 int budget(const std::vector<std::string>& arguments) {
     auto options = parse_options(arguments, {"tables", "ratio"});
     int ratio = static_cast<int>(whole_number(options, "ratio", 6, 8));
     auto tables = prilok::read_corner_tables(options["tables"]);
     prilok::BudgetSettings settings;
     settings.ratio = ratio;
-    auto result = prilok::solve_budget(tables, settings);
+    auto [result, bounded] = budget_or_bound(tables, settings);
+    double limit_ps = prilok::sigma_search_limit_s * 1e12;
 
-    std::cout << "# tracking gear at band " << result.operating.band << ", fine "
-              << prilok::format_decimal(result.operating.fine, 2) << ", detector sigma "
-              << prilok::format_decimal(result.detector_sigma_s * 1e12, 3) << " ps\n";
+    if (bounded)
+        std::cout << "# no detector jitter fixed point below " << prilok::format_decimal(limit_ps, 0)
+                  << " ps: the bandwidth is at most its value there (band " << result.operating.band
+                  << ", fine " << prilok::format_decimal(result.operating.fine, 2) << ")\n";
+    else
+        std::cout << "# tracking gear at band " << result.operating.band << ", fine "
+                  << prilok::format_decimal(result.operating.fine, 2) << ", detector sigma "
+                  << prilok::format_decimal(result.detector_sigma_s * 1e12, 3) << " ps\n";
     figure("bandwidth_mhz", result.bandwidth_hz * 1e-6);
 
     // Calibration counts forced by plus and minus 2
     double lowest = result.bandwidth_hz;
     double highest = result.bandwidth_hz;
-    std::string failure;
+    bool any_bound = bounded;
     for (int count_error : {-2, 2}) {
         prilok::BudgetSettings forced = settings;
         forced.count_error = count_error;
-        try {
-            double bandwidth = prilok::solve_budget(tables, forced).bandwidth_hz;
-            lowest = std::min(lowest, bandwidth);
-            highest = std::max(highest, bandwidth);
-        } catch (const std::exception& error) {
-            failure = "count difference " + std::to_string(count_error) + ": " + error.what();
-        }
+        auto [forced_result, forced_bounded] = budget_or_bound(tables, forced);
+        lowest = std::min(lowest, forced_result.bandwidth_hz);
+        highest = std::max(highest, forced_result.bandwidth_hz);
+        any_bound = any_bound || forced_bounded;
     }
-    if (failure.empty()) {
-        std::cout << "# bandwidth with the calibration count difference forced by -2, 0 and +2\n";
-        figure("bandwidth_min_mhz", lowest * 1e-6);
-        figure("bandwidth_max_mhz", highest * 1e-6);
-    } else {
-        std::cout << "# no bandwidth_min_mhz or bandwidth_max_mhz, " << failure << "\n";
+    std::cout << "# bandwidth with the calibration count difference forced by -2, 0 and +2"
+              << (any_bound ? ", upper bounds where there is no fixed point" : "") << "\n";
+    figure("bandwidth_min_mhz", lowest * 1e-6);
+    figure("bandwidth_max_mhz", highest * 1e-6);
+
+    // Without a fixed point only the bound is a figure; the sources at the search
+    // limit would read as a budget, so they are left out
+    if (bounded) {
+        std::cout << "# estimate: no fixed point, so the jitter is at least the search limit of "
+                  << prilok::format_decimal(limit_ps, 0) << " ps, and no source is listed\n";
+        figure("jitter_rms_ps", limit_ps);
+        return 0;
     }
     std::cout << "# estimate: linear budget from simulated block noise, 10 kHz to 50 MHz\n";
     figure("jitter_rms_ps", result.jitter_rms_s * 1e12);

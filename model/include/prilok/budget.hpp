@@ -7,6 +7,7 @@
 #include <string>
 #include <vector>
 
+#include "prilok/error.hpp"
 #include "prilok/tables.hpp"
 
 namespace prilok {
@@ -99,15 +100,31 @@ struct Budget {
     TimeDomainLevels levels;
 };
 
+// Upper end of the search for the detector's jitter
+constexpr double sigma_search_limit_s = 1e-9;
+
+// The loop's own jitter exceeds every detector jitter up to the search limit
+class NoFixedPoint : public MeasureError {
+public:
+    using MeasureError::MeasureError;
+};
+
 // Lock point for N x 100 MHz: the band whose code for the target lies nearest
 // mid-code, and that code. Throws if no band reaches the target.
 OperatingPoint find_operating_point(const DcoTable& dco, int ratio);
 
 TimeDomainLevels time_domain_levels(const CornerTables& tables, const BudgetSettings& settings);
 
-// Throws MeasureError if the loop has no stable fixed point or a table does
-// not cover the band
+// Throws NoFixedPoint if the detector jitter has no fixed point below the search
+// limit, and MeasureError if the loop is unstable there or a table does not cover
+// the band
 Budget solve_budget(const CornerTables& tables, const BudgetSettings& settings);
+
+// The budget with the detector linearised at a given jitter and no search for the
+// fixed point (detector_sigma_s is that jitter and iterations 0). At the search limit
+// it bounds a loop that has no fixed point: its bandwidth is an upper bound, because
+// the bandwidth falls as the jitter grows.
+Budget budget_at_sigma(const CornerTables& tables, const BudgetSettings& settings, double sigma_s);
 
 // Smallest tracking step from 0.4 ps to 0.7 ps in 0.01 ps that keeps the
 // worst bandwidth over corners and ratios 30% above 1 MHz. When even 0.7 ps
