@@ -815,6 +815,35 @@ def phase_steps(edges, kicks):
     return solution[1], solution[3:], spread
 
 
+def rail_gains(corner, band, fine, period, injections):
+    """Settled frequency gain of a small DC current into each bias node, Hz/A.
+
+    A charge kick into a rail settles through the source's and sink's output
+    conductances, which can take longer than the kick run's spacing, so the
+    rails' low-frequency gains come from the settled period with and without a
+    DC current into the node."""
+    cycles = 45
+    step = period / FREQUENCY_STEPS
+    periods = {}
+    for label, node, amount in [("none", None, 0.0)] + list(injections):
+        lines = corner.head(f"Prilok ring: settled gain of a DC current into {label}")
+        lines += oscillator_lines(corner)
+        if node:
+            lines.append(f"iinject 0 {node} dc {amount:.6g}")
+        lines += [".options method=trap", "", ".control"]
+        lines += set_code(corner, band, fine)
+        lines.append(f"tran {step:.4g} {cycles * period:.4g} 0 {step:.4g}")
+        first, last = cycles - 22, cycles - 2
+        for edge in (first, last):
+            lines.append(f"meas tran edge{edge} when v(xring.n0)={corner.vdd / 2} rise={edge}")
+        lines += [f"let settled = (edge{last} - edge{first}) / {last - first}", "print settled",
+                  ".endc", ".end", ""]
+        text = corner.runner.ngspice(f"rail_gain_{label}.sp", "\n".join(lines), "ring")
+        (periods[label],) = need(figures(text), ["settled"], f"rail_gain_{label}")
+    base = 1 / periods["none"]
+    return {node: (1 / periods[label] - base) / amount for label, node, amount in injections}
+
+
 def ring_noise(corner, band, fine, period, kdco):
     """White and flicker phase-noise coefficients of the ring's own devices, an estimate.
 
@@ -826,7 +855,12 @@ def ring_noise(corner, band, fine, period, kdco):
     vdd = corner.vdd
     wave, node_kicks, rail_kicks = ring_kicks(corner, band, fine, period)
     time = wave["time"]
-    edges = crossings(time, wave["xring.n0"], vdd / 2, True)
+    edges = []
+    # A kick that lands as n0 passes mid-rail can make it cross twice, so a
+    # crossing within half a period of the last one is not an edge.
+    for edge in crossings(time, wave["xring.n0"], vdd / 2, True):
+        if not edges or edge - edges[-1] > 0.5 * period:
+            edges.append(edge)
     kicks = [(when, 0.5 * period) for when in node_kicks]
     kicks += [(rail_kicks[rail], (RAIL_SPACING - 1.5) * period) for rail in RING_RAILS]
     settled = [edge for edge in edges if edge > 40e-12 + 2.5 * period]
@@ -860,7 +894,7 @@ def ring_noise(corner, band, fine, period, kdco):
     for index in range(RAIL_POINTS):
         when = start + (index + 0.5) / RAIL_POINTS * length
         values = {name: sample(time, wave[name], when) for name in names}
-        for node in ("xring.pv", "xring.sv", "idco"):
+        for node in ("xring.pv", "xring.sv", "idco", "xring.vbn"):
             points.append((f"{node} at phase {(index + 0.5) / RAIL_POINTS:.3f}", values, node))
     instance = (f"xring {RING_PORTS} pll_ring", "xring", "pll_ring", RING_PORTS.split(),
                 RING_RAILS)
@@ -884,7 +918,8 @@ def ring_noise(corner, band, fine, period, kdco):
     parts = {"core": (stages * white_core / (4 * math.pi ** 2),
                       stages * flicker_core ** 2 / (4 * math.pi ** 2))}
 
-    gains = {"xring.pv": rail_gain["pv"], "xring.sv": rail_gain["sv"], "idco": kdco}
+    gains = rail_gains(corner, band, fine, period_fit, [("pv", "xring.pv", 10e-6), ("sv", "xring.sv", 10e-6), ("vbn", "xring.vbn", 1e-6)])
+    gains["idco"] = kdco
     for node, gain in gains.items():
         chosen = [result for result in rails if result["sense"] == node]
         parts[node] = (gain * gain * sum(result["white"] for result in chosen) / len(chosen),

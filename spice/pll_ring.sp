@@ -4,14 +4,14 @@
 
 * rail bias from idco
 xdiode idco idco vdd vdd sg13_lv_pmos w=48u l=0.26u ng=12 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ VSG about 0.7 V at the top code at slow (pmos L 0.26 table)
-xnmirror vbn idco vdd vdd sg13_lv_pmos w=12u l=0.26u ng=3 ad=4.08p as=4.08p pd=24.68u ps=24.68u $ quarter copy, saves power in the vbn branch
-xndiode vbn vbn vss vss sg13_lv_nmos w=6u l=0.26u ng=2 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ a quarter of the DAC current, same L as the sink
+xnmirror vbn idco vdd vdd sg13_lv_pmos w=48u l=0.26u ng=12 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ full copy of the diode, because at a quarter copy the sink's gain of 8 made this branch the ring's largest noise source
+xndiode vbn vbn vss vss sg13_lv_nmos w=24u l=0.26u ng=8 ad=8.16p as=8.16p pd=48.68u ps=48.68u $ carries the DAC current, half the sink at the same L
 
 * shared rails
 * One source and one sink serve all three inverters. The oscillation currents of the three stages
 * cancel on pv and sv, so the inverters keep their full gain and the ring starts even at the bottom code.
-xsource pv idco vdd vdd sg13_lv_pmos w=96u l=0.26u ng=24 ad=32.64p as=32.64p pd=192.7u ps=192.7u $ twice the diode, 2L for flicker noise
-xsink sv vbn vss vss sg13_lv_nmos w=48u l=0.26u ng=16 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ matches the source, 8 times the vbn diode at a quarter of its current
+xsource pv idco vdd vdd sg13_lv_pmos w=96u l=0.26u ng=24 ad=32.64p as=32.64p pd=192.7u ps=192.7u $ twice the diode at 2L, since a longer L moved the fixed-code drift past 1% at slow and -40 C
+xsink sv vbn vss vss sg13_lv_nmos w=48u l=0.26u ng=16 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ matches the source, twice the vbn diode
 
 * stage 0, held with n0 high while en is low
 xip0 n0 n2 pv vdd sg13_lv_pmos w=96u l=0.13u ng=12 ad=32.64p as=32.64p pd=192.7u ps=192.7u $ minimum L, a 2L core topped out near 1.1 GHz at slow
