@@ -42,9 +42,9 @@ SETTLE_GUARD_CYCLES = 1500
 SETTLE_STEP = 25e-12
 
 # Transistor run: the first error is measured at the fb edge after the
-# reference step, which lands two cycles after the close.
+# reference step, which lands three cycles after the close.
 STEP_ERROR = 150e-12
-FIRST_CYCLE = CLOSE_CYCLE + 2
+FIRST_CYCLE = CLOSE_CYCLE + 3
 HOLD_MIN = 6
 HOLD_MAX = 18
 TRANSISTOR_TRACK_CYCLES = 30
@@ -659,11 +659,12 @@ def loop_deck(header, netlist, vdd, tstep, tstop, control):
 
 
 def step_control(vdd, tstep, tstop, target, wave):
-    """Stops at the divider's first fb edge after its release, then steps the reference phase.
+    """Stops at the divider's second fb edge after its release, then steps the reference phase.
 
     The run stops before the close, once div_rst is high and once it falls, so
-    the fb edge that follows is the release's whatever the divider did while
-    the loop was open. The reference moves later by the first error less the set error, so every
+    the fb edges that follow are the release's whatever the divider did while
+    the loop was open. The first of them can come late when the release meets
+    a ph1 edge, so the second sets the step. The reference moves later by the first error less the set error, so every
     later fb edge meets its reference edge that much late. The source is
     altered while both its old and its new pulse are high, which keeps
     ref_in free of any extra edge."""
@@ -681,14 +682,21 @@ def step_control(vdd, tstep, tstop, target, wave):
         "delete all",
         f"stop when v(fb) > {half}",
         "resume",
+        "delete all",
+        f"stop when v(fb) < {half}",
+        "resume",
+        "delete all",
+        f"stop when v(fb) > {half}",
+        "resume",
         f"meas tran release when v(div_rst)={half} fall=1 td={close - 2e-9:.6e}",
         f"meas tran fb_release when v(fb)={half} rise=1 td=$&release",
-        "let ref_from = fb_release - 5n",
-        f"meas tran ref_release when v(ref)={half} rise=1 td=$&ref_from",
-        f"let reference_shift = fb_release - ref_release - {target:.6e}",
+        f"meas tran fb_step when v(fb)={half} rise=2 td=$&release",
+        "let ref_from = fb_step - 5n",
+        f"meas tran ref_step when v(ref)={half} rise=1 td=$&ref_from",
+        f"let reference_shift = fb_step - ref_step - {target:.6e}",
         f"let reference_delay = {REF_DELAY:.6e} + reference_shift",
-        "let alter_at = fb_release + 2.5n",
-        "print release fb_release ref_release reference_shift",
+        "let alter_at = fb_step + 2.5n",
+        "print release fb_release fb_step ref_step reference_shift",
         "delete all",
         "stop when time > $&alter_at",
         "resume",
@@ -723,8 +731,8 @@ def transistor_run(runner, header, netlist, vdd, dco, kp, ki):
                          "reference's high time")
     gear_edge = gear_write_cycle(text)
 
-    # First error at the fb edge after the step, 4 ns past the divider's release
-    release = need(figures(text), ["fb_release"], "transistor run")[0]
+    # First error at the fb edge after the step
+    release = need(figures(text), ["fb_step"], "transistor run")[0]
     values = run_measure(runner, run_dir / "loop.wave", vdd, TRANSISTOR_TRACK_CYCLES - 4,
                          "transistor_measure",
                          ["--from-ns", f"{(release + 4e-9) * 1e9:.4f}",
@@ -922,9 +930,9 @@ def slice_loop():
         text = runner.ngspice(f"{label}.sp", loop_deck(
             header, netlist, vdd, tstep, tstop,
             step_control(vdd, tstep, tstop, 0.0, f"{label}.wave")), label)
-        (release,) = need(figures(text), ["fb_release"], label)
+        (release,) = need(figures(text), ["fb_step"], label)
         values = run_measure(runner, run_dir / f"{label}.wave", vdd, 10, "measure",
-                             ["--from-ns", f"{(release + 34e-9) * 1e9:.4f}"])
+                             ["--from-ns", f"{(release + 24e-9) * 1e9:.4f}"])
         slices[steps] = values["limit_cycle_pp_ps"]
         results[f"slice_{steps}_fine"] = fine
         results[f"slice_{steps}_limit_cycle_pp_ps"] = values["limit_cycle_pp_ps"]

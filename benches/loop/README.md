@@ -46,7 +46,7 @@ The preset code comes from one or two further runs in which the fine code dither
 | transistor | `prilok_analog` with the logic in d_cosim, preset in lock at the measured code with the 64x gear held; the reference is stepped after the divider's first edge so that later fb edges come 150 ps late, the held gear corrects it, then GEAR is set to 3 for 30 cycles, at 50 steps a DCO cycle | locked (with the settling run), limit_cycle_pp_ps, analog_power_mw, first_phase_error_ps |
 | comparison | `prilok_model step` on the transistor run's start (codes, gains, first error, the cycle of the GEAR write) and `prilok_model compare` | step_error_pct |
 
-The reference step is made in ngspice itself. The transient stops at the divider's first fb edge after its release, measures its error against the reference edge before it, and moves the reference source later by that error less 150 ps while both the old and the new pulse are high, so no extra edge reaches ref_in.
+The reference step is made in ngspice itself. The transient stops at the divider's second fb edge after its release (the first can come late when the release meets a ph1 edge), measures its error against the reference edge before it, and moves the reference source later by that error less 150 ps while both the old and the new pulse are high, so no extra edge reaches ref_in.
 
 The settling run judges lock by the logic's own lock output, which must rise in the tracking gear and stay high to the end of the run. The logic asserts it at the end of its second 64-cycle window in that gear, hence the 200 cycles. `loop_measure`'s rule (every fb edge of the first 100 tracking cycles within 100 ps of its reference edge, eight DCO cycles in every reference cycle, and the gear held at 3) is printed beside it. The transistor run counts as locked when the error crosses zero within ten cycles of the first error (a correction of the wrong sign runs away instead, and with the loop's latency the error may still grow for a cycle or two before it turns), eight DCO cycles fall in each of those reference cycles, and the tracking gear then keeps every edge within 100 ps with eight DCO cycles a reference cycle.
 
