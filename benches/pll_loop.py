@@ -194,7 +194,10 @@ def dither_deck(header, netlist, vdd, band, codes, steps=STEPS):
         "vpd pd_in 0 0",
         "xpd pd pd_in vddd 0 sg13g2_buf_1",
         "xen en pd vddd 0 sg13g2_inv_1",
-        "vbypass bypass_in 0 0",
+        "* gate-line filter bypassed until the settling ends, as until the close in the",
+        "* loop, so the gate line starts from the bias as the loop leaves it",
+        f"vbypass bypass_in 0 pwl(0 {vdd} {PATTERN_SETTLE:.4g} {vdd} "
+        f"{PATTERN_SETTLE + 50e-12:.4g} 0)",
         "xbypass filter_bypass bypass_in vddd 0 sg13g2_buf_1",
         f"vsel1 sel1_in 0 {vdd}",
         "xsel1 div_sel1 sel1_in vddd 0 sg13g2_buf_1",
