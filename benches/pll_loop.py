@@ -47,8 +47,14 @@ STEP_ERROR = 150e-12
 FIRST_CYCLE = CLOSE_CYCLE + 3
 HOLD_MIN = 6
 HOLD_MAX = 18
-TRANSISTOR_TRACK_CYCLES = 30
+TRANSISTOR_TRACK_CYCLES = 45
 CORRECTION_CYCLES = 10
+
+# The held gear's last proportional step, taken at the edge of the GEAR write,
+# leaves 20 to 25 ps that the tracking gear removes over about 20 cycles, so
+# the limit cycle is taken over the 25 cycles after those.
+TRANSISTOR_SETTLE_CYCLES = 19
+LIMIT_CYCLES = 25
 
 # Whole transistor loop through the gears, outside CI
 WHOLE_GUARD_CYCLES = 700
@@ -736,9 +742,10 @@ def transistor_run(runner, header, netlist, vdd, dco, kp, ki):
 
     # First error at the fb edge after the step
     release = need(figures(text), ["fb_step"], "transistor run")[0]
-    values = run_measure(runner, run_dir / "loop.wave", vdd, TRANSISTOR_TRACK_CYCLES - 4,
+    values = run_measure(runner, run_dir / "loop.wave", vdd, LIMIT_CYCLES,
                          "transistor_measure",
                          ["--from-ns", f"{(release + 4e-9) * 1e9:.4f}",
+                          "--settle-cycles", str(TRANSISTOR_SETTLE_CYCLES),
                           "--curve", "transistor.curve",
                           "--correction-cycles", str(CORRECTION_CYCLES)])
     need(values, ["analog_power_mw", "first_edge_index", "correction_zero_cycle",

@@ -469,11 +469,20 @@ Transistor run drifts in the tracking gear with the steered fine DAC
   into the tracking gear, drifted 11 ps a cycle, so the DCO in the closed-loop deck runs about
   0.08% (6 fine steps) faster than the open-loop dithered run that set the preset. The same RTL
   around the fitted behavioural DCO stays within 8 ps, and the DAC before it held 5.9 ps at slow,
-  so the difference comes with the new DAC. Open-loop runs with the loop's code and bypass history
-  (band 16 to 0 to 12, fine 256 to 331, filter_bypass opening at 102 ns) made the DCO 0.03% slower,
-  not faster, so the cause is not found yet. The split's transistor run returns the integrator to
+  so the difference comes with the new DAC. A first open-loop check at slow compared the DCO only before and
+  after the bypass opened within one run (0.03% slower after), not against a run with the filter
+  in from the operating point, so it missed the cause found below. The split's transistor run returns the integrator to
   the preset before the tracking gear and cannot absorb such an offset, while the whole loop
   through the gears, which loads the window mean at each shift, can.
+
+  The cause was the gate-line filter's state after the close. With filter_bypass high until the
+  close, the gate line sits at the bias voltage itself; once the bypass opens it moves to its
+  filtered level (tens of microvolts lower, by the leakage through the filter resistor) with a
+  time constant of microseconds, so for the whole transistor run the DCO stays faster than in an
+  open-loop run that starts with the filter in. A dithered run at tt with the filter bypassed for
+  its first 12 ns ran at 800.65 MHz against 800.00 MHz with the filter in from the operating
+  point, which matches the tracking gear's drift. The dithered runs now bypass the filter for
+  their first 12 ns, as the loop does until the close.
 
 Model: the step started 150 ps off
   The step scenario set the reference phase step from the divider's first fb_clk edge plus

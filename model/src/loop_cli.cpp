@@ -31,14 +31,15 @@ std::size_t parse_count(const std::string& flag, const std::string& text) {
 const char* loop_measure_usage() {
     return "usage: loop_measure --wave FILE --vdd VOLTS --ratio N [--ref-period-ns 10]\n"
            "                    [--track-cycles 100] [--window-ps 100] [--skip-fb-edges K]\n"
-           "                    [--from-ns T] [--correction-cycles N] [--curve FILE]\n";
+           "                    [--from-ns T] [--correction-cycles N] [--curve FILE]\n"
+           "                    [--settle-cycles K]\n";
 }
 
 LoopCommand parse_loop_arguments(const std::vector<std::string>& arguments) {
     static const char* const known[] = {"--wave",          "--vdd",          "--ratio",
                                         "--ref-period-ns", "--track-cycles", "--window-ps",
                                         "--skip-fb-edges", "--from-ns",   "--correction-cycles",
-                                        "--curve"};
+                                        "--curve",           "--settle-cycles"};
     std::map<std::string, std::string> values;
     for (std::size_t index = 0; index < arguments.size(); index += 2) {
         const std::string& flag = arguments[index];
@@ -93,6 +94,8 @@ LoopCommand parse_loop_arguments(const std::vector<std::string>& arguments) {
         if (settings.correction_cycles < 1)
             throw MeasureError("--correction-cycles must be at least 1");
     }
+    if (values.count("--settle-cycles"))
+        settings.settle_cycles = parse_count("--settle-cycles", values["--settle-cycles"]);
     if (values.count("--curve")) {
         command.curve_path = values["--curve"];
         if (command.curve_path.empty()) throw MeasureError("--curve needs a file name");

@@ -63,11 +63,14 @@ TrackingFigures measure_tracking(const LoopEdges& edges, const LoopSettings& set
     const auto& reference = edges.reference;
     double track_start = std::max(edges.track_start, settings.from_time);
     std::size_t begin = static_cast<std::size_t>(
-        std::lower_bound(reference.begin(), reference.end(), track_start) - reference.begin());
+        std::lower_bound(reference.begin(), reference.end(), track_start) - reference.begin()) +
+        settings.settle_cycles;
+    if (begin > reference.size()) begin = reference.size();
     std::size_t available = reference.size() - begin;
     if (available < settings.track_cycles)
         throw MeasureError("only " + std::to_string(available) + " ref edges at or after " +
-                           nanoseconds(track_start) + " where " +
+                           nanoseconds(track_start) + " and " +
+                           std::to_string(settings.settle_cycles) + " settling cycles where " +
                            std::to_string(settings.track_cycles) + " are needed");
     std::size_t end = begin + settings.track_cycles - 1;
     figures.window_start = reference[begin];

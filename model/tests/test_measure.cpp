@@ -648,6 +648,24 @@ void test_curve() {
     expect_figure(run, "curve_cycles", 110, 0);
 }
 
+void test_settle_cycles() {
+    // A glide over the first 20 tracking cycles is left out of the window
+    Scene scene;
+    scene.fb_delay = [](int k) {
+        if (k < 10) return 0.0;
+        if (k < 30) return (30 - k) * ps;
+        return (k % 2 ? 2 : -2) * ps;
+    };
+    auto path = wave_file(scene);
+    expect_figure(measure(path, {"--track-cycles", "30"}), "limit_cycle_pp_ps", 22, 0.05);
+    Run run = measure(path, {"--track-cycles", "30", "--settle-cycles", "20"});
+    expect_figure(run, "limit_cycle_pp_ps", 4, 0.05);
+    expect_figure(run, "window_start_ns", 302, 1e-4);
+    expect_failure(run_tool({"--wave", path.string(), "--vdd", "1.2", "--ratio", "8",
+                             "--track-cycles", "100", "--settle-cycles", "20"}),
+                   "20 settling cycles");
+}
+
 void test_no_power_column() {
     Scene scene;
     scene.dropped = {"ianalog"};
@@ -790,6 +808,7 @@ int main() {
         {"from_time", test_from_time},
         {"correction", test_correction},
         {"curve", test_curve},
+        {"settle_cycles", test_settle_cycles},
         {"no_power_column", test_no_power_column},
         {"lock_output", test_lock_output},
         {"missing_column", test_missing_column},

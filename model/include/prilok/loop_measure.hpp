@@ -19,6 +19,7 @@ struct LoopSettings {
     std::size_t skip_feedback_edges = 0;
     double from_time = 0.0;             // edges before it are not paired or tracked
     std::size_t correction_cycles = 0;  // 0: no correction figures
+    std::size_t settle_cycles = 0;      // tracking cycles left out before the window
 };
 
 struct LoopEdges {

@@ -43,7 +43,7 @@ The preset code comes from one or two further runs in which the fine code dither
 | Run | What it simulates | Figures |
 |---|---|---|
 | settling | `loop_settle.sv` (the logic, a divider counting the DCO's falling edges after the release, and a flip-flop detector) around a d_osc DCO whose frequency follows the measured points against fine, and an XSPICE buffer with the divider's delay; from the preset code and the divider's own restart error through the gears by the logic's rules, then 200 cycles in the tracking gear, at 25 ps steps | settle_locked (the logic's lock output), settle_measure_locked, settle_first_phase_error_ps |
-| transistor | `prilok_analog` with the logic in d_cosim, preset in lock at the measured code with the 64x gear held; the reference is stepped after the divider's first edge so that later fb edges come 150 ps late, the held gear corrects it, then GEAR is set to 3 for 30 cycles, at 50 steps a DCO cycle | locked (with the settling run), limit_cycle_pp_ps, analog_power_mw, first_phase_error_ps |
+| transistor | `prilok_analog` with the logic in d_cosim, preset in lock at the measured code with the 64x gear held; the reference is stepped after the divider's first edge so that later fb edges come 150 ps late, the held gear corrects it, then GEAR is set to 3 for 45 cycles, of which the last 25 give the limit cycle (the held gear's last proportional step, taken at the edge of the write, leaves 20 to 25 ps that the tracking gear removes over the first 20), at 50 steps a DCO cycle | locked (with the settling run), limit_cycle_pp_ps, analog_power_mw, first_phase_error_ps |
 | comparison | `prilok_model step` on the transistor run's start (codes, gains, first error, the cycle of the GEAR write) and `prilok_model compare` | step_error_pct |
 
 The reference step is made in ngspice itself. The transient stops at the divider's second fb edge after its release (the first can come late when the release meets a ph1 edge), measures its error against the reference edge before it, and moves the reference source later by that error less 150 ps while both the old and the new pulse are high, so no extra edge reaches ref_in.
