@@ -85,8 +85,11 @@ and says plainly where that test is not built yet. The changes made to the plan 
      - The transistor loop needs 90k to 525k time points, which is 6 to 35 minutes a corner.
      - 50 steps a DCO cycle once a 100 ns slice shows the limit cycle within 1 ps of 200 steps,
        and the two-run split if a corner takes over 30 minutes.
-     - make loop-slice runs 100 ns in the tracking gear at slow at 50 and 200 steps a DCO
-       cycle; the result is in the README.
+     - make loop-slice at slow gave 10.95 and 6.16 ps peak to peak at 50 and 200 steps a DCO
+       cycle (the DAC before the steered one), 4.8 ps apart against the 1 ps asked, so 50
+       steps is not yet supported and stays on the pending list (r8_slice). The CI loop is
+       the two-run split at every corner (pll_loop), and make loop-corners runs the whole
+       loop; the whole tt loop took 2251 CPU seconds.
    * - S1
      - high
      - With 3.5 to 6 ps of detector jitter the early decisions are nearly a coin toss, so an

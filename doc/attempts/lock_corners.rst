@@ -1,0 +1,66 @@
+Lock and limit cycle at every corner
+====================================
+
+The specification asks that the closed loop of transistor blocks reaches and holds lock at
+every corner, with a bang-bang limit cycle of at most 30 ps peak to peak in the locked gear.
+CI takes the two-run split at every corner (pll_loop): the settling run (a DCO and divider
+fitted to the corner's blocks around the real logic, through the gears by the logic's own
+rules and 200 tracking cycles) and the transistor run (every analog block as transistors,
+preset in lock, a 150 ps reference step corrected in the held 64x gear, then 45 cycles in the
+tracking gear, of which the last 25 give the limit cycle).
+
+Attempt 1
+---------
+
+Design: the first loop's blocks with this revision's logic (one cycle of latency, the
+half-window and run-length shift rules, the gear hold). Preset code from static transients.
+
+Run: ``signoff sim signoff/prilok.toml pll_loop --corner CORNER`` (schematic with estimated
+wire loads, nominal).
+
+Result: tt drifted 7 ps a cycle in the tracking gear (185 ps over 26 cycles), because with the
+fine code changing every cycle the first DAC ran 0.37 MHz slower than its static codes say. The
+preset now comes from a run with the fine code dithered in the delta-sigma's pattern. With
+that, tt, slow and fast all locked (limit cycles 10.8, 5.9 and 25.1 ps).
+
+Attempt 2
+---------
+
+Design: this revision's blocks, with the steered fine DAC and its gate-line filter, the ring's
+taps on its rails and the full-current sink branch. The dithered run that sets the preset
+bypasses the filter for its first 12 ns, because the gate line sits at the bias while
+filter_bypass is high and takes microseconds to reach its filtered level after the close,
+which held the DCO 0.65 MHz fast at tt.
+
+Run: as attempt 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - locked
+     - Limit cycle (ps)
+     - Settling run's lock (us)
+     - Transistor run's correction
+   * - tt
+     - 1
+     - 3.2
+     - 3.3 to 3.6
+     - zero crossing at cycle 4
+   * - slow
+     - 0
+     - 101.9
+     - 3.3 to 3.6
+     - zero crossing at cycle 4, then a drift of about 4.6 ps a cycle
+   * - fast
+     - 1
+     - 4.5
+     - 3.3 to 3.6
+     - zero crossing at cycle 4
+
+Result: missed at slow. The settling run locks and the transistor run corrects with the right
+count and sign, but in the tracking gear the transistor DCO at slow still runs faster than the
+dithered open-loop run that set the preset, so the phase drifts about 4.6 ps a cycle and the
+0.4 ps step cannot hold it within the 45 cycles. The cause of the remaining offset at slow is
+not found. The whole loop through the gears, which loads the window mean into the integrator
+at every shift, would absorb such an offset, and `make loop-corners` runs it outside CI.

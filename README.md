@@ -6,65 +6,190 @@ or 800 MHz PHY clock (ratios 6, 7 and 8). The oscillator is a three-stage curren
 with no coil, tuned by a binary current-steering DAC with 5 band bits and 9 fine bits. A
 StrongARM detector tells the logic each reference cycle whether the divided clock was early or
 late, and a proportional-integral filter at 100 MHz with a first-order delta-sigma on the fine
-code closes the loop. After the loop closes, the filter steps down through four gears (64, 16,
-4 and 1 times the tracking step), and the tracking step is set in time (0.4 ps a reference
-cycle) from the fine step that is measured at the corner.
+code closes the loop. From reset the logic powers the blocks up, finds the band by counting the
+divided clock, measures the fine step at ratio 6, sets the tracking gains from it, presets the
+integrator, restarts the divider and closes the loop. The filter then steps down through four
+gears (64, 16, 4 and 1 times the tracking step) and asserts lock in the tracking gear. The
+tracking step is set in time (0.4 ps a reference cycle) from the fine step measured on chip.
 
 ```
  ref_in --> pll_refbuf --ref_clk--+--------------------> pll_bbpd --early--+
                                   |                        ^ fb_clk        |
                                   v                        |               v
-                     logic (ref_clk): preset, PI filter with gears, delta-sigma, registers
-                                  | band[4:0] fine[8:0]                    | div_sel[1:0] div_rst
+          logic (ref_clk): sequencer, band search, calibration, PI filter with gears,
+          delta-sigma, lock and loss of lock, registers
+                                  | band[4:0] fine[8:0] filter_bypass      | div_sel[1:0] div_rst
                                   v                                        v
  pll_bias --ibias--> pll_dac --idco--> pll_ring --ph0--> pll_outbuf --> clk_out (100 fF PHY load)
                                            +-----ph1--> pll_div (6, 7, 8) --> fb_clk
 ```
 
-This revision is the first closed loop: every analog block exists as first-cut transistors, and
-the logic that acts in the loop (filter, gears, delta-sigma, divider restart, registers with a
-preset mode) is in SystemVerilog. The band search, gain calibration, lock detection, ratio
-change, the C++ loop model, the logic's flow and the layout come later. Everything not yet
-built or not yet met is listed in `signoff/pending`, which CI prints.
+Every analog block is a hand-written transistor subcircuit under `spice/`, the logic is
+SystemVerilog under `rtl/`, and the C++ model under `model/` simulates the loop event by event
+around the Verilated logic and estimates its jitter. Everything not yet built or not yet met is
+listed in `signoff/pending`, which CI prints.
+
+## Start-up
+
+After reset the sequencer runs the steps below in normal mode, counted in reference cycles
+(10 ns) from the release of the reset synchroniser. The counts come from the logic's unit test
+(`make rtl-test`, a behavioural DCO with a 150 kHz fine step).
+
+| Step | Cycles | What happens |
+|---|---|---|
+| Reset synchroniser | 2 | asynchronous reset, released on ref_clk |
+| Power-up | 32 | bias and ring settle with filter_bypass high; the divider runs at 8 for the last 4 |
+| Band search | 240 | binary search over the five band bits at ratio 8 and fine 256, both edges of fb_clk counted against 16N per 64 cycles (32-cycle windows for the first three bits, 64 for the last two, 4 settling cycles each); the nearer of the last band below and the first above the target is kept |
+| Calibration | 139 (276) | ratio 6, both-edge counts over 64 cycles at fine 32 and 480; the difference D is FINE_STEP. If the interpolated code falls outside 128 to 384, the neighbouring band is calibrated too |
+| Gains | 13 | code = 32 + 448 (64N - 3 C32) / (3D), KP = 1566 N / D and KI = 31.3 N / D (0.4 ps and 80N Hz a cycle) |
+| Close | 4 | integrator preset to the code, filter_bypass falls, the divider restarts for one cycle at ratio N |
+| Gears | 162 to 290 | 64x and 16x judge 32-cycle windows and 4x 64-cycle windows; a gear ends only when each half of its window is balanced and no run of equal decisions is longer than 8 |
+| Lock | 128 to 192 | two 64-cycle windows in the tracking gear whose integrator means differ by less than a quarter LSB, with exactly one fb_clk period counted for every reference period and no run of 64 equal decisions |
+
+In the unit test the whole start takes 720 to 848 cycles, and 953 to 985 when the neighbouring band
+is calibrated. While locked the logic keeps counting fb_clk against ref_clk, and flags loss of
+lock when the count drifts by more than two edges, when early stays one-sided for 128 unmasked
+cycles (masked for 256 cycles after every gear shift), or when the integrator comes within 8 LSB
+of either end of the fine range. In normal mode a loss of lock restarts the band search. Three
+failures without a lock in between set cal_err (code 2), and a search that ends at band 0 or 31
+more than half a band from the target sets cal_err (code 1); in both cases fine is held at 256
+and the sequencer stops. A ratio write while locked starts the change of ratio: the filter is
+held, div_rst rises before div_sel moves, the band is predicted from the locked band and the
+ratio, two windows are searched around it, the fine step is measured again, and the loop
+acquires through the gears (628 to 724 cycles in the unit test).
+
+## Registers
+
+The register port is written at the ref_clk edge (reg_addr, reg_wdata, reg_we) and read
+combinationally (reg_rdata). A refused write changes nothing, sets STATUS bit 6 and records its
+reason in ERROR[7:4].
+
+| Addr | Name | Access | Bits |
+|---|---|---|---|
+| 0 | CTRL | rw | [1:0] ratio (00: 6, 01: 7, 10: 8; 11 refused), [3:2] mode (00 normal, 01 preset, 10 manual; 11 refused), [4] close (strobe, preset mode), [5] pd, [6] gear_hold, [7] gain_override, [8] restart (strobe) |
+| 1 | PRESET_BAND | rw | [4:0]; refused while the loop is closed |
+| 2 | PRESET_FINE | rw | [8:0] |
+| 3 | PRESET_FRAC | rw | [11:0], below the fine LSB |
+| 4 | GEAR | rw | [1:0] 0 = 64x, 1 = 16x, 2 = 4x, 3 = tracking; the starting gear of a preset close, and with gear_hold set a write while closed moves the filter at once |
+| 5 | KP_TRACK | rw | tracking proportional step in 2^-12 fine LSB (preset mode, or normal mode with gain_override) |
+| 6 | KI_TRACK | rw | tracking integral step in 2^-12 fine LSB a cycle |
+| 7 | MANUAL_FINE | rw | [8:0], manual mode (loop open, divider running) |
+| 8 | STATUS | r | [0] lock, [1] lol, [2] cal_err, [4:3] gear, [5] closed, [6] last write refused, [7] filter_bypass, [11:8] sequencer state, [13:12] failures since the last lock |
+| 9 | BAND | r | band in use |
+| 10 | FINE | r | integrator in whole LSB while closed, the fine code while open |
+| 11 | FINE_STEP | r | calibration count difference D; 0 before a calibration |
+| 12 | ERROR | r | [3:0] 0 none, 1 band end, 2 fine range exhausted, 3 fine step not positive; [7:4] last refusal: 1 reserved ratio, 2 reserved mode, 3 band write while closed, 4 ratio write during search or calibration |
+| 13 | KP_USED | r | tracking proportional step in use |
+| 14 | KI_USED | r | tracking integral step in use |
+| 15 | COUNT | r | last both-edge feedback count |
+
+Reset values are ratio 8, normal mode, PRESET_FINE 256, KP_TRACK 874, KI_TRACK 17 and zero
+elsewhere. The sequencer states read in STATUS[11:8] are 0 off, 1 power-up, 2 search,
+3 calibration, 4 gains, 5 close, 6 acquisition, 7 locked, 8 ratio change, 9 stopped, 10 preset
+open, 11 preset closed and 12 manual.
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with junction areas and
-estimated wire loads), never from an extracted layout, because nothing is drawn yet. Jitter is
-not reported in this revision. The runs are named by their bench in `signoff/prilok.toml`.
+The figures come from the clean-clone run of `.ci/run` on commit 0cc3db3 (`signoff run
+signoff/prilok.toml`). Every circuit figure comes from the schematic (transistor netlists with
+junction areas and estimated wire loads), never from an extracted layout, because nothing is
+drawn yet. The model's figures come from prilok_model on tables that the pll_model bench
+measures on that schematic at the corner, and every jitter figure is an estimate. Samples are
+fixed-seed mismatch runs.
 
-The figures come from the clean-clone run of `.ci/run` on commit 1710bf8 (`signoff run
-signoff/prilok.toml`), one row a figure. The detector and duty figures are over the mismatch
-samples (30 and 20 a corner, fixed seeds). The loop figures come from the whole transistor loop
-with the logic in d_cosim, at 50 time steps a DCO cycle.
+| Row (limit) | tt | slow | fast | Bench and run | Source |
+|---|---|---|---|---|---|
+| range_low, MHz (at most 560) | 376.2 | 327.7 | 437.6 | dco_tune | schematic |
+| range_high, MHz (at least 840) | 1528 | 1258 | 1833 | dco_tune | schematic |
+| band_overlap, % of a band (at least 25) | 99.2 to 110.2 | 91.0 to 102.9 | 106.8 to 119.7 | dco_tune, 31 pairs | schematic |
+| tracking_bandwidth, MHz (1 to 4) | at most 0.061 (missed) | at most 0.059 (missed) | at most 0.064 (missed) | pll_model, worst of ratios 6, 7, 8 | model |
+| jitter, ps rms (at most 15) | at least 1000 (missed) | at least 1000 (missed) | at least 1000 (missed) | pll_model, 800 MHz | model, estimate |
+| limit_cycle, ps peak to peak (at most 30) | 3.2 | 101.9 (missed) | 4.5 | pll_loop, transistor run | schematic |
+| lock_time, us (at most 10) | 30, the limit (missed) | 30 (missed) | 30 (missed) | pll_model, worst of 20 seeds and 3 ratios | model |
+| relock 6 to 8, us (stretch, at most 5) | 30 (missed) | 30 (missed) | 30 (missed) | pll_model | model |
+| detector_offset, ps, mean and 3 sigma (within 10) | -3.6 to 4.4 | -4.4 to 6.4 | -3.1 to 2.7 | bbpd_offset, 30 samples | schematic |
+| duty_cycle, % (46 to 54) | 48.2 to 51.2 | 48.2 to 51.6 | 48.6 to 51.4 | clock_duty, 20 samples, codes nearest 560 to 840 MHz | schematic |
+| power, mW (at most 9) | 2.49 | | | pll_loop, transistor run at 800 MHz | schematic |
+| lock_typical (1) | 1 | | | pll_loop, settling and transistor runs | schematic and behavioural DCO |
+| lock_corners (1) | 1 | 0 (missed) | 1 | pll_loop, settling and transistor runs | schematic and behavioural DCO |
+| model_agreement, % (at most 20) | 33.9 (missed) | 40.6 (missed) | 34.7 (missed) | pll_loop, comparison | model against schematic |
+| logic_failures (0) | 1431 (missed) | | | logic_bench | model and RTL |
+| logic_checks (at least 50) | 1502 | | | logic_bench | model and RTL |
+| calibration_error (1) | 1 | | | logic_bench | model and RTL |
+| reset_unknowns (0) | 0 | | | logic_bench, reset test | RTL in Icarus |
+| route_violations and the four slacks | not built | | | logic_flow | |
 
-| Figure (limit) | tt | slow | fast | Bench |
+Where the model finds no detector-jitter fixed point below 1 ns, it prints the bandwidth at
+1 ns (an upper bound) and 1000 ps of jitter (a lower bound). That is the case at every corner
+today: the ring's own flicker noise (a flicker coefficient of about 3.6e9 rad^2 Hz^2 at
+800 MHz, a corner near 5 MHz) and the DAC's current noise below 100 kHz are far above what a
+0.4 ps tracking step can hold, so with the budget's random jitter no seed of the model locks
+within its 3000-cycle limit and most of the logic bench's closed-loop checks fail. Without
+random jitter the same tables lock from reset in about 8.3 us. The two attempts and the gap
+that is left are in `doc/attempts/jitter.rst`.
+
+The split's settling run locks at every corner (the logic's own lock rises at 3.3 to 3.6 us
+after the close, limit cycle 3.5 to 4.0 ps), and the transistor run corrects its 150 ps step
+with the right sign at every corner (zero crossing at the fourth cycle). At slow the
+transistor run then drifts about 4.6 ps a cycle in the tracking gear, because the closed-loop
+DCO there runs faster than the open-loop run that set the preset code, so lock_corners and
+limit_cycle miss at slow (`doc/attempts/lock_corners.rst`). The model agrees with the
+transistors to 34 to 41% on the step, against 20%, because the transistor phase moves about
+20 ps further in the first cycle of the 64x correction (`doc/attempts/model_agreement.rst`).
+
+Other figures of the same run, for the record:
+
+| Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
-| Lowest frequency, MHz (at most 560) | 380.2 | 331.6 | 442.1 | dco_tune |
-| Highest frequency, MHz (at least 840) | 1548.8 | 1273.3 | 1856.7 | dco_tune |
-| Band overlap, % of a band (at least 25), lowest pair | 104.0 | 85.4 | 115.6 | dco_tune |
-| Frequency at band 16, fine 256, MHz | 1085.1 | 915.0 | 1281.4 | dco_tune |
-| Drift at that code, -40 and 105 C against 27 C, % | +0.61, +0.52 | +0.53, +0.34 | +0.77, +0.70 | dco_tune |
-| Fine step at the 800 MHz band, kHz | 158.1 | 112.7 | 210.4 | dco_tune |
-| Ring and DAC power at 800 MHz, mW | 1.64 | 1.54 | 1.78 | dco_tune |
-| Detector offset, mean and 3 sigma, ps (within 10) | 1.9, -2.9 to 6.7 | 1.0, -5.6 to 7.7 | 3.3, -0.3 to 6.8 | bbpd_offset |
-| Duty at the 100 fF load, % (46 to 54) | 46.7 to 52.5 | 48.7 to 53.5 | 44.1 to 51.9 (missed) | clock_duty |
-| Locked (1) | 1 | not reached | timed out | pll_loop |
-| Limit cycle in the tracking gear, ps peak to peak (at most 30) | 7.5 | none | none | pll_loop |
-| Mean phase error in the tracking gear, ps | -13.7 | none | none | pll_loop |
-| Analog power locked at 800 MHz, mW (at most 9) | 2.36 | | | pll_loop |
-| First phase error after the divider restart, ps | 1262 | 1703 | none | pll_loop |
-| Tracking gear reached after the close, us | 2.72 | not by 4.64 | none | pll_loop |
+| Fine step at the 800 MHz code, kHz | 149.4 | 108.7 | 200.1 | pll_model |
+| Ring's free-running phase noise, white_c (rad^2 Hz) and flicker_c (rad^2 Hz^2), estimate | 806, 3.6e9 | 809, 3.5e9 | 762, 3.7e9 | pll_model |
+| 800 MHz code (band, fine) and KP_TRACK | 8, 367.1, 890 | 13, 69.0, 1089 | 5, 388.8, 673 | pll_loop |
+| Divider restart latency, ps | 347 | 481 | 273 | pll_loop |
+| First phase error of the settling run (the divider's own restart), ps | 907 | 652 | 390 | pll_loop, settling run |
+| Limit cycle of the settling run, ps | 3.7 | 3.5 | 4.0 | pll_loop, settling run |
+| Analog power at 800 MHz, mW | 2.49 | 2.31 | 2.72 | pll_loop, transistor run |
 
-The spread r of the frequency at band 16, fine 256 between fast and slow is 1.40, and the span
-at slow (1273.3 over 331.6 MHz) is 2.74 r, above the 2.5 r that Prilok architecture (section Budgets) asks for.
+The DCO was also run at the specification's crossings with `signoff sim` (schematic). At slow
+and cold (ss, 1.14 V, -40 C) dco_tune gives 307 to 1298 MHz, a fine step of 109.5 kHz at the
+800 MHz band and an overlap of at least 78.8%. At fast and hot at low supply (ff, 1.14 V,
+105 C) it gives 445 to 1661 MHz and a drift at a fixed code of +1.81% from 27 C, above the
+1.6% that the fine reach was sized for (pending row drift_fast_hot). bbpd_offset with 30
+samples gives -4.1 to +5.3 ps at slow and cold and -3.7 to +4.6 ps at fast and hot at low
+supply. The other blocks are not run at the crossings yet.
 
-At fast the loop bench reached its 60-minute time-out before its cycle limit, so there is no
-fast figure from the loop. At slow the loop does not reach the tracking gear. Its 64x and 16x
-gears each ended on a window that was balanced while the phase error crossed zero, and the 4x
-gear was left spiralling with about 1.2 ns of amplitude. The duty cycle misses at fast at the lowest band, where the ring's
-own duty is already about 56%. Both rows are on the pending list, with the detector offset's and
-duty cycle's attempts in `doc/attempts/`.
+The design benches outside CI gave, at tt: a relative idco noise of 2.2e-7 and 4.6e-8 per
+root hertz at 100 kHz and 1 MHz with the gate-line filter, against 3.2e-7 and 1.8e-7 with it
+bypassed (`make dac-noise`), and a phase kick of -0.21, -0.04, -0.24, +0.09, -0.25 and -0.29 ps
+a toggle at the 63/64, 127/128, 191/192, 255/256, 319/320 and 383/384 carries against the
+0.2 ps aim (`make dac-kick`, pending row dac_kick). The whole transistor loop through the
+gears (`make loop-whole-tt`, with the DAC before the steered one) locked at tt, the logic's
+lock rising 4.28 us after the start with a 2.9 ps limit cycle, in 2251 CPU seconds. The slow
+and fast whole loops were not run in this revision. The R8 slice at slow (`make loop-slice`,
+same DAC) gave 10.95 and 6.16 ps at 50 and 200 steps a DCO cycle, 4.8 ps apart against the
+1 ps asked, so the step size stays on the pending list (r8_slice).
+
+## CI time
+
+The clean-clone run of `.ci/run` on commit 0cc3db3 took 1278 s of wall time and 4951 s of CPU
+time (user plus system of everything it started) on this machine's 8 cores, against the 150
+CPU minutes allowed. The shares below come from the CPU that pll_loop and pll_model print for
+each part, and for the decks from single runs of each bench at one corner, so they are
+estimates that add up to the run's total within about 1%.
+
+| Bench | CPU, s | Notes |
+|---|---|---|
+| pll_loop, three corners | 1958 | block measurements 132 to 146, settling run 5, transistor run 342 to 435, comparison tables 99 to 125 a corner |
+| pll_model, three corners | 538 | block measurements and noise 168 to 188 a corner, the model about 1 |
+| faults | about 820 | dac_filter_bypass_stuck reruns pll_model at every corner, dac_band4_units reruns dco_tune, band_end_index reruns logic_bench |
+| clock_duty, 60 samples | about 650 | 8 to 13 s a sample for six codes |
+| bbpd_offset, 90 samples | about 450 | 4.4 to 5.2 s a sample |
+| dco_tune, three corners | about 250 | 40 points a period, fine 0 and 511 in every band |
+| build and unit tests | about 250 | Verilator, g++, Icarus, the logic's unit test (60 s) |
+| logic_bench | about 10 | the C++ bench and the reset test |
+
+Machines here differ two to three times in speed, so the same run could cost 165 to 250 CPU
+minutes on a slower one, over the 150 allowed. The transistor run of pll_loop is most of it and
+is the first thing to shorten.
 
 ## Tools
 
@@ -72,28 +197,31 @@ The project needs the sign-off command `signoff`, installed on the machine, whic
 project's benches at the corners and holds each figure to the specification's limits. Only a
 run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the pending list. Besides `signoff`, the build uses ngspice 45 (with XSPICE and
-d_cosim), Icarus Verilog, Verilator (lint), Yosys with read_slang, g++ and python3, and the
-IHP SG13G2 kit under `$PDK_ROOT`.
+d_cosim), Icarus Verilog, Verilator, Yosys with read_slang, g++ and python3, and the IHP SG13G2
+kit under `$PDK_ROOT`, whose standard cells reach every deck through the configuration's
+`[spice]` include.
 
 ## Commands
-
-Run the transistor loop at the typical corner and print its figures:
-
-    make loop-tt
 
 Run the tests (build, unit tests, `signoff run` on the whole configuration, the pending list):
 
     make test
 
-`.ci/run` installs what the build needs and calls `make test`. Other targets:
+`.ci/run` installs what the build needs, calls `make test`, and prints its wall and CPU time.
+Other targets:
 
 | Target | What it runs |
 |---|---|
-| `make loop-behavioural` | the closed loop with behavioural DCO, divider and detector around the same logic |
-| `make loop-slice` | finding R8: a 100 ns slice of the transistor loop at slow at 50, 100 and 200 steps a DCO cycle |
+| `make loop-tt` | the pll_loop bench (two-run split and comparison) at tt |
+| `make loop-corners` | the whole transistor loop through the gears at tt, slow and fast, outside CI (`loop-whole-tt` and so on for one corner) |
+| `make loop-slice` | finding R8: 100 ns in the tracking gear at slow at 50 and 200 steps a DCO cycle, each with its own dithered code |
+| `make model-tt` | the pll_model bench at tt (`model-slow`, `model-fast`) |
+| `make dac-noise` | relative idco noise at 100 kHz and 1 MHz with and without the gate-line filter, tt |
+| `make dac-kick` | phase kick of the fine code toggled every cycle at the six major carries, tt |
+| `make rtl-test` | the logic's unit testbench in Icarus |
+| `make reset-test` | the reset test in Icarus (reset_unknown_outputs) |
+| `make model-test` | the model's own tests and those of the loop measurement |
 | `make characterise` | the gm/ID, inverter delay and mismatch tables under `spice/characterisation/tables` |
-| `make rtl-test` | the logic's unit test in Icarus |
-| `make model-test` | the tests of the C++ measurement code |
 
 ## Layout of the repository
 
@@ -101,25 +229,8 @@ Run the tests (build, unit tests, `signoff run` on the whole configuration, the 
 |---|---|
 | `spice/` | one subcircuit a block, `prilok_analog.sp` joining them, and the sizing tables |
 | `rtl/` | the logic in SystemVerilog |
-| `benches/` | ngspice decks and the loop bench script, with the d_cosim wrapper under `benches/loop/` |
-| `model/` | C++ measurement library, `loop_measure` and their tests |
-| `signoff/` | the sign-off configuration, the specification's limits and the pending list |
-| `doc/` | design review, design failures and the recorded attempts at unmet rows |
-| `tests/` | the logic's unit test |
-
-## Timing
-
-The whole transistor loop at tt took 1541 CPU seconds in that run (108 s for the DCO
-measurements that set the preset and the gains, 1433 s for the loop itself), under the 30 minutes
-a corner that the specification allows before its two-run split. A run that does not reach the
-tracking gear stops at 450 reference cycles after the close, and the bench's time-out is 60
-minutes. The clean-clone run of `.ci/run` took 3613 s of wall time on this machine's 8 cores, set by the
-fast loop's time-out. The slow loop reached its cycle limit after about 25 minutes, and the fast
-corner simulates more slowly than the others.
-
-Finding R8 asks for a 100 ns slice of the closed loop at slow at 50, 100 and 200 steps a DCO
-cycle. The one slice run so far (`make loop-slice`, on the blocks before the bias was retuned)
-started out of lock, where the phase drifted by
-72.9, 54.2 and 46.7 ps in 120 ns at 50, 100 and 200 steps (125, 138 and 224 CPU seconds), a
-0.03% difference of the simulated DCO frequency between step sizes. The comparison in lock that
-R8 asks for before 50 steps is used is not run yet, and is on the pending list.
+| `benches/` | ngspice decks, the block and loop bench script (`pll_loop.py` with `pll_blocks.py`), the logic bench script, and the d_cosim wrappers under `benches/loop/` |
+| `model/` | the C++ loop simulator around the Verilated logic, the jitter budget, the table reader, the step comparison, the loop measurement, their programs and tests |
+| `signoff/` | the sign-off configuration, the specification's locked limits and the pending list |
+| `doc/` | design review, design failures and the recorded attempts at missed rows |
+| `tests/` | the logic's unit and reset testbenches, the logic bench's corner tables with their generator (`tests/cases/logic/`), and the planted faults |
