@@ -31,7 +31,7 @@ and says plainly where that test is not built yet. The changes made to the plan 
        acquisition gear needs 6 to 25 us.
      - The integrator is preset from the calibration, and the divider is restarted on a
        ref_clk edge (port div_rst). Four gears.
-     - pll_loop's settling run starts from the divider's own restart error (965 ps at tt), and
+     - pll_loop's settling run starts from the divider's own restart error (907 ps at tt in the clean-clone CI run), and
        the logic from reset closes on the calibration's preset. The 0.5 ns at closure is not
        reached and stays on the pending list. The model runs the cold start at every corner
        and ratio with 20 seeds (pll_model lock_time_us).
