@@ -44,7 +44,7 @@ After reset the sequencer runs the steps below in normal mode, counted in refere
 | Gains | 13 | code = 32 + 448 (64N - 3 C32) / (3D), KP = 1566 N / D and KI = 31.3 N / D (0.4 ps and 80N Hz a cycle) |
 | Close | 4 | integrator preset to the code, filter_bypass falls, the divider restarts for one cycle at ratio N |
 | Gears | 162 to 290 | 64x and 16x judge 32-cycle windows and 4x 64-cycle windows; a gear ends only when each half of its window is balanced and no run of equal decisions is longer than 8 |
-| Lock | 128 to 192 | two 64-cycle windows in the tracking gear whose integrator means differ by less than a quarter LSB, with exactly one fb_clk period counted for every reference period and no run of 64 equal decisions |
+| Lock | 128 to 192 | two 64-cycle windows in the tracking gear whose integrator means differ by less than a quarter LSB, with one fb_clk period counted for every reference period (within one edge) and no run of 64 equal decisions |
 
 In the unit test the whole start takes 720 to 848 cycles, and 953 to 985 when the neighbouring band
 is calibrated. While locked the logic keeps counting fb_clk against ref_clk, and flags loss of
