@@ -484,6 +484,16 @@ Transistor run drifts in the tracking gear with the steered fine DAC
   point, which matches the tracking gear's drift. The dithered runs now bypass the filter for
   their first 12 ns, as the loop does until the close.
 
+Transistor run with the gate-line filter in from the operating point
+  To take the filter's settling after the close out of the split's transistor run, one run
+  drove the DAC's filter_bypass low from the operating point, in the dithered runs that set
+  the preset too, instead of from the logic. It was worse at every corner: limit cycles of 513,
+  604 and 486 ps and step errors of 73, 75 and 70% at tt, slow and fast (pll_loop, signoff
+  sim, nominal). The cause was not looked into. A likely one is that the logic writes the
+  preset codes a few cycles after the operating point, and with the filter in, the switching
+  of the legs moves the filtered line, which then recovers only with the filter's time
+  constant. The run keeps the logic's bypass.
+
 Model: the step started 150 ps off
   The step scenario set the reference phase step from the divider's first fb_clk edge plus
   whole fb_clk periods, and the model curve started at 0 ps where 150 ps was asked. The

@@ -62,5 +62,7 @@ Result: missed at slow. The settling run locks and the transistor run corrects w
 count and sign, but in the tracking gear the transistor DCO at slow still runs faster than the
 dithered open-loop run that set the preset, so the phase drifts about 4.6 ps a cycle and the
 0.4 ps step cannot hold it within the 45 cycles. The cause of the remaining offset at slow is
-not found. The whole loop through the gears, which loads the window mean into the integrator
+not found. A variant of the transistor run that drove filter_bypass low from the operating
+point, in the dithered runs too, was worse at every corner (limit cycles of 486 to 604 ps), so
+the run keeps the logic's bypass. The whole loop through the gears, which loads the window mean into the integrator
 at every shift, would absorb such an offset, and `make loop-corners` runs it outside CI.
