@@ -161,12 +161,27 @@ The design benches outside CI gave, at tt: a relative idco noise of 2.2e-7 and 4
 root hertz at 100 kHz and 1 MHz with the gate-line filter, against 3.2e-7 and 1.8e-7 with it
 bypassed (`make dac-noise`), and a phase kick of -0.21, -0.04, -0.24, +0.09, -0.25 and -0.29 ps
 a toggle at the 63/64, 127/128, 191/192, 255/256, 319/320 and 383/384 carries against the
-0.2 ps aim (`make dac-kick`, pending row dac_kick). The whole transistor loop through the
-gears (`make loop-whole-tt`, with the DAC before the steered one) locked at tt, the logic's
-lock rising 4.28 us after the start with a 2.9 ps limit cycle, in 2251 CPU seconds. The slow
-and fast whole loops were not run in this revision. The R8 slice at slow (`make loop-slice`,
-same DAC) gave 10.95 and 6.16 ps at 50 and 200 steps a DCO cycle, 4.8 ps apart against the
-1 ps asked, so the step size stays on the pending list (r8_slice).
+0.2 ps aim (`make dac-kick`, pending row dac_kick). The R8 slice at slow (`make loop-slice`,
+on the DAC before the steered one) gave 10.95 and 6.16 ps at 50 and 200 steps a DCO cycle, 4.8 ps
+apart against the 1 ps asked, so the step size stays on the pending list (r8_slice).
+
+The whole transistor loop through the gears (`make loop-corners`: every block as transistors
+with the logic in d_cosim, from the preset code and the divider's own restart error, at most
+700 reference cycles after the close) was run on commit 0cc3db3 at the end of this revision,
+outside CI:
+
+| Corner | Logic's lock | Tracking gear reached, us | Limit cycle, ps | Mean phase error, ps | Power, mW | CPU, s |
+|---|---|---|---|---|---|---|
+| tt | not within the run | 3.01 | 22.3 | 11.9 | 2.49 | 2332 |
+| slow | not within the run | 2.69 | 37.9 | 19.4 | 2.31 | 1970 |
+| fast | not within the run | 3.01 | 115.9 | 52.7 | 2.72 | 2702 |
+
+At every corner the loop reaches the tracking gear, but the logic never asserts lock, and at
+tt and slow the phase still sits 12 to 19 ps off with limit cycles of 22 and 38 ps (fast is
+further off). The likely cause, not yet checked, is the gate-line filter's settling after the
+close (pending row filter_settling), which moves the DCO for several microseconds while the
+tracking gear's integrator follows it slowly. The same whole loop at tt on the DAC before the
+steered one locked 4.28 us after the start with a 2.9 ps limit cycle (2251 CPU seconds).
 
 ## CI time
 
