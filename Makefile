@@ -2,6 +2,7 @@
 SHELL := /bin/bash
 BUILD := build
 CONFIG := signoff/prilok.toml
+CONFIGS := signoff/prilok_dco.toml $(CONFIG)
 
 BUILD_TARGETS :=
 TEST_TARGETS :=
@@ -20,8 +21,9 @@ include $(wildcard mk/*.mk)
 
 all: $(BUILD_TARGETS)
 
+# Both configurations run whole, and the first verdict is not lost to the second.
 signoff: all
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@cat signoff/pending

@@ -29,9 +29,8 @@ xdrv_en en run_n vdd vss sg13g2_inv_1
 
 * blocks
 xbias vdd vss code_low ibias pll_bias
-xdac vdd vss ibias band4 band3 band2 band1 band0
-+ code_high code_low code_low code_low code_low code_low code_low code_low code_low code_low idco pll_dac
-xring vdd vss idco en ph0 ph1 ph2 pll_ring
+xdco vdd vss ibias band4 band3 band2 band1 band0
++ code_high code_low code_low code_low code_low code_low code_low code_low code_low code_low en ph0 ph1 ph2 pll_dco
 xoutbuf vdd vss ph0 clk_out pll_outbuf
 
 * divider on ph1, held in reset at 8 so that ph1 carries its real load
@@ -41,11 +40,10 @@ xdiv vdd vss ph1 code_high code_low code_high fb_clk pll_div
 * The held ring leaves its rails at vdd and ground, and they take more than 10 ns to come
 * back on their own. We start them near their running levels, and the buffer's gate as far
 * below the held ph0 as it runs below ph0's mean.
-.ic v(xring.pv)=0.9 v(xring.sv)=0.28 v(xoutbuf.gate)=0.24
+.ic v(xdco.pv)=0.9 v(xdco.sv)=0.28 v(xoutbuf.gate)=0.24
 
 * estimated wire loads, as on the analog top
 cw_ibias ibias vss 10f
-cw_idco idco vss 15f
 cw_ph0 ph0 vss 5f
 cw_ph1 ph1 vss 5f
 cw_ph2 ph2 vss 5f

@@ -1,4 +1,4 @@
-* Prilok DAC noise: bias and DAC current noise into the ring's diode load, gate-line filter in and bypassed
+* Prilok DAC noise: bias, DAC and diode current noise at idco, gate-line filter in and bypassed
 
 * supplies
 vdco vdd_dco 0 dc {vdd} ac 1
@@ -6,19 +6,17 @@ vbias vdd_bias 0 {vdd}
 vlogic vdd_logic 0 {vdd}
 vss vss 0 0
 
-* bias and DAC into the ring, held stopped
-* vprobe only reads the current into the ring. The ring is held by en, so .noise sees its diode load
-* at a fixed operating point.
+* bias and DCO, ring stopped, idco held
+* The holding source sits at idco's own operating point with the ring stopped at this code at tt
+* (0.617 V), so it carries no DC current, and its noise is that of the bias, the DAC and the diode.
 xbias vdd_bias vss pd ibias pll_bias
-xdac vdd_dco vss ibias band4 band3 band2 band1 band0
-+ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 filter_bypass idco_dac pll_dac
-vprobe idco_dac idco 0
-xring vdd_dco vss idco en ph0 ph1 ph2 pll_ring
-hsense sense 0 vprobe 1
+xdco vdd_dco vss ibias band4 band3 band2 band1 band0
++ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 filter_bypass en ph0 ph1 ph2 pll_dco
+vidco xdco.idco 0 dc 0.617
+hsense sense 0 vidco 1
 
 * wire loads, estimated as in the analog top
 cw_ibias ibias vss 10f
-cw_idco idco vss 15f
 
 * power-down, enable and bypass from kit cells
 vpd_bias pd_bias_in 0 0
@@ -56,20 +54,12 @@ foreach bypass 0 1
   else
     set state = filtered
   end
-  op
-  let idco_dc = abs(i(vprobe))
-  set idco_dc = "$&idco_dc"
-  let idco_ua = idco_dc*1e6
-  echo idco_ua_$state = $&idco_ua
-  destroy all
-
   noise v(sense) vdco dec 1 1e5 1e6
   setplot noise1
-  let density = onoise_spectrum/$idco_dc
-  let at100k = density[0]
-  let at1m = density[1]
-  echo idco_rel_noise_100khz_$state = $&at100k
-  echo idco_rel_noise_1mhz_$state = $&at1m
+  let at100k = onoise_spectrum[0]*1e12
+  let at1m = onoise_spectrum[1]*1e12
+  echo idco_noise_pa_100khz_$state = $&at100k
+  echo idco_noise_pa_1mhz_$state = $&at1m
   destroy all
 end
 .endc

@@ -7,14 +7,14 @@ vlogic vdd_logic 0 {vdd}
 vss vss 0 0
 
 * bias, DAC and ring
+* pll_bias is a schematic block outside the drawn DCO's configuration, so the deck brings it.
+.include $ROOT/spice/pll_bias.sp
 xbias vdd_bias vss pd ibias pll_bias
-xdac vdd_dco vss ibias band4 band3 band2 band1 band0
-+ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 filter_bypass idco pll_dac
-xring vdd_dco vss idco en ph0 ph1 ph2 pll_ring
+xdco vdd_dco vss ibias band4 band3 band2 band1 band0
++ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 filter_bypass en ph0 ph1 ph2 pll_dco
 
 * wire loads, estimated as in the analog top
 cw_ibias ibias vss 10f
-cw_idco idco vss 15f
 cw_ph0 ph0 vss 5f
 cw_ph1 ph1 vss 5f
 cw_ph2 ph2 vss 5f

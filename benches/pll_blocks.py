@@ -338,9 +338,8 @@ def oscillator_lines(corner, kick=False, shared_fine=False):
     lines += [
         "",
         "xbias vdda 0 pd ibias pll_bias",
-        "xdac vdda 0 ibias band4 band3 band2 band1 band0",
-        "+ " + " ".join(fine_nets) + " filter_bypass idco pll_dac",
-        "xring vdda 0 idco en ph0 ph1 ph2 pll_ring",
+        "xdco vdda 0 ibias band4 band3 band2 band1 band0",
+        "+ " + " ".join(fine_nets) + " filter_bypass en ph0 ph1 ph2 pll_dco",
         "",
         "* next stages",
         "* A kit inv_2 stands in for the divider's clock inverter on ph1. The whole divider",
@@ -351,7 +350,6 @@ def oscillator_lines(corner, kick=False, shared_fine=False):
         "",
         "* wire loads as in the analog top",
         "cw_ibias ibias 0 10f",
-        "cw_idco idco 0 15f",
         "cw_ph0 ph0 0 5f",
         "cw_ph1 ph1 0 5f",
         "cw_ph2 ph2 0 5f",
@@ -361,9 +359,9 @@ def oscillator_lines(corner, kick=False, shared_fine=False):
         lines += [
             "",
             "* charge kicks into a ring node and the two starved rails",
-            "ikick 0 xring.n0 pwl(0 0)",
-            "ikick_pv 0 xring.pv pwl(0 0)",
-            "ikick_sv 0 xring.sv pwl(0 0)",
+            "ikick 0 xdco.n0 pwl(0 0)",
+            "ikick_pv 0 xdco.pv pwl(0 0)",
+            "ikick_sv 0 xdco.sv pwl(0 0)",
         ]
     return lines
 
@@ -454,12 +452,12 @@ def measure_codes(corner, codes, tag, first_period=None, guesses=None):
             "tran $&step $&stop 0 $&step",
         ]
         for edge in range(2, 6):
-            lines.append(f"meas tran edge{edge} when v(xring.n0)={vdd / 2} rise={edge}")
+            lines.append(f"meas tran edge{edge} when v(xdco.n0)={vdd / 2} rise={edge}")
         lines += [
             f"let first_{index} = edge3 - edge2",
             f"let second_{index} = edge4 - edge3",
             f"let period_{index} = edge5 - edge4",
-            f"meas tran vidco_{index} avg v(idco) from=edge4 to=edge5",
+            f"meas tran vidco_{index} avg v(xdco.idco) from=edge4 to=edge5",
             f"print guess_{index} first_{index} second_{index} period_{index} vidco_{index}",
             f'set estimate = "$&period_{index}"',
         ]
@@ -720,7 +718,8 @@ def wave_columns(path, nodes):
 
 # Ring: phase response to charge kicks and device noise over the cycle
 
-RING_PORTS = "vdda 0 idco en ph0 ph1 ph2"
+DCO_PORTS = ("vdda 0 ibias band4 band3 band2 band1 band0 "
+             "fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 filter_bypass en ph0 ph1 ph2")
 RING_RAILS = ("pv", "sv")
 
 
@@ -752,14 +751,14 @@ def ring_kicks(corner, band, fine, period):
     lines = corner.head("Prilok ring: phase response to charge kicks")
     for line in oscillator_lines(corner, kick=True):
         if line.startswith("ikick "):
-            line = f"ikick 0 xring.n0 {kick_pulses(node_kicks, KICK_CHARGE)}"
+            line = f"ikick 0 xdco.n0 {kick_pulses(node_kicks, KICK_CHARGE)}"
         elif line.startswith("ikick_pv "):
-            line = f"ikick_pv 0 xring.pv {kick_pulses([rail_kicks['pv']], RAIL_CHARGE)}"
+            line = f"ikick_pv 0 xdco.pv {kick_pulses([rail_kicks['pv']], RAIL_CHARGE)}"
         elif line.startswith("ikick_sv "):
-            line = f"ikick_sv 0 xring.sv {kick_pulses([rail_kicks['sv']], RAIL_CHARGE)}"
+            line = f"ikick_sv 0 xdco.sv {kick_pulses([rail_kicks['sv']], RAIL_CHARGE)}"
         lines.append(line)
     step = period / KICK_STEPS
-    nodes = wave_nodes(corner.netlist, "xring", "pll_ring", RING_PORTS.split(), RING_RAILS)
+    nodes = wave_nodes(corner.netlist, "xdco", "pll_dco", DCO_PORTS.split(), RING_RAILS)
     lines += [".options method=trap", "", ".control"]
     lines += set_code(corner, band, fine)
     lines += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}"]
@@ -835,7 +834,7 @@ def rail_gains(corner, band, fine, period, injections):
         lines.append(f"tran {step:.4g} {cycles * period:.4g} 0 {step:.4g}")
         first, last = cycles - 22, cycles - 2
         for edge in (first, last):
-            lines.append(f"meas tran edge{edge} when v(xring.n0)={corner.vdd / 2} rise={edge}")
+            lines.append(f"meas tran edge{edge} when v(xdco.n0)={corner.vdd / 2} rise={edge}")
         lines += [f"let settled = (edge{last} - edge{first}) / {last - first}", "print settled",
                   ".endc", ".end", ""]
         text = corner.runner.ngspice(f"rail_gain_{label}.sp", "\n".join(lines), "ring")
@@ -844,21 +843,22 @@ def rail_gains(corner, band, fine, period, injections):
     return {node: (1 / periods[label] - base) / amount for label, node, amount in injections}
 
 
-def ring_noise(corner, band, fine, period, kdco):
+def ring_noise(corner, band, fine, period):
     """White and flicker phase-noise coefficients of the ring's own devices, an estimate.
 
     The core's noise enters at the three ring nodes through the ISF from the
     kicks on n0, the stages being alike. The flicker current at a node is taken
     as one source whose strength follows the bias point, so it is upconverted
-    by the ISF's weighted mean. The rail devices' noise enters at pv and sv,
-    and the idco diode's at idco, each through its measured frequency gain."""
+    by the ISF's weighted mean. The rail devices' noise enters at pv, sv and
+    vbn, each through its measured frequency gain. The idco diode's noise is
+    measured with the DAC's in dac_current, so it is left out here."""
     vdd = corner.vdd
     wave, node_kicks, rail_kicks = ring_kicks(corner, band, fine, period)
     time = wave["time"]
     edges = []
     # A kick that lands as n0 passes mid-rail can make it cross twice, so a
     # crossing within half a period of the last one is not an edge.
-    for edge in crossings(time, wave["xring.n0"], vdd / 2, True):
+    for edge in crossings(time, wave["xdco.n0"], vdd / 2, True):
         if not edges or edge - edges[-1] > 0.5 * period:
             edges.append(edge)
     kicks = [(when, 0.5 * period) for when in node_kicks]
@@ -890,13 +890,13 @@ def ring_noise(corner, band, fine, period, kdco):
     for index in range(NOISE_POINTS):
         when = start + (index + 0.5) / NOISE_POINTS * length
         values = {name: sample(time, wave[name], when) for name in names}
-        points.append((f"phase {(index + 0.5) / NOISE_POINTS:.3f}", values, "xring.n0"))
+        points.append((f"phase {(index + 0.5) / NOISE_POINTS:.3f}", values, "xdco.n0"))
     for index in range(RAIL_POINTS):
         when = start + (index + 0.5) / RAIL_POINTS * length
         values = {name: sample(time, wave[name], when) for name in names}
-        for node in ("xring.pv", "xring.sv", "idco", "xring.vbn"):
+        for node in ("xdco.pv", "xdco.sv", "xdco.vbn"):
             points.append((f"{node} at phase {(index + 0.5) / RAIL_POINTS:.3f}", values, node))
-    instance = (f"xring {RING_PORTS} pll_ring", "xring", "pll_ring", RING_PORTS.split(),
+    instance = (f"xdco {DCO_PORTS} pll_dco", "xdco", "pll_dco", DCO_PORTS.split(),
                 RING_RAILS)
     noise = frozen_noise(corner, "ring_noise", [instance], points)
     core = noise[:NOISE_POINTS]
@@ -918,8 +918,7 @@ def ring_noise(corner, band, fine, period, kdco):
     parts = {"core": (stages * white_core / (4 * math.pi ** 2),
                       stages * flicker_core ** 2 / (4 * math.pi ** 2))}
 
-    gains = rail_gains(corner, band, fine, period_fit, [("pv", "xring.pv", 10e-6), ("sv", "xring.sv", 10e-6), ("vbn", "xring.vbn", 1e-6)])
-    gains["idco"] = kdco
+    gains = rail_gains(corner, band, fine, period_fit, [("pv", "xdco.pv", 10e-6), ("sv", "xdco.sv", 10e-6), ("vbn", "xdco.vbn", 1e-6)])
     for node, gain in gains.items():
         chosen = [result for result in rails if result["sense"] == node]
         parts[node] = (gain * gain * sum(result["white"] for result in chosen) / len(chosen),
@@ -929,9 +928,9 @@ def ring_noise(corner, band, fine, period, kdco):
 
     # ISF normalised to the node's full charge swing
     steepest = max(range(NOISE_POINTS), key=lambda index: abs(
-        slope(time, wave["xring.n0"], start + (index + 0.5) / NOISE_POINTS * length)))
+        slope(time, wave["xdco.n0"], start + (index + 0.5) / NOISE_POINTS * length)))
     when = start + (steepest + 0.5) / NOISE_POINTS * length
-    capacitance = core[steepest]["current"] / abs(slope(time, wave["xring.n0"], when))
+    capacitance = core[steepest]["current"] / abs(slope(time, wave["xdco.n0"], when))
     isf_rms = math.sqrt(sum(h * h for _, h in response) / len(response)) * capacitance * vdd
     return {"white_c": white_c, "flicker_c": flicker_c, "isf_rms": isf_rms,
             "response": response, "rail_gain": rail_gain, "fit_spread": spread,
@@ -942,19 +941,21 @@ def ring_noise(corner, band, fine, period, kdco):
 # DAC and bias: output current and its noise at the ring's idco voltage
 
 def dac_current(corner, codes, noise_code, vidco):
-    """DAC output current at each code, and its noise density at one code.
+    """Current into idco at each code, and its noise density at one code.
 
-    The idco pin is held at the voltage that the ring gave it at the noise
-    code, and the holding source takes the current that the ring's diode
-    would take."""
+    The ring is stopped and idco is held at the voltage that the running ring
+    gave it, so the holding source takes the DAC's current less the idco
+    diode's, and its noise is that of the bias, the DAC and the diode. The
+    diode's current depends on the held voltage alone and drops out of the
+    difference between two codes."""
     vdd = corner.vdd
     lines = corner.head("Prilok DAC and bias: idco current and noise")
     for line in oscillator_lines(corner):
-        if line.startswith(("xring ", "xoutbuf ", "xdivin ", "cload ", "cw_ph", "cw_clk_out",
+        if line.startswith(("xoutbuf ", "xdivin ", "cload ", "cw_ph", "cw_clk_out",
                             "vstart ", "xstart ", "xen ")):
             continue
         lines.append(line)
-    lines += [f"vidco idco 0 dc {vidco:.6g}", "hsense sense 0 vidco 1",
+    lines += ["ven en 0 dc 0", f"vidco xdco.idco 0 dc {vidco:.6g}", "hsense sense 0 vidco 1",
               "vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k", "", ".control"]
     for index, (band, fine) in enumerate(codes):
         lines += set_code(corner, band, fine)
@@ -1305,8 +1306,8 @@ def write_tables(folder, corner_name, table, detector_result, divider_result, no
                      "isf_rms is normalised to the ring node's capacitance times vdd."])
     if spectrum is not None:
         write_table(folder / "idco_noise.tsv", ["freq_hz", "s_a2_per_hz"], spectrum,
-                    [origin, estimate, "Bias and DAC current noise at idco with the gate-line "
-                     "filter in (filter_bypass low)."])
+                    [origin, estimate, "Bias, DAC and idco diode current noise at idco with the "
+                     "gate-line filter in (filter_bypass low) and the ring stopped."])
 
 
 # Model program
@@ -1416,7 +1417,7 @@ def measure_blocks(corner):
     if not kdco > 0:
         raise BenchError(f"the oscillator gain df/d(idco) at band {band} is not positive")
 
-    ring = ring_noise(corner, band, fine, period, kdco)
+    ring = ring_noise(corner, band, fine, period)
     detector_result = detector(corner)
     divider_result = divider(corner, period)
     noise = {"f0_hz": 1 / ring["period"], "white_c": ring["white_c"],

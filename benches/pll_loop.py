@@ -328,16 +328,15 @@ def static_deck(header, netlist, vdd, codes, settle, periods, lowest, divider):
 
 
 def analog_lines(vdd, divider=True):
-    """Bias, DAC, ring, divider, detector and output buffer with the top's wire loads.
+    """Bias, DCO, divider, detector and output buffer with the top's wire loads.
 
     Without the divider, a kit inv_2 stands for its clock input on ph1 and the
     detector goes too, because the divider takes most of the simulation time."""
     lines = [
         "",
         "xbias vdda 0 pd ibias pll_bias",
-        "xdac vdda 0 ibias band4 band3 band2 band1 band0 "
-        "fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 filter_bypass idco pll_dac",
-        "xring vdda 0 idco en ph0 ph1 ph2 pll_ring",
+        "xdco vdda 0 ibias band4 band3 band2 band1 band0 "
+        "fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 filter_bypass en ph0 ph1 ph2 pll_dco",
         "xoutbuf vdda 0 ph0 out pll_outbuf",
     ]
     if divider:
@@ -350,7 +349,6 @@ def analog_lines(vdd, divider=True):
     lines += [
         "* wire loads as in the analog top",
         "cw_ibias ibias 0 10f",
-        "cw_idco idco 0 15f",
         "cw_ph0 ph0 0 5f",
         "cw_ph1 ph1 0 5f",
         "cw_ph2 ph2 0 5f",
@@ -360,7 +358,7 @@ def analog_lines(vdd, divider=True):
     ]
     if divider:
         lines += ["cw_fb fb_clk 0 10f", "cw_early early 0 10f", "cw_early_b early_b 0 10f"]
-    return lines + [f".ic v(xring.n0)={vdd}", ".options method=trap"]
+    return lines + [f".ic v(xdco.n0)={vdd}", ".options method=trap"]
 
 
 def measure_static(runner, inputs, codes, tag, settle, periods, lowest, divider=False):
@@ -654,7 +652,7 @@ def loop_deck(header, netlist, vdd, tstep, tstop, control):
         "input_load=1f t_rise=20p t_fall=20p",
         "",
         "* ring started from one node, the rest from the operating point",
-        f".ic v(xana.xring.n0)={vdd}",
+        f".ic v(xana.xdco.n0)={vdd}",
         ".options method=trap klu",
         "",
         ".control",

@@ -618,3 +618,19 @@ Logic bench: a swing at the start of a 16x window
   (development table, model) left the 16x gear with 56 ps in its window against the 50 ps
   bound. The 56 ps is the 64x gear's last swing at the start of the window, gone within 8
   cycles. The check stays as it is and counts this case as a failure.
+
+Extraction: the merged ring ran a third faster
+  Magic gives each finger of the drawn DCO its own line, about a thousand in all, and a
+  dco_tune run on that netlist took 25 CPU minutes at tt against 80 s for the schematic. The
+  first merge put each device's fingers back into one line with the widths added and ng set
+  to the finger count. That ring ran 1.34 to 1.37 times the schematic's frequency, against
+  1.03 to 1.06 on Magic's own netlist, because the kit's model adds about 3 fF of gate
+  capacitance for each instance whatever its ng (155.7 fF for twelve 8 um fingers, 120.5 fF
+  for one 96 um device with ng = 12, at 0.6 V). The merge now keeps one finger's size and
+  sets m to the finger count, with the junction areas and perimeters averaged, which gave
+  the same frequencies as Magic's netlist to five digits at tt at the schematic's cost.
+
+Layout: ph0 taken to the far edge
+  The first drawn ring took ph0 25 um to the block's right edge, 6.7 fF in all, and the
+  extracted ph0 duty at tt read 60.5% against 54.2% on the schematic. ph0 now leaves at the
+  ring's near edge (2.9 fF), and the duty reads 56.0%.

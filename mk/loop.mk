@@ -19,8 +19,8 @@ loop-tt: all
 	signoff sim $(CONFIG) pll_loop --corner tt --out $(LOOP_BUILD)/tt
 
 # Runs outside signoff take the corner headers of build/kit and the cells joined in one file,
-# with the kit's standard cells that signoff's [spice] include would bring
-LOOP_CELLS := $(addprefix spice/,pll_bias.sp pll_dac.sp pll_ring.sp pll_refbuf.sp pll_bbpd.sp pll_div.sp pll_outbuf.sp)
+# the DCO as extracted, with the kit's standard cells that signoff's [spice] include would bring
+LOOP_CELLS := $(addprefix spice/,pll_bias.sp pll_refbuf.sp pll_bbpd.sp pll_div.sp pll_outbuf.sp) $(PEX_NETLIST)
 LOOP_STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 LOOP_VDD_tt := 1.2
 LOOP_VDD_slow := 1.14
@@ -41,8 +41,8 @@ LOOP_CORNERS := tt slow fast
 
 loop-corners: $(addprefix loop-whole-,$(LOOP_CORNERS))
 
-$(addprefix loop-whole-,$(LOOP_CORNERS)): loop-whole-%: kit $(LOOP_BUILD)/loop_logic.vvp $(BUILD)/bin/loop_measure
+$(addprefix loop-whole-,$(LOOP_CORNERS)): loop-whole-%: kit $(LOOP_BUILD)/loop_logic.vvp $(BUILD)/bin/loop_measure $(PEX_NETLIST)
 	$(call loop_run,whole,$*,$(LOOP_BUILD)/whole_$*)
 
-loop-slice: kit $(LOOP_BUILD)/loop_logic.vvp $(BUILD)/bin/loop_measure
+loop-slice: kit $(LOOP_BUILD)/loop_logic.vvp $(BUILD)/bin/loop_measure $(PEX_NETLIST)
 	$(call loop_run,slice,slow,$(LOOP_BUILD)/slice)

@@ -1,4 +1,4 @@
-* Prilok analog top: the seven blocks joined, with estimated wire loads on the nets between them
+* Prilok analog top: the six blocks joined, with estimated wire loads on the nets between them
 
 .subckt prilok_analog vdd vss ref_in
 + band4 band3 band2 band1 band0
@@ -8,9 +8,8 @@
 
 * bias and oscillator
 xbias vdd vss pd ibias pll_bias
-xdac vdd vss ibias band4 band3 band2 band1 band0
-+ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 filter_bypass idco pll_dac
-xring vdd vss idco en ph0 ph1 ph2 pll_ring
+xdco vdd vss ibias band4 band3 band2 band1 band0
++ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 filter_bypass en ph0 ph1 ph2 pll_dco
 
 * reference path and detector
 xrefbuf vdd vss ref_in ref_clk pll_refbuf
@@ -22,7 +21,6 @@ xoutbuf vdd vss ph0 clk_out pll_outbuf
 
 * wire loads, about 0.1 fF/um of Metal2 over the estimated run
 cw_ibias ibias vss 10f
-cw_idco idco vss 15f
 cw_ph0 ph0 vss 5f
 cw_ph1 ph1 vss 5f
 cw_ph2 ph2 vss 5f

@@ -1,10 +1,10 @@
-* Prilok tuning DAC: binary NMOS band legs and a steered PMOS fine DAC scaled into idco
+* Prilok DCO: the tuning DAC and the current-starved ring, one drawn block
 
-.subckt pll_dac vdd vss ibias band4 band3 band2 band1 band0
-+ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 filter_bypass idco
+.subckt pll_dco vdd vss ibias band4 band3 band2 band1 band0
++ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 filter_bypass en ph0 ph1 ph2
 
 * band reference
-xref ibias ibias vss vss sg13_lv_nmos w=10u l=0.52u ng=5 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ 5 units, so a unit carries 20 uA
+xref ibias ibias vss vss sg13_lv_nmos w=22.5u l=1.17u ng=10 ad=7.65p as=7.65p pd=45.68u ps=45.68u $ 5 units, so a unit carries 20 uA
 
 * gate-line filter
 * The legs see the reference diode through a corner near 30 kHz, so the bias noise around the loop
@@ -12,7 +12,7 @@ xref ibias ibias vss vss sg13_lv_nmos w=10u l=0.52u ng=5 ad=3.4p as=3.4p pd=20.6
 * because an inverted thin-oxide NMOS leaks up to 20 nA per 1000 um2 when hot, and that current
 * through xfilter would shift gline when filter_bypass falls.
 xfilter ibias gline vss rppd w=0.5u l=485u b=0
-xfiltercap vss gline vss vss sg13_lv_pmos w=650u l=10u ng=65 ad=221p as=221p pd=1301u ps=1301u $ about 20 pF at the gate-line voltage
+xfiltercap vss gline vss vss sg13_lv_pmos w=650u l=10u ng=26 ad=221p as=221p pd=1301u ps=1301u $ about 20 pF at the gate-line voltage
 xbypass ibias filter_bypass gline vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 8 um, because at 2 um the line took 1.2 us to settle within 1% at slow and cold
 * The half-width dummy takes back the switch's channel charge when filter_bypass falls. Without it
 * idco stepped 0.24% at tt at the release.
@@ -21,25 +21,25 @@ xbypassinvp bypass_b filter_bypass vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3
 xbypassinvn bypass_b filter_bypass vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * base leg, always on
-xbase db gline vss vss sg13_lv_nmos w=12u l=0.52u ng=6 ad=4.08p as=4.08p pd=24.68u ps=24.68u $ 6 units keep the ring running at code 0
-xbases idco vdd db vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=4.08p as=4.08p pd=24.68u ps=24.68u $ tied on, same drop as the band switches
+xbase db gline vss vss sg13_lv_nmos w=27u l=1.17u ng=12 ad=9.18p as=9.18p pd=54.68u ps=54.68u $ 6 units keep the ring running at code 0
+xbases idco vdd db vss sg13_lv_nmos w=27u l=0.13u ng=6 ad=9.18p as=9.18p pd=54.68u ps=54.68u $ tied on, same drop as the band switches
 
 * band legs
 * Series switches rather than steering to a dump node: an idle leg draws nothing, which keeps the
 * DAC inside its power share at the high bands.
-xband4 dband4 gline vss vss sg13_lv_nmos w=32u l=0.52u ng=16 ad=10.88p as=10.88p pd=64.68u ps=64.68u $ 16 units
-xbands4 idco band4 dband4 vss sg13_lv_nmos w=32u l=0.13u ng=16 ad=10.88p as=10.88p pd=64.68u ps=64.68u $ drain switch as wide as its leg, small drop against the headroom on idco
-xband3 dband3 gline vss vss sg13_lv_nmos w=16u l=0.52u ng=8 ad=5.44p as=5.44p pd=32.68u ps=32.68u $ 8 units
-xbands3 idco band3 dband3 vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=5.44p as=5.44p pd=32.68u ps=32.68u $ drain switch as wide as its leg, small drop against the headroom on idco
-xband2 dband2 gline vss vss sg13_lv_nmos w=8u l=0.52u ng=4 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 4 units
-xbands2 idco band2 dband2 vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ drain switch as wide as its leg, small drop against the headroom on idco
-xband1 dband1 gline vss vss sg13_lv_nmos w=4u l=0.52u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 2 units
-xbands1 idco band1 dband1 vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ drain switch as wide as its leg, small drop against the headroom on idco
-xband0 dband0 gline vss vss sg13_lv_nmos w=2u l=0.52u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 2u/0.52u, gm/ID about 10 at 20 uA (nmos L 0.5 table), sigma 4% a unit
-xbands0 idco band0 dband0 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drain switch as wide as its leg, small drop against the headroom on idco
+xband4 dband4 gline vss vss sg13_lv_nmos w=72u l=1.17u ng=32 ad=24.48p as=24.48p pd=144.7u ps=144.7u $ 16 units
+xbands4 idco band4 dband4 vss sg13_lv_nmos w=72u l=0.13u ng=16 ad=24.48p as=24.48p pd=144.7u ps=144.7u $ drain switch as wide as its leg, small drop against the headroom on idco
+xband3 dband3 gline vss vss sg13_lv_nmos w=36u l=1.17u ng=16 ad=12.24p as=12.24p pd=72.68u ps=72.68u $ 8 units
+xbands3 idco band3 dband3 vss sg13_lv_nmos w=36u l=0.13u ng=8 ad=12.24p as=12.24p pd=72.68u ps=72.68u $ drain switch as wide as its leg, small drop against the headroom on idco
+xband2 dband2 gline vss vss sg13_lv_nmos w=18u l=1.17u ng=8 ad=6.12p as=6.12p pd=36.68u ps=36.68u $ 4 units
+xbands2 idco band2 dband2 vss sg13_lv_nmos w=18u l=0.13u ng=4 ad=6.12p as=6.12p pd=36.68u ps=36.68u $ drain switch as wide as its leg, small drop against the headroom on idco
+xband1 dband1 gline vss vss sg13_lv_nmos w=9u l=1.17u ng=4 ad=3.06p as=3.06p pd=18.68u ps=18.68u $ 2 units
+xbands1 idco band1 dband1 vss sg13_lv_nmos w=9u l=0.13u ng=2 ad=3.06p as=3.06p pd=18.68u ps=18.68u $ drain switch as wide as its leg, small drop against the headroom on idco
+xband0 dband0 gline vss vss sg13_lv_nmos w=4.5u l=1.17u ng=2 ad=1.53p as=1.53p pd=9.68u ps=9.68u $ 4.5u/1.17u, sigma about 1.8% a unit, so every band carry keeps 25% overlap at 3 sigma (make dac-carry); 2u/0.52u left 15/16 at -32% at tt
+xbands0 idco band0 dband0 vss sg13_lv_nmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u $ drain switch as wide as its leg, small drop against the headroom on idco
 
 * fine reference, one band unit into the PMOS fine diode
-xfref fgate gline vss vss sg13_lv_nmos w=2u l=0.52u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ one band unit
+xfref fgate gline vss vss sg13_lv_nmos w=4.5u l=1.17u ng=2 ad=1.53p as=1.53p pd=9.68u ps=9.68u $ one band unit
 xfdiode fgate fgate vdd vdd sg13_lv_pmos w=32u l=2u ng=32 ad=10.88p as=10.88p pd=64.68u ps=64.68u $ 32 fine units, so a unit carries a band unit / 32
 
 * regulated common-gate stages
@@ -47,10 +47,10 @@ xfdiode fgate fgate vdd vdd sg13_lv_pmos w=32u l=2u ng=32 ad=10.88p as=10.88p pd
 * code puts through the side, so a leg's drain stays put when it changes sides.
 xsumcg fsum sumgate sum sum sg13_lv_pmos w=96u l=0.13u ng=24 ad=32.64p as=32.64p pd=192.7u ps=192.7u $ carries up to the whole fine current, well on its source to keep its VSG low at slow and cold
 xsumamp sumgate sum vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=10.88p as=10.88p pd=64.68u ps=64.68u $ weak inversion, VSG well under the legs' own
-xsumload sumgate gline vss vss sg13_lv_nmos w=0.5u l=1.04u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ about an eighth of a band unit
+xsumload sumgate gline vss vss sg13_lv_nmos w=0.8u l=1.04u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ about a fifth of a band unit in W/L, widened with the 4.5u/1.17u unit to hold its current as gline fell
 xdumpcg vss dumpgate dump dump sg13_lv_pmos w=96u l=0.13u ng=24 ad=32.64p as=32.64p pd=192.7u ps=192.7u $ matches xsumcg
 xdumpamp dumpgate dump vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=10.88p as=10.88p pd=64.68u ps=64.68u $ matches xsumamp
-xdumpload dumpgate gline vss vss sg13_lv_nmos w=0.5u l=1.04u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches xsumload
+xdumpload dumpgate gline vss vss sg13_lv_nmos w=0.8u l=1.04u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ matches xsumload
 
 * switch drivers
 * The dump switch takes the fine bit itself and the sum switch its local complement. Each inverter
@@ -108,4 +108,41 @@ xdump0 dump fine0 dfine0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102
 xfsum fsum fsum vss vss sg13_lv_nmos w=64u l=0.52u ng=32 ad=21.76p as=21.76p pd=128.7u ps=128.7u $ 64/7.2 against xfout sets the fine range to two band steps at tt
 xfout idco fsum vss vss sg13_lv_nmos w=7.2u l=0.52u ng=4 ad=2.448p as=2.448p pd=15.08u ps=15.08u
 
-.ends pll_dac
+
+* rail bias from idco
+xdiode idco idco vdd vdd sg13_lv_pmos w=48u l=0.26u ng=12 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ VSG about 0.7 V at the top code at slow (pmos L 0.26 table)
+xnmirror vbn idco vdd vdd sg13_lv_pmos w=48u l=0.26u ng=12 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ full copy of the diode, because at a quarter copy the sink's gain of 8 made this branch the ring's largest noise source
+xndiode vbn vbn vss vss sg13_lv_nmos w=24u l=0.26u ng=8 ad=8.16p as=8.16p pd=48.68u ps=48.68u $ carries the DAC current, half the sink at the same L
+
+* shared rails
+* One source and one sink serve all three inverters. The oscillation currents of the three stages
+* cancel on pv and sv, so the inverters keep their full gain and the ring starts even at the bottom code.
+xsource pv idco vdd vdd sg13_lv_pmos w=96u l=0.26u ng=24 ad=32.64p as=32.64p pd=192.7u ps=192.7u $ twice the diode at 2L, since a longer L moved the fixed-code drift past 1% at slow and -40 C
+xsink sv vbn vss vss sg13_lv_nmos w=48u l=0.26u ng=16 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ matches the source, twice the vbn diode
+
+* stage 0, held with n0 high while en is low
+xip0 n0 n2 pv vdd sg13_lv_pmos w=96u l=0.13u ng=12 ad=32.64p as=32.64p pd=192.7u ps=192.7u $ minimum L, a 2L core topped out near 1.1 GHz at slow
+xin0 n0 n2 a0 vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ width sets the node charge, so 800 MHz takes about 0.7 mA of ring current
+xen0 a0 en sv vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ as wide as the NMOS above it, so the series drop stays small
+xpu0 n0 en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ only holds the node, no speed needed
+xtn0 ph0 n0 sv vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ on the starved rails, so it trips where the ring does at any current and supply, and ph0 swings from sv to pv
+xtp0 ph0 n0 pv vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ twice the NMOS as in the ring, and small because its current comes out of the ring's own source
+
+* stage 1, enable devices tied off for equal loads
+xip1 n1 n0 pv vdd sg13_lv_pmos w=96u l=0.13u ng=12 ad=32.64p as=32.64p pd=192.7u ps=192.7u $ minimum L, a 2L core topped out near 1.1 GHz at slow
+xin1 n1 n0 a1 vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ width sets the node charge, so 800 MHz takes about 0.7 mA of ring current
+xen1 a1 vdd sv vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ as wide as the NMOS above it, so the series drop stays small
+xpu1 n1 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ only holds the node, no speed needed
+xtn1 ph1 n1 sv vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ on the starved rails, so it trips where the ring does at any current and supply, and ph1 swings from sv to pv
+xtp1 ph1 n1 pv vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ twice the NMOS as in the ring, and small because its current comes out of the ring's own source
+
+* stage 2, enable devices tied off for equal loads
+xip2 n2 n1 pv vdd sg13_lv_pmos w=96u l=0.13u ng=12 ad=32.64p as=32.64p pd=192.7u ps=192.7u $ minimum L, a 2L core topped out near 1.1 GHz at slow
+xin2 n2 n1 a2 vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ width sets the node charge, so 800 MHz takes about 0.7 mA of ring current
+xen2 a2 vdd sv vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ as wide as the NMOS above it, so the series drop stays small
+xpu2 n2 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ only holds the node, no speed needed
+xtn2 ph2 n2 sv vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ on the starved rails, so it trips where the ring does at any current and supply, and ph2 swings from sv to pv
+xtp2 ph2 n2 pv vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ twice the NMOS as in the ring, and small because its current comes out of the ring's own source
+
+
+.ends pll_dco

@@ -1,0 +1,790 @@
+# Prilok DCO layout (pll_dco), writes build/gds/pll_dco.gds
+import os
+import gdstk
+
+BAND_W, BAND_L = 4.5, 1.17  # band unit, drawn as two fingers of half the width
+FINE_W, FINE_L = 1.0, 2.0   # fine unit
+
+ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+SALBLOCK, POLYRES, EXTBLOCK = (28, 0), (128, 0), (111, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+
+lib = gdstk.Library(unit=1e-6, precision=1e-9)
+top = lib.new_cell("pll_dco")
+
+
+def nm(microns):
+    return round(microns * 1000 / 5) * 5
+
+
+def rect(layer, x0, y0, x1, y1):
+    x0, x1 = sorted((x0, x1))
+    y0, y1 = sorted((y0, y1))
+    top.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=layer[0], datatype=layer[1]))
+
+
+def label(net, metal, x, y):
+    top.add(gdstk.Label(net, (x / 1000, y / 1000), layer=METAL[metal][0], texttype=25))
+
+
+def cuts(layer, x0, y0, x1, y1, size=160, space=180):
+    nx, ny = max(1, (x1 - x0 + space) // (size + space)), max(1, (y1 - y0 + space) // (size + space))
+    ox = x0 + (x1 - x0 - nx * size - (nx - 1) * space) // 10 * 5
+    oy = y0 + (y1 - y0 - ny * size - (ny - 1) * space) // 10 * 5
+    for i in range(nx):
+        for j in range(ny):
+            rect(layer, ox + i * (size + space), oy + j * (size + space), ox + i * (size + space) + size, oy + j * (size + space) + size)
+
+
+def wire(metal, x0, y0, x1, y1, width=300):
+    """A straight wire between two points, its ends covering vias there."""
+    h = width // 2
+    rect(METAL[metal], min(x0, x1) - h, min(y0, y1) - h, max(x0, x1) + h, max(y0, y1) + h)
+
+
+def via(x, y, low, high):
+    for level in range(low, high):
+        rect(VIA[level], x - 95, y - 95, x + 95, y + 95)
+        for metal in (level, level + 1):
+            pad = 150 if metal in (low, high) else 200
+            rect(METAL[metal], x - pad, y - pad, x + pad, y + pad)
+
+
+def pcon(x, y):
+    rect(POLY, x - 150, y - 150, x + 150, y + 150)
+    rect(CONT, x - 80, y - 80, x + 80, y + 80)
+    rect(METAL[1], x - 150, y - 150, x + 150, y + 150)
+
+
+def tap(x0, y0, x1, y1, well=False):
+    """A substrate tie, or a well tie with well=True (the well is drawn by the caller)."""
+    rect(ACTIV, x0, y0, x1, y1)
+    cuts(CONT, x0 + 70, y0 + 70, x1 - 70, y1 - 70)
+    rect(METAL[1], x0 + 20, y0 + 20, x1 - 20, y1 - 20)
+    if not well:
+        rect(PSD, x0 - 30, y0 - 30, x1 + 30, y1 + 30)
+
+
+def guard(x0, y0, x1, y1, width=500):
+    for box in ((x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1), (x0, y0 + width, x0 + width, y1 - width), (x1 - width, y0 + width, x1, y1 - width)):
+        tap(*box)
+    for a, b in ((x0, x0 + width), (x1 - width, x1)):
+        rect(METAL[1], a + 20, y0 + 20, b - 20, y1 - 20)
+
+
+class Row:
+    """A MOS row: strips and gates from left to right, strip None being an uncontacted series node."""
+
+    def __init__(self, x, y, w, l, gates, strips, pmos=False, low=180, high=180):
+        self.y0, self.y1, self.nets = y, y + w, strips
+        self.sx, self.gx, left = [], [], x
+        for i, net in enumerate(strips):
+            end = i in (0, len(strips) - 1)
+            width = 250 if net is None else 340 if end else 380
+            self.sx.append(x + (150 if i == 0 else width - 150 if end else width // 2))
+            if net is not None:
+                c = self.sx[-1]
+                cuts(CONT, c - 80, y + 70, c + 80, y + w - 70)
+                rect(METAL[1], c - 110, y, c + 110, y + w)
+            x += width
+            if i < len(gates):
+                rect(POLY, x, y - low, x + l, y + w + high)
+                self.gx.append(x + l // 2)
+                x += l
+        self.x0, self.x1, self.l = left, x, l
+        rect(ACTIV, left, y, x, y + w)
+        if pmos:
+            rect(PSD, left - 180, y - 300, x + 180, y + w + 300)
+
+    def strap(self, i, y, width=220):
+        """Run strip i's metal to height y."""
+        x = self.sx[i]
+        rect(METAL[1], x - width // 2, min(y, self.y0), x + width // 2, max(y, self.y1))
+
+    def straps(self, net, y, via_up=0):
+        for i, n in enumerate(self.nets):
+            if n == net:
+                self.strap(i, y)
+                if via_up:
+                    via(self.sx[i], y, 1, via_up)
+
+    def bar(self, indices, y0, y1):
+        """Join the given fingers with a poly bar between heights y0 and y1."""
+        half = self.l // 2
+        xs = [self.gx[i] for i in indices]
+        rect(POLY, min(xs) - half, y0, max(xs) + half, y1)
+        for x in xs:
+            rect(POLY, x - half, min(y0, self.y0), x + half, max(y1, self.y1))
+
+
+# band DAC: two rows of two-finger units, then the series switches
+BAND_ROWS = ["4 3 4 B 4 2 R 4 3 B 1 0 R 3 4 R 2 4 B 4 3 4", "4 3 4 B 4 2 R 4 3 X F 1 B 3 4 R 2 4 B 4 3 4"]
+BAND_DRAIN = {"R": "ibias", "B": "db", "F": "fgate", "X": "vss", **{k: f"dband{k}" for k in "43210"}}
+BAND_TRACKS = ["db", "dband4", "dband3", "dband2", "dband1", "dband0", "fgate"]
+SWITCHES = [("vdd", "db", 6), ("band4", "dband4", 16), ("band3", "dband3", 8), ("band2", "dband2", 4), ("band1", "dband1", 2), ("band0", "dband0", 1)]
+
+
+def band_row(x, y, order):
+    """One row of units over its gate tracks (ibias, gline) and substrate tie, under its drain tracks."""
+    fw, l = nm(BAND_W / 2), nm(BAND_L)
+    strips, gates = ["vss", "vss"], ["vss"]
+    for unit in order.split():
+        strips += [BAND_DRAIN[unit], "vss"]
+        gates += ["vss" if unit == "X" else "ibias" if unit == "R" else "gline"] * 2
+    strips.append("vss")
+    gates.append("vss")
+    ya = y + 2750
+    row = Row(x, ya, fw, l, gates, strips, low=550)
+    tracks = {"ibias": y + 1100, "gline": y + 1700} | {net: ya + fw + 700 + 600 * i for i, net in enumerate(BAND_TRACKS)}
+    tap(x - 300, y, row.x1 + 300, y + 500)
+    for i, net in enumerate(strips):
+        if net == "ibias":  # reference units are diodes, so each drain ties to its two gates
+            row.strap(i, ya - 400)
+            wire(1, row.gx[i - 1], ya - 400, row.gx[i], ya - 400)
+            continue
+        row.strap(i, y + 400 if net == "vss" else tracks[net])
+        if net != "vss":
+            via(row.sx[i], tracks[net], 1, 2)
+    for gx, net in zip(row.gx, gates):
+        pcon(gx, ya - 400)
+        rect(METAL[1], gx - 110, ya - 400, gx + 110, y + 400 if net == "vss" else tracks[net])
+        if net != "vss":
+            via(gx, tracks[net], 1, 2)
+    for net, ty in tracks.items():
+        wire(2, x - 1200, ty, row.x1 + 600 + 600 * len(BAND_TRACKS), ty)
+    return row, tracks
+
+
+def band(x, y):
+    pitch = nm(BAND_W / 2) + 7650
+    rows = [band_row(x, y + pitch * n, order) for n, order in enumerate(BAND_ROWS)]
+    (a, ta), (b, tb) = rows
+    wire(1, x - 400, y + 250, x - 400, y + pitch + 250)
+    # join the two rows' tracks
+    for i, net in enumerate(BAND_TRACKS):
+        xr = a.x1 + 600 + 600 * i
+        via(xr, ta[net], 2, 3)
+        via(xr, tb[net], 2, 3)
+        wire(3, xr, ta[net], xr, tb[net])
+    for i, net in enumerate(["ibias", "gline"]):
+        xl = x - 900 + 600 * i
+        via(xl, ta[net], 2, 3)
+        via(xl, tb[net], 2, 3)
+        wire(3, xl, ta[net], xl, tb[net])
+
+    # switch islands over the second row's drain tracks
+    ys = tb["fgate"] + 1550
+    sw_w, xi, pads = nm(BAND_W), x + 300, {}
+    for gate, drain, fingers in SWITCHES:
+        strips = [("idco", drain)[i % 2] for i in range(fingers + 1)]
+        row = Row(xi, ys, sw_w, 130, [gate] * fingers, strips, high=650)
+        row.bar(range(fingers), ys + sw_w + 250, ys + sw_w + 650)
+        rect(POLY, xi - 500, ys + sw_w + 250, row.gx[0], ys + sw_w + 650)
+        pcon(xi - 350, ys + sw_w + 450)
+        pads[gate] = (xi - 350, ys + sw_w + 450)
+        for i, net in enumerate(strips):
+            if net == "idco":
+                row.strap(i, ys + sw_w + 1250)
+            else:  # down on metal 3, past the second row's own drain straps
+                row.strap(i, ys - 450)
+                via(row.sx[i], ys - 450, 1, 3)
+                wire(3, row.sx[i], ys - 450, row.sx[i], tb[net])
+                via(row.sx[i], tb[net], 2, 3)
+        xi = row.x1 + 800
+    rect(METAL[1], x, ys + sw_w + 1000, xi, ys + sw_w + 1500)
+    return {"a": a, "b": b, "ta": ta, "tb": tb, "pads": pads, "idco_y": ys + sw_w + 1250, "x1": xi, "y1": ys + sw_w + 1500,
+            "tracks_y1": max(tb.values()) + 150}
+
+
+# fine DAC, one poly line per gate column across sixteen diffusion rows
+FINE_COLUMNS = "8 7 8 6 8 7 8 5 s D 8 7 8 6 8 7 8".split()
+FINE_TRACKS = [f"dfine{k}" for k in range(8, -1, -1)]
+
+
+def fine(x, y, rows=16):
+    fw, l, pitch = nm(FINE_W), nm(FINE_L), nm(FINE_W) + 400
+    strips = ["vdd", "vdd"]
+    for column in FINE_COLUMNS:
+        strips += ["fgate" if column == "D" else "small" if column == "s" else f"dfine{column}", "vdd"]
+    strips.append("vdd")
+    widths = [340] + [420] * (len(strips) - 2) + [340]
+    sx, gx, edge = [], [], x
+    for i, width in enumerate(widths):
+        sx.append(edge + (150 if i == 0 else width - 150 if i == len(widths) - 1 else width // 2))
+        edge += width
+        if i < len(widths) - 1:
+            gx.append(edge + l // 2)
+            edge += l
+    x1, top_y = edge, y + (rows - 1) * pitch + fw
+    small = strips.index("small")
+    skip = small  # fine0 is one unit, so in the top row the unit right of the split column is left out
+    for r in range(rows):
+        yr = y + r * pitch
+        pieces = [(x, x1)] if r < rows - 1 else [(x, gx[skip] - l // 2 - 70), (gx[skip] + l // 2 + 70, x1)]
+        for a, b in pieces:
+            rect(ACTIV, a, yr, b, yr + fw)
+        for i, c in enumerate(sx):
+            shift = 0 if r < rows - 1 or i not in (small, small + 1) else -20 if i == small else 20
+            cuts(CONT, c + shift - 80, yr + 70, c + shift + 80, yr + fw - 70)
+    rect(PSD, x - 180, y - 300, x1 + 180, top_y + 300)
+    for i, g in enumerate(gx):
+        dummy = i in (0, len(gx) - 1)
+        rect(POLY, g - l // 2, y - (600 if dummy else 250), g + l // 2, top_y + 180)
+    rect(POLY, gx[1] - l // 2, y - 650, gx[-2] + l // 2, y - 250)
+
+    # drains up to the tracks, sources down to the tie, diode drains to the gate line
+    tracks = {net: top_y + 1600 + 600 * i for i, net in enumerate(FINE_TRACKS)}
+    for i, net in enumerate(strips):
+        if net == "vdd":
+            rect(METAL[1], sx[i] - 130, y - 1500, sx[i] + 130, top_y + 900)
+        elif net == "fgate":
+            rect(METAL[1], sx[i] - 130, y - 450, sx[i] + 130, top_y)
+            via(sx[i], y - 450, 1, 2)
+        elif net != "small":
+            rect(METAL[1], sx[i] - 130, y, sx[i] + 130, tracks[net])
+            via(sx[i], tracks[net], 1, 2)
+    # The split column holds fine4 in rows 0-7, fine3 in 8-11, fine2 in 12-13, fine1 in 14 and fine0 in 15.
+    # Each piece but the top one leaves sideways to its own metal 1 line over a neighbouring gate line.
+    c, near, far = sx[small], 210 + l // 2 - 400, 210 + l // 2 + 400
+    runs = {4: (0, 8, 3, -far), 3: (8, 12, 9, -near), 2: (12, 14, 12, far), 1: (14, 15, 14, near)}
+    for k, (first, last, at, offset) in runs.items():
+        rect(METAL[1], c - 130, y + first * pitch, c + 130, y + (last - 1) * pitch + fw)
+        yj = y + at * pitch + fw // 2
+        wire(1, c, yj, c + offset, yj)
+        wire(1, c + offset, yj, c + offset, tracks[f"dfine{k}"])
+        via(c + offset, tracks[f"dfine{k}"], 1, 2)
+    rect(METAL[1], c - 130, y + (rows - 1) * pitch, c + 130, tracks["dfine0"])
+    via(c, tracks["dfine0"], 1, 2)
+
+    # gate bar contacts and the fgate line under the array
+    for g in gx[1:-1:2]:
+        pcon(g, y - 450)
+        via(g, y - 450, 1, 2)
+    wire(2, x, y - 450, x1, y - 450)
+    for g, s in ((gx[0], sx[0]), (gx[-1], sx[-1])):
+        pcon(g, y - 450)
+        wire(1, s, y - 450, g, y - 450)
+
+    # well ties under and over the array, the upper one contacted under the source straps only
+    tap(x - 100, y - 1700, x1 + 100, y - 1200, well=True)
+    rect(ACTIV, x - 100, top_y + 500, x1 + 100, top_y + 1000)
+    for i, net in enumerate(strips):
+        if net == "vdd":
+            cuts(CONT, sx[i] - 80, top_y + 570, sx[i] + 80, top_y + 930)
+    rect(NWELL, x - 400, y - 1940, x1 + 400, top_y + 1240)
+    for net, ty in tracks.items():
+        wire(2, x - 600, ty, x1 + 600, ty)
+    return {"x1": x1, "tracks": tracks, "top": top_y, "fgate_y": y - 450, "vdd_y": y - 1450, "sx": sx, "gx": gx}
+
+
+# sum/dump switch pairs over the fine tracks, their drivers above
+LEGS = [(8, 4000, 8, 8000, 2, 4000), (7, 4000, 4, 4000, 1, 2000), (6, 4000, 2, 2000, 1, 1000), (5, 4000, 1, 1000, 1, 500),
+        (4, 2000, 1, 1000, 1, 500), (3, 1000, 1, 1000, 1, 500), (2, 500, 1, 1000, 1, 500), (1, 300, 1, 1000, 1, 500),
+        (0, 300, 1, 1000, 1, 500)]  # leg, switch finger width, fingers a side, driver pmos w and fingers, nmos w
+
+
+def switches(x, y, tracks):
+    """Switch pairs from height y; tracks holds the fine drain tracks below."""
+    xi, ends = x, {}
+    rail, p_top = y + 6800, y + 12000
+    n_bottom = p_top + 1400
+    for k, w, n, wp, ngp, wn in LEGS:
+        strips, gates = ["sum"], []
+        for unit in range(n):
+            gates += [f"nfine{k}", f"fine{k}"] if unit % 2 == 0 else [f"fine{k}", f"nfine{k}"]
+            strips += [f"dfine{k}", "dump" if unit % 2 == 0 else "sum"]
+        row = Row(xi, y, w, 130, gates, strips, pmos=True)
+        on = [i for i, g in enumerate(gates) if g == f"nfine{k}"]
+        off = [i for i, g in enumerate(gates) if g == f"fine{k}"]
+        row.bar(on, y - 800, y - 400)
+        rect(POLY, xi - 500, y - 800, row.gx[on[0]], y - 400)
+        row.bar(off, y + w + 400, y + w + 800)
+        rect(POLY, xi - 500, y + w + 400, row.gx[off[0]], y + w + 800)
+        pcon(xi - 350, y - 600)
+        pcon(xi - 350, y + w + 600)
+        for i, net in enumerate(strips):
+            if net.startswith("dfine"):
+                row.strap(i, y - 1300)
+                via(row.sx[i], y - 1300, 1, 3)
+                wire(3, row.sx[i], y - 1300, row.sx[i], tracks[net])
+                via(row.sx[i], tracks[net], 2, 3)
+            else:
+                yt = y + 5500 + 600 * (net == "dump")
+                row.strap(i, yt)
+                via(row.sx[i], yt, 1, 2)
+
+        # driver inverter
+        pw = wp // ngp
+        p = Row(xi, p_top - pw, pw, 130, ["in"] * ngp, ["vdd", "out", "vdd"][:ngp + 1], pmos=True, high=400)
+        nrow = Row(xi, n_bottom, wn, 130, ["in"], ["vss", "out"], low=700)
+        rect(POLY, xi - 500, p_top + 400, p.gx[-1] + 65, p_top + 700)
+        pcon(xi - 350, p_top + 550)
+        rect(METAL[1], p.sx[1] - 110, p_top - pw, p.sx[1] + 110, n_bottom + wn)
+        p.straps("vdd", rail + 250)
+        nrow.straps("vss", n_bottom + 4700)
+
+        # nfine up to the driver output
+        wire(2, xi - 350, y - 600, xi - 1000, y - 600)
+        via(xi - 350, y - 600, 1, 2)
+        via(xi - 1000, y - 600, 2, 3)
+        wire(3, xi - 1000, y - 600, xi - 1000, p_top + 1150)
+        via(xi - 1000, p_top + 1150, 2, 3)
+        wire(2, xi - 1000, p_top + 1150, p.sx[1], p_top + 1150)
+        via(p.sx[1], p_top + 1150, 1, 2)
+        # fine up past the driver input to the port
+        via(xi - 350, y + w + 600, 1, 3)
+        via(xi - 350, p_top + 550, 1, 3)
+        wire(3, xi - 350, y + w + 600, xi - 350, n_bottom + 5600)
+        ends[k] = (xi - 350, n_bottom + 5600)
+        xi = row.x1 + 1400
+    for yt in (y + 5500, y + 6100):
+        wire(2, x - 600, yt, xi, yt)
+    tap(x - 1200, rail, xi, rail + 500, well=True)
+    tap(x - 1200, n_bottom + 4500, xi, n_bottom + 5000)
+    rect(NWELL, x - 1440, y - 2000, xi + 240, p_top + 600)
+    return {"x1": xi, "ports": ends, "sum_y": y + 5500, "dump_y": y + 6100, "vdd_y": rail + 250, "vss_y": n_bottom + 4750}
+
+
+# ring oscillator in its guard ring
+SINK_ORDER = "s n s s n s s n s s n s"
+SOURCE_ORDER = "P D P M P D P M P D P M M P D P M P D P M P D P"
+STAGE_PITCH = 10000
+
+
+def ring(x, y):
+    xc = x + 2000
+    ys0 = y + 2000
+    ysv = ys0 + 3400
+    yn0 = ysv + 1800
+    yn1 = yn0 + 8000
+    yp0 = yn1 + 1900
+    yp1 = yp0 + 8000
+    yq0 = yp1 + 1300
+    yq1 = yq0 + 4000
+
+    # sink and vbn diode
+    strips = ["vss"]
+    for c in SINK_ORDER.split():
+        strips += ["sv" if c == "s" else "vbn", "vss"]
+    sink = Row(xc + 500, ys0, 3000, 260, ["vbn"] * 24, strips)
+    sink.bar(range(24), ys0 - 800, ys0 - 400)
+    rect(POLY, sink.x0 - 500, ys0 - 800, sink.gx[0], ys0 - 400)
+    pcon(sink.x0 - 350, ys0 - 600)
+    via(sink.x0 - 350, ys0 - 600, 1, 2)
+    wire(2, sink.x0 - 350, ys0 - 600, sink.x0 - 350, ys0 + 1500)
+    sink.straps("vss", y + 250)
+    sink.straps("sv", ysv + 250)
+    for i, net in enumerate(strips):
+        if net == "vbn":
+            via(sink.sx[i], ys0 + 1500, 1, 2)
+    wire(2, xc - 1000, ys0 + 1500, sink.sx[-2], ys0 + 1500)
+
+    stages = []
+    for k in range(3):
+        xk = xc + 500 + k * STAGE_PITCH
+        n, en = f"n{k}", "en" if k == 0 else "vdd"
+        ip = Row(xk, yp0, 8000, 130, [n] * 12, ["pv", f"n{k}"] * 6 + ["pv"], pmos=True)
+        gates = ["en", "in", "in", "en"] * 3
+        stack = Row(xk, yn0, 8000, 130, gates, ["sv", f"a{k}", n, f"a{k}"] * 3 + ["sv"])
+        ins = [stack.gx[i] for i, g in enumerate(gates) if g == "in"]
+        stack.bar([i for i, g in enumerate(gates) if g == "en"], yn0 - 800, yn0 - 400)
+        rect(POLY, xk - 500, yn0 - 800, stack.gx[0], yn0 - 400)
+        pcon(xk - 350, yn0 - 600)
+        rect(POLY, min(ip.gx + ins) - 65, yn1 + 400, max(ip.gx + ins) + 65, yn1 + 800)
+        for g in ip.gx:
+            rect(POLY, g - 65, yn1 + 400, g + 65, yp0)
+        for g in ins:
+            rect(POLY, g - 65, yn1, g + 65, yn1 + 800)
+        ip.straps("pv", yp1 + 650)
+        ip.straps(n, yn1 + 1350)
+        stack.straps(n, yn1 + 1350)
+        stack.straps("sv", ysv + 250)
+        stack.straps(f"a{k}", yn0 + 2000, via_up=2)
+        wire(2, stack.sx[1], yn0 + 2000, stack.sx[-2], yn0 + 2000)
+
+        # hold-up device and tap inverter
+        pu = Row(ip.x1 + 300, yp0, 1000, 130, [en], [n, "vdd"], pmos=True, high=600)
+        pcon(pu.gx[0], yp0 + 1450)
+        pu.strap(0, yn1 + 1350)
+        tp = Row(pu.x1 + 300, yp0, 3000, 130, [n], ["pv", f"ph{k}"], pmos=True)
+        tn = Row(pu.x1 + 300, yn1 - 1500, 1500, 130, [n], ["sv", f"ph{k}"])
+        gt = tp.gx[0]
+        rect(POLY, gt - 65, yn1, gt + 65, yp0)
+        rect(POLY, gt - 500, yn1 + 1200, gt, yn1 + 1500)
+        pcon(gt - 350, yn1 + 1350)
+        rect(METAL[1], ip.sx[1] - 110, yn1 + 1100, gt - 200, yn1 + 1600)
+        tp.strap(0, yp1 + 650)
+        tn.strap(0, ysv + 250)
+        rect(METAL[1], tp.sx[1] - 110, yn1 - 1500, tp.sx[1] + 110, yp0 + 3000)
+        yph = yn1 - 300 - 550 * k
+        via(tp.sx[1], yph, 1, 2)
+        stages.append((xk, ip, stack, pu, tp, yph))
+
+        # vdd or en to the hold-up gate and enable bar
+        xv = pu.sx[1] + 50
+        via(xv, yp0 + 500, 1, 3)
+        wire(3, xv, yn0 - 600 if k else yp0 + 500, xv, yq1 + 1450)
+        via(xv, yq1 + 1450, 1, 3)
+        via(xk - 350, yn0 - 600, 1, 2)
+        if k:
+            wire(2, xk - 350, yn0 - 600, xv, yn0 - 600)
+            via(xv, yn0 - 600, 2, 3)
+            via(pu.gx[0], yp0 + 1450, 1, 2)
+            wire(2, pu.gx[0], yp0 + 1450, xv, yp0 + 1450)
+            via(xv, yp0 + 1450, 2, 3)
+        else:
+            xe = pu.gx[0] - 250
+            wire(2, x - 1500, yn0 - 600, xe, yn0 - 600)
+            via(xe, yn0 - 600, 2, 3)
+            wire(3, xe, yn0 - 600, xe, yp0 + 1450)
+            via(xe, yp0 + 1450, 1, 3)
+
+    # each stage's gate bar reaches back under the previous tap inverter's output to its gate line
+    for k in (1, 2):
+        gt = stages[k - 1][4].gx[0]
+        rect(POLY, gt, yn1 + 400, stages[k][1].gx[0], yn1 + 800)
+    x0 = stages[0][0]
+    rect(POLY, x0 - 500, yn1 + 400, stages[0][1].gx[0], yn1 + 800)
+    pcon(x0 - 350, yn1 + 600)
+    via(x0 - 350, yn1 + 600, 1, 2)
+    gt2 = stages[2][4].gx[0]
+    via(gt2 - 700, yn1 + 1350, 1, 2)
+    wire(2, gt2 - 700, yn1 + 1350, gt2 - 700, yn1 + 600)
+    wire(2, gt2 - 700, yn1 + 600, x0 - 350, yn1 + 600)
+
+    # source, diode and mirror under the idco gate bar
+    strips = ["vdd"]
+    for c in SOURCE_ORDER.split():
+        strips += [{"P": "pv", "D": "idco", "M": "vbn"}[c], "vdd"]
+    src = Row(xc, yq0, 4000, 260, ["idco"] * 48, strips, pmos=True)
+    src.straps("pv", yp1 + 650)
+    src.straps("vdd", yq1 + 1450)
+    for i, net in enumerate(strips):
+        if net in ("idco", "vbn"):
+            via(src.sx[i], yq0 + (1200 if net == "idco" else 2800), 1, 2)
+    src.bar(range(48), yq1 + 400, yq1 + 800)
+    rect(POLY, xc - 500, yq1 + 400, src.gx[0], yq1 + 800)
+    pcon(xc - 350, yq1 + 600)
+    via(xc - 350, yq1 + 600, 1, 3)
+    wire(3, xc - 350, yq1 + 600, xc - 350, yq0 + 1200)
+    via(xc - 350, yq0 + 1200, 2, 3)
+    wire(2, x - 1500, yq0 + 1200, src.sx[-2], yq0 + 1200)
+    wire(2, xc - 1000, yq0 + 2800, src.sx[-2], yq0 + 2800)
+    via(xc - 1000, yq0 + 2800, 2, 3)
+    wire(3, xc - 1000, yq0 + 2800, xc - 1000, ys0 + 1500)
+    via(xc - 1000, ys0 + 1500, 2, 3)
+
+    # rails, well, guard ring
+    x1 = src.x1
+    rect(METAL[1], xc, ysv, x1, ysv + 500)
+    rect(METAL[1], xc, yp1 + 400, x1, yp1 + 900)
+    tap(xc - 300, yq1 + 1200, x1 + 300, yq1 + 1700, well=True)
+    rect(NWELL, xc - 700, yn1 + 1200, x1 + 700, yq1 + 1940)
+    xg, yg = x1 + 1500, yq1 + 2800
+    guard(x, y, xg, yg)
+    # phases out to the nearer side
+    ends = [x - 1500, xg + 1000, xg + 1000]
+    for (xk, ip, stack, pu, tp, yph), xo in zip(stages, ends):
+        wire(2, tp.sx[1], yph, xo, yph)
+    return {"y0": y, "x1": xg, "y1": yg, "idco": (x - 1500, yq0 + 1200), "en": (x - 1500, yn0 - 600), "vdd_y": yq1 + 1450,
+            "ph": [(xo, s[5]) for s, xo in zip(stages, ends)]}
+
+
+# gate-line filter resistor
+# The stripe length is trimmed so that Magic extracts l=485u with b=0, as the schematic has it.
+RES_STRIPES, RES_LENGTH = 40, 10915
+
+
+def resistor(x, y):
+    """Meander from (x, y), with its two head contacts, left then right."""
+    pitch, top = 680, y + RES_LENGTH
+    for i in range(RES_STRIPES):
+        xs = x + i * pitch
+        rect(POLYRES, xs, y - (1200 if i in (0, RES_STRIPES - 1) else 0), xs + 500, top)
+        if i < RES_STRIPES - 1:
+            yb = top if i % 2 == 0 else y - 500
+            rect(POLYRES, xs, yb, xs + pitch + 500, yb + 500)
+    x1 = x + (RES_STRIPES - 1) * pitch + 500
+    heads = []
+    for xs in (x, x1 - 500):
+        rect(POLY, xs, y - 1630, xs + 500, y - 1200)
+        rect(CONT, xs + 70, y - 1560, xs + 430, y - 1400)
+        rect(METAL[1], xs + 20, y - 1630, xs + 480, y - 1330)
+        heads.append((xs + 250, y - 1480))
+    rect(SALBLOCK, x - 200, y - 1200, x1 + 200, top + 700)
+    for layer in (PSD, EXTBLOCK):
+        rect(layer, x - 180, y - 1810, x1 + 180, top + 680)
+    return {"heads": heads, "y1": top + 700}
+
+
+def common_gate(x, y):
+    """Both regulated common-gate stages from (x, y), level with the switch pairs; amplifiers and loads above the sum and dump tracks."""
+    rows = {}
+    for name, drain, xs in (("sum", "fsum", x), ("dump", "vss", x + 15540)):
+        row = Row(xs, y, 4000, 130, [f"{name}gate"] * 24, [name, drain] * 12 + [name], pmos=True)
+        row.bar(range(24), y - 800, y - 400)
+        rect(POLY, xs - 500, y - 800, row.gx[0], y - 400)
+        pcon(xs - 350, y - 600)
+        tap(xs - 100, y - 2000, row.x1 + 100, y - 1500, well=True)
+        row.straps(name, y - 1750)
+        row.straps(name, y + 5500 + 600 * (name == "dump"), via_up=2)
+        row.straps(drain, y + 2000, via_up=2)
+        wire(2, row.sx[1], y + 2000, row.sx[-2], y + 2000)
+        rect(NWELL, xs - 700, y - 2240, row.x1 + 400, y + 4400)  # the well is the stage's own source
+        rows[name] = row
+
+    # amplifiers in a vdd well, loads over them
+    ya, yl = y + 7400, y + 13400
+    for name, xs in (("sum", x), ("dump", x + 8340)):
+        amp = Row(xs, ya, 4000, 500, [name] * 8, ["vdd", f"{name}gate"] * 4 + ["vdd"], pmos=True)
+        amp.bar(range(8), ya - 800, ya - 400)
+        rect(POLY, xs - 500, ya - 800, amp.gx[0], ya - 400)
+        pcon(xs - 350, ya - 600)
+        amp.straps("vdd", ya + 4750)
+        amp.straps(f"{name}gate", ya + 2000, via_up=2)
+        load = Row(xs, yl, 800, 1040, ["gline"], [f"{name}gate", "vss"], low=600)
+        pcon(load.gx[0], yl - 450)
+        load.strap(1, yl + 1450)
+        # gate line from the cg bar up past the amplifier drains to the load drain
+        xg, cg = rows[name].x0 - 1000, rows[name].x0 - 350
+        via(cg, y - 600, 1, 2)
+        wire(2, cg, y - 600, xg, y - 600)
+        via(xg, y - 600, 2, 3)
+        wire(3, xg, y - 600, xg, yl + 250)
+        via(xg, ya + 2000, 2, 3)
+        wire(2, min(xg, amp.sx[1]), ya + 2000, max(xg, amp.sx[-2]), ya + 2000)
+        via(xg, yl + 250, 2, 3)
+        wire(2, xg, yl + 250, load.sx[0], yl + 250)
+        via(load.sx[0], yl + 250, 1, 2)
+        rows[name + "amp"], rows[name + "load"] = amp, load
+    # amplifier gates from the sum and dump tracks
+    xs = x - 350
+    via(xs, ya - 600, 1, 3)
+    wire(3, xs, ya - 600, xs, y + 5500)
+    via(xs, y + 5500, 2, 3)
+    xd = x + 8340 - 350
+    via(xd, ya - 600, 1, 2)
+    wire(2, xd, ya - 600, xd, y + 6100)
+    x1 = rows["dump"].x1
+    tap(x - 700, ya + 4500, x + 16000, ya + 5000, well=True)
+    rect(NWELL, x - 940, ya - 900, x + 16240, ya + 5240)
+    tap(x - 700, yl + 1200, x + 16000, yl + 1700)
+    return {"x0": x, "x1": x1, "fsum_y": y + 2000, "vss_y": y + 2000, "fsum_x": rows["sum"].sx[-2], "vss_x": rows["dump"].sx[-2],
+            "gline": [(rows[n].gx[0], yl - 450) for n in ("sumload", "dumpload")], "vdd_y": ya + 4750, "ptap_y": yl + 1450}
+
+
+def filter_switch(x, y):
+    """Bypass switch with its half-size dummy and the inverter for the dummy, from (x, y)."""
+    row = Row(x, y, 4000, 130, ["bypass_b", "filter_bypass", "filter_bypass"], ["gline", "gline", "ibias", "gline"], high=600)
+    row.bar([1, 2], y - 800, y - 400)
+    pcon(row.gx[0], y + 4450)
+    pcon((row.gx[1] + row.gx[2]) // 2, y - 600)
+    for i in (0, 1, 3):
+        via(row.sx[i], y + 1000, 1, 2)
+    via(row.sx[2], y + 3000, 1, 2)
+    wire(2, row.sx[2], y + 3000, row.x0 - 1000, y + 3000)  # ibias, on towards the resistor head
+    wire(2, row.sx[0], y + 1000, row.sx[3], y + 1000)
+    xi = row.x1 + 1500
+    p = Row(xi, y + 2500, 1000, 130, ["filter_bypass"], ["vdd", "bypass_b"], pmos=True, low=900)
+    nrow = Row(xi, y, 500, 130, ["filter_bypass"], ["vss", "bypass_b"], high=900)
+    rect(POLY, xi - 500, y + 1400, p.gx[0] + 65, y + 1700)
+    pcon(xi - 350, y + 1550)
+    rect(METAL[1], p.sx[1] - 110, y, p.sx[1] + 110, y + 3500)
+    nrow.strap(0, y - 1200)
+    tap(xi - 900, y + 2500, xi - 400, y + 3500, well=True)
+    rect(METAL[1], xi - 880, y + 3000, p.sx[0] + 110, y + 3480)
+    rect(NWELL, xi - 1140, y + 2000, p.x1 + 400, y + 3810)
+    return {"row": row, "inv_p": p, "inv_n": nrow, "in": (xi - 350, y + 1550), "dummy_gate": (row.gx[0], y + 4450),
+            "gate": ((row.gx[1] + row.gx[2]) // 2, y - 600), "out_x": p.sx[1], "x1": p.x1,
+            "vdd": (xi - 500, y + 3240)}
+
+
+def fine_mirror(x, y):
+    """The fine sum diode and its output device on one gate bar, from (x, y)."""
+    fsum = Row(x, y, 2000, 520, ["fsum"] * 32, ["vss", "fsum"] * 16 + ["vss"])
+    fout = Row(fsum.x1 + 1000, y, 1800, 520, ["fsum"] * 4, ["vss", "idco"] * 2 + ["vss"])
+    for row in (fsum, fout):
+        row.bar(range(len(row.gx)), y - 800, y - 400)
+        row.straps("vss", y - 1750)
+    rect(POLY, fsum.gx[-1], y - 800, fout.gx[0], y - 400)
+    rect(POLY, x - 500, y - 800, fsum.gx[0], y - 400)
+    pcon(x - 350, y - 600)
+    wire(1, x - 350, y - 600, x - 350, y + 2600)
+    fsum.straps("fsum", y + 2600)
+    wire(1, x - 350, y + 2600, fsum.sx[-2], y + 2600)
+    fout.straps("idco", y + 2600)
+    wire(1, fout.sx[1], y + 2600, fout.sx[-2], y + 2600)
+    tap(x - 700, y - 2000, fout.x1 + 300, y - 1500)
+    return {"fsum": (x - 350, y + 2600), "fsum_x1": fsum.sx[-2], "idco": (fout.sx[1], y + 2600), "x1": fout.x1, "vss_y": y - 1750}
+
+
+def capacitor(x, y):
+    """The gate-line capacitor: two rows of a PMOS in accumulation, its well tied to vss."""
+    yr, bars = y + 1300, []
+    for r in range(2):
+        row = Row(x, yr, 25000, 10000, ["gline"] * 13, ["vss"] * 14, pmos=True)
+        tap(x - 800, yr - 1300, row.x1 + 300, yr - 800, well=True)
+        row.straps("vss", yr - 1050)
+        row.bar(range(13), yr + 25400, yr + 25800)
+        for g in row.gx:
+            pcon(g, yr + 25600)
+        rect(METAL[1], x, yr + 25450, row.x1, yr + 25750)
+        bars.append(yr + 25600)
+        yr += 27600
+    tap(x - 800, yr - 1300, row.x1 + 300, yr - 800, well=True)
+    rect(METAL[1], x - 800, y, x - 400, yr - 800)
+    rect(NWELL, x - 1040, y - 240, row.x1 + 540, yr - 560)
+    return {"x1": row.x1, "y1": yr - 560, "bars": bars, "vss": (x - 600, y + 250)}
+
+
+def main():
+    gate_cap = capacitor(1100, 300)
+    bx, by = 2500, 59000
+    dac = band(bx, by)
+    osc = ring(2000, dac["y1"] + 250)
+
+    # filter and fine mirror right of the band, the resistor over the bypass switch and the mirror
+    xr, yb = dac["a"].x1 + 600 * len(BAND_TRACKS) + 5000, by + 500
+    res = resistor(xr, by + 7000)
+    heads = res["heads"]
+    bypass = filter_switch(xr + 2000, yb)
+    mirror = fine_mirror(bypass["x1"] + 2000, by + 2000)
+
+    # fine array over the band's tracks and the resistor, its switches and stages above it
+    fx, fy = osc["x1"] + 3500, max(dac["tracks_y1"], res["y1"]) + 2150
+    array = fine(fx, fy)
+    pairs = switches(fx + 2000, array["top"] + 9000, array["tracks"])
+    stages = common_gate(pairs["x1"] + 2800, array["top"] + 9000)
+    for yt in (pairs["sum_y"], pairs["dump_y"]):
+        wire(2, pairs["x1"], yt, stages["x1"], yt)
+
+    # gline rail along the capacitor's upper bar
+    rail = gate_cap["bars"][1]
+    wire(3, bx - 300, rail, bx - 300, dac["ta"]["gline"])
+    via(bx - 300, rail, 1, 3)
+    hx, hy = heads[1]
+    via(hx, hy, 1, 4)
+    wire(3, hx, hy, hx, rail)
+    via(hx, rail, 1, 3)
+    row = bypass["row"]
+    xg = xr + 1600
+    wire(2, row.sx[0], yb + 1000, xg, yb + 1000)
+    via(xg, yb + 1000, 2, 3)
+    wire(3, xg, yb + 1000, xg, rail)
+    via(xg, rail, 1, 3)
+    wire(1, gate_cap["x1"] + 1000, gate_cap["bars"][0], gate_cap["x1"], gate_cap["bars"][0])
+    wire(1, gate_cap["x1"] + 1000, rail, gate_cap["x1"], rail)
+    for yc in gate_cap["bars"]:
+        via(gate_cap["x1"] + 1000, yc, 1, 2)
+    wire(2, gate_cap["x1"] + 1000, gate_cap["bars"][0], gate_cap["x1"] + 1000, rail)
+
+    # The loads' gline comes down on metal 5 and crosses to the resistor head on metal 4, because the fsum drop runs on metal 5.
+    (g1x, gly), (g2x, _) = stages["gline"]
+    via(g2x, gly, 1, 2)
+    wire(2, g1x, gly, g2x, gly)
+    via(g1x, gly, 1, 5)
+    wire(5, g1x, gly, g1x, hy)
+    via(g1x, hy, 4, 5)
+    wire(4, g1x, hy, hx, hy)
+
+    # ibias
+    wire(3, bx - 900, dac["ta"]["ibias"], bx - 900, by - 800)
+    via(bx - 900, by - 800, 3, 4)
+    xi = xr + 1000
+    wire(4, 0, by - 800, xi, by - 800)
+    wire(4, xi, by - 800, xi, yb + 3000)
+    via(xi, yb + 3000, 2, 4)
+    wire(2, xi, yb + 3000, heads[0][0], yb + 3000)
+    via(heads[0][0], yb + 3000, 1, 2)
+    wire(1, heads[0][0], yb + 3000, heads[0][0], heads[0][1])
+
+    # fgate
+    xf = dac["a"].x1 + 600 + 600 * BAND_TRACKS.index("fgate")
+    wire(3, xf, dac["tb"]["fgate"], xf, array["fgate_y"])
+    via(xf, array["fgate_y"], 2, 3)
+
+    # idco
+    yi = dac["idco_y"]
+    wire(1, 800, yi, bx, yi)
+    via(800, yi, 1, 3)
+    wire(3, 800, yi, 800, osc["idco"][1])
+    via(800, osc["idco"][1], 2, 3)
+    xe = dac["x1"] - 300
+    via(xe, yi, 1, 4)
+    wire(4, xe, yi, mirror["idco"][0], yi)
+    wire(4, mirror["idco"][0], yi, mirror["idco"][0], mirror["idco"][1])
+    via(mirror["idco"][0], mirror["idco"][1], 1, 4)
+
+    # fsum straight down, then along the mirror's diode line if the stage is not over it
+    xs, (x0, ym) = stages["fsum_x"], mirror["fsum"]
+    xm = min(max(xs, x0), mirror["fsum_x1"])
+    via(xs, stages["fsum_y"], 2, 5)
+    wire(5, xs, stages["fsum_y"], xs, ym)
+    wire(5, xs, ym, xm, ym)
+    via(xm, ym, 1, 5)
+
+    # filter control
+    (gx, gy), (ix, iy) = bypass["gate"], bypass["in"]
+    via(gx, gy, 1, 2)
+    wire(2, gx, gy, ix, gy)
+    wire(2, ix, gy, ix, iy)
+    via(ix, iy, 1, 2)
+    (dx, dy), ox = bypass["dummy_gate"], bypass["out_x"]
+    via(ox, yb + 3300, 1, 2)
+    wire(2, ox, yb + 3300, ox, dy)
+    wire(2, ox, dy, dx, dy)
+    via(dx, dy, 1, 2)
+
+    # vss trunks and spine
+    vb, vt, spine = 55750, pairs["vss_y"] + 1450, 20000
+    wire(4, 300, vb, mirror["x1"], vb)
+    for x in (3000, xr - 2000, mirror["x1"] - 1000):
+        via(x, vb, 1, 4)
+    wire(4, spine, vt, stages["vss_x"], vt)
+    wire(5, spine, vb, spine, vt)
+    via(spine, vb, 4, 5)
+    via(spine, vt, 4, 5)
+    for x, y in ((spine, osc["y1"] - 250), (spine, osc["y0"] + 250), (bx + 27500, by + 250), (bypass["inv_n"].sx[0], yb - 1200), (mirror["x1"] - 3000, mirror["vss_y"])):
+        via(x, y, 1, 5)
+        wire(5, x, y, x, vb)
+        via(x, vb, 4, 5)
+    for x, y, low in ((fx + 5000, pairs["vss_y"], 1), (stages["x0"] + 5000, stages["ptap_y"], 1), (stages["vss_x"], stages["vss_y"], 2)):
+        via(x, y, low, 4)
+        wire(4, x, y, x, vt)
+
+    # vdd trunk and drops
+    vd = vt + 1000
+    wire(4, bx, vd, array["x1"] - 1000, vd)
+    drops = [(bx - 50, dac["pads"]["vdd"][1]), (7000, osc["vdd_y"]), (pairs["x1"] - 300, pairs["vdd_y"]), (stages["x0"] + 15500, stages["vdd_y"]),
+             (array["x1"] - 1000, array["vdd_y"])]
+    for x, y in drops:
+        via(x, y, 1, 5)
+        wire(5, x, y, x, vd)
+        via(x, vd, 4, 5)
+    # The bypass inverter takes vdd from the fine array's lower well tie on metal 3 rather than from the trunk, to keep clear of the fsum and gline wires.
+    vx, vy = bypass["vdd"]
+    via(vx, vy, 1, 3)
+    wire(3, vx, vy, vx, array["vdd_y"])
+    via(vx, array["vdd_y"], 1, 3)
+
+    # port labels
+    label("vdd", 4, 60000, vd)
+    label("vss", 4, 60000, vb)
+    label("ibias", 4, 0, by - 800)
+    label("en", 2, *osc["en"])
+    for k, point in enumerate(osc["ph"]):
+        label(f"ph{k}", 2, *point)
+    for gate, point in dac["pads"].items():
+        if gate != "vdd":
+            label(gate, 1, *point)
+    for k, point in pairs["ports"].items():
+        label(f"fine{k}", 3, *point)
+    label("filter_bypass", 2, ix, gy)
+    return locals()
+
+
+if __name__ == "__main__":
+    main()
+    os.makedirs("build/gds", exist_ok=True)
+    lib.write_gds("build/gds/pll_dco.gds")

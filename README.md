@@ -20,8 +20,8 @@ tracking step is set in time (0.4 ps a reference cycle) from the fine step measu
           delta-sigma, lock and loss of lock, registers
                                   | band[4:0] fine[8:0] filter_bypass      | div_sel[1:0] div_rst
                                   v                                        v
- pll_bias --ibias--> pll_dac --idco--> pll_ring --ph0--> pll_outbuf --> clk_out (100 fF PHY load)
-                                           +-----ph1--> pll_div (6, 7, 8) --> fb_clk
+ pll_bias --ibias--> pll_dco (DAC --idco--> ring) --ph0--> pll_outbuf --> clk_out (100 fF PHY load)
+                                                    +-----ph1--> pll_div (6, 7, 8) --> fb_clk
 ```
 
 Every analog block is a hand-written transistor subcircuit under `spice/`, the logic is
