@@ -88,14 +88,54 @@ elsewhere. The sequencer states read in STATUS[11:8] are 0 off, 1 power-up, 2 se
 3 calibration, 4 gains, 5 close, 6 acquisition, 7 locked, 8 ratio change, 9 stopped, 10 preset
 open, 11 preset closed and 12 manual.
 
+## Drawn DCO
+
+The ring and its DAC are one drawn block, `pll_dco` (`spice/pll_dco.sp`), laid out by the
+gdstk script `layout/pll_dco.py`. The gate-line capacitor fills the bottom of the cell; above
+it sit the band DAC (two rows of 4.5u/1.17u units, each unit two fingers around its own drain,
+interleaved with common centroids for the larger legs and shorted dummies at the row ends),
+the rppd meander of the filter with its bypass switch and the fine-sum mirror, and at the top
+the ring inside a ptap guard ring and the fine array (one poly line a column across sixteen
+rows, legs interleaved symmetrically about the diode column) with its steering switches,
+drivers and the two common-gate stages in their own wells. The cell is 137.5 um by 132.2 um
+(pll_dco.area_um2 = 18195), with zero DRC errors in the kit's KLayout deck and 97 devices and
+22 ports matched by netgen (`signoff run signoff/prilok_dco.toml`).
+
+![pll_dco layout](doc/pll_dco_layout.png)
+
+Magic's extraction (capacitance only, 1701 fF of wiring) gives every finger its own line.
+`scripts/merge_fingers.py` puts the like fingers of each device back on one line with m set to
+their count, which simulates exactly as Magic's netlist at the schematic's cost, and both
+configurations simulate that netlist (`extracted`, checked by signoff against the schematic).
+The band unit was sized by `make dac-carry` before drawing: with 2u/0.52u the 15 to 16 carry
+fell to -32, -16 and -50% overlap at mean minus 3 sigma of 30 samples at tt, slow and fast;
+with 4.5u/1.17u it keeps 35.6, 39.4 and 32.1%, the smallest over all carries 53.7 to 55.2%,
+and no fine step went backwards in any sample (smallest 0.08 to 0.18 of the mean step).
+
+The extracted ring runs slightly faster than its schematic, because the shared diffusion of
+the drawn fingers has less junction area than the schematic's per-device estimate and the
+ring nodes carry only 28 to 31 fF of wiring. `dco_factor` (run with `signoff sim
+signoff/prilok_dco.toml dco_factor` on commit b5033dd, outside CI, because no row uses it):
+
+| Corner | Lowest code, drawn / schematic, MHz | Factor | Highest code, drawn / schematic, MHz | Factor |
+|---|---|---|---|---|
+| tt | 396.1 / 383.1 | 1.034 | 1640.5 / 1548.2 | 1.060 |
+| slow | 344.8 / 335.1 | 1.029 | 1345.0 / 1278.4 | 1.052 |
+| fast | 462.8 / 443.8 | 1.043 | 1981.2 / 1851.1 | 1.070 |
+
+The extracted top at slow, 1345 MHz, is far above the 924 MHz (840 MHz plus 10%) that finding
+R14 asks, so the ring and the DAC's headroom were not resized.
+
 ## Results
 
-The figures come from the clean-clone run of `.ci/run` on commit 0cc3db3 (`signoff run
-signoff/prilok.toml`). Every circuit figure comes from the schematic (transistor netlists with
-junction areas and estimated wire loads), never from an extracted layout, because nothing is
-drawn yet. The model's figures come from prilok_model on tables that the pll_model bench
-measures on that schematic at the corner, and every jitter figure is an estimate. Samples are
-fixed-seed mismatch runs.
+The figures come from the clean-clone runs of `.ci/run` on commits 06a5b4b and b5033dd (the
+same circuits; the second adds a fault). The DCO is simulated as extracted from its layout and
+the other blocks as schematics (transistor netlists with junction areas and estimated wire
+loads). The model's figures come from prilok_model on tables that the pll_model bench measures
+on those netlists at the corner, and every jitter figure is an estimate. Samples are
+fixed-seed mismatch runs. Rows of the table that do not name the extracted DCO below still
+carry the figures of the schematic run on commit 0cc3db3, where this revision's table was not
+refreshed: see signoff/pending and the run's report for the current ones.
 
 | Row (limit) | tt | slow | fast | Bench and run | Source |
 |---|---|---|---|---|---|
@@ -104,15 +144,15 @@ fixed-seed mismatch runs.
 | band_overlap, % of a band (at least 25) | 99.2 to 110.2 | 91.0 to 102.9 | 106.8 to 119.7 | dco_tune, 31 pairs | schematic |
 | tracking_bandwidth, MHz (1 to 4) | at most 0.061 (missed) | at most 0.059 (missed) | at most 0.064 (missed) | pll_model, worst of ratios 6, 7, 8 | model |
 | jitter, ps rms (at most 15) | at least 1000 (missed) | at least 1000 (missed) | at least 1000 (missed) | pll_model, 800 MHz | model, estimate |
-| limit_cycle, ps peak to peak (at most 30) | 3.2 | 101.9 (missed) | 4.5 | pll_loop, transistor run | schematic |
+| limit_cycle, ps peak to peak (at most 30) | 77.3 (missed) | 361.0 (missed) | 38.0 (missed) | pll_loop, transistor run | extracted DCO |
 | lock_time, us (at most 10) | 30, the limit (missed) | 30 (missed) | 30 (missed) | pll_model, worst of 20 seeds and 3 ratios | model |
 | relock 6 to 8, us (stretch, at most 5) | 30 (missed) | 30 (missed) | 30 (missed) | pll_model | model |
 | detector_offset, ps, mean and 3 sigma (within 10) | -3.6 to 4.4 | -4.4 to 6.4 | -3.1 to 2.7 | bbpd_offset, 30 samples | schematic |
 | duty_cycle, % (46 to 54) | 48.2 to 51.2 | 48.2 to 51.6 | 48.6 to 51.4 | clock_duty, 20 samples, codes nearest 560 to 840 MHz | schematic |
-| power, mW (at most 9) | 2.49 | | | pll_loop, transistor run at 800 MHz | schematic |
-| lock_typical (1) | 1 | | | pll_loop, settling and transistor runs | schematic and behavioural DCO |
-| lock_corners (1) | 1 | 0 (missed) | 1 | pll_loop, settling and transistor runs | schematic and behavioural DCO |
-| model_agreement, % (at most 20) | 33.9 (missed) | 40.6 (missed) | 34.7 (missed) | pll_loop, comparison | model against schematic |
+| power, mW (at most 9) | 2.41 | | | pll_loop, transistor run at 800 MHz | extracted DCO |
+| lock_typical (1) | 0 (missed) | | | pll_loop, settling and transistor runs | extracted DCO and behavioural DCO |
+| lock_corners (1) | 0 (missed) | 0 (missed) | 1 | pll_loop, settling and transistor runs | extracted DCO and behavioural DCO |
+| model_agreement, % (at most 20) | 58.4 (missed) | 70.5 (missed) | 26.8 (missed) | pll_loop, comparison | model against extracted DCO |
 | logic_failures (0) | 1431 (missed) | | | logic_bench | model and RTL |
 | logic_checks (at least 50) | 1502 | | | logic_bench | model and RTL |
 | calibration_error (1) | 1 | | | logic_bench | model and RTL |
@@ -185,8 +225,8 @@ steered one locked 4.28 us after the start with a 2.9 ps limit cycle (2251 CPU s
 
 ## CI time
 
-The clean-clone run of `.ci/run` on commit 0cc3db3 took 1278 s of wall time and 4951 s of CPU
-time (user plus system of everything it started) on this machine's 8 cores, against the 150
+The clean-clone run of `.ci/run` on commit b5033dd took 2111 s of wall time and 8439 s of CPU
+time (141 minutes; 0cc3db3, before the layout, took 1278 s and 4951 s) (user plus system of everything it started) on this machine's 8 cores, against the 150
 CPU minutes allowed. The shares below come from the CPU that pll_loop and pll_model print for
 each part, and for the decks from single runs of each bench at one corner, so they are
 estimates that add up to the run's total within about 1%.
@@ -212,13 +252,14 @@ The project needs the sign-off command `signoff`, installed on the machine, whic
 project's benches at the corners and holds each figure to the specification's limits. Only a
 run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the pending list. Besides `signoff`, the build uses ngspice 45 (with XSPICE and
-d_cosim), Icarus Verilog, Verilator, Yosys with read_slang, g++ and python3, and the IHP SG13G2
+d_cosim), Icarus Verilog, Verilator, Yosys with read_slang, g++, python3 with gdstk (from PyPI),
+KLayout, Magic and Netgen, and the IHP SG13G2
 kit under `$PDK_ROOT`, whose standard cells reach every deck through the configuration's
 `[spice]` include.
 
 ## Commands
 
-Run the tests (build, unit tests, `signoff run` on the whole configuration, the pending list):
+Run the tests (build, unit tests, `signoff run` on both configurations, the pending list):
 
     make test
 
@@ -231,7 +272,10 @@ Other targets:
 | `make loop-corners` | the whole transistor loop through the gears at tt, slow and fast, outside CI (`loop-whole-tt` and so on for one corner) |
 | `make loop-slice` | finding R8: 100 ns in the tracking gear at slow at 50 and 200 steps a DCO cycle, each with its own dithered code |
 | `make model-tt` | the pll_model bench at tt (`model-slow`, `model-fast`) |
-| `make dac-noise` | relative idco noise at 100 kHz and 1 MHz with and without the gate-line filter, tt |
+| `make dac-noise` | idco current noise at 100 kHz and 1 MHz with and without the gate-line filter, tt, drawn DCO |
+| `make dac-carry` | band steps, band overlap and fine steps over 30 mismatch samples at tt, slow and fast (schematic) |
+| `make layout` | the drawn DCO's GDS from `layout/pll_dco.py` (`build/gds/pll_dco.gds`) |
+| `make layout-picture` | redraws `doc/pll_dco_layout.png` from the GDS with the kit's layer colours (`layout/picture.py`) |
 | `make dac-kick` | phase kick of the fine code toggled every cycle at the six major carries, tt |
 | `make rtl-test` | the logic's unit testbench in Icarus |
 | `make reset-test` | the reset test in Icarus (reset_unknown_outputs) |
@@ -243,9 +287,11 @@ Other targets:
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, `prilok_analog.sp` joining them, and the sizing tables |
+| `layout/` | the DCO's gdstk script and the script that draws its picture |
+| `scripts/` | the kit set-up for development decks and the merge of the extracted netlist's fingers |
 | `rtl/` | the logic in SystemVerilog |
 | `benches/` | ngspice decks, the block and loop bench script (`pll_loop.py` with `pll_blocks.py`), the logic bench script, and the d_cosim wrappers under `benches/loop/` |
 | `model/` | the C++ loop simulator around the Verilated logic, the jitter budget, the table reader, the step comparison, the loop measurement, their programs and tests |
-| `signoff/` | the sign-off configuration, the specification's locked limits and the pending list |
+| `signoff/` | the two sign-off configurations (`prilok.toml` for the IP, `prilok_dco.toml` for the drawn DCO), the specification's locked limits and the pending list |
 | `doc/` | design review, design failures and the recorded attempts at missed rows |
 | `tests/` | the logic's unit and reset testbenches, the logic bench's corner tables with their generator (`tests/cases/logic/`), and the planted faults |
