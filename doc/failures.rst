@@ -634,3 +634,18 @@ Layout: ph0 taken to the far edge
   The first drawn ring took ph0 25 um to the block's right edge, 6.7 fF in all, and the
   extracted ph0 duty at tt read 60.5% against 54.2% on the schematic. ph0 now leaves at the
   ring's near edge (2.9 fF), and the duty reads 56.0%.
+
+DAC: band unit too small for the carries
+  With a 2u/0.52u band unit the 15 to 16 carry kept -32, -16 and -50% overlap at mean minus
+  3 sigma of 30 samples at tt, slow and fast (make dac-carry), because 31 units change there
+  and a unit's sigma was 3.2 to 4.4%. The unit is now 4.5u/1.17u, with the reference, base
+  leg, fine reference and switches scaled alike and the common-gate loads widened to 0.8u,
+  and the carry keeps 35.6, 39.4 and 32.1%.
+
+Loop: the tracking gear drifts on the extracted DCO
+  On the extracted DCO the transistor run of pll_loop (clean-clone CI on b5033dd) no longer
+  locks at tt or slow: the phase sits 117 and 571 ps off, with limit cycles of 77 and 361 ps,
+  while the settling run locks at every corner. The dithered open-loop run that sets the
+  preset code reads 643 kHz from the static codes at tt, and the tracking gear's integral step
+  cannot follow the rest within the run. Not fixed yet (pending rows lock_typical,
+  lock_corners and limit_cycle).
