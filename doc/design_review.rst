@@ -24,7 +24,9 @@ and says plainly where that test is not built yet. The changes made to the plan 
        below 450 MHz at fast to above 1.25 GHz at slow. The spread r is measured at one
        fixed code first and the span sized to 2.5 r.
      - dco_tune at every corner prints f_min_mhz, f_max_mhz, band_overlap_pct and
-       f_fixed_mhz, from which r is taken. The extracted ring comes with the layout.
+       f_fixed_mhz, from which r is taken. On the extracted DCO (clean-clone CI on b5033dd)
+       it reads 396.8 to 1639.9 MHz at tt, 345.3 to 1344.4 at slow and 463.8 to 1980.7 at
+       fast, with at least 85.4% overlap.
    * - R2
      - high
      - Without a divider restart the loop closes up to 5 ns and half a band off, and the
@@ -107,8 +109,10 @@ and says plainly where that test is not built yet. The changes made to the plan 
      - The fine legs have their own gate line fed from a scaled-down reference, so their unit
        devices are not minimum size.
      - The steered fine DAC is monotonic at every code at tt and at slow and cold (nominal DC
-       sweep). The mismatch run over the carries comes with the layout (pending row
-       dac_carry_mismatch).
+       sweep). make dac-carry (30 mismatch samples a corner, schematic of the drawn sizes)
+       found no fine step going backwards at any corner, but the 255/256 step has a mean of
+       about 0.98 and a sigma of about 0.39 of the mean fine step, so at mean minus 3 sigma it
+       reads -0.15 to -0.24 of a step (pending row fine_carry_3sigma).
    * - S3
      - high
      - The relative current noise of a 20 uA reference diode alone gives about 12 ps rms at
@@ -210,7 +214,11 @@ that covers it in this revision.
        0.8 known for rings.
      - The factor is measured on the drawn DCO and the ring and DAC resized if the extracted
        top at slow falls under 924 MHz.
-     - Comes with the layout (pending row dco_layout).
+     - dco_factor on the drawn and extracted DCO (signoff sim, commit b5033dd, outside CI)
+       finds the extracted ring 1.03 to 1.07 times faster than its schematic at every corner,
+       because the shared diffusion of the drawn fingers has less junction area than the
+       schematic's estimate. The extracted top at slow is 1345 MHz, so nothing was resized.
+       range_high_drawn is met in signoff/prilok_dco.toml.
    * - R15
      - high
      - Fine legs switched in series swing their drains between vdd and 0.45 V, and each carry
@@ -233,8 +241,11 @@ that covers it in this revision.
      - A band unit sigma of about 4.2% gives a step sigma of 23% of a band at the 15 to 16
        carry, so the overlap at 3 sigma can fall to about 9% at slow.
      - The band unit is sized so that every carry keeps 25% overlap at 3 sigma.
-     - The carry mismatch run comes with the layout (pending row dac_carry_mismatch). The
-       logic bench runs a table with its band step cut to the 3-sigma value.
+     - make dac-carry prints the band step at every carry over 30 mismatch samples a
+       corner. With the first 2u/0.52u unit the 15 to 16 carry fell to -32, -16 and -50%
+       overlap at mean minus 3 sigma at tt, slow and fast, so the unit was made 4.5u/1.17u
+       before drawing, and the carry keeps 35.6, 39.4 and 32.1%. The logic bench runs a table
+       with its band step cut to the 3-sigma value.
    * - R18
      - high
      - A dump made as a replica of the fine-sum diode matches it only at mid-code, so at the

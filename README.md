@@ -128,27 +128,26 @@ R14 asks, so the ring and the DAC's headroom were not resized.
 
 ## Results
 
-The figures come from the clean-clone runs of `.ci/run` on commits 06a5b4b and b5033dd (the
-same circuits; the second adds a fault). The DCO is simulated as extracted from its layout and
-the other blocks as schematics (transistor netlists with junction areas and estimated wire
-loads). The model's figures come from prilok_model on tables that the pll_model bench measures
-on those netlists at the corner, and every jitter figure is an estimate. Samples are
-fixed-seed mismatch runs. Rows of the table that do not name the extracted DCO below still
-carry the figures of the schematic run on commit 0cc3db3, where this revision's table was not
-refreshed: see signoff/pending and the run's report for the current ones.
+The figures come from the clean-clone run of `.ci/run` on commit b5033dd. The DCO is
+simulated as extracted from its layout (Magic, capacitance only) and the other blocks as
+schematics (transistor netlists with junction areas and estimated wire loads), so every row
+that passes through the DCO is marked "extracted DCO" below. signoff's own table says "on the
+schematic" for these rows, because the other five blocks are not drawn. The model's figures
+come from prilok_model on tables that the pll_model bench measures on those netlists at the
+corner, and every jitter figure is an estimate. Samples are fixed-seed mismatch runs.
 
-| Row (limit) | tt | slow | fast | Bench and run | Source |
+| Row (limit) | tt | slow | fast | Bench | Source |
 |---|---|---|---|---|---|
-| range_low, MHz (at most 560) | 376.2 | 327.7 | 437.6 | dco_tune | schematic |
-| range_high, MHz (at least 840) | 1528 | 1258 | 1833 | dco_tune | schematic |
-| band_overlap, % of a band (at least 25) | 99.2 to 110.2 | 91.0 to 102.9 | 106.8 to 119.7 | dco_tune, 31 pairs | schematic |
-| tracking_bandwidth, MHz (1 to 4) | at most 0.061 (missed) | at most 0.059 (missed) | at most 0.064 (missed) | pll_model, worst of ratios 6, 7, 8 | model |
+| range_low, MHz (at most 560) | 396.8 | 345.3 | 463.8 | dco_tune | extracted DCO |
+| range_high, MHz (at least 840) | 1639.9 | 1344.4 | 1980.7 | dco_tune | extracted DCO |
+| band_overlap, % of a band (at least 25) | 94.5 to 103.7 | 85.4 to 97.3 | 104.1 to 114.2 | dco_tune, 31 pairs | extracted DCO |
+| tracking_bandwidth, MHz (1 to 4) | at most 0.061 (missed) | at most 0.059 (missed) | at most 0.061 (missed) | pll_model, worst of ratios 6, 7, 8 | model on the extracted DCO's tables |
 | jitter, ps rms (at most 15) | at least 1000 (missed) | at least 1000 (missed) | at least 1000 (missed) | pll_model, 800 MHz | model, estimate |
 | limit_cycle, ps peak to peak (at most 30) | 77.3 (missed) | 361.0 (missed) | 38.0 (missed) | pll_loop, transistor run | extracted DCO |
 | lock_time, us (at most 10) | 30, the limit (missed) | 30 (missed) | 30 (missed) | pll_model, worst of 20 seeds and 3 ratios | model |
 | relock 6 to 8, us (stretch, at most 5) | 30 (missed) | 30 (missed) | 30 (missed) | pll_model | model |
 | detector_offset, ps, mean and 3 sigma (within 10) | -3.6 to 4.4 | -4.4 to 6.4 | -3.1 to 2.7 | bbpd_offset, 30 samples | schematic |
-| duty_cycle, % (46 to 54) | 48.2 to 51.2 | 48.2 to 51.6 | 48.6 to 51.4 | clock_duty, 20 samples, codes nearest 560 to 840 MHz | schematic |
+| duty_cycle, % (46 to 54) | 48.3 to 50.6 | 48.0 to 50.9 | 48.9 to 51.1 | clock_duty, 20 samples, codes nearest 560 to 840 MHz | extracted DCO |
 | power, mW (at most 9) | 2.41 | | | pll_loop, transistor run at 800 MHz | extracted DCO |
 | lock_typical (1) | 0 (missed) | | | pll_loop, settling and transistor runs | extracted DCO and behavioural DCO |
 | lock_corners (1) | 0 (missed) | 0 (missed) | 1 | pll_loop, settling and transistor runs | extracted DCO and behavioural DCO |
@@ -161,67 +160,72 @@ refreshed: see signoff/pending and the run's report for the current ones.
 
 Where the model finds no detector-jitter fixed point below 1 ns, it prints the bandwidth at
 1 ns (an upper bound) and 1000 ps of jitter (a lower bound). That is the case at every corner
-today: the ring's own flicker noise (a flicker coefficient of about 3.6e9 rad^2 Hz^2 at
-800 MHz, a corner near 5 MHz) and the DAC's current noise below 100 kHz are far above what a
-0.4 ps tracking step can hold, so with the budget's random jitter no seed of the model locks
-within its 3000-cycle limit and most of the logic bench's closed-loop checks fail. Without
-random jitter the same tables lock from reset in about 8.3 us. The two attempts and the gap
-that is left are in `doc/attempts/jitter.rst`.
+today. The ring's own flicker noise (a flicker coefficient of 2.2e9 to 2.4e9 rad^2 Hz^2 at
+800 MHz on the extracted DCO, 3.6e9 on the schematic) and the DAC's current noise below
+100 kHz are far above what a 0.4 ps tracking step can hold, so with the budget's random jitter
+no seed of the model locks within its 3000-cycle limit and most of the logic bench's
+closed-loop checks fail. Without random jitter the same tables lock from reset in about
+8.3 us. The two attempts and the gap that is left are in `doc/attempts/jitter.rst`.
 
-The split's settling run locks at every corner (the logic's own lock rises at 3.3 to 3.6 us
-after the close, limit cycle 3.5 to 4.0 ps), and the transistor run corrects its 150 ps step
-with the right sign at every corner (zero crossing at the fourth cycle). At slow the
-transistor run then drifts about 4.6 ps a cycle in the tracking gear, because the closed-loop
-DCO there runs faster than the open-loop run that set the preset code, so lock_corners and
-limit_cycle miss at slow (`doc/attempts/lock_corners.rst`). The model agrees with the
-transistors to 34 to 41% on the step, against 20%, because the transistor phase moves about
-20 ps further in the first cycle of the 64x correction (`doc/attempts/model_agreement.rst`).
+The split's settling run locks at every corner (the logic's own lock rises 3.6 to 4.3 us after
+the start, limit cycle 4.1 to 4.5 ps), and the transistor run corrects its 150 ps step with the
+right sign at every corner (zero crossing at the third to fifth cycle). In the tracking gear
+the transistor phase then runs off linearly, by about 3.4 ps a cycle at tt and 15.5 ps at slow
+(1.5 ps the other way at fast), so the extracted DCO runs 0.28 MHz and 1.24 MHz faster than the
+preset that the dithered open-loop run set. On the schematic DCO the same bench locked at tt
+and fast. lock_typical, lock_corners and limit_cycle miss for that reason
+(`doc/attempts/lock_corners.rst`), and the model, which does not drift, disagrees with the
+transistors by 27 to 71% on the step (`doc/attempts/model_agreement.rst`).
 
 Other figures of the same run, for the record:
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
-| Fine step at the 800 MHz code, kHz | 149.4 | 108.7 | 200.1 | pll_model |
-| Ring's free-running phase noise, white_c (rad^2 Hz) and flicker_c (rad^2 Hz^2), estimate | 806, 3.6e9 | 809, 3.5e9 | 762, 3.7e9 | pll_model |
-| 800 MHz code (band, fine) and KP_TRACK | 8, 367.1, 890 | 13, 69.0, 1089 | 5, 388.8, 673 | pll_loop |
-| Divider restart latency, ps | 347 | 481 | 273 | pll_loop |
-| First phase error of the settling run (the divider's own restart), ps | 907 | 652 | 390 | pll_loop, settling run |
-| Limit cycle of the settling run, ps | 3.7 | 3.5 | 4.0 | pll_loop, settling run |
-| Analog power at 800 MHz, mW | 2.49 | 2.31 | 2.72 | pll_loop, transistor run |
+| Fine step at the 800 MHz code, kHz | 165.6 | 117.2 | 218.0 | pll_model |
+| Ring's free-running phase noise, white_c (rad^2 Hz) and flicker_c (rad^2 Hz^2), estimate | 628, 2.27e9 | 638, 2.17e9 | 598, 2.41e9 | pll_model |
+| 800 MHz code (band, fine) and KP_TRACK | 7, 312.7, 814 | 11, 172.9, 1088 | 4, 385.3, 620 | pll_loop |
+| Dithered run against the static codes, kHz | 643 | 1371 | 261 | pll_loop |
+| Divider restart latency, ps | 366 | 487 | 291 | pll_loop |
+| First phase error of the settling run (the divider's own restart), ps | 1587 | 1463 | 504 | pll_loop, settling run |
+| Limit cycle of the settling run, ps | 4.1 | 4.3 | 4.5 | pll_loop, settling run |
+| Phase error mean in the transistor run's tracking gear, ps | -117 | -571 | 54 | pll_loop, transistor run |
+| Analog power at 800 MHz, mW | 2.41 | 2.24 | 2.63 | pll_loop, transistor run |
 
-The DCO was also run at the specification's crossings with `signoff sim` (schematic). At slow
-and cold (ss, 1.14 V, -40 C) dco_tune gives 307 to 1298 MHz, a fine step of 109.5 kHz at the
-800 MHz band and an overlap of at least 78.8%. At fast and hot at low supply (ff, 1.14 V,
-105 C) it gives 445 to 1661 MHz and a drift at a fixed code of +1.81% from 27 C, above the
-1.6% that the fine reach was sized for (pending row drift_fast_hot). bbpd_offset with 30
-samples gives -4.1 to +5.3 ps at slow and cold and -3.7 to +4.6 ps at fast and hot at low
-supply. The other blocks are not run at the crossings yet.
+The DCO was also run at the specification's crossings with `signoff sim` on the schematic
+before the layout. At slow and cold (ss, 1.14 V, -40 C) dco_tune gave 307 to 1298 MHz, a fine
+step of 109.5 kHz at the 800 MHz band and an overlap of at least 78.8%. At fast and hot at low
+supply (ff, 1.14 V, 105 C) it gave 445 to 1661 MHz and a drift at a fixed code of +1.81% from
+27 C, above the 1.6% that the fine reach was sized for (pending row drift_fast_hot).
+bbpd_offset with 30 samples gave -4.1 to +5.3 ps at slow and cold and -3.7 to +4.6 ps at fast
+and hot at low supply. The extracted DCO and the other blocks are not run at the crossings
+yet.
 
-The design benches outside CI gave, at tt: a relative idco noise of 2.2e-7 and 4.6e-8 per
-root hertz at 100 kHz and 1 MHz with the gate-line filter, against 3.2e-7 and 1.8e-7 with it
-bypassed (`make dac-noise`), and a phase kick of -0.21, -0.04, -0.24, +0.09, -0.25 and -0.29 ps
-a toggle at the 63/64, 127/128, 191/192, 255/256, 319/320 and 383/384 carries against the
-0.2 ps aim (`make dac-kick`, pending row dac_kick). The R8 slice at slow (`make loop-slice`,
-on the DAC before the steered one) gave 10.95 and 6.16 ps at 50 and 200 steps a DCO cycle, 4.8 ps
-apart against the 1 ps asked, so the step size stays on the pending list (r8_slice).
+The design benches outside CI at tt gave an idco current noise of 88.3 and 24.3 pA per root
+hertz at 100 kHz and 1 MHz with the gate-line filter, against 106.4 and 59.0 with it bypassed
+(`make dac-noise` on the extracted DCO, commit 2c5dbda), and, on the schematic DAC before the
+layout, a phase kick of -0.21, -0.04, -0.24, +0.09, -0.25
+and -0.29 ps a toggle at the 63/64, 127/128, 191/192, 255/256, 319/320 and 383/384 carries
+against the 0.2 ps aim (`make dac-kick`, pending row dac_kick). The R8 slice at slow (`make
+loop-slice`, on the DAC before the steered one) gave 10.95 and 6.16 ps at 50 and 200 steps a
+DCO cycle, 4.8 ps apart against the 1 ps asked, so the step size stays on the pending list
+(r8_slice).
 
-The whole transistor loop through the gears (`make loop-corners`: every block as transistors
-with the logic in d_cosim, from the preset code and the divider's own restart error, at most
-700 reference cycles after the close) was run on commit 0cc3db3 at the end of this revision,
+The whole transistor loop through the gears (`make loop-corners`: every block as transistors,
+the DCO extracted, with the logic in d_cosim, from the preset code and the divider's own
+restart error, at most 700 reference cycles after the close) was run on commit 06a5b4b,
 outside CI:
 
 | Corner | Logic's lock | Tracking gear reached, us | Limit cycle, ps | Mean phase error, ps | Power, mW | CPU, s |
 |---|---|---|---|---|---|---|
-| tt | not within the run | 3.01 | 22.3 | 11.9 | 2.49 | 2332 |
-| slow | not within the run | 2.69 | 37.9 | 19.4 | 2.31 | 1970 |
-| fast | not within the run | 3.01 | 115.9 | 52.7 | 2.72 | 2702 |
+| tt | not within the run | 2.05 | 40.7 | 20.5 | 2.41 | 3478 |
+| slow | not within the run | 3.97 | 103.3 | 49.8 | 2.24 | 4590 |
+| fast | not within the run | 3.65 | 109.3 | 50.3 | 2.63 | 5508 |
 
-At every corner the loop reaches the tracking gear, but the logic never asserts lock, and at
-tt and slow the phase still sits 12 to 19 ps off with limit cycles of 22 and 38 ps (fast is
-further off). The likely cause, not yet checked, is the gate-line filter's settling after the
-close (pending row filter_settling), which moves the DCO for several microseconds while the
-tracking gear's integrator follows it slowly. The same whole loop at tt on the DAC before the
-steered one locked 4.28 us after the start with a 2.9 ps limit cycle (2251 CPU seconds).
+At every corner the loop reaches the tracking gear, but the logic never asserts lock, with
+limit cycles of 41 to 109 ps (22 to 116 ps on the schematic DCO on commit 0cc3db3). The
+likely cause, not yet checked, is the gate-line filter's settling after the close (pending
+row filter_settling), which moves the DCO for several microseconds while the tracking gear's
+integrator follows it slowly.
 
 ## CI time
 
