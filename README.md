@@ -128,7 +128,8 @@ R14 asks, so the ring and the DAC's headroom were not resized.
 
 ## Results
 
-The figures come from the clean-clone run of `.ci/run` on commit b5033dd. The DCO is
+The figures come from the clean-clone runs of `.ci/run` on commits b5033dd and 264e50a, which
+gave the same figures. The DCO is
 simulated as extracted from its layout (Magic, capacitance only) and the other blocks as
 schematics (transistor netlists with junction areas and estimated wire loads), so every row
 that passes through the DCO is marked "extracted DCO" below. signoff's own table says "on the
@@ -229,26 +230,24 @@ integrator follows it slowly.
 
 ## CI time
 
-The clean-clone run of `.ci/run` on commit b5033dd took 2111 s of wall time and 8439 s of CPU
-time (141 minutes; 0cc3db3, before the layout, took 1278 s and 4951 s) (user plus system of everything it started) on this machine's 8 cores, against the 150
-CPU minutes allowed. The shares below come from the CPU that pll_loop and pll_model print for
-each part, and for the decks from single runs of each bench at one corner, so they are
-estimates that add up to the run's total within about 1%.
+The clean-clone run of `.ci/run` on commit 264e50a, with an empty HOME, took 1692 s of wall
+time and 6547 s of CPU time (109 minutes, user plus system of everything it started) on this
+machine's 8 cores, against the 150 CPU minutes allowed. The same circuits on commit b5033dd
+took 2111 s and 8439 s while other simulations shared the machine. The shares below come from
+the CPU that pll_loop and pll_model print for each part, and from a separate clean-clone run of
+the build and unit tests.
 
-| Bench | CPU, s | Notes |
+| Part | CPU, s | Notes |
 |---|---|---|
-| pll_loop, three corners | 1958 | block measurements 132 to 146, settling run 5, transistor run 342 to 435, comparison tables 99 to 125 a corner |
-| pll_model, three corners | 538 | block measurements and noise 168 to 188 a corner, the model about 1 |
-| faults | about 820 | dac_filter_bypass_stuck reruns pll_model at every corner, dac_band4_units reruns dco_tune, band_end_index reruns logic_bench |
-| clock_duty, 60 samples | about 650 | 8 to 13 s a sample for six codes |
-| bbpd_offset, 90 samples | about 450 | 4.4 to 5.2 s a sample |
-| dco_tune, three corners | about 250 | 40 points a period, fine 0 and 511 in every band |
-| build and unit tests | about 250 | Verilator, g++, Icarus, the logic's unit test (60 s) |
-| logic_bench | about 10 | the C++ bench and the reset test |
+| pll_loop, three corners | 2553 | block measurements 169 to 198, settling run 8 to 10, transistor run 416 to 588, comparison tables 145 to 184 a corner |
+| pll_model, three corners | 715 | block measurements and noise 224 to 245 a corner, the model about 1 |
+| build and unit tests | about 227 | Verilator, g++, Icarus, Magic's extraction of the DCO, the logic's unit test |
+| the rest | about 3050 | dco_tune in both configurations, clock_duty (60 samples), bbpd_offset (90 samples), DRC and LVS, logic_bench and the faults |
 
-Machines here differ two to three times in speed, so the same run could cost 165 to 250 CPU
-minutes on a slower one, over the 150 allowed. The transistor run of pll_loop is most of it and
-is the first thing to shorten.
+Machines here differ two to three times in speed, so the same run could cost 220 to 330 CPU
+minutes on a slower one, over the 150 allowed. The transistor run of pll_loop and the
+comparison's DCO table, which measures every band although the step only uses the preset one,
+are the first things to shorten.
 
 ## Tools
 
