@@ -647,5 +647,9 @@ Loop: the tracking gear drifts on the extracted DCO
   locks at tt or slow: the phase sits 117 and 571 ps off, with limit cycles of 77 and 361 ps,
   while the settling run locks at every corner. The dithered open-loop run that sets the
   preset code reads 643 kHz from the static codes at tt, and the tracking gear's integral step
-  cannot follow the rest within the run. Not fixed yet (pending rows lock_typical,
-  lock_corners and limit_cycle).
+  cannot follow the rest within the run. The cause, found after the CI run, is the band steps
+  of the logic's register writes in the first five cycles: each kicks the gate line by about
+  150 uV a band unit, the line is still 0.3 mV off at the close, and the filter holds that for
+  microseconds. Holding the preset levels from the operating point until just before the close
+  locked slow with a 2.5 ps limit cycle (attempt 3, slow only, on the branch lock-preset-hold).
+  The rows stay pending until the change has run at every corner in CI.

@@ -66,3 +66,26 @@ not found. A variant of the transistor run that drove filter_bypass low from the
 point, in the dithered runs too, was worse at every corner (limit cycles of 486 to 604 ps), so
 the run keeps the logic's bypass. The whole loop through the gears, which loads the window mean into the integrator
 at every shift, would absorb such an offset, and `make loop-corners` runs it outside CI.
+
+Attempt 3
+---------
+
+Design: the extracted DCO, with the transistor run's start changed. The logic's register
+writes step the band from 0 to 16, back to 0 and then to the preset in the first five cycles,
+and every band step kicks the DCO's gate line by about 150 uV a band unit. Through the bypass
+switch the line recovers with about 45 ns, so at the close in cycle 10 some 0.3 mV was still
+left, and the filter then held it for microseconds, which ran the DCO 1.2 MHz fast at slow.
+The dithered run that sets the preset code never sees those steps. In the changed run the
+DCO's code and filter_bypass hold the preset levels from the operating point until a cycle and
+a half before the close, when the logic drives the same levels, as in a loop that has sat on
+its band long before it locks.
+
+Run: ``signoff sim signoff/prilok.toml pll_loop --corner slow`` (extracted DCO, other blocks
+as schematics), outside CI. tt and fast were not run with the change, and the whole CI was
+not run with it, so the change is kept on the branch lock-preset-hold and not on main.
+
+Result: at slow the transistor run locks, with a limit cycle of 2.5 ps and a mean phase error
+of 0.7 ps in the tracking gear (361.0 ps and -570.7 ps before), and step_error_pct falls to
+33.4 (70.5 before). The same gate-line kick from the band search is the likely cause of the
+whole loop's failure to assert lock (pending row filter_settling), because the real loop also
+closes a few cycles after its last band step.
