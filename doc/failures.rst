@@ -651,5 +651,6 @@ Loop: the tracking gear drifts on the extracted DCO
   of the logic's register writes in the first five cycles: each kicks the gate line by about
   150 uV a band unit, the line is still 0.3 mV off at the close, and the filter holds that for
   microseconds. Holding the preset levels from the operating point until just before the close
-  locked slow with a 2.5 ps limit cycle (attempt 3, slow only, on the branch lock-preset-hold).
+  locked slow with a 2.5 ps limit cycle (attempt 3, on the branch lock-preset-hold), but at tt
+  the held start found no operating point.
   The rows stay pending until the change has run at every corner in CI.

@@ -80,12 +80,15 @@ DCO's code and filter_bypass hold the preset levels from the operating point unt
 a half before the close, when the logic drives the same levels, as in a loop that has sat on
 its band long before it locks.
 
-Run: ``signoff sim signoff/prilok.toml pll_loop --corner slow`` (extracted DCO, other blocks
-as schematics), outside CI. tt and fast were not run with the change, and the whole CI was
-not run with it, so the change is kept on the branch lock-preset-hold and not on main.
+Run: ``signoff sim signoff/prilok.toml pll_loop --corner CORNER`` (extracted DCO, other
+blocks as schematics), outside CI. The whole CI was not run with the change, so it is kept on
+the branch lock-preset-hold and not on main.
 
 Result: at slow the transistor run locks, with a limit cycle of 2.5 ps and a mean phase error
 of 0.7 ps in the tracking gear (361.0 ps and -570.7 ps before), and step_error_pct falls to
-33.4 (70.5 before). The same gate-line kick from the band search is the likely cause of the
+33.4 (70.5 before). At tt the changed run stopped before its first step, because ngspice
+found no operating point with the preset levels held ("Transient op failed, timestep too
+small"), so the start still has to be made to converge there. fast was not finished when this
+was written. The same gate-line kick from the band search is the likely cause of the
 whole loop's failure to assert lock (pending row filter_settling), because the real loop also
 closes a few cycles after its last band step.
