@@ -185,7 +185,7 @@ Other figures of the same run, for the record:
 | Fine step at the 800 MHz code, kHz | 165.6 | 117.2 | 218.0 | pll_model |
 | Ring's free-running phase noise, white_c (rad^2 Hz) and flicker_c (rad^2 Hz^2), estimate | 628, 2.27e9 | 638, 2.17e9 | 598, 2.41e9 | pll_model |
 | 800 MHz code (band, fine) and KP_TRACK | 7, 312.7, 814 | 11, 172.9, 1088 | 4, 385.3, 620 | pll_loop |
-| Dithered run against the static codes, kHz | 643 | 1371 | 261 | pll_loop |
+| Dithered run against the static codes, kHz | 643 | 261 | 1371 | pll_loop |
 | Divider restart latency, ps | 366 | 487 | 291 | pll_loop |
 | First phase error of the settling run (the divider's own restart), ps | 1587 | 1463 | 504 | pll_loop, settling run |
 | Limit cycle of the settling run, ps | 4.1 | 4.3 | 4.5 | pll_loop, settling run |
