@@ -107,7 +107,8 @@ Magic's extraction (capacitance only, 1701 fF of wiring) gives every finger its 
 `scripts/merge_fingers.py` puts the like fingers of each device back on one line with m set to
 their count, which simulates exactly as Magic's netlist at the schematic's cost, and both
 configurations simulate that netlist (`extracted`, checked by signoff against the schematic).
-The band unit was sized by `make dac-carry` before drawing: with 2u/0.52u the 15 to 16 carry
+The band unit was sized by `make dac-carry` before drawing (schematic of the drawn sizes, commit
+06a5b4b): with 2u/0.52u the 15 to 16 carry
 fell to -32, -16 and -50% overlap at mean minus 3 sigma of 30 samples at tt, slow and fast;
 with 4.5u/1.17u it keeps 35.6, 39.4 and 32.1%, the smallest over all carries 53.7 to 55.2%,
 and no fine step went backwards in any sample (smallest 0.08 to 0.18 of the mean step).
@@ -193,7 +194,7 @@ Other figures of the same run, for the record:
 | Analog power at 800 MHz, mW | 2.41 | 2.24 | 2.63 | pll_loop, transistor run |
 
 The DCO was also run at the specification's crossings with `signoff sim` on the schematic
-before the layout. At slow and cold (ss, 1.14 V, -40 C) dco_tune gave 307 to 1298 MHz, a fine
+before the layout (runs recorded at commit 4536d4c). At slow and cold (ss, 1.14 V, -40 C) dco_tune gave 307 to 1298 MHz, a fine
 step of 109.5 kHz at the 800 MHz band and an overlap of at least 78.8%. At fast and hot at low
 supply (ff, 1.14 V, 105 C) it gave 445 to 1661 MHz and a drift at a fixed code of +1.81% from
 27 C, above the 1.6% that the fine reach was sized for (pending row drift_fast_hot).
@@ -204,10 +205,10 @@ yet.
 The design benches outside CI at tt gave an idco current noise of 88.3 and 24.3 pA per root
 hertz at 100 kHz and 1 MHz with the gate-line filter, against 106.4 and 59.0 with it bypassed
 (`make dac-noise` on the extracted DCO, commit 2c5dbda), and, on the schematic DAC before the
-layout, a phase kick of -0.21, -0.04, -0.24, +0.09, -0.25
+layout (runs recorded at commit 4536d4c), a phase kick of -0.21, -0.04, -0.24, +0.09, -0.25
 and -0.29 ps a toggle at the 63/64, 127/128, 191/192, 255/256, 319/320 and 383/384 carries
 against the 0.2 ps aim (`make dac-kick`, pending row dac_kick). The R8 slice at slow (`make
-loop-slice`, on the DAC before the steered one) gave 10.95 and 6.16 ps at 50 and 200 steps a
+loop-slice`, schematic, on the DAC before the steered one, same record) gave 10.95 and 6.16 ps at 50 and 200 steps a
 DCO cycle, 4.8 ps apart against the 1 ps asked, so the step size stays on the pending list
 (r8_slice).
 
