@@ -47,6 +47,16 @@ STEP_ERROR = 150e-12
 FIRST_CYCLE = CLOSE_CYCLE + 3
 HOLD_MIN = 6
 HOLD_MAX = 18
+
+# The logic's register writes step the band from 0 to 16, back to 0 and then
+# to the preset in cycles 0 to 5, and every band step kicks the DCO's gate
+# line by about 150 uV a band unit. Through the bypass switch the line
+# recovers with about 45 ns, so at a close in cycle 10 some 0.3 mV was left,
+# which the filter then held for microseconds (1.2 MHz fast at slow). The
+# DCO's code and filter_bypass therefore hold the preset from the operating
+# point until a cycle and a half before the close, when the logic drives the
+# same levels, as in a loop that has sat on its band long before it locks.
+PRESET_HOLD_END = REF_DELAY + (CLOSE_CYCLE - 1.5) * REF_PERIOD
 TRANSISTOR_TRACK_CYCLES = 45
 CORRECTION_CYCLES = 10
 
@@ -465,13 +475,25 @@ def gains(step):
     return round(kp * (1 << FRAC_BITS)), max(1, round(ki * (1 << FRAC_BITS)))
 
 
-def preset_words(dco, gear, kp, ki, track_cycles, hold=False, gear_from=0, gear_until=0,
-                 gear_end=3):
+def preset_code(dco):
     fine = dco["fine"]
     whole = int(math.floor(fine))
     frac = int(round((fine - whole) * (1 << FRAC_BITS)))
     if frac == 1 << FRAC_BITS:
         whole, frac = whole + 1, 0
+    return whole, frac
+
+
+def preset_levels(dco):
+    """The DCO's inputs as the logic drives them once its preset is written."""
+    levels = code_nodes(dco["band"], preset_code(dco)[0])
+    levels["filter_bypass"] = 1
+    return levels
+
+
+def preset_words(dco, gear, kp, ki, track_cycles, hold=False, gear_from=0, gear_until=0,
+                 gear_end=3):
+    whole, frac = preset_code(dco)
     words = [RATIO_CODE, dco["band"], whole, frac, gear, kp, ki, RESET_CYCLES, CLOSE_CYCLE,
              track_cycles, int(hold), gear_from, gear_until, gear_end]
     return "".join(f"{word:04x}\n" for word in words)
@@ -600,8 +622,9 @@ LOGIC_OUT = ("band4 band3 band2 band1 band0 fine8 fine7 fine6 fine5 fine4 fine3 
 DRIVEN = LOGIC_OUT[:19]
 
 
-def loop_deck(header, netlist, vdd, tstep, tstop, control):
+def loop_deck(header, netlist, vdd, tstep, tstop, control, held=None):
     half = vdd / 2
+    held = held or {}
     lines = [
         "* Prilok closed loop on transistors with the logic in d_cosim",
         f".include {header}",
@@ -637,12 +660,25 @@ def loop_deck(header, netlist, vdd, tstep, tstop, control):
         "",
         "* logic outputs, through kit cells into the analog blocks",
         "aout [" + " ".join(name + "_d" for name in DRIVEN) + "]",
-        "+ [" + " ".join(name + "_b" for name in DRIVEN) + "] out_bridge",
+        "+ [" + " ".join(name + ("_l" if name in held else "_b") for name in DRIVEN) + "]",
+        "+ out_bridge",
         f".model out_bridge dac_bridge out_low=0 out_high={vdd} out_undef={half} "
         "input_load=1f t_rise=50p t_fall=50p",
     ]
     for name in DRIVEN:
         lines.append(f"xbuf_{name} {name} {name}_b vddd 0 sg13g2_buf_1")
+    if held:
+        # The hold is analog and follows vddd, so source stepping scales it with
+        # the supplies when the operating point needs it (tt does). With the
+        # preset put on the logic's bridges instead, the operating point failed.
+        lines += [
+            "",
+            "* preset levels held from the operating point until the logic drives them",
+            f"vhold hold 0 pwl(0 1 {PRESET_HOLD_END:.6e} 1 {PRESET_HOLD_END + 50e-12:.6e} 0)",
+        ]
+        for name, level in held.items():
+            lines.append(f"bhold_{name} {name}_b 0 v = v(hold) * {level} * v(vddd) "
+                         f"+ (1 - v(hold)) * v({name}_l)")
     lines += [
         "xinv_en en pd_b vddd 0 sg13g2_inv_1",
         "",
@@ -665,7 +701,7 @@ def loop_deck(header, netlist, vdd, tstep, tstop, control):
     return "\n".join(lines)
 
 
-def step_control(vdd, tstep, tstop, target, wave):
+def step_control(vdd, tstep, tstop, target, wave, held=()):
     """Stops at the divider's second fb edge after its release, then steps the reference phase.
 
     The run stops before the close, once div_rst is high and once it falls, so
@@ -680,6 +716,7 @@ def step_control(vdd, tstep, tstop, target, wave):
     return [
         f"stop when time > {close - 2e-9:.6e}",
         f"tran {tstep:.4g} {tstop:.4g} 0 {tstep:.4g}",
+        *[f"meas tran held_{name} find v({name}) at={close - 3e-9:.6e}" for name in held],
         "delete all",
         f"stop when v(div_rst) > {half}",
         "resume",
@@ -715,6 +752,17 @@ def step_control(vdd, tstep, tstop, target, wave):
     ]
 
 
+def check_hold_end(text, held, vdd, where):
+    """The DCO's inputs must not step when the preset hold ends."""
+    values = figures(text)
+    levels = need(values, [f"held_{name}" for name in held], where)
+    wrong = [name for (name, level), value in zip(held.items(), levels)
+             if (value > vdd / 2) != bool(level)]
+    if wrong:
+        raise BenchError(f"{where}: the logic drives {', '.join(wrong)} off the preset before "
+                         "the close")
+
+
 def transistor_run(runner, header, netlist, vdd, dco, kp, ki):
     run_dir = runner.run_dir
     # The wrapper counts the held gear's integral steps from FINE
@@ -727,11 +775,13 @@ def transistor_run(runner, header, netlist, vdd, dco, kp, ki):
                      gear_from=FIRST_CYCLE + HOLD_MIN, gear_until=FIRST_CYCLE + HOLD_MAX))
     tstep = TARGET_PERIOD / STEPS
     tstop = (FIRST_CYCLE + HOLD_MAX + TRANSISTOR_TRACK_CYCLES + 10) * REF_PERIOD
+    held = preset_levels(dco)
     deck = loop_deck(header, netlist, vdd, tstep, tstop,
-                     step_control(vdd, tstep, tstop, STEP_ERROR, "loop.wave"))
+                     step_control(vdd, tstep, tstop, STEP_ERROR, "loop.wave", held), held)
     text = runner.ngspice("loop.sp", deck, "transistor")
     if "loop_logic: error" in text:
         raise BenchError("the transistor run's logic stopped on its preset file")
+    check_hold_end(text, held, vdd, "transistor run")
     (shift,) = need(figures(text), ["reference_shift"], "transistor run")
     if not 0 < shift < 2.4e-9:
         raise BenchError(f"the reference step of {shift * 1e12:.0f} ps falls outside the "
@@ -934,10 +984,12 @@ def slice_loop():
                                        dco["step"], label, steps)
         (run_dir / "loop_preset.hex").write_text(
             preset_words(dict(dco, fine=fine), 3, kp, ki, 17))
+        held = preset_levels(dict(dco, fine=fine))
         tstep = TARGET_PERIOD / steps
         text = runner.ngspice(f"{label}.sp", loop_deck(
             header, netlist, vdd, tstep, tstop,
-            step_control(vdd, tstep, tstop, 0.0, f"{label}.wave")), label)
+            step_control(vdd, tstep, tstop, 0.0, f"{label}.wave", held), held), label)
+        check_hold_end(text, held, vdd, label)
         (release,) = need(figures(text), ["fb_step"], label)
         values = run_measure(runner, run_dir / f"{label}.wave", vdd, 10, "measure",
                              ["--from-ns", f"{(release + 24e-9) * 1e9:.4f}"])
