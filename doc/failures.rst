@@ -651,9 +651,9 @@ Loop: the tracking gear drifts on the extracted DCO
   of the logic's register writes in the first five cycles: each kicks the gate line by about
   150 uV a band unit, the line is still 0.3 mV off at the close, and the filter holds that for
   microseconds. Holding the preset levels from the operating point until just before the close
-  locked tt, slow and fast with limit cycles of 7.8, 2.5 and 19.6 ps (attempt 3, signoff sim,
-  on the branch lock-preset-hold). A first version that gated the logic's outputs digitally
-  found no operating point at tt, so the hold is made by sources that follow the supply. The
-  rows stay pending until the change has run at every corner in CI. The same runs showed the
+  locked tt, slow and fast with limit cycles of 7.8, 2.5 and 19.6 ps (attempt 3, the
+  clean-clone CI run on e3a8013). A first version that gated the logic's outputs digitally
+  found no operating point at tt, so the hold is made by sources that follow the supply, and
+  the bench checks that the logic drives the same levels when the hold ends. The same runs showed the
   gate line leaking 60 to 194 uV below the bias after the close, which is not fixed yet
   (pending row filter_settling).

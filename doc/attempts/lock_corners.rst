@@ -81,13 +81,16 @@ a half before the close, when the logic drives the same levels, as in a loop tha
 its band long before it locks.
 
 Run: ``signoff sim signoff/prilok.toml pll_loop --corner CORNER`` (extracted DCO, other
-blocks as schematics), outside CI. The whole CI was not run with the change, so it is kept on
-the branch lock-preset-hold and not on main.
+blocks as schematics), outside CI, on the branch lock-preset-hold, then the clean-clone CI
+run after the merge.
 
 Result: at slow the transistor run locks, with a limit cycle of 2.5 ps and a mean phase error
 of 0.7 ps in the tracking gear (361.0 ps and -570.7 ps before), and step_error_pct falls to
 33.4 (70.5 before). The first version found no operating point at tt; with that mended,
 ``signoff sim`` locked every corner: limit cycles 7.8, 2.5 and 19.6 ps, step_error_pct 49.6,
-33.4 and 27.0 at tt, slow and fast. The whole CI has not run it yet. The same gate-line kick from the band search is the likely cause of the
+33.4 and 27.0 at tt, slow and fast. The change was then merged, and the clean-clone CI run
+on commit e3a8013 gave the same figures (limit cycles 7.84, 2.51 and 19.59 ps, mean phase
+error -1.7, 1.3 and 26.5 ps in the tracking gear), so lock_typical, lock_corners and
+limit_cycle are met at every corner. The same gate-line kick from the band search is the likely cause of the
 whole loop's failure to assert lock (pending row filter_settling), because the real loop also
 closes a few cycles after its last band step.

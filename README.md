@@ -130,7 +130,10 @@ R14 asks, so the ring and the DAC's headroom were not resized.
 ## Results
 
 The figures come from the clean-clone runs of `.ci/run` on commits b5033dd and 264e50a, which
-gave the same figures. The DCO is
+gave the same figures, and on commit e3a8013, which gave the same figures for every block
+bench and the figures of pll_loop below (limit_cycle, lock_typical, lock_corners,
+model_agreement, power and the loop's own figures), after the transistor run's start was
+changed (attempt 3 in `doc/attempts/lock_corners.rst`). The DCO is
 simulated as extracted from its layout (Magic, capacitance only) and the other blocks as
 schematics (transistor netlists with junction areas and estimated wire loads), so every row
 that passes through the DCO is marked "extracted DCO" below. signoff's own table says "on the
@@ -145,15 +148,15 @@ corner, and every jitter figure is an estimate. Samples are fixed-seed mismatch 
 | band_overlap, % of a band (at least 25) | 94.5 to 103.7 | 85.4 to 97.3 | 104.1 to 114.2 | dco_tune, 31 pairs | extracted DCO |
 | tracking_bandwidth, MHz (1 to 4) | at most 0.061 (missed) | at most 0.059 (missed) | at most 0.061 (missed) | pll_model, worst of ratios 6, 7, 8 | model on the extracted DCO's tables |
 | jitter, ps rms (at most 15) | at least 1000 (missed) | at least 1000 (missed) | at least 1000 (missed) | pll_model, 800 MHz | model, estimate |
-| limit_cycle, ps peak to peak (at most 30) | 77.3 (missed) | 361.0 (missed) | 38.0 (missed) | pll_loop, transistor run | extracted DCO |
+| limit_cycle, ps peak to peak (at most 30) | 7.84 | 2.51 | 19.59 | pll_loop, transistor run | extracted DCO |
 | lock_time, us (at most 10) | 30, the limit (missed) | 30 (missed) | 30 (missed) | pll_model, worst of 20 seeds and 3 ratios | model |
 | relock 6 to 8, us (stretch, at most 5) | 30 (missed) | 30 (missed) | 30 (missed) | pll_model | model |
 | detector_offset, ps, mean and 3 sigma (within 10) | -3.6 to 4.4 | -4.4 to 6.4 | -3.1 to 2.7 | bbpd_offset, 30 samples | schematic |
 | duty_cycle, % (46 to 54) | 48.3 to 50.6 | 48.0 to 50.9 | 48.9 to 51.1 | clock_duty, 20 samples, codes nearest 560 to 840 MHz | extracted DCO |
 | power, mW (at most 9) | 2.41 | | | pll_loop, transistor run at 800 MHz | extracted DCO |
-| lock_typical (1) | 0 (missed) | | | pll_loop, settling and transistor runs | extracted DCO and behavioural DCO |
-| lock_corners (1) | 0 (missed) | 0 (missed) | 1 | pll_loop, settling and transistor runs | extracted DCO and behavioural DCO |
-| model_agreement, % (at most 20) | 58.4 (missed) | 70.5 (missed) | 26.8 (missed) | pll_loop, comparison | model against extracted DCO |
+| lock_typical (1) | 1 | | | pll_loop, settling and transistor runs | extracted DCO and behavioural DCO |
+| lock_corners (1) | 1 | 1 | 1 | pll_loop, settling and transistor runs | extracted DCO and behavioural DCO |
+| model_agreement, % (at most 20) | 49.6 (missed) | 33.4 (missed) | 27.0 (missed) | pll_loop, comparison | model against extracted DCO |
 | logic_failures (0) | 1431 (missed) | | | logic_bench | model and RTL |
 | logic_checks (at least 50) | 1502 | | | logic_bench | model and RTL |
 | calibration_error (1) | 1 | | | logic_bench | model and RTL |
@@ -171,13 +174,15 @@ closed-loop checks fail. Without random jitter the same tables lock from reset i
 
 The split's settling run locks at every corner (the logic's own lock rises 3.6 to 4.3 us after
 the start, limit cycle 4.1 to 4.5 ps), and the transistor run corrects its 150 ps step with the
-right sign at every corner (zero crossing at the third to fifth cycle). In the tracking gear
-the transistor phase then runs off linearly, by about 3.4 ps a cycle at tt and 15.5 ps at slow
-(1.5 ps the other way at fast), so the extracted DCO runs 0.28 MHz and 1.24 MHz faster than the
-preset that the dithered open-loop run set. On the schematic DCO the same bench locked at tt
-and fast. lock_typical, lock_corners and limit_cycle miss for that reason
-(`doc/attempts/lock_corners.rst`), and the model, which does not drift, disagrees with the
-transistors by 27 to 71% on the step (`doc/attempts/model_agreement.rst`).
+right sign at every corner (zero crossing at the fifth cycle) and holds lock in the tracking
+gear, with limit cycles of 7.8, 2.5 and 19.6 ps at tt, slow and fast. The transistor run starts
+from the preset codes: the DCO's code and filter_bypass hold the preset levels from the
+operating point until a cycle and a half before the close, when the logic drives the same
+levels. Before that change the logic's register writes stepped the band in the first five
+cycles, each step kicked the gate line, and the extracted DCO drifted in the tracking gear
+(limit cycles of 77, 361 and 38 ps on commit b5033dd; `doc/attempts/lock_corners.rst`). The
+model still disagrees with the transistors by 27 to 50% on the step
+(`doc/attempts/model_agreement.rst`).
 
 Other figures of the same run, for the record:
 
@@ -190,7 +195,7 @@ Other figures of the same run, for the record:
 | Divider restart latency, ps | 366 | 487 | 291 | pll_loop |
 | First phase error of the settling run (the divider's own restart), ps | 1587 | 1463 | 504 | pll_loop, settling run |
 | Limit cycle of the settling run, ps | 4.1 | 4.3 | 4.5 | pll_loop, settling run |
-| Phase error mean in the transistor run's tracking gear, ps | -117 | -571 | 54 | pll_loop, transistor run |
+| Phase error mean in the transistor run's tracking gear, ps | -1.7 | 1.3 | 26.5 | pll_loop, transistor run |
 | Analog power at 800 MHz, mW | 2.41 | 2.24 | 2.63 | pll_loop, transistor run |
 
 The DCO was also run at the specification's crossings with `signoff sim` on the schematic
@@ -231,24 +236,24 @@ integrator follows it slowly.
 
 ## CI time
 
-The clean-clone run of `.ci/run` on commit 264e50a, with an empty HOME, took 1692 s of wall
-time and 6547 s of CPU time (109 minutes, user plus system of everything it started) on this
-machine's 8 cores, against the 150 CPU minutes allowed. The same circuits on commit b5033dd
-took 2111 s and 8439 s while other simulations shared the machine. The shares below come from
-the CPU that pll_loop and pll_model print for each part, and from a separate clean-clone run of
-the build and unit tests.
+The clean-clone run of `.ci/run` on commit e3a8013, with an empty HOME, took 1010 s of wall
+time and 3974 s of CPU time (66 minutes, user plus system of everything it started) on this
+machine's 8 cores, against the 150 CPU minutes allowed. The same circuits except the loop's
+held start took 1692 s and 6547 s on commit 264e50a on an earlier machine of this kind, whose
+parts common to both runs (pll_loop's block measurements and tables) cost 1.5 to 1.8 times as
+much. The shares below come from the CPU
+that pll_loop and pll_model print for each part in the e3a8013 run.
 
 | Part | CPU, s | Notes |
 |---|---|---|
-| pll_loop, three corners | 2553 | block measurements 169 to 198, settling run 8 to 10, transistor run 416 to 588, comparison tables 145 to 184 a corner |
-| pll_model, three corners | 715 | block measurements and noise 224 to 245 a corner, the model about 1 |
-| build and unit tests | about 227 | Verilator, g++, Icarus, Magic's extraction of the DCO, the logic's unit test |
-| the rest | about 3050 | dco_tune in both configurations, clock_duty (60 samples), bbpd_offset (90 samples), DRC and LVS, logic_bench and the faults |
+| pll_loop, three corners | about 1507 | block measurements 98 to 109, settling run 6 to 7, transistor run 249 to 330, comparison tables 93 to 105 a corner |
+| pll_model, three corners | about 436 | block measurements and noise 136 to 153 a corner, the model under 1 |
+| build, unit tests and the rest | about 2031 | Verilator, g++, Icarus, Magic's extraction of the DCO, dco_tune in both configurations, clock_duty (60 samples), bbpd_offset (90 samples), DRC and LVS, logic_bench and the faults |
 
-Machines here differ two to three times in speed, so the same run could cost 220 to 330 CPU
-minutes on a slower one, over the 150 allowed. The transistor run of pll_loop and the
-comparison's DCO table, which measures every band although the step only uses the preset one,
-are the first things to shorten.
+On a machine two to three times slower the same run would cost about 130 to 200 CPU minutes,
+so it could pass the 150 allowed there. The comparison's DCO table, which measures every band
+although the step only uses the preset one, and the transistor run of pll_loop are the first
+things to shorten.
 
 ## Tools
 
