@@ -148,6 +148,7 @@ corner, and every jitter figure is an estimate. Samples are fixed-seed mismatch 
 | band_overlap, % of a band (at least 25) | 94.5 to 103.7 | 85.4 to 97.3 | 104.1 to 114.2 | dco_tune, 31 pairs | extracted DCO |
 | tracking_bandwidth, MHz (1 to 4) | at most 0.061 (missed) | at most 0.059 (missed) | at most 0.061 (missed) | pll_model, worst of ratios 6, 7, 8 | model on the extracted DCO's tables |
 | jitter, ps rms (at most 15) | at least 1000 (missed) | at least 1000 (missed) | at least 1000 (missed) | pll_model, 800 MHz | model, estimate |
+| jitter_stretch, ps rms (stretch, at most 12) | at least 1000 (missed) | at least 1000 (missed) | at least 1000 (missed) | pll_model, 800 MHz | model, estimate |
 | limit_cycle, ps peak to peak (at most 30) | 7.84 | 2.51 | 19.59 | pll_loop, transistor run | extracted DCO |
 | lock_time, us (at most 10) | 30, the limit (missed) | 30 (missed) | 30 (missed) | pll_model, worst of 20 seeds and 3 ratios | model |
 | relock 6 to 8, us (stretch, at most 5) | 30 (missed) | 30 (missed) | 30 (missed) | pll_model | model |
