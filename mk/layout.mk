@@ -1,14 +1,26 @@
 # Drawn DCO: the GDS from its script, and the picture for the docs
 LAYOUT_GDS := $(BUILD)/gds/pll_dco.gds
 
+# gdstk lives in a virtual environment under build/, because a distribution's own python3
+# refuses pip installs (externally-managed-environment)
+LAYOUT_VENV := $(BUILD)/venv
+LAYOUT_PYTHON := $(LAYOUT_VENV)/bin/python
+GDSTK_VERSION := 1.0.2
+
 .PHONY: layout layout-picture
 
 BUILD_TARGETS += $(LAYOUT_GDS)
 
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS): layout/pll_dco.py
-	python3 layout/pll_dco.py
+$(LAYOUT_VENV)/.gdstk:
+	rm -rf $(LAYOUT_VENV)
+	python3 -m venv $(LAYOUT_VENV)
+	$(LAYOUT_PYTHON) -m pip install -q --disable-pip-version-check gdstk==$(GDSTK_VERSION)
+	touch $@
+
+$(LAYOUT_GDS): layout/pll_dco.py $(LAYOUT_VENV)/.gdstk
+	$(LAYOUT_PYTHON) layout/pll_dco.py
 
 # The picture is committed, so it is redrawn by hand after a layout change.
 layout-picture: $(LAYOUT_GDS)
