@@ -44,8 +44,8 @@ module prilok_logic (
   logic [8:0]  preset_fine;
   logic [11:0] preset_frac;
   logic [1:0]  preset_gear;
-  logic [15:0] kp_track;
-  logic [15:0] ki_track;
+  logic [13:0] kp_track;
+  logic [9:0]  ki_track;
   logic [8:0]  manual_fine;
 
   // Sequencer
@@ -56,8 +56,8 @@ module prilok_logic (
   logic [20:0] filter_preset;
   logic [1:0]  filter_gear;
   logic        gear_set;
-  logic [15:0] kp_use;
-  logic [15:0] ki_use;
+  logic [13:0] kp_use;
+  logic [9:0]  ki_use;
   state_t      state;
   logic        measuring;
   logic [1:0]  restarts;

@@ -4,7 +4,9 @@
 // first-order dither on the fraction. The gains start in the preset gear and fall
 // one gear at the end of a window whose halves are each balanced and which holds
 // no run of more than 8 equal decisions. At that shift the integrator is loaded
-// with its mean over the window.
+// with its mean over the window. A close into the 64x gear holds the integrator
+// until early first changes sign, so the proportional path alone slews the
+// divider's restart error, but for at most HoldLimit decisions.
 `timescale 1ns / 1ps
 
 module prilok_loop_filter (
@@ -18,8 +20,8 @@ module prilok_loop_filter (
   input  logic        gear_hold,
   input  logic        active,
   input  logic        early,
-  input  logic [15:0] kp_track,
-  input  logic [15:0] ki_track,
+  input  logic [13:0] kp_track,
+  input  logic [9:0]  ki_track,
   output logic [8:0]  integ_integer,
   output logic [8:0]  code,
   output logic [1:0]  gear,
@@ -33,12 +35,7 @@ module prilok_loop_filter (
   localparam int SlackShort = 3;
   localparam int SlackLong  = 5;
   localparam int RunLimit   = 8;
-
-  // Steps beyond the integrator's range are held at its top, which leaves
-  // every saturated result unchanged and keeps the adders at 22 bits
-  function automatic logic [20:0] clip(input logic [25:0] value);
-    return value[25:21] != 5'd0 ? 21'h1fffff : value[20:0];
-  endfunction
+  localparam int HoldLimit  = 64;
 
   function automatic logic [20:0] add_up(input logic [20:0] base, input logic [20:0] step);
     logic [21:0] sum;
@@ -83,7 +80,15 @@ module prilok_loop_filter (
   logic [20:0] kp_gear;
   logic [20:0] ki_gear;
   logic [20:0] both_gear;
+  logic [20:0] pi_step;
   logic [1:0]  gear_next;
+
+  // Integrator hold of the 64x gear
+  logic        holding;
+  logic        first_seen;
+  logic        first_early;
+  logic        frozen;
+  logic [6:0]  held_count;
 
   logic        long_window;
   logic [5:0]  window_cycle;
@@ -119,10 +124,14 @@ module prilok_loop_filter (
   // decision only selects among them, so early arrives late in the cycle.
   assign integ_up   = add_up(integ, ki_gear);
   assign integ_down = add_down(integ, ki_gear);
-  assign pi_up      = dither(integ, both_gear, 1'b1, accumulator);
-  assign pi_down    = dither(integ, both_gear, 1'b0, accumulator);
+  assign pi_up      = dither(integ, pi_step, 1'b1, accumulator);
+  assign pi_down    = dither(integ, pi_step, 1'b0, accumulator);
   assign mean_up    = dither(window_mean, kp_gear, 1'b1, accumulator);
   assign mean_down  = dither(window_mean, kp_gear, 1'b0, accumulator);
+
+  // Held integrator: the proportional step alone moves the code
+  assign frozen  = holding && gear == 2'd0;
+  assign pi_step = frozen ? kp_gear : both_gear;
 
   // Window statistics, with the mean taken over the integrator values held
   // in the window's cycles
@@ -171,7 +180,7 @@ module prilok_loop_filter (
       integ_next = window_mean;
       pi_next    = early ? mean_down : mean_up;
     end else begin
-      integ_next = early ? integ_down : integ_up;
+      integ_next = frozen ? integ : (early ? integ_down : integ_up);
       pi_next    = early ? pi_down : pi_up;
     end
   end
@@ -181,7 +190,8 @@ module prilok_loop_filter (
 
   // Gains of the gear in force from this edge: kp falls by 4 and ki by 8 at
   // each shift. They are registered, so a change of KP_TRACK or KI_TRACK
-  // reaches the loop one cycle later.
+  // reaches the loop one cycle later. KP_TRACK and KI_TRACK are narrow enough
+  // that the 64x steps and their sum fit the integrator's 21 bits.
   always_comb begin
     if (load)
       gear_next = preset_gear;
@@ -201,26 +211,51 @@ module prilok_loop_filter (
     end else begin
       case (gear_next)
         2'd0: begin
-          kp_gear   <= clip({4'd0, kp_track, 6'd0});
-          ki_gear   <= clip({1'd0, ki_track, 9'd0});
-          both_gear <= clip({4'd0, kp_track, 6'd0} + {1'd0, ki_track, 9'd0});
+          kp_gear   <= 21'(kp_track) << 6;
+          ki_gear   <= 21'(ki_track) << 9;
+          both_gear <= (21'(kp_track) << 6) + (21'(ki_track) << 9);
         end
         2'd1: begin
-          kp_gear   <= clip({6'd0, kp_track, 4'd0});
-          ki_gear   <= clip({4'd0, ki_track, 6'd0});
-          both_gear <= clip({6'd0, kp_track, 4'd0} + {4'd0, ki_track, 6'd0});
+          kp_gear   <= 21'(kp_track) << 4;
+          ki_gear   <= 21'(ki_track) << 6;
+          both_gear <= (21'(kp_track) << 4) + (21'(ki_track) << 6);
         end
         2'd2: begin
-          kp_gear   <= clip({8'd0, kp_track, 2'd0});
-          ki_gear   <= clip({7'd0, ki_track, 3'd0});
-          both_gear <= clip({8'd0, kp_track, 2'd0} + {7'd0, ki_track, 3'd0});
+          kp_gear   <= 21'(kp_track) << 2;
+          ki_gear   <= 21'(ki_track) << 3;
+          both_gear <= (21'(kp_track) << 2) + (21'(ki_track) << 3);
         end
         default: begin
-          kp_gear   <= clip({10'd0, kp_track});
-          ki_gear   <= clip({10'd0, ki_track});
-          both_gear <= clip({10'd0, kp_track} + {10'd0, ki_track});
+          kp_gear   <= 21'(kp_track);
+          ki_gear   <= 21'(ki_track);
+          both_gear <= 21'(kp_track) + 21'(ki_track);
         end
       endcase
+    end
+  end
+
+  // The hold starts at a close and ends at the first decision that differs
+  // from the first one taken. A frequency error close to the 64x proportional
+  // step leaves the phase almost still and one-sided for hundreds of cycles,
+  // so the hold also ends after HoldLimit decisions, which is long enough to
+  // slew a 2 ns restart error at a 0.5 ps tracking step.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      holding     <= 1'b0;
+      first_seen  <= 1'b0;
+      first_early <= 1'b0;
+      held_count  <= 7'd0;
+    end else if (load) begin
+      holding     <= 1'b1;
+      first_seen  <= 1'b0;
+      held_count  <= 7'd0;
+    end else if (active && holding) begin
+      first_seen  <= 1'b1;
+      held_count  <= held_count + 7'd1;
+      if (!first_seen)
+        first_early <= early;
+      else if (early != first_early || held_count == 7'(HoldLimit - 1))
+        holding <= 1'b0;
     end
   end
 

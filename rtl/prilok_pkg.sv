@@ -59,10 +59,33 @@ package prilok_pkg;
     StateManual       = 4'd12
   } state_t;
 
-  // Tracking gains from the fine step D: kp = KpTime x N / D and
-  // ki = KiTime x N / (10 D), in 2^-12 of a fine LSB.
-  localparam int KpTime = 1566;
-  localparam int KiTime = 313;
+  // Tracking gains at ratios 6, 7 and 8 from the calibration count difference D:
+  // kp = KpTime x N / D and ki = KiTime x N / (10 D), in 2^-12 of a fine LSB.
+  // scripts/set_tracking_step.py writes these six from the model's step search.
+  localparam int KpTime6 = 3680;
+  localparam int KpTime7 = 3680;
+  localparam int KpTime8 = 3680;
+  localparam int KiTime6 = 860;
+  localparam int KiTime7 = 971;
+  localparam int KiTime8 = 754;
+
+  function automatic int kp_time(input logic [1:0] ratio_code);
+    return ratio_code == 2'd0 ? KpTime6 : ratio_code == 2'd1 ? KpTime7 : KpTime8;
+  endfunction
+
+  function automatic int ki_time(input logic [1:0] ratio_code);
+    return ratio_code == 2'd0 ? KiTime6 : ratio_code == 2'd1 ? KiTime7 : KiTime8;
+  endfunction
+
+  // A calibration count difference below StepLow fails the calibration, which
+  // keeps kp within KpWidth bits and ki within KiWidth bits at ratio 8 for any
+  // KpTime up to 16383 and KiTime up to 10234. About 21 counts are expected.
+  localparam int StepLow  = 8;
+  localparam int KpWidth  = 14;
+  localparam int KiWidth  = 10;
+  localparam int StepTypical = 21;
+  localparam int KpReset  = (KpTime8 * 8 + StepTypical / 2) / StepTypical;
+  localparam int KiReset  = (KiTime8 * 8 + 5 * StepTypical) / (10 * StepTypical);
 
   // Sequence lengths in reference cycles
   localparam int PowerUpCycles = 32;
@@ -84,7 +107,7 @@ package prilok_pkg;
 
   // Fine-code guard and the acquisition code range
   localparam int GuardCodes = 8;
-  localparam int CodeLow    = 128;
-  localparam int CodeHigh   = 384;
+  localparam int CodeLow    = 171;
+  localparam int CodeHigh   = 341;
 
 endpackage

@@ -5,7 +5,10 @@ module prilok_regs (
   input  logic        clk,
   input  logic        rst_n,
   input  logic [3:0]  reg_addr,
+  // KP_TRACK and KI_TRACK take fewer bits than the port carries
+  /* verilator lint_off UNUSEDSIGNAL */
   input  logic [15:0] reg_wdata,
+  /* verilator lint_on UNUSEDSIGNAL */
   input  logic        reg_we,
   output logic [15:0] reg_rdata,
 
@@ -21,8 +24,8 @@ module prilok_regs (
   input  logic [8:0]  status_fine,
   input  logic [9:0]  status_fine_step,
   input  logic [3:0]  status_error,
-  input  logic [15:0] status_kp,
-  input  logic [15:0] status_ki,
+  input  logic [13:0] status_kp,
+  input  logic [9:0]  status_ki,
   input  logic [11:0] status_count,
   input  logic        measuring,
 
@@ -41,8 +44,8 @@ module prilok_regs (
   output logic [8:0]  preset_fine,
   output logic [11:0] preset_frac,
   output logic [1:0]  preset_gear,
-  output logic [15:0] kp_track,
-  output logic [15:0] ki_track,
+  output logic [13:0] kp_track,
+  output logic [9:0]  ki_track,
   output logic [8:0]  manual_fine
 );
 
@@ -91,8 +94,8 @@ module prilok_regs (
       preset_fine   <= 9'd256;
       preset_frac   <= 12'd0;
       preset_gear   <= 2'd0;
-      kp_track      <= 16'd874;
-      ki_track      <= 16'd17;
+      kp_track      <= 14'(KpReset);
+      ki_track      <= 10'(KiReset);
       manual_fine   <= 9'd0;
       refused       <= 1'b0;
       refused_code  <= 4'd0;
@@ -117,8 +120,8 @@ module prilok_regs (
           AddrPresetFine: preset_fine <= reg_wdata[8:0];
           AddrPresetFrac: preset_frac <= reg_wdata[11:0];
           AddrGear:       preset_gear <= reg_wdata[1:0];
-          AddrKpTrack:    kp_track    <= reg_wdata;
-          AddrKiTrack:    ki_track    <= reg_wdata;
+          AddrKpTrack:    kp_track    <= reg_wdata[13:0];
+          AddrKiTrack:    ki_track    <= reg_wdata[9:0];
           AddrManualFine: manual_fine <= reg_wdata[8:0];
           default: ;
         endcase
@@ -134,8 +137,8 @@ module prilok_regs (
       AddrPresetFine: reg_rdata = {7'd0, preset_fine};
       AddrPresetFrac: reg_rdata = {4'd0, preset_frac};
       AddrGear:       reg_rdata = {14'd0, preset_gear};
-      AddrKpTrack:    reg_rdata = kp_track;
-      AddrKiTrack:    reg_rdata = ki_track;
+      AddrKpTrack:    reg_rdata = {2'd0, kp_track};
+      AddrKiTrack:    reg_rdata = {6'd0, ki_track};
       AddrManualFine: reg_rdata = {7'd0, manual_fine};
       AddrStatus:     reg_rdata = {2'd0, status_restarts, status_state, status_bypass, refused,
                                    status_closed, status_gear, status_cal_err, status_lol,
@@ -144,8 +147,8 @@ module prilok_regs (
       AddrFine:       reg_rdata = {7'd0, status_fine};
       AddrFineStep:   reg_rdata = {6'd0, status_fine_step};
       AddrError:      reg_rdata = {8'd0, refused_code, status_error};
-      AddrKpUsed:     reg_rdata = status_kp;
-      AddrKiUsed:     reg_rdata = status_ki;
+      AddrKpUsed:     reg_rdata = {2'd0, status_kp};
+      AddrKiUsed:     reg_rdata = {6'd0, status_ki};
       AddrCount:      reg_rdata = {4'd0, status_count};
       default:        reg_rdata = 16'd0;
     endcase

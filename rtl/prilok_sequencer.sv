@@ -27,8 +27,8 @@ module prilok_sequencer
   input  logic [8:0]  preset_fine,
   input  logic [11:0] preset_frac,
   input  logic [1:0]  preset_gear,
-  input  logic [15:0] kp_track,
-  input  logic [15:0] ki_track,
+  input  logic [13:0] kp_track,
+  input  logic [9:0]  ki_track,
   input  logic [8:0]  manual_fine,
 
   // Loop
@@ -51,8 +51,8 @@ module prilok_sequencer
   output logic [20:0] filter_preset,
   output logic [1:0]  filter_gear,
   output logic        gear_set,
-  output logic [15:0] kp_use,
-  output logic [15:0] ki_use,
+  output logic [13:0] kp_use,
+  output logic [9:0]  ki_use,
 
   output logic        lock,
   output logic        lol,
@@ -111,8 +111,8 @@ module prilok_sequencer
   logic [11:0] step_count;
   logic [1:0]  compute_step;
   logic signed [12:0] code;
-  logic [15:0] kp_cal;
-  logic [15:0] ki_cal;
+  logic [13:0] kp_cal;
+  logic [9:0]  ki_cal;
   logic        neighbour_tried;
   logic [4:0]  first_band;
   logic [9:0]  first_step;
@@ -136,8 +136,8 @@ module prilok_sequencer
   logic [12:0] low_magnitude;
   logic [12:0] first_magnitude;
   logic        all_done;
-  logic [15:0] kp_saturated;
-  logic [15:0] ki_saturated;
+  logic [13:0] kp_saturated;
+  logic [9:0]  ki_saturated;
   logic signed [23:0] low_scaled;
   logic        code_low;
   logic        code_high;
@@ -263,7 +263,7 @@ module prilok_sequencer
     .clk      (clk),
     .rst_n    (rst_n),
     .start    (divide_start),
-    .dividend (20'(KpTime * ratio_value(ratio))),
+    .dividend (20'(kp_time(ratio) * ratio_value(ratio))),
     .divisor  (14'(step_count)),
     .done     (kp_done),
     .quotient (kp_quotient)
@@ -273,7 +273,7 @@ module prilok_sequencer
     .clk      (clk),
     .rst_n    (rst_n),
     .start    (divide_start),
-    .dividend (20'(KiTime * ratio_value(ratio))),
+    .dividend (20'(ki_time(ratio) * ratio_value(ratio))),
     .divisor  (14'(10 * step_count)),
     .done     (ki_done),
     .quotient (ki_quotient)
@@ -293,8 +293,9 @@ module prilok_sequencer
   assign ratio_step    = ratio >= ratio_closed ? 3'(ratio - ratio_closed) : 3'(ratio_closed - ratio);
 
   assign all_done     = divide_done && kp_done && ki_done;
-  assign kp_saturated = kp_quotient[19:16] != 4'd0 ? 16'hffff : kp_quotient[15:0];
-  assign ki_saturated = ki_quotient[19:16] != 4'd0 ? 16'hffff : ki_quotient[15:0];
+  // Held at the top only for a KpTime or KiTime beyond the limits in prilok_pkg
+  assign kp_saturated = kp_quotient[19:KpWidth] != '0 ? '1 : kp_quotient[KpWidth-1:0];
+  assign ki_saturated = ki_quotient[19:KiWidth] != '0 ? '1 : ki_quotient[KiWidth-1:0];
 
   always_comb begin
     if (state == StateRatioChange) begin
@@ -360,16 +361,16 @@ module prilok_sequencer
       deciding        <= 1'b0;
       first_low       <= 12'd0;
       code            <= 13'sd256;
-      kp_cal          <= 16'd0;
-      ki_cal          <= 16'd0;
+      kp_cal          <= '0;
+      ki_cal          <= '0;
       neighbour_tried <= 1'b0;
       first_band      <= 5'd0;
       first_step      <= 10'd0;
       close_code      <= 9'd256;
       ratio_closed    <= Ratio8;
       divide_start    <= 1'b0;
-      kp_use          <= 16'd0;
-      ki_use          <= 16'd0;
+      kp_use          <= '0;
+      ki_use          <= '0;
       mask_count      <= 9'd0;
       one_sided       <= 8'd0;
       lock_run        <= 7'd0;
@@ -633,7 +634,7 @@ module prilok_sequencer
               cal_high   <= !cal_high;
               if (!cal_high) begin
                 count_low <= window_count;
-              end else if (window_count <= count_low || step_now > 12'd1023) begin
+              end else if (window_count < count_low + 12'(StepLow) || step_now > 12'd1023) begin
                 state      <= StateStopped;
                 cal_err    <= 1'b1;
                 error_code <= ErrorStep;
@@ -778,15 +779,16 @@ module prilok_sequencer
           // Band predicted from the locked band and the ratio
           StateRatioChange: begin
             if (divide_done) begin
-              logic signed [13:0] offset;
-              logic signed [13:0] predicted;
-              offset = (ratio >= ratio_closed ? $signed({1'b0, quotient[12:0]})
-                                              : -$signed({1'b0, quotient[12:0]}))
-                       + $signed({5'd0, integ_integer}) - 14'sd256 + 14'sd128;
-              predicted = $signed({9'd0, band}) + (offset >>> 8);
-              if (predicted < 14'sd0)
+              // A band step is a third of the fine range, 512 / 3 codes
+              logic signed [15:0] offset;
+              logic signed [15:0] predicted;
+              offset = (ratio >= ratio_closed ? $signed({3'b0, quotient[12:0]})
+                                              : -$signed({3'b0, quotient[12:0]}))
+                       + $signed({7'd0, integ_integer}) - 16'sd256;
+              predicted = $signed({11'd0, band}) + ((16'sd3 * offset + 16'sd256) >>> 9);
+              if (predicted < 16'sd0)
                 band <= 5'd0;
-              else if (predicted > 14'sd31)
+              else if (predicted > 16'sd31)
                 band <= 5'd31;
               else
                 band <= 5'(predicted);

@@ -1,7 +1,9 @@
 #include "prilok/budget.hpp"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
+#include <limits>
 
 #include "prilok/error.hpp"
 #include "prilok/worst.hpp"
@@ -18,8 +20,6 @@ constexpr double calibration_count_time_s = 64 * reference_period_s;
 constexpr int calibration_ratio = 6;
 constexpr int calibration_fine_low = 32;
 constexpr int calibration_fine_high = 480;
-constexpr double kp_numerator_per_s = 1566.0 / 0.4e-12;  // KpTime numerator for kp_s
-constexpr double ki_numerator_per_hz = 31.3 / 80.0;       // KI numerator for ki/N in Hz
 constexpr double gain_code_lsb = 1.0 / 4096;
 
 // Detector noise is summed over the whole sampled band, not the jitter band
@@ -170,14 +170,26 @@ OperatingPoint find_operating_point(const DcoTable& dco, int ratio) {
 
 namespace {
 
+// Register numerators for the settings: the logic's own, or those of a given step
+int kp_time_of(const BudgetSettings& settings) {
+    if (!settings.kp_s) return tracking_kp_time[settings.ratio - 6];
+    return static_cast<int>(std::lround(*settings.kp_s * kp_time_per_s));
+}
+
+int ki_time_of(const BudgetSettings& settings) {
+    if (!settings.ki_per_ratio_hz) return tracking_ki_time[settings.ratio - 6];
+    return static_cast<int>(std::lround(*settings.ki_per_ratio_hz * ki_time_per_hz));
+}
+
 // Gains the logic sets from its calibration counts, as they act on this DCO
 void set_gains(OperatingPoint& point, const DcoTable& dco, const BudgetSettings& settings) {
     int ratio = settings.ratio;
     double seconds_per_lsb = point.fine_step_hz * reference_period_s / point.dco_hz;
 
     if (!settings.calibrated_gains) {
-        point.kp_s = settings.kp_s;
-        point.ki_hz = settings.ki_per_ratio_hz * ratio;
+        point.kp_s = settings.kp_s ? *settings.kp_s : logic_kp_s(ratio);
+        point.ki_hz = (settings.ki_per_ratio_hz ? *settings.ki_per_ratio_hz : logic_ki_per_ratio_hz(ratio)) *
+                      ratio;
         return;
     }
 
@@ -188,10 +200,11 @@ void set_gains(OperatingPoint& point, const DcoTable& dco, const BudgetSettings&
         throw MeasureError("calibration count difference is not positive at band " +
                            std::to_string(point.band));
 
-    double kp_numerator = std::round(settings.kp_s * kp_numerator_per_s);
-    double ki_numerator = ki_numerator_per_hz * settings.ki_per_ratio_hz;
+    // The logic's dividers round to nearest
+    double kp_numerator = kp_time_of(settings);
+    double ki_numerator = ki_time_of(settings);
     point.kp_code = static_cast<int>(std::lround(kp_numerator * ratio / point.count_difference));
-    point.ki_code = static_cast<int>(std::lround(ki_numerator * ratio / point.count_difference));
+    point.ki_code = static_cast<int>(std::lround(ki_numerator * ratio / (10.0 * point.count_difference)));
     if (point.kp_code <= 0 || point.ki_code <= 0)
         throw MeasureError("calibrated tracking gains round to zero");
 
@@ -337,11 +350,22 @@ LoopGains gains_at(const OperatingPoint& point, double sigma_s) {
 void check_settings(const BudgetSettings& settings) {
     if (settings.ratio < 6 || settings.ratio > 8)
         throw MeasureError("ratio must be 6, 7 or 8");
-    if (!(settings.kp_s > 0) || !(settings.ki_per_ratio_hz > 0))
+    if ((settings.kp_s && !(*settings.kp_s > 0)) ||
+        (settings.ki_per_ratio_hz && !(*settings.ki_per_ratio_hz > 0)))
         throw MeasureError("tracking gains must be positive");
 }
 
 }  // namespace
+
+double logic_kp_s(int ratio) {
+    if (ratio < 6 || ratio > 8) throw MeasureError("ratio must be 6, 7 or 8");
+    return tracking_kp_time[ratio - 6] / kp_time_per_s;
+}
+
+double logic_ki_per_ratio_hz(int ratio) {
+    if (ratio < 6 || ratio > 8) throw MeasureError("ratio must be 6, 7 or 8");
+    return tracking_ki_time[ratio - 6] / ki_time_per_hz;
+}
 
 TimeDomainLevels time_domain_levels(const CornerTables& tables, const BudgetSettings& settings) {
     check_settings(settings);
@@ -436,43 +460,277 @@ Budget solve_budget(const CornerTables& tables, const BudgetSettings& settings) 
     return budget;
 }
 
+// Damping of the linearised loop
+
+double loop_damping(const LoopGains& gains) {
+    if (!(gains.ki_s > 0)) throw MeasureError("damping needs an integral path");
+    if (!loop_stable(gains)) throw MeasureError("tracking loop is unstable at these gains");
+
+    // Roots of 1 + G(z) = z^3 - 2 z^2 + (1 + Kd (kp + ki)) z - Kd kp. A stable
+    // loop has a real root in (-1, 1), found by bisection, and the quadratic left
+    // gives the other two exactly as a real or a complex pair.
+    double k = gains.detector_gain_per_s;
+    const double c1 = 1.0 + k * (gains.kp_s + gains.ki_s);
+    const double c0 = -k * gains.kp_s;
+    auto cubic = [&](double z) { return ((z - 2.0) * z + c1) * z + c0; };
+    double low = -1.0;
+    double high = 1.0;
+    for (int round = 0; round < 200; ++round) {
+        double middle = 0.5 * (low + high);
+        (cubic(middle) < 0 ? low : high) = middle;
+    }
+    double real_root = 0.5 * (low + high);
+    double b1 = -2.0 + real_root;
+    double b0 = c1 + real_root * b1;
+    std::complex<double> root_of_discriminant = std::sqrt(std::complex<double>(b1 * b1 - 4 * b0, 0.0));
+    std::array<std::complex<double>, 2> pair = {(-b1 + root_of_discriminant) / 2.0,
+                                                (-b1 - root_of_discriminant) / 2.0};
+    auto to_s = [](std::complex<double> z) { return std::log(z) / reference_period_s; };
+    std::complex<double> real_s = to_s(real_root);
+    std::array<std::complex<double>, 2> pair_s = {to_s(pair[0]), to_s(pair[1])};
+
+    // The pair nearest z = 1 in the s-plane. For s^2 + 2 zeta wn s + wn^2 the
+    // roots give zeta = -(s1 + s2) / (2 sqrt(s1 s2)), which holds for a real pair
+    // (zeta above 1) and a complex pair (zeta = -Re s / |s|) alike. In the
+    // continuous limit this is zeta = kp sqrt(Kd / ki) / 2, so ki = Kd kp^2 / 4
+    // for a damping of 1.
+    std::array<std::complex<double>, 2> s = pair_s;
+    if (b1 * b1 - 4 * b0 >= 0) {
+        // Three real poles: the two slowest
+        std::array<std::complex<double>, 3> all = {real_s, pair_s[0], pair_s[1]};
+        std::sort(all.begin(), all.end(),
+                  [](const auto& x, const auto& y) { return std::abs(x) < std::abs(y); });
+        s = {all[0], all[1]};
+    } else if (std::abs(real_s) < std::abs(pair_s[0])) {
+        throw MeasureError("a real pole is slower than the complex pair");
+    }
+    double product = std::abs(s[0] * s[1]);
+    if (!(product > 0)) throw MeasureError("a pole lies at z = 1");
+    return -(s[0] + s[1]).real() / (2 * std::sqrt(product));
+}
+
+double ki_for_damping(double detector_gain_per_s, double kp_s, double damping) {
+    if (!(detector_gain_per_s > 0 && kp_s > 0 && damping > 0))
+        throw MeasureError("damping search needs positive Kd, kp and damping");
+    auto damping_at = [&](double ki_s) {
+        LoopGains gains{detector_gain_per_s, kp_s, ki_s};
+        return loop_stable(gains) ? loop_damping(gains) : 0.0;
+    };
+
+    // Damping falls as ki rises; bisect in log ki about the continuous rule
+    double rule_s = detector_gain_per_s * kp_s * kp_s / (4 * damping * damping);
+    double low = rule_s / 100;
+    double high = rule_s * 100;
+    if (!(damping_at(low) > damping && damping_at(high) < damping))
+        throw MeasureError("no integral step gives the damping");
+    for (int round = 0; round < 60; ++round) {
+        double middle = std::sqrt(low * high);
+        (damping_at(middle) > damping ? low : high) = middle;
+    }
+    return std::sqrt(low * high);
+}
+
 // Tracking step
 
-StepChoice choose_tracking_step(const std::vector<CornerTables>& corners,
-                                const std::vector<int>& ratios) {
-    if (corners.empty() || ratios.empty()) throw MeasureError("no corners or ratios to choose from");
-    const double required_hz = 1.3e6;
+namespace {
+
+StepCase solve_case(const CornerTables& tables, std::size_t corner, const BudgetSettings& settings) {
+    StepCase result;
+    result.corner = corner;
+    result.ratio = settings.ratio;
+    try {
+        Budget budget = solve_budget(tables, settings);
+        result.fixed_point = true;
+        result.bandwidth_hz = budget.bandwidth_hz;
+        result.jitter_rms_s = budget.jitter_rms_s;
+        result.detector_sigma_s = budget.detector_sigma_s;
+        result.damping = loop_damping(budget.gains);
+    } catch (const NoFixedPoint&) {
+    } catch (const MeasureError& error) {
+        // Gains that round to zero or an unstable loop rule the step out
+        result.fixed_point = false;
+        result.problem = error.what();
+    }
+    return result;
+}
+
+// One ratio at one step: ki for the damping at the typical corner, then every corner
+RatioStep evaluate_step(const std::vector<CornerTables>& corners, const StepSearch& search,
+                        int ratio, double kp_s) {
+    BudgetSettings settings;
+    settings.ratio = ratio;
+    settings.kp_s = kp_s;
+
+    // Continuous rule at a detector jitter of 8 ps to start, then the fixed point's own.
+    // Where no ki gives the damping (a proportional loop that rings on its own,
+    // far above the window) the step is ruled out.
+    double kd_start = bang_bang_gain_per_s(8e-12);
+    double ki_per_ratio_hz = kd_start * kp_s * kp_s / (4 * search.damping * search.damping) /
+                             (reference_period_s * reference_period_s);
+    std::string problem;
+    for (int round = 0; round < 6; ++round) {
+        settings.ki_per_ratio_hz = ki_per_ratio_hz;
+        try {
+            Budget typical = solve_budget(corners.front(), settings);
+            double ki_s = ki_for_damping(typical.gains.detector_gain_per_s, typical.gains.kp_s,
+                                         search.damping);
+            double next = ki_per_ratio_hz * ki_s / typical.gains.ki_s;
+            bool settled = std::fabs(next - ki_per_ratio_hz) <= 0.005 * ki_per_ratio_hz;
+            ki_per_ratio_hz = next;
+            if (settled) break;
+        } catch (const NoFixedPoint&) {
+            break;
+        } catch (const MeasureError& error) {
+            problem = error.what();
+            break;
+        }
+    }
+
+    RatioStep step;
+    step.ratio = ratio;
+    step.kp_time = static_cast<int>(std::lround(kp_s * kp_time_per_s));
+    step.ki_time = static_cast<int>(std::lround(ki_per_ratio_hz * ki_time_per_hz));
+    step.kp_s = step.kp_time / kp_time_per_s;
+    step.ki_per_ratio_hz = step.ki_time / ki_time_per_hz;
+    settings.kp_s = step.kp_s;
+    settings.ki_per_ratio_hz = step.ki_per_ratio_hz;
+    if (problem.empty() && (step.kp_time > kp_time_max || step.ki_time > ki_time_max))
+        problem = "KpTime or KiTime beyond the register widths";
+    step.met = problem.empty();
+    for (std::size_t corner = 0; corner < corners.size(); ++corner) {
+        StepCase result = solve_case(corners[corner], corner, settings);
+        if (!problem.empty()) {
+            result.fixed_point = false;
+            result.problem = "step ruled out: " + problem;
+        }
+        step.met = step.met && result.fixed_point && result.bandwidth_hz >= search.low_hz &&
+                   result.bandwidth_hz <= search.high_hz;
+        step.cases.push_back(result);
+    }
+    return step;
+}
+
+// Log distance of the typical bandwidths from the aim; infinite without a fixed point
+double aim_distance(const std::vector<RatioStep>& steps, double aim_hz) {
+    double sum = 0.0;
+    for (const auto& step : steps) {
+        const StepCase& typical = step.cases.front();
+        if (!typical.fixed_point) return std::numeric_limits<double>::infinity();
+        sum += std::log(typical.bandwidth_hz / aim_hz);
+    }
+    return std::fabs(sum / static_cast<double>(steps.size()));
+}
+
+bool all_met(const std::vector<RatioStep>& steps) {
+    return std::all_of(steps.begin(), steps.end(), [](const RatioStep& step) { return step.met; });
+}
+
+// Best of a set of candidates, each the steps of some ratios at one kp: met
+// before missed, then nearest the aim, then the larger step (nearer a fixed point)
+std::size_t best_candidate(const std::vector<std::vector<RatioStep>>& candidates, double aim_hz) {
+    std::size_t best = 0;
+    for (std::size_t index = 1; index < candidates.size(); ++index) {
+        bool met = all_met(candidates[index]);
+        bool best_met = all_met(candidates[best]);
+        double distance = aim_distance(candidates[index], aim_hz);
+        double best_distance = aim_distance(candidates[best], aim_hz);
+        if (met != best_met) {
+            if (met) best = index;
+        } else if (distance < best_distance ||
+                   (distance == best_distance && std::isinf(distance))) {
+            best = index;
+        }
+    }
+    return best;
+}
+
+// Grid search over kp for a set of ratios sharing one step, coarse then fine
+std::vector<RatioStep> search_ratios(const std::vector<CornerTables>& corners, const StepSearch& search,
+                                     const std::vector<int>& ratios,
+                                     std::vector<std::vector<RatioStep>>& seen) {
+    auto at = [&](double kp_s) {
+        std::vector<RatioStep> steps;
+        for (int ratio : ratios) steps.push_back(evaluate_step(corners, search, ratio, kp_s));
+        seen.push_back(steps);
+        return steps;
+    };
+    auto grid_points = [&](double from_s, double to_s, double grid_s) {
+        std::vector<double> points;
+        long count = std::lround((to_s - from_s) / grid_s);
+        for (long index = 0; index <= count; ++index) points.push_back(from_s + index * grid_s);
+        return points;
+    };
+
+    const double coarse_s = 5 * search.grid_s;
+    std::vector<double> coarse = grid_points(search.from_s, search.to_s, coarse_s);
+    std::vector<std::vector<RatioStep>> candidates;
+    for (double kp_s : coarse) candidates.push_back(at(kp_s));
+    double centre_s = coarse[best_candidate(candidates, search.aim_hz)];
+
+    std::vector<std::vector<RatioStep>> fine;
+    double from_s = std::max(search.from_s, centre_s - coarse_s + search.grid_s);
+    double to_s = std::min(search.to_s, centre_s + coarse_s - search.grid_s);
+    for (double kp_s : grid_points(from_s, to_s, search.grid_s)) fine.push_back(at(kp_s));
+    return fine[best_candidate(fine, search.aim_hz)];
+}
+
+}  // namespace
+
+StepChoice choose_tracking_step(const std::vector<CornerTables>& corners, const StepSearch& search) {
+    if (corners.empty() || search.ratios.empty()) throw MeasureError("no corners or ratios to choose from");
+    for (int ratio : search.ratios)
+        if (ratio < 6 || ratio > 8) throw MeasureError("ratio must be 6, 7 or 8");
+    if (!(search.from_s > 0 && search.to_s > search.from_s && search.grid_s > 0 &&
+          search.low_hz < search.aim_hz && search.aim_hz < search.high_hz && search.damping > 0))
+        throw MeasureError("step search range, grid or window is not ordered");
 
     StepChoice choice;
-    for (int hundredths = 40; hundredths <= 70; ++hundredths) {
-        BudgetSettings settings;
-        settings.kp_s = hundredths * 0.01e-12;
+    std::vector<std::vector<RatioStep>> seen;
+    choice.ratios = search_ratios(corners, search, search.ratios, seen);
+    choice.one_step = true;
+    if (!all_met(choice.ratios) && search.ratios.size() > 1) {
+        choice.one_step = false;
+        choice.ratios.clear();
+        for (int ratio : search.ratios)
+            choice.ratios.push_back(search_ratios(corners, search, {ratio}, seen).front());
+    }
+    choice.met = all_met(choice.ratios);
 
-        std::vector<double> bandwidths_hz;
-        std::vector<double> jitters_s;
-        std::vector<std::pair<std::size_t, int>> cases;
-        for (std::size_t corner = 0; corner < corners.size(); ++corner) {
-            for (int ratio : ratios) {
-                settings.ratio = ratio;
-                Budget budget = solve_budget(corners[corner], settings);
-                bandwidths_hz.push_back(budget.bandwidth_hz);
-                jitters_s.push_back(budget.jitter_rms_s);
-                cases.emplace_back(corner, ratio);
-            }
+    // Corners and ratios that never had a fixed point
+    for (std::size_t corner = 0; corner < corners.size(); ++corner) {
+        for (int ratio : search.ratios) {
+            bool fixed = false;
+            for (const auto& steps : seen)
+                for (const auto& step : steps)
+                    if (step.ratio == ratio) fixed = fixed || step.cases[corner].fixed_point;
+            if (!fixed) choice.never_fixed.emplace_back(corner, ratio);
         }
+    }
 
-        std::size_t worst = worst_index(bandwidths_hz, LimitKind::minimum);
-        choice.kp_s = settings.kp_s;
-        choice.worst_bandwidth_hz = bandwidths_hz[worst];
-        choice.best_bandwidth_hz = worst_of(bandwidths_hz, LimitKind::maximum);
-        choice.worst_corner = cases[worst].first;
-        choice.worst_ratio = cases[worst].second;
-        choice.worst_jitter_rms_s = worst_of(jitters_s, LimitKind::maximum);
-        choice.met = choice.worst_bandwidth_hz >= required_hz;
-        if (choice.met) break;
+    // Worst case: least log margin inside the window, negative outside it
+    double worst_margin = std::numeric_limits<double>::infinity();
+    choice.lowest_bandwidth_hz = std::numeric_limits<double>::infinity();
+    for (const auto& step : choice.ratios) {
+        for (const auto& result : step.cases) {
+            double margin = result.fixed_point
+                                ? std::min(std::log(result.bandwidth_hz / search.low_hz),
+                                           std::log(search.high_hz / result.bandwidth_hz))
+                                : -std::numeric_limits<double>::infinity();
+            if (margin < worst_margin) {
+                worst_margin = margin;
+                choice.worst_corner = result.corner;
+                choice.worst_ratio = result.ratio;
+                choice.worst_bandwidth_hz = result.bandwidth_hz;
+            }
+            choice.lowest_bandwidth_hz = std::min(choice.lowest_bandwidth_hz, result.bandwidth_hz);
+            choice.highest_bandwidth_hz = std::max(choice.highest_bandwidth_hz, result.bandwidth_hz);
+            if (result.fixed_point)
+                choice.worst_jitter_rms_s = std::max(choice.worst_jitter_rms_s, result.jitter_rms_s);
+        }
     }
     return choice;
 }
+
 
 // Detector trace
 

@@ -146,6 +146,15 @@ CornerSpec white_spec() {
     return spec;
 }
 
+// The first loop's step, 0.4 ps and 80N Hz a cycle
+BudgetSettings fixed_step(int ratio = 8) {
+    BudgetSettings settings;
+    settings.ratio = ratio;
+    settings.kp_s = 0.4 * ps;
+    settings.ki_per_ratio_hz = 80.0;
+    return settings;
+}
+
 double source_rms_s(const Budget& budget, const std::string& name) {
     for (const auto& source : budget.sources)
         if (source.name == name) return source.rms_s;
@@ -262,7 +271,7 @@ struct WhiteCorner {
     std::vector<double> phase_response;   // output for a DCO phase impulse (1 - H)
 
     WhiteCorner() {
-        BudgetSettings settings;
+        BudgetSettings settings = fixed_step();
         budget = prilok::solve_budget(tables, settings);
         input_response = step_linear_loop(budget.gains, {1.0}, {}, response_cycles);
         walk_response = step_linear_loop(budget.gains, {}, {1.0}, response_cycles);
@@ -417,7 +426,7 @@ void test_lock_point() {
     CornerSpec spec = typical_spec();
     auto tables = make_corner(spec);
 
-    BudgetSettings settings;
+    BudgetSettings settings = fixed_step();
     auto point = prilok::find_operating_point(tables.dco, 8);
     expect(point.band == 9, "800 MHz in band 9, got " + std::to_string(point.band));
     double linear_code = (800e6 - spec_frequency_hz(spec, 9, 0)) / spec.fine_step_hz;
@@ -469,7 +478,7 @@ void test_current_band_cover() {
 void test_worst_corner() {
     auto typical = make_corner(typical_spec());
     auto slow = make_corner(slow_spec());
-    BudgetSettings settings;
+    BudgetSettings settings = fixed_step();
     auto typical_budget = prilok::solve_budget(typical, settings);
     auto slow_budget = prilok::solve_budget(slow, settings);
     expect(slow_budget.jitter_rms_s > typical_budget.jitter_rms_s, "slow corner is noisier");
@@ -493,35 +502,171 @@ void test_worst_corner() {
     expect_throw([] { prilok::worst_index_in_range({1.0}, 4.0, 1.0); }, "inverted range");
 }
 
-void test_tracking_step() {
-    auto typical = make_corner(typical_spec());
-    auto slow = make_corner(slow_spec());
-    auto forward = prilok::choose_tracking_step({typical, slow});
-    auto backward = prilok::choose_tracking_step({slow, typical});
-    std::cout << "      tracking step " << forward.kp_s / ps << " ps, worst bandwidth "
-              << forward.worst_bandwidth_hz / 1e6 << " MHz (corner " << forward.worst_corner
-              << ", ratio " << forward.worst_ratio << "), best " << forward.best_bandwidth_hz / 1e6
-              << " MHz, worst jitter " << forward.worst_jitter_rms_s / ps << " ps\n";
+// Damping of the linearised loop
 
-    expect(forward.met, "a step up to 0.7 ps meets 1.3 MHz");
-    expect(forward.kp_s == backward.kp_s, "same step in both orders");
-    expect(forward.worst_corner == 1 && backward.worst_corner == 0, "slow is the worst corner");
-    expect(forward.worst_bandwidth_hz >= 1.3e6, "worst bandwidth at the step");
-    expect(forward.kp_s >= 0.4 * ps && forward.kp_s <= 0.7 * ps, "step within 0.4 to 0.7 ps");
+void test_damping() {
+    // Near the continuous limit zeta = kp sqrt(Kd / ki) / 2
+    double kd = prilok::bang_bang_gain_per_s(8 * ps);
+    double kp_s = 0.1 * ps;
+    double rule_s = kd * kp_s * kp_s / 4;
+    expect_relative(prilok::loop_damping({kd, kp_s, rule_s}), 1.0, 0.03, "damping at the continuous rule");
+    expect_relative(prilok::loop_damping({kd, kp_s, 4 * rule_s}), 0.5, 0.03, "four times ki halves it");
+    expect_relative(prilok::loop_damping({kd, kp_s, rule_s / 4}), 2.0, 0.05, "a quarter of ki doubles it");
+    expect_relative(prilok::ki_for_damping(kd, kp_s, 1.0), rule_s, 0.05, "ki for a damping of 1");
 
-    // The step just below misses the margin somewhere
-    if (forward.kp_s > 0.405 * ps) {
-        double below_hz = 1e12;
-        for (const auto* tables : {&typical, &slow}) {
-            for (int ratio : {6, 7, 8}) {
-                BudgetSettings settings;
-                settings.ratio = ratio;
-                settings.kp_s = forward.kp_s - 0.01 * ps;
-                below_hz = std::min(below_hz, prilok::solve_budget(*tables, settings).bandwidth_hz);
-            }
-        }
-        expect(below_hz < 1.3e6, "a smaller step would have done");
+    // At a tracking loop's gains (Kd kp of 0.1) the sampled loop takes about 12% more
+    kp_s = 1.0 * ps;
+    rule_s = kd * kp_s * kp_s / 4;
+    double ki_s = prilok::ki_for_damping(kd, kp_s, 1.0);
+    expect(ki_s > 1.05 * rule_s && ki_s < 1.2 * rule_s, "sampled loop: ki above the continuous rule");
+    expect_relative(prilok::loop_damping({kd, kp_s, ki_s}), 1.0, 1e-6, "damping at the ki found");
+
+    expect_throw([&] { prilok::loop_damping({kd, kp_s, 0.0}); }, "no integral path");
+    expect_throw([&] { prilok::loop_damping({kd, 40 * ps, ki_s}); }, "unstable loop");
+    expect_throw([&] { prilok::ki_for_damping(kd, -kp_s, 1.0); }, "negative kp");
+}
+
+// The logic's gains against the register package and the register widths
+
+void test_logic_gains() {
+    std::ifstream package("rtl/prilok_pkg.sv");
+    expect(package.good(), "rtl/prilok_pkg.sv opens (run from the repository root)");
+    std::stringstream text;
+    text << package.rdbuf();
+    std::string source = text.str();
+    auto value = [&](const std::string& name) {
+        std::string key = "localparam int " + name + " ";
+        auto at = source.find(key);
+        if (at == std::string::npos) throw Failure("no " + name + " in rtl/prilok_pkg.sv");
+        auto equals = source.find_first_not_of(' ', at + key.size());
+        if (equals == std::string::npos || source[equals] != '=')
+            throw Failure("no value for " + name + " in rtl/prilok_pkg.sv");
+        return std::stoi(source.substr(equals + 1));
+    };
+    for (int ratio : {6, 7, 8}) {
+        int kp = prilok::tracking_kp_time[ratio - 6];
+        int ki = prilok::tracking_ki_time[ratio - 6];
+        expect(value("KpTime" + std::to_string(ratio)) == kp, "KpTime at ratio " + std::to_string(ratio));
+        expect(value("KiTime" + std::to_string(ratio)) == ki, "KiTime at ratio " + std::to_string(ratio));
+        expect(kp > 0 && kp <= prilok::kp_time_max && ki > 0 && ki <= prilok::ki_time_max,
+               "numerators within the register widths");
+        expect_relative(prilok::logic_kp_s(ratio), kp / prilok::kp_time_per_s, 1e-12, "step in time");
     }
+    expect(value("StepLow") == 8 && value("KpWidth") == 14 && value("KiWidth") == 10, "register limits");
+    expect((prilok::kp_time_max * 8 + 4) / 8 < (1 << 14) && (prilok::ki_time_max * 8 + 40) / 80 < (1 << 10),
+           "largest gains at D = 8 and ratio 8 fit");
+
+    // 0.4 ps is KpTime 1566 and 80N Hz is KiTime 313, the first loop's numbers
+    expect(std::lround(0.4 * ps * prilok::kp_time_per_s) == 1566, "KpTime of 0.4 ps");
+    expect(std::lround(80.0 * prilok::ki_time_per_hz) == 313, "KiTime of 80 Hz");
+    expect_throw([] { prilok::logic_kp_s(9); }, "ratio 9");
+}
+
+// Tracking step search
+
+prilok::StepSearch quick_search() {
+    prilok::StepSearch search;
+    search.grid_s = 0.02 * ps;
+    return search;
+}
+
+CornerSpec fast_spec() {
+    CornerSpec spec;
+    spec.name = "fast";
+    spec.fine_step_hz = 0.2e6;
+    spec.white_c = 150;
+    spec.flicker_c = 1e7;
+    return spec;
+}
+
+void test_tracking_step() {
+    CornerSpec noisy_typical = typical_spec();
+    noisy_typical.name = "typical_noisy";
+    noisy_typical.white_c = 1000;
+    noisy_typical.flicker_c = 3e8;
+    CornerSpec noisy_slow = slow_spec();
+    noisy_slow.name = "slow_noisy";
+    noisy_slow.white_c = 1100;
+    noisy_slow.flicker_c = 3.3e8;
+    CornerSpec noisy_fast = fast_spec();
+    noisy_fast.name = "fast_noisy";
+    noisy_fast.white_c = 950;
+    noisy_fast.flicker_c = 2.8e8;
+    auto typical = make_corner(noisy_typical);
+    auto slow = make_corner(noisy_slow);
+    auto fast = make_corner(noisy_fast);
+
+    auto search = quick_search();
+    auto forward = prilok::choose_tracking_step({typical, slow, fast}, search);
+    auto backward = prilok::choose_tracking_step({typical, fast, slow}, search);
+    for (const auto& step : forward.ratios)
+        std::cout << "      ratio " << step.ratio << ": step " << step.kp_s / ps << " ps, ki "
+                  << step.ki_per_ratio_hz << " Hz, " << step.cases[0].bandwidth_hz / 1e6 << ", "
+                  << step.cases[1].bandwidth_hz / 1e6 << " and " << step.cases[2].bandwidth_hz / 1e6
+                  << " MHz, damping " << step.cases[0].damping << "\n";
+
+    expect(forward.met && forward.one_step, "one step holds every corner and ratio");
+    expect(forward.ratios.size() == 3 && backward.ratios.size() == 3, "three ratios");
+    for (std::size_t index = 0; index < 3; ++index) {
+        const auto& step = forward.ratios[index];
+        expect(step.kp_time == backward.ratios[index].kp_time, "same step in both orders");
+        expect(step.kp_s >= 0.4 * ps && step.kp_s <= 2.5 * ps, "step within 0.4 to 2.5 ps");
+        expect_relative(step.cases[0].damping, 1.0, 0.05, "damping near 1 at the typical corner");
+        for (const auto& result : step.cases)
+            expect(result.fixed_point && result.bandwidth_hz >= 1.3e6 && result.bandwidth_hz <= 3.1e6,
+                   "every corner inside 1.3 to 3.1 MHz");
+        expect(step.cases[1].bandwidth_hz < step.cases[0].bandwidth_hz, "slow corner narrower");
+    }
+    expect(forward.ratios[0].kp_time == forward.ratios[2].kp_time, "one step for every ratio");
+
+    // Typical bandwidths centred on 2 MHz: a geometric mean within one grid step of it
+    double log_sum = 0.0;
+    for (const auto& step : forward.ratios) log_sum += std::log(step.cases[0].bandwidth_hz / 2e6);
+    expect(std::fabs(log_sum / 3) < 0.05, "typical bandwidth about 2 MHz");
+
+    // The slow corner is the narrowest, found at its own place in either order
+    expect(forward.worst_corner == 1 && backward.worst_corner == 2, "slow corner is the worst in both orders");
+    expect_relative(forward.worst_bandwidth_hz, backward.worst_bandwidth_hz, 1e-9, "same worst bandwidth");
+
+    // The budget at the step found agrees with the search
+    BudgetSettings settings;
+    settings.ratio = 8;
+    settings.kp_s = forward.ratios[2].kp_s;
+    settings.ki_per_ratio_hz = forward.ratios[2].ki_per_ratio_hz;
+    expect_relative(prilok::solve_budget(typical, settings).bandwidth_hz,
+                    forward.ratios[2].cases[0].bandwidth_hz, 1e-9, "budget at the chosen step");
+
+    // A window too narrow for one step over the ratios gives a step for each ratio
+    search.low_hz = 1.9e6;
+    search.high_hz = 2.1e6;
+    auto each = prilok::choose_tracking_step({typical}, search);
+    expect(!each.one_step, "a step for each ratio");
+    for (const auto& step : each.ratios)
+        expect(std::fabs(std::log(step.cases[0].bandwidth_hz / 2e6)) < 0.05, "each ratio at about 2 MHz");
+    expect(each.ratios[0].kp_time != each.ratios[2].kp_time, "ratios 6 and 8 differ");
+}
+
+void test_tracking_step_without_fixed_point() {
+    CornerSpec loud = typical_spec();
+    loud.name = "loud";
+    loud.white_c = 1e5;
+    loud.flicker_c = 3e11;
+    auto typical = make_corner(loud);
+    auto search = quick_search();
+    search.ratios = {8};
+    auto choice = prilok::choose_tracking_step({typical}, search);
+    expect(!choice.met, "no step is met");
+    expect(choice.never_fixed.size() == 1 && choice.never_fixed[0] == std::make_pair(std::size_t{0}, 8),
+           "the corner without a fixed point is named");
+    expect(!choice.ratios[0].cases[0].fixed_point, "no fixed point at the step kept");
+
+    expect_throw([] { prilok::choose_tracking_step({}); }, "no corners");
+    auto inverted = quick_search();
+    inverted.low_hz = 4e6;
+    expect_throw([&] { prilok::choose_tracking_step({typical}, inverted); }, "window not ordered");
+    auto bad_ratio = quick_search();
+    bad_ratio.ratios = {5};
+    expect_throw([&] { prilok::choose_tracking_step({typical}, bad_ratio); }, "ratio 5");
 }
 
 // Detector traces
@@ -580,7 +725,10 @@ int main() {
         {"lock_point", test_lock_point},
         {"current_band_cover", test_current_band_cover},
         {"worst_corner", test_worst_corner},
+        {"damping", test_damping},
+        {"logic_gains", test_logic_gains},
         {"tracking_step", test_tracking_step},
+        {"tracking_step_without_fixed_point", test_tracking_step_without_fixed_point},
         {"detector_trace", test_detector_trace},
     };
 

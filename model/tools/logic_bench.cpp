@@ -371,8 +371,9 @@ Acquisition acquisition(const DcoTable& dco, int ratio) {
     auto count = [&](double fine) { return 2.0 * dco.frequency_hz(point.band, fine) / 6.0 * 640e-9; };
     double difference = std::round(count(480) - count(32));
     if (!(difference > 0)) throw SimError("calibration count difference is not positive");
-    return {point.band, point.fine, static_cast<unsigned>(std::lround(1566.0 * ratio / difference)),
-            static_cast<unsigned>(std::lround(31.3 * ratio / difference))};
+    return {point.band, point.fine,
+            static_cast<unsigned>(std::lround(tracking_kp_time[ratio - 6] * ratio / difference)),
+            static_cast<unsigned>(std::lround(tracking_ki_time[ratio - 6] * ratio / (10.0 * difference)))};
 }
 
 // Band and fine read at lock are a code that meets the target inside the guards
@@ -456,80 +457,93 @@ void gear_shifts(Bench& bench, Runner& runner, const Table& table) {
                " over 30 ps, worst " + fixed(ps(worst_pp), 1) + " ps peak to peak");
 }
 
-void restart_errors(Bench& bench, Runner& runner, const Table& table) {
+// One preset start at ratio 8: the code set off from the target by a frequency
+// error in codes, the reference moved so that the first edge sees the restart error.
+// It must reach the tracking gear without loss of lock, and no shift may leave a
+// window with a large phase swing.
+void preset_start(Bench& bench, Runner& runner, const Table& table, const Acquisition& start,
+                  double fine, double error, std::uint64_t seed, const std::string& name) {
     const int ratio = 8;
-    Acquisition start = acquisition(table.tables.dco, ratio);
+    SimOptions options;
+    options.seed = seed;
+    options.jitter = runner.jitter(table, ratio);
+    LoopSim sim(table.tables, options);
+    sim.reset();
+    sim.run(2);
+
+    fine = std::clamp(fine, 16.0, 495.0);
+    unsigned whole = static_cast<unsigned>(std::floor(fine));
+    sim.write(reg::preset_band, static_cast<unsigned>(start.band));
+    sim.write(reg::preset_fine, whole);
+    sim.write(reg::preset_frac,
+              std::min(4095u, static_cast<unsigned>(std::lround((fine - whole) * 4096.0))));
+    sim.write(reg::gear, 0);
+    sim.write(reg::kp_track, start.kp);
+    sim.write(reg::ki_track, start.ki);
+    unsigned control = ratio_field(ratio) | reg::mode_preset;
+    sim.write(reg::ctrl, control);
+    sim.run(4);
+    sim.write(reg::ctrl, control | reg::close);
+    Watch watch;
+    watch.observe(sim.last());
+    for (int cycle = 0; cycle < 8 && !sim.first_feedback_edge_s(); ++cycle)
+        sim.run(1, [&](const CycleRecord& record) {
+            watch.observe(record);
+            return true;
+        });
+    if (!sim.first_feedback_edge_s()) {
+        bench.check(name + " reaches the tracking gear", false, "no fb_clk edge after the close");
+        bench.check(name + " no spiral at a shift", false, "no fb_clk edge after the close");
+        return;
+    }
+
+    // Reference moved so the next edge sees the restart error
+    double period = ratio / sim.last().dco_frequency_hz;
+    double edge = sim.next_reference_edge_s();
+    double first = *sim.first_feedback_edge_s() - table.tables.divider.restart_latency_s +
+                   table.tables.divider.delay_s;
+    double predicted = first + period * std::round((edge - first) / period);
+    sim.shift_reference(predicted - edge - error);
+
+    long to_tracking = -1;
+    long count = 0;
+    unsigned lowest = 511, highest = 0;
+    sim.run(gears_limit_cycles, [&](const CycleRecord& record) {
+        watch.observe(record);
+        ++count;
+        unsigned integrator = sim.read(reg::fine) & 511u;
+        lowest = std::min(lowest, integrator);
+        highest = std::max(highest, integrator);
+        if (record.gear == 3 && to_tracking < 0) to_tracking = count;
+        return to_tracking < 0 || count < to_tracking + limit_cycle_cycles;
+    });
+    bench.check(name + " reaches the tracking gear", to_tracking >= 0 && !watch.lol_seen,
+                to_tracking < 0 ? "still in gear " + std::to_string(sim.last().gear) + " after " +
+                                      std::to_string(gears_limit_cycles) + " cycles"
+                                : "loss of lock on the way, integrator " + std::to_string(lowest) +
+                                      " to " + std::to_string(highest));
+
+    // Phase amplitude over the window before each shift: 100 ps
+    // leaving 64x, 50 ps leaving 16x and 30 ps leaving 4x
+    const double bounds[3] = {100e-12, 50e-12, 30e-12};
+    std::string detail;
+    for (const auto& shift : watch.shifts)
+        if (shift.from_gear < 3 && shift.amplitude_s > bounds[shift.from_gear] && detail.empty())
+            detail = "shift out of gear " + std::to_string(shift.from_gear) + " with " +
+                     fixed(ps(shift.amplitude_s), 0) + " ps in its window";
+    bench.check(name + " no spiral at a shift", detail.empty() && watch.shifts.size() >= 3,
+                detail.empty() ? std::to_string(watch.shifts.size()) + " shifts" : detail);
+}
+
+void restart_errors(Bench& bench, Runner& runner, const Table& table) {
+    Acquisition start = acquisition(table.tables.dco, 8);
     std::uint64_t seed = 2000;
     for (int offset : {-13, 0, 13}) {
         for (int tenths = 3; tenths <= 17; tenths += 2) {
             double error = tenths * 0.1e-9;
             std::string name = table.corner + " restart error " + fixed(error * 1e9, 1) + " ns, fine " +
                                (offset >= 0 ? "+" : "") + std::to_string(offset);
-            SimOptions options;
-            options.seed = ++seed;
-            options.jitter = runner.jitter(table, ratio);
-            LoopSim sim(table.tables, options);
-            sim.reset();
-            sim.run(2);
-
-            // Preset mode at the calibrated code, off by the frequency error
-            double fine = std::clamp(start.fine + offset, 16.0, 495.0);
-            unsigned whole = static_cast<unsigned>(std::floor(fine));
-            sim.write(reg::preset_band, static_cast<unsigned>(start.band));
-            sim.write(reg::preset_fine, whole);
-            sim.write(reg::preset_frac,
-                      std::min(4095u, static_cast<unsigned>(std::lround((fine - whole) * 4096.0))));
-            sim.write(reg::gear, 0);
-            sim.write(reg::kp_track, start.kp);
-            sim.write(reg::ki_track, start.ki);
-            unsigned control = ratio_field(ratio) | reg::mode_preset;
-            sim.write(reg::ctrl, control);
-            sim.run(4);
-            sim.write(reg::ctrl, control | reg::close);
-            Watch watch;
-            watch.observe(sim.last());
-            for (int cycle = 0; cycle < 8 && !sim.first_feedback_edge_s(); ++cycle)
-                sim.run(1, [&](const CycleRecord& record) {
-                    watch.observe(record);
-                    return true;
-                });
-            if (!sim.first_feedback_edge_s()) {
-                bench.check(name + " reaches the tracking gear", false, "no fb_clk edge after the close");
-                bench.check(name + " no spiral at a shift", false, "no fb_clk edge after the close");
-                continue;
-            }
-
-            // Reference moved so the next edge sees the restart error
-            double period = ratio / sim.last().dco_frequency_hz;
-            double edge = sim.next_reference_edge_s();
-            double first = *sim.first_feedback_edge_s() - table.tables.divider.restart_latency_s +
-                           table.tables.divider.delay_s;
-            double predicted = first + period * std::round((edge - first) / period);
-            sim.shift_reference(predicted - edge - error);
-
-            long to_tracking = -1;
-            long count = 0;
-            sim.run(gears_limit_cycles, [&](const CycleRecord& record) {
-                watch.observe(record);
-                ++count;
-                if (record.gear == 3 && to_tracking < 0) to_tracking = count;
-                return to_tracking < 0 || count < to_tracking + limit_cycle_cycles;
-            });
-            bench.check(name + " reaches the tracking gear", to_tracking >= 0 && !watch.lol_seen,
-                        to_tracking < 0 ? "still in gear " + std::to_string(sim.last().gear) + " after " +
-                                              std::to_string(gears_limit_cycles) + " cycles"
-                                        : "loss of lock on the way");
-
-            // Phase amplitude over the window before each shift: 100 ps
-            // leaving 64x, 50 ps leaving 16x and 30 ps leaving 4x
-            const double bounds[3] = {100e-12, 50e-12, 30e-12};
-            std::string detail;
-            for (const auto& shift : watch.shifts)
-                if (shift.from_gear < 3 && shift.amplitude_s > bounds[shift.from_gear] && detail.empty())
-                    detail = "shift out of gear " + std::to_string(shift.from_gear) + " with " +
-                             fixed(ps(shift.amplitude_s), 0) + " ps in its window";
-            bench.check(name + " no spiral at a shift", detail.empty() && watch.shifts.size() >= 3,
-                        detail.empty() ? std::to_string(watch.shifts.size()) + " shifts" : detail);
+            preset_start(bench, runner, table, start, start.fine + offset, error, ++seed, name);
         }
     }
 }
@@ -837,6 +851,60 @@ void carry(Bench& bench, Runner& runner, const Table& table) {
                    true);
 }
 
+// Target at an edge of the accepted window: a cold start, preset starts at the
+// logic's own code with restart errors up to 2 ns and one calibration count of
+// frequency error either way, and drift ramps from that lock
+void window_edge(Bench& bench, Runner& runner, const Table& table) {
+    const int ratio = 8;
+    std::string name = table.name + " (target at fine " + fixed(table.position, 0) + ")";
+    Watch watch;
+    auto sim = runner.normal(table, {500 + static_cast<std::uint64_t>(table.position), ratio, {}, -1.0}, watch);
+    int close_band = -1;
+    unsigned close_fine = 0;
+    bool locked = false;
+    sim->run(slow_lock_cycles, [&](const CycleRecord& record) {
+        watch.observe(record);
+        if (record.sequencer == state_close && close_band < 0) {
+            close_band = static_cast<int>(record.band);
+            close_fine = sim->read(reg::fine) & 511u;
+        }
+        locked = record.lock;
+        return !locked;
+    });
+    long held = locked ? hold_lock(*sim, watch, lock_hold_cycles) : 0;
+    bool in_time = locked && *watch.lock_time_s <= lock_limit_cycles * 10e-9;
+    bench.check(name + " locks from reset within 10 us", in_time && held == lock_hold_cycles && !watch.cal_err_seen,
+                !locked    ? "no lock within 30 us (" + where(*sim) + ")"
+                : !in_time ? "lock at " + fixed(us(*watch.lock_time_s)) + " us after " +
+                                 std::to_string(watch.searches_after_close) + " restarts"
+                           : "lock held " + std::to_string(held) + " cycles");
+    if (close_band < 0) {
+        bench.check(name + " closes", false, "the sequencer never closed (" + where(*sim) + ")");
+        return;
+    }
+    bench.note(name + ": closed at band " + std::to_string(close_band) + ", fine " +
+               std::to_string(close_fine) + (locked ? ", lock at " + fixed(us(*watch.lock_time_s)) + " us" : ""));
+
+    // The logic's own code, off by one calibration count (448 / D codes) either way
+    Acquisition start = acquisition(table.tables.dco, ratio);
+    start.band = close_band;
+    const DcoTable& dco = table.tables.dco;
+    double count_codes = 448.0 / std::round(2.0 / 6.0 * 640e-9 *
+                                            (dco.frequency_hz(close_band, 480) - dco.frequency_hz(close_band, 32)));
+    std::uint64_t seed = 2500 + static_cast<std::uint64_t>(table.position);
+    for (double offset : {-count_codes, 0.0, count_codes}) {
+        for (double error : {0.3e-9, 0.8e-9, 1.3e-9, 1.6e-9, 2.0e-9}) {
+            std::string label = name + " restart error " + fixed(error * 1e9, 1) + " ns, fine " +
+                                std::to_string(close_fine) + (offset >= 0 ? " +" : " ") + fixed(offset, 1);
+            preset_start(bench, runner, table, start, close_fine + offset, error, ++seed, label);
+        }
+    }
+
+    for (double sign : {1.0, -1.0})
+        drift_ramp(bench, runner, table, ratio, sign, ++seed,
+                   name + " drift " + (sign > 0 ? "+" : "-") + fixed(drift_relative * 100, 1) + "%", true);
+}
+
 // Lock, or cal_err within three restarts of the sequencer
 void shifted(Bench& bench, Runner& runner, const Table& table) {
     std::string name = table.name + " (target " + fixed(table.position, 1) + " band above a mid-code)";
@@ -916,7 +984,7 @@ int run(const std::string& folder) {
             if (table.kind == kind) found.push_back(&table);
         return found;
     };
-    for (const char* kind : {"corner", "shift", "gap", "carry", "unreachable"})
+    for (const char* kind : {"corner", "shift", "gap", "carry", "edge", "unreachable"})
         if (kinds(kind).empty()) throw SimError(folder + "/cases.tsv lists no " + std::string(kind) + " table");
     for (const char* corner : {"tt", "slow", "fast"}) {
         bool found = false;
@@ -950,6 +1018,8 @@ int run(const std::string& folder) {
     guarded("bad writes tt", [&] { bad_writes(bench, runner, runner.corner("tt")); });
     for (const Table* table : kinds("carry"))
         guarded("carry " + table->name, [&] { carry(bench, runner, *table); });
+    for (const Table* table : kinds("edge"))
+        guarded("window edge " + table->name, [&] { window_edge(bench, runner, *table); });
     guarded("shifted tables", [&] {
         for (const Table* table : kinds("shift")) shifted(bench, runner, *table);
     });

@@ -28,7 +28,7 @@ const char* usage =
     "       prilok_model relock  --tables DIR --from N --to N --seeds S\n"
     "       prilok_model step    --tables DIR --start FILE --out CURVE\n"
     "       prilok_model compare --transistor CURVE --model CURVE\n"
-    "       prilok_model track-step --tables DIR [--tables DIR ...]\n";
+    "       prilok_model track-step --typical DIR [--tables DIR ...]\n";
 
 using Options = std::map<std::string, std::string>;
 
@@ -99,6 +99,11 @@ int budget(const std::vector<std::string>& arguments) {
     settings.ratio = ratio;
     auto [result, bounded] = budget_or_bound(tables, settings);
     double limit_ps = prilok::sigma_search_limit_s * 1e12;
+    std::cout << "# logic's tracking step " << prilok::format_decimal(prilok::logic_kp_s(ratio) * 1e12, 4)
+              << " ps (KpTime " << prilok::tracking_kp_time[ratio - 6] << "), ki "
+              << prilok::format_decimal(prilok::logic_ki_per_ratio_hz(ratio), 2) << " Hz x N (KiTime "
+              << prilok::tracking_ki_time[ratio - 6] << "), D " << result.operating.count_difference
+              << ", KP " << result.operating.kp_code << ", KI " << result.operating.ki_code << "\n";
 
     if (bounded)
         std::cout << "# no detector jitter fixed point below " << prilok::format_decimal(limit_ps, 0)
@@ -197,24 +202,68 @@ int relock(const std::vector<std::string>& arguments) {
     });
 }
 
-// Every --tables folder is one corner
+// The typical corner first, then every other --tables folder as a corner
 int track_step(const std::vector<std::string>& arguments) {
-    std::vector<prilok::CornerTables> corners;
+    std::vector<std::string> folders;
+    bool typical = false;
     for (std::size_t index = 1; index < arguments.size(); index += 2) {
-        if (arguments[index] != "--tables")
-            throw SimError("unknown option " + arguments[index] + " for track-step");
-        if (index + 1 >= arguments.size()) throw SimError("--tables needs a value");
-        corners.push_back(prilok::read_corner_tables(arguments[index + 1]));
+        const std::string& key = arguments[index];
+        if (key != "--tables" && key != "--typical")
+            throw SimError("unknown option " + key + " for track-step");
+        if (index + 1 >= arguments.size()) throw SimError(key + " needs a value");
+        if (key == "--typical") {
+            if (typical) throw SimError("--typical given twice");
+            typical = true;
+            folders.insert(folders.begin(), arguments[index + 1]);
+        } else {
+            folders.push_back(arguments[index + 1]);
+        }
     }
-    if (corners.empty()) throw SimError("track-step needs --tables");
-    auto choice = prilok::choose_tracking_step(corners);
-    if (!choice.met)
-        std::cout << "# no step from 0.4 to 0.7 ps keeps 30% above 1 MHz at every corner and ratio\n";
-    std::cout << "# worst at corner " << choice.worst_corner + 1 << " of " << corners.size()
-              << ", ratio " << choice.worst_ratio << "\n";
-    figure("kp_ps", choice.kp_s * 1e12);
+    if (!typical) throw SimError("track-step needs --typical");
+    std::vector<prilok::CornerTables> corners;
+    for (const auto& folder : folders) corners.push_back(prilok::read_corner_tables(folder));
+
+    prilok::StepSearch search;
+    auto choice = prilok::choose_tracking_step(corners, search);
+    auto mhz = [](double hz) { return prilok::format_decimal(hz * 1e-6, 2); };
+
+    for (const auto& [corner, ratio] : choice.never_fixed)
+        std::cout << "# no detector jitter fixed point below 1 ns at " << folders[corner] << ", ratio "
+                  << ratio << ", for any step from 0.4 to 2.5 ps\n";
+    std::cout << "# " << (choice.one_step ? "one step for every ratio" : "a step for each ratio")
+              << (choice.met ? ", every corner and ratio within "
+                             : ", and some corner or ratio outside ")
+              << mhz(search.low_hz) << " to " << mhz(search.high_hz) << " MHz\n";
+    for (const auto& step : choice.ratios) {
+        std::string suffix = "_r" + std::to_string(step.ratio);
+        std::cout << "# ratio " << step.ratio << ": ki for a damping of "
+                  << prilok::format_decimal(search.damping, 1) << " at " << folders.front() << "\n";
+        for (const auto& result : step.cases) {
+            std::cout << "#   " << folders[result.corner] << ": ";
+            if (result.fixed_point)
+                std::cout << mhz(result.bandwidth_hz) << " MHz, damping "
+                          << prilok::format_decimal(result.damping, 2) << ", detector sigma "
+                          << prilok::format_decimal(result.detector_sigma_s * 1e12, 2) << " ps, jitter "
+                          << prilok::format_decimal(result.jitter_rms_s * 1e12, 2) << " ps (estimate)\n";
+            else if (!result.problem.empty())
+                std::cout << result.problem << "\n";
+            else
+                std::cout << "no fixed point below 1 ns\n";
+        }
+        figure("kp_ps" + suffix, step.kp_s * 1e12, 4);
+        figure("ki_per_ratio_hz" + suffix, step.ki_per_ratio_hz, 2);
+        figure("kp_time" + suffix, step.kp_time, 0);
+        figure("ki_time" + suffix, step.ki_time, 0);
+        figure("typical_bandwidth_mhz" + suffix, step.cases.front().bandwidth_hz * 1e-6);
+    }
+    std::cout << "# worst at " << folders[choice.worst_corner] << ", ratio " << choice.worst_ratio << "\n";
     figure("worst_bandwidth_mhz", choice.worst_bandwidth_hz * 1e-6);
-    figure("best_bandwidth_mhz", choice.best_bandwidth_hz * 1e-6);
+    figure("lowest_bandwidth_mhz", choice.lowest_bandwidth_hz * 1e-6);
+    figure("highest_bandwidth_mhz", choice.highest_bandwidth_hz * 1e-6);
+    std::cout << "# estimate: worst jitter over the corners and ratios that have a fixed point\n";
+    figure("worst_jitter_rms_ps", choice.worst_jitter_rms_s * 1e12);
+    figure("one_step", choice.one_step ? 1 : 0, 0);
+    figure("step_met", choice.met ? 1 : 0, 0);
     return 0;
 }
 

@@ -67,7 +67,7 @@ module tb_prilok_logic;
   // and is advanced exactly at every ref_clk edge from the code of the cycle
   // before, and the fb_clk edges of the next cycle are scheduled from it.
   real dco_base = 0.1856;      // GHz at band 0, fine 0
-  real dco_band = 0.0384;      // GHz a band
+  real dco_band = 0.0256;      // GHz a band
   real dco_fine = 0.00015;     // GHz a fine code
   real restart_ns = 1.0;       // divider release to first fb_clk rise
   real jitter_ps = 0.0;        // detector input jitter, rms
@@ -152,6 +152,35 @@ module tb_prilok_logic;
     end
   end
 
+  // Divider of the gain arithmetic, driven by the sweep below
+  logic        gain_start = 1'b0;
+  logic [19:0] gain_dividend = 20'd0;
+  logic [13:0] gain_divisor = 14'd1;
+  logic        gain_done;
+  logic [19:0] gain_quotient;
+
+  prilok_divider u_gain_divider (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .start    (gain_start),
+    .dividend (gain_dividend),
+    .divisor  (gain_divisor),
+    .done     (gain_done),
+    .quotient (gain_quotient)
+  );
+
+  task automatic divide(input int dividend, input int divisor, output int quotient);
+    @(negedge clk);
+    gain_dividend = 20'(dividend);
+    gain_divisor  = 14'(divisor);
+    gain_start    = 1'b1;
+    @(negedge clk);
+    gain_start    = 1'b0;
+    while (!gain_done)
+      @(negedge clk);
+    quotient = int'(gain_quotient);
+  endtask
+
   // Reference filter, written from the arithmetic rather than the RTL
   longint ref_integ = 0;
   longint ref_sum = 0;
@@ -166,6 +195,10 @@ module tb_prilok_logic;
   bit     ref_valid = 1'b0;
   int     ref_cycles = 0;
   int     ref_mismatches = 0;
+  bit     ref_hold = 1'b0;
+  bit     ref_first_seen = 1'b0;
+  bit     ref_first = 1'b0;
+  int     ref_held = 0;
   longint top_value = (longint'(1) << 21) - 1;
 
   function automatic longint clamp(input longint value);
@@ -198,11 +231,22 @@ module tb_prilok_logic;
       ref_acc   = 0;
       ref_fine  = int'(dut.filter_preset >> 12);
       ref_valid = 1'b1;
+      ref_hold  = 1'b1;
+      ref_first_seen = 1'b0;
+      ref_held  = 0;
     end else if (dut.active) begin
       e  = early ? -1 : 1;
       kp = longint'(dut.kp_use) * (4 ** (3 - ref_gear));
       ki = longint'(dut.ki_use) * (8 ** (3 - ref_gear));
-      step = clamp(ref_integ + e * ki);
+      step = (ref_hold && ref_gear == 0) ? ref_integ : clamp(ref_integ + e * ki);
+      if (ref_hold) begin
+        if (!ref_first_seen)
+          ref_first = early;
+        else if (early != ref_first || ref_held == 63)
+          ref_hold = 1'b0;
+        ref_first_seen = 1'b1;
+        ref_held++;
+      end
       length = ref_gear >= 2 ? 64 : 32;
       slack  = ref_gear >= 2 ? 5 : 3;
       shifted = 1'b0;
@@ -482,12 +526,12 @@ module tb_prilok_logic;
     expected_step = $rtoi(448.0 * step * 2.0 * 640.0 / 6.0 + 0.5);
     read_reg(4'd11, value);
     good &= (value >= expected_step - 1) && (value <= expected_step + 1) && value != 0;
-    expected_kp = (1566 * ratio + value / 2) / value;
-    expected_ki = (3130 * ratio + 50 * value) / (100 * value);
+    expected_kp = (prilok_pkg::kp_time(2'(ratio_code)) * ratio + value / 2) / value;
+    expected_ki = (prilok_pkg::ki_time(2'(ratio_code)) * ratio + 5 * value) / (10 * value);
     read_reg(4'd13, value);
     good &= value == expected_kp;
     read_reg(4'd14, value);
-    good &= value == expected_ki || value == expected_ki + 1 || value == expected_ki - 1;
+    good &= value == expected_ki;
 
     // Locked frequency from the mean fine code
     mean_ghz = 0.0;
@@ -568,8 +612,8 @@ module tb_prilok_logic;
     read_reg(4'd2, data);  ok &= (data == 16'd256);
     read_reg(4'd3, data);  ok &= (data == 16'd0);
     read_reg(4'd4, data);  ok &= (data == 16'd0);
-    read_reg(4'd5, data);  ok &= (data == 16'd874);
-    read_reg(4'd6, data);  ok &= (data == 16'd17);
+    read_reg(4'd5, data);  ok &= (data == 16'(prilok_pkg::KpReset));
+    read_reg(4'd6, data);  ok &= (data == 16'(prilok_pkg::KiReset));
     read_reg(4'd7, data);  ok &= (data == 16'd0);
     read_reg(4'd8, data);  ok &= (data == 16'h0180);
     read_reg(4'd9, data);  ok &= (data == 16'd16);
@@ -593,7 +637,7 @@ module tb_prilok_logic;
     read_reg(4'd3, data); ok &= (data == 16'h0fff);
     read_reg(4'd4, data); ok &= (data == 16'h0003);
     read_reg(4'd5, data); ok &= (data == 16'h1234);
-    read_reg(4'd6, data); ok &= (data == 16'h5678);
+    read_reg(4'd6, data); ok &= (data == 16'h0278);
     read_reg(4'd7, data); ok &= (data == 16'h01ff);
     check(ok, "read-write registers keep their defined bits");
     write_reg(4'd0, ctrl_word(2, 1, 1'b0, 1'b0, 1'b1, 1'b1));
@@ -826,10 +870,12 @@ module tb_prilok_logic;
     pattern_on = 1'b0;
     reset_dut();
 
-    // Saturation at both ends
+    // Saturation at both ends, after one change of sign ends the integrator hold
     early_forced = 1'b1;
-    early_value  = 1'b0;
+    early_value  = 1'b1;
     close_loop(16, 500, 0, 0);
+    repeat (6) @(negedge clk);
+    early_value  = 1'b0;
     repeat (40) @(negedge clk);
     ok = 1'b1;
     for (int cycle = 0; cycle < 200; cycle++) begin
@@ -849,6 +895,98 @@ module tb_prilok_logic;
           $sformatf("reference filter agrees at saturation over %0d cycles", ref_cycles));
     early_forced = 1'b0;
     reset_dut();
+
+    // Gain arithmetic at every accepted count difference and ratio, against the
+    // rounded quotient and the register widths
+    begin
+      int quotient;
+      int exact;
+      int worst_kp;
+      int worst_ki;
+      int misses;
+      misses = 0;
+      worst_kp = 0;
+      worst_ki = 0;
+      for (int ratio_code = 0; ratio_code < 3; ratio_code++) begin
+        for (int step = prilok_pkg::StepLow; step <= 1023; step++) begin
+          divide(prilok_pkg::kp_time(2'(ratio_code)) * (6 + ratio_code), step, quotient);
+          exact = (prilok_pkg::kp_time(2'(ratio_code)) * (6 + ratio_code) + step / 2) / step;
+          misses += (quotient != exact || quotient >= (1 << prilok_pkg::KpWidth) || quotient == 0
+                     && step < 64);
+          if (quotient > worst_kp) worst_kp = quotient;
+          divide(prilok_pkg::ki_time(2'(ratio_code)) * (6 + ratio_code), 10 * step, quotient);
+          exact = (prilok_pkg::ki_time(2'(ratio_code)) * (6 + ratio_code) + 5 * step) / (10 * step);
+          misses += (quotient != exact || quotient >= (1 << prilok_pkg::KiWidth));
+          if (quotient > worst_ki) worst_ki = quotient;
+        end
+      end
+      check(misses == 0 && worst_kp == (prilok_pkg::KpTime8 * 8 + prilok_pkg::StepLow / 2) / prilok_pkg::StepLow,
+            $sformatf({"gain arithmetic exact for D from %0d to 1023 at ratios 6, 7 and 8: largest kp %0d",
+                       " (%0d bits) and ki %0d (%0d bits), %0d misses"},
+                      prilok_pkg::StepLow, worst_kp, prilok_pkg::KpWidth, worst_ki,
+                      prilok_pkg::KiWidth, misses));
+    end
+
+    // The 64x gear's integrator is held from the close until early first
+    // changes sign, so only the proportional step moves the code. With a
+    // frequency error as large as the 64x step the phase hardly moves, and the
+    // hold ends after 64 decisions.
+    for (int index = 0; index < 2; index++) begin
+      int     held_cycles;
+      int     released;
+      bit     held_ok;
+      bit     first;
+      bit     first_valid;
+      bit     last_held;
+      longint preset;
+      real    offset;
+      offset     = index == 0 ? 0.0 : 874.0 * 64.0 / 4096.0;
+      jitter_ps  = 0.0;
+      restart_ns = 1.0;
+      dco_base   = 0.8 - 16 * dco_band - (256.0 + offset) * dco_fine;
+      close_loop(16, 256, 0, 0);
+      preset = longint'(256) << 12;
+      held_ok = 1'b1;
+      held_cycles = 0;
+      released = -1;
+      first_valid = 1'b0;
+      last_held = 1'b0;
+      for (int cycle = 0; cycle < 400 && released < 0; cycle++) begin
+        @(negedge clk);
+        if (dut.active && dut.u_filter.holding) begin
+          held_cycles++;
+          held_ok &= longint'(dut.u_filter.integ) == preset;
+          held_ok &= magnitude(real'(fine) - 256.0) <= 1.0 + 874.0 * 64.0 / 4096.0;
+          last_held = early;
+          if (!first_valid) begin
+            first = early;
+            first_valid = 1'b1;
+          end
+        end else if (first_valid && !dut.u_filter.holding) begin
+          released = cycle;
+        end
+      end
+      repeat (3) @(negedge clk);
+      held_ok &= longint'(dut.u_filter.integ) != preset;
+      if (index == 0)
+        held_ok &= held_cycles > 20 && held_cycles < 64 && last_held != first;
+      else
+        held_ok &= held_cycles == 64;
+      count = 0;
+      while (dut.u_filter.gear != 2'd3 && count < 3000) begin
+        @(negedge clk);
+        count++;
+      end
+      check(held_ok && dut.u_filter.gear == 2'd3 && ref_mismatches == 0,
+            $sformatf({"64x gear from a 1 ns restart error, %.1f codes off: integrator held at the preset",
+                       " for %0d decisions with the code within the proportional step, then free,",
+                       " tracking %0d cycles later (%0d mismatches)"},
+                      offset, held_cycles, count, ref_mismatches));
+      jitter_ps  = 0.0;
+      restart_ns = 1.0;
+      dco_base   = 0.1856;
+      reset_dut();
+    end
 
     // Closed loop from restart and frequency errors, in preset mode at ratio 8
     worst = '{0.0, 0.0, 0.0};
@@ -928,7 +1066,7 @@ module tb_prilok_logic;
     jitter_ps = 0.0;
     dco_base = 0.1856;
     dco_fine = 0.00015;
-    dco_band = 0.0384;
+    dco_band = 0.0256;
     reset_dut();
     for (int index = 0; index < 3; index++) begin
       real  expected;
@@ -1175,17 +1313,34 @@ module tb_prilok_logic;
     error_run(2, 0.95 - 256 * 0.00015, 0.00015, 4'd1, "target below band 0 by more than half a band");
     error_run(2, 0.1856 - 20 * dco_band, 0.00015, 4'd1, "target above band 31 by more than half a band");
     error_run(2, 0.1856, 0.0, 4'd3, "fine step of zero");
-    error_run(2, 0.8 - 15.5 * dco_band - 256 * 0.00005, 0.00005, 4'd2,
+    dco_band = 170.67 * 0.00005;
+    error_run(2, 0.8 - 17.5 * dco_band - 256 * 0.00005, 0.00005, 4'd3,
+              "count difference of about 5, below StepLow");
+    dco_band = 0.0256;
+    dco_band = 0.1536;
+    error_run(2, 0.8 - 3.5 * dco_band - 256 * 0.0001, 0.0001, 4'd2,
               "target in a gap between bands, fine range 0.33 band");
+    dco_band = 0.0256;
     dco_fine = 0.00015;
     dco_base = 0.1856;
 
     // Slow and fast fine steps
-    dco_band = 256 * 0.000113;
+    dco_band = 170.67 * 0.000113;
     start_up_case(2, 0.8 - 17.5 * dco_band - 256 * 0.000113, 0.000113, 1.2, 6.0);
-    dco_band = 256 * 0.0002;
+    dco_band = 170.67 * 0.0002;
     start_up_case(0, 0.6 - 9.3 * dco_band - 256 * 0.0002, 0.0002, 0.9, 6.0);
-    dco_band = 0.0384;
+
+    // Smallest count difference the calibration takes, at ratio 8: the
+    // largest kp, read back exactly
+    dco_band = 170.67 * 0.000084;
+    start_up_case(2, 0.8 - 17.5 * dco_band - 256 * 0.000084, 0.000084, 1.0, 0.0);
+    read_reg(4'd11, data);
+    count = int'(data);
+    read_reg(4'd13, data);
+    check(count >= prilok_pkg::StepLow && count <= prilok_pkg::StepLow + 1
+          && int'(data) == (prilok_pkg::KpTime8 * 8 + count / 2) / count,
+          $sformatf("count difference %0d at ratio 8 gives KP_USED %0d exactly", count, data));
+    dco_band = 0.0256;
     $display("      slowest lock from reset %0d cycles", slowest);
 
     if (failed != 0)
