@@ -6,7 +6,9 @@
 // no run of more than 8 equal decisions. At that shift the integrator is loaded
 // with its mean over the window. A close into the 64x gear holds the integrator
 // until early first changes sign, so the proportional path alone slews the
-// divider's restart error, but for at most HoldLimit decisions.
+// divider's restart error, but for at most HoldLimit decisions. The 64x and
+// 16x gears never end at their first window, which holds the restart error or
+// the larger limit cycle of the gear before.
 `timescale 1ns / 1ps
 
 module prilok_loop_filter (
@@ -30,8 +32,11 @@ module prilok_loop_filter (
   output logic [20:0] window_mean
 );
 
-  // Half-window balance, from the spread of a loop at its limit cycle with
-  // 6 ps rms detector jitter (at most 3 off in a half of 16, 5 in a half of 32)
+  // Half-window balance, at most 3 off in a half of 16 and 5 in a half of 32.
+  // The spread of a loop at its limit cycle follows the detector jitter against
+  // the gear's step. These were set at 6 ps against a 0.4 ps tracking step, and
+  // the budget's worst corner, 12 ps against a step near 1 ps, keeps about the
+  // same ratio in the 16x and 4x gears.
   localparam int SlackShort = 3;
   localparam int SlackLong  = 5;
   localparam int RunLimit   = 8;
@@ -89,6 +94,7 @@ module prilok_loop_filter (
   logic        first_early;
   logic        frozen;
   logic [6:0]  held_count;
+  logic        first_window;
 
   logic        long_window;
   logic [5:0]  window_cycle;
@@ -169,7 +175,8 @@ module prilok_loop_filter (
     end
   end
   assign balanced = half_ok_first && half_ok_second && !run_broken_next;
-  assign shift    = window_end && balanced && !gear_hold && (gear != 2'd3);
+  assign shift    = window_end && balanced && !gear_hold && (gear != 2'd3)
+                    && !(first_window && !gear[1]);
 
   // Early means the DCO is fast, so both steps go down
   always_comb begin
@@ -232,6 +239,16 @@ module prilok_loop_filter (
         end
       endcase
     end
+  end
+
+  // First window of a gear, from a close, a shift or a gear write
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      first_window <= 1'b1;
+    else if (load || gear_set || shift)
+      first_window <= 1'b1;
+    else if (window_end)
+      first_window <= 1'b0;
   end
 
   // The hold starts at a close and ends at the first decision that differs

@@ -95,10 +95,12 @@ package prilok_pkg;
   localparam int AcquireLimit  = 2048;
 
   // Integrator means of two lock windows may differ by this much (2^-12 LSB).
-  // Detector jitter of 6 ps rms alone gives up to 167 at 99.9%, but with the
-  // ring's flicker noise a tracking loop's mean moves by over 1000 between
-  // windows, and a quarter LSB is still well inside the 100 kHz a lock allows.
-  localparam int LockLimit = 1024;
+  // A window's mean code is off by the change of phase error across it over
+  // 64 cycles, so with the budget's worst-corner detector jitter of 12 ps rms two
+  // windows differ by sqrt(6) x 12 / 64 = 0.46 ps rms, and by 0.49 ps with the
+  // proportional steps. At 3.3 sigma and the smallest fine step expected (D of 15
+  // at ratio 8, 1.96 ps a code) that is 0.83 LSB.
+  localparam int LockLimit = 3400;
 
   // No run of equal decisions in the lock windows may reach this length. A
   // loop slipping one period in more than 128 cycles makes runs of half the

@@ -523,9 +523,13 @@ void preset_start(Bench& bench, Runner& runner, const Table& table, const Acquis
                                 : "loss of lock on the way, integrator " + std::to_string(lowest) +
                                       " to " + std::to_string(highest));
 
-    // Phase amplitude over the window before each shift: 100 ps
-    // leaving 64x, 50 ps leaving 16x and 30 ps leaving 4x
-    const double bounds[3] = {100e-12, 50e-12, 30e-12};
+    // Phase amplitude over the window before each shift: 100 ps leaving 64x, 50 ps
+    // leaving 16x and 30 ps leaving 4x, or four of the gear's steps where that is
+    // more. A gear's own limit cycle reaches about 2.5 steps, and the spiral these
+    // bounds catch swings 570 to 1000 ps.
+    const double gear_kp_s = logic_kp_s(ratio);
+    const double bounds[3] = {std::max(100e-12, 4 * 64 * gear_kp_s), std::max(50e-12, 4 * 16 * gear_kp_s),
+                              std::max(30e-12, 4 * 4 * gear_kp_s)};
     std::string detail;
     for (const auto& shift : watch.shifts)
         if (shift.from_gear < 3 && shift.amplitude_s > bounds[shift.from_gear] && detail.empty())
@@ -864,9 +868,10 @@ void window_edge(Bench& bench, Runner& runner, const Table& table) {
     bool locked = false;
     sim->run(slow_lock_cycles, [&](const CycleRecord& record) {
         watch.observe(record);
-        if (record.sequencer == state_close && close_band < 0) {
+        // The preset code is in force from the close state's second cycle
+        if (record.sequencer == state_close) {
             close_band = static_cast<int>(record.band);
-            close_fine = sim->read(reg::fine) & 511u;
+            close_fine = record.fine;
         }
         locked = record.lock;
         return !locked;

@@ -199,6 +199,7 @@ module tb_prilok_logic;
   bit     ref_first_seen = 1'b0;
   bit     ref_first = 1'b0;
   int     ref_held = 0;
+  bit     ref_first_window = 1'b1;
   longint top_value = (longint'(1) << 21) - 1;
 
   function automatic longint clamp(input longint value);
@@ -234,6 +235,7 @@ module tb_prilok_logic;
       ref_hold  = 1'b1;
       ref_first_seen = 1'b0;
       ref_held  = 0;
+      ref_first_window = 1'b1;
     end else if (dut.active) begin
       e  = early ? -1 : 1;
       kp = longint'(dut.kp_use) * (4 ** (3 - ref_gear));
@@ -260,10 +262,11 @@ module tb_prilok_logic;
         balanced = !ref_long_run;
         foreach (ref_halves[half])
           balanced &= (ref_halves[half] >= length / 4 - slack && ref_halves[half] <= length / 4 + slack);
-        if (balanced && ref_gear < 3 && !dut.gear_hold) begin
+        if (balanced && ref_gear < 3 && !dut.gear_hold && !(ref_first_window && ref_gear < 2)) begin
           step    = ref_sum / length;
           shifted = 1'b1;
         end
+        ref_first_window = shifted;
         ref_sum = 0;
         ref_halves = '{0, 0};
         ref_long_run = 1'b0;
@@ -284,6 +287,7 @@ module tb_prilok_logic;
     end
     if (dut.gear_set && !dut.filter_load) begin
       ref_gear  = reg_wdata[1:0];
+      ref_first_window = 1'b1;
       ref_cycle = 0;
       ref_halves = '{0, 0};
       ref_run   = 0;
@@ -822,14 +826,18 @@ module tb_prilok_logic;
       pattern[index] = index[0];
     close_loop(16, 256, 0, 0);
     repeat (40) @(negedge clk);
-    ok = dut.u_filter.gear == 2'd1;
+    ok = dut.u_filter.gear == 2'd0;
     repeat (32) @(negedge clk);
-    ok &= dut.u_filter.gear == 2'd2;
+    ok &= dut.u_filter.gear == 2'd1;
     repeat (32) @(negedge clk);
+    ok &= dut.u_filter.gear == 2'd1;
+    repeat (36) @(negedge clk);
     ok &= dut.u_filter.gear == 2'd2;
-    repeat (40) @(negedge clk);
+    repeat (50) @(negedge clk);
+    ok &= dut.u_filter.gear == 2'd2;
+    repeat (20) @(negedge clk);
     ok &= dut.u_filter.gear == 2'd3;
-    check(ok, "alternating decisions shift after 32, 32 and 64 cycles");
+    check(ok, "alternating decisions shift after two 32-cycle windows at 64x and 16x and one 64-cycle window at 4x");
     read_reg(4'd13, data);
     check(data == 16'd874 && ref_mismatches == 0 && ref_cycles > 100,
           $sformatf("shifts load the window mean as the reference filter does (%0d cycles)", ref_cycles));
@@ -843,7 +851,7 @@ module tb_prilok_logic;
     for (int index = 0; index < 64; index++)
       pattern[index] = (index % 16 < 5) ? 1'b1 : ((index % 16 < 10) ? 1'b0 : index[0]);
     close_loop(16, 256, 0, 0);
-    repeat (40) @(negedge clk);
+    repeat (72) @(negedge clk);
     check(dut.u_filter.gear == 2'd1, "a run of 5 in balanced halves shifts");
     for (int index = 0; index < 64; index++)
       pattern[index] = (index % 32 < 9) ? 1'b1 : ((index % 32 < 16) ? 1'b0 : index[0]);
@@ -853,7 +861,7 @@ module tb_prilok_logic;
     for (int index = 0; index < 64; index++)
       pattern[index] = (index % 32 < 8) ? 1'b1 : ((index % 32 < 16) ? 1'b0 : !index[0]);
     close_loop(16, 256, 0, 0);
-    repeat (40) @(negedge clk);
+    repeat (72) @(negedge clk);
     check(dut.u_filter.gear == 2'd1, "a run of 8 equal decisions still shifts");
     for (int index = 0; index < 64; index++)
       pattern[index] = index[0];
