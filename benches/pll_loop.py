@@ -24,8 +24,6 @@ TARGET = 800e6
 TARGET_PERIOD = 1 / TARGET
 RATIO = 8
 RATIO_CODE = 2
-KP_TIME = 0.4e-12
-KI_HZ = 80.0 * RATIO
 FRAC_BITS = 12
 STEPS = 50
 
@@ -467,11 +465,30 @@ def interpolate(curve, code):
     return f_low + (code - low) * (f_high - f_low) / (high - low)
 
 
+def logic_step():
+    """Tracking step (s) and ki (DCO Hz a cycle) that the logic sets at ratio 8.
+
+    KpTime and KiTime in rtl/prilok_pkg.sv count 2^-12 fine LSB for a count
+    difference D of one, and D counts are 3 D / (28672 T) Hz of fine step."""
+    text = (ROOT / "rtl" / "prilok_pkg.sv").read_text()
+    values = {}
+    for name in (f"KpTime{RATIO}", f"KiTime{RATIO}"):
+        match = re.search(rf"localparam int {name}\s*=\s*(\d+);", text)
+        if not match:
+            raise BenchError(f"rtl/prilok_pkg.sv has no {name}")
+        values[name] = int(match.group(1))
+    per_count = (1 << FRAC_BITS) * 28672 / 3
+    kp_time = values[f"KpTime{RATIO}"] / (per_count / REF_PERIOD)
+    ki_hz = values[f"KiTime{RATIO}"] / (10 * per_count * REF_PERIOD) * RATIO
+    return kp_time, ki_hz
+
+
 def gains(step):
     """KP_TRACK and KI_TRACK in 2^-12 of a fine LSB, from the measured fine step."""
+    kp_time, ki_hz = logic_step()
     lsb_time = step * REF_PERIOD / TARGET
-    kp = KP_TIME / lsb_time
-    ki = KI_HZ / step
+    kp = kp_time / lsb_time
+    ki = ki_hz / step
     return round(kp * (1 << FRAC_BITS)), max(1, round(ki * (1 << FRAC_BITS)))
 
 

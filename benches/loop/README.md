@@ -36,7 +36,7 @@ The GEAR write waits from its first cycle for the edge after which the integrato
 
 ## Runs
 
-`pll_loop` (signoff bench, every corner) uses the specification's two-run split. The script first measures the oscillator that `$SIGNOFF_NETLIST` gives (bias, DAC, ring and output buffer, with a kit inverter for the divider's input) at three bands, then at fine 128 and 384 of the band nearest 800 MHz. Two codes 16 either side of the code found are then run with the divider, the reference buffer and the detector in place, which gives the fine step there and the divider's delay and restart latency, both from falling ph1 edges (the divider counts those). The tracking gains follow from the step (0.4 ps a reference cycle and 640 Hz a cycle).
+`pll_loop` (signoff bench, every corner) uses the specification's two-run split. The script first measures the oscillator that `$SIGNOFF_NETLIST` gives (bias, DAC, ring and output buffer, with a kit inverter for the divider's input) at three bands, then at fine 128 and 384 of the band nearest 800 MHz. Two codes 16 either side of the code found are then run with the divider, the reference buffer and the detector in place, which gives the fine step there and the divider's delay and restart latency, both from falling ph1 edges (the divider counts those). The tracking gains follow from the step and the logic's own KpTime8 and KiTime8 in `rtl/prilok_pkg.sv`, so the run tracks with the step that the logic sets at ratio 8.
 
 The preset code comes from one or two further runs in which the fine code dithers about the code found, one step each reference cycle in the pattern of a first-order delta-sigma, for six cycles. Their mean frequency is what the loop sees, and it can differ from the static codes' by the charge that the DAC puts into the ring at each change of code. The gate-line filter is bypassed for the first 12 ns of these runs, as it is until the close in the loop, because the gate line then starts from the bias itself and takes microseconds to reach its filtered level (at tt this held the DCO 0.65 MHz above its settled frequency for the whole transistor run). The settling run's DCO curve is moved by the same offset.
 
