@@ -59,10 +59,33 @@ package prilok_pkg;
     StateManual       = 4'd12
   } state_t;
 
-  // Tracking gains from the fine step D: kp = KpTime x N / D and
-  // ki = KiTime x N / (10 D), in 2^-12 of a fine LSB.
-  localparam int KpTime = 1566;
-  localparam int KiTime = 313;
+  // Tracking gains at ratios 6, 7 and 8 from the calibration count difference D:
+  // kp = KpTime x N / D and ki = KiTime x N / (10 D), in 2^-12 of a fine LSB.
+  // scripts/set_tracking_step.py writes these six from the model's step search.
+  localparam int KpTime6 = 6733;
+  localparam int KpTime7 = 6303;
+  localparam int KpTime8 = 6851;
+  localparam int KiTime6 = 1570;
+  localparam int KiTime7 = 1475;
+  localparam int KiTime8 = 1554;
+
+  function automatic int kp_time(input logic [1:0] ratio_code);
+    return ratio_code == 2'd0 ? KpTime6 : ratio_code == 2'd1 ? KpTime7 : KpTime8;
+  endfunction
+
+  function automatic int ki_time(input logic [1:0] ratio_code);
+    return ratio_code == 2'd0 ? KiTime6 : ratio_code == 2'd1 ? KiTime7 : KiTime8;
+  endfunction
+
+  // A calibration count difference below StepLow fails the calibration, which
+  // keeps kp within KpWidth bits and ki within KiWidth bits at ratio 8 for any
+  // KpTime up to 16383 and KiTime up to 10234. About 21 counts are expected.
+  localparam int StepLow  = 8;
+  localparam int KpWidth  = 14;
+  localparam int KiWidth  = 10;
+  localparam int StepTypical = 21;
+  localparam int KpReset  = (KpTime8 * 8 + StepTypical / 2) / StepTypical;
+  localparam int KiReset  = (KiTime8 * 8 + 5 * StepTypical) / (10 * StepTypical);
 
   // Sequence lengths in reference cycles
   localparam int PowerUpCycles = 32;
@@ -72,10 +95,12 @@ package prilok_pkg;
   localparam int AcquireLimit  = 2048;
 
   // Integrator means of two lock windows may differ by this much (2^-12 LSB).
-  // Detector jitter of 6 ps rms alone gives up to 167 at 99.9%, but with the
-  // ring's flicker noise a tracking loop's mean moves by over 1000 between
-  // windows, and a quarter LSB is still well inside the 100 kHz a lock allows.
-  localparam int LockLimit = 1024;
+  // A window's mean code is off by the change of phase error across it over
+  // 64 cycles, so with the budget's worst-corner detector jitter of 12 ps rms two
+  // windows differ by sqrt(6) x 12 / 64 = 0.46 ps rms, and by 0.49 ps with the
+  // proportional steps. At 3.3 sigma and the smallest fine step expected (D of 15
+  // at ratio 8, 1.96 ps a code) that is 0.83 LSB.
+  localparam int LockLimit = 3400;
 
   // No run of equal decisions in the lock windows may reach this length. A
   // loop slipping one period in more than 128 cycles makes runs of half the
@@ -84,7 +109,7 @@ package prilok_pkg;
 
   // Fine-code guard and the acquisition code range
   localparam int GuardCodes = 8;
-  localparam int CodeLow    = 128;
-  localparam int CodeHigh   = 384;
+  localparam int CodeLow    = 171;
+  localparam int CodeHigh   = 341;
 
 endpackage
