@@ -72,11 +72,14 @@ let vh = @vlogic[dc]
 let vmid = vh/2
 
 * Each code restarts the ring from en and measures two periods of ph0 after two periods of settling.
-* The window follows the last frequency measured, which is never above the current one because the
+* The window follows the last frequency measured, which is never above the current one while the
 * codes run upward. Forty points a period hold every frequency within 0.2% of eighty. The first code
 * takes its window from a low guess of its frequency and its time step from a high one, so that it
-* gets both its cycles and its points.
+* gets both its cycles and its points. A code slower than the one before it, such as a band below
+* the band under it, misses its edges in that window and is run again in the window of the lowest
+* code, so it is measured in a window of its own and shows as a negative overlap.
 set fest = 150
+set ffloor = 150
 set fgrid = 400
 set fprev_lo = 0
 set fprev_hi = 0
@@ -106,19 +109,33 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
       let weight = weight/2
     end
 
-    let tstart = 0.8e-9 + 2/($fest*1e6)
-    let tstop = tstart + 3.3/($fest*1e6)
-    let tmax = 1/(40*$fgrid*1e6)
-    tran $&tmax $&tstop 0 $&tmax
+    set window = $fest
+    set measured = 0
+    foreach attempt 1 2
+      if $measured = 0
+        let tstart = 0.8e-9 + 2/($window*1e6)
+        let tstop = tstart + 3.3/($window*1e6)
+        let tmax = 1/(40*$fgrid*1e6)
+        tran $&tmax $&tstop 0 $&tmax
 
-    let trise1 = -1
-    let trise3 = -1
-    let tfall = -1
-    meas tran trise1 when v(ph0)=$&vmid rise=1 td=$&tstart
-    meas tran trise3 when v(ph0)=$&vmid rise=3 td=$&tstart
-    meas tran tfall when v(ph0)=$&vmid fall=1 td=$&trise1
-    meas tran idd avg i(vdco) from=$&trise1 to=$&trise3
-    if trise1 < 0 | trise3 < 0 | tfall < 0
+        let trise1 = -1
+        let trise3 = -1
+        let tfall = -1
+        meas tran trise1 when v(ph0)=$&vmid rise=1 td=$&tstart
+        meas tran trise3 when v(ph0)=$&vmid rise=3 td=$&tstart
+        meas tran tfall when v(ph0)=$&vmid fall=1 td=$&trise1
+        if trise1 > 0 & trise3 > 0 & tfall > 0
+          meas tran idd avg i(vdco) from=$&trise1 to=$&trise3
+          set measured = 1
+        else
+          if $attempt = 1
+            destroy all
+          end
+          set window = $ffloor
+        end
+      end
+    end
+    if $measured = 0
       let failures = $fails + 1
       set fails = "$&failures"
       let freq = 0
@@ -126,11 +143,11 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     else
       let freq = 2/(trise3 - trise1)/1e6
       let duty = 100*(tfall - trise1)*2/(trise3 - trise1)
+      set fest = "$&freq"
+      set fgrid = "$&freq"
     end
     let power = -idd*vh*1e3
     set row = ( $row $&freq )
-    set fest = "$&freq"
-    set fgrid = "$&freq"
     if $fine = 0
       set fnow_lo = "$&freq"
     else
@@ -143,6 +160,8 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   echo band $band MHz $row
   if $band = 0
     set fmin = $fnow_lo
+    let floor = 0.8*$fnow_lo
+    set ffloor = "$&floor"
   end
   if $band = 31
     set fmax = $fnow_hi
@@ -159,7 +178,12 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     set fbest = "$&fmid"
   end
   if $band > 0
-    let overlap = 200*($fprev_hi - $fnow_lo)/($fnow_lo - $fprev_lo + $fnow_hi - $fprev_hi)
+    let steps = $fnow_lo - $fprev_lo + $fnow_hi - $fprev_hi
+    if steps = 0
+      let overlap = -100
+    else
+      let overlap = 200*($fprev_hi - $fnow_lo)/steps
+    end
     if $band = 1
       set overlaps = ( $&overlap )
     else

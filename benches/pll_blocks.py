@@ -940,6 +940,106 @@ def ring_noise(corner, band, fine, period):
 
 # DAC and bias: output current and its noise at the ring's idco voltage
 
+# Nets of the DAC after the gate-line filter, by name or by prefix
+DAC_NETS = ("gline", "db", "fgate", "fsum", "sum", "dump", "sumgate", "dumpgate")
+DAC_NET_PREFIXES = ("dband", "nfine", "dfine")
+CURRENT_GROUPS = ("dac_legs", "filter", "bias")
+
+
+def instances(netlist, name):
+    """Nets of every device of one subcircuit, by instance name in lower case."""
+    found, inside = {}, False
+    for line in netlist_lines(netlist):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".subckt" and fields[1] == name:
+            inside = True
+            continue
+        if inside and fields[0].lower() == ".ends":
+            break
+        if inside and fields[0][0].lower() in "xmrc":
+            nets = [field for field in fields[1:] if "=" not in field][:-1]
+            found[fields[0].lower()] = nets
+    if not found:
+        raise BenchError(f"{name} in {netlist} has no devices")
+    return found
+
+
+def dco_noise_group(nets):
+    """Current-noise group of a pll_dco device from its nets, or None outside the DAC.
+
+    The nets rather than the instance names decide, so the extracted netlist,
+    whose devices Magic numbers, splits as the schematic does."""
+    nets = set(nets)
+    dac = {net for net in nets if net in DAC_NETS or net.startswith(DAC_NET_PREFIXES)}
+    if "ibias" in nets and "gline" not in nets:
+        return "bias"
+    if "bypass_b" in nets or ("gline" in nets and ("ibias" in nets or dac <= {"gline"})):
+        return "filter"
+    if dac:
+        return "dac_legs"
+    return None
+
+
+def read_noise_raw(path):
+    """Vectors of an ASCII raw file of a noise plot, by name."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        names = [lines[first + index].split()[1] for index in range(count)]
+        values = " ".join(lines[lines.index("Values:", first) + 1:]).split()
+    except (StopIteration, ValueError, IndexError):
+        raise BenchError(f"{path} is not an ASCII raw file")
+    if len(values) != points * (count + 1):
+        raise BenchError(f"{path}: {len(values)} values for {points} points of {count} vectors")
+    columns = {name: [] for name in names}
+    for point in range(points):
+        row = values[point * (count + 1) + 1:(point + 1) * (count + 1)]
+        for name, value in zip(names, row):
+            columns[name].append(float(value.split(",")[0]))
+    return columns
+
+
+def current_groups(netlist, columns):
+    """The DAC's current noise at idco in groups, from the noise plot's device contributions.
+
+    ngspice gives each device's output noise (V/rtHz through the 1-ohm sense)
+    and each of its sources; the devices' powers add up to onoise_spectrum,
+    which is checked. The idco diode, the stopped ring and the bench's own
+    drivers belong to no group."""
+    freq = columns["frequency"]
+    total = [value * value for value in columns["onoise_spectrum"]]
+    names = [name[len("onoise_"):] for name in columns
+             if name.startswith("onoise_") and name != "onoise_spectrum"]
+    named = set(names)
+    devices = [name for name in names
+               if not any(name.startswith(other + "_") for other in named if other != name)]
+    nets = instances(netlist, "pll_dco")
+    groups = {group: [0.0] * len(freq) for group in CURRENT_GROUPS}
+    summed = [0.0] * len(freq)
+    for device in devices:
+        path = device.split(".")
+        group = None
+        if len(path) > 2 and path[1] == "xbias":
+            group = "bias"
+        elif len(path) > 3 and path[1] == "xdco":
+            if path[2] not in nets:
+                raise BenchError(f"idco: noise from {device}, which is not a device of pll_dco")
+            group = dco_noise_group(nets[path[2]])
+        power = [value * value for value in columns["onoise_" + device]]
+        summed = [old + new for old, new in zip(summed, power)]
+        if group:
+            groups[group] = [old + new for old, new in zip(groups[group], power)]
+    if not all(abs(part / whole - 1) < 1e-6 for part, whole in zip(summed, total)):
+        raise BenchError("idco: the devices' noise does not add up to the total")
+    if not all(any(value > 0 for value in groups[group]) for group in CURRENT_GROUPS):
+        raise BenchError("idco: a noise group of the DAC found no device")
+    return {group: list(zip(freq, groups[group])) for group in CURRENT_GROUPS}
+
+
 def dac_current(corner, codes, noise_code, vidco):
     """Current into idco at each code, and its noise density at one code.
 
@@ -947,7 +1047,9 @@ def dac_current(corner, codes, noise_code, vidco):
     gave it, so the holding source takes the DAC's current less the idco
     diode's, and its noise is that of the bias, the DAC and the diode. The
     diode's current depends on the held voltage alone and drops out of the
-    difference between two codes."""
+    difference between two codes. The spectrum is the whole noise in the
+    holding source, and the groups split out the DAC's legs, its gate-line
+    filter and the bias (current_groups)."""
     vdd = corner.vdd
     lines = corner.head("Prilok DAC and bias: idco current and noise")
     for line in oscillator_lines(corner):
@@ -961,15 +1063,20 @@ def dac_current(corner, codes, noise_code, vidco):
         lines += set_code(corner, band, fine)
         lines += ["op", f"let idac_{index} = -i(vidco)", f"print idac_{index}", "destroy all"]
     lines += set_code(corner, *noise_code)
-    lines += [f"noise v(sense) vnoise_in {IDCO_SWEEP}", "setplot noise1",
-              "wrdata idco.noise onoise_spectrum", "destroy all", ".endc", ".end", ""]
+    lines += [f"noise v(sense) vnoise_in {IDCO_SWEEP} 1", "setplot noise1",
+              "wrdata idco.noise onoise_spectrum", "set filetype=ascii", "write idco_devices.raw",
+              "destroy all", ".endc", ".end", ""]
     text = corner.runner.ngspice("idco.sp", "\n".join(lines), "noise")
     values = figures(text)
     currents = need(values, [f"idac_{index}" for index in range(len(codes))], "idco")
     spectrum = read_spectrum(corner.runner.path("idco.noise"))
     if not 10 <= len(spectrum) <= 20 or not all(s > 0 and math.isfinite(s) for _, s in spectrum):
         raise BenchError(f"idco: .noise gave {len(spectrum)} usable rows")
-    return currents, spectrum
+    groups = current_groups(corner.netlist, read_noise_raw(corner.runner.path("idco_devices.raw")))
+    if len(groups["bias"]) != len(spectrum) or \
+            any(abs(f / g - 1) > 1e-6 for (f, _), (g, _) in zip(groups["bias"], spectrum)):
+        raise BenchError("idco: the device contributions and the total differ in frequency")
+    return currents, spectrum, groups
 
 
 # Detector: reference buffer and StrongARM at small input differences
@@ -1411,8 +1518,8 @@ def measure_blocks(corner):
 
     # oscillator gain from the DAC current at the two step codes
     vidco = sum(row["vidco"] for row in local) / len(local)
-    currents, spectrum = dac_current(corner, [(band, code) for code in STEP_CODES], (band, fine),
-                                     vidco)
+    currents, spectrum, groups = dac_current(corner, [(band, code) for code in STEP_CODES],
+                                             (band, fine), vidco)
     kdco = (1 / local[1]["period"] - 1 / local[0]["period"]) / (currents[1] - currents[0])
     if not kdco > 0:
         raise BenchError(f"the oscillator gain df/d(idco) at band {band} is not positive")
@@ -1424,7 +1531,7 @@ def measure_blocks(corner):
              "flicker_c": ring["flicker_c"], "kdco_hz_per_a": kdco, "isf_rms": ring["isf_rms"]}
     return {"oscillator": found, "band": band, "fine": fine, "period": period, "ring": ring,
             "detector": detector_result, "divider": divider_result, "noise": noise,
-            "spectrum": spectrum, "currents": currents}
+            "spectrum": spectrum, "current_groups": groups, "currents": currents}
 
 
 def print_lines(lines):

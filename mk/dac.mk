@@ -1,10 +1,10 @@
-# DAC design benches: gate-line filter noise and the fine code's phase kick at tt
+# DAC design benches: gate-line noise, the fine code's phase kick and the gate line's settling
 DAC_BUILD := $(BUILD)/dac
-# the DCO as drawn, Magic's netlist with its fingers merged (mk/layout.mk)
-DAC_CELLS := spice/pll_bias.sp $(BUILD)/pex/pll_dco.spice
+# the DCO's schematic, because the drawn cell lags the DAC while it is redesigned
+DAC_CELLS := spice/pll_bias.sp spice/pll_dco.sp
 DAC_STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: dac-noise dac-kick
+.PHONY: dac-noise dac-kick dac-settle
 
 # These decks print no signoff rows, so they run outside signoff. Each run deck is the bench's
 # title, the tt header and the cells, then the bench itself, as signoff would assemble it.
@@ -26,6 +26,36 @@ dac-kick: $(DAC_BUILD)/dac_kick/run.sp
 	cd $(<D) && SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/kit ngspice -b run.sp > run.log 2>&1
 	@grep -E '^kick_' $(<D)/run.log | tee $(<D)/figures.txt
 	@test $$(grep -c ' = [-0-9]' $(<D)/figures.txt) -eq 6
+
+# Gate-line settling after filter_bypass falls, at the corners and at ff, 1.14 V, 105 C, where
+# the legs' gates leak the most
+DAC_SETTLE_CORNERS := tt slow fast fast_hot
+
+$(DAC_BUILD)/kit/fast_hot.spice: $(BUILD)/kit/.spiceinit
+	@mkdir -p $(@D)
+	sed -e 's/^\.temp .*/.temp 105/' -e 's/^\.param vdd=.*/.param vdd=1.14/' \
+	  -e 's/^\* fast corner/* fast corner at 1.14 V and 105 C/' $(BUILD)/kit/fast.spice > $@
+
+$(DAC_BUILD)/kit/%.spice: $(BUILD)/kit/.spiceinit
+	@mkdir -p $(@D)
+	cp $(BUILD)/kit/$*.spice $@
+
+$(DAC_BUILD)/dac_settle/%/run.sp: benches/dac_settle.sp $(DAC_CELLS) $(DAC_BUILD)/kit/%.spice
+	@mkdir -p $(@D)
+	{ head -n 1 $<; \
+	  echo ".include $(CURDIR)/$(DAC_BUILD)/kit/$*.spice"; \
+	  echo ".include $(DAC_STDCELLS)"; \
+	  cat $(DAC_CELLS); \
+	  tail -n +2 $<; } > $@
+
+dac-settle: $(foreach corner,$(DAC_SETTLE_CORNERS),$(DAC_BUILD)/dac_settle/$(corner)/run.sp)
+	@for corner in $(DAC_SETTLE_CORNERS); do \
+	  dir=$(DAC_BUILD)/dac_settle/$$corner; \
+	  (cd $$dir && SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/kit ngspice -b run.sp > run.log 2>&1); \
+	  grep -E '^[a-z0-9_]+ = ' $$dir/run.log > $$dir/figures.txt; \
+	  test $$(grep -c ' = [-0-9]' $$dir/figures.txt) -eq 9 || { echo "$$corner: figures missing, see $$dir/run.log"; exit 1; }; \
+	  sed "s/^/$$corner: /" $$dir/figures.txt; \
+	done
 
 # Band and fine carries under mismatch, 30 samples at each corner through signoff, on the
 # schematic, because the deck reads the idco diode's current by its schematic name

@@ -4,15 +4,18 @@
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 filter_bypass en ph0 ph1 ph2
 
 * band reference
-xref ibias ibias vss vss sg13_lv_nmos w=22.5u l=1.17u ng=10 ad=7.65p as=7.65p pd=45.68u ps=45.68u $ 5 units, so a unit carries 20 uA
+xref ibias ibias vss vss sg13_lv_nmos w=32u l=3.3u ng=10 ad=10.88p as=10.88p pd=64.68u ps=64.68u $ 5 units, so a unit carries 20 uA
 
 * gate-line filter
-* The legs see the reference diode through a corner near 30 kHz, so the bias noise around the loop
-* bandwidth stays off the ring. The capacitor is a PMOS in accumulation (gate on gline, well at vss)
-* because an inverted thin-oxide NMOS leaks up to 20 nA per 1000 um2 when hot, and that current
-* through xfilter would shift gline when filter_bypass falls.
-xfilter ibias gline vss rppd w=0.5u l=485u b=0
-xfiltercap vss gline vss vss sg13_lv_pmos w=650u l=10u ng=26 ad=221p as=221p pd=1301u ps=1301u $ about 20 pF at the gate-line voltage
+* The legs see the reference diode through a corner near 240 kHz, about a tenth of the loop
+* bandwidth, which keeps the bias noise around the bandwidth off the ring while the line still
+* settles within the acquisition gears. The legs' own gates leak up to 8 nA at ff and 105 C, and
+* that current through xfilter sets the offset that the line settles to once filter_bypass falls.
+xfilter ibias gline vss rppd w=0.5u l=26u b=0 $ about 13.5 kOhm, for a time constant near 0.65 us with the caps and the leg gates
+xfiltercap0 gline vss cap_cmim w=75u l=75u $ 7.5 pF of MIM above the legs, no leak of its own
+xfiltercap1 gline vss cap_cmim w=75u l=75u
+xfiltercap2 gline vss cap_cmim w=75u l=75u
+xfiltercap3 gline vss cap_cmim w=75u l=75u
 xbypass ibias filter_bypass gline vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 8 um, because at 2 um the line took 1.2 us to settle within 1% at slow and cold
 * The half-width dummy takes back the switch's channel charge when filter_bypass falls. Without it
 * idco stepped 0.24% at tt at the release.
@@ -21,36 +24,40 @@ xbypassinvp bypass_b filter_bypass vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3
 xbypassinvn bypass_b filter_bypass vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * base leg, always on
-xbase db gline vss vss sg13_lv_nmos w=27u l=1.17u ng=12 ad=9.18p as=9.18p pd=54.68u ps=54.68u $ 6 units keep the ring running at code 0
-xbases idco vdd db vss sg13_lv_nmos w=27u l=0.13u ng=6 ad=9.18p as=9.18p pd=54.68u ps=54.68u $ tied on, same drop as the band switches
+xbase db gline vss vss sg13_lv_nmos w=32u l=3.3u ng=10 ad=10.88p as=10.88p pd=64.68u ps=64.68u $ 5 units keep the ring running at code 0 and the top code at today's current
+xbases idco vdd db vss sg13_lv_nmos w=22.5u l=0.13u ng=5 ad=7.65p as=7.65p pd=45.68u ps=45.68u $ tied on, same drop as the band switches
 
 * band legs
 * Series switches rather than steering to a dump node: an idle leg draws nothing, which keeps the
 * DAC inside its power share at the high bands.
-xband4 dband4 gline vss vss sg13_lv_nmos w=72u l=1.17u ng=32 ad=24.48p as=24.48p pd=144.7u ps=144.7u $ 16 units
-xbands4 idco band4 dband4 vss sg13_lv_nmos w=72u l=0.13u ng=16 ad=24.48p as=24.48p pd=144.7u ps=144.7u $ drain switch as wide as its leg, small drop against the headroom on idco
-xband3 dband3 gline vss vss sg13_lv_nmos w=36u l=1.17u ng=16 ad=12.24p as=12.24p pd=72.68u ps=72.68u $ 8 units
-xbands3 idco band3 dband3 vss sg13_lv_nmos w=36u l=0.13u ng=8 ad=12.24p as=12.24p pd=72.68u ps=72.68u $ drain switch as wide as its leg, small drop against the headroom on idco
-xband2 dband2 gline vss vss sg13_lv_nmos w=18u l=1.17u ng=8 ad=6.12p as=6.12p pd=36.68u ps=36.68u $ 4 units
-xbands2 idco band2 dband2 vss sg13_lv_nmos w=18u l=0.13u ng=4 ad=6.12p as=6.12p pd=36.68u ps=36.68u $ drain switch as wide as its leg, small drop against the headroom on idco
-xband1 dband1 gline vss vss sg13_lv_nmos w=9u l=1.17u ng=4 ad=3.06p as=3.06p pd=18.68u ps=18.68u $ 2 units
-xbands1 idco band1 dband1 vss sg13_lv_nmos w=9u l=0.13u ng=2 ad=3.06p as=3.06p pd=18.68u ps=18.68u $ drain switch as wide as its leg, small drop against the headroom on idco
-xband0 dband0 gline vss vss sg13_lv_nmos w=4.5u l=1.17u ng=2 ad=1.53p as=1.53p pd=9.68u ps=9.68u $ 4.5u/1.17u, sigma about 1.8% a unit, so every band carry keeps 25% overlap at 3 sigma (make dac-carry); 2u/0.52u left 15/16 at -32% at tt
-xbands0 idco band0 dband0 vss sg13_lv_nmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u $ drain switch as wide as its leg, small drop against the headroom on idco
+* The unit is 6.4u/3.3u, four times the area of the first 4.5u/1.17u unit at half its W/L. The legs
+* then run at a gm/ID near 8 at tt (9 at ss and -40 C, 6 at ff and 105 C), which cuts their flicker
+* and thermal noise and how much of the gate line's noise reaches idco, and they keep about 0.15 V
+* above VDsat at the top code at ss, 1.14 V, -40 C.
+xband4 dband4 gline vss vss sg13_lv_nmos w=102.4u l=3.3u ng=32 ad=34.82p as=34.82p pd=205.5u ps=205.5u $ 16 units
+xbands4 idco band4 dband4 vss sg13_lv_nmos w=72u l=0.13u ng=16 ad=24.48p as=24.48p pd=144.7u ps=144.7u $ drain switch, 4.5 um a unit, small drop against the headroom on idco
+xband3 dband3 gline vss vss sg13_lv_nmos w=51.2u l=3.3u ng=16 ad=17.41p as=17.41p pd=103.1u ps=103.1u $ 8 units
+xbands3 idco band3 dband3 vss sg13_lv_nmos w=36u l=0.13u ng=8 ad=12.24p as=12.24p pd=72.68u ps=72.68u $ drain switch, 4.5 um a unit, small drop against the headroom on idco
+xband2 dband2 gline vss vss sg13_lv_nmos w=25.6u l=3.3u ng=8 ad=8.704p as=8.704p pd=51.88u ps=51.88u $ 4 units
+xbands2 idco band2 dband2 vss sg13_lv_nmos w=18u l=0.13u ng=4 ad=6.12p as=6.12p pd=36.68u ps=36.68u $ drain switch, 4.5 um a unit, small drop against the headroom on idco
+xband1 dband1 gline vss vss sg13_lv_nmos w=12.8u l=3.3u ng=4 ad=4.352p as=4.352p pd=26.28u ps=26.28u $ 2 units
+xbands1 idco band1 dband1 vss sg13_lv_nmos w=9u l=0.13u ng=2 ad=3.06p as=3.06p pd=18.68u ps=18.68u $ drain switch, 4.5 um a unit, small drop against the headroom on idco
+xband0 dband0 gline vss vss sg13_lv_nmos w=6.4u l=3.3u ng=2 ad=2.176p as=2.176p pd=13.48u ps=13.48u $ 1 unit
+xbands0 idco band0 dband0 vss sg13_lv_nmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u $ drain switch, 4.5 um a unit, small drop against the headroom on idco
 
-* fine reference, one band unit into the PMOS fine diode
-xfref fgate gline vss vss sg13_lv_nmos w=4.5u l=1.17u ng=2 ad=1.53p as=1.53p pd=9.68u ps=9.68u $ one band unit
-xfdiode fgate fgate vdd vdd sg13_lv_pmos w=32u l=2u ng=32 ad=10.88p as=10.88p pd=64.68u ps=64.68u $ 32 fine units, so a unit carries a band unit / 32
+* fine reference, two band units into the PMOS fine diode
+xfref fgate gline vss vss sg13_lv_nmos w=12.8u l=3.3u ng=4 ad=4.352p as=4.352p pd=26.28u ps=26.28u $ two units halve the fine path's share of the reference's noise
+xfdiode fgate fgate vdd vdd sg13_lv_pmos w=64u l=2u ng=64 ad=21.76p as=21.76p pd=128.7u ps=128.7u $ 64 fine units, so a unit still carries a band unit / 32
 
 * regulated common-gate stages
 * Each side's amplifier holds its node one PMOS VSG below vdd at a fixed current, whatever the
 * code puts through the side, so a leg's drain stays put when it changes sides.
 xsumcg fsum sumgate sum sum sg13_lv_pmos w=96u l=0.13u ng=24 ad=32.64p as=32.64p pd=192.7u ps=192.7u $ carries up to the whole fine current, well on its source to keep its VSG low at slow and cold
 xsumamp sumgate sum vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=10.88p as=10.88p pd=64.68u ps=64.68u $ weak inversion, VSG well under the legs' own
-xsumload sumgate gline vss vss sg13_lv_nmos w=0.8u l=1.04u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ about a fifth of a band unit in W/L, widened with the 4.5u/1.17u unit to hold its current as gline fell
+xsumload sumgate gline vss vss sg13_lv_nmos w=1.3u l=3.3u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u $ a fifth of a band unit in W/L, so it holds its current wherever gline sits
 xdumpcg vss dumpgate dump dump sg13_lv_pmos w=96u l=0.13u ng=24 ad=32.64p as=32.64p pd=192.7u ps=192.7u $ matches xsumcg
 xdumpamp dumpgate dump vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=10.88p as=10.88p pd=64.68u ps=64.68u $ matches xsumamp
-xdumpload dumpgate gline vss vss sg13_lv_nmos w=0.8u l=1.04u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ matches xsumload
+xdumpload dumpgate gline vss vss sg13_lv_nmos w=1.3u l=3.3u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u $ matches xsumload
 
 * switch drivers
 * The dump switch takes the fine bit itself and the sum switch its local complement. Each inverter
@@ -105,8 +112,8 @@ xsum0 sum nfine0 dfine0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p
 xdump0 dump fine0 dfine0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * fine sum scaled into idco
-xfsum fsum fsum vss vss sg13_lv_nmos w=64u l=0.52u ng=32 ad=21.76p as=21.76p pd=128.7u ps=128.7u $ 64/7.2 against xfout sets the fine range to two band steps at tt
-xfout idco fsum vss vss sg13_lv_nmos w=7.2u l=0.52u ng=4 ad=2.448p as=2.448p pd=15.08u ps=15.08u
+xfsum fsum fsum vss vss sg13_lv_nmos w=102.4u l=3.3u ng=32 ad=34.82p as=34.82p pd=205.5u ps=205.5u $ 16 band units at 20 uA each with the whole fine current in them
+xfout idco fsum vss vss sg13_lv_nmos w=19.2u l=3.3u ng=6 ad=6.528p as=6.528p pd=39.08u ps=39.08u $ 3 of the 16 units set the fine range to three band steps
 
 
 * rail bias from idco
