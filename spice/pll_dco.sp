@@ -7,12 +7,14 @@
 xref ibias ibias vss vss sg13_lv_nmos w=32u l=3.3u ng=10 ad=10.88p as=10.88p pd=64.68u ps=64.68u $ 5 units, so a unit carries 20 uA
 
 * gate-line filter
-* The legs see the reference diode through a corner near 240 kHz, about a tenth of the loop
+* The legs see the reference diode through a corner near 210 kHz at tt, about a tenth of the loop
 * bandwidth, which keeps the bias noise around the bandwidth off the ring while the line still
-* settles within the acquisition gears. The legs' own gates leak up to 8 nA at ff and 105 C, and
-* that current through xfilter sets the offset that the line settles to once filter_bypass falls.
-xfilter ibias gline vss rppd w=0.5u l=26u b=0 $ about 13.5 kOhm, for a time constant near 0.65 us with the caps and the leg gates
-xfiltercap0 gline vss cap_cmim w=75u l=75u $ 7.5 pF of MIM above the legs, no leak of its own
+* settles within the acquisition gears. The legs' own gates leak about 8 nA at ff, 1.14 V and
+* 105 C, and that current through xfilter is the offset that the line settles to once
+* filter_bypass falls. A longer resistor is quieter but leaves the line ramping when the tracking
+* gear starts (make dac-settle).
+xfilter ibias gline vss rppd w=0.5u l=26u b=0 $ 13.3 kOhm at tt, a time constant near 0.75 us with the caps and the leg gates
+xfiltercap0 gline vss cap_cmim w=75u l=75u $ 8.4 pF each, MIM above the legs with no leak of its own
 xfiltercap1 gline vss cap_cmim w=75u l=75u
 xfiltercap2 gline vss cap_cmim w=75u l=75u
 xfiltercap3 gline vss cap_cmim w=75u l=75u
