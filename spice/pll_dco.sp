@@ -49,7 +49,7 @@ xbands0 idco band0 dband0 vss sg13_lv_nmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p
 
 * fine reference, two band units into the PMOS fine diode
 xfref fgate gline vss vss sg13_lv_nmos w=12.8u l=3.3u ng=4 ad=4.352p as=4.352p pd=26.28u ps=26.28u $ two units halve the fine path's share of the reference's noise
-xfdiode fgate fgate vdd vdd sg13_lv_pmos w=64u l=2u ng=64 ad=21.76p as=21.76p pd=128.7u ps=128.7u $ 64 fine units, so a unit still carries a band unit / 32
+xfdiode fgate fgate vdd vdd sg13_lv_pmos w=64u l=4u ng=64 ad=21.76p as=21.76p pd=128.7u ps=128.7u $ 64 fine units, so a unit still carries a band unit / 32
 
 * regulated common-gate stages
 * Each side's amplifier holds its node one PMOS VSG below vdd at a fixed current, whatever the
@@ -85,31 +85,33 @@ xdrvp0 nfine0 fine0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=
 xdrvn0 nfine0 fine0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * fine legs, each steered to the sum or the dump
-xfine8 dfine8 fgate vdd vdd sg13_lv_pmos w=256u l=2u ng=256 ad=87.04p as=87.04p pd=512.7u ps=512.7u $ 256 units
+* The unit is 1u/4u. At 1u/2u the 255 to 256 carry's step had a sigma of half a step over 30
+* samples and stood still in one sample at fast.
+xfine8 dfine8 fgate vdd vdd sg13_lv_pmos w=256u l=4u ng=256 ad=87.04p as=87.04p pd=512.7u ps=512.7u $ 256 units
 xsum8 sum nfine8 dfine8 vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=10.88p as=10.88p pd=64.68u ps=64.68u
 xdump8 dump fine8 dfine8 vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=10.88p as=10.88p pd=64.68u ps=64.68u
-xfine7 dfine7 fgate vdd vdd sg13_lv_pmos w=128u l=2u ng=128 ad=43.52p as=43.52p pd=256.7u ps=256.7u $ 128 units
+xfine7 dfine7 fgate vdd vdd sg13_lv_pmos w=128u l=4u ng=128 ad=43.52p as=43.52p pd=256.7u ps=256.7u $ 128 units
 xsum7 sum nfine7 dfine7 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xdump7 dump fine7 dfine7 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xfine6 dfine6 fgate vdd vdd sg13_lv_pmos w=64u l=2u ng=64 ad=21.76p as=21.76p pd=128.7u ps=128.7u $ 64 units
+xfine6 dfine6 fgate vdd vdd sg13_lv_pmos w=64u l=4u ng=64 ad=21.76p as=21.76p pd=128.7u ps=128.7u $ 64 units
 xsum6 sum nfine6 dfine6 vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xdump6 dump fine6 dfine6 vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xfine5 dfine5 fgate vdd vdd sg13_lv_pmos w=32u l=2u ng=32 ad=10.88p as=10.88p pd=64.68u ps=64.68u $ 32 units
+xfine5 dfine5 fgate vdd vdd sg13_lv_pmos w=32u l=4u ng=32 ad=10.88p as=10.88p pd=64.68u ps=64.68u $ 32 units
 xsum5 sum nfine5 dfine5 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xdump5 dump fine5 dfine5 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xfine4 dfine4 fgate vdd vdd sg13_lv_pmos w=16u l=2u ng=16 ad=5.44p as=5.44p pd=32.68u ps=32.68u $ 16 units
+xfine4 dfine4 fgate vdd vdd sg13_lv_pmos w=16u l=4u ng=16 ad=5.44p as=5.44p pd=32.68u ps=32.68u $ 16 units
 xsum4 sum nfine4 dfine4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xdump4 dump fine4 dfine4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xfine3 dfine3 fgate vdd vdd sg13_lv_pmos w=8u l=2u ng=8 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 8 units
+xfine3 dfine3 fgate vdd vdd sg13_lv_pmos w=8u l=4u ng=8 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 8 units
 xsum3 sum nfine3 dfine3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xdump3 dump fine3 dfine3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xfine2 dfine2 fgate vdd vdd sg13_lv_pmos w=4u l=2u ng=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 4 units
+xfine2 dfine2 fgate vdd vdd sg13_lv_pmos w=4u l=4u ng=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 4 units
 xsum2 sum nfine2 dfine2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xdump2 dump fine2 dfine2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xfine1 dfine1 fgate vdd vdd sg13_lv_pmos w=2u l=2u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 2 units
+xfine1 dfine1 fgate vdd vdd sg13_lv_pmos w=2u l=4u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 2 units
 xsum1 sum nfine1 dfine1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xdump1 dump fine1 dfine1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xfine0 dfine0 fgate vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 1 unit
+xfine0 dfine0 fgate vdd vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 1 unit
 xsum0 sum nfine0 dfine0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xdump0 dump fine0 dfine0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
