@@ -657,3 +657,47 @@ Loop: the tracking gear drifts on the extracted DCO
   the bench checks that the logic drives the same levels when the hold ends. The same runs showed the
   gate line leaking 60 to 194 uV below the bias after the close, which is not fixed yet
   (pending row filter_settling).
+
+DAC: the gate line's leak set the filter
+  A 30 kOhm and 29 pF filter ramped the DCO by -128 Hz a reference cycle at ff, 1.14 V, 105 C
+  when the tracking gear starts, and 17 kOhm with 34 pF by -165 Hz, against a quarter of
+  the tracking integral step. The band legs at four times the old area leak 0.5 to 8.4 nA
+  through their thin-oxide gates, against 0.24 to 0.78 nA for the first filter. The
+  resistor is now 13.3 kOhm (-65 Hz there), so its own noise above the corner is larger
+  than a longer one's would be.
+
+DAC: fine steps went backwards at 1u/2u
+  With the 1u/2u fine unit at gm/ID 11.7 the 255 to 256 carry had a sigma of 0.48 to 0.52 of
+  a step, and one sample at fast read -0.0001 (make dac-carry). The unit is now 1u/4u at
+  gm/ID 8.8, with a sigma of 0.25, and the smallest step over 30 samples is 0.47 to 0.53 of
+  the mean.
+
+Bench: dco_tune stopped on a slow band
+  With the band bits swapped, a code slower than the code before it got no edges in its
+  window, read frequency 0, and the next window divided by it, so the fault ended in an
+  error. Such a code is now measured again in the lowest code's window, and the search's
+  measures that may fail are listed in the bench's may_fail, so the fault reads a negative
+  overlap (-120.9% at tt on the schematic).
+
+Bench: the settling ramp came out in steps
+  The settling bench first read the gate line's ramp from two absolute voltages, and meas
+  prints seven digits, so the ramp came out in 10 nV steps. It now measures the line's
+  deviation from its held value. Its gain window also had to grow to 24 ns, because the 12th
+  rising edge fell past 14 ns at tt.
+
+Logic: the 64x hold never ended
+  Holding the integrator in the 64x gear until early first changes sign left the phase
+  one-sided for about 600 cycles when the frequency error equalled the 64x proportional
+  step (10.7 codes of error against a 10.3-code step), and the start took over 1300 cycles.
+  The hold now also ends after 64 decisions.
+
+Logic: the band predicted after a change of ratio was two bands off
+  The prediction assumed 256 fine codes a band, which held for a fine range of two band
+  steps. With three it predicted band 17 where 15 was right, and the change took an extra
+  calibration (841 cycles). It now takes 512/3 codes a band.
+
+Logic: the first windows shifted with the larger step
+  With a tracking step near 1 to 1.7 ps the 64x gear slews 0.3 to 0.7 ns within 8
+  decisions, so its first window could end while the phase still swung 300 to 700 ps, and
+  the first 16x window held the 64x limit cycle (61 to 136 ps). The 64x and 16x gears now
+  take at least two windows each, as the lock-time budget counts them.
