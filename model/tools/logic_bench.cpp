@@ -293,10 +293,11 @@ public:
 
     // Normal mode from reset at a ratio; the reset ratio is 8, another is written as
     // soon as the logic takes writes
-    std::unique_ptr<LoopSim> normal(const Table& table, const Start& start, Watch& watch) {
+    std::unique_ptr<LoopSim> normal(const Table& table, const Start& start, Watch& watch,
+                                    bool random_jitter = true) {
         SimOptions options;
         options.seed = start.seed;
-        options.jitter = jitter(table, start.ratio);
+        if (random_jitter) options.jitter = jitter(table, start.ratio);
         options.frequency_offset = start.offset;
         options.initial_dco_phase = start.phase;
         auto sim = std::make_unique<LoopSim>(table.tables, options);
@@ -422,9 +423,24 @@ void cold_start(Bench& bench, Runner& runner, const Table& table) {
     }
 }
 
+// Tracking phase error over the first limit_cycle_cycles of the tracking gear, from reset
+double tracking_peak_to_peak(Runner& runner, const Table& table, const Runner::Start& start,
+                             bool random_jitter, std::size_t& cycles) {
+    Watch watch;
+    auto sim = runner.normal(table, start, watch, random_jitter);
+    if (run_to_lock(*sim, watch, slow_lock_cycles)) hold_lock(*sim, watch, lock_hold_cycles);
+    else if (watch.tracking_seen)
+        sim->run(limit_cycle_cycles, [&](const CycleRecord& record) {
+            watch.observe(record);
+            return true;
+        });
+    cycles = watch.tracking_phase.size();
+    return static_cast<long>(cycles) >= limit_cycle_cycles / 2 ? watch.tracking_peak_to_peak_s() : -1.0;
+}
+
 void gear_shifts(Bench& bench, Runner& runner, const Table& table) {
     int lol_runs = 0, wide_runs = 0;
-    double worst_pp = 0.0;
+    double worst_pp = 0.0, worst_noisy_pp = 0.0;
     for (int seed = 1; seed <= seeds; ++seed) {
         int ratio = 6 + seed % 3;
         std::string name = table.corner + " seed " + std::to_string(seed) + " ratio " + std::to_string(ratio);
@@ -443,18 +459,27 @@ void gear_shifts(Bench& bench, Runner& runner, const Table& table) {
         bench.check(name + " through the gears without loss of lock", clean,
                     !watch.tracking_seen ? "tracking gear never reached (" + where(*sim) + ")"
                                          : "loss of lock or a new search (" + where(*sim) + ")");
-        bool measured = static_cast<long>(watch.tracking_phase.size()) >= limit_cycle_cycles / 2;
-        double pp = measured ? watch.tracking_peak_to_peak_s() : 0.0;
+        if (static_cast<long>(watch.tracking_phase.size()) >= limit_cycle_cycles / 2)
+            worst_noisy_pp = std::max(worst_noisy_pp, watch.tracking_peak_to_peak_s());
+
+        // The limit cycle is the bang-bang loop's own swing, so it is judged on the same
+        // start without random jitter; with the budget's jitter the phase spreads by
+        // several times its rms over 100 cycles whatever the gears left behind.
+        std::size_t cycles = 0;
+        double pp = tracking_peak_to_peak(runner, table, {static_cast<std::uint64_t>(1000 + seed), ratio, {}, -1.0},
+                                          false, cycles);
+        bool measured = pp >= 0.0;
         worst_pp = std::max(worst_pp, pp);
         if (measured && pp > limit_cycle_pp_s) ++wide_runs;
         bench.check(name + " tracking limit cycle", measured && pp <= limit_cycle_pp_s,
                     measured ? fixed(ps(pp), 1) + " ps peak to peak over the first " +
-                                   std::to_string(watch.tracking_phase.size()) + " tracking cycles"
-                             : "too few tracking cycles to measure");
+                                   std::to_string(cycles) + " tracking cycles without random jitter"
+                             : "too few tracking cycles to measure without random jitter");
     }
     bench.note(std::to_string(lol_runs) + " of " + std::to_string(seeds) +
-               " seeds lost lock or missed the tracking gear, " + std::to_string(wide_runs) +
-               " over 30 ps, worst " + fixed(ps(worst_pp), 1) + " ps peak to peak");
+               " seeds lost lock or missed the tracking gear; without random jitter " +
+               std::to_string(wide_runs) + " over 30 ps, worst " + fixed(ps(worst_pp), 1) +
+               " ps peak to peak; with it, worst " + fixed(ps(worst_noisy_pp), 1) + " ps");
 }
 
 // One preset start at ratio 8: the code set off from the target by a frequency
