@@ -24,6 +24,19 @@ cw_ph2 ph2 vss 5f
 xload0 load0 ph0 vdd_logic vss sg13g2_inv_2
 xload1 load1 ph1 vdd_logic vss sg13g2_inv_1
 
+* saturation replicas of the rail source and sink
+* Each has the length and finger width of xsource or xsink in pll_dco, and must follow them. The
+* control block gives it the gate and drain voltages of its device at the top code, so the kit's
+* model gives the same VDsat on the schematic and on the extracted DCO, whose own devices are
+* renumbered. Both sit off during the sweep.
+vrep_supply rep_supply 0 {vdd}
+vrep_pg rep_pg 0 {vdd}
+vrep_pd rep_pd 0 0
+xrep_source rep_pd rep_pg rep_supply rep_supply sg13_lv_pmos w=9.9u l=0.5u ng=1 ad=3.366p as=3.366p pd=20.48u ps=20.48u
+vrep_ng rep_ng 0 0
+vrep_nd rep_nd 0 {vdd}
+xrep_sink rep_nd rep_ng vss vss sg13_lv_nmos w=10.13u l=0.5u ng=1 ad=3.444p as=3.444p pd=20.94u ps=20.94u
+
 * power-down and enable from kit cells
 vpd_bias pd_bias_in 0 {vdd}
 xpd_bias pd pd_bias_in vdd_logic vss sg13g2_inv_1
@@ -83,6 +96,7 @@ set fprev_hi = 0
 set bbest = -1
 set dbest = 1e9
 set fails = 0
+set top_measured = 0
 
 * bands at fine 0 and 511
 * A band's step is the mean of its steps at the two ends of the fine range. Mid-code is run only
@@ -137,6 +151,17 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
       set fnow_hi = "$&freq"
     end
     echo code $band $fine duty $&duty power_mw $&power
+    if $band = 31 & $fine = 511 & freq > 0
+      meas tran top_pv avg v(xdco.pv) from=$&trise1 to=$&trise3
+      meas tran top_sv avg v(xdco.sv) from=$&trise1 to=$&trise3
+      meas tran top_idco avg v(xdco.idco) from=$&trise1 to=$&trise3
+      meas tran top_vbn avg v(xdco.vbn) from=$&trise1 to=$&trise3
+      set vpv_top = "$&top_pv"
+      set vsv_top = "$&top_sv"
+      set vidco_top = "$&top_idco"
+      set vvbn_top = "$&top_vbn"
+      set top_measured = 1
+    end
     destroy all
   end
 
@@ -170,6 +195,32 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   set fprev_hi = $fnow_hi
   set fest = $fnow_lo
   set fgrid = $fnow_lo
+end
+
+* rail headroom at the top code, at the corner's own temperature
+* A top code that did not oscillate leaves nothing to measure. The run must then fail rather than
+* print a margin, so the deck asks for a vector that does not exist.
+if $top_measured = 0
+  echo the top code did not oscillate, so the rail margins can not be measured
+  let margin = top_code_rails_missing
+  set source_margin = unmeasured
+  set sink_margin = unmeasured
+  set vidco_top = unmeasured
+else
+  alter vrep_pg dc = $vidco_top
+  alter vrep_pd dc = $vpv_top
+  alter vrep_ng dc = $vvbn_top
+  alter vrep_nd dc = $vsv_top
+  op
+  let margin = 1e3*(vh - $vpv_top - @n.xrep_source.nsg13_lv_pmos[vdss])
+  set source_margin = "$&margin"
+  let margin = 1e3*($vsv_top - @n.xrep_sink.nsg13_lv_nmos[vdss])
+  set sink_margin = "$&margin"
+  alter vrep_pg dc = $&vh
+  alter vrep_pd dc = 0
+  alter vrep_ng dc = 0
+  alter vrep_nd dc = $&vh
+  destroy all
 end
 
 * local fine step and power where 800 MHz lies
@@ -291,6 +342,9 @@ let drift = 100*($fcold/$froom - 1)
 echo drift_cold_pct = $&drift
 let drift = 100*($fhot/$froom - 1)
 echo drift_hot_pct = $&drift
+echo source_vds_margin_mv = $source_margin
+echo sink_vds_margin_mv = $sink_margin
+echo idco_top_v = $vidco_top
 echo failed_codes = $fails
 .endc
 .end

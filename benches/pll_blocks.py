@@ -22,12 +22,14 @@ FREQUENCY_STEPS = 50
 TIMING_STEPS = 100
 
 # Phase kicks on the ring
-# At 60 steps a cycle the ISF and both noise coefficients agreed with 100 steps within 1%.
+# At 60 steps a cycle the ISF and both noise coefficients agreed with 100 steps within 1%. Each
+# kick is about a tenth of a ring node's swing charge, so the charges follow the core's width.
 KICK_STEPS = 60
 KICKS = 20
-KICK_CHARGE = 8e-15
-RAIL_CHARGE = 20e-15
+KICK_CHARGE = 16e-15
+RAIL_CHARGE = 40e-15
 KICK_WIDTH = 10e-12
+SETTLE_CYCLES = 10.3
 KICK_SPACING = 2
 RAIL_SPACING = 7
 
@@ -37,6 +39,9 @@ RAIL_POINTS = 4
 NOISE_SWEEP = "dec 3 1k 1g"
 IDCO_SWEEP = "dec 3 1k 100meg"
 JITTER_BAND = (10e3, 50e6)
+
+# Current noise at idco is fitted as a + b/f over the loop's bandwidth and a decade around it
+CURRENT_FIT_BAND = (0.3e6, 10e6)
 
 FIGURE = re.compile(r"^\s*(?:[A-Za-z0-9_]+\.)?([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eEinfa]+)\s*$")
 
@@ -433,8 +438,8 @@ def measure_codes(corner, codes, tag, first_period=None, guesses=None):
               f".ic v(ph0)={vdd / 2}",
               nodeset(corner, lines, set_code(corner, *middle, shared), f"dco_{tag}"),
               "", ".control",
-              f"set floor = {first_period or 1 / 250e6:.6e}",
-              f"set estimate = {first_period or 1 / 250e6:.6e}"]
+              f"set floor = {first_period or 1 / 200e6:.6e}",
+              f"set estimate = {first_period or 1 / 200e6:.6e}"]
     rehearsal = first_period is None
     plan = [codes[0]] * rehearsal + list(codes)
     previous_band = None
@@ -592,6 +597,26 @@ def fit_noise(freq, density):
     return white, flicker
 
 
+def fit_band(spectrum, gain):
+    """White and flicker terms of gain^2 S(f) over CURRENT_FIT_BAND."""
+    low, high = CURRENT_FIT_BAND
+    points = [(f, gain * gain * s) for f, s in spectrum if low * 0.999 <= f <= high * 1.001]
+    if len(points) < 3 or not all(s > 0 and math.isfinite(s) for _, s in points):
+        raise BenchError(f"{len(points)} usable points of a current spectrum in the fit band")
+    return fit_noise([f for f, _ in points], [s for _, s in points])
+
+
+def check_fit():
+    """The fit must give back the terms of a spectrum built from them."""
+    white, flicker = 640.0, 2.5e8
+    freq = [10 ** (3 + step / 3) for step in range(16)]
+    spectrum = [(f, (white + flicker / f) / 4e12) for f in freq]
+    found = fit_band(spectrum, 2e6)
+    if abs(found[0] / white - 1) > 1e-6 or abs(found[1] / flicker - 1) > 1e-6:
+        raise BenchError(f"the current-noise fit gave {found[0]:.6g} and {found[1]:.6g} for "
+                         f"{white:g} and {flicker:g}")
+
+
 def frozen_noise(corner, tag, instances, points, sweep=NOISE_SWEEP):
     """Noise current into chosen nodes with their blocks held at sampled bias points.
 
@@ -735,13 +760,14 @@ def kick_pulses(times, charge):
 def ring_kicks(corner, band, fine, period):
     """Ring at one code with charge kicks into n0 at spread phases and into each rail.
 
-    Kicks come every two cycles after four cycles of settling. The
+    Kicks come every two cycles after ten cycles of settling, because the
+    long rail devices take several cycles to settle from the start. The
     phase steps by 11/KICKS of a cycle, so neighbouring kicks lie about half a
     cycle apart and a slow drift of the period can't pass for the ISF, and no
     step falls back by more than half a cycle, so a settled edge always lies
     between two kicks."""
     vdd = corner.vdd
-    settle = 40e-12 + 4.3 * period
+    settle = 40e-12 + SETTLE_CYCLES * period
     node_kicks = [settle + (KICK_SPACING * index + ((11 * index) % KICKS + 0.5) / KICKS) * period
                   for index in range(KICKS)]
     rails_start = settle + KICK_SPACING * KICKS * period
@@ -850,8 +876,8 @@ def ring_noise(corner, band, fine, period):
     kicks on n0, the stages being alike. The flicker current at a node is taken
     as one source whose strength follows the bias point, so it is upconverted
     by the ISF's weighted mean. The rail devices' noise enters at pv, sv and
-    vbn, each through its measured frequency gain. The idco diode's noise is
-    measured with the DAC's in dac_current, so it is left out here."""
+    vbn, each through its measured frequency gain. The idco diode's noise
+    reaches the ring through idco, so diode_noise measures it on its own."""
     vdd = corner.vdd
     wave, node_kicks, rail_kicks = ring_kicks(corner, band, fine, period)
     time = wave["time"]
@@ -863,7 +889,7 @@ def ring_noise(corner, band, fine, period):
             edges.append(edge)
     kicks = [(when, 0.5 * period) for when in node_kicks]
     kicks += [(rail_kicks[rail], (RAIL_SPACING - 1.5) * period) for rail in RING_RAILS]
-    settled = [edge for edge in edges if edge > 40e-12 + 2.5 * period]
+    settled = [edge for edge in edges if edge > 40e-12 + (SETTLE_CYCLES - 1.8) * period]
     period_fit, steps, spread = phase_steps(settled, kicks)
     typical = math.sqrt(sum(step * step for step in steps[:KICKS]) / KICKS)
     if not spread < 0.25 * typical:
@@ -970,6 +996,80 @@ def dac_current(corner, codes, noise_code, vidco):
     if not 10 <= len(spectrum) <= 20 or not all(s > 0 and math.isfinite(s) for _, s in spectrum):
         raise BenchError(f"idco: .noise gave {len(spectrum)} usable rows")
     return currents, spectrum
+
+
+def diode_noise(corner, vidco):
+    """Noise current of the idco diode alone, held at the ring's idco voltage.
+
+    The diode's noise moves idco exactly as the DAC's current noise does, so
+    dac_current's spectrum holds it too. It belongs to the rails, and is taken
+    out of the DAC's share here. The diode is found by its connection (a PMOS
+    from vdd with gate and drain on idco), so the extracted netlist serves as
+    well as the schematic."""
+    diodes, inside = [], False
+    for line in netlist_lines(corner.netlist):
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = fields[1] == "pll_dco"
+            continue
+        if inside and fields[0].lower() == ".ends":
+            inside = False
+        elif inside and len(fields) > 5 and fields[5] == "sg13_lv_pmos" and \
+                fields[1] == fields[2] == "idco" and fields[3] == "vdd":
+            diodes.append(fields)
+    if not diodes:
+        raise BenchError("pll_dco has no PMOS diode on idco")
+    lines = corner.head("Prilok idco diode: noise current at the ring's idco voltage")
+    for index, fields in enumerate(diodes):
+        lines.append(" ".join([f"xdiode{index}", "idco", "idco", "vdda", "vdda"] + fields[5:]))
+    lines += [f"vana vdda 0 {corner.vdd}", f"vidco idco 0 dc {vidco:.6g}",
+              "hsense sense 0 vidco 1", "vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k",
+              "", ".control", "op", "let idiode = abs(i(vidco))", "print idiode",
+              f"noise v(sense) vnoise_in {IDCO_SWEEP}", "setplot noise1",
+              "wrdata idco_diode.noise onoise_spectrum", ".endc", ".end", ""]
+    text = corner.runner.ngspice("idco_diode.sp", "\n".join(lines), "noise")
+    (current,) = need(figures(text), ["idiode"], "idco_diode")
+    spectrum = read_spectrum(corner.runner.path("idco_diode.noise"))
+    if not all(s > 0 and math.isfinite(s) for _, s in spectrum):
+        raise BenchError("idco_diode: .noise gave an unusable spectrum")
+    return current, spectrum
+
+
+def noise_groups(ring, current, diode, kdco):
+    """a and b of S_phi = a/f^2 + b/f^3 at TARGET for each source group, an estimate.
+
+    The ring's coefficients are moved from its own frequency to TARGET as the
+    model moves them, and each current group is fitted over CURRENT_FIT_BAND at
+    the oscillator gain. current is dac_current's spectrum: one list, which
+    still holds the idco diode, or a dict of the DAC's own groups."""
+    scale = TARGET * ring["period"]
+    parts = ring["parts"]
+    rails = [parts[node] for node in ("xdco.pv", "xdco.sv", "xdco.vbn")]
+    if isinstance(current, dict):
+        spectra = dict(current)
+    else:
+        if [f for f, _ in current] != [f for f, _ in diode]:
+            raise BenchError("the idco and diode spectra differ in frequency")
+        rest = [(f, s - d) for (f, s), (_, d) in zip(current, diode)]
+        if not all(s > 0 for _, s in rest):
+            raise BenchError("the idco diode is noisier than the whole idco spectrum")
+        spectra = {"dac_and_bias": rest}
+    gain = kdco * scale
+    diode_white, diode_flicker = fit_band(diode, gain)
+    groups = {
+        "core": (parts["core"][0] * scale, parts["core"][1] * scale),
+        "rails": (sum(white for white, _ in rails) * scale + diode_white,
+                  sum(flicker for _, flicker in rails) * scale + diode_flicker),
+    }
+    for name, spectrum in spectra.items():
+        if name in groups:
+            raise BenchError(f"dac_current returned a group named {name}")
+        groups[name] = fit_band(spectrum, gain)
+    groups["total"] = (sum(white for white, _ in groups.values()),
+                       sum(flicker for _, flicker in groups.values()))
+    return groups
 
 
 # Detector: reference buffer and StrongARM at small input differences
@@ -1418,13 +1518,15 @@ def measure_blocks(corner):
         raise BenchError(f"the oscillator gain df/d(idco) at band {band} is not positive")
 
     ring = ring_noise(corner, band, fine, period)
+    _, diode = diode_noise(corner, vidco)
+    groups = noise_groups(ring, spectrum, diode, kdco)
     detector_result = detector(corner)
     divider_result = divider(corner, period)
     noise = {"f0_hz": 1 / ring["period"], "white_c": ring["white_c"],
              "flicker_c": ring["flicker_c"], "kdco_hz_per_a": kdco, "isf_rms": ring["isf_rms"]}
     return {"oscillator": found, "band": band, "fine": fine, "period": period, "ring": ring,
             "detector": detector_result, "divider": divider_result, "noise": noise,
-            "spectrum": spectrum, "currents": currents}
+            "spectrum": spectrum, "currents": currents, "groups": groups}
 
 
 def print_lines(lines):
@@ -1437,6 +1539,7 @@ def print_lines(lines):
 
 def model_bench(run_dir, header, netlist, vdd, corner_name):
     try:
+        check_fit()
         corner = Corner(run_dir, header, netlist, vdd, corner_name)
         if not MODEL.exists():
             raise BenchError(f"{MODEL} is missing: build it with make")
@@ -1475,6 +1578,14 @@ def model_bench(run_dir, header, netlist, vdd, corner_name):
                    ", ".join(f"{node} {white:.3g} and {flicker:.3g}"
                              for node, (white, flicker) in parts.items()),
                    "ring_rail_gain_mhz_per_ua", blocks["ring"]["rail_gain"]["pv"] * 1e-12))
+    groups = blocks["groups"]
+    comment = ("# estimate: DCO phase noise at 800 MHz by source group, S_phi = a/f^2 + b/f^3, "
+               "current groups fitted from "
+               f"{CURRENT_FIT_BAND[0] / 1e6:g} to {CURRENT_FIT_BAND[1] / 1e6:g} MHz")
+    for name, (white, flicker) in groups.items():
+        record.append((comment, f"dco_a_{name}", white))
+        record.append((None, f"dco_b_{name}", flicker))
+        comment = None
     print_lines(record)
     print_lines(lines)
     runner = corner.runner

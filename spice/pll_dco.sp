@@ -110,36 +110,49 @@ xfout idco fsum vss vss sg13_lv_nmos w=7.2u l=0.52u ng=4 ad=2.448p as=2.448p pd=
 
 
 * rail bias from idco
-xdiode idco idco vdd vdd sg13_lv_pmos w=48u l=0.26u ng=12 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ VSG about 0.7 V at the top code at slow (pmos L 0.26 table)
-xnmirror vbn idco vdd vdd sg13_lv_pmos w=48u l=0.26u ng=12 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ full copy of the diode, because at a quarter copy the sink's gain of 8 made this branch the ring's largest noise source
-xndiode vbn vbn vss vss sg13_lv_nmos w=24u l=0.26u ng=8 ad=8.16p as=8.16p pd=48.68u ps=48.68u $ carries the DAC current, half the sink at the same L
+* The rail mirrors are 0.5 um long, four times the gate area of the first ring's 0.26 um devices at
+* the same W/L. A longer L was quieter but settled the rails over tens of cycles after a start.
+xdiode idco idco vdd vdd sg13_lv_pmos w=660u l=0.5u ng=66 ad=224.4p as=224.4p pd=1320.7u ps=1320.7u $ gm/ID about 10 at the top code at slow, and idco about 0.67 V there (0.41 V before)
+xnmirror vbn idco vdd vdd sg13_lv_pmos w=660u l=0.5u ng=66 ad=224.4p as=224.4p pd=1320.7u ps=1320.7u $ full copy of the diode, so the sink's gate line carries the DAC current
+xndiode vbn vbn vss vss sg13_lv_nmos w=204u l=0.5u ng=20 ad=69.36p as=69.36p pd=408.7u ps=408.7u $ gm/ID about 10 at the top code at slow
 
 * shared rails
 * One source and one sink serve all three inverters. The oscillation currents of the three stages
 * cancel on pv and sv, so the inverters keep their full gain and the ring starts even at the bottom code.
-xsource pv idco vdd vdd sg13_lv_pmos w=96u l=0.26u ng=24 ad=32.64p as=32.64p pd=192.7u ps=192.7u $ twice the diode at 2L, since a longer L moved the fixed-code drift past 1% at slow and -40 C
-xsink sv vbn vss vss sg13_lv_nmos w=48u l=0.26u ng=16 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ matches the source, twice the vbn diode
+* Both rails have a high output resistance, so their common level sits where the stronger one leaves
+* saturation. The sink is made 1.5% stronger than the source, which moves that level down and shares
+* the top code's headroom between the two.
+xsource pv idco vdd vdd sg13_lv_pmos w=1485u l=0.5u ng=150 ad=504.9p as=504.9p pd=2970.7u ps=2970.7u $ 2.25 times the diode, for 800 MHz near band 18 at tt with the wider core
+xsink sv vbn vss vss sg13_lv_nmos w=466u l=0.5u ng=46 ad=158.4p as=158.4p pd=932.7u ps=932.7u $ 2.284 times xndiode, 1.5% above the source
+* rail park
+* While the ring is stopped, the switches pass the rail current from pv to sv, so the rails stay near
+* their running levels and the start kicks idco and vbn far less. With pv at vdd and sv at vss the
+* kick took about 20 cycles to settle.
+xparkinvp en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ logic drive only
+xparkinvn en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ logic drive only
+xparkn pv en_b sv vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ with xparkp, about 0.3 V from pv to sv at the middle bands
+xparkp sv en pv vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=5.44p as=5.44p pd=32.68u ps=32.68u $ twice the NMOS, so both halves conduct alike
 
 * stage 0, held with n0 high while en is low
-xip0 n0 n2 pv vdd sg13_lv_pmos w=96u l=0.13u ng=12 ad=32.64p as=32.64p pd=192.7u ps=192.7u $ minimum L, a 2L core topped out near 1.1 GHz at slow
-xin0 n0 n2 a0 vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ width sets the node charge, so 800 MHz takes about 0.7 mA of ring current
-xen0 a0 en sv vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ as wide as the NMOS above it, so the series drop stays small
+xip0 n0 n2 pv vdd sg13_lv_pmos w=192u l=0.13u ng=24 ad=65.28p as=65.28p pd=384.7u ps=384.7u $ minimum L, because at 0.26 um the top at slow took a swing that left the rails no headroom
+xin0 n0 n2 a0 vss sg13_lv_nmos w=96u l=0.13u ng=12 ad=32.64p as=32.64p pd=192.7u ps=192.7u $ twice the first ring's width, which halves the core's flicker for twice its current
+xen0 a0 en sv vss sg13_lv_nmos w=192u l=0.13u ng=24 ad=65.28p as=65.28p pd=384.7u ps=384.7u $ twice the NMOS above it, so the series drop stays small
 xpu0 n0 en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ only holds the node, no speed needed
 xtn0 ph0 n0 sv vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ on the starved rails, so it trips where the ring does at any current and supply, and ph0 swings from sv to pv
 xtp0 ph0 n0 pv vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ twice the NMOS as in the ring, and small because its current comes out of the ring's own source
 
 * stage 1, enable devices tied off for equal loads
-xip1 n1 n0 pv vdd sg13_lv_pmos w=96u l=0.13u ng=12 ad=32.64p as=32.64p pd=192.7u ps=192.7u $ minimum L, a 2L core topped out near 1.1 GHz at slow
-xin1 n1 n0 a1 vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ width sets the node charge, so 800 MHz takes about 0.7 mA of ring current
-xen1 a1 vdd sv vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ as wide as the NMOS above it, so the series drop stays small
+xip1 n1 n0 pv vdd sg13_lv_pmos w=192u l=0.13u ng=24 ad=65.28p as=65.28p pd=384.7u ps=384.7u $ minimum L, because at 0.26 um the top at slow took a swing that left the rails no headroom
+xin1 n1 n0 a1 vss sg13_lv_nmos w=96u l=0.13u ng=12 ad=32.64p as=32.64p pd=192.7u ps=192.7u $ twice the first ring's width, which halves the core's flicker for twice its current
+xen1 a1 vdd sv vss sg13_lv_nmos w=192u l=0.13u ng=24 ad=65.28p as=65.28p pd=384.7u ps=384.7u $ twice the NMOS above it, so the series drop stays small
 xpu1 n1 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ only holds the node, no speed needed
 xtn1 ph1 n1 sv vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ on the starved rails, so it trips where the ring does at any current and supply, and ph1 swings from sv to pv
 xtp1 ph1 n1 pv vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ twice the NMOS as in the ring, and small because its current comes out of the ring's own source
 
 * stage 2, enable devices tied off for equal loads
-xip2 n2 n1 pv vdd sg13_lv_pmos w=96u l=0.13u ng=12 ad=32.64p as=32.64p pd=192.7u ps=192.7u $ minimum L, a 2L core topped out near 1.1 GHz at slow
-xin2 n2 n1 a2 vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ width sets the node charge, so 800 MHz takes about 0.7 mA of ring current
-xen2 a2 vdd sv vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ as wide as the NMOS above it, so the series drop stays small
+xip2 n2 n1 pv vdd sg13_lv_pmos w=192u l=0.13u ng=24 ad=65.28p as=65.28p pd=384.7u ps=384.7u $ minimum L, because at 0.26 um the top at slow took a swing that left the rails no headroom
+xin2 n2 n1 a2 vss sg13_lv_nmos w=96u l=0.13u ng=12 ad=32.64p as=32.64p pd=192.7u ps=192.7u $ twice the first ring's width, which halves the core's flicker for twice its current
+xen2 a2 vdd sv vss sg13_lv_nmos w=192u l=0.13u ng=24 ad=65.28p as=65.28p pd=384.7u ps=384.7u $ twice the NMOS above it, so the series drop stays small
 xpu2 n2 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ only holds the node, no speed needed
 xtn2 ph2 n2 sv vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ on the starved rails, so it trips where the ring does at any current and supply, and ph2 swings from sv to pv
 xtp2 ph2 n2 pv vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ twice the NMOS as in the ring, and small because its current comes out of the ring's own source
