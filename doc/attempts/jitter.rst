@@ -107,6 +107,53 @@ the rails' settled gains, so the totals hardly move. Even with a noiseless ring 
 current noise alone leaves no fixed point at tt. The core inverters alone (minimum length)
 give about 480 and 1.2e9, already above what a 0.4 ps step can hold.
 
+Attempt 3
+---------
+
+Design: the ring redrawn for the noise budget of Prilok architecture (section Budgets). The core is
+at minimum length and twice the first ring's width, the idco diode, rail mirrors, source and sink
+are 0.5 um long at gm/ID near 10 at the top code at slow, the sink is 1.5% stronger than the
+source, and a switch pair parks the rails while the ring is stopped. The bias's resistors are
+trimmed for the new ring's temperature slope. DAC and filter as in attempt 2.
+
+Run: ``signoff sim signoff/prilok.toml pll_model --corner CORNER --schematic`` (schematic tables,
+model estimate), with the DCO's phase noise at 800 MHz printed by source group.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ring core b (rad^2 Hz^2)
+     - Rails and idco diode b
+     - DAC and bias b
+     - Total a and b
+     - Fixed point at ratio 8
+   * - tt
+     - 9.6e7
+     - 1.22e9
+     - 3.0e8
+     - 783, 1.61e9
+     - none below 1 ns
+   * - slow
+     - 8.8e7
+     - 1.16e9
+     - 2.2e8
+     - 838, 1.47e9
+     - 735 ps at 0.077 MHz
+   * - fast
+     - 1.22e8
+     - 1.16e9
+     - 3.8e8
+     - 740, 1.67e9
+     - none below 1 ns
+
+Result: missed at every corner. The total flicker coefficient fell by about 2.4 times, against
+about 4e8 that the budget asks. The rail source is the largest source. It must stay near gm/ID 10
+at the top code at slow to keep its saturation margin, so at 800 MHz it runs near gm/ID 17, where
+its relative flicker is high. Longer rails (0.8 to 1 um) were two to four times quieter, but their
+gates on idco and the rails' high output resistance settled over 10 to 30 cycles after a start,
+longer than dco_tune and pll_model wait before they read a period.
+
 Next attempt
 ------------
 
