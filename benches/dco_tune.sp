@@ -32,10 +32,10 @@ xload1 load1 ph1 vdd_logic vss sg13g2_inv_1
 vrep_supply rep_supply 0 {vdd}
 vrep_pg rep_pg 0 {vdd}
 vrep_pd rep_pd 0 0
-xrep_source rep_pd rep_pg rep_supply rep_supply sg13_lv_pmos w=9.9u l=0.5u ng=1 ad=3.366p as=3.366p pd=20.48u ps=20.48u
+xrep_source rep_pd rep_pg rep_supply rep_supply sg13_lv_pmos w=8.02u l=0.5u ng=1 ad=2.727p as=2.727p pd=16.72u ps=16.72u
 vrep_ng rep_ng 0 0
 vrep_nd rep_nd 0 {vdd}
-xrep_sink rep_nd rep_ng vss vss sg13_lv_nmos w=10.13u l=0.5u ng=1 ad=3.444p as=3.444p pd=20.94u ps=20.94u
+xrep_sink rep_nd rep_ng vss vss sg13_lv_nmos w=8.03u l=0.5u ng=1 ad=2.73p as=2.73p pd=16.74u ps=16.74u
 
 * power-down and enable from kit cells
 vpd_bias pd_bias_in 0 {vdd}

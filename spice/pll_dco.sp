@@ -112,18 +112,18 @@ xfout idco fsum vss vss sg13_lv_nmos w=7.2u l=0.52u ng=4 ad=2.448p as=2.448p pd=
 * rail bias from idco
 * The rail mirrors are 0.5 um long, four times the gate area of the first ring's 0.26 um devices at
 * the same W/L. A longer L was quieter but settled the rails over tens of cycles after a start.
-xdiode idco idco vdd vdd sg13_lv_pmos w=660u l=0.5u ng=66 ad=224.4p as=224.4p pd=1320.7u ps=1320.7u $ gm/ID about 10 at the top code at slow, and idco about 0.67 V there (0.41 V before)
-xnmirror vbn idco vdd vdd sg13_lv_pmos w=660u l=0.5u ng=66 ad=224.4p as=224.4p pd=1320.7u ps=1320.7u $ full copy of the diode, so the sink's gate line carries the DAC current
-xndiode vbn vbn vss vss sg13_lv_nmos w=204u l=0.5u ng=20 ad=69.36p as=69.36p pd=408.7u ps=408.7u $ gm/ID about 10 at the top code at slow
+xdiode idco idco vdd vdd sg13_lv_pmos w=880u l=0.5u ng=110 ad=299.2p as=299.2p pd=1760.7u ps=1760.7u $ gm/ID about 10 at the top code at slow, and idco about 0.69 V there (0.41 V before)
+xnmirror vbn idco vdd vdd sg13_lv_pmos w=880u l=0.5u ng=110 ad=299.2p as=299.2p pd=1760.7u ps=1760.7u $ full copy of the diode, so the sink's gate line carries the DAC current
+xndiode vbn vbn vss vss sg13_lv_nmos w=272u l=0.5u ng=34 ad=92.48p as=92.48p pd=544.7u ps=544.7u $ gm/ID about 10 at the top code at slow
 
 * shared rails
 * One source and one sink serve all three inverters. The oscillation currents of the three stages
 * cancel on pv and sv, so the inverters keep their full gain and the ring starts even at the bottom code.
 * Both rails have a high output resistance, so their common level sits where the stronger one leaves
-* saturation. The sink is made 1.5% stronger than the source, which moves that level down and shares
+* saturation. The sink is made 3% stronger than the source, which moves that level down and shares
 * the top code's headroom between the two.
-xsource pv idco vdd vdd sg13_lv_pmos w=1485u l=0.5u ng=150 ad=504.9p as=504.9p pd=2970.7u ps=2970.7u $ 2.25 times the diode, for 800 MHz near band 18 at tt with the wider core
-xsink sv vbn vss vss sg13_lv_nmos w=466u l=0.5u ng=46 ad=158.4p as=158.4p pd=932.7u ps=932.7u $ 2.284 times xndiode, 1.5% above the source
+xsource pv idco vdd vdd sg13_lv_pmos w=1892u l=0.5u ng=236 ad=643.3p as=643.3p pd=3784.7u ps=3784.7u $ 2.15 times the diode, the least current that keeps the top code at slow above 1.0 GHz
+xsink sv vbn vss vss sg13_lv_nmos w=602.3u l=0.5u ng=75 ad=204.8p as=204.8p pd=1205.3u ps=1205.3u $ 2.2145 times xndiode, 3% above the source
 * rail park
 * While the ring is stopped, the switches pass the rail current from pv to sv, so the rails stay near
 * their running levels and the start kicks idco and vbn far less. With pv at vdd and sv at vss the
