@@ -112,9 +112,9 @@ Attempt 3
 
 Design: the ring redrawn for the noise budget of Prilok architecture (section Budgets). The core is
 at minimum length and twice the first ring's width, the idco diode, rail mirrors, source and sink
-are 0.5 um long at gm/ID near 10 at the top code at slow, the sink is 1.5% stronger than the
-source, and a switch pair parks the rails while the ring is stopped. The bias's resistors are
-trimmed for the new ring's temperature slope. DAC and filter as in attempt 2.
+are 0.5 um long at gm/ID near 10 at the top code at slow, the sink is 3% stronger than the source,
+and a switch pair parks the rails while the ring is stopped. The bias's resistors are trimmed for
+the new ring's temperature slope. DAC and filter as in attempt 2.
 
 Run: ``signoff sim signoff/prilok.toml pll_model --corner CORNER --schematic`` (schematic tables,
 model estimate), with the DCO's phase noise at 800 MHz printed by source group.
@@ -129,30 +129,30 @@ model estimate), with the DCO's phase noise at 800 MHz printed by source group.
      - Total a and b
      - Fixed point at ratio 8
    * - tt
-     - 9.6e7
-     - 1.22e9
-     - 3.0e8
-     - 783, 1.61e9
+     - 6.9e7
+     - 1.26e9
+     - 3.1e8
+     - 839, 1.63e9
      - none below 1 ns
    * - slow
-     - 8.8e7
-     - 1.16e9
+     - 1.18e8
+     - 1.24e9
      - 2.2e8
-     - 838, 1.47e9
-     - 735 ps at 0.077 MHz
+     - 865, 1.58e9
+     - none below 1 ns
    * - fast
-     - 1.22e8
-     - 1.16e9
-     - 3.8e8
-     - 740, 1.67e9
+     - 4.6e7
+     - 1.18e9
+     - 3.7e8
+     - 758, 1.60e9
      - none below 1 ns
 
 Result: missed at every corner. The total flicker coefficient fell by about 2.4 times, against
 about 4e8 that the budget asks. The rail source is the largest source. It must stay near gm/ID 10
-at the top code at slow to keep its saturation margin, so at 800 MHz it runs near gm/ID 17, where
-its relative flicker is high. Longer rails (0.8 to 1 um) were two to four times quieter, but their
-gates on idco and the rails' high output resistance settled over 10 to 30 cycles after a start,
-longer than dco_tune and pll_model wait before they read a period.
+at the top code at slow to keep its saturation margin, so at 800 MHz it runs in weak inversion,
+where its relative flicker is high. Longer rails (0.8 to 1 um) were two to four times quieter, but
+their gates on idco and the rails' high output resistance settled over 10 to 30 cycles after a
+start, longer than dco_tune and pll_model wait before they read a period.
 
 Next attempt
 ------------

@@ -132,14 +132,14 @@ R14 asks, so the ring and the DAC's headroom were not resized.
 The ring was redrawn in the schematic for the noise budget of Prilok architecture (section Budgets)
 and is not drawn yet, so the extracted DCO above still holds the first ring. Its three
 current-starved stages are at minimum length (PMOS 192u, NMOS 96u over a 192u enable device),
-twice the first ring's width. The idco diode (PMOS 660u/0.5u) sets the source (2.25 times the
-diode) and, through a full copy (xnmirror) into an NMOS diode (204u/0.5u), the sink (2.284 times
-that diode). The rail devices are 0.5 um long, four times the gate area of the first ring's
+twice the first ring's width. The idco diode (PMOS 880u/0.5u) sets the source (2.15 times the
+diode) and, through a full copy (xnmirror) into an NMOS diode (272u/0.5u), the sink (2.2145 times
+that diode, 3% stronger than the source). The rail devices are 0.5 um long, four times the gate area of the first ring's
 0.26 um rails at the same W/L, and sit near gm/ID 10 at the top code at slow. While the ring is
 stopped, a small switch pair passes the rail current from pv to sv, so the rails start near their
 running levels and a start does not kick idco. The bias keeps its topology, with xr1 and xr2
-trimmed (59.2 and 126.5 um) for the new ring's temperature slope. Band 16 at fine 172 gives
-800 MHz at tt, and idco at the top code at slow is 0.67 V (about 0.41 V with the first ring in a
+trimmed (59.2 and 126.5 um) for the new ring's temperature slope. Band 17 at fine 150 gives
+800 MHz at tt, and idco at the top code at slow is 0.69 V (about 0.41 V with the first ring in a
 design deck), which leaves the DAC's legs more headroom.
 
 We tried longer rail devices first, in design decks outside the benches. At 0.8 to 1 um the
@@ -150,50 +150,55 @@ the band table came out 15% low and non-monotonic). A 0.26 um core needed about 
 the top code at slow, which left the rails less than their saturation voltage.
 
 dco_tune on the schematic (`signoff sim signoff/prilok.toml dco_tune --corner C --schematic`,
-runs under build/ring/tune_C on the tree of commit 92f5490). The margins are VDS minus the
+with `--corner slow --at temp=-40` and `--corner fast --at vdd=1.14 --at temp=105` for the
+crossings, runs under build/ring/tune_C on the tree of commit c9f1d20). The margins are VDS minus the
 kit model's saturation voltage (vdss) of a replica of xsource and xsink at their device's gate and
 drain voltages, at the top code. The drift is at band 16, fine 256, against 27 C at the same
 process and supply.
 
 | Corner | Range, MHz | Smallest overlap, % | Source margin, mV | Sink margin, mV | Drift at -40 C, % | Drift at 105 C, % | DCO power at 800 MHz, mW |
 |---|---|---|---|---|---|---|---|
-| tt (1.2 V, 27 C) | 262.6 to 1215.2 | 105.5 | 110.9 | 102.6 | +0.55 | +0.41 | 2.96 |
-| slow (ss, 1.14 V, 105 C) | 232.8 to 1064.5 | 99.2 | 29.5 | 64.1 | +0.02 | +0.36 | 2.78 |
-| fast (ff, 1.26 V, -40 C) | 299.5 to 1397.9 | 115.5 | 203.8 | 122.9 | +0.98 | +0.95 | 3.11 |
-| ss, 1.14 V, -40 C | 222.7 to 1078.0 | 86.8 | 25.6 | 106.2 | +0.02 | +0.41 | 3.28 |
-| ff, 1.14 V, 105 C | 303.5 to 1318.2 | 112.0 | 160.2 | 40.8 | +0.13 | +1.61 | 2.28 |
+| tt (1.2 V, 27 C) | 253.8 to 1178.4 | 106.1 | 145.3 | 90.7 | +0.67 | +0.40 | 3.02 |
+| slow (ss, 1.14 V, 105 C) | 224.2 to 1035.8 | 101.3 | 55.9 | 60.8 | +0.16 | +0.20 | 2.82 |
+| fast (ff, 1.26 V, -40 C) | 292.2 to 1354.2 | 117.5 | 240.4 | 108.2 | +0.99 | +1.00 | 3.19 |
+| ss, 1.14 V, -40 C | 215.0 to 1049.1 | 88.5 | 40.5 | 111.5 | +0.16 | +0.21 | 3.34 |
+| ff, 1.14 V, 105 C | band 0 at fine 0 not measured, up to 1279.3 | not computed | 204.1 | 20.1 | +0.23 | +1.69 | 2.32 |
 
-The source margin at ss, 1.14 V misses the 50 mV that Prilok architecture asks (29.5 mV at
-105 C and 25.6 mV at -40 C), and the drift at ff, 1.14 V, 105 C is above the 1.3% that the fine
-reach covers. Both rails have a high output resistance, so their common level settles where the
-stronger one leaves saturation, and only about 95 mV above the two saturation voltages is left at
-the top code at slow. The sink is made 1.5% stronger than the source to share it. Tying the core's
-PMOS wells to pv gained another 10 mV, but the well capacitance slowed the rails' common level so
-much that the lowest codes at fast did not settle within dco_tune's window, so the wells stay on
-vdd.
+Both rails have a high output resistance, so their common level settles where the stronger one
+leaves saturation, and only about 115 mV above the two saturation voltages is left at the top code
+at slow. The sink is made 3% stronger than the source to share it, which meets the 50 mV that Prilok
+architecture asks at 105 C. At -40 C the source keeps only 40.5 mV, because the sink's chain is
+relatively weaker when cold. The same 3% pulls the rails down at the lowest codes, and at ff,
+1.14 V, 105 C the tap ph0 at band 0, fine 0 no longer crosses mid-rail, so dco_tune fails that
+code there; with a 1.5% stronger sink every code was measured at that crossing, but the source
+kept only 29.5 and 25.6 mV at ss, 1.14 V. The drift at ff, 1.14 V, 105 C is above the 1.3% that
+the fine reach covers, and the fast corner sits at the 1% limit at both ends. Tying the core's
+PMOS wells to pv gained another 10 mV of margin, but the well capacitance slowed the rails' common
+level so much that the lowest codes at fast did not settle within dco_tune's window, so the wells
+stay on vdd.
 
 Phase noise at 800 MHz by source group, an estimate from the pll_model bench on the schematic
 (`signoff sim signoff/prilok.toml pll_model --corner C --schematic`, runs under
-build/ring/model_C on the tree of commit 92f5490), in S_phi = a/f^2 + b/f^3. The current
+build/ring/model_C on the tree of commit c9f1d20), in S_phi = a/f^2 + b/f^3. The current
 groups are fitted over 0.3 to 10 MHz. The idco diode's own noise is measured alone and counted
 with the rails, and the rest of the idco spectrum is still one group (dac_and_bias).
 
 | Group | tt a, b | slow a, b | fast a, b |
 |---|---|---|---|
-| core | 113, 9.6e7 | 156, 8.8e7 | 104, 1.22e8 |
-| rails, mirrors and idco diode | 588, 1.22e9 | 592, 1.16e9 | 559, 1.16e9 |
-| DAC and bias | 83, 3.0e8 | 90, 2.2e8 | 78, 3.8e8 |
-| total | 783, 1.61e9 | 838, 1.47e9 | 740, 1.67e9 |
+| core | 121, 6.9e7 | 145, 1.18e8 | 96, 4.6e7 |
+| rails, mirrors and idco diode | 632, 1.26e9 | 631, 1.24e9 | 588, 1.18e9 |
+| DAC and bias | 86, 3.1e8 | 90, 2.2e8 | 75, 3.7e8 |
+| total | 839, 1.63e9 | 865, 1.58e9 | 758, 1.60e9 |
 
-The DCO takes 2.96 mW at its 800 MHz band at tt, against 1.89 mW for the first ring's schematic
-(dco_tune at tt on commit fe80944), so the analog power at 800 MHz should come to about 3.5 mW
+The DCO takes 3.02 mW at its 800 MHz band at tt, against 1.89 mW for the first ring's schematic
+(dco_tune at tt on commit fe80944), so the analog power at 800 MHz should come to about 3.6 mW
 against the 6 mW cap. pll_loop was not run on the new ring.
 
 The first ring's schematic gave a white_c of 527 and a flicker_c of 1.98e9 for the ring alone at
 tt (pll_model on commit fe80944, run build/ring/base_model_tt). The source is now the largest
-single source (b of 9.9e8 at tt). It carries the ring's whole current in weak inversion at
-800 MHz, because it has to stay near gm/ID 10 at the top code for headroom. The model on these tables still finds no detector-jitter fixed point at tt
-and fast (bandwidth at most 0.067 and 0.061 MHz at ratio 8), and 735 ps at 0.077 MHz at slow.
+single source (b of 1.05e9 at tt). It carries the ring's whole current in weak inversion at
+800 MHz, because it has to stay near gm/ID 10 at the top code for headroom. The model on these tables still finds no detector-jitter fixed point at any
+corner (bandwidth at most 0.066, 0.065 and 0.059 MHz at ratio 8 at tt, slow and fast).
 
 ## Results
 
