@@ -701,3 +701,37 @@ Logic: the first windows shifted with the larger step
   decisions, so its first window could end while the phase still swung 300 to 700 ps, and
   the first 16x window held the 64x limit cycle (61 to 136 ps). The 64x and 16x gears now
   take at least two windows each, as the lock-time budget counts them.
+
+DCO: long rails settled for tens of cycles
+  Rail devices of 0.8 to 1 um were two to four times quieter than the 0.5 um ones, but
+  their large gates on idco were kicked through the source's gate-drain capacitance as pv
+  left vdd at each start, and the shared rail level has a high output resistance, so the
+  rails settled over 10 to 30 cycles. dco_tune and the block bench read periods 2 to 5
+  cycles after a start, so the slow corner's band table came out about 15% low and not
+  monotonic, and the kick fit failed. The rails are 0.5 um long, a park switch pair joins pv
+  to sv while en is low so the rails start near their running levels, and the kick run
+  settles for 10 cycles.
+
+DCO: a core at twice the minimum length ran out of headroom
+  At 0.26 um the top code at slow needed about 0.85 V of swing across the core, which left
+  the source and sink 60 to 80 mV below saturation. The core stays at minimum length at
+  twice the width.
+
+DCO: no operating point with 1100u/0.8u rails
+  At ss, -40 C gmin and source stepping both failed, the gate line was left 64 mV low, the
+  DAC ran at half its current and the top came out at 538 MHz. Those sizes were dropped.
+
+DCO: core wells on the rail
+  Putting the core PMOS wells on pv gained about 10 mV of margin, but the well capacitance
+  slowed the rails, and the lowest codes at fast could not be measured. The wells are on vdd
+  again.
+
+Bench: the ring's kicks and the first code
+  On the wider ring the fixed 8 fC kicks halved the phase step and the fit's scatter test
+  failed, so the kicks are now 16 fC on the node and 40 fC on the rails. The first code's
+  floor of 250 MHz stopped pll_model at slow, where the bottom is now 224 MHz, and is now
+  200 MHz.
+
+Bench: rail margin printed from a failed measure
+  The first margin code printed 1269.87 and -134.5 mV when the top code did not run. A
+  margin that can't be measured now prints unmeasured and stops the run with an error.
