@@ -438,8 +438,8 @@ def measure_codes(corner, codes, tag, first_period=None, guesses=None):
               f".ic v(ph0)={vdd / 2}",
               nodeset(corner, lines, set_code(corner, *middle, shared), f"dco_{tag}"),
               "", ".control",
-              f"set floor = {first_period or 1 / 200e6:.6e}",
-              f"set estimate = {first_period or 1 / 200e6:.6e}"]
+              f"set floor = {first_period or 1 / 150e6:.6e}",
+              f"set estimate = {first_period or 1 / 150e6:.6e}"]
     rehearsal = first_period is None
     plan = [codes[0]] * rehearsal + list(codes)
     previous_band = None
