@@ -5,8 +5,14 @@ import gdstk
 BAND_W, BAND_L = 4.5, 1.17  # band unit, drawn as two fingers of half the width
 FINE_W, FINE_L = 1.0, 2.0   # fine unit
 
+# gate-line capacitor, cap_cmim plates (kit: 1.5 fF/um2 and 0.04 fF/um of edge, 5625 um2 a plate)
+CAP_PF = 20.0
+CAP_FF_UM2, CAP_FF_UM, CAP_MAX_UM2 = 1.5, 0.04, 5625
+CAP_GAP_X, CAP_GAP_Y = 2000, 600  # the wider gap leaves room for vss vias 0.81 um from the plates
+
 ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 SALBLOCK, POLYRES, EXTBLOCK = (28, 0), (128, 0), (111, 0)
+MIM, VMIM, TOPVIA1, TOPMETAL1 = (36, 0), (129, 0), (125, 0), (126, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 
@@ -619,28 +625,77 @@ def fine_mirror(x, y):
     return {"fsum": (x - 350, y + 2600), "fsum_x1": fsum.sx[-2], "idco": (fout.sx[1], y + 2600), "x1": fout.x1, "vss_y": y - 1750}
 
 
-def capacitor(x, y):
-    """The gate-line capacitor: two rows of a PMOS in accumulation, its well tied to vss."""
-    yr, bars = y + 1300, []
-    for r in range(2):
-        row = Row(x, yr, 25000, 10000, ["gline"] * 13, ["vss"] * 14, pmos=True)
-        tap(x - 800, yr - 1300, row.x1 + 300, yr - 800, well=True)
-        row.straps("vss", yr - 1050)
-        row.bar(range(13), yr + 25400, yr + 25800)
-        for g in row.gx:
-            pcon(g, yr + 25600)
-        rect(METAL[1], x, yr + 25450, row.x1, yr + 25750)
-        bars.append(yr + 25600)
-        yr += 27600
-    tap(x - 800, yr - 1300, row.x1 + 300, yr - 800, well=True)
-    rect(METAL[1], x - 800, y, x - 400, yr - 800)
-    rect(NWELL, x - 1040, y - 240, row.x1 + 540, yr - 560)
-    return {"x1": row.x1, "y1": yr - 560, "bars": bars, "vss": (x - 600, y + 250)}
+def plate_fF(w, l):
+    return CAP_FF_UM2 * w * l / 1e6 + CAP_FF_UM * 2 * (w + l) / 1000
+
+
+def plate_rows(x0, x1, want, height=None):
+    """Equal MIM plates across x0..x1, as few rows as hold want fF, or all that fit in height: (w, l, rows, columns)."""
+    columns = -(-(x1 - x0 + CAP_GAP_X) // (75000 + CAP_GAP_X))
+    w = ((x1 - x0 + CAP_GAP_X) // columns - CAP_GAP_X) // 10 * 10
+    longest = min(75000, int(CAP_MAX_UM2 * 1e6 / w) // 10 * 10)
+    if height is not None:
+        rows = -(-(height + CAP_GAP_Y) // (longest + CAP_GAP_Y))
+        l = ((height + CAP_GAP_Y) // rows - CAP_GAP_Y) // 10 * 10
+        if rows * columns * plate_fF(w, l) <= want:
+            return w, l, rows, columns
+    rows = 1
+    while True:
+        l = (want / columns / rows - CAP_FF_UM * 2 * w / 1000) / (CAP_FF_UM2 * w / 1e6 + CAP_FF_UM * 2 / 1000)
+        if l <= longest:
+            return w, max(1200, int(l) // 10 * 10), rows, columns
+        rows += 1
+
+
+def plates(x0, y0, w, l, rows, columns, down=False):
+    """Draw the plates from corner (x0, y0), upwards or downwards; returns their boxes."""
+    boxes = []
+    for r in range(rows):
+        for c in range(columns):
+            px = x0 + c * (w + CAP_GAP_X)
+            py = y0 - (r + 1) * l - r * CAP_GAP_Y if down else y0 + r * (l + CAP_GAP_Y)
+            boxes.append((px, py, px + w, py + l))
+    for a, b, c, d in boxes:
+        rect(MIM, a, b, c, d)
+        rect(METAL[5], a - CAP_GAP_X // 2, b - 600, c + CAP_GAP_X // 2, d + 600)
+        rect(TOPMETAL1, a, b, c, d)
+        nx, ny = (c - a - 720 + 840) // 1260, (d - b - 720 + 840) // 1260
+        ox, oy = a + (c - a - nx * 1260 + 840) // 10 * 5, b + (d - b - ny * 1260 + 840) // 10 * 5
+        for i in range(nx):
+            for j in range(ny):
+                rect(VMIM, ox + i * 1260, oy + j * 1260, ox + i * 1260 + 420, oy + j * 1260 + 420)
+    return boxes
+
+
+def capacitor(x0, x1, y0, y1, vb, left):
+    """The gate-line capacitor over the devices right of the ring, and under the cell as far as it needs.
+
+    The bottom plates are one vss sheet on metal 5, so the devices below see only vss. The vss vias
+    between the two parts keep 0.81 um from the plates (Magic's MIM.i)."""
+    want = CAP_PF * 1000
+    w1, l1, rows1, cols1 = plate_rows(x0, x1, want, y1 - y0)
+    upper = plates(x0, y0, w1, l1, rows1, cols1)
+    held = len(upper) * (CAP_FF_UM2 * w1 * l1 / 1e6 + CAP_FF_UM * 2 * (w1 + l1) / 1000)
+    w2, l2, rows2, cols2 = plate_rows(left, x1, want - held) if want - held > 500 else (0, 0, 0, 0)
+    lower = plates(x1 - cols2 * (w2 + CAP_GAP_X) + CAP_GAP_X, vb - 1000, w2, l2, rows2, cols2, down=True) if rows2 else []
+
+    # top plates joined across the gaps, the two parts across the vss strip
+    for boxes in (upper, lower):
+        if boxes:
+            rect(TOPMETAL1, min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+    if lower:
+        rect(TOPMETAL1, upper[0][0], vb - 1000, upper[-1][2], y0)
+    rect(METAL[5], (lower or upper)[0][0] - CAP_GAP_X // 2, vb - 1000, x1 + CAP_GAP_X // 2, y0)
+    for x in range(x0, x1, 10000):
+        via(x, vb, 4, 5)
+    kinds = [(w1, l1, len(upper)), (w2, l2, len(lower))]
+    return {"plates": upper + lower, "kinds": [k for k in kinds if k[2]], "top": max(b[3] for b in upper),
+            "bottom": min(b[1] for b in lower + upper) - 600}
 
 
 def main():
-    gate_cap = capacitor(1100, 300)
     bx, by = 2500, 59000
+    vb = by - 3250
     dac = band(bx, by)
     osc = ring(2000, dac["y1"] + 250)
 
@@ -659,8 +714,8 @@ def main():
     for yt in (pairs["sum_y"], pairs["dump_y"]):
         wire(2, pairs["x1"], yt, stages["x1"], yt)
 
-    # gline rail along the capacitor's upper bar
-    rail = gate_cap["bars"][1]
+    # gline rail under the vss trunk
+    rail = vb - 1300
     wire(3, bx - 300, rail, bx - 300, dac["ta"]["gline"])
     via(bx - 300, rail, 1, 3)
     hx, hy = heads[1]
@@ -673,19 +728,15 @@ def main():
     via(xg, yb + 1000, 2, 3)
     wire(3, xg, yb + 1000, xg, rail)
     via(xg, rail, 1, 3)
-    wire(1, gate_cap["x1"] + 1000, gate_cap["bars"][0], gate_cap["x1"], gate_cap["bars"][0])
-    wire(1, gate_cap["x1"] + 1000, rail, gate_cap["x1"], rail)
-    for yc in gate_cap["bars"]:
-        via(gate_cap["x1"] + 1000, yc, 1, 2)
-    wire(2, gate_cap["x1"] + 1000, gate_cap["bars"][0], gate_cap["x1"] + 1000, rail)
+    wire(1, bx - 300, rail, hx, rail)
 
-    # The loads' gline comes down on metal 5 and crosses to the resistor head on metal 4, because the fsum drop runs on metal 5.
+    # the loads' gline down on metal 3, across to the resistor head on metal 4
     (g1x, gly), (g2x, _) = stages["gline"]
     via(g2x, gly, 1, 2)
     wire(2, g1x, gly, g2x, gly)
     via(g1x, gly, 1, 5)
-    wire(5, g1x, gly, g1x, hy)
-    via(g1x, hy, 4, 5)
+    wire(3, g1x, gly, g1x, hy)
+    via(g1x, hy, 3, 4)
     wire(4, g1x, hy, hx, hy)
 
     # ibias
@@ -719,10 +770,10 @@ def main():
     # fsum straight down, then along the mirror's diode line if the stage is not over it
     xs, (x0, ym) = stages["fsum_x"], mirror["fsum"]
     xm = min(max(xs, x0), mirror["fsum_x1"])
-    via(xs, stages["fsum_y"], 2, 5)
-    wire(5, xs, stages["fsum_y"], xs, ym)
-    wire(5, xs, ym, xm, ym)
-    via(xm, ym, 1, 5)
+    via(xs, stages["fsum_y"], 2, 3)
+    wire(3, xs, stages["fsum_y"], xs, ym)
+    wire(3, xs, ym, xm, ym)
+    via(xm, ym, 1, 3)
 
     # filter control
     (gx, gy), (ix, iy) = bypass["gate"], bypass["in"]
@@ -737,18 +788,19 @@ def main():
     via(dx, dy, 1, 2)
 
     # vss trunks and spine
-    vb, vt, spine = 55750, pairs["vss_y"] + 1450, 20000
+    vt, spine = pairs["vss_y"] + 1450, 20000
     wire(4, 300, vb, mirror["x1"], vb)
-    for x in (3000, xr - 2000, mirror["x1"] - 1000):
-        via(x, vb, 1, 4)
     wire(4, spine, vt, stages["vss_x"], vt)
     wire(5, spine, vb, spine, vt)
     via(spine, vb, 4, 5)
     via(spine, vt, 4, 5)
-    for x, y in ((spine, osc["y1"] - 250), (spine, osc["y0"] + 250), (bx + 27500, by + 250), (bypass["inv_n"].sx[0], yb - 1200), (mirror["x1"] - 3000, mirror["vss_y"])):
+    for x, y in ((spine, osc["y1"] - 250), (spine, osc["y0"] + 250), (bx + 27500, by + 250)):
         via(x, y, 1, 5)
         wire(5, x, y, x, vb)
         via(x, vb, 4, 5)
+    for x, y in ((bypass["inv_n"].sx[0], yb - 1200), (mirror["x1"] - 3000, mirror["vss_y"])):
+        via(x, y, 1, 4)
+        wire(4, x, y, x, vb)
     for x, y, low in ((fx + 5000, pairs["vss_y"], 1), (stages["x0"] + 5000, stages["ptap_y"], 1), (stages["vss_x"], stages["vss_y"], 2)):
         via(x, y, low, 4)
         wire(4, x, y, x, vt)
@@ -768,6 +820,14 @@ def main():
     wire(3, vx, vy, vx, array["vdd_y"])
     via(vx, array["vdd_y"], 1, 3)
 
+    # The capacitor keeps clear of the ring and of the vdd drops, and takes gline from the loads on top metal 1.
+    x0, x1 = osc["x1"] + 2000, array["x1"] - 1000 - 200 - 600 - CAP_GAP_X // 2
+    y1 = min(y for x, y in drops if x0 - 1800 < x < x1 + 1800) - 200 - 600 - 600
+    cap = capacitor(x0, x1, vb + 1000, y1, vb, 1000)
+    rect(METAL[5], g1x - 310, gly - 310, g1x + 310, gly + 310)
+    rect(TOPVIA1, g1x - 210, gly - 210, g1x + 210, gly + 210)
+    rect(TOPMETAL1, g1x - 1000, cap["top"] - 1000, g1x + 1000, gly + 820)
+
     # port labels
     label("vdd", 4, 60000, vd)
     label("vss", 4, 60000, vb)
@@ -780,11 +840,18 @@ def main():
             label(gate, 1, *point)
     for k, point in pairs["ports"].items():
         label(f"fine{k}", 3, *point)
-    label("filter_bypass", 2, ix, gy)
+    label("filter_bypass", 2, ix, iy)
     return locals()
 
 
 if __name__ == "__main__":
-    main()
+    drawn = main()
     os.makedirs("build/gds", exist_ok=True)
     lib.write_gds("build/gds/pll_dco.gds")
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"pll_dco: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    total = 0
+    for w, l, count in drawn["cap"]["kinds"]:
+        total += count * plate_fF(w, l)
+        print(f"  {count} x cap_cmim w={w / 1000:g}u l={l / 1000:g}u")
+    print(f"  gate-line capacitor {total / 1000:.2f} pF")
