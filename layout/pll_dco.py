@@ -777,10 +777,10 @@ def main():
 
     # filter control
     (gx, gy), (ix, iy) = bypass["gate"], bypass["in"]
+    via(ix, iy, 1, 2)
+    wire(2, ix, gy, ix, iy)
     via(gx, gy, 1, 2)
     wire(2, gx, gy, ix, gy)
-    wire(2, ix, gy, ix, iy)
-    via(ix, iy, 1, 2)
     (dx, dy), ox = bypass["dummy_gate"], bypass["out_x"]
     via(ox, yb + 3300, 1, 2)
     wire(2, ox, yb + 3300, ox, dy)
