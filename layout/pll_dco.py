@@ -2,8 +2,18 @@
 import os
 import gdstk
 
-BAND_W, BAND_L = 4.5, 1.17  # band unit, drawn as two fingers of half the width
-FINE_W, FINE_L = 1.0, 2.0   # fine unit
+# Device sizes, as in spice/pll_dco.sp: (W, L, fingers) in um, or a unit's W and L.
+RING_P = (96, 0.13, 12)        # xip of each stage
+RING_N = (48, 0.13, 6)         # xin, and xen in the same row
+RING_HOLD_W, RING_TAP_W = 1.0, (3.0, 1.5)  # xpu, and xtp with xtn
+SOURCE = (96, 0.26, 24)        # xsource, in one row with xdiode and xnmirror
+IDCO_DIODE = (48, 0.26, 12)    # xdiode
+VBN_COPY = (48, 0.26, 12)      # xnmirror
+SINK = (48, 0.26, 16)          # xsink, in one row with xndiode
+VBN_DIODE = (24, 0.26, 8)      # xndiode
+BAND_W, BAND_L = 4.5, 1.17     # band unit, drawn as two fingers of half the width
+FINE_W, FINE_L = 1.0, 2.0      # fine unit
+RES_W, RES_L, RES_SPAN = 0.5, 485, 27  # xfilter, and the meander's width
 
 # gate-line capacitor, cap_cmim plates (kit: 1.5 fF/um2 and 0.04 fF/um of edge, 5625 um2 a plate)
 CAP_PF = 20.0
@@ -77,6 +87,10 @@ def guard(x0, y0, x1, y1, width=500):
         tap(*box)
     for a, b in ((x0, x0 + width), (x1 - width, x1)):
         rect(METAL[1], a + 20, y0 + 20, b - 20, y1 - 20)
+
+
+def row_width(gates, l):
+    return 680 + (gates - 1) * 380 + gates * l
 
 
 class Row:
@@ -353,55 +367,69 @@ def switches(x, y, tracks):
 
 
 # ring oscillator in its guard ring
-SINK_ORDER = "s n s s n s s n s s n s"
-SOURCE_ORDER = "P D P M P D P M P D P M M P D P M P D P M P D P"
-STAGE_PITCH = 10000
+def spread(counts):
+    """Drain strips of a shared row: each kind spread evenly over one half, the other half mirrored."""
+    def fill(kinds, n):
+        if not kinds:
+            return []
+        (name, count), rest = kinds[0], kinds[1:]
+        picks = {j * n // count for j in range(count)}
+        others = iter(fill(rest, n - count))
+        return [name if i in picks else next(others) for i in range(n)]
+    half = fill(sorted([(k, c // 4) for k, c in counts.items() if c // 4], key=lambda kc: -kc[1]), sum(c // 4 for c in counts.values()))
+    return half + [k for k, c in counts.items() if c % 4] + half[::-1]
+
+
+def finger(device):
+    w, l, fingers = device
+    return nm(w / fingers), nm(l), fingers
 
 
 def ring(x, y):
+    (wp, lp, np_), (wn, ln, nn), (ws, ls, _), (wk, lk, _) = finger(RING_P), finger(RING_N), finger(SOURCE), finger(SINK)
+    assert (ws, ls) == finger(IDCO_DIODE)[:2] == finger(VBN_COPY)[:2] and (wk, lk) == finger(VBN_DIODE)[:2], "shared rows"
     xc = x + 2000
     ys0 = y + 2000
-    ysv = ys0 + 3400
+    ysv = ys0 + wk + 400
     yn0 = ysv + 1800
-    yn1 = yn0 + 8000
+    yn1 = yn0 + wn
     yp0 = yn1 + 1900
-    yp1 = yp0 + 8000
+    yp1 = yp0 + wp
     yq0 = yp1 + 1300
-    yq1 = yq0 + 4000
+    yq1 = yq0 + ws
 
     # sink and vbn diode
     strips = ["vss"]
-    for c in SINK_ORDER.split():
-        strips += ["sv" if c == "s" else "vbn", "vss"]
-    sink = Row(xc + 500, ys0, 3000, 260, ["vbn"] * 24, strips)
-    sink.bar(range(24), ys0 - 800, ys0 - 400)
+    for c in spread({"sv": SINK[2], "vbn": VBN_DIODE[2]}):
+        strips += [c, "vss"]
+    sink = Row(xc + 500, ys0, wk, lk, ["vbn"] * (len(strips) - 1), strips)
+    sink.bar(range(len(sink.gx)), ys0 - 800, ys0 - 400)
     rect(POLY, sink.x0 - 500, ys0 - 800, sink.gx[0], ys0 - 400)
     pcon(sink.x0 - 350, ys0 - 600)
     via(sink.x0 - 350, ys0 - 600, 1, 2)
-    wire(2, sink.x0 - 350, ys0 - 600, sink.x0 - 350, ys0 + 1500)
+    wire(2, sink.x0 - 350, ys0 - 600, sink.x0 - 350, ys0 + wk // 2)
     sink.straps("vss", y + 250)
     sink.straps("sv", ysv + 250)
     for i, net in enumerate(strips):
         if net == "vbn":
-            via(sink.sx[i], ys0 + 1500, 1, 2)
-    wire(2, xc - 1000, ys0 + 1500, sink.sx[-2], ys0 + 1500)
+            via(sink.sx[i], ys0 + wk // 2, 1, 2)
+    wire(2, xc - 1000, ys0 + wk // 2, sink.sx[-2], ys0 + wk // 2)
 
-    stages = []
+    stages, xk = [], xc + 500
     for k in range(3):
-        xk = xc + 500 + k * STAGE_PITCH
         n, en = f"n{k}", "en" if k == 0 else "vdd"
-        ip = Row(xk, yp0, 8000, 130, [n] * 12, ["pv", f"n{k}"] * 6 + ["pv"], pmos=True)
-        gates = ["en", "in", "in", "en"] * 3
-        stack = Row(xk, yn0, 8000, 130, gates, ["sv", f"a{k}", n, f"a{k}"] * 3 + ["sv"])
+        ip = Row(xk, yp0, wp, lp, [n] * np_, ["pv", n] * (np_ // 2) + ["pv"], pmos=True)
+        gates = ["en", "in", "in", "en"] * (nn // 2)
+        stack = Row(xk, yn0, wn, ln, gates, ["sv", f"a{k}", n, f"a{k}"] * (nn // 2) + ["sv"])
         ins = [stack.gx[i] for i, g in enumerate(gates) if g == "in"]
         stack.bar([i for i, g in enumerate(gates) if g == "en"], yn0 - 800, yn0 - 400)
         rect(POLY, xk - 500, yn0 - 800, stack.gx[0], yn0 - 400)
         pcon(xk - 350, yn0 - 600)
-        rect(POLY, min(ip.gx + ins) - 65, yn1 + 400, max(ip.gx + ins) + 65, yn1 + 800)
+        rect(POLY, min(ip.gx + ins) - lp // 2, yn1 + 400, max(ip.gx + ins) + lp // 2, yn1 + 800)
         for g in ip.gx:
-            rect(POLY, g - 65, yn1 + 400, g + 65, yp0)
+            rect(POLY, g - lp // 2, yn1 + 400, g + lp // 2, yp0)
         for g in ins:
-            rect(POLY, g - 65, yn1, g + 65, yn1 + 800)
+            rect(POLY, g - ln // 2, yn1, g + ln // 2, yn1 + 800)
         ip.straps("pv", yp1 + 650)
         ip.straps(n, yn1 + 1350)
         stack.straps(n, yn1 + 1350)
@@ -410,11 +438,14 @@ def ring(x, y):
         wire(2, stack.sx[1], yn0 + 2000, stack.sx[-2], yn0 + 2000)
 
         # hold-up device and tap inverter
-        pu = Row(ip.x1 + 300, yp0, 1000, 130, [en], [n, "vdd"], pmos=True, high=600)
-        pcon(pu.gx[0], yp0 + 1450)
+        hold, tap_p, tap_n = nm(RING_HOLD_W), nm(RING_TAP_W[0]), nm(RING_TAP_W[1])
+        pu = Row(ip.x1 + 300, yp0, hold, 130, [en], [n, "vdd"], pmos=True, high=600)
+        pcon(pu.gx[0], yp0 + hold + 450)
         pu.strap(0, yn1 + 1350)
-        tp = Row(pu.x1 + 300, yp0, 3000, 130, [n], ["pv", f"ph{k}"], pmos=True)
-        tn = Row(pu.x1 + 300, yn1 - 1500, 1500, 130, [n], ["sv", f"ph{k}"])
+        xt = max(pu.x1, stack.x1) + 300
+        tp = Row(xt, yp0, tap_p, 130, [n], ["pv", f"ph{k}"], pmos=True)
+        tn = Row(xt, yn1 - tap_n, tap_n, 130, [n], ["sv", f"ph{k}"])
+        rect(PSD, ip.x1, yp0 - 300, xt, yp0 + hold + 300)
         gt = tp.gx[0]
         rect(POLY, gt - 65, yn1, gt + 65, yp0)
         rect(POLY, gt - 500, yn1 + 1200, gt, yn1 + 1500)
@@ -422,29 +453,30 @@ def ring(x, y):
         rect(METAL[1], ip.sx[1] - 110, yn1 + 1100, gt - 200, yn1 + 1600)
         tp.strap(0, yp1 + 650)
         tn.strap(0, ysv + 250)
-        rect(METAL[1], tp.sx[1] - 110, yn1 - 1500, tp.sx[1] + 110, yp0 + 3000)
+        rect(METAL[1], tp.sx[1] - 110, yn1 - tap_n, tp.sx[1] + 110, yp0 + tap_p)
         yph = yn1 - 300 - 550 * k
         via(tp.sx[1], yph, 1, 2)
         stages.append((xk, ip, stack, pu, tp, yph))
 
         # vdd or en to the hold-up gate and enable bar
         xv = pu.sx[1] + 50
-        via(xv, yp0 + 500, 1, 3)
-        wire(3, xv, yn0 - 600 if k else yp0 + 500, xv, yq1 + 1450)
+        via(xv, yp0 + hold // 2, 1, 3)
+        wire(3, xv, yn0 - 600 if k else yp0 + hold // 2, xv, yq1 + 1450)
         via(xv, yq1 + 1450, 1, 3)
         via(xk - 350, yn0 - 600, 1, 2)
         if k:
             wire(2, xk - 350, yn0 - 600, xv, yn0 - 600)
             via(xv, yn0 - 600, 2, 3)
-            via(pu.gx[0], yp0 + 1450, 1, 2)
-            wire(2, pu.gx[0], yp0 + 1450, xv, yp0 + 1450)
-            via(xv, yp0 + 1450, 2, 3)
+            via(pu.gx[0], yp0 + hold + 450, 1, 2)
+            wire(2, pu.gx[0], yp0 + hold + 450, xv, yp0 + hold + 450)
+            via(xv, yp0 + hold + 450, 2, 3)
         else:
             xe = pu.gx[0] - 250
             wire(2, x - 1500, yn0 - 600, xe, yn0 - 600)
             via(xe, yn0 - 600, 2, 3)
-            wire(3, xe, yn0 - 600, xe, yp0 + 1450)
-            via(xe, yp0 + 1450, 1, 3)
+            wire(3, xe, yn0 - 600, xe, yp0 + hold + 450)
+            via(xe, yp0 + hold + 450, 1, 3)
+        xk = tp.x1 + 1360
 
     # each stage's gate bar reaches back under the previous tap inverter's output to its gate line
     for k in (1, 2):
@@ -461,28 +493,30 @@ def ring(x, y):
 
     # source, diode and mirror under the idco gate bar
     strips = ["vdd"]
-    for c in SOURCE_ORDER.split():
-        strips += [{"P": "pv", "D": "idco", "M": "vbn"}[c], "vdd"]
-    src = Row(xc, yq0, 4000, 260, ["idco"] * 48, strips, pmos=True)
+    for c in spread({"pv": SOURCE[2], "idco": IDCO_DIODE[2], "vbn": VBN_COPY[2]}):
+        strips += [c, "vdd"]
+    fingers = len(strips) - 1
+    yi, yv = yq0 + ws // 2 - 800, yq0 + ws // 2 + 800
+    src = Row(xc, yq0, ws, ls, ["idco"] * fingers, strips, pmos=True)
     src.straps("pv", yp1 + 650)
     src.straps("vdd", yq1 + 1450)
     for i, net in enumerate(strips):
         if net in ("idco", "vbn"):
-            via(src.sx[i], yq0 + (1200 if net == "idco" else 2800), 1, 2)
-    src.bar(range(48), yq1 + 400, yq1 + 800)
+            via(src.sx[i], yi if net == "idco" else yv, 1, 2)
+    src.bar(range(fingers), yq1 + 400, yq1 + 800)
     rect(POLY, xc - 500, yq1 + 400, src.gx[0], yq1 + 800)
     pcon(xc - 350, yq1 + 600)
     via(xc - 350, yq1 + 600, 1, 3)
-    wire(3, xc - 350, yq1 + 600, xc - 350, yq0 + 1200)
-    via(xc - 350, yq0 + 1200, 2, 3)
-    wire(2, x - 1500, yq0 + 1200, src.sx[-2], yq0 + 1200)
-    wire(2, xc - 1000, yq0 + 2800, src.sx[-2], yq0 + 2800)
-    via(xc - 1000, yq0 + 2800, 2, 3)
-    wire(3, xc - 1000, yq0 + 2800, xc - 1000, ys0 + 1500)
-    via(xc - 1000, ys0 + 1500, 2, 3)
+    wire(3, xc - 350, yq1 + 600, xc - 350, yi)
+    via(xc - 350, yi, 2, 3)
+    wire(2, x - 1500, yi, src.sx[-2], yi)
+    wire(2, xc - 1000, yv, src.sx[-2], yv)
+    via(xc - 1000, yv, 2, 3)
+    wire(3, xc - 1000, yv, xc - 1000, ys0 + wk // 2)
+    via(xc - 1000, ys0 + wk // 2, 2, 3)
 
     # rails, well, guard ring
-    x1 = src.x1
+    x1 = max(src.x1, sink.x1, stages[-1][4].x1 + 300)
     rect(METAL[1], xc, ysv, x1, ysv + 500)
     rect(METAL[1], xc, yp1 + 400, x1, yp1 + 900)
     tap(xc - 300, yq1 + 1200, x1 + 300, yq1 + 1700, well=True)
@@ -493,31 +527,33 @@ def ring(x, y):
     ends = [x - 1500, xg + 1000, xg + 1000]
     for (xk, ip, stack, pu, tp, yph), xo in zip(stages, ends):
         wire(2, tp.sx[1], yph, xo, yph)
-    return {"y0": y, "x1": xg, "y1": yg, "idco": (x - 1500, yq0 + 1200), "en": (x - 1500, yn0 - 600), "vdd_y": yq1 + 1450,
+    return {"y0": y, "x1": xg, "y1": yg, "idco": (x - 1500, yi), "en": (x - 1500, yn0 - 600), "vdd_y": yq1 + 1450,
             "ph": [(xo, s[5]) for s, xo in zip(stages, ends)]}
 
 
 # gate-line filter resistor
-# The stripe length is trimmed so that Magic extracts l=485u with b=0, as the schematic has it.
-RES_STRIPES, RES_LENGTH = 40, 10915
-
-
 def resistor(x, y):
-    """Meander from (x, y), with its two head contacts, left then right."""
-    pitch, top = 680, y + RES_LENGTH
-    for i in range(RES_STRIPES):
+    """Meander from (x, y), with its two head contacts, left then right.
+
+    The stripe count keeps the meander near RES_SPAN wide, and the stripe length is trimmed so that
+    Magic extracts the schematic's l with b=0 (Magic adds two widths for every bend)."""
+    w, pitch = nm(RES_W), nm(RES_W) + 180
+    stripes = 2 * max(1, round(RES_SPAN * 1000 / pitch / 2))
+    length = nm((RES_L * 1000 - 2400 - (stripes - 1) * (180 + 2 * w)) / stripes / 1000)
+    top = y + length
+    for i in range(stripes):
         xs = x + i * pitch
-        rect(POLYRES, xs, y - (1200 if i in (0, RES_STRIPES - 1) else 0), xs + 500, top)
-        if i < RES_STRIPES - 1:
-            yb = top if i % 2 == 0 else y - 500
-            rect(POLYRES, xs, yb, xs + pitch + 500, yb + 500)
-    x1 = x + (RES_STRIPES - 1) * pitch + 500
+        rect(POLYRES, xs, y - (1200 if i in (0, stripes - 1) else 0), xs + w, top)
+        if i < stripes - 1:
+            yb = top if i % 2 == 0 else y - w
+            rect(POLYRES, xs, yb, xs + pitch + w, yb + w)
+    x1 = x + (stripes - 1) * pitch + w
     heads = []
-    for xs in (x, x1 - 500):
-        rect(POLY, xs, y - 1630, xs + 500, y - 1200)
-        rect(CONT, xs + 70, y - 1560, xs + 430, y - 1400)
-        rect(METAL[1], xs + 20, y - 1630, xs + 480, y - 1330)
-        heads.append((xs + 250, y - 1480))
+    for xs in (x, x1 - w):
+        rect(POLY, xs, y - 1630, xs + w, y - 1200)
+        rect(CONT, xs + 70, y - 1560, xs + w - 70, y - 1400)
+        rect(METAL[1], xs + 20, y - 1630, xs + w - 20, y - 1330)
+        heads.append((xs + w // 2, y - 1480))
     rect(SALBLOCK, x - 200, y - 1200, x1 + 200, top + 700)
     for layer in (PSD, EXTBLOCK):
         rect(layer, x - 180, y - 1810, x1 + 180, top + 680)
@@ -699,15 +735,20 @@ def main():
     dac = band(bx, by)
     osc = ring(2000, dac["y1"] + 250)
 
+    # The filter keeps a fixed place under the stages, so that their drops to it keep their channels.
+    # It stays right of the band's tracks, and the fine array right of the ring.
+    to_filter = 2000 + sum(row_width(2 * n, 130) + 1400 for _, _, n, *_ in LEGS) + 2800 + 2780
+    fx = max(osc["x1"] + 3500, dac["a"].x1 + 600 * len(BAND_TRACKS) + 5000 - to_filter)
+
     # filter and fine mirror right of the band, the resistor over the bypass switch and the mirror
-    xr, yb = dac["a"].x1 + 600 * len(BAND_TRACKS) + 5000, by + 500
+    xr, yb = fx + to_filter, by + 500
     res = resistor(xr, by + 7000)
     heads = res["heads"]
     bypass = filter_switch(xr + 2000, yb)
     mirror = fine_mirror(bypass["x1"] + 2000, by + 2000)
 
     # fine array over the band's tracks and the resistor, its switches and stages above it
-    fx, fy = osc["x1"] + 3500, max(dac["tracks_y1"], res["y1"]) + 2150
+    fy = max(dac["tracks_y1"], res["y1"]) + 2150
     array = fine(fx, fy)
     pairs = switches(fx + 2000, array["top"] + 9000, array["tracks"])
     stages = common_gate(pairs["x1"] + 2800, array["top"] + 9000)
@@ -719,7 +760,7 @@ def main():
     wire(3, bx - 300, rail, bx - 300, dac["ta"]["gline"])
     via(bx - 300, rail, 1, 3)
     hx, hy = heads[1]
-    via(hx, hy, 1, 4)
+    via(hx, hy, 1, 3)
     wire(3, hx, hy, hx, rail)
     via(hx, rail, 1, 3)
     row = bypass["row"]
@@ -730,14 +771,13 @@ def main():
     via(xg, rail, 1, 3)
     wire(1, bx - 300, rail, hx, rail)
 
-    # the loads' gline down on metal 3, across to the resistor head on metal 4
+    # the loads' gline down to the rail on metal 3
     (g1x, gly), (g2x, _) = stages["gline"]
     via(g2x, gly, 1, 2)
     wire(2, g1x, gly, g2x, gly)
     via(g1x, gly, 1, 5)
-    wire(3, g1x, gly, g1x, hy)
-    via(g1x, hy, 3, 4)
-    wire(4, g1x, hy, hx, hy)
+    wire(3, g1x, gly, g1x, rail)
+    via(g1x, rail, 1, 3)
 
     # ibias
     wire(3, bx - 900, dac["ta"]["ibias"], bx - 900, by - 800)
