@@ -13,6 +13,8 @@ SINK = (48, 0.26, 16)          # xsink, in one row with xndiode
 VBN_DIODE = (24, 0.26, 8)      # xndiode
 BAND_W, BAND_L = 4.5, 1.17     # band unit, drawn as two fingers of half the width
 FINE_W, FINE_L = 1.0, 2.0      # fine unit
+FINE_SUM = (64, 0.52, 32)      # xfsum
+FINE_OUT = (7.2, 0.52, 4)      # xfout, on the same gate bar
 RES_W, RES_L, RES_SPAN = 0.5, 485, 27  # xfilter, and the meander's width
 
 # gate-line capacitor, cap_cmim plates (kit: 1.5 fF/um2 and 0.04 fF/um of edge, 5625 um2 a plate)
@@ -266,7 +268,8 @@ def fine(x, y, rows=16):
             via(sx[i], tracks[net], 1, 2)
     # The split column holds fine4 in rows 0-7, fine3 in 8-11, fine2 in 12-13, fine1 in 14 and fine0 in 15.
     # Each piece but the top one leaves sideways to its own metal 1 line over a neighbouring gate line.
-    c, near, far = sx[small], 210 + l // 2 - 400, 210 + l // 2 + 400
+    slack = (420 + l - 1420) // 30 * 10
+    c, near, far = sx[small], 480 + slack, 420 + l - 460 - slack
     runs = {4: (0, 8, 3, -far), 3: (8, 12, 9, -near), 2: (12, 14, 12, far), 1: (14, 15, 14, near)}
     for k, (first, last, at, offset) in runs.items():
         rect(METAL[1], c - 130, y + first * pitch, c + 130, y + (last - 1) * pitch + fw)
@@ -554,10 +557,10 @@ def resistor(x, y):
         rect(CONT, xs + 70, y - 1560, xs + w - 70, y - 1400)
         rect(METAL[1], xs + 20, y - 1630, xs + w - 20, y - 1330)
         heads.append((xs + w // 2, y - 1480))
-    rect(SALBLOCK, x - 200, y - 1200, x1 + 200, top + 700)
+    rect(SALBLOCK, x - 200, y - 1200, x1 + 200, top + w + 200)
     for layer in (PSD, EXTBLOCK):
-        rect(layer, x - 180, y - 1810, x1 + 180, top + 680)
-    return {"heads": heads, "y1": top + 700}
+        rect(layer, x - 180, y - 1810, x1 + 180, top + w + 180)
+    return {"heads": heads, "y1": top + w + 200}
 
 
 def common_gate(x, y):
@@ -644,21 +647,24 @@ def filter_switch(x, y):
 
 def fine_mirror(x, y):
     """The fine sum diode and its output device on one gate bar, from (x, y)."""
-    fsum = Row(x, y, 2000, 520, ["fsum"] * 32, ["vss", "fsum"] * 16 + ["vss"])
-    fout = Row(fsum.x1 + 1000, y, 1800, 520, ["fsum"] * 4, ["vss", "idco"] * 2 + ["vss"])
+    (ws, ls, ns), (wo, lo, no) = finger(FINE_SUM), finger(FINE_OUT)
+    assert ls == lo, "one gate bar"
+    top = y + max(ws, wo) + 600
+    fsum = Row(x, y, ws, ls, ["fsum"] * ns, ["vss", "fsum"] * (ns // 2) + ["vss"])
+    fout = Row(fsum.x1 + 1000, y, wo, lo, ["fsum"] * no, ["vss", "idco"] * (no // 2) + ["vss"])
     for row in (fsum, fout):
         row.bar(range(len(row.gx)), y - 800, y - 400)
         row.straps("vss", y - 1750)
     rect(POLY, fsum.gx[-1], y - 800, fout.gx[0], y - 400)
     rect(POLY, x - 500, y - 800, fsum.gx[0], y - 400)
     pcon(x - 350, y - 600)
-    wire(1, x - 350, y - 600, x - 350, y + 2600)
-    fsum.straps("fsum", y + 2600)
-    wire(1, x - 350, y + 2600, fsum.sx[-2], y + 2600)
-    fout.straps("idco", y + 2600)
-    wire(1, fout.sx[1], y + 2600, fout.sx[-2], y + 2600)
+    wire(1, x - 350, y - 600, x - 350, top)
+    fsum.straps("fsum", top)
+    wire(1, x - 350, top, fsum.sx[-2], top)
+    fout.straps("idco", top)
+    wire(1, fout.sx[1], top, fout.sx[-2], top)
     tap(x - 700, y - 2000, fout.x1 + 300, y - 1500)
-    return {"fsum": (x - 350, y + 2600), "fsum_x1": fsum.sx[-2], "idco": (fout.sx[1], y + 2600), "x1": fout.x1, "vss_y": y - 1750}
+    return {"fsum": (x - 350, top), "fsum_x1": fsum.sx[-2], "idco": (fout.sx[1], top), "x1": fout.x1, "vss_y": y - 1750, "y1": top + 150}
 
 
 def plate_fF(w, l):
@@ -742,10 +748,10 @@ def main():
 
     # filter and fine mirror right of the band, the resistor over the bypass switch and the mirror
     xr, yb = fx + to_filter, by + 500
-    res = resistor(xr, by + 7000)
-    heads = res["heads"]
     bypass = filter_switch(xr + 2000, yb)
     mirror = fine_mirror(bypass["x1"] + 2000, by + 2000)
+    res = resistor(xr, max(by + 7000, mirror["y1"] + 2250))
+    heads = res["heads"]
 
     # fine array over the band's tracks and the resistor, its switches and stages above it
     fy = max(dac["tracks_y1"], res["y1"]) + 2150
@@ -847,9 +853,9 @@ def main():
 
     # vdd trunk and drops
     vd = vt + 1000
-    wire(4, bx, vd, array["x1"] - 1000, vd)
     drops = [(bx - 50, dac["pads"]["vdd"][1]), (7000, osc["vdd_y"]), (pairs["x1"] - 300, pairs["vdd_y"]), (stages["x0"] + 15500, stages["vdd_y"]),
              (array["x1"] - 1000, array["vdd_y"])]
+    wire(4, bx, vd, max(x for x, _ in drops), vd)
     for x, y in drops:
         via(x, y, 1, 5)
         wire(5, x, y, x, vd)
