@@ -709,30 +709,41 @@ def plates(x0, y0, w, l, rows, columns, down=False):
     return boxes
 
 
-def capacitor(x0, x1, y0, y1, vb, left):
-    """The gate-line capacitor over the devices right of the ring, and under the cell as far as it needs.
+def capacitor(parts, vb, left):
+    """The gate-line capacitor over the devices beside and under the ring, and under the cell as far as it needs.
 
-    The bottom plates are one vss sheet on metal 5, so the devices below see only vss. The vss vias
-    between the two parts keep 0.81 um from the plates (Magic's MIM.i)."""
-    want = CAP_PF * 1000
-    w1, l1, rows1, cols1 = plate_rows(x0, x1, want, y1 - y0)
-    upper = plates(x0, y0, w1, l1, rows1, cols1)
-    held = len(upper) * (CAP_FF_UM2 * w1 * l1 / 1e6 + CAP_FF_UM * 2 * (w1 + l1) / 1000)
-    w2, l2, rows2, cols2 = plate_rows(left, x1, want - held) if want - held > 500 else (0, 0, 0, 0)
-    lower = plates(x1 - cols2 * (w2 + CAP_GAP_X) + CAP_GAP_X, vb - 1000, w2, l2, rows2, cols2, down=True) if rows2 else []
+    parts are the boxes over the devices, filled in turn. The bottom plates are one vss sheet on metal 5,
+    so the devices below see only vss. The vss vias under the sheet keep 0.81 um from the plates (Magic's MIM.i)."""
+    want, held, kinds, upper = CAP_PF * 1000, 0, [], []
+    for x0, y0, x1, y1 in parts:
+        if want - held < 500:
+            break
+        w, l, rows, cols = plate_rows(x0, x1, want - held, y1 - y0)
+        boxes = plates(x0, y0, w, l, rows, cols)
+        held += len(boxes) * plate_fF(w, l)
+        kinds.append((w, l, len(boxes)))
+        upper.append(boxes)
+    x1 = max(part[2] for part in parts)
+    w, l, rows, cols = plate_rows(left, x1, want - held) if want - held >= 500 else (0, 0, 0, 0)
+    lower = plates(x1 - cols * (w + CAP_GAP_X) + CAP_GAP_X, vb - 1000, w, l, rows, cols, down=True) if rows else []
+    kinds.append((w, l, len(lower)))
 
-    # top plates joined across the gaps, the two parts across the vss strip
-    for boxes in (upper, lower):
+    # top plates joined across the gaps, and the parts over the devices to their neighbours
+    for boxes in upper + [lower]:
         if boxes:
             rect(TOPMETAL1, min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
-    if lower:
-        rect(TOPMETAL1, upper[0][0], vb - 1000, upper[-1][2], y0)
-    rect(METAL[5], (lower or upper)[0][0] - CAP_GAP_X // 2, vb - 1000, x1 + CAP_GAP_X // 2, y0)
-    for x in range(x0, x1, 10000):
+    for n, boxes in enumerate(upper):
+        bottom = min(b[1] for b in boxes)
+        if lower:
+            rect(TOPMETAL1, boxes[0][0], vb - 1000, boxes[-1][2], bottom)
+        if n:
+            rect(TOPMETAL1, boxes[-1][2], bottom, upper[0][0][0], min(b[3] for b in upper[0] + boxes))
+    rect(METAL[5], min(b[0] for b in lower + upper[-1]) - CAP_GAP_X // 2, vb - 1000, x1 + CAP_GAP_X // 2, vb + 1000)
+    for x in range(left + 4000, x1, 10000):
         via(x, vb, 4, 5)
-    kinds = [(w1, l1, len(upper)), (w2, l2, len(lower))]
-    return {"plates": upper + lower, "kinds": [k for k in kinds if k[2]], "top": max(b[3] for b in upper),
-            "bottom": min(b[1] for b in lower + upper) - 600}
+    every = [b for boxes in upper for b in boxes] + lower
+    return {"plates": every, "kinds": [k for k in kinds if k[2]], "top": max(b[3] for b in upper[0]),
+            "bottom": min(b[1] for b in every) - 600}
 
 
 def main():
@@ -840,10 +851,13 @@ def main():
     wire(5, spine, vb, spine, vt)
     via(spine, vb, 4, 5)
     via(spine, vt, 4, 5)
-    for x, y in ((spine, osc["y1"] - 250), (spine, osc["y0"] + 250), (bx + 27500, by + 250)):
+    for x, y in ((spine, osc["y1"] - 250), (spine, osc["y0"] + 250)):
         via(x, y, 1, 5)
         wire(5, x, y, x, vb)
         via(x, vb, 4, 5)
+    via(bx + 27500, by + 250, 1, 3)
+    wire(3, bx + 27500, by + 250, bx + 27500, vb)
+    via(bx + 27500, vb, 3, 4)
     for x, y in ((bypass["inv_n"].sx[0], yb - 1200), (mirror["x1"] - 3000, mirror["vss_y"])):
         via(x, y, 1, 4)
         wire(4, x, y, x, vb)
@@ -869,7 +883,8 @@ def main():
     # The capacitor keeps clear of the ring and of the vdd drops, and takes gline from the loads on top metal 1.
     x0, x1 = osc["x1"] + 2000, array["x1"] - 1000 - 200 - 600 - CAP_GAP_X // 2
     y1 = min(y for x, y in drops if x0 - 1800 < x < x1 + 1800) - 200 - 600 - 600
-    cap = capacitor(x0, x1, vb + 1000, y1, vb, 1000)
+    y2 = min(osc["y0"] - 1700, dac["pads"]["vdd"][1] - 200 - 600 - 600)
+    cap = capacitor([(x0, vb + 1000, x1, y1), (1000, vb + 1000, x0 - CAP_GAP_X, y2)], vb, 1000)
     rect(METAL[5], g1x - 310, gly - 310, g1x + 310, gly + 310)
     rect(TOPVIA1, g1x - 210, gly - 210, g1x + 210, gly + 210)
     rect(TOPMETAL1, g1x - 1000, cap["top"] - 1000, g1x + 1000, gly + 820)
