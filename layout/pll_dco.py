@@ -12,6 +12,10 @@ VBN_COPY = (48, 0.26, 12)      # xnmirror
 SINK = (48, 0.26, 16)          # xsink, in one row with xndiode
 VBN_DIODE = (24, 0.26, 8)      # xndiode
 BAND_W, BAND_L = 4.5, 1.17     # band unit, drawn as two fingers of half the width
+# band units in placement order: R reference, B base leg, F fine reference, X dummy, digits the legs
+BAND_ROWS = ["4 3 4 B 4 2 R 4 3 B 1 0 R 3 4 R 2 4 B 4 3 4", "4 3 4 B 4 2 R 4 3 X F 1 B 3 4 R 2 4 B 4 3 4"]
+# series switches: gate, drain and fingers, each finger one band unit wide
+SWITCHES = [("vdd", "db", 6), ("band4", "dband4", 16), ("band3", "dband3", 8), ("band2", "dband2", 4), ("band1", "dband1", 2), ("band0", "dband0", 1)]
 FINE_W, FINE_L = 1.0, 2.0      # fine unit
 FINE_SUM = (64, 0.52, 32)      # xfsum
 FINE_OUT = (7.2, 0.52, 4)      # xfout, on the same gate bar
@@ -141,10 +145,8 @@ class Row:
 
 
 # band DAC: two rows of two-finger units, then the series switches
-BAND_ROWS = ["4 3 4 B 4 2 R 4 3 B 1 0 R 3 4 R 2 4 B 4 3 4", "4 3 4 B 4 2 R 4 3 X F 1 B 3 4 R 2 4 B 4 3 4"]
 BAND_DRAIN = {"R": "ibias", "B": "db", "F": "fgate", "X": "vss", **{k: f"dband{k}" for k in "43210"}}
 BAND_TRACKS = ["db", "dband4", "dband3", "dband2", "dband1", "dband0", "fgate"]
-SWITCHES = [("vdd", "db", 6), ("band4", "dband4", 16), ("band3", "dband3", 8), ("band2", "dband2", 4), ("band1", "dband1", 2), ("band0", "dband0", 1)]
 
 
 def band_row(x, y, order):

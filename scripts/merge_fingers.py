@@ -1,14 +1,14 @@
 #!/usr/bin/env python3
 """Merge the parallel fingers of an extracted netlist: merge_fingers.py MAGIC.spice OUT.spice
 
-Magic gives every finger of a drawn device its own line, so the DCO's 97 devices come out as
-about a thousand, and a transient costs ten times the schematic's. Fingers with the same model,
+Magic gives every finger of a drawn device its own line, so the DCO's hundred devices come out
+as about a thousand, and a transient costs ten times the schematic's. Fingers with the same model,
 nets, width, length and other settings become one line with m set to their count and the
 junction areas and perimeters averaged, which is exact because m replicates the whole finger
 and the junctions are linear in area and perimeter. Merging into one wide device with ng set
 instead drops about 3 fF of gate capacitance a finger in the kit's model, which made the ring
 a third faster. The kit's mismatch scales with m too. Dummies with every terminal on one net
-are dropped. Every wiring capacitor is kept."""
+are dropped. Every wiring capacitor and MIM plate is kept as Magic writes it."""
 
 import re
 import sys
