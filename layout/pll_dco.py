@@ -17,8 +17,12 @@ BAND_ROWS = ["4 3 4 B 4 2 R 4 3 B 1 0 R 3 4 R 2 4 B 4 3 4", "4 3 4 B 4 2 R 4 3 X
 # series switches: gate, drain and fingers, each finger one band unit wide
 SWITCHES = [("vdd", "db", 6), ("band4", "dband4", 16), ("band3", "dband3", 8), ("band2", "dband2", 4), ("band1", "dband1", 2), ("band0", "dband0", 1)]
 FINE_W, FINE_L = 1.0, 2.0      # fine unit
+CG = (96, 0.13, 24)            # xsumcg and xdumpcg
+CG_AMP = (32, 0.5, 8)          # xsumamp and xdumpamp
+CG_LOAD = (0.8, 1.04)          # xsumload and xdumpload
 FINE_SUM = (64, 0.52, 32)      # xfsum
 FINE_OUT = (7.2, 0.52, 4)      # xfout, on the same gate bar
+BYPASS = (8, 0.13, 2)          # xbypass, with xbypassdummy at half its width
 RES_W, RES_L, RES_SPAN = 0.5, 485, 27  # xfilter, and the meander's width
 
 # gate-line capacitor, cap_cmim plates (kit: 1.5 fF/um2 and 0.04 fF/um of edge, 5625 um2 a plate)
@@ -567,10 +571,12 @@ def resistor(x, y):
 
 def common_gate(x, y):
     """Both regulated common-gate stages from (x, y), level with the switch pairs; amplifiers and loads above the sum and dump tracks."""
-    rows = {}
-    for name, drain, xs in (("sum", "fsum", x), ("dump", "vss", x + 15540)):
-        row = Row(xs, y, 4000, 130, [f"{name}gate"] * 24, [name, drain] * 12 + [name], pmos=True)
-        row.bar(range(24), y - 800, y - 400)
+    (wc, lc, nc), (wa, la, na), (wl, ll) = finger(CG), finger(CG_AMP), (nm(CG_LOAD[0]), nm(CG_LOAD[1]))
+    assert wc <= 4000 and wa <= 4000, "the stages and amplifiers fit under the sum and dump tracks"
+    rows, xs = {}, x
+    for name, drain in (("sum", "fsum"), ("dump", "vss")):
+        row = Row(xs, y, wc, lc, [f"{name}gate"] * nc, [name, drain] * (nc // 2) + [name], pmos=True)
+        row.bar(range(nc), y - 800, y - 400)
         rect(POLY, xs - 500, y - 800, row.gx[0], y - 400)
         pcon(xs - 350, y - 600)
         tap(xs - 100, y - 2000, row.x1 + 100, y - 1500, well=True)
@@ -580,19 +586,21 @@ def common_gate(x, y):
         wire(2, row.sx[1], y + 2000, row.sx[-2], y + 2000)
         rect(NWELL, xs - 700, y - 2240, row.x1 + 400, y + 4400)  # the well is the stage's own source
         rows[name] = row
+        xs = row.x1 + 3000
 
     # amplifiers in a vdd well, loads over them
-    ya, yl = y + 7400, y + 13400
-    for name, xs in (("sum", x), ("dump", x + 8340)):
-        amp = Row(xs, ya, 4000, 500, [name] * 8, ["vdd", f"{name}gate"] * 4 + ["vdd"], pmos=True)
-        amp.bar(range(8), ya - 800, ya - 400)
+    ya, xs = y + 7400, x
+    yl = ya + wa + 2000
+    for name in ("sum", "dump"):
+        amp = Row(xs, ya, wa, la, [name] * na, ["vdd", f"{name}gate"] * (na // 2) + ["vdd"], pmos=True)
+        amp.bar(range(na), ya - 800, ya - 400)
         rect(POLY, xs - 500, ya - 800, amp.gx[0], ya - 400)
         pcon(xs - 350, ya - 600)
-        amp.straps("vdd", ya + 4750)
+        amp.straps("vdd", ya + wa + 750)
         amp.straps(f"{name}gate", ya + 2000, via_up=2)
-        load = Row(xs, yl, 800, 1040, ["gline"], [f"{name}gate", "vss"], low=600)
+        load = Row(xs, yl, wl, ll, ["gline"], [f"{name}gate", "vss"], low=600)
         pcon(load.gx[0], yl - 450)
-        load.strap(1, yl + 1450)
+        load.strap(1, yl + wl + 650)
         # gate line from the cg bar up past the amplifier drains to the load drain
         xg, cg = rows[name].x0 - 1000, rows[name].x0 - 350
         via(cg, y - 600, 1, 2)
@@ -605,33 +613,40 @@ def common_gate(x, y):
         wire(2, xg, yl + 250, load.sx[0], yl + 250)
         via(load.sx[0], yl + 250, 1, 2)
         rows[name + "amp"], rows[name + "load"] = amp, load
+        xs = amp.x1 + 1000
     # amplifier gates from the sum and dump tracks
     xs = x - 350
     via(xs, ya - 600, 1, 3)
     wire(3, xs, ya - 600, xs, y + 5500)
     via(xs, y + 5500, 2, 3)
-    xd = x + 8340 - 350
+    xd = rows["dumpamp"].x0 - 350
     via(xd, ya - 600, 1, 2)
     wire(2, xd, ya - 600, xd, y + 6100)
-    x1 = rows["dump"].x1
-    tap(x - 700, ya + 4500, x + 16000, ya + 5000, well=True)
-    rect(NWELL, x - 940, ya - 900, x + 16240, ya + 5240)
-    tap(x - 700, yl + 1200, x + 16000, yl + 1700)
+    x1, xw = rows["dump"].x1, max(rows["dumpamp"].x1 + 320, rows["dump"].x0 + 460)  # the vdd drop keeps clear of the dump gate line
+    tap(x - 700, ya + wa + 500, xw, ya + wa + 1000, well=True)
+    rect(NWELL, x - 940, ya - 900, xw + 240, ya + wa + 1240)
+    tap(x - 700, yl + wl + 400, xw, yl + wl + 900)
     return {"x0": x, "x1": x1, "fsum_y": y + 2000, "vss_y": y + 2000, "fsum_x": rows["sum"].sx[-2], "vss_x": rows["dump"].sx[-2],
-            "gline": [(rows[n].gx[0], yl - 450) for n in ("sumload", "dumpload")], "vdd_y": ya + 4750, "ptap_y": yl + 1450}
+            "gline": [(rows[n].gx[0], yl - 450) for n in ("sumload", "dumpload")], "vdd_y": ya + wa + 750, "ptap_y": yl + wl + 650,
+            "vdd_x": xw - 500}
 
 
 def filter_switch(x, y):
     """Bypass switch with its half-size dummy and the inverter for the dummy, from (x, y)."""
-    row = Row(x, y, 4000, 130, ["bypass_b", "filter_bypass", "filter_bypass"], ["gline", "gline", "ibias", "gline"], high=600)
-    row.bar([1, 2], y - 800, y - 400)
-    pcon(row.gx[0], y + 4450)
-    pcon((row.gx[1] + row.gx[2]) // 2, y - 600)
-    for i in (0, 1, 3):
-        via(row.sx[i], y + 1000, 1, 2)
-    via(row.sx[2], y + 3000, 1, 2)
-    wire(2, row.sx[2], y + 3000, row.x0 - 1000, y + 3000)  # ibias, on towards the resistor head
-    wire(2, row.sx[0], y + 1000, row.sx[3], y + 1000)
+    w, l, n = finger(BYPASS)
+    dummies = n // 2
+    yg, yi = y + w // 4, y + w * 3 // 4
+    strips = ["gline"] * (dummies + 1) + ["ibias", "gline"] * (n // 2)
+    row = Row(x, y, w, l, ["bypass_b"] * dummies + ["filter_bypass"] * n, strips, high=600)
+    row.bar(range(dummies, dummies + n), y - 800, y - 400)
+    row.bar(range(dummies), y + w + 300, y + w + 600)
+    pcon(row.gx[0], y + w + 450)
+    gate = ((row.gx[dummies] + row.gx[-1]) // 2, y - 600)
+    pcon(*gate)
+    for i, net in enumerate(strips):
+        via(row.sx[i], yg if net == "gline" else yi, 1, 2)
+    wire(2, row.sx[-2], yi, row.x0 - 1000, yi)  # ibias, on towards the resistor head
+    wire(2, row.sx[0], yg, row.sx[-1], yg)
     xi = row.x1 + 1500
     p = Row(xi, y + 2500, 1000, 130, ["filter_bypass"], ["vdd", "bypass_b"], pmos=True, low=900)
     nrow = Row(xi, y, 500, 130, ["filter_bypass"], ["vss", "bypass_b"], high=900)
@@ -642,9 +657,9 @@ def filter_switch(x, y):
     tap(xi - 900, y + 2500, xi - 400, y + 3500, well=True)
     rect(METAL[1], xi - 880, y + 3000, p.sx[0] + 110, y + 3480)
     rect(NWELL, xi - 1140, y + 2000, p.x1 + 400, y + 3810)
-    return {"row": row, "inv_p": p, "inv_n": nrow, "in": (xi - 350, y + 1550), "dummy_gate": (row.gx[0], y + 4450),
-            "gate": ((row.gx[1] + row.gx[2]) // 2, y - 600), "out_x": p.sx[1], "x1": p.x1,
-            "vdd": (xi - 500, y + 3240)}
+    return {"row": row, "inv_p": p, "inv_n": nrow, "in": (xi - 350, y + 1550), "dummy_gate": (row.gx[0], y + w + 450),
+            "gate": gate, "out_x": p.sx[1], "x1": p.x1, "vdd": (xi - 500, y + 3240), "gline_y": yg, "ibias_y": yi,
+            "y1": y + max(w + 600, 3810)}
 
 
 def fine_mirror(x, y):
@@ -763,7 +778,7 @@ def main():
     xr, yb = fx + to_filter, by + 500
     bypass = filter_switch(xr + 2000, yb)
     mirror = fine_mirror(bypass["x1"] + 2000, by + 2000)
-    res = resistor(xr, max(by + 7000, mirror["y1"] + 2250))
+    res = resistor(xr, max(by + 7000, mirror["y1"] + 2250, bypass["y1"] + 1900))
     heads = res["heads"]
 
     # fine array over the band's tracks and the resistor, its switches and stages above it
@@ -784,9 +799,10 @@ def main():
     via(hx, rail, 1, 3)
     row = bypass["row"]
     xg = xr + 1600
-    wire(2, row.sx[0], yb + 1000, xg, yb + 1000)
-    via(xg, yb + 1000, 2, 3)
-    wire(3, xg, yb + 1000, xg, rail)
+    yg = bypass["gline_y"]
+    wire(2, row.sx[0], yg, xg, yg)
+    via(xg, yg, 2, 3)
+    wire(3, xg, yg, xg, rail)
     via(xg, rail, 1, 3)
     wire(1, bx - 300, rail, hx, rail)
 
@@ -803,11 +819,12 @@ def main():
     via(bx - 900, by - 800, 3, 4)
     xi = xr + 1000
     wire(4, 0, by - 800, xi, by - 800)
-    wire(4, xi, by - 800, xi, yb + 3000)
-    via(xi, yb + 3000, 2, 4)
-    wire(2, xi, yb + 3000, heads[0][0], yb + 3000)
-    via(heads[0][0], yb + 3000, 1, 2)
-    wire(1, heads[0][0], yb + 3000, heads[0][0], heads[0][1])
+    yi = bypass["ibias_y"]
+    wire(4, xi, by - 800, xi, yi)
+    via(xi, yi, 2, 4)
+    wire(2, xi, yi, heads[0][0], yi)
+    via(heads[0][0], yi, 1, 2)
+    wire(1, heads[0][0], yi, heads[0][0], heads[0][1])
 
     # fgate
     xf = dac["a"].x1 + 600 + 600 * BAND_TRACKS.index("fgate")
@@ -841,9 +858,11 @@ def main():
     via(gx, gy, 1, 2)
     wire(2, gx, gy, ix, gy)
     (dx, dy), ox = bypass["dummy_gate"], bypass["out_x"]
+    yo = max(dy, yb + 3950)
     via(ox, yb + 3300, 1, 2)
-    wire(2, ox, yb + 3300, ox, dy)
-    wire(2, ox, dy, dx, dy)
+    wire(2, ox, yb + 3300, ox, yo)
+    wire(2, ox, yo, dx, yo)
+    wire(2, dx, yo, dx, dy)
     via(dx, dy, 1, 2)
 
     # vss trunks and spine
@@ -869,7 +888,7 @@ def main():
 
     # vdd trunk and drops
     vd = vt + 1000
-    drops = [(bx - 50, dac["pads"]["vdd"][1]), (7000, osc["vdd_y"]), (pairs["x1"] - 300, pairs["vdd_y"]), (stages["x0"] + 15500, stages["vdd_y"]),
+    drops = [(bx - 50, dac["pads"]["vdd"][1]), (7000, osc["vdd_y"]), (pairs["x1"] - 300, pairs["vdd_y"]), (stages["vdd_x"], stages["vdd_y"]),
              (array["x1"] - 1000, array["vdd_y"])]
     wire(4, bx, vd, max(x for x, _ in drops), vd)
     for x, y in drops:
