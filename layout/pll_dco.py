@@ -17,6 +17,10 @@ BAND_ROWS = ["4 3 4 B 4 2 R 4 3 B 1 0 R 3 4 R 2 4 B 4 3 4", "4 3 4 B 4 2 R 4 3 X
 # series switches: gate, drain and fingers, each finger one band unit wide
 SWITCHES = [("vdd", "db", 6), ("band4", "dband4", 16), ("band3", "dband3", 8), ("band2", "dband2", 4), ("band1", "dband1", 2), ("band0", "dband0", 1)]
 FINE_W, FINE_L = 1.0, 2.0      # fine unit
+# fine leg, sum and dump switch finger W and fingers a side, driver PMOS W and fingers, driver NMOS W
+FINE_SWITCHES = [(8, 4.0, 8, 8.0, 2, 4.0), (7, 4.0, 4, 4.0, 1, 2.0), (6, 4.0, 2, 2.0, 1, 1.0), (5, 4.0, 1, 1.0, 1, 0.5),
+                 (4, 2.0, 1, 1.0, 1, 0.5), (3, 1.0, 1, 1.0, 1, 0.5), (2, 0.5, 1, 1.0, 1, 0.5), (1, 0.3, 1, 1.0, 1, 0.5),
+                 (0, 0.3, 1, 1.0, 1, 0.5)]
 CG = (96, 0.13, 24)            # xsumcg and xdumpcg
 CG_AMP = (32, 0.5, 8)          # xsumamp and xdumpamp
 CG_LOAD = (0.8, 1.04)          # xsumload and xdumpload
@@ -308,17 +312,13 @@ def fine(x, y, rows=16):
 
 
 # sum/dump switch pairs over the fine tracks, their drivers above
-LEGS = [(8, 4000, 8, 8000, 2, 4000), (7, 4000, 4, 4000, 1, 2000), (6, 4000, 2, 2000, 1, 1000), (5, 4000, 1, 1000, 1, 500),
-        (4, 2000, 1, 1000, 1, 500), (3, 1000, 1, 1000, 1, 500), (2, 500, 1, 1000, 1, 500), (1, 300, 1, 1000, 1, 500),
-        (0, 300, 1, 1000, 1, 500)]  # leg, switch finger width, fingers a side, driver pmos w and fingers, nmos w
-
-
 def switches(x, y, tracks):
     """Switch pairs from height y; tracks holds the fine drain tracks below."""
     xi, ends = x, {}
     rail, p_top = y + 6800, y + 12000
     n_bottom = p_top + 1400
-    for k, w, n, wp, ngp, wn in LEGS:
+    for k, w, n, wp, ngp, wn in FINE_SWITCHES:
+        w, wp, wn = nm(w), nm(wp), nm(wn)
         strips, gates = ["sum"], []
         for unit in range(n):
             gates += [f"nfine{k}", f"fine{k}"] if unit % 2 == 0 else [f"fine{k}", f"nfine{k}"]
@@ -771,7 +771,7 @@ def main():
 
     # The filter keeps a fixed place under the stages, so that their drops to it keep their channels.
     # It stays right of the band's tracks, and the fine array right of the ring.
-    to_filter = 2000 + sum(row_width(2 * n, 130) + 1400 for _, _, n, *_ in LEGS) + 2800 + 2780
+    to_filter = 2000 + sum(row_width(2 * n, 130) + 1400 for _, _, n, *_ in FINE_SWITCHES) + 2800 + 2780
     fx = max(osc["x1"] + 3500, dac["a"].x1 + 600 * len(BAND_TRACKS) + 5000 - to_filter)
 
     # filter and fine mirror right of the band, the resistor over the bypass switch and the mirror
