@@ -756,6 +756,7 @@ def capacitor(parts, vb, left):
         if n:
             rect(TOPMETAL1, boxes[-1][2], bottom, upper[0][0][0], min(b[3] for b in upper[0] + boxes))
     rect(METAL[5], min(b[0] for b in lower + upper[-1]) - CAP_GAP_X // 2, vb - 1000, x1 + CAP_GAP_X // 2, vb + 1000)
+    wire(4, left + 4000, vb, x1, vb)
     for x in range(left + 4000, x1, 10000):
         via(x, vb, 4, 5)
     every = [b for boxes in upper for b in boxes] + lower
