@@ -8,9 +8,9 @@ xref ibias ibias vss vss sg13_lv_nmos w=22.5u l=1.17u ng=10 ad=7.65p as=7.65p pd
 
 * gate-line filter
 * The legs see the reference diode through a corner near 30 kHz, so the bias noise around the loop
-* bandwidth stays off the ring. The capacitor is MIM over the devices, because thin oxide leaks up
-* to 20 nA per 1000 um2 when hot, and that current through xfilter would shift gline when
-* filter_bypass falls. Its Metal5 plates are vss, so they shield gline from the devices below.
+* bandwidth stays off the ring. The capacitor is MIM, drawn over the devices, rather than thin
+* oxide, whose gate leakage when hot would flow through xfilter and shift gline when filter_bypass
+* falls. Its Metal5 bottom plates are on vss and shield gline from the devices below.
 xfilter ibias gline vss rppd w=0.5u l=485u b=0
 xfiltercap0 gline vss cap_cmim w=42.04u l=60.4u $ five plates, 20 pF with the drawing's plate sizes
 xfiltercap1 gline vss cap_cmim w=42.04u l=60.4u
