@@ -18,6 +18,18 @@ def main():
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.load_layer_props(properties)
+
+    # MIM plates as light hatching without their cuts, so the devices under them show
+    layer = view.begin_layers()
+    while not layer.at_end():
+        shown = layer.current()
+        source = (shown.source_layer, shown.source_datatype)
+        if source in ((129, 0), (125, 0)):
+            shown.visible = False
+        elif source in ((36, 0), (126, 0)):
+            shown.dither_pattern = 1
+        view.set_layer_properties(layer, shown)
+        layer.next()
     view.max_hier()
     view.zoom_fit()
 
