@@ -91,22 +91,46 @@ open, 11 preset closed and 12 manual.
 ## Drawn DCO
 
 The ring and its DAC are one drawn block, `pll_dco` (`spice/pll_dco.sp`), laid out by the
-gdstk script `layout/pll_dco.py`. The gate-line capacitor fills the bottom of the cell; above
-it sit the band DAC (two rows of 4.5u/1.17u units, each unit two fingers around its own drain,
-interleaved with common centroids for the larger legs and shorted dummies at the row ends),
-the rppd meander of the filter with its bypass switch and the fine-sum mirror, and at the top
-the ring inside a ptap guard ring and the fine array (one poly line a column across sixteen
-rows, legs interleaved symmetrically about the diode column) with its steering switches,
-drivers and the two common-gate stages in their own wells. The cell is 137.5 um by 132.2 um
-(pll_dco.area_um2 = 18195), with zero DRC errors in the kit's KLayout deck and 97 devices and
-22 ports matched by netgen (`signoff run signoff/prilok_dco.toml`).
+gdstk script `layout/pll_dco.py`. The band DAC sits at the bottom left, in two rows of
+4.5u/1.17u units (each unit two fingers around its own drain, interleaved with common centroids
+for the larger legs and shorted dummies at the row ends) under its series switches. Right of it
+are the rppd meander of the filter, its bypass switch and the fine-sum mirror. At the top sit
+the ring inside a ptap guard ring and the fine array (one poly line a column across sixteen rows,
+legs interleaved symmetrically about the diode column) with its steering switches, drivers and
+the two common-gate stages in their own wells.
+
+The gate-line capacitor is MIM (`cap_cmim`), drawn on top of the devices. Three plates cover the
+band DAC, the filter and the fine array, and two more lie below the devices, where nothing else
+is drawn. The ring and its phase outputs stay uncovered. The Metal5 bottom plates form one vss
+sheet, so the DAC under them sees only vss, and the TopMetal1 top plates take gline from the
+loads of the common-gate stages. Because MIM holds 1.5 fF/um2, half of what the thin-oxide
+capacitor held, the 20 pF take 13,300 um2 and set the cell's height.
+
+Every size that the schematic may change is a constant at the top of the script, written as the
+schematic's W, L and finger count, and the rows, guard rings and routing follow it. The shared
+rows (the source with the idco diode and its copy, the sink with the vbn diode) are spread
+symmetrically from the finger counts. The script prints the cell's size and the capacitor's
+plates, and the schematic lists the same plates as `xfiltercap0` to `xfiltercap4`, because
+netgen compares their summed area and perimeter. A new `CAP_PF` therefore means new plate lines
+in the schematic.
+
+| Figure | Value |
+|---|---|
+| Cell | 128.3 um by 138.0 um (pll_dco.area_um2 = 17705) |
+| DRC, kit's KLayout deck | zero errors |
+| LVS, netgen | 101 devices and 22 ports matched |
+| Wiring capacitance, Magic | 1280 fF (pll_dco.wiring_fF) |
+| range_high_drawn (dco_tune) | 1344.5 MHz at slow, 1640.1 at tt, 1981.5 at fast |
+
+These come from `signoff run signoff/prilok_dco.toml` on commit 945565d.
 
 ![pll_dco layout](doc/pll_dco_layout.png)
 
-Magic's extraction (capacitance only, 1701 fF of wiring) gives every finger its own line.
+Magic's extraction (capacitance only) gives every finger its own line.
 `scripts/merge_fingers.py` puts the like fingers of each device back on one line with m set to
 their count, which simulates exactly as Magic's netlist at the schematic's cost, and both
 configurations simulate that netlist (`extracted`, checked by signoff against the schematic).
+The MIM plates pass through as Magic writes them.
 The band unit was sized by `make dac-carry` before drawing (schematic of the drawn sizes, commit
 06a5b4b): with 2u/0.52u the 15 to 16 carry
 fell to -32, -16 and -50% overlap at mean minus 3 sigma of 30 samples at tt, slow and fast;
@@ -116,13 +140,14 @@ and no fine step went backwards in any sample (smallest 0.08 to 0.18 of the mean
 The extracted ring runs slightly faster than its schematic, because the shared diffusion of
 the drawn fingers has less junction area than the schematic's per-device estimate and the
 ring nodes carry only 28 to 31 fF of wiring. `dco_factor` (run with `signoff sim
-signoff/prilok_dco.toml dco_factor` on commit b5033dd, outside CI, because no row uses it):
+signoff/prilok_dco.toml dco_factor --corner CORNER` on commit 3c91d73, outside CI, because no
+row uses it):
 
 | Corner | Lowest code, drawn / schematic, MHz | Factor | Highest code, drawn / schematic, MHz | Factor |
 |---|---|---|---|---|
-| tt | 396.1 / 383.1 | 1.034 | 1640.5 / 1548.2 | 1.060 |
-| slow | 344.8 / 335.1 | 1.029 | 1345.0 / 1278.4 | 1.052 |
-| fast | 462.8 / 443.8 | 1.043 | 1981.2 / 1851.1 | 1.070 |
+| tt | 396.2 / 383.2 | 1.034 | 1640.8 / 1548.6 | 1.060 |
+| slow | 344.8 / 335.2 | 1.029 | 1345.0 / 1278.5 | 1.052 |
+| fast | 463.0 / 444.2 | 1.042 | 1982.0 / 1852.2 | 1.070 |
 
 The extracted top at slow, 1345 MHz, is far above the 924 MHz (840 MHz plus 10%) that finding
 R14 asks, so the ring and the DAC's headroom were not resized.
