@@ -14,9 +14,12 @@ VBN_DIODE = (24, 0.26, 8)      # xndiode
 BAND_W, BAND_L = 4.5, 1.17     # band unit, drawn as two fingers of half the width
 # band units in placement order: R reference, B base leg, F fine reference, X dummy, digits the legs
 BAND_ROWS = ["4 3 4 B 4 2 R 4 3 B 1 0 R 3 4 R 2 4 B 4 3 4", "4 3 4 B 4 2 R 4 3 X F 1 B 3 4 R 2 4 B 4 3 4"]
-# series switches: gate, drain and fingers, each finger one band unit wide
+# series switches: gate, drain and fingers, and the width of a finger
+BAND_SWITCH_W = 4.5
 SWITCHES = [("vdd", "db", 6), ("band4", "dband4", 16), ("band3", "dband3", 8), ("band2", "dband2", 4), ("band1", "dband1", 2), ("band0", "dband0", 1)]
 FINE_W, FINE_L = 1.0, 2.0      # fine unit
+# fine columns of two units a row over sixteen rows: digits the legs, D the diode, s the split column of legs 4 to 0
+FINE_COLUMNS = "8 7 8 6 8 7 8 5 s D 8 7 8 6 8 7 8".split()
 # fine leg, sum and dump switch finger W and fingers a side, driver PMOS W and fingers, driver NMOS W
 FINE_SWITCHES = [(8, 4.0, 8, 8.0, 2, 4.0), (7, 4.0, 4, 4.0, 1, 2.0), (6, 4.0, 2, 2.0, 1, 1.0), (5, 4.0, 1, 1.0, 1, 0.5),
                  (4, 2.0, 1, 1.0, 1, 0.5), (3, 1.0, 1, 1.0, 1, 0.5), (2, 0.5, 1, 1.0, 1, 0.5), (1, 0.3, 1, 1.0, 1, 0.5),
@@ -189,25 +192,21 @@ def band_row(x, y, order):
 
 
 def band(x, y):
+    assert len({len(order.split()) for order in BAND_ROWS}) == 1, "band rows of equal length"
     pitch = nm(BAND_W / 2) + 7650
     rows = [band_row(x, y + pitch * n, order) for n, order in enumerate(BAND_ROWS)]
-    (a, ta), (b, tb) = rows
-    wire(1, x - 400, y + 250, x - 400, y + pitch + 250)
-    # join the two rows' tracks
-    for i, net in enumerate(BAND_TRACKS):
-        xr = a.x1 + 600 + 600 * i
-        via(xr, ta[net], 2, 3)
-        via(xr, tb[net], 2, 3)
-        wire(3, xr, ta[net], xr, tb[net])
-    for i, net in enumerate(["ibias", "gline"]):
-        xl = x - 900 + 600 * i
-        via(xl, ta[net], 2, 3)
-        via(xl, tb[net], 2, 3)
-        wire(3, xl, ta[net], xl, tb[net])
+    (a, ta), (b, tb) = rows[0], rows[-1]
+    wire(1, x - 400, y + 250, x - 400, y + (len(rows) - 1) * pitch + 250)
+    # join the rows' tracks
+    for xt, nets in ((a.x1 + 600, BAND_TRACKS), (x - 900, ["ibias", "gline"])):
+        for i, net in enumerate(nets):
+            for _, tracks in rows:
+                via(xt + 600 * i, tracks[net], 2, 3)
+            wire(3, xt + 600 * i, ta[net], xt + 600 * i, tb[net])
 
-    # switch islands over the second row's drain tracks
+    # switch islands over the last row's drain tracks
     ys = tb["fgate"] + 1550
-    sw_w, xi, pads = nm(BAND_W), x + 300, {}
+    sw_w, xi, pads = nm(BAND_SWITCH_W), x + 300, {}
     for gate, drain, fingers in SWITCHES:
         strips = [("idco", drain)[i % 2] for i in range(fingers + 1)]
         row = Row(xi, ys, sw_w, 130, [gate] * fingers, strips, high=650)
@@ -218,7 +217,7 @@ def band(x, y):
         for i, net in enumerate(strips):
             if net == "idco":
                 row.strap(i, ys + sw_w + 1250)
-            else:  # down on metal 3, past the second row's own drain straps
+            else:  # down on metal 3, past the last row's own drain straps
                 row.strap(i, ys - 450)
                 via(row.sx[i], ys - 450, 1, 3)
                 wire(3, row.sx[i], ys - 450, row.sx[i], tb[net])
@@ -230,7 +229,6 @@ def band(x, y):
 
 
 # fine DAC, one poly line per gate column across sixteen diffusion rows
-FINE_COLUMNS = "8 7 8 6 8 7 8 5 s D 8 7 8 6 8 7 8".split()
 FINE_TRACKS = [f"dfine{k}" for k in range(8, -1, -1)]
 
 
@@ -548,7 +546,11 @@ def resistor(x, y):
     Magic extracts the schematic's l with b=0 (Magic adds two widths for every bend)."""
     w, pitch = nm(RES_W), nm(RES_W) + 180
     stripes = 2 * max(1, round(RES_SPAN * 1000 / pitch / 2))
-    length = nm((RES_L * 1000 - 2400 - (stripes - 1) * (180 + 2 * w)) / stripes / 1000)
+    while True:
+        length = nm((RES_L * 1000 - 2400 - (stripes - 1) * (180 + 2 * w)) / stripes / 1000)
+        if length >= 2000 or stripes == 2:
+            break
+        stripes -= 2
     top = y + length
     for i in range(stripes):
         xs = x + i * pitch
