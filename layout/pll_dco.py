@@ -28,7 +28,8 @@ CG = (96, 0.13, 24)            # xsumcg and xdumpcg
 CG_AMP = (32, 0.5, 8)          # xsumamp and xdumpamp
 CG_LOAD = (0.8, 1.04)          # xsumload and xdumpload
 FINE_SUM = (64, 0.52, 32)      # xfsum
-FINE_OUT = (7.2, 0.52, 4)      # xfout, on the same gate bar
+FINE_OUT = (7.2, 0.52, 4)      # xfout, on the same gate line
+FINE_MIRROR_SPAN = 35          # widest row of the two, um
 BYPASS = (8, 0.13, 2)          # xbypass, with xbypassdummy at half its width
 RES_W, RES_L, RES_SPAN = 0.5, 485, 27  # xfilter, and the meander's width
 
@@ -665,25 +666,55 @@ def filter_switch(x, y):
 
 
 def fine_mirror(x, y):
-    """The fine sum diode and its output device on one gate bar, from (x, y)."""
+    """The fine sum diode and its output device on one gate line, from (x, y), in rows of at most FINE_MIRROR_SPAN.
+
+    Rows that fit side by side share a level, and the levels stack upwards with the output device's last."""
     (ws, ls, ns), (wo, lo, no) = finger(FINE_SUM), finger(FINE_OUT)
-    assert ls == lo, "one gate bar"
-    top = y + max(ws, wo) + 600
-    fsum = Row(x, y, ws, ls, ["fsum"] * ns, ["vss", "fsum"] * (ns // 2) + ["vss"])
-    fout = Row(fsum.x1 + 1000, y, wo, lo, ["fsum"] * no, ["vss", "idco"] * (no // 2) + ["vss"])
-    for row in (fsum, fout):
-        row.bar(range(len(row.gx)), y - 800, y - 400)
-        row.straps("vss", y - 1750)
-    rect(POLY, fsum.gx[-1], y - 800, fout.gx[0], y - 400)
-    rect(POLY, x - 500, y - 800, fsum.gx[0], y - 400)
-    pcon(x - 350, y - 600)
-    wire(1, x - 350, y - 600, x - 350, top)
-    fsum.straps("fsum", top)
-    wire(1, x - 350, top, fsum.sx[-2], top)
-    fout.straps("idco", top)
-    wire(1, fout.sx[1], top, fout.sx[-2], top)
-    tap(x - 700, y - 2000, fout.x1 + 300, y - 1500)
-    return {"fsum": (x - 350, top), "fsum_x1": fsum.sx[-2], "idco": (fout.sx[1], top), "x1": fout.x1, "vss_y": y - 1750, "y1": top + 150}
+    assert ls == lo, "one gate line"
+    per_row = lambda w, l, n: min(n, max(2, ((FINE_MIRROR_SPAN * 1000 - 300) // (l + 380)) // 2 * 2))
+    chunks = []
+    for name, drain, (w, l, n) in (("fsum", "fsum", (ws, ls, ns)), ("fout", "idco", (wo, lo, no))):
+        k = per_row(w, l, n)
+        chunks += [(name, drain, w, l, min(k, n - done)) for done in range(0, n, k)]
+
+    # place the rows on levels, left to right
+    levels, xk = [[]], x
+    for chunk in chunks:
+        width = row_width(chunk[4], chunk[3])
+        if levels[-1] and xk + width > x + FINE_MIRROR_SPAN * 1000:
+            levels.append([])
+            xk = x
+        levels[-1].append((xk, chunk))
+        xk += width + 1000
+    rows, yk, tops = [], y, {}
+    for level in levels:
+        top = yk + max(chunk[2] for _, chunk in level) + 600
+        for xk, (name, drain, w, l, n) in level:
+            row = Row(xk, yk, w, l, ["fsum"] * n, ["vss", drain] * (n // 2) + ["vss"])
+            row.bar(range(n), yk - 800, yk - 400)
+            row.straps("vss", yk - 1750)
+            row.straps(drain, top)
+            wire(1, row.sx[1], top, row.sx[-2], top)
+            rows.append((row, yk, name))
+            tops[name] = (top, row)
+        rect(POLY, x - 500, yk - 800, max(r.gx[0] for r, y0, _ in rows if y0 == yk), yk - 400)
+        for (r0, y0, _), (r1, y1, _) in zip(rows, rows[1:]):
+            if y0 == y1 == yk:
+                rect(POLY, r0.gx[-1], yk - 800, r1.gx[0], yk - 400)
+        pcon(x - 350, yk - 600)
+        if any(name == "fsum" for _, (name, *_) in level):
+            wire(1, x - 350, top, tops["fsum"][1].sx[1], top)
+        yk = top + 2400
+
+    # gate line and the diode's drains on the left, substrate ties under every level joined on the right
+    x1, last = max(r.x1 for r, _, _ in rows), max(y0 for _, y0, _ in rows)
+    wire(1, x - 350, y - 600, x - 350, max(tops["fsum"][0], last - 600))
+    for level_y in sorted({y0 for _, y0, _ in rows}):
+        tap(x, level_y - 2000, x1 + 500, level_y - 1500)
+    wire(1, x1 + 350, y - 1750, x1 + 350, last - 1750)
+    (ys, fsum), (yo, fout) = tops["fsum"], tops["fout"]
+    return {"fsum": (x - 350, ys), "fsum_x1": fsum.sx[-2], "idco": (fout.sx[1], yo), "x1": x1, "vss_y": y - 1750,
+            "y1": max(ys, yo) + 150}
 
 
 def plate_fF(w, l):
