@@ -784,8 +784,8 @@ def capacitor(parts, vb, left):
             rect(TOPMETAL1, min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
     for n, boxes in enumerate(upper):
         bottom = min(b[1] for b in boxes)
-        if lower:
-            rect(TOPMETAL1, boxes[0][0], vb - 1000, boxes[-1][2], bottom)
+        if lower:  # only where plates lie on both sides, since top metal 1 keeps 0.6 um from other plates
+            rect(TOPMETAL1, max(boxes[0][0], lower[0][0]), vb - 1000, min(boxes[-1][2], lower[-1][2]), bottom)
         if n:
             rect(TOPMETAL1, boxes[-1][2], bottom, upper[0][0][0], min(b[3] for b in upper[0] + boxes))
     rect(METAL[5], min(b[0] for b in lower + upper[-1]) - CAP_GAP_X // 2, vb - 1000, x1 + CAP_GAP_X // 2, vb + 1000)
