@@ -906,10 +906,8 @@ def main():
     wire(5, spine, vb, spine, vt)
     via(spine, vb, 4, 5)
     via(spine, vt, 4, 5)
-    for x, y in ((spine, osc["y1"] - 250), (spine, osc["y0"] + 250)):
-        via(x, y, 1, 5)
-        wire(5, x, y, x, vb)
-        via(x, vb, 4, 5)
+    for y in (osc["y1"] - 250, osc["y0"] + 250):
+        via(spine, y, 1, 5)
     via(bx + 27500, by + 250, 1, 3)
     wire(3, bx + 27500, by + 250, bx + 27500, vb)
     via(bx + 27500, vb, 3, 4)
