@@ -4,12 +4,13 @@ import gdstk
 
 # Device sizes, as in spice/pll_dco.sp: (W, L, fingers) in um, or a unit's W and L.
 RING_P = (96, 0.13, 12)        # xip of each stage
-RING_N = (48, 0.13, 6)         # xin, and xen in the same row
+RING_N = (48, 0.13, 6)         # xin
+RING_EN = (48, 0.13, 6)        # xen, in the row of xin with the same finger
 RING_HOLD_W, RING_TAP_W = 1.0, (3.0, 1.5)  # xpu, and xtp with xtn
-SOURCE = (96, 0.26, 24)        # xsource, in one row with xdiode and xnmirror
+SOURCE = (96, 0.26, 24)        # xsource
 IDCO_DIODE = (48, 0.26, 12)    # xdiode
 VBN_COPY = (48, 0.26, 12)      # xnmirror
-SINK = (48, 0.26, 16)          # xsink, in one row with xndiode
+SINK = (48, 0.26, 16)          # xsink
 VBN_DIODE = (24, 0.26, 8)      # xndiode
 BAND_W, BAND_L = 4.5, 1.17     # band unit, drawn as two fingers of half the width
 # band units in placement order: R reference, B base leg, F fine reference, X dummy, digits the legs
@@ -374,61 +375,115 @@ def switches(x, y, tracks):
     return {"x1": xi, "ports": ends, "sum_y": y + 5500, "dump_y": y + 6100, "vdd_y": rail + 250, "vss_y": n_bottom + 4750}
 
 
-# ring oscillator in its guard ring
-def spread(counts):
-    """Drain strips of a shared row: each kind spread evenly over one half, the other half mirrored."""
-    def fill(kinds, n):
-        if not kinds:
-            return []
-        (name, count), rest = kinds[0], kinds[1:]
-        picks = {j * n // count for j in range(count)}
-        others = iter(fill(rest, n - count))
-        return [name if i in picks else next(others) for i in range(n)]
-    half = fill(sorted([(k, c // 4) for k, c in counts.items() if c // 4], key=lambda kc: -kc[1]), sum(c // 4 for c in counts.values()))
-    return half + [k for k, c in counts.items() if c % 4] + half[::-1]
-
-
+# folded rows
 def finger(device):
     w, l, fingers = device
     return nm(w / fingers), nm(l), fingers
 
 
+def folded(x, y, source, parts, span, right=0, pmos=False, diode=None, ties_to=0):
+    """Devices on one gate line with one source net, in rows filling levels no wider than span, stacked up from (x, y).
+
+    Every level has its tie under it and each row its drain line over it, with one more tie on top. The gate line
+    runs up the left side, the ties join on the right, and each drain net gets its own metal 3 line further right,
+    from x = right at least, reached on metal 2 at its own height over the row. The diode's drain line reaches the
+    gate line at the bottom."""
+    levels, xk = [[]], x
+    for net, device in parts:
+        w, l, n = finger(device)
+        while n:
+            count = min(n, (x + span - xk - 300) // (l + 380) // 2 * 2)
+            if count < 2:
+                levels.append([])
+                xk = x
+                continue
+            levels[-1].append((xk, net, w, l, count))
+            xk += row_width(count, l) + 1000
+            n -= count
+    rows, yk = [], y
+    for level in levels:
+        top = yk + max(w for _, _, w, _, _ in level) + 600
+        for j, (xk, net, w, l, count) in enumerate(level):
+            strips = ([source, net] * count)[:count + 1]
+            row = Row(xk, yk, w, l, ["gate"] * count, strips, pmos=pmos)
+            row.bar(range(count), yk - 800, yk - 400)
+            rect(POLY, x - 500 if j == 0 else level[j - 1][0], yk - 800, row.gx[0], yk - 400)
+            row.straps(source, yk - 1750)
+            row.straps(net, top)
+            drains = [row.sx[i] for i, strip in enumerate(strips) if strip == net]
+            wire(1, drains[0], top, drains[-1], top)
+            rows.append((row, yk, top + 600 * (len(level) - 1 - j), net, drains[-1], top))
+        pcon(x - 350, yk - 600)
+        yk = top + 2400
+    x1 = max(row.x1 for row, *_ in rows)
+    ties = sorted({y0 - 1750 for _, y0, *_ in rows}) + [max(top for *_, top in rows) + 850]
+    for tie in ties:
+        tap(x, tie - 250, max(x1 + 500, ties_to if tie == ties[-1] else 0), tie + 250, well=pmos)
+    wire(1, x1 + 350, ties[0], x1 + 350, ties[-1])
+    wire(1, x - 350, y - 600, x - 350, rows[-1][1] - 600)
+
+    # drain lines on metal 3 right of the ties
+    base, nets = max(x1 + 1200, right), {}
+    for net, _ in parts:
+        xr = base + 600 * len(nets)
+        lines = [line for _, _, line, name, _, _ in rows if name == net]
+        nets[net] = (xr, lines)
+        for _, _, line, name, end, top in rows:
+            if name == net:
+                via(end, top, 1, 2)
+                wire(2, end, top, end, line)
+                wire(2, end, line, xr, line)
+                via(xr, line, 2, 3)
+        wire(3, xr, min(lines), xr, max(lines))
+    if diode:
+        xr, lines = nets[diode]
+        via(x - 350, y - 600, 1, 2)
+        wire(2, x - 350, y - 600, xr, y - 600)
+        via(xr, y - 600, 2, 3)
+        wire(3, xr, y - 600, xr, min(lines))
+    if pmos:
+        rect(NWELL, x - 700, ties[0] - 490, x1 + 740, ties[-1] + 490)
+    return {"nets": nets, "x1": base + 600 * len(nets) - 300, "y1": ties[-1] + 250, "ties": ties, "tie_x": x1 + 350}
+
+
+def stack_row(k, n_in, n_en):
+    """Gates and strips of a stage's NMOS with its enable device below it, the enable's extra fingers spread in pairs."""
+    assert n_en >= n_in and n_in % 2 == 0 == n_en % 2, "even fingers, no fewer enable than input"
+    gates, strips, units, extra = [], ["sv"], n_in // 2, (n_en - n_in) // 2
+    for i in range(units):
+        gates += ["en", "in", "in", "en"]
+        strips += [f"a{k}", f"n{k}", f"a{k}", "sv"]
+        for _ in range((i + 1) * extra // units - i * extra // units):
+            gates += ["en", "en"]
+            strips += [f"a{k}", "sv"]
+    return gates, strips
+
+
 def ring(x, y):
-    (wp, lp, np_), (wn, ln, nn), (ws, ls, _), (wk, lk, _) = finger(RING_P), finger(RING_N), finger(SOURCE), finger(SINK)
-    assert (ws, ls) == finger(IDCO_DIODE)[:2] == finger(VBN_COPY)[:2] and (wk, lk) == finger(VBN_DIODE)[:2], "shared rows"
+    (wp, lp, np_), (wn, ln, nn), (_, _, ne) = finger(RING_P), finger(RING_N), finger(RING_EN)
+    assert finger(RING_EN)[:2] == (wn, ln), "xin and xen share a row"
+    hold, tap_p, tap_n = nm(RING_HOLD_W), nm(RING_TAP_W[0]), nm(RING_TAP_W[1])
     xc = x + 2000
-    ys0 = y + 2000
-    ysv = ys0 + wk + 400
+    one = row_width(1, 130)
+    stage_w = max(row_width(np_, lp) + 300 + one, row_width(len(stack_row(0, nn, ne)[0]), ln)) + 300 + one
+    span = max(3 * stage_w + 2 * 1360, 20000)
+    right = xc + 500 + span + 1500
+
+    # sink and vbn diode, their drain lines at right and right + 600
+    sink = folded(xc + 500, y + 3000, "vss", [("sv", SINK), ("vbn", VBN_DIODE)], span, right, diode="vbn")
+    wire(1, sink["tie_x"], y + 250, sink["tie_x"], sink["ties"][0])
+    ysv = sink["y1"] + 200
     yn0 = ysv + 1800
     yn1 = yn0 + wn
     yp0 = yn1 + 1900
     yp1 = yp0 + wp
-    yq0 = yp1 + 1300
-    yq1 = yq0 + ws
-
-    # sink and vbn diode
-    strips = ["vss"]
-    for c in spread({"sv": SINK[2], "vbn": VBN_DIODE[2]}):
-        strips += [c, "vss"]
-    sink = Row(xc + 500, ys0, wk, lk, ["vbn"] * (len(strips) - 1), strips)
-    sink.bar(range(len(sink.gx)), ys0 - 800, ys0 - 400)
-    rect(POLY, sink.x0 - 500, ys0 - 800, sink.gx[0], ys0 - 400)
-    pcon(sink.x0 - 350, ys0 - 600)
-    via(sink.x0 - 350, ys0 - 600, 1, 2)
-    wire(2, sink.x0 - 350, ys0 - 600, sink.x0 - 350, ys0 + wk // 2)
-    sink.straps("vss", y + 250)
-    sink.straps("sv", ysv + 250)
-    for i, net in enumerate(strips):
-        if net == "vbn":
-            via(sink.sx[i], ys0 + wk // 2, 1, 2)
-    wire(2, xc - 1000, ys0 + wk // 2, sink.sx[-2], ys0 + wk // 2)
 
     stages, xk = [], xc + 500
     for k in range(3):
         n, en = f"n{k}", "en" if k == 0 else "vdd"
         ip = Row(xk, yp0, wp, lp, [n] * np_, ["pv", n] * (np_ // 2) + ["pv"], pmos=True)
-        gates = ["en", "in", "in", "en"] * (nn // 2)
-        stack = Row(xk, yn0, wn, ln, gates, ["sv", f"a{k}", n, f"a{k}"] * (nn // 2) + ["sv"])
+        gates, strips = stack_row(k, nn, ne)
+        stack = Row(xk, yn0, wn, ln, gates, strips)
         ins = [stack.gx[i] for i, g in enumerate(gates) if g == "in"]
         stack.bar([i for i, g in enumerate(gates) if g == "en"], yn0 - 800, yn0 - 400)
         rect(POLY, xk - 500, yn0 - 800, stack.gx[0], yn0 - 400)
@@ -446,7 +501,6 @@ def ring(x, y):
         wire(2, stack.sx[1], yn0 + 2000, stack.sx[-2], yn0 + 2000)
 
         # hold-up device and tap inverter
-        hold, tap_p, tap_n = nm(RING_HOLD_W), nm(RING_TAP_W[0]), nm(RING_TAP_W[1])
         pu = Row(ip.x1 + 300, yp0, hold, 130, [en], [n, "vdd"], pmos=True, high=600)
         pcon(pu.gx[0], yp0 + hold + 450)
         pu.strap(0, yn1 + 1350)
@@ -465,25 +519,6 @@ def ring(x, y):
         yph = yn1 - 300 - 550 * k
         via(tp.sx[1], yph, 1, 2)
         stages.append((xk, ip, stack, pu, tp, yph))
-
-        # vdd or en to the hold-up gate and enable bar
-        xv = pu.sx[1] + 50
-        via(xv, yp0 + hold // 2, 1, 3)
-        wire(3, xv, yn0 - 600 if k else yp0 + hold // 2, xv, yq1 + 1450)
-        via(xv, yq1 + 1450, 1, 3)
-        via(xk - 350, yn0 - 600, 1, 2)
-        if k:
-            wire(2, xk - 350, yn0 - 600, xv, yn0 - 600)
-            via(xv, yn0 - 600, 2, 3)
-            via(pu.gx[0], yp0 + hold + 450, 1, 2)
-            wire(2, pu.gx[0], yp0 + hold + 450, xv, yp0 + hold + 450)
-            via(xv, yp0 + hold + 450, 2, 3)
-        else:
-            xe = pu.gx[0] - 250
-            wire(2, x - 1500, yn0 - 600, xe, yn0 - 600)
-            via(xe, yn0 - 600, 2, 3)
-            wire(3, xe, yn0 - 600, xe, yp0 + hold + 450)
-            via(xe, yp0 + hold + 450, 1, 3)
         xk = tp.x1 + 1360
 
     # each stage's gate bar reaches back under the previous tap inverter's output to its gate line
@@ -499,43 +534,53 @@ def ring(x, y):
     wire(2, gt2 - 700, yn1 + 1350, gt2 - 700, yn1 + 600)
     wire(2, gt2 - 700, yn1 + 600, x0 - 350, yn1 + 600)
 
-    # source, diode and mirror under the idco gate bar
-    strips = ["vdd"]
-    for c in spread({"pv": SOURCE[2], "idco": IDCO_DIODE[2], "vbn": VBN_COPY[2]}):
-        strips += [c, "vdd"]
-    fingers = len(strips) - 1
-    yi, yv = yq0 + ws // 2 - 800, yq0 + ws // 2 + 800
-    src = Row(xc, yq0, ws, ls, ["idco"] * fingers, strips, pmos=True)
-    src.straps("pv", yp1 + 650)
-    src.straps("vdd", yq1 + 1450)
-    for i, net in enumerate(strips):
-        if net in ("idco", "vbn"):
-            via(src.sx[i], yi if net == "idco" else yv, 1, 2)
-    src.bar(range(fingers), yq1 + 400, yq1 + 800)
-    rect(POLY, xc - 500, yq1 + 400, src.gx[0], yq1 + 800)
-    pcon(xc - 350, yq1 + 600)
-    via(xc - 350, yq1 + 600, 1, 3)
-    wire(3, xc - 350, yq1 + 600, xc - 350, yi)
-    via(xc - 350, yi, 2, 3)
-    wire(2, x - 1500, yi, src.sx[-2], yi)
-    wire(2, xc - 1000, yv, src.sx[-2], yv)
-    via(xc - 1000, yv, 2, 3)
-    wire(3, xc - 1000, yv, xc - 1000, ys0 + wk // 2)
-    via(xc - 1000, ys0 + wk // 2, 2, 3)
+    # source, idco diode and its copy over the pv rail; their drain lines at right, right + 600 and right + 1200
+    xv_last = stages[-1][3].sx[1] + 50
+    src = folded(xc, yp1 + 3100, "vdd", [("pv", SOURCE), ("vbn", VBN_COPY), ("idco", IDCO_DIODE)], span, right, pmos=True, diode="idco",
+                 ties_to=xv_last + 350)
+    ytop = src["ties"][-1]
+    yi = yp1 + 3100 - 600
+    wire(2, x - 1500, yi, xc - 350, yi)
 
-    # rails, well, guard ring
-    x1 = max(src.x1, sink.x1, stages[-1][4].x1 + 300)
-    rect(METAL[1], xc, ysv, x1, ysv + 500)
-    rect(METAL[1], xc, yp1 + 400, x1, yp1 + 900)
-    tap(xc - 300, yq1 + 1200, x1 + 300, yq1 + 1700, well=True)
-    rect(NWELL, xc - 700, yn1 + 1200, x1 + 700, yq1 + 1940)
-    xg, yg = x1 + 1500, yq1 + 2800
+    # vdd or en to the hold-up gate and enable bar
+    for k, (xk, ip, stack, pu, tp, yph) in enumerate(stages):
+        xv = pu.sx[1] + 50
+        via(xv, yp0 + hold // 2, 1, 3)
+        wire(3, xv, yn0 - 600 if k else yp0 + hold // 2, xv, ytop)
+        via(xv, ytop, 1, 3)
+        via(xk - 350, yn0 - 600, 1, 2)
+        if k:
+            wire(2, xk - 350, yn0 - 600, xv, yn0 - 600)
+            via(xv, yn0 - 600, 2, 3)
+            via(pu.gx[0], yp0 + hold + 450, 1, 2)
+            wire(2, pu.gx[0], yp0 + hold + 450, xv, yp0 + hold + 450)
+            via(xv, yp0 + hold + 450, 2, 3)
+        else:
+            xe = pu.gx[0] - 250
+            wire(2, x - 1500, yn0 - 600, xe, yn0 - 600)
+            via(xe, yn0 - 600, 2, 3)
+            wire(3, xe, yn0 - 600, xe, yp0 + hold + 450)
+            via(xe, yp0 + hold + 450, 1, 3)
+
+    # rails and their drain lines, vbn up the right side, well, guard ring
+    x1 = max(src["x1"], sink["x1"], stages[-1][4].x1 + 300)
+    (xsv, sv), (xpv, pv) = sink["nets"]["sv"], src["nets"]["pv"]
+    rect(METAL[1], xc, ysv, xsv + 300, ysv + 500)
+    rect(METAL[1], xc, yp1 + 400, xpv + 300, yp1 + 900)
+    wire(3, xsv, max(sv), xsv, ysv + 250)
+    via(xsv, ysv + 250, 1, 3)
+    wire(3, xpv, yp1 + 650, xpv, min(pv))
+    via(xpv, yp1 + 650, 1, 3)
+    (xn, low), (_, high) = sink["nets"]["vbn"], src["nets"]["vbn"]
+    wire(3, xn, max(low), xn, min(high))
+    rect(NWELL, xc - 700, yn1 + 1200, x1 + 700, ytop + 490)
+    xg, yg = x1 + 1500, src["y1"] + 1000
     guard(x, y, xg, yg)
     # phases out to the nearer side
     ends = [x - 1500, xg + 1000, xg + 1000]
     for (xk, ip, stack, pu, tp, yph), xo in zip(stages, ends):
         wire(2, tp.sx[1], yph, xo, yph)
-    return {"y0": y, "x1": xg, "y1": yg, "idco": (x - 1500, yi), "en": (x - 1500, yn0 - 600), "vdd_y": yq1 + 1450,
+    return {"y0": y, "x1": xg, "y1": yg, "idco": (x - 1500, yi), "en": (x - 1500, yn0 - 600), "vdd_y": ytop,
             "ph": [(xo, s[5]) for s, xo in zip(stages, ends)]}
 
 
@@ -666,55 +711,11 @@ def filter_switch(x, y):
 
 
 def fine_mirror(x, y):
-    """The fine sum diode and its output device on one gate line, from (x, y), in rows of at most FINE_MIRROR_SPAN.
-
-    Rows that fit side by side share a level, and the levels stack upwards with the output device's last."""
-    (ws, ls, ns), (wo, lo, no) = finger(FINE_SUM), finger(FINE_OUT)
-    assert ls == lo, "one gate line"
-    per_row = lambda w, l, n: min(n, max(2, ((FINE_MIRROR_SPAN * 1000 - 300) // (l + 380)) // 2 * 2))
-    chunks = []
-    for name, drain, (w, l, n) in (("fsum", "fsum", (ws, ls, ns)), ("fout", "idco", (wo, lo, no))):
-        k = per_row(w, l, n)
-        chunks += [(name, drain, w, l, min(k, n - done)) for done in range(0, n, k)]
-
-    # place the rows on levels, left to right
-    levels, xk = [[]], x
-    for chunk in chunks:
-        width = row_width(chunk[4], chunk[3])
-        if levels[-1] and xk + width > x + FINE_MIRROR_SPAN * 1000:
-            levels.append([])
-            xk = x
-        levels[-1].append((xk, chunk))
-        xk += width + 1000
-    rows, yk, tops = [], y, {}
-    for level in levels:
-        top = yk + max(chunk[2] for _, chunk in level) + 600
-        for xk, (name, drain, w, l, n) in level:
-            row = Row(xk, yk, w, l, ["fsum"] * n, ["vss", drain] * (n // 2) + ["vss"])
-            row.bar(range(n), yk - 800, yk - 400)
-            row.straps("vss", yk - 1750)
-            row.straps(drain, top)
-            wire(1, row.sx[1], top, row.sx[-2], top)
-            rows.append((row, yk, name))
-            tops[name] = (top, row)
-        rect(POLY, x - 500, yk - 800, max(r.gx[0] for r, y0, _ in rows if y0 == yk), yk - 400)
-        for (r0, y0, _), (r1, y1, _) in zip(rows, rows[1:]):
-            if y0 == y1 == yk:
-                rect(POLY, r0.gx[-1], yk - 800, r1.gx[0], yk - 400)
-        pcon(x - 350, yk - 600)
-        if any(name == "fsum" for _, (name, *_) in level):
-            wire(1, x - 350, top, tops["fsum"][1].sx[1], top)
-        yk = top + 2400
-
-    # gate line and the diode's drains on the left, substrate ties under every level joined on the right
-    x1, last = max(r.x1 for r, _, _ in rows), max(y0 for _, y0, _ in rows)
-    wire(1, x - 350, y - 600, x - 350, max(tops["fsum"][0], last - 600))
-    for level_y in sorted({y0 for _, y0, _ in rows}):
-        tap(x, level_y - 2000, x1 + 500, level_y - 1500)
-    wire(1, x1 + 350, y - 1750, x1 + 350, last - 1750)
-    (ys, fsum), (yo, fout) = tops["fsum"], tops["fout"]
-    return {"fsum": (x - 350, ys), "fsum_x1": fsum.sx[-2], "idco": (fout.sx[1], yo), "x1": x1, "vss_y": y - 1750,
-            "y1": max(ys, yo) + 150}
+    """The fine sum diode and its output device, from (x, y)."""
+    block = folded(x, y, "vss", [("fsum", FINE_SUM), ("idco", FINE_OUT)], FINE_MIRROR_SPAN * 1000, diode="fsum")
+    (xs, fsum), (xo, idco) = block["nets"]["fsum"], block["nets"]["idco"]
+    return {"fsum": (xs, max(fsum)), "idco": (xo, max(idco)), "x1": block["x1"], "vss": (block["tie_x"], block["ties"][0]),
+            "y1": block["y1"]}
 
 
 def plate_fF(w, l):
@@ -875,15 +876,14 @@ def main():
     via(xe, yi, 1, 4)
     wire(4, xe, yi, mirror["idco"][0], yi)
     wire(4, mirror["idco"][0], yi, mirror["idco"][0], mirror["idco"][1])
-    via(mirror["idco"][0], mirror["idco"][1], 1, 4)
+    via(mirror["idco"][0], mirror["idco"][1], 2, 4)
 
-    # fsum straight down, then along the mirror's diode line if the stage is not over it
-    xs, (x0, ym) = stages["fsum_x"], mirror["fsum"]
-    xm = min(max(xs, x0), mirror["fsum_x1"])
+    # fsum straight down, then across to the mirror's fsum line on metal 2, under the resistor head's drop
+    xs, (xm, ym) = stages["fsum_x"], mirror["fsum"]
     via(xs, stages["fsum_y"], 2, 3)
     wire(3, xs, stages["fsum_y"], xs, ym)
-    wire(3, xs, ym, xm, ym)
-    via(xm, ym, 1, 3)
+    via(xs, ym, 2, 3)
+    wire(2, xs, ym, xm, ym)
 
     # filter control
     (gx, gy), (ix, iy) = bypass["gate"], bypass["in"]
@@ -903,7 +903,7 @@ def main():
     vt, spine = pairs["vss_y"] + 1450, 20000
     wire(4, 300, vb, mirror["x1"], vb)
     wire(4, spine, vt, stages["vss_x"], vt)
-    wire(5, spine, vb, spine, vt)
+    wire(5, spine, vb, spine, max(vt, osc["y1"] - 250))
     via(spine, vb, 4, 5)
     via(spine, vt, 4, 5)
     for y in (osc["y1"] - 250, osc["y0"] + 250):
@@ -911,7 +911,7 @@ def main():
     via(bx + 27500, by + 250, 1, 3)
     wire(3, bx + 27500, by + 250, bx + 27500, vb)
     via(bx + 27500, vb, 3, 4)
-    for x, y in ((bypass["inv_n"].sx[0], yb - 1200), (mirror["x1"] - 3000, mirror["vss_y"])):
+    for x, y in ((bypass["inv_n"].sx[0], yb - 1200), mirror["vss"]):
         via(x, y, 1, 4)
         wire(4, x, y, x, vb)
     for x, y, low in ((fx + 5000, pairs["vss_y"], 1), (stages["x0"] + 5000, stages["ptap_y"], 1), (stages["vss_x"], stages["vss_y"], 2)):

@@ -12,11 +12,11 @@ xref ibias ibias vss vss sg13_lv_nmos w=22.5u l=1.17u ng=10 ad=7.65p as=7.65p pd
 * oxide, whose gate leakage when hot would flow through xfilter and shift gline when filter_bypass
 * falls. Its Metal5 bottom plates are on vss and shield gline from the devices below.
 xfilter ibias gline vss rppd w=0.5u l=485u b=0
-xfiltercap0 gline vss cap_cmim w=42.04u l=60.4u $ five plates, 20 pF with the drawing's plate sizes
-xfiltercap1 gline vss cap_cmim w=42.04u l=60.4u
-xfiltercap2 gline vss cap_cmim w=35.52u l=26.55u
-xfiltercap3 gline vss cap_cmim w=60.8u l=59.9u
-xfiltercap4 gline vss cap_cmim w=60.8u l=59.9u
+xfiltercap0 gline vss cap_cmim w=42.04u l=60.61u $ five plates, 20 pF with the drawing's plate sizes
+xfiltercap1 gline vss cap_cmim w=42.04u l=60.61u
+xfiltercap2 gline vss cap_cmim w=36.64u l=26.55u
+xfiltercap3 gline vss cap_cmim w=61.36u l=58.97u
+xfiltercap4 gline vss cap_cmim w=61.36u l=58.97u
 xbypass ibias filter_bypass gline vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 8 um, because at 2 um the line took 1.2 us to settle within 1% at slow and cold
 * The half-width dummy takes back the switch's channel charge when filter_bypass falls. Without it
 * idco stepped 0.24% at tt at the release.
