@@ -787,14 +787,15 @@ def capacitor(parts, vb, left):
         bottom = min(b[1] for b in boxes)
         if lower:  # only where plates lie on both sides, since top metal 1 keeps 0.6 um from other plates
             rect(TOPMETAL1, max(boxes[0][0], lower[0][0]), vb - 1000, min(boxes[-1][2], lower[-1][2]), bottom)
-        if n:
+        if n and boxes[-1][2] < upper[0][0][0]:
             rect(TOPMETAL1, boxes[-1][2], bottom, upper[0][0][0], min(b[3] for b in upper[0] + boxes))
-    rect(METAL[5], min(b[0] for b in lower + upper[-1]) - CAP_GAP_X // 2, vb - 1000, x1 + CAP_GAP_X // 2, vb + 1000)
-    wire(4, left + 4000, vb, x1, vb)
-    for x in range(left + 4000, x1, 10000):
-        via(x, vb, 4, 5)
     every = [b for boxes in upper for b in boxes] + lower
-    return {"plates": every, "kinds": [k for k in kinds if k[2]], "top": max(b[3] for b in upper[0]),
+    xs = min(b[0] for b in every)
+    rect(METAL[5], xs - CAP_GAP_X // 2, vb - 1000, x1 + CAP_GAP_X // 2, vb + 1000)
+    wire(4, xs + 3000, vb, x1, vb)
+    for x in range(xs + 3000, x1, 10000):
+        via(x, vb, 4, 5)
+    return {"plates": every, "kinds": [k for k in kinds if k[2]], "top": max(b[3] for b in upper[0]), "parts": upper,
             "bottom": min(b[1] for b in every) - 600}
 
 
@@ -937,10 +938,17 @@ def main():
     x0, x1 = osc["x1"] + 2000, array["x1"] - 1000 - 200 - 600 - CAP_GAP_X // 2
     y1 = min(y for x, y in drops if x0 - 1800 < x < x1 + 1800) - 200 - 600 - 600
     y2 = min(osc["y0"] - 1700, dac["pads"]["vdd"][1] - 200 - 600 - 600)
-    cap = capacitor([(x0, vb + 1000, x1, y1), (1000, vb + 1000, x0 - CAP_GAP_X, y2)], vb, 1000)
+    parts = [(x0, vb + 1000, x1, y1), (1000, vb + 1000, x0 - CAP_GAP_X, y2)]
+    if osc["y1"] - 600 - (vd + 1400) > 5000:  # over the trunks beside a ring taller than the fine stages
+        parts.append((x0, vd + 1400, x1, osc["y1"] - 600))
+    cap = capacitor(parts, vb, 1000)
     rect(METAL[5], g1x - 310, gly - 310, g1x + 310, gly + 310)
     rect(TOPVIA1, g1x - 210, gly - 210, g1x + 210, gly + 210)
     rect(TOPMETAL1, g1x - 1000, cap["top"] - 1000, g1x + 1000, gly + 820)
+    if len(cap["parts"]) > 2:
+        rect(TOPMETAL1, g1x - 1000, gly, g1x + 1000, vd + 2400)
+        wire(5, x0 + 1000, vt, x0 + 1000, vd + 1400)
+        via(x0 + 1000, vt, 4, 5)
 
     # port labels
     label("vdd", 4, 60000, vd)
