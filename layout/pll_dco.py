@@ -7,6 +7,7 @@ RING_P = (96, 0.13, 12)        # xip of each stage
 RING_N = (48, 0.13, 6)         # xin
 RING_EN = (48, 0.13, 6)        # xen, in the row of xin with the same finger
 RING_HOLD_W, RING_TAP_W = 1.0, (3.0, 1.5)  # xpu, and xtp with xtn
+PARK_N, PARK_P, PARK_INV = None, None, None  # xparkn, xparkp, and the W of xparkinvp and xparkinvn, or None without the rail park
 SOURCE = (96, 0.26, 24)        # xsource
 IDCO_DIODE = (48, 0.26, 12)    # xdiode
 VBN_COPY = (48, 0.26, 12)      # xnmirror
@@ -535,7 +536,49 @@ def ring(x, y):
     wire(2, gt2 - 700, yn1 + 600, x0 - 350, yn1 + 600)
 
     # source, idco diode and its copy over the pv rail; their drain lines at right, right + 600 and right + 1200
-    xv_last = stages[-1][3].sx[1] + 50
+    # rail park: the switches right of the rails' drain lines, the en inverter beside the guard ring
+    park_x1 = 0
+    if PARK_N:
+        (wpn, _, npn), (wpp, _, npp), (wi, wo) = finger(PARK_N), finger(PARK_P), (nm(PARK_INV[0]), nm(PARK_INV[1]))
+        xb = right + 2000
+        pn = Row(xb, yn0, wpn, 130, ["en_b"] * npn, (["sv", "pv"] * npn)[:npn + 1], high=600)
+        xp = pn.x1 + 600
+        pp = Row(xp, yp0, wpp, 130, ["en"] * npp, (["pv", "sv"] * npp)[:npp + 1], pmos=True, low=600)
+        xi = max(pn.x1, pp.x1) + 800
+        inn = Row(xi, yn1 - wo, wo, 130, ["en"], ["en_b", "vss"])
+        inp = Row(xi, yp0, wi, 130, ["en"], ["en_b", "vdd"], pmos=True)
+        g = inn.gx[0]
+        rect(POLY, g - 65, yn1, g + 65, yp0)
+        rect(METAL[1], inn.sx[0] - 110, yn1 - wo, inn.sx[0] + 110, yp0 + wi)
+        rect(POLY, g, yn1 + 1150, g + 500, yn1 + 1450)
+        pcon(g + 350, yn1 + 1300)
+        pcon(pn.gx[0], yn1 + 450)
+        wire(1, pn.gx[0], yn1 + 450, inn.sx[0], yn1 + 450)
+        pp.bar(range(npp), yp0 - 800, yp0 - 400)
+        xpc = (pp.gx[0] + pp.gx[-1]) // 2
+        pcon(xpc, yn1 + 1300)
+        rect(POLY, xpc - 150, yn1 + 1300, xpc + 150, yp0 - 400)
+        pn.straps("sv", ysv + 250)
+        pp.straps("pv", yp1 + 650)
+        for row, net, yv, yr in ((pn, "pv", yn0 + 1000, yp1 + 650), (pp, "sv", yp0 + 1000, ysv + 250)):
+            for i, strip in enumerate(row.nets):
+                if strip == net:
+                    via(row.sx[i], yv, 1, 3)
+                    wire(3, row.sx[i], yv, row.sx[i], yr)
+                    via(row.sx[i], yr, 1, 3)
+        # en from stage 0 on metal 4, then up and across on metal 2
+        xe0, xe = stages[0][3].gx[0] - 250, xp + 100
+        via(xe0, yn0 + 1000, 3, 4)
+        wire(4, xe0, yn0 + 1000, xe, yn0 + 1000)
+        via(xe, yn0 + 1000, 3, 4)
+        wire(3, xe, yn0 + 1000, xe, yn1 + 1300)
+        via(xe, yn1 + 1300, 2, 3)
+        wire(2, xe, yn1 + 1300, g + 350, yn1 + 1300)
+        via(xpc, yn1 + 1300, 1, 2)
+        via(g + 350, yn1 + 1300, 1, 2)
+        park_x1 = inp.x1 + 300
+
+    xv_last = max(stages[-1][3].sx[1] + 50, park_x1)
     src = folded(xc, yp1 + 3100, "vdd", [("pv", SOURCE), ("vbn", VBN_COPY), ("idco", IDCO_DIODE)], span, right, pmos=True, diode="idco",
                  ties_to=xv_last + 350)
     ytop = src["ties"][-1]
@@ -562,11 +605,16 @@ def ring(x, y):
             wire(3, xe, yn0 - 600, xe, yp0 + hold + 450)
             via(xe, yp0 + hold + 450, 1, 3)
 
+    if PARK_N:
+        via(inp.sx[1], yp0 + wi // 2, 1, 3)
+        wire(3, inp.sx[1], yp0 + wi // 2, inp.sx[1], ytop)
+        via(inp.sx[1], ytop, 1, 3)
+
     # rails and their drain lines, vbn up the right side, well, guard ring
-    x1 = max(src["x1"], sink["x1"], stages[-1][4].x1 + 300)
+    x1 = max(src["x1"], sink["x1"], stages[-1][4].x1 + 300, park_x1)
     (xsv, sv), (xpv, pv) = sink["nets"]["sv"], src["nets"]["pv"]
-    rect(METAL[1], xc, ysv, xsv + 300, ysv + 500)
-    rect(METAL[1], xc, yp1 + 400, xpv + 300, yp1 + 900)
+    rect(METAL[1], xc, ysv, max(xsv, park_x1) + 300, ysv + 500)
+    rect(METAL[1], xc, yp1 + 400, max(xpv, park_x1) + 300, yp1 + 900)
     wire(3, xsv, max(sv), xsv, ysv + 250)
     via(xsv, ysv + 250, 1, 3)
     wire(3, xpv, yp1 + 650, xpv, min(pv))
@@ -576,6 +624,8 @@ def ring(x, y):
     rect(NWELL, xc - 700, yn1 + 1200, x1 + 700, ytop + 490)
     xg, yg = x1 + 1500, src["y1"] + 1000
     guard(x, y, xg, yg)
+    if PARK_N:  # the inverter's source to the guard ring
+        wire(1, inn.sx[1], yn1 - wo // 2, xg - 250, yn1 - wo // 2)
     # phases out to the nearer side
     ends = [x - 1500, xg + 1000, xg + 1000]
     for (xk, ip, stack, pu, tp, yph), xo in zip(stages, ends):
@@ -771,6 +821,7 @@ def capacitor(parts, vb, left):
             break
         w, l, rows, cols = plate_rows(x0, x1, want - held, y1 - y0)
         boxes = plates(x0, y0, w, l, rows, cols)
+        rect(METAL[5], x0 - CAP_GAP_X // 2, y0 - 600, x1 + CAP_GAP_X // 2, max(b[3] for b in boxes) + 600)  # no sliver left by rounding
         held += len(boxes) * plate_fF(w, l)
         kinds.append((w, l, len(boxes)))
         upper.append(boxes)
