@@ -13,30 +13,30 @@ IDCO_DIODE = (48, 0.26, 12)    # xdiode
 VBN_COPY = (48, 0.26, 12)      # xnmirror
 SINK = (48, 0.26, 16)          # xsink
 VBN_DIODE = (24, 0.26, 8)      # xndiode
-BAND_W, BAND_L = 4.5, 1.17     # band unit, drawn as two fingers of half the width
+BAND_W, BAND_L = 6.4, 3.3      # band unit, drawn as two fingers of half the width
 # band units in placement order: R reference, B base leg, F fine reference, X dummy, digits the legs
-BAND_ROWS = ["4 3 4 B 4 2 R 4 3 B 1 0 R 3 4 R 2 4 B 4 3 4", "4 3 4 B 4 2 R 4 3 X F 1 B 3 4 R 2 4 B 4 3 4"]
+BAND_ROWS = ["4 3 4 R 2 1 B B 4 3 4", "4 3 4 F R 0 2 R 4 3 4", "4 3 4 R B X 2 F 4 3 4", "4 3 4 B 2 1 B R 4 3 4"]
 # series switches: gate, drain and fingers, and the width of a finger
 BAND_SWITCH_W = 4.5
-SWITCHES = [("vdd", "db", 6), ("band4", "dband4", 16), ("band3", "dband3", 8), ("band2", "dband2", 4), ("band1", "dband1", 2), ("band0", "dband0", 1)]
-FINE_W, FINE_L = 1.0, 2.0      # fine unit
+SWITCHES = [("vdd", "db", 5), ("band4", "dband4", 16), ("band3", "dband3", 8), ("band2", "dband2", 4), ("band1", "dband1", 2), ("band0", "dband0", 1)]
+FINE_W, FINE_L = 1.0, 4.0      # fine unit
 # fine columns of two units a row over sixteen rows: digits the legs, D the diode, s the split column of legs 4 to 0
-FINE_COLUMNS = "8 7 8 6 8 7 8 5 s D 8 7 8 6 8 7 8".split()
+FINE_COLUMNS = "8 7 8 6 8 7 8 D 5 s D 8 7 8 6 8 7 8".split()
 # fine leg, sum and dump switch finger W and fingers a side, driver PMOS W and fingers, driver NMOS W
 FINE_SWITCHES = [(8, 4.0, 8, 8.0, 2, 4.0), (7, 4.0, 4, 4.0, 1, 2.0), (6, 4.0, 2, 2.0, 1, 1.0), (5, 4.0, 1, 1.0, 1, 0.5),
                  (4, 2.0, 1, 1.0, 1, 0.5), (3, 1.0, 1, 1.0, 1, 0.5), (2, 0.5, 1, 1.0, 1, 0.5), (1, 0.3, 1, 1.0, 1, 0.5),
                  (0, 0.3, 1, 1.0, 1, 0.5)]
 CG = (96, 0.13, 24)            # xsumcg and xdumpcg
 CG_AMP = (32, 0.5, 8)          # xsumamp and xdumpamp
-CG_LOAD = (0.8, 1.04)          # xsumload and xdumpload
-FINE_SUM = (64, 0.52, 32)      # xfsum
-FINE_OUT = (7.2, 0.52, 4)      # xfout, on the same gate line
+CG_LOAD = (1.3, 3.3)           # xsumload and xdumpload
+FINE_SUM = (102.4, 3.3, 32)    # xfsum
+FINE_OUT = (19.2, 3.3, 6)      # xfout, on the same gate line
 FINE_MIRROR_SPAN = 35          # widest row of the two, um
 BYPASS = (8, 0.13, 2)          # xbypass, with xbypassdummy at half its width
-RES_W, RES_L, RES_SPAN = 0.5, 485, 27  # xfilter, and the meander's width
+RES_W, RES_L, RES_SPAN = 0.5, 26, 27  # xfilter, and the meander's width
 
 # gate-line capacitor, cap_cmim plates (kit: 1.5 fF/um2 and 0.04 fF/um of edge, 5625 um2 a plate)
-CAP_PF = 20.0
+CAP_PF = 33.8
 CAP_FF_UM2, CAP_FF_UM, CAP_MAX_UM2 = 1.5, 0.04, 5625
 CAP_GAP_X, CAP_GAP_Y = 2000, 600  # the wider gap leaves room for vss vias 0.81 um from the plates
 
