@@ -382,13 +382,13 @@ def finger(device):
     return nm(w / fingers), nm(l), fingers
 
 
-def folded(x, y, source, parts, span, right=0, pmos=False, diode=None, ties_to=0):
+def folded(x, y, source, parts, span, right=0, pmos=False, diode=None, ties_to=0, left=False):
     """Devices on one gate line with one source net, in rows filling levels no wider than span, stacked up from (x, y).
 
     Every level has its tie under it and each row its drain line over it, with one more tie on top. The gate line
     runs up the left side, the ties join on the right, and each drain net gets its own metal 3 line further right,
-    from x = right at least, reached on metal 2 at its own height over the row. The diode's drain line reaches the
-    gate line at the bottom."""
+    from x = right at least (or with left, left of the gate line), reached on metal 2 at its own height over the
+    row. The diode's drain line reaches the gate line at the bottom."""
     levels, xk = [[]], x
     for net, device in parts:
         w, l, n = finger(device)
@@ -413,7 +413,7 @@ def folded(x, y, source, parts, span, right=0, pmos=False, diode=None, ties_to=0
             row.straps(net, top)
             drains = [row.sx[i] for i, strip in enumerate(strips) if strip == net]
             wire(1, drains[0], top, drains[-1], top)
-            rows.append((row, yk, top + 600 * (len(level) - 1 - j), net, drains[-1], top))
+            rows.append((row, yk, top + 600 * (j if left else len(level) - 1 - j), net, drains[0 if left else -1], top))
         pcon(x - 350, yk - 600)
         yk = top + 2400
     x1 = max(row.x1 for row, *_ in rows)
@@ -426,7 +426,7 @@ def folded(x, y, source, parts, span, right=0, pmos=False, diode=None, ties_to=0
     # drain lines on metal 3 right of the ties
     base, nets = max(x1 + 1200, right), {}
     for net, _ in parts:
-        xr = base + 600 * len(nets)
+        xr = x - 1050 - 600 * len(nets) if left else base + 600 * len(nets)
         lines = [line for _, _, line, name, _, _ in rows if name == net]
         nets[net] = (xr, lines)
         for _, _, line, name, end, top in rows:
@@ -444,7 +444,8 @@ def folded(x, y, source, parts, span, right=0, pmos=False, diode=None, ties_to=0
         wire(3, xr, y - 600, xr, min(lines))
     if pmos:
         rect(NWELL, x - 700, ties[0] - 490, x1 + 740, ties[-1] + 490)
-    return {"nets": nets, "x1": base + 600 * len(nets) - 300, "y1": ties[-1] + 250, "ties": ties, "tie_x": x1 + 350}
+    return {"nets": nets, "x1": x1 + 650 if left else base + 600 * len(nets) - 300, "y1": ties[-1] + 250, "ties": ties,
+            "tie_x": x1 + 350}
 
 
 def stack_row(k, n_in, n_en):
@@ -464,14 +465,13 @@ def ring(x, y):
     (wp, lp, np_), (wn, ln, nn), (_, _, ne) = finger(RING_P), finger(RING_N), finger(RING_EN)
     assert finger(RING_EN)[:2] == (wn, ln), "xin and xen share a row"
     hold, tap_p, tap_n = nm(RING_HOLD_W), nm(RING_TAP_W[0]), nm(RING_TAP_W[1])
-    xc = x + 2000
+    xc = x + 3000
     one = row_width(1, 130)
     stage_w = max(row_width(np_, lp) + 300 + one, row_width(len(stack_row(0, nn, ne)[0]), ln)) + 300 + one
     span = max(3 * stage_w + 2 * 1360, 20000)
-    right = xc + 500 + span + 1500
 
-    # sink and vbn diode, their drain lines at right and right + 600
-    sink = folded(xc + 500, y + 3000, "vss", [("sv", SINK), ("vbn", VBN_DIODE)], span, right, diode="vbn")
+    # sink and vbn diode, their drain lines left of the ring
+    sink = folded(xc + 500, y + 3000, "vss", [("sv", SINK), ("vbn", VBN_DIODE)], span, diode="vbn", left=True)
     wire(1, sink["tie_x"], y + 250, sink["tie_x"], sink["ties"][0])
     ysv = sink["y1"] + 200
     yn0 = ysv + 1800
@@ -540,7 +540,7 @@ def ring(x, y):
     park_x1 = 0
     if PARK_N:
         (wpn, _, npn), (wpp, _, npp), (wi, wo) = finger(PARK_N), finger(PARK_P), (nm(PARK_INV[0]), nm(PARK_INV[1]))
-        xb = right + 2000
+        xb = xk
         pn = Row(xb, yn0, wpn, 130, ["en_b"] * npn, (["sv", "pv"] * npn)[:npn + 1], high=600)
         xp = pn.x1 + 600
         pp = Row(xp, yp0, wpp, 130, ["en"] * npp, (["pv", "sv"] * npp)[:npp + 1], pmos=True, low=600)
@@ -578,13 +578,7 @@ def ring(x, y):
         via(g + 350, yn1 + 1300, 1, 2)
         park_x1 = inp.x1 + 300
 
-    xv_last = max(stages[-1][3].sx[1] + 50, park_x1)
-    src = folded(xc, yp1 + 3100, "vdd", [("pv", SOURCE), ("vbn", VBN_COPY), ("idco", IDCO_DIODE)], span, right, pmos=True, diode="idco",
-                 ties_to=xv_last + 350)
-    ytop = src["ties"][-1]
-    yi = yp1 + 3100 - 600
-    wire(2, x - 1500, yi, xc - 350, yi)
-
+    ytop = yp1 + 1350
     # vdd or en to the hold-up gate and enable bar
     for k, (xk, ip, stack, pu, tp, yph) in enumerate(stages):
         xv = pu.sx[1] + 50
@@ -610,19 +604,17 @@ def ring(x, y):
         wire(3, inp.sx[1], yp0 + wi // 2, inp.sx[1], ytop)
         via(inp.sx[1], ytop, 1, 3)
 
-    # rails and their drain lines, vbn up the right side, well, guard ring
-    x1 = max(src["x1"], sink["x1"], stages[-1][4].x1 + 300, park_x1)
-    (xsv, sv), (xpv, pv) = sink["nets"]["sv"], src["nets"]["pv"]
-    rect(METAL[1], xc, ysv, max(xsv, park_x1) + 300, ysv + 500)
-    rect(METAL[1], xc, yp1 + 400, max(xpv, park_x1) + 300, yp1 + 900)
+    # rails, well tie over the stages, guard ring; the source block over the ring takes pv and vbn on from the left
+    x1 = max(sink["x1"], stages[-1][4].x1 + 300, park_x1)
+    (xsv, sv), (xn, low) = sink["nets"]["sv"], sink["nets"]["vbn"]
+    rect(METAL[1], xsv - 300, ysv, x1, ysv + 500)
+    rect(METAL[1], xsv - 300, yp1 + 400, x1, yp1 + 900)
     wire(3, xsv, max(sv), xsv, ysv + 250)
     via(xsv, ysv + 250, 1, 3)
-    wire(3, xpv, yp1 + 650, xpv, min(pv))
-    via(xpv, yp1 + 650, 1, 3)
-    (xn, low), (_, high) = sink["nets"]["vbn"], src["nets"]["vbn"]
-    wire(3, xn, max(low), xn, min(high))
+    via(xsv, yp1 + 650, 1, 3)
+    tap(xc, ytop - 250, x1, ytop + 250, well=True)
     rect(NWELL, xc - 700, yn1 + 1200, x1 + 700, ytop + 490)
-    xg, yg = x1 + 1500, src["y1"] + 1000
+    xg, yg = x1 + 1500, ytop + 1450
     guard(x, y, xg, yg)
     if PARK_N:  # the inverter's source to the guard ring
         wire(1, inn.sx[1], yn1 - wo // 2, xg - 250, yn1 - wo // 2)
@@ -630,8 +622,8 @@ def ring(x, y):
     ends = [x - 1500, xg + 1000, xg + 1000]
     for (xk, ip, stack, pu, tp, yph), xo in zip(stages, ends):
         wire(2, tp.sx[1], yph, xo, yph)
-    return {"y0": y, "x1": xg, "y1": yg, "idco": (x - 1500, yi), "en": (x - 1500, yn0 - 600), "vdd_y": ytop,
-            "ph": [(xo, s[5]) for s, xo in zip(stages, ends)]}
+    return {"y0": y, "x1": xg, "y1": yg, "en": (x - 1500, yn0 - 600), "vdd_y": ytop, "block_x": xc + 500,
+            "pv": (xsv, yp1 + 650), "vbn": (xn, max(low)), "ph": [(xo, s[5]) for s, xo in zip(stages, ends)]}
 
 
 # gate-line filter resistor
@@ -876,6 +868,16 @@ def main():
     for yt in (pairs["sum_y"], pairs["dump_y"]):
         wire(2, pairs["x1"], yt, stages["x1"], yt)
 
+    # The ring's source, idco diode and its copy fold into one block over the ring and the fine stages.
+    xq = osc["block_x"]
+    yq = max(osc["y1"], stages["ptap_y"] + 250, pairs["vss_y"] + 250) + 2750
+    src = folded(xq, yq, "vdd", [("pv", SOURCE), ("vbn", VBN_COPY), ("idco", IDCO_DIODE)], array["x1"] - xq, pmos=True, diode="idco",
+                 left=True)
+    (xpv, pv), (xn, vbn), (xd, _) = src["nets"]["pv"], src["nets"]["vbn"], src["nets"]["idco"]
+    wire(3, xpv, osc["pv"][1], xpv, min(pv))
+    wire(3, xn, osc["vbn"][1], xn, min(vbn))
+    wire(2, 500, yq - 600, xd, yq - 600)
+
     # gline rail under the vss trunk
     rail = vb - 1300
     wire(3, bx - 300, rail, bx - 300, dac["ta"]["gline"])
@@ -922,8 +924,8 @@ def main():
     yi = dac["idco_y"]
     wire(1, 800, yi, bx, yi)
     via(800, yi, 1, 3)
-    wire(3, 800, yi, 800, osc["idco"][1])
-    via(800, osc["idco"][1], 2, 3)
+    wire(3, 800, yi, 800, yq - 600)
+    via(800, yq - 600, 2, 3)
     xe = dac["x1"] - 300
     via(xe, yi, 1, 4)
     wire(4, xe, yi, mirror["idco"][0], yi)
@@ -955,11 +957,10 @@ def main():
     vt, spine = pairs["vss_y"] + 1450, 20000
     wire(4, 300, vb, mirror["x1"], vb)
     wire(4, spine, vt, stages["vss_x"], vt)
-    wire(5, spine, vb, spine, max(vt, osc["y1"] - 250))
+    wire(5, spine, vb, spine, vt)
     via(spine, vb, 4, 5)
     via(spine, vt, 4, 5)
-    for y in (osc["y1"] - 250, osc["y0"] + 250):
-        via(spine, y, 1, 5)
+    via(spine, osc["y0"] + 250, 1, 5)  # the ring's guard closes on itself, so its bottom side is enough
     via(bx + 27500, by + 250, 1, 3)
     wire(3, bx + 27500, by + 250, bx + 27500, vb)
     via(bx + 27500, vb, 3, 4)
@@ -972,7 +973,7 @@ def main():
 
     # vdd trunk and drops
     vd = vt + 1000
-    drops = [(bx - 50, dac["pads"]["vdd"][1]), (7000, osc["vdd_y"]), (pairs["x1"] - 300, pairs["vdd_y"]), (stages["vdd_x"], stages["vdd_y"]),
+    drops = [(bx - 50, dac["pads"]["vdd"][1]), (7000, osc["vdd_y"]), (7000, src["ties"][0]), (pairs["x1"] - 300, pairs["vdd_y"]), (stages["vdd_x"], stages["vdd_y"]),
              (array["x1"] - 1000, array["vdd_y"])]
     wire(4, bx, vd, max(x for x, _ in drops), vd)
     for x, y in drops:
@@ -990,8 +991,8 @@ def main():
     y1 = min(y for x, y in drops if x0 - 1800 < x < x1 + 1800) - 200 - 600 - 600
     y2 = min(osc["y0"] - 1700, dac["pads"]["vdd"][1] - 200 - 600 - 600)
     parts = [(x0, vb + 1000, x1, y1), (1000, vb + 1000, x0 - CAP_GAP_X, y2)]
-    if osc["y1"] - 600 - (vd + 1400) > 5000:  # over the trunks beside a ring taller than the fine stages
-        parts.append((x0, vd + 1400, x1, osc["y1"] - 600))
+    if src["y1"] - 600 - (vd + 1400) >= 10000:  # over the trunks and the source block
+        parts.append((x0, vd + 1400, x1, src["y1"] - 600))
     cap = capacitor(parts, vb, 1000)
     rect(METAL[5], g1x - 310, gly - 310, g1x + 310, gly + 310)
     rect(TOPVIA1, g1x - 210, gly - 210, g1x + 210, gly + 210)
