@@ -382,13 +382,13 @@ def finger(device):
     return nm(w / fingers), nm(l), fingers
 
 
-def folded(x, y, source, parts, span, right=0, pmos=False, diode=None, ties_to=0, left=False):
+def folded(x, y, source, parts, span, pmos=False, diode=None, left=False):
     """Devices on one gate line with one source net, in rows filling levels no wider than span, stacked up from (x, y).
 
     Every level has its tie under it and each row its drain line over it, with one more tie on top. The gate line
-    runs up the left side, the ties join on the right, and each drain net gets its own metal 3 line further right,
-    from x = right at least (or with left, left of the gate line), reached on metal 2 at its own height over the
-    row. The diode's drain line reaches the gate line at the bottom."""
+    runs up the left side, the ties join on the right, and each drain net gets its own metal 3 line right of the
+    ties (or with left, left of the gate line), reached on metal 2 at its own height over the row. The diode's
+    drain line reaches the gate line at the bottom."""
     levels, xk = [[]], x
     for net, device in parts:
         w, l, n = finger(device)
@@ -419,12 +419,12 @@ def folded(x, y, source, parts, span, right=0, pmos=False, diode=None, ties_to=0
     x1 = max(row.x1 for row, *_ in rows)
     ties = sorted({y0 - 1750 for _, y0, *_ in rows}) + [max(top for *_, top in rows) + 850]
     for tie in ties:
-        tap(x, tie - 250, max(x1 + 500, ties_to if tie == ties[-1] else 0), tie + 250, well=pmos)
+        tap(x, tie - 250, x1 + 500, tie + 250, well=pmos)
     wire(1, x1 + 350, ties[0], x1 + 350, ties[-1])
     wire(1, x - 350, y - 600, x - 350, rows[-1][1] - 600)
 
     # drain lines on metal 3 right of the ties
-    base, nets = max(x1 + 1200, right), {}
+    base, nets = x1 + 1200, {}
     for net, _ in parts:
         xr = x - 1050 - 600 * len(nets) if left else base + 600 * len(nets)
         lines = [line for _, _, line, name, _, _ in rows if name == net]
@@ -535,8 +535,7 @@ def ring(x, y):
     wire(2, gt2 - 700, yn1 + 1350, gt2 - 700, yn1 + 600)
     wire(2, gt2 - 700, yn1 + 600, x0 - 350, yn1 + 600)
 
-    # source, idco diode and its copy over the pv rail; their drain lines at right, right + 600 and right + 1200
-    # rail park: the switches right of the rails' drain lines, the en inverter beside the guard ring
+    # rail park: its switches right of the stages, the en inverter beside the guard ring
     park_x1 = 0
     if PARK_N:
         (wpn, _, npn), (wpp, _, npp), (wi, wo) = finger(PARK_N), finger(PARK_P), (nm(PARK_INV[0]), nm(PARK_INV[1]))
