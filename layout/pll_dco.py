@@ -3,16 +3,16 @@ import os
 import gdstk
 
 # Device sizes, as in spice/pll_dco.sp: (W, L, fingers) in um, or a unit's W and L.
-RING_P = (96, 0.13, 12)        # xip of each stage
-RING_N = (48, 0.13, 6)         # xin
-RING_EN = (48, 0.13, 6)        # xen, in the row of xin with the same finger
+RING_P = (192, 0.13, 24)       # xip of each stage
+RING_N = (96, 0.13, 12)        # xin
+RING_EN = (192, 0.13, 24)      # xen, in the row of xin with the same finger
 RING_HOLD_W, RING_TAP_W = 1.0, (3.0, 1.5)  # xpu, and xtp with xtn
-PARK_N, PARK_P, PARK_INV = None, None, None  # xparkn, xparkp, and the W of xparkinvp and xparkinvn, or None without the rail park
-SOURCE = (96, 0.26, 24)        # xsource
-IDCO_DIODE = (48, 0.26, 12)    # xdiode
-VBN_COPY = (48, 0.26, 12)      # xnmirror
-SINK = (48, 0.26, 16)          # xsink
-VBN_DIODE = (24, 0.26, 8)      # xndiode
+PARK_N, PARK_P, PARK_INV = (8, 0.13, 1), (16, 0.13, 2), (1.0, 0.5)  # xparkn, xparkp, W of the en inverter, or all None
+SOURCE = (1892, 0.5, 236)      # xsource
+IDCO_DIODE = (880, 0.5, 110)   # xdiode
+VBN_COPY = (880, 0.5, 110)     # xnmirror
+SINK = (602.3, 0.5, 75)        # xsink
+VBN_DIODE = (272, 0.5, 34)     # xndiode
 BAND_W, BAND_L = 6.4, 3.3      # band unit, drawn as two fingers of half the width
 # band units in placement order: R reference, B base leg, F fine reference, X dummy, digits the legs
 BAND_ROWS = ["4 3 4 R 2 1 B B 4 3 4", "4 3 4 F R 0 2 R 4 3 4", "4 3 4 R B X 2 F 4 3 4", "4 3 4 B 2 1 B R 4 3 4"]

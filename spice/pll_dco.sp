@@ -14,16 +14,20 @@ xref ibias ibias vss vss sg13_lv_nmos w=32u l=3.3u ng=10 ad=10.88p as=10.88p pd=
 * filter_bypass falls. A longer resistor is quieter but leaves the line ramping when the tracking
 * gear starts (make dac-settle).
 xfilter ibias gline vss rppd w=0.5u l=26u b=0 $ 13.3 kOhm at tt, a time constant near 0.75 us with the caps and the leg gates
-xfiltercap0 gline vss cap_cmim w=60.17u l=41.7u $ ten plates, 33.8 pF with the drawing's plate sizes
-xfiltercap1 gline vss cap_cmim w=60.17u l=41.7u
-xfiltercap2 gline vss cap_cmim w=60.17u l=41.7u
-xfiltercap3 gline vss cap_cmim w=60.17u l=41.7u
-xfiltercap4 gline vss cap_cmim w=60.17u l=41.7u
-xfiltercap5 gline vss cap_cmim w=60.17u l=41.7u
-xfiltercap6 gline vss cap_cmim w=34.94u l=50.15u
-xfiltercap7 gline vss cap_cmim w=72.48u l=26.09u
-xfiltercap8 gline vss cap_cmim w=72.48u l=26.09u
-xfiltercap9 gline vss cap_cmim w=72.48u l=26.09u
+xfiltercap0 gline vss cap_cmim w=54.3u l=41.7u $ 14 plates, 33.8 pF with the drawing's plate sizes
+xfiltercap1 gline vss cap_cmim w=54.3u l=41.7u
+xfiltercap2 gline vss cap_cmim w=54.3u l=41.7u
+xfiltercap3 gline vss cap_cmim w=54.3u l=41.7u
+xfiltercap4 gline vss cap_cmim w=54.3u l=41.7u
+xfiltercap5 gline vss cap_cmim w=54.3u l=41.7u
+xfiltercap6 gline vss cap_cmim w=74.03u l=50.15u
+xfiltercap7 gline vss cap_cmim w=54.3u l=21.82u
+xfiltercap8 gline vss cap_cmim w=54.3u l=21.82u
+xfiltercap9 gline vss cap_cmim w=54.3u l=21.82u
+xfiltercap10 gline vss cap_cmim w=59.23u l=6.82u
+xfiltercap11 gline vss cap_cmim w=59.23u l=6.82u
+xfiltercap12 gline vss cap_cmim w=59.23u l=6.82u
+xfiltercap13 gline vss cap_cmim w=59.23u l=6.82u
 xbypass ibias filter_bypass gline vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 8 um, because at 2 um the line took 1.2 us to settle within 1% at slow and cold
 * The half-width dummy takes back the switch's channel charge when filter_bypass falls. Without it
 * idco stepped 0.24% at tt at the release.
