@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from pll_blocks import ROOT, BenchError, Runner, code_bits, figures, need  # noqa: E402
 
 CODES = {"low": (0, 0), "high": (31, 511)}
-GUESS_HZ = {"low": 250e6, "high": 1200e6}
+GUESS_HZ = {"low": 150e6, "high": 1200e6}
 STEPS = 50
 EDGES = (3, 6)
 
