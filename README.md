@@ -90,39 +90,47 @@ open, 11 preset closed and 12 manual.
 
 ## Drawn DCO
 
-The ring and its DAC are one drawn block, `pll_dco` (`spice/pll_dco.sp`), laid out by the
-gdstk script `layout/pll_dco.py`. The band DAC sits at the bottom left, in two rows of
-4.5u/1.17u units (each unit two fingers around its own drain, interleaved with common centroids
-for the larger legs and shorted dummies at the row ends) under its series switches. Right of it
-are the rppd meander of the filter, its bypass switch and the fine-sum mirror. At the top sit
-the ring inside a ptap guard ring and the fine array (one poly line a column across sixteen rows,
-legs interleaved symmetrically about the diode column) with its steering switches, drivers and
-the two common-gate stages in their own wells.
+The ring and its DAC are one drawn block, `pll_dco` (`spice/pll_dco.sp`), laid out by the gdstk
+script `layout/pll_dco.py`. The band DAC sits at the bottom left, in four rows of 6.4u/3.3u
+units (each unit two fingers around its own drain, the larger legs centred on the array and
+shorted dummies at the row ends) under its series switches. Right of it are the rppd resistor of
+the filter, its bypass switch and the fine-sum mirror. The ring stands above the band inside a
+ptap guard ring, with its sink and vbn diode under the three stages and the rail park at their
+right. Right of the ring sit the fine array (one poly line a column across sixteen rows, legs
+interleaved symmetrically about the two diode columns) and above it the steering switches, their
+drivers and the two common-gate stages in their own wells. The ring's source, idco diode and
+idco copy fill one block along the top of the cell.
 
-The gate-line capacitor is MIM (`cap_cmim`), drawn on top of the devices. Three plates cover the
-band DAC, the filter and the fine array, and two more lie below the devices, where nothing else
-is drawn. The ring and its phase outputs stay uncovered. The Metal5 bottom plates form one vss
-sheet, so the DAC under them sees only vss, and the TopMetal1 top plates take gline from the
-loads of the common-gate stages. Because MIM holds 1.5 fF/um2, half of what the thin-oxide
-capacitor held, the 20 pF take 13,300 um2 and set the cell's height.
+The rail devices and the fine-sum mirror are drawn as folded blocks. Each block fills levels no
+wider than a set span with rows of its devices, has a tie under every level, and takes each
+drain net out on its own metal 3 line at one side, so devices of slightly different finger
+widths keep their exact W. Every size that the schematic may change is a constant at the top of
+the script, written as the schematic's W, L and finger count, and the rows, guard rings and
+routing follow it.
 
-Every size that the schematic may change is a constant at the top of the script, written as the
-schematic's W, L and finger count, and the rows, guard rings and routing follow it. The shared
-rows (the source with the idco diode and its copy, the sink with the vbn diode) are spread
-symmetrically from the finger counts. The script prints the cell's size and the capacitor's
-plates, and the schematic lists the same plates as `xfiltercap0` to `xfiltercap4`, because
-netgen compares their summed area and perimeter. A new `CAP_PF` therefore means new plate lines
-in the schematic.
+The gate-line capacitor is MIM (`cap_cmim`), drawn on top of the devices: six plates over the
+right of the band, the filter, the mirror and the fine array, one over the rest of the band,
+three over the trunks and the source block, and four thin ones below the devices, where nothing
+else is drawn. The ring and its phase outputs stay uncovered. The Metal5 bottom plates form one
+vss sheet, so the devices under them see only vss, and the TopMetal1 top plates take gline from
+the loads of the common-gate stages. MIM holds 1.5 fF/um2, so the 33.8 pF take 22,500 um2 and
+set much of the cell's size. The script prints the cell's size and the plates, and the schematic
+lists the same plates, because netgen compares their summed area and perimeter. A new `CAP_PF`
+therefore means new plate lines in the schematic.
 
 | Figure | Value |
 |---|---|
-| Cell | 128.3 um by 138.0 um (pll_dco.area_um2 = 17705) |
+| Cell | 247.7 um by 132.4 um (pll_dco.area_um2 = 32798) |
 | DRC, kit's KLayout deck | zero errors |
-| LVS, netgen | 101 devices and 22 ports matched |
-| Wiring capacitance, Magic | 1280 fF (pll_dco.wiring_fF) |
-| range_high_drawn (dco_tune) | 1344.5 MHz at slow, 1640.1 at tt, 1981.5 at fast |
+| LVS, netgen | 114 devices and 22 ports matched |
+| Wiring capacitance, Magic | 3193 fF (pll_dco.wiring_fF) |
+| range_high_drawn (dco_tune) | 1037.6 MHz at slow, 1177.7 at tt, 1352.9 at fast |
+| Lowest frequency, extracted | 186.9 MHz at slow, 211.5 at tt, 242.6 at fast |
+| Smallest band overlap, extracted | 180.8% at slow, 208.3% at tt, 214.1% at fast |
 
-These come from `signoff run signoff/prilok_dco.toml` on commit 945565d.
+The first five come from `signoff run signoff/prilok_dco.toml` on commit 9474449, and the last
+two from `signoff sim signoff/prilok.toml dco_tune --corner C` on the same commit, which
+simulates the extracted DCO (rows range_low and band_overlap).
 
 ![pll_dco layout](doc/pll_dco_layout.png)
 
@@ -131,31 +139,32 @@ Magic's extraction (capacitance only) gives every finger its own line.
 their count, which simulates exactly as Magic's netlist at the schematic's cost, and both
 configurations simulate that netlist (`extracted`, checked by signoff against the schematic).
 The MIM plates pass through as Magic writes them.
-The band unit was sized by `make dac-carry` before drawing (schematic of the drawn sizes, commit
-06a5b4b): with 2u/0.52u the 15 to 16 carry
+The first drawn band unit, 4.5u/1.17u, was sized by `make dac-carry` (schematic of the drawn
+sizes, commit 06a5b4b): with 2u/0.52u the 15 to 16 carry
 fell to -32, -16 and -50% overlap at mean minus 3 sigma of 30 samples at tt, slow and fast;
-with 4.5u/1.17u it keeps 35.6, 39.4 and 32.1%, the smallest over all carries 53.7 to 55.2%,
-and no fine step went backwards in any sample (smallest 0.08 to 0.18 of the mean step).
+with 4.5u/1.17u it kept 35.6, 39.4 and 32.1%, the smallest over all carries 53.7 to 55.2%,
+and no fine step went backwards in any sample (smallest 0.08 to 0.18 of the mean step). The
+unit is now 6.4u/3.3u, four times that area at half its W/L.
 
-The extracted ring runs slightly faster than its schematic, because the shared diffusion of
-the drawn fingers has less junction area than the schematic's per-device estimate and the
-ring nodes carry only 28 to 31 fF of wiring. `dco_factor` (run with `signoff sim
-signoff/prilok_dco.toml dco_factor --corner CORNER` on commit 3c91d73, outside CI, because no
+The extracted ring runs at its schematic's speed or slightly faster, because the shared
+diffusion of the drawn fingers has less junction area than the schematic's per-device estimate,
+and the ring nodes carry 57 to 63 fF of wiring. `dco_factor` (run with `signoff sim
+signoff/prilok_dco.toml dco_factor --corner CORNER` on commit be37f16, outside CI, because no
 row uses it):
 
 | Corner | Lowest code, drawn / schematic, MHz | Factor | Highest code, drawn / schematic, MHz | Factor |
 |---|---|---|---|---|
-| tt | 396.2 / 383.2 | 1.034 | 1640.8 / 1548.6 | 1.060 |
-| slow | 344.8 / 335.2 | 1.029 | 1345.0 / 1278.5 | 1.052 |
-| fast | 463.0 / 444.2 | 1.042 | 1982.0 / 1852.2 | 1.070 |
+| tt | 211.2 / 211.2 | 1.000 | 1178.7 / 1147.1 | 1.028 |
+| slow | 187.0 / 187.9 | 0.995 | 1034.6 / 1012.9 | 1.021 |
+| fast | 243.7 / 241.6 | 1.009 | 1356.9 / 1308.9 | 1.037 |
 
-The extracted top at slow, 1345 MHz, is far above the 924 MHz (840 MHz plus 10%) that finding
-R14 asks, so the ring and the DAC's headroom were not resized.
+The extracted top at slow, 1037.6 MHz, stays above the 924 MHz (840 MHz plus 10%) that finding
+R14 asks.
 
 ### Ring, rails and bias
 
-The ring was redrawn in the schematic for the noise budget of Prilok architecture (section Budgets)
-and is not drawn yet, so the extracted DCO above still holds the first ring. Its three
+The ring was redrawn for the noise budget of Prilok architecture (section Budgets), and the
+drawing above holds it. Its three
 current-starved stages are at minimum length (PMOS 192u, NMOS 96u over a 192u enable device),
 twice the first ring's width. The idco diode (PMOS 880u/0.5u) sets the source (2.15 times the
 diode) and, through a full copy (xnmirror) into an NMOS diode (272u/0.5u), the sink (2.2145 times
