@@ -2,7 +2,7 @@
 """Merge the parallel fingers of an extracted netlist: merge_fingers.py MAGIC.spice OUT.spice
 
 Magic gives every finger of a drawn device its own line, so the DCO's hundred devices come out
-as about a thousand, and a transient costs ten times the schematic's. Fingers with the same model,
+as well over a thousand, and a transient costs ten times the schematic's. Fingers with the same model,
 nets, width, length and other settings become one line with m set to their count and the
 junction areas and perimeters averaged, which is exact because m replicates the whole finger
 and the junctions are linear in area and perimeter. Merging into one wide device with ng set
