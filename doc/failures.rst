@@ -735,3 +735,24 @@ Bench: the ring's kicks and the first code
 Bench: rail margin printed from a failed measure
   The first margin code printed 1269.87 and -134.5 mV when the top code did not run. A
   margin that can't be measured now prints unmeasured and stops the run with an error.
+
+Layout: rails of unlike fingers in one row
+  The ring's source, idco diode and copy have 236, 110 and 75 fingers of unlike widths, and
+  drawn in one row with the band DAC they made a 44,500 um2 cell. They are now folded blocks,
+  with the source block along the top of the cell, which brought it to 32,800 um2.
+
+Layout: shorts from moved blocks
+  With the fine stages moving with the ring while the filter stayed with the band, the
+  loads' gline drop landed on the bypass switch's vdd line, and a taller ring put the vdd
+  trunk across the spine's via on the ring's top guard. The filter now keeps a fixed offset
+  from the fine stages, and the spine joins the guard only at the bottom. Size changes are
+  now checked for DRC and LVS on scratch variants before they are taken.
+
+Layout: a wide resistor lost its marker layers
+  At 1 um the rppd's head bridges stuck out of pSD and EXTBlock, and LVS saw no resistor.
+  The marker layers now scale with the resistor's width.
+
+Layout: the bypass fault's drawing
+  The first layout half of the stuck-bypass slip left the filter_bypass pad below the Metal2
+  minimum area, and a later Metal3 path shorted gline to vdd across the resistor's head. The
+  port now has its own Metal2 stub in the normal drawing, and the slip's path runs on Metal4.
