@@ -72,14 +72,17 @@ LoopTables loop_tables(const CornerTables& tables) {
     return LoopTables{tables.dco, tables.detector, tables.divider};
 }
 
-LoopTables read_loop_tables(const std::string& folder) {
+LoopTables read_loop_tables(const std::string& folder, DcoBands needed) {
     auto read = [&](const std::string& name, auto parser) {
         std::string path = folder + "/" + name;
         std::ifstream file(path, std::ios::binary);
         if (!file) throw MeasureError("cannot open " + path);
         return parser(file, path);
     };
-    LoopTables tables{read("dco.tsv", parse_dco_table), read("detector.tsv", parse_detector_table),
+    auto dco = [needed](std::istream& in, const std::string& source) {
+        return parse_dco_table(in, source, needed);
+    };
+    LoopTables tables{read("dco.tsv", dco), read("detector.tsv", parse_detector_table),
                       read("divider.tsv", parse_divider_table)};
     if (has_kick_table(folder)) tables.fine_kick_s_per_code = read("dac_kick.tsv", parse_kick_table);
     return tables;
@@ -172,7 +175,8 @@ struct LoopSim::State {
     bool early_next = false;
     double early_time = never;
 
-    // Logic outputs in force
+    // Logic outputs in force, and the code held in place of the logic's
+    std::optional<std::pair<unsigned, unsigned>> held_code;
     unsigned band = 0;
     unsigned fine = 0;
     bool div_rst = true;
@@ -183,7 +187,7 @@ struct LoopSim::State {
 
     State(const LoopTables& tables_in, const SimOptions& options_in)
         : tables(tables_in), options(options_in), top(std::make_unique<Vprilok_logic>(&context)),
-          random(options_in.seed) {
+          random(options_in.seed), held_code(options_in.held_code) {
         if (!(options.reference_period_s > 0.0)) throw SimError("reference period must be positive");
         if (options.jitter) {
             jitter = *options.jitter;
@@ -314,12 +318,14 @@ struct LoopSim::State {
     }
 
     void take_outputs(double at) {
-        band = top->band;
+        unsigned next_band = held_code ? held_code->first : top->band;
+        unsigned next_fine = held_code ? held_code->second : top->fine;
+        band = next_band;
         // The logic's flops take their reset values at the first edges, which is no code step
         if (top->rst_n)
             pending_kick += tables.fine_kick_s_per_code *
-                            (static_cast<double>(top->fine) - static_cast<double>(fine));
-        fine = top->fine;
+                            (static_cast<double>(next_fine) - static_cast<double>(fine));
+        fine = next_fine;
         pd = top->pd;
         bool reset_divider = top->div_rst;
         div_sel = top->div_sel;
@@ -488,6 +494,8 @@ long LoopSim::run(long cycles, const CycleObserver& observer) {
     return done;
 }
 
+void LoopSim::release_code() { state_->held_code.reset(); }
+
 void LoopSim::shift_reference(double seconds) { state_->reference_shift += seconds; }
 
 void LoopSim::set_frequency_offset(std::function<double(double)> offset) {
@@ -574,21 +582,27 @@ StepStart read_step_start(const std::string& path) {
 }
 
 Curve run_step(const LoopTables& tables, const StepStart& start, std::uint64_t seed) {
-    SimOptions options;
-    options.seed = seed;
-    LoopSim sim(tables, options);
-    sim.reset();
-    sim.run(reset_sync_cycles);
-
-    // Codes, gains and gear
+    if (!tables.dco.has_band(start.band))
+        throw SimError("step: the DCO table holds no points in the start's band " +
+                       std::to_string(start.band));
     unsigned whole = static_cast<unsigned>(std::floor(start.fine));
     long fraction = std::lround((start.fine - whole) * 4096.0);
     if (fraction == 4096) {
         ++whole;
         fraction = 0;
     }
+    whole = std::min(whole, 511u);
+
+    SimOptions options;
+    options.seed = seed;
+    options.held_code = std::make_pair(static_cast<unsigned>(start.band), whole);
+    LoopSim sim(tables, options);
+    sim.reset();
+    sim.run(reset_sync_cycles);
+
+    // Codes, gains and gear
     sim.write(reg::preset_band, static_cast<unsigned>(start.band));
-    sim.write(reg::preset_fine, std::min(whole, 511u));
+    sim.write(reg::preset_fine, whole);
     sim.write(reg::preset_frac, static_cast<unsigned>(fraction));
     sim.write(reg::gear, start.gear_start);
     sim.write(reg::kp_track, start.kp);
@@ -598,6 +612,7 @@ Curve run_step(const LoopTables& tables, const StepStart& start, std::uint64_t s
     sim.run(4);
 
     // Close, then wait for the divider's first edge
+    sim.release_code();
     sim.write(reg::ctrl, control | reg::close);
     for (int cycle = 0; cycle < 8 && !sim.first_feedback_edge_s(); ++cycle) sim.run(1);
     if (!sim.first_feedback_edge_s())

@@ -157,14 +157,17 @@ void read_named(std::istream& in, const std::string& source, const std::vector<N
 
 // DCO table
 
-DcoTable::DcoTable(std::vector<std::vector<DcoPoint>> bands, bool has_idco)
+DcoTable::DcoTable(std::vector<std::vector<DcoPoint>> bands, bool has_idco, DcoBands needed)
     : bands_(std::move(bands)), has_idco_(has_idco) {
     if (bands_.size() != static_cast<std::size_t>(dco_bands))
         throw MeasureError("DCO table must hold bands 0 to 31");
+    bool any = false;
     for (std::size_t band = 0; band < bands_.size(); ++band) {
         auto& points = bands_[band];
         std::sort(points.begin(), points.end(),
                   [](const DcoPoint& a, const DcoPoint& b) { return a.fine < b.fine; });
+        if (points.empty() && needed == DcoBands::listed) continue;
+        any = true;
         if (points.size() < 2)
             throw MeasureError("DCO band " + std::to_string(band) +
                                " has fewer than two fine codes");
@@ -180,12 +183,20 @@ DcoTable::DcoTable(std::vector<std::vector<DcoPoint>> bands, bool has_idco)
                                    std::to_string(points[index].fine) + " twice");
         }
     }
+    if (!any) throw MeasureError("DCO table holds no band");
+}
+
+bool DcoTable::has_band(int band) const {
+    return band >= 0 && band < dco_bands && !bands_[static_cast<std::size_t>(band)].empty();
 }
 
 const std::vector<DcoPoint>& DcoTable::points(int band) const {
     if (band < 0 || band >= dco_bands)
         throw MeasureError("band " + std::to_string(band) + " is outside 0 to 31");
-    return bands_[static_cast<std::size_t>(band)];
+    const auto& found = bands_[static_cast<std::size_t>(band)];
+    if (found.empty())
+        throw MeasureError("DCO table holds no points in band " + std::to_string(band));
+    return found;
 }
 
 namespace {
@@ -226,7 +237,7 @@ double DcoTable::idco_a(int band, double fine) const {
     return low->idco_a + fraction * (high->idco_a - low->idco_a);
 }
 
-DcoTable parse_dco_table(std::istream& in, const std::string& source) {
+DcoTable parse_dco_table(std::istream& in, const std::string& source, DcoBands needed) {
     TextTable table = read_text(in, source);
     expect_columns(table, {"band", "fine", "period_s"}, {"idco_a"});
     bool has_idco = column_index(table, "idco_a") < table.names.size();
@@ -252,7 +263,7 @@ DcoTable parse_dco_table(std::istream& in, const std::string& source) {
     }
 
     try {
-        return DcoTable(std::move(bands), has_idco);
+        return DcoTable(std::move(bands), has_idco, needed);
     } catch (const MeasureError& error) {
         throw MeasureError(source + ": " + error.what());
     }
@@ -358,7 +369,10 @@ auto read_file(const std::string& folder, const std::string& name, Parser parser
 
 CornerTables read_corner_tables(const std::string& folder) {
     return CornerTables{folder,
-                        read_file(folder, "dco.tsv", parse_dco_table),
+                        read_file(folder, "dco.tsv",
+                                  [](std::istream& in, const std::string& source) {
+                                      return parse_dco_table(in, source);
+                                  }),
                         read_file(folder, "detector.tsv", parse_detector_table),
                         read_file(folder, "divider.tsv", parse_divider_table),
                         read_file(folder, "dco_noise.tsv", parse_dco_noise_table),

@@ -1,4 +1,5 @@
 // Tests of the loop simulator, the step scenario and the comparison
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
@@ -167,13 +168,15 @@ void test_fine_step_ramp() {
                     8 * period_new - reference_period, 1e-16, "slope at fine 340");
 }
 
-void write_loop_folder(const std::string& folder, const CornerTables& tables) {
+void write_loop_folder(const std::string& folder, const CornerTables& tables,
+                       const std::vector<int>& bands = {}) {
     fs::create_directories(folder);
     std::ofstream dco(folder + "/dco.tsv");
     dco << "band fine period_s\n";
     dco.precision(12);
     for (int band = 0; band < dco_bands; ++band)
-        for (const auto& point : tables.dco.points(band))
+        if (bands.empty() || std::find(bands.begin(), bands.end(), band) != bands.end())
+            for (const auto& point : tables.dco.points(band))
             dco << band << ' ' << point.fine << ' ' << point.period_s << '\n';
     std::ofstream detector(folder + "/detector.tsv");
     detector << "name value\noffset_s " << tables.detector.offset_s << "\ntau_s "
@@ -494,6 +497,70 @@ void test_step_tables() {
     }
 }
 
+// Runs the model program, keeping its stdout and the first line of its stderr
+int run_program(const std::string& command, std::string& output, std::string& error) {
+    std::string program = model_program();
+    expect(fs::exists(program), program + " is not built");
+    int status = std::system((program + " " + command + " > " + scratch + "/out.txt 2> " +
+                              scratch + "/err.txt")
+                                 .c_str());
+    std::ifstream out_file(scratch + "/out.txt");
+    output.assign(std::istreambuf_iterator<char>(out_file), std::istreambuf_iterator<char>());
+    std::ifstream error_file(scratch + "/err.txt");
+    error.clear();
+    std::getline(error_file, error);
+    return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+}
+
+// A DCO table of the preset band alone serves the step, gives the whole table's curve,
+// and is refused by every command that can change band
+void test_partial_dco_table() {
+    std::string folder = scratch + "/band_9";
+    write_loop_folder(folder, corner(), {9});
+    write_file("band_9/dco_noise.tsv",
+               "name value\nf0_hz 800e6\nwhite_c 200\nflicker_c 2e7\nkdco_hz_per_a 1e12\nisf_rms 0.3\n");
+    write_file("band_9/idco_noise.tsv", "freq_hz s_a2_per_hz\n1e3 1e-24\n1e5 5e-25\n1e8 1e-30\n");
+    expect_throw([&] { read_loop_tables(folder); }, "one band read as a whole table");
+
+    LoopTables partial = read_loop_tables(folder, DcoBands::listed);
+    expect(partial.dco.has_band(9) && !partial.dco.has_band(8), "bands of the partial table");
+    Curve alone = run_step(partial, start_at_800());
+    Curve whole = run_step(loop_tables(corner()), start_at_800());
+    expect(alone.size() == whole.size() && alone.size() > 40, "partial step length");
+    for (std::size_t index = 0; index < whole.size(); ++index)
+        expect_near(alone[index].phase_error_s, whole[index].phase_error_s, 0.01 * ps,
+                    "partial step at cycle " + std::to_string(index));
+
+    std::string start = write_file("band_9_start.tsv", "name value\nband 9\nfine 315\nkp 874\n"
+                                   "ki 17\ngear_start 0\nhold_cycles 40\ngear_end 3\ncycles 80\n"
+                                   "first_error_s 150e-12\nratio 8\n");
+    std::string output, error;
+    int status = run_program("step --tables " + folder + " --start " + start + " --out " +
+                                 scratch + "/band_9.curve",
+                             output, error);
+    expect(status == 0 && output.find("model_first_error_ps = ") != std::string::npos,
+           "step on one band: " + error);
+    for (const std::string& command : {"budget --tables " + folder + " --ratio 8",
+                                       "lock --tables " + folder + " --ratio 8 --seeds 1",
+                                       "relock --tables " + folder + " --from 6 --to 8 --seeds 1"}) {
+        status = run_program(command, output, error);
+        expect(status == 1 && error.find("dco.tsv") != std::string::npos &&
+                   error.find("band 0 ") != std::string::npos,
+               "'" + command + "' on one band: " + error);
+    }
+
+    // The start's band must be in the table
+    std::string other = scratch + "/band_10";
+    write_loop_folder(other, corner(), {10, 11});
+    expect_throw([&] { run_step(read_loop_tables(other, DcoBands::listed), start_at_800()); },
+                 "step outside the table's bands");
+    status = run_program("step --tables " + other + " --start " + start + " --out " + scratch +
+                             "/band_10.curve",
+                         output, error);
+    expect(status == 1 && error.find("band 9") != std::string::npos,
+           "step without its band: " + error);
+}
+
 // Without a detector jitter fixed point the budget still gives its figures, as bounds
 void test_budget_bound() {
     std::string program = model_program();
@@ -566,6 +633,7 @@ int main() {
         {"ratio_and_frequency", test_ratio_and_frequency},
         {"step_start", test_step_start},
         {"step_tables", test_step_tables},
+        {"partial_dco_table", test_partial_dco_table},
         {"seeds", test_seeds},
         {"lock_from_reset", test_lock_from_reset},
         {"noise_levels", test_noise_levels},

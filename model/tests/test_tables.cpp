@@ -203,6 +203,28 @@ void test_end_segment() {
                 "extrapolated to code 511");
 }
 
+// Bands left out are allowed only where the caller asks for the listed bands alone
+void test_listed_bands() {
+    std::string text = drop_lines(dco_text(), std::regex("^([0-8]|1[0-9]|2[0-9]|3[01]) "));
+    std::istringstream listed_in(text);
+    auto dco = prilok::parse_dco_table(listed_in, "band_9.tsv", prilok::DcoBands::listed);
+    expect(dco.has_band(9) && !dco.has_band(8) && !dco.has_band(10), "only band 9 held");
+    expect_near(dco.frequency_hz(9, 256), fixture_frequency_hz(9, 256), 1.0, "band 9 fine 256");
+    std::string message = expect_throw([&] { dco.period_s(8, 256); }, "lookup in band 8");
+    expect(message.find("no points in band 8") != std::string::npos, "band 8 message: " + message);
+
+    std::istringstream every_in(text);
+    message = expect_throw([&] { prilok::parse_dco_table(every_in, "band_9.tsv"); },
+                           "one band as a whole table");
+    expect(message.find("band_9.tsv") != std::string::npos && message.find("band 0 ") != std::string::npos,
+           "whole-table message: " + message);
+
+    // A listed band still needs two codes
+    std::istringstream short_in(drop_lines(text, std::regex("^9 (0|256) ")));
+    expect_throw([&] { prilok::parse_dco_table(short_in, "short.tsv", prilok::DcoBands::listed); },
+                 "listed band with one code");
+}
+
 void test_idco_column() {
     CornerText text;
     text.dco = dco_text(true);
@@ -382,6 +404,7 @@ int main() {
         {"good_corner", test_good_corner},
         {"period_interpolation", test_period_interpolation},
         {"end_segment", test_end_segment},
+        {"listed_bands", test_listed_bands},
         {"idco_column", test_idco_column},
         {"current_noise_interpolation", test_current_noise_interpolation},
         {"comments_and_line_ends", test_comments_and_line_ends},

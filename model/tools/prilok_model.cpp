@@ -70,8 +70,9 @@ void figure(const std::string& name, double value, int decimals = 3) {
 }
 
 // The loop's blocks, saying whether a DAC kick comes with them
-prilok::LoopTables loop_tables(const std::string& folder) {
-    auto tables = prilok::read_loop_tables(folder);
+prilok::LoopTables loop_tables(const std::string& folder,
+                               prilok::DcoBands needed = prilok::DcoBands::every) {
+    auto tables = prilok::read_loop_tables(folder, needed);
     if (prilok::has_kick_table(folder))
         std::cout << "# DAC kick " << prilok::format_decimal(tables.fine_kick_s_per_code * 1e12, 4)
                   << " ps a fine code, from dac_kick.tsv\n";
@@ -268,9 +269,10 @@ int track_step(const std::vector<std::string>& arguments) {
 }
 
 int step(const std::vector<std::string>& arguments) {
-    // No random jitter here, so the noise tables are not read
+    // No random jitter here, so the noise tables are not read. The step never leaves its
+    // preset band, so the DCO table may hold that band alone.
     auto options = parse_options(arguments, {"tables", "start", "out"});
-    auto tables = loop_tables(options["tables"]);
+    auto tables = loop_tables(options["tables"], prilok::DcoBands::listed);
     auto start = prilok::read_step_start(options["start"]);
     auto curve = prilok::run_step(tables, start);
     if (curve.empty()) throw SimError("step: no cycle had an fb_clk edge within half a period");

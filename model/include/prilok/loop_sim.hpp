@@ -7,6 +7,7 @@
 #include <optional>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "prilok/budget.hpp"
@@ -35,7 +36,7 @@ LoopTables loop_tables(const CornerTables& tables);
 
 // dco.tsv, detector.tsv and divider.tsv of one run folder, and dac_kick.tsv (name value,
 // row kick_s_per_code) where the folder has one
-LoopTables read_loop_tables(const std::string& folder);
+LoopTables read_loop_tables(const std::string& folder, DcoBands needed = DcoBands::every);
 bool has_kick_table(const std::string& folder);
 
 // Random jitter levels for the time-domain run; every level is rms and 0 turns its
@@ -74,6 +75,11 @@ struct SimOptions {
     // DCO phase against the reference at time 0, as a fraction of a DCO period; a
     // negative value draws it from the seed
     double initial_dco_phase = -1.0;
+
+    // DAC code (band, fine) that the DCO keeps from time 0 until release_code(), as the
+    // transistor run holds its preset until the logic drives it; empty means the logic's
+    // code throughout
+    std::optional<std::pair<unsigned, unsigned>> held_code;
 };
 
 // Offset helpers
@@ -131,6 +137,9 @@ public:
     // returns the cycles run
     long run(long cycles, const CycleObserver& observer = {});
 
+    // The DCO follows the logic's code from the next reference edge on
+    void release_code();
+
     // Moves every later reference edge by this time (a reference phase step)
     void shift_reference(double seconds);
 
@@ -185,7 +194,8 @@ StepStart read_step_start(const std::string& path);
 // Preset mode from reset with the start's codes and gains and the gear held, a
 // reference phase step that sets the first error, then GEAR written after the hold;
 // no random jitter, as in the transistor run. Cycle 0 is the first reference edge
-// after the step.
+// after the step. The DCO holds the start's code until the close, as the transistor
+// run's does, so the DCO table needs only the start's band.
 Curve run_step(const LoopTables& tables, const StepStart& start, std::uint64_t seed = 1);
 
 struct LockOutcome {

@@ -18,14 +18,20 @@ struct DcoPoint {
     double idco_a = 0.0;  // zero when the table has no idco_a column
 };
 
+// Bands that a DCO table must hold. The step command stays in its preset band,
+// so its table may leave out the bands it never visits.
+enum class DcoBands { every, listed };
+
 // Period against code, interpolated linearly in fine between a band's
 // measured codes. Codes beyond the first or last measured one use the end
-// segment, and a code outside 0 to 511 throws.
+// segment, and a code outside 0 to 511 or in a band with no points throws.
 class DcoTable {
 public:
-    explicit DcoTable(std::vector<std::vector<DcoPoint>> bands, bool has_idco = false);
+    explicit DcoTable(std::vector<std::vector<DcoPoint>> bands, bool has_idco = false,
+                      DcoBands needed = DcoBands::every);
 
     const std::vector<DcoPoint>& points(int band) const;
+    bool has_band(int band) const;
     bool has_idco() const { return has_idco_; }
 
     double period_s(int band, double fine) const;
@@ -87,7 +93,8 @@ struct CornerTables {
 };
 
 // Each parser throws MeasureError naming the source and line
-DcoTable parse_dco_table(std::istream& in, const std::string& source);
+DcoTable parse_dco_table(std::istream& in, const std::string& source,
+                         DcoBands needed = DcoBands::every);
 DetectorTable parse_detector_table(std::istream& in, const std::string& source);
 DividerTable parse_divider_table(std::istream& in, const std::string& source);
 DcoNoiseTable parse_dco_noise_table(std::istream& in, const std::string& source);
