@@ -831,24 +831,35 @@ def transistor_run(runner, header, netlist, vdd, dco, kp, ki):
 def model_tables(runner, inputs, dco):
     """The model's tables at the corner, by the block bench's own measurements and writer.
 
-    The DCO table gets this bench's points at the preset band too, moved by
-    the dither offset as the settling run's curve is, so that the model starts
-    at 800 MHz where the transistor run does. Between fine 0 and 511 alone it
-    would be off by megahertz there."""
+    The step never leaves the preset band, so its DCO table holds that band
+    alone, at fine 0 and 511 and at the codes that the block bench adds in
+    the 800 MHz band. A code's period moves by up to 1e-4 with its time
+    step, and the step's phase with it by about 1 ps a cycle, so every code
+    keeps the time step that it gets in the block bench's whole table. That
+    step follows the period of the code before, so fine 0 of every band up
+    to the preset band is run as well.
+
+    The table gets this bench's points at the preset band too, moved by the
+    dither offset as the settling run's curve is, so that the model starts
+    at 800 MHz where the transistor run does. Between fine 0 and 511 alone
+    it would be off by megahertz there."""
     sys.path.insert(0, str(ROOT / "benches"))
     import pll_blocks
     run_dir, header, netlist, vdd, corner_name = inputs
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         corner = pll_blocks.Corner(run_dir, header, netlist, vdd, corner_name)
-        found = pll_blocks.oscillator(corner)
-        rows = [row for row in found["table"] if row["band"] == found["band"]]
-        period = pll_blocks.code_period(rows, int(round(found["fine"])))
+        band = dco["band"]
+        ends = pll_blocks.measure_codes(
+            corner, [(number, 0) for number in range(band + 1)] + [(band, pll_blocks.FINE_TOP)],
+            "preset")
+        found = pll_blocks.oscillator(corner, table=[row for row in ends if row["band"] == band])
+        period = pll_blocks.code_period(found["table"], int(round(found["fine"])))
         detector = pll_blocks.detector(corner)
         divider = pll_blocks.divider(corner, period)
-        own = {(dco["band"], fine) for fine, _ in dco["curve"]}
-        table = [row for row in found["table"] if (row["band"], row["fine"]) not in own]
-        table += [{"band": dco["band"], "fine": fine, "period": 1 / frequency}
+        own = {fine for fine, _ in dco["curve"]}
+        table = [row for row in found["table"] if row["fine"] not in own]
+        table += [{"band": band, "fine": fine, "period": 1 / frequency}
                   for fine, frequency in dco["curve"]]
         pll_blocks.write_tables(run_dir, corner_name, table, detector, divider, None, None)
     except pll_blocks.BenchError as error:
