@@ -21,6 +21,9 @@ STEP_CODES = (192, 320)
 FREQUENCY_STEPS = 50
 TIMING_STEPS = 100
 
+# A DCO code's transient ends at this rising edge of the ring node
+LAST_EDGE = 5
+
 # Phase kicks on the ring
 # At 60 steps a cycle the ISF and both noise coefficients agreed with 100 steps within 1%.
 KICK_STEPS = 60
@@ -408,6 +411,21 @@ def settled_period(first, second, third):
     return third
 
 
+def edge_stops(node, level, count):
+    """Control lines that run a transient up to the count-th rising crossing and stop there.
+
+    The transient pauses at each crossing and resumes, so the stop time is
+    only a guard and the run ends on its edge count. A run that reached the
+    guard is not resumed, because resume would start it again."""
+    resume = ["let now = vecmax(time)", "if now < stop", "resume", "end"]
+    lines = [f"stop when {node} < {level}", "tran $&step $&stop 0 $&step"]
+    for edge in range(count):
+        lines += ["delete all", f"stop when {node} > {level}"] + resume
+        if edge < count - 1:
+            lines += ["delete all", f"stop when {node} < {level}"] + resume
+    return lines + ["delete all"]
+
+
 def measure_codes(corner, codes, tag, first_period=None, guesses=None):
     """Period of each code (band, fine) from one short transient, codes in rising order.
 
@@ -449,8 +467,8 @@ def measure_codes(corner, codes, tag, first_period=None, guesses=None):
             f"let guess_{index} = {source}",
             f"let step = guess_{index} / {FREQUENCY_STEPS}",
             f"let stop = 40e-12 + {10 if rehearsal and index == 0 else 5.9} * guess_{index}",
-            "tran $&step $&stop 0 $&step",
         ]
+        lines += edge_stops("v(xdco.n0)", vdd / 2, LAST_EDGE)
         for edge in range(2, 6):
             lines.append(f"meas tran edge{edge} when v(xdco.n0)={vdd / 2} rise={edge}")
         lines += [
