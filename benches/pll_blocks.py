@@ -441,7 +441,9 @@ def measure_codes(corner, codes, tag, first_period=None, guesses=None):
     carries its own estimate from code to code: a band's first code starts
     from the first code of the band below and any other code from the code
     before it, and neither is shorter than the period to come while the
-    current rises with the code. Without first_period, which must not be shorter than the
+    current rises with the code. The guard allows about six periods of start-up, because
+    the extracted ring's rails take up to two nanoseconds to settle after en rises at slow, and
+    the edge count, not the guard, ends each run. Without first_period, which must not be shorter than the
     first code's period, the first code is run twice, the first time over ten
     periods of a low guess and only for its estimate. guesses, a period for
     each code that is not shorter than the code's own, replaces all of that."""
@@ -471,7 +473,7 @@ def measure_codes(corner, codes, tag, first_period=None, guesses=None):
         lines += [
             f"let guess_{index} = {source}",
             f"let step = guess_{index} / {FREQUENCY_STEPS}",
-            f"let stop = 40e-12 + {10 if rehearsal and index == 0 else 5.9} * guess_{index}",
+            f"let stop = 40e-12 + {16 if rehearsal and index == 0 else 12} * guess_{index}",
         ]
         lines += edge_stops("v(xdco.n0)", vdd / 2, LAST_EDGE)
         for edge in range(2, 6):
