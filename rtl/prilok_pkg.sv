@@ -91,8 +91,14 @@ package prilok_pkg;
   localparam int PowerUpCycles = 32;
   localparam int SettleCycles  = 4;
   localparam int MaskCycles    = 256;
-  localparam int OneSidedLimit = 128;
+  localparam int OneSidedLimit = 256;
   localparam int AcquireLimit  = 2048;
+
+  // At ratio 6 the detector jitter is 15 to 19 ps rms and the integral step
+  // small, so a locked loop on the budget's noise makes one-sided runs of up to
+  // about 170 decisions while the integrator follows the ring's slow frequency
+  // noise. The one-sided rule therefore waits 256 decisions, and a slip of more
+  // than one period is flagged sooner by the count.
 
   // Integrator means of two lock windows may differ by this much (2^-12 LSB).
   // A window's mean code is off by the change of phase error across it over

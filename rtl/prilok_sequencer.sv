@@ -209,11 +209,13 @@ module prilok_sequencer
                        : (lock_run == 7'd127 ? lock_run : lock_run + 7'd1);
   assign run_too_long  = lock_run_next >= 7'(LockRunLimit);
 
-  // Loss of lock while locked
+  // Loss of lock while locked. A locked loop's count stays within one edge of
+  // the expected count, so two edges off is already half an fb_clk period of
+  // slip, which a 5 MHz step reaches in about 90 cycles.
   assign masked = mask_count != 9'd0;
   assign drift  = edges - expected_edges;
   assign lost   = lock && !masked
-                  && ((drift[11] ? (drift < 12'hffe) : (drift > 12'd2))
+                  && ((drift[11] ? (drift < 12'hfff) : (drift > 12'd1))
                       || one_sided == 8'(OneSidedLimit - 2) && early == last_early);
 
   // Failures since the last lock

@@ -1146,7 +1146,7 @@ module tb_prilok_logic;
     wait_cycles(1500, count, 1);
     check(lock && !lol, $sformatf("the restart locks again (%0d cycles)", count));
 
-    // Loss of lock from 128 one-sided decisions, once the mask has run out
+    // Loss of lock from 256 one-sided decisions, once the mask has run out
     while (dut.u_sequencer.mask_count != 9'd0)
       @(negedge clk);
     early_forced = 1'b1;
@@ -1157,7 +1157,7 @@ module tb_prilok_logic;
       count++;
     end
     early_forced = 1'b0;
-    check(lol && count >= 127 && count <= 131,
+    check(lol && count >= 255 && count <= 259,
           $sformatf("early held high: lol after %0d cycles", count));
 
     // Slow drift to the fine guard: no band hop while locked, then lol and a new search
