@@ -8,7 +8,9 @@
 // until early first changes sign, so the proportional path alone slews the
 // divider's restart error, but for at most HoldLimit decisions. The 64x and
 // 16x gears never end at their first window, which holds the restart error or
-// the larger limit cycle of the gear before.
+// the larger limit cycle of the gear before. The 4x gear may end at its first
+// window, so that window opens only at the first change of sign after the
+// shift, once the 16x gear's swing has been slewed out.
 `timescale 1ns / 1ps
 
 module prilok_loop_filter (
@@ -41,6 +43,7 @@ module prilok_loop_filter (
   localparam int SlackLong  = 5;
   localparam int RunLimit   = 8;
   localparam int HoldLimit  = 64;
+  localparam int OpenLimit  = 16;
 
   function automatic logic [20:0] add_up(input logic [20:0] base, input logic [20:0] step);
     logic [21:0] sum;
@@ -96,6 +99,11 @@ module prilok_loop_filter (
   logic [6:0]  held_count;
   logic        first_window;
 
+  // Opening of the 4x gear's first window
+  logic        opening;
+  logic [3:0]  open_count;
+  logic        waiting;
+
   logic        long_window;
   logic [5:0]  window_cycle;
   logic [5:0]  first_half;
@@ -139,6 +147,15 @@ module prilok_loop_filter (
   assign frozen  = holding && gear == 2'd0;
   assign pi_step = frozen ? kp_gear : both_gear;
 
+  // The last 16x steps before the shift carry the phase out to about 40
+  // tracking steps, and the gear's first decision can fall on a zero crossing
+  // that the swing runs on past. The window therefore opens at the first change
+  // of sign from the gear's third decision on. The 4x steps slew the swing in
+  // about 10 cycles, and a phase that never turns opens the window after
+  // OpenLimit decisions and is left to the run rule.
+  assign waiting = opening && active && (open_count < 4'd2 || early == last_early)
+                   && open_count != 4'(OpenLimit - 1);
+
   // Window statistics, with the mean taken over the integrator values held
   // in the window's cycles
   assign long_window      = gear[1];
@@ -160,7 +177,7 @@ module prilok_loop_filter (
   assign run_broken_next = (window_cycle != 6'd0 && run_broken)
                            || run_length_next > 4'(RunLimit);
 
-  assign window_end = active && (long_window ? window_cycle == 6'd63 : window_cycle == 6'd31);
+  assign window_end = active && !waiting && (long_window ? window_cycle == 6'd63 : window_cycle == 6'd31);
   assign window_mean = long_window ? 21'(integ_sum_next >> 6) : 21'(integ_sum_next >> 5);
 
   always_comb begin
@@ -251,6 +268,22 @@ module prilok_loop_filter (
       first_window <= 1'b0;
   end
 
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      opening    <= 1'b0;
+      open_count <= 4'd0;
+    end else if (load || gear_set) begin
+      opening    <= 1'b0;
+      open_count <= 4'd0;
+    end else if (shift) begin
+      opening    <= gear == 2'd1;
+      open_count <= 4'd0;
+    end else if (active && opening) begin
+      opening    <= waiting;
+      open_count <= open_count + 4'd1;
+    end
+  end
+
   // The hold starts at a close and ends at the first decision that differs
   // from the first one taken. A frequency error close to the 64x proportional
   // step leaves the phase almost still and one-sided for hundreds of cycles,
@@ -315,7 +348,7 @@ module prilok_loop_filter (
         run_length   <= 4'd0;
         run_broken   <= 1'b0;
         integ_sum    <= 27'd0;
-      end else if (active) begin
+      end else if (active && !waiting) begin
         if (window_end) begin
           window_cycle <= 6'd0;
           first_half   <= 6'd0;

@@ -551,7 +551,8 @@ void preset_start(Bench& bench, Runner& runner, const Table& table, const Acquis
     // Phase amplitude over the window before each shift: 100 ps leaving 64x, 50 ps
     // leaving 16x and 30 ps leaving 4x, or four of the gear's steps where that is
     // more. A gear's own limit cycle reaches about 2.5 steps, and the spiral these
-    // bounds catch swings 570 to 1000 ps.
+    // bounds catch swings 570 to 1000 ps. They are judged with the budget's random
+    // jitter, which widens the 4x gear's windows by only a few picoseconds.
     const double gear_kp_s = logic_kp_s(ratio);
     const double bounds[3] = {std::max(100e-12, 4 * 64 * gear_kp_s), std::max(50e-12, 4 * 16 * gear_kp_s),
                               std::max(30e-12, 4 * 4 * gear_kp_s)};

@@ -76,6 +76,7 @@ module tb_prilok_logic;
   bit  early_value = 1'b0;
   bit  pattern_on = 1'b0;
   bit  pattern[64];
+  bit  opening_still = 1'b0;
   real theta = 0.0;
   real fb_ghz = 0.1;
   real duty = 0.5;
@@ -126,8 +127,10 @@ module tb_prilok_logic;
 
     // Codes of the next cycle
     #0.01;
+    // Patterns follow the window, and alternate while the 4x window waits to open
     if (pattern_on)
-      early = pattern[dut.u_filter.window_cycle];
+      early = dut.u_filter.opening ? dut.u_filter.open_count[0] && !opening_still
+                                   : pattern[dut.u_filter.window_cycle];
     ratio  = 6 + int'(div_sel);
     duty   = (ratio == 7) ? 3.0 / 7.0 : 0.5;
     fb_ghz = dco_ghz(band, fine) / ratio;
@@ -200,6 +203,8 @@ module tb_prilok_logic;
   bit     ref_first = 1'b0;
   int     ref_held = 0;
   bit     ref_first_window = 1'b1;
+  bit     ref_opening = 1'b0;
+  int     ref_open_count = 0;
   longint top_value = (longint'(1) << 21) - 1;
 
   function automatic longint clamp(input longint value);
@@ -221,6 +226,7 @@ module tb_prilok_logic;
     int     slack;
     bit     shifted;
     bit     balanced;
+    bit     waiting;
     if (dut.filter_load) begin
       ref_integ = dut.filter_preset;
       ref_gear  = dut.u_regs.preset_gear;
@@ -236,6 +242,7 @@ module tb_prilok_logic;
       ref_first_seen = 1'b0;
       ref_held  = 0;
       ref_first_window = 1'b1;
+      ref_opening = 1'b0;
     end else if (dut.active) begin
       e  = early ? -1 : 1;
       kp = longint'(dut.kp_use) * (4 ** (3 - ref_gear));
@@ -252,13 +259,18 @@ module tb_prilok_logic;
       length = ref_gear >= 2 ? 64 : 32;
       slack  = ref_gear >= 2 ? 5 : 3;
       shifted = 1'b0;
-      ref_sum += ref_integ;
-      ref_halves[ref_cycle >= length / 2] += early;
+      waiting = ref_opening && (ref_open_count < 2 || early == ref_last) && ref_open_count != 15;
+      ref_opening = waiting;
+      ref_open_count++;
       ref_run = (ref_run == 0 || early != ref_last) ? 1 : ref_run + 1;
       ref_last = early;
-      if (ref_run > 8)
-        ref_long_run = 1'b1;
-      if (ref_cycle == length - 1 && !dut.gear_set) begin
+      if (!waiting) begin
+        ref_sum += ref_integ;
+        ref_halves[ref_cycle >= length / 2] += early;
+        if (ref_run > 8)
+          ref_long_run = 1'b1;
+      end
+      if (!waiting && ref_cycle == length - 1 && !dut.gear_set) begin
         balanced = !ref_long_run;
         foreach (ref_halves[half])
           balanced &= (ref_halves[half] >= length / 4 - slack && ref_halves[half] <= length / 4 + slack);
@@ -271,7 +283,7 @@ module tb_prilok_logic;
         ref_halves = '{0, 0};
         ref_long_run = 1'b0;
         ref_cycle = 0;
-      end else begin
+      end else if (!waiting) begin
         ref_cycle++;
       end
       pi = clamp(step + e * kp);
@@ -282,12 +294,16 @@ module tb_prilok_logic;
       if (ref_fine > 511)
         ref_fine = 511;
       ref_integ = step;
-      if (shifted)
+      if (shifted) begin
+        ref_opening    = ref_gear == 1;
+        ref_open_count = 0;
         ref_gear++;
+      end
     end
     if (dut.gear_set && !dut.filter_load) begin
       ref_gear  = reg_wdata[1:0];
       ref_first_window = 1'b1;
+      ref_opening = 1'b0;
       ref_cycle = 0;
       ref_halves = '{0, 0};
       ref_run   = 0;
@@ -841,6 +857,26 @@ module tb_prilok_logic;
     read_reg(4'd13, data);
     check(data == 16'd874 && ref_mismatches == 0 && ref_cycles > 100,
           $sformatf("shifts load the window mean as the reference filter does (%0d cycles)", ref_cycles));
+
+    // The 4x gear's first window opens at a change of sign from its third decision, or at the 16th
+    for (int still = 0; still < 2; still++) begin
+      opening_still = still[0];
+      close_loop(16, 256, 0, 1);
+      count = 0;
+      while (dut.u_filter.gear != 2'd2 && count < 300) begin
+        @(negedge clk);
+        count++;
+      end
+      sum = 0;
+      while (dut.u_filter.opening && sum < 40) begin
+        @(negedge clk);
+        sum++;
+      end
+      check(dut.u_filter.gear == 2'd2 && sum == (still ? 16 : 3) && dut.u_filter.window_cycle == 6'd1,
+            $sformatf("%s decisions open the 4x window after %0d of them",
+                      still ? "constant" : "alternating", sum));
+    end
+    opening_still = 1'b0;
 
     // Halves balanced on their own: 12 of 16 then 4 of 16 holds
     for (int index = 0; index < 64; index++)
