@@ -29,8 +29,8 @@ xmpc ctat_p ctat_p vdd vdd sg13_lv_pmos w=8u l=5u m=14 ad=2.72p as=2.72p pd=16.6
 xcc ctat_drive vss cap_cmim w=7u l=7u
 
 * output sum
-* The sum falls about 0.17% a kelvin, which cancels the ring's own rise at a fixed code because the
-* DCO runs at about the 0.68th power of this current. One core unit (7.5 uA) against the VGS-over-R
+* The sum falls about 0.17% a kelvin, which cancels the ring's own rise at a fixed code, because the
+* DCO's frequency follows this current almost in proportion. One core unit (7.5 uA) against the VGS-over-R
 * current and the lengths of xr1 and xr2 set the slope. A core unit moves it by about 0.05% a
 * kelvin, and xr2 then resets the total. A steeper fall costs the top of the DCO range at slow and
 * 105 C, so retune them together if either branch changes.
