@@ -756,3 +756,31 @@ Layout: the bypass fault's drawing
   The first layout half of the stuck-bypass slip left the filter_bypass pad below the Metal2
   minimum area, and a later Metal3 path shorted gline to vdd across the resistor's head. The
   port now has its own Metal2 stub in the normal drawing, and the slip's path runs on Metal4.
+
+Logic: the 4x window held the 16x swing
+  With a tracking step of 1.5 ps the 16x gear's limit cycle is about 58 ps, and the 4x
+  gear, which may end at its first window, judged windows whose first 8 to 10 cycles still
+  slewed that swing, so shifts out of 4x left 30 to 51 ps against the 30 ps bound, with or
+  without random jitter. The 4x gear's first window now opens at the first change of sign
+  from its third decision, or at its 16th decision at the latest. Opening at the first
+  change after the last 16x decision did nothing, and comparing with the gear's own first
+  decision left 32 ps in two starts.
+
+Logic: the one-sided rule tripped on a locked loop
+  At ratio 6 the budget's detector jitter is 15 to 19 ps rms and the tracking integrator
+  follows the ring's slow frequency noise more slowly than at ratio 8, so a locked loop made
+  runs of up to 174 equal decisions, and five of six drift ramps lost lock at 128. The rule
+  is now 256 decisions, and the count rule flags two edges of drift or more, so a 5 MHz step
+  is still flagged within 88 to 175 cycles.
+
+Bias: the VGS-over-R branch's mirror carried its noise into ibias
+  The branch's 2:13 output mirror multiplied the noise of xmpc and xr2 into ibias, and the
+  core's thermal noise was amplified about four times through the beta multiplier's loop.
+  The branch now leaves through a 1:1 mirror of 8u/5u units and the core runs at 35 uA a
+  branch. A first 4u/8u mirror could not carry 85 uA in the headroom at ss, 1.14 V, -40 C,
+  and a core scaled by width alone pulled beta_n so low that the start kick stayed on.
+
+Bias: large core devices settled slowly
+  Core devices of 770 to 1440 um2 crept for 150 to 200 ns after the kick released, so the
+  bias took 450 to 720 ns to settle within 1%. 6u/4u units at the higher core current
+  settle within 222 ns at every corner and crossing.
