@@ -55,14 +55,24 @@ HOLD_MAX = 18
 # point until a cycle and a half before the close, when the logic drives the
 # same levels, as in a loop that has sat on its band long before it locks.
 PRESET_HOLD_END = REF_DELAY + (CLOSE_CYCLE - 1.5) * REF_PERIOD
-TRANSISTOR_TRACK_CYCLES = 45
 CORRECTION_CYCLES = 10
 
-# The held gear's last proportional step, taken at the edge of the GEAR write,
-# leaves 20 to 25 ps that the tracking gear removes over about 20 cycles, so
-# the limit cycle is taken over the 25 cycles after those.
-TRANSISTOR_SETTLE_CYCLES = 19
-LIMIT_CYCLES = 25
+# After the held 64x gear the register port steps down through 16x and 4x.
+# Each write waits, from the gear's fewest cycles, for the edge at which the
+# integrator is back where the gear found it, which stands in for the window
+# mean that the logic loads at its own shifts. Dropping straight from 64x to
+# the tracking gear left up to 100 ps for a 1.5 ps step to remove, and the
+# limit cycle read that ramp.
+LOWER_MIN = 4
+LOWER_MAX = 12
+
+# The limit cycle is taken over the tracking cycles that follow the first
+# change of sign there. The wrapper stops two cycles after the window, since
+# its own decisions may turn a cycle before the measured error does, and the
+# guard ends a gear that never turns.
+LIMIT_CYCLES = 28
+TURN_CYCLES = LIMIT_CYCLES + 2
+TRACK_GUARD_CYCLES = 50
 
 # Whole transistor loop through the gears, outside CI
 WHOLE_GUARD_CYCLES = 700
@@ -509,10 +519,11 @@ def preset_levels(dco):
 
 
 def preset_words(dco, gear, kp, ki, track_cycles, hold=False, gear_from=0, gear_until=0,
-                 gear_end=3):
+                 gear_end=3, lower=(0, 0), track_guard=0):
     whole, frac = preset_code(dco)
     words = [RATIO_CODE, dco["band"], whole, frac, gear, kp, ki, RESET_CYCLES, CLOSE_CYCLE,
-             track_cycles, int(hold), gear_from, gear_until, gear_end]
+             track_cycles, int(hold), gear_from, gear_until, gear_end, *lower,
+             int(track_guard > 0), track_guard]
     return "".join(f"{word:04x}\n" for word in words)
 
 
@@ -533,11 +544,14 @@ def run_measure(runner, wave, vdd, track_cycles, label, extra=()):
     return values
 
 
-def gear_write_cycle(log_text):
-    match = re.search(r"loop_logic: gear \d+ written at ref edge (\d+)", log_text)
-    if not match:
-        raise BenchError("the wrapper never wrote the tracking gear")
-    return int(match.group(1))
+def gear_writes(log_text):
+    writes = [(int(gear), int(edge)) for gear, edge in
+              re.findall(r"loop_logic: gear (\d+) written at ref edge (\d+)", log_text)]
+    if [gear for gear, _ in writes] != [1, 2, 3]:
+        raise BenchError("the wrapper wrote the gears " +
+                         (", ".join(str(gear) for gear, _ in writes) or "never") +
+                         " where 1, 2 and 3 were due")
+    return [edge for _, edge in writes]
 
 
 # Settling run: fitted DCO and divider around the logic
@@ -788,10 +802,11 @@ def transistor_run(runner, header, netlist, vdd, dco, kp, ki):
                          "so the wrapper cannot time the GEAR write")
     copy_program(LOGIC, run_dir)
     (run_dir / "loop_preset.hex").write_text(
-        preset_words(dco, 0, kp, ki, TRANSISTOR_TRACK_CYCLES, hold=True,
-                     gear_from=FIRST_CYCLE + HOLD_MIN, gear_until=FIRST_CYCLE + HOLD_MAX))
+        preset_words(dco, 0, kp, ki, TURN_CYCLES, hold=True,
+                     gear_from=FIRST_CYCLE + HOLD_MIN, gear_until=FIRST_CYCLE + HOLD_MAX,
+                     lower=(LOWER_MIN, LOWER_MAX), track_guard=TRACK_GUARD_CYCLES))
     tstep = TARGET_PERIOD / STEPS
-    tstop = (FIRST_CYCLE + HOLD_MAX + TRANSISTOR_TRACK_CYCLES + 10) * REF_PERIOD
+    tstop = (FIRST_CYCLE + HOLD_MAX + 2 * LOWER_MAX + TRACK_GUARD_CYCLES + 10) * REF_PERIOD
     held = preset_levels(dco)
     deck = loop_deck(header, netlist, vdd, tstep, tstop,
                      step_control(vdd, tstep, tstop, STEP_ERROR, "loop.wave", held), held)
@@ -803,20 +818,20 @@ def transistor_run(runner, header, netlist, vdd, dco, kp, ki):
     if not 0 < shift < 2.4e-9:
         raise BenchError(f"the reference step of {shift * 1e12:.0f} ps falls outside the "
                          "reference's high time")
-    gear_edge = gear_write_cycle(text)
+    edges = gear_writes(text)
 
     # First error at the fb edge after the step
     release = need(figures(text), ["fb_step"], "transistor run")[0]
     values = run_measure(runner, run_dir / "loop.wave", vdd, LIMIT_CYCLES,
                          "transistor_measure",
                          ["--from-ns", f"{(release + 4e-9) * 1e9:.4f}",
-                          "--settle-cycles", str(TRANSISTOR_SETTLE_CYCLES),
+                          "--window-start", "turn",
                           "--curve", "transistor.curve",
                           "--correction-cycles", str(CORRECTION_CYCLES)])
     need(values, ["analog_power_mw", "first_edge_index", "correction_zero_cycle",
-                  "correction_right_sign", "correction_count_ok", "curve_cycles"],
-         "loop_measure")
-    hold_cycles = gear_edge - int(values["first_edge_index"])
+                  "correction_right_sign", "correction_count_ok", "curve_cycles",
+                  "window_turn_cycle"], "loop_measure")
+    hold_cycles = edges[0] - int(values["first_edge_index"])
     locked = int(values["correction_right_sign"] == 1 and values["correction_count_ok"] == 1
                  and values["locked"] == 1 and values["track_held"] == 1)
     return {"locked": locked, "first_phase_error_ps": values["first_phase_error_ps"],
@@ -824,7 +839,10 @@ def transistor_run(runner, header, netlist, vdd, dco, kp, ki):
             "analog_power_mw": values["analog_power_mw"],
             "phase_error_mean_ps": values["phase_error_mean_ps"],
             "correction_zero_cycle": values["correction_zero_cycle"],
-            "hold_cycles": hold_cycles, "curve_cycles": int(values["curve_cycles"]),
+            "hold_cycles": hold_cycles, "gear16_cycles": edges[1] - edges[0],
+            "gear4_cycles": edges[2] - edges[1],
+            "turn_cycle": int(values["window_turn_cycle"]),
+            "curve_cycles": int(values["curve_cycles"]),
             "reference_shift_ps": shift * 1e12}
 
 
@@ -878,6 +896,8 @@ def comparison(runner, inputs, dco, kp, ki, transistor):
     start = ["# Transistor run's start, written by pll_loop", "name value",
              f"band {dco['band']}", f"fine {dco['fine']:.6f}", f"kp {kp}", f"ki {ki}",
              "gear_start 0", f"hold_cycles {transistor['hold_cycles']}", "gear_end 3",
+             f"gear16_cycles {transistor['gear16_cycles']}",
+             f"gear4_cycles {transistor['gear4_cycles']}",
              f"cycles {transistor['curve_cycles']}",
              f"first_error_s {transistor['first_phase_error_ps'] * 1e-12:.6e}", f"ratio {RATIO}"]
     (run_dir / "step_start.tsv").write_text("\n".join(start) + "\n")
@@ -919,10 +939,13 @@ def two_run_split():
                     "settle_track_start_ns": settle["track_start_ns"],
                     "settle_limit_cycle_pp_ps": settle["limit_cycle_pp_ps"]})
     print_group("transistor run: every analog block, in lock, reference step, 64x gear held, "
-                "then the tracking gear", {
+                "then 16x, 4x and the tracking gear by register", {
                     "transistor_locked": transistor["locked"],
                     "correction_zero_cycle": transistor["correction_zero_cycle"],
                     "hold_cycles": transistor["hold_cycles"],
+                    "gear16_cycles": transistor["gear16_cycles"],
+                    "gear4_cycles": transistor["gear4_cycles"],
+                    "track_turn_cycle": transistor["turn_cycle"],
                     "phase_error_mean_ps": transistor["phase_error_mean_ps"]})
     print("# settling run and transistor run together")
     print(f"locked = {int(settle['locked'] and transistor['locked'])}")

@@ -6,7 +6,7 @@ module loop_logic (
   output logic [22:0] pins_out
 );
 
-  localparam int Words = 14;
+  localparam int Words = 18;
 
   localparam logic [3:0] AddrCtrl       = 4'd0;
   localparam logic [3:0] AddrPresetBand = 4'd1;
@@ -51,6 +51,14 @@ module loop_logic (
   logic        closed;
   logic        gear_written;
   logic        gear_due;
+  logic [1:0]  gear_next;
+  logic        write_taken;
+  logic signed [15:0] lower_steps;
+  logic [15:0] lower_cycles;
+  logic        lower_due;
+  logic        track_turned;
+  logic        last_early;
+  logic [15:0] turned_cycles;
   logic signed [31:0] preset_units;
   logic signed [31:0] step_units;
   logic signed [31:0] distance;
@@ -63,7 +71,10 @@ module loop_logic (
 
   // Preset words, one a line in this order: ratio code, band, fine, fraction,
   // starting gear, kp, ki, reset cycles, close cycle, tracking cycles, gear hold,
-  // first and last cycle of the GEAR write, and the gear written
+  // first and last cycle of the first GEAR write, the last gear written, fewest
+  // and most cycles in each gear between, tracking cycles counted from the first
+  // change of decision (1) or from the gear's start (0), and the tracking cycles'
+  // guard
   initial begin
     for (int i = 0; i < Words; i++)
       preset[i] = 16'hxxxx;
@@ -112,6 +123,10 @@ module loop_logic (
     reg_wdata    = 16'd0;
     status       = 16'd0;
     gear_written = 1'b0;
+    gear_next    = 2'd0;
+    write_taken  = 1'b0;
+    lower_steps  = 16'sd0;
+    lower_cycles = 16'd0;
   end
 
   assign gear   = status[4:3];
@@ -134,6 +149,28 @@ module loop_logic (
 
   assign gear_due = !gear_written && preset[11] != 16'd0 && cycle >= preset[11] &&
                     ((reg_addr == AddrFine && steps_next == 0) || cycle >= preset[12]);
+
+  // Gears between the first write and the last. No register loads the
+  // integrator while the loop is closed, so each write waits, from the gear's
+  // fewest cycles, for the edge after which the integrator is back where the
+  // gear found it. The decisions since the write give that exactly, because
+  // the filter steps at every edge and the 4x integral step is below FINE's
+  // resolution.
+  assign lower_due = gear_written && gear_next != 2'd0 && !write_taken &&
+                     ((lower_cycles + 16'd1 >= preset[14] &&
+                       lower_steps + (early ? -16'sd1 : 16'sd1) == 16'sd0) ||
+                      lower_cycles + 16'd1 >= preset[15]);
+
+  // The write's own edge still takes the old gear's step
+  always @(posedge ref_clk)
+    if (write_taken) begin
+      write_taken  <= 1'b0;
+      lower_steps  <= 16'sd0;
+      lower_cycles <= 16'd0;
+    end else if (gear_written) begin
+      lower_steps  <= lower_steps + (early ? -16'sd1 : 16'sd1);
+      lower_cycles <= lower_cycles + 16'd1;
+    end
 
   always @(posedge ref_clk) begin
     if (reg_addr == AddrStatus)
@@ -167,18 +204,49 @@ module loop_logic (
     if (gear_due) begin
       reg_we       <= 1'b1;
       reg_addr     <= AddrGear;
-      reg_wdata    <= preset[13];
+      reg_wdata    <= next_gear(preset[4][1:0]);
       gear_written <= 1'b1;
-      $display("loop_logic: gear %0d written at ref edge %0d", preset[13], cycle);
+      gear_next    <= next_gear(preset[4][1:0]) == preset[13][1:0] ? 2'd0
+                                                                   : next_gear(preset[4][1:0]) + 2'd1;
+      write_taken  <= 1'b1;
+      $display("loop_logic: gear %0d written at ref edge %0d", next_gear(preset[4][1:0]), cycle);
+    end else if (lower_due) begin
+      reg_we      <= 1'b1;
+      reg_addr    <= AddrGear;
+      reg_wdata   <= {14'd0, gear_next};
+      gear_next   <= gear_next == preset[13][1:0] ? 2'd0 : gear_next + 2'd1;
+      write_taken <= 1'b1;
+      $display("loop_logic: gear %0d written at ref edge %0d", gear_next, cycle);
     end
   end
 
-  // Tracking cycles, counted once the loop is closed in the last gear
-  initial track_cycles = 16'd0;
-  assign done = (track_cycles >= preset[9]);
+  // With gears between, the first write goes one gear down, and a last gear
+  // written at once is the only write. gear_next reads 0 once the last is in.
+  function automatic logic [1:0] next_gear(input logic [1:0] from);
+    if (preset[14] == 16'd0 || from >= preset[13][1:0])
+      return preset[13][1:0];
+    return from + 2'd1;
+  endfunction
+
+  // Tracking cycles, counted once the loop is closed in the last gear, or from
+  // the first change of decision there, with a guard on the whole gear
+  initial begin
+    track_cycles  = 16'd0;
+    turned_cycles = 16'd0;
+    track_turned  = 1'b0;
+    last_early    = 1'b0;
+  end
+  assign done = preset[16] != 16'd0 ? (turned_cycles >= preset[9] || track_cycles >= preset[17])
+                                    : track_cycles >= preset[9];
 
   always @(posedge ref_clk)
-    if (closed && gear == 2'd3 && !done)
+    if (closed && gear == 2'd3 && !done) begin
       track_cycles <= track_cycles + 16'd1;
+      last_early   <= early;
+      if (track_cycles != 16'd0 && early != last_early)
+        track_turned <= 1'b1;
+      if (track_turned)
+        turned_cycles <= turned_cycles + 16'd1;
+    end
 
 endmodule

@@ -32,14 +32,15 @@ const char* loop_measure_usage() {
     return "usage: loop_measure --wave FILE --vdd VOLTS --ratio N [--ref-period-ns 10]\n"
            "                    [--track-cycles 100] [--window-ps 100] [--skip-fb-edges K]\n"
            "                    [--from-ns T] [--correction-cycles N] [--curve FILE]\n"
-           "                    [--settle-cycles K]\n";
+           "                    [--settle-cycles K] [--window-start gear|turn]\n";
 }
 
 LoopCommand parse_loop_arguments(const std::vector<std::string>& arguments) {
     static const char* const known[] = {"--wave",          "--vdd",          "--ratio",
                                         "--ref-period-ns", "--track-cycles", "--window-ps",
                                         "--skip-fb-edges", "--from-ns",   "--correction-cycles",
-                                        "--curve",           "--settle-cycles"};
+                                        "--curve",           "--settle-cycles",
+                                        "--window-start"};
     std::map<std::string, std::string> values;
     for (std::size_t index = 0; index < arguments.size(); index += 2) {
         const std::string& flag = arguments[index];
@@ -96,6 +97,12 @@ LoopCommand parse_loop_arguments(const std::vector<std::string>& arguments) {
     }
     if (values.count("--settle-cycles"))
         settings.settle_cycles = parse_count("--settle-cycles", values["--settle-cycles"]);
+    if (values.count("--window-start")) {
+        const std::string& start = values["--window-start"];
+        if (start != "gear" && start != "turn")
+            throw MeasureError("--window-start must be gear or turn, got '" + start + "'");
+        settings.window_from_turn = start == "turn";
+    }
     if (values.count("--curve")) {
         command.curve_path = values["--curve"];
         if (command.curve_path.empty()) throw MeasureError("--curve needs a file name");

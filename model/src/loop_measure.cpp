@@ -66,6 +66,23 @@ TrackingFigures measure_tracking(const LoopEdges& edges, const LoopSettings& set
         std::lower_bound(reference.begin(), reference.end(), track_start) - reference.begin()) +
         settings.settle_cycles;
     if (begin > reference.size()) begin = reference.size();
+    std::size_t track_index = begin - std::min(begin, settings.settle_cycles);
+
+    // A window read before the gear's first change of sign would hold the
+    // one-sided ramp that the gear before left, not its limit cycle
+    if (settings.window_from_turn) {
+        std::size_t from = begin;
+        while (from < reference.size() && !errors[from]) ++from;
+        std::size_t turn = from + 1;
+        while (turn < reference.size() &&
+               !(errors[turn] && (*errors[turn] >= 0.0) != (*errors[from] >= 0.0)))
+            ++turn;
+        if (turn >= reference.size())
+            throw MeasureError("the phase error never changes sign after " +
+                               nanoseconds(reference[std::min(from, reference.size() - 1)]));
+        begin = turn;
+    }
+    figures.turn_cycle = begin - track_index;
     std::size_t available = reference.size() - begin;
     if (available < settings.track_cycles)
         throw MeasureError("only " + std::to_string(available) + " ref edges at or after " +
@@ -238,6 +255,7 @@ void write_figures(std::ostream& out, const LoopFigures& figures) {
     line("track_held", count(figures.track_held ? 1 : 0));
     line("locked", count(tracking.locked ? 1 : 0));
     line("curve_cycles", count(tracking.curve.size()));
+    line("window_turn_cycle", count(tracking.turn_cycle));
     if (figures.correction_cycles > 0) {
         line("correction_zero_cycle", count(tracking.correction_zero_cycle));
         line("correction_right_sign", count(tracking.correction_right_sign ? 1 : 0));

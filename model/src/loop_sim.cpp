@@ -525,7 +525,8 @@ StepStart read_step_start(const std::string& path) {
     std::string line;
     int number = 0;
     const std::vector<std::string> names = {"band",  "fine",        "kp",       "ki",
-                                            "gear_start", "hold_cycles", "gear_end", "cycles",
+                                            "gear_start", "hold_cycles", "gear_end",
+                                            "gear16_cycles", "gear4_cycles", "cycles",
                                             "first_error_s", "ratio"};
     while (std::getline(file, line)) {
         ++number;
@@ -575,6 +576,11 @@ StepStart read_step_start(const std::string& path) {
     start.gear_end = static_cast<unsigned>(whole("gear_end", 0, 3));
     start.cycles = whole("cycles", 1, 1e6);
     start.hold_cycles = whole("hold_cycles", 0, static_cast<double>(start.cycles));
+    start.gear16_cycles = whole("gear16_cycles", 0, static_cast<double>(start.cycles));
+    start.gear4_cycles = whole("gear4_cycles", 0, static_cast<double>(start.cycles));
+    if ((start.gear16_cycles > 0 || start.gear4_cycles > 0) &&
+        (start.gear_start != 0 || start.gear_end != 3))
+        throw SimError(path + ": the 16x and 4x cycles need gear_start 0 and gear_end 3");
     start.ratio = static_cast<int>(whole("ratio", 6, 8));
     start.first_error_s = values["first_error_s"];
     if (start.first_error_s == 0.0) throw SimError(path + ": first_error_s must not be zero");
@@ -634,9 +640,21 @@ Curve run_step(const LoopTables& tables, const StepStart& start, std::uint64_t s
         ++index;
         return true;
     };
-    sim.run(start.hold_cycles, keep);
-    if (index < start.cycles) {
-        sim.write(reg::gear, start.gear_end);
+    std::vector<std::pair<long, unsigned>> writes;
+    long at = start.hold_cycles;
+    if (start.gear16_cycles > 0) {
+        writes.push_back({at, 1});
+        at += start.gear16_cycles;
+    }
+    if (start.gear4_cycles > 0) {
+        writes.push_back({at, 2});
+        at += start.gear4_cycles;
+    }
+    writes.push_back({at, start.gear_end});
+    for (const auto& [cycle, gear] : writes) {
+        if (cycle < index || cycle >= start.cycles) break;
+        sim.run(cycle - index, keep);
+        sim.write(reg::gear, gear);
         keep(sim.last());
     }
     sim.run(start.cycles - index, keep);

@@ -666,6 +666,30 @@ void test_settle_cycles() {
                    "20 settling cycles");
 }
 
+void test_window_turn() {
+    // The window opens at the first change of sign after the ramp
+    Scene scene;
+    scene.fb_delay = [](int k) {
+        if (k < 10) return 0.0;
+        if (k < 30) return (30 - k) * ps;
+        return (k % 2 ? 2 : -2) * ps;
+    };
+    auto path = wave_file(scene);
+    Run run = measure(path, {"--track-cycles", "30", "--window-start", "turn"});
+    expect_figure(run, "limit_cycle_pp_ps", 4, 0.05);
+    expect_figure(run, "window_start_ns", 302, 1e-4);
+    expect_figure(run, "window_turn_cycle", 20, 0);
+    expect_failure(run_tool({"--wave", path.string(), "--vdd", "1.2", "--ratio", "8",
+                             "--window-start", "late"}),
+                   "gear or turn");
+
+    Scene one_sided;
+    one_sided.fb_delay = [](int k) { return k < 10 ? 0.0 : 5 * ps; };
+    expect_failure(run_tool({"--wave", wave_file(one_sided).string(), "--vdd", "1.2", "--ratio",
+                             "8", "--track-cycles", "10", "--window-start", "turn"}),
+                   "never changes sign");
+}
+
 void test_no_power_column() {
     Scene scene;
     scene.dropped = {"ianalog"};
@@ -809,6 +833,7 @@ int main() {
         {"correction", test_correction},
         {"curve", test_curve},
         {"settle_cycles", test_settle_cycles},
+        {"window_turn", test_window_turn},
         {"no_power_column", test_no_power_column},
         {"lock_output", test_lock_output},
         {"missing_column", test_missing_column},

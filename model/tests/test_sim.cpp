@@ -437,7 +437,7 @@ void test_bad_curves() {
 
 const char* good_start =
     "name value\nband 9\nfine 315.25\nkp 874\nki 17\ngear_start 0\nhold_cycles 40\n"
-    "gear_end 3\ncycles 80\nfirst_error_s 150e-12\nratio 8\n";
+    "gear_end 3\ngear16_cycles 0\ngear4_cycles 0\ncycles 80\nfirst_error_s 150e-12\nratio 8\n";
 
 void test_start_file() {
     StepStart start = read_step_start(write_file("start.tsv", good_start));
@@ -471,6 +471,10 @@ void test_bad_starts() {
         std::string(good).replace(good.find("hold_cycles 40"), 14, "hold_cycles 90"),
         std::string(good).replace(good.find("first_error_s 150e-12"), 21, "first_error_s 0"),
         std::string(good).replace(good.find("gear_end 3"), 10, "gear_end 4"),
+        without("gear4_cycles 0"),
+        std::string(good).replace(good.find("gear16_cycles 0"), 15, "gear16_cycles -1"),
+        std::string(good).replace(good.find("gear_end 3"), 10, "gear_end 2")
+            .replace(good.find("gear16_cycles 0"), 15, "gear16_cycles 5"),
     };
     for (std::size_t index = 0; index < texts.size(); ++index) {
         std::string path = write_file("bad_start_" + std::to_string(index), texts[index]);
@@ -532,7 +536,8 @@ void test_partial_dco_table() {
                     "partial step at cycle " + std::to_string(index));
 
     std::string start = write_file("band_9_start.tsv", "name value\nband 9\nfine 315\nkp 874\n"
-                                   "ki 17\ngear_start 0\nhold_cycles 40\ngear_end 3\ncycles 80\n"
+                                   "ki 17\ngear_start 0\nhold_cycles 40\ngear_end 3\n"
+                                   "gear16_cycles 0\ngear4_cycles 0\ncycles 80\n"
                                    "first_error_s 150e-12\nratio 8\n");
     std::string output, error;
     int status = run_program("step --tables " + folder + " --start " + start + " --out " +

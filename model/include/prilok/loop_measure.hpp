@@ -20,6 +20,7 @@ struct LoopSettings {
     double from_time = 0.0;             // edges before it are not paired or tracked
     std::size_t correction_cycles = 0;  // 0: no correction figures
     std::size_t settle_cycles = 0;      // tracking cycles left out before the window
+    bool window_from_turn = false;      // window from the first change of sign after those
 };
 
 struct LoopEdges {
@@ -47,6 +48,7 @@ struct TrackingFigures {
     std::size_t out_cycles_min = 0;
     std::size_t out_cycles_max = 0;
     bool locked = false;
+    std::size_t turn_cycle = 0;  // window start, in cycles from the tracking gear's first edge
 
     // Phase error a cycle from the first paired edge to the end of the window
     std::vector<CurvePoint> curve;

@@ -184,6 +184,8 @@ struct StepStart {
     unsigned gear_start = 0;
     long hold_cycles = 0;
     unsigned gear_end = 3;
+    long gear16_cycles = 0;  // cycles in 16x and in 4x between the writes, 0 for none
+    long gear4_cycles = 0;
     long cycles = 0;
     double first_error_s = 0.0;
     int ratio = 8;
@@ -192,7 +194,8 @@ struct StepStart {
 StepStart read_step_start(const std::string& path);
 
 // Preset mode from reset with the start's codes and gains and the gear held, a
-// reference phase step that sets the first error, then GEAR written after the hold;
+// reference phase step that sets the first error, then GEAR written after the hold,
+// down through 16x and 4x when their cycles are given, as the transistor run wrote it;
 // no random jitter, as in the transistor run. Cycle 0 is the first reference edge
 // after the step. The DCO holds the start's code until the close, as the transistor
 // run's does, so the DCO table needs only the start's band.

@@ -26,13 +26,19 @@ The bench writes `loop_preset.hex` into the run folder, one hexadecimal word a l
 | 8 | cycle of the CLOSE write |
 | 9 | tracking cycles before done |
 | 10 | gear hold (CTRL bit 6), 1 to set it with the preset mode |
-| 11 | first cycle of the GEAR write while closed (0 for none) |
-| 12 | last cycle of the GEAR write |
-| 13 | gear written |
+| 11 | first cycle of the first GEAR write while closed (0 for none) |
+| 12 | last cycle of the first GEAR write |
+| 13 | last gear written |
+| 14 | fewest cycles in each gear between the first write and the last (0 writes the last gear at once) |
+| 15 | most cycles in each of those gears |
+| 16 | 1 to count the tracking cycles of word 9 from the first change of decision in the tracking gear |
+| 17 | most tracking cycles when word 16 is set |
 
 Cycles count the rising edges of ref_clk from the first, which is cycle 0, and a write named for cycle n is taken at that edge. CTRL (preset mode, the ratio and the gear hold) is written two cycles after reset, then PRESET_BAND, PRESET_FINE, PRESET_FRAC, GEAR, KP_TRACK and KI_TRACK, one a cycle.
 
-The GEAR write waits from its first cycle for the edge after which the integrator is back at the preset, and is made at its last cycle if that never comes. In the held 64x gear every decision moves the integrator by one 64x integral step (1.5 to 2.5 fine LSB), so FINE and the preset give the number of steps taken, and the decision held in the detector's latch gives the step that the filter still takes in the held gear at the edge of the write. The tracking gear then starts from the code the loop was preset to. Started a few 64x steps away, it would drift by several picoseconds a cycle against a proportional step of 0.4 ps, and take hundreds of cycles to recover. The rule needs an integral step above one fine LSB, which KI_TRACK of 9 or more gives. The wrapper prints the cycle of the write, and the bench passes it to the model.
+The GEAR write waits from its first cycle for the edge after which the integrator is back at the preset, and is made at its last cycle if that never comes. In the held 64x gear every decision moves the integrator by one 64x integral step (1.5 to 2.5 fine LSB), so FINE and the preset give the number of steps taken, and the decision held in the detector's latch gives the step that the filter still takes in the held gear at the edge of the write. The tracking gear then starts from the code the loop was preset to. Started a few 64x steps away, it would drift by several picoseconds a cycle against a proportional step of 0.4 ps, and take hundreds of cycles to recover. The rule needs an integral step above one fine LSB, which KI_TRACK of 9 or more gives.
+
+With word 14 set, the first write goes to 16x, and the wrapper then steps down through 4x to the last gear. The logic loads the integrator with its window mean at its own shifts, but no register loads it while the loop is closed, so each later write waits instead, from the gear's fewest cycles, for the edge after which the integrator is back where that gear found it. The wrapper counts the decisions since the gear's write for this, because the filter steps at every edge and the 4x integral step (0.14 to 0.27 fine LSB) is below what FINE resolves. A gear that never comes back is left at its most cycles. The wrapper prints the cycle of every write, and the bench passes them to the model.
 
 ## Runs
 
@@ -43,12 +49,12 @@ The preset code comes from one or two further runs in which the fine code dither
 | Run | What it simulates | Figures |
 |---|---|---|
 | settling | `loop_settle.sv` (the logic, a divider counting the DCO's falling edges after the release, and a flip-flop detector) around a d_osc DCO whose frequency follows the measured points against fine, and an XSPICE buffer with the divider's delay; from the preset code and the divider's own restart error through the gears by the logic's rules, then 200 cycles in the tracking gear, at 25 ps steps | settle_locked (the logic's lock output), settle_measure_locked, settle_first_phase_error_ps |
-| transistor | `prilok_analog` with the logic in d_cosim, preset in lock at the measured code with the 64x gear held; the reference is stepped after the divider's first edge so that later fb edges come 150 ps late, the held gear corrects it, then GEAR is set to 3 for 45 cycles, of which the last 25 give the limit cycle (the held gear's last proportional step, taken at the edge of the write, leaves 20 to 25 ps that the tracking gear removes over the first 20), at 50 steps a DCO cycle | locked (with the settling run), limit_cycle_pp_ps, analog_power_mw, first_phase_error_ps |
-| comparison | `prilok_model step` on the transistor run's start (codes, gains, first error, the cycle of the GEAR write) and `prilok_model compare` | step_error_pct |
+| transistor | `prilok_analog` with the logic in d_cosim, preset in lock at the measured code with the 64x gear held; the reference is stepped after the divider's first edge so that later fb edges come 150 ps late, the held gear corrects it, then GEAR steps down through 16x and 4x (4 to 12 cycles each) to 3, and the limit cycle is taken over the 28 tracking cycles from the first change of sign of the phase error there, at 50 steps a DCO cycle | locked (with the settling run), limit_cycle_pp_ps, analog_power_mw, first_phase_error_ps |
+| comparison | `prilok_model step` on the transistor run's start (codes, gains, first error, the cycles of the three GEAR writes) and `prilok_model compare` | step_error_pct |
 
 The reference step is made in ngspice itself. The transient stops at the divider's second fb edge after its release (the first can come late when the release meets a ph1 edge), measures its error against the reference edge before it, and moves the reference source later by that error less 150 ps while both the old and the new pulse are high, so no extra edge reaches ref_in.
 
-The settling run judges lock by the logic's own lock output, which must rise in the tracking gear and stay high to the end of the run. The logic asserts it at the end of its second 64-cycle window in that gear, hence the 200 cycles. `loop_measure`'s rule (every fb edge of the first 100 tracking cycles within 100 ps of its reference edge, eight DCO cycles in every reference cycle, and the gear held at 3) is printed beside it. The transistor run counts as locked when the error crosses zero within ten cycles of the first error (a correction of the wrong sign runs away instead, and with the loop's latency the error may still grow for a cycle or two before it turns), eight DCO cycles fall in each of those reference cycles, and the tracking gear then keeps every edge within 100 ps with eight DCO cycles a reference cycle.
+The settling run judges lock by the logic's own lock output, which must rise in the tracking gear and stay high to the end of the run. The logic asserts it at the end of its second 64-cycle window in that gear, hence the 200 cycles. `loop_measure`'s rule (every fb edge of the first 100 tracking cycles within 100 ps of its reference edge, eight DCO cycles in every reference cycle, and the gear held at 3) is printed beside it. With a tracking step near 1.5 ps the 64x gear swings about 100 ps either side, and a straight drop from 64x to the tracking gear leaves a one-sided ramp of up to 60 cycles, which the window would read as the limit cycle. The step down removes most of it in the 16x and 4x gears, and the window waits for the tracking gear's first change of sign. The wrapper stops 30 cycles after its own first change of decision there, or after 50 tracking cycles. The transistor run counts as locked when the error crosses zero within ten cycles of the first error (a correction of the wrong sign runs away instead, and with the loop's latency the error may still grow for a cycle or two before it turns), eight DCO cycles fall in each of those reference cycles, and the tracking gear then keeps every edge within 100 ps with eight DCO cycles a reference cycle.
 
 `make loop-corners` runs the whole transistor loop through the gears at each corner in turn, from the preset code and the divider's own restart error to 200 cycles in the tracking gear (lock by the logic's output, as in the settling run), and prints its figures and CPU time a corner. It takes tens of CPU minutes a corner, so it stays outside CI.
 
