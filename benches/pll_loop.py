@@ -653,7 +653,7 @@ LOGIC_OUT = ("band4 band3 band2 band1 band0 fine8 fine7 fine6 fine5 fine4 fine3 
 DRIVEN = LOGIC_OUT[:19]
 
 
-def loop_deck(header, netlist, vdd, tstep, tstop, control, held=None):
+def loop_deck(header, netlist, vdd, tstep, tstop, control, held=None, klu=True):
     half = vdd / 2
     held = held or {}
     lines = [
@@ -720,7 +720,7 @@ def loop_deck(header, netlist, vdd, tstep, tstop, control, held=None):
         "",
         "* ring started from one node, the rest from the operating point",
         f".ic v(xana.xdco.n0)={vdd}",
-        ".options method=trap klu",
+        ".options method=trap" + (" klu" if klu else ""),
         "",
         ".control",
         "set wr_singlescale",
@@ -808,9 +808,21 @@ def transistor_run(runner, header, netlist, vdd, dco, kp, ki):
     tstep = TARGET_PERIOD / STEPS
     tstop = (FIRST_CYCLE + HOLD_MAX + 2 * LOWER_MAX + TRACK_GUARD_CYCLES + 10) * REF_PERIOD
     held = preset_levels(dco)
-    deck = loop_deck(header, netlist, vdd, tstep, tstop,
-                     step_control(vdd, tstep, tstop, STEP_ERROR, "loop.wave", held), held)
-    text = runner.ngspice("loop.sp", deck, "transistor")
+    control = step_control(vdd, tstep, tstop, STEP_ERROR, "loop.wave", held)
+    # KLU found no operating point at tt on the extracted DCO (singular at the
+    # DCO's en_b), where the default sparse solver does, so a failed operating
+    # point is run once more with that solver.
+    try:
+        text = runner.ngspice("loop.sp", loop_deck(header, netlist, vdd, tstep, tstop, control,
+                                                   held), "transistor")
+    except BenchError as error:
+        if "Transient op failed" not in str(error) and "timestep too small" not in str(error):
+            raise
+        print(f"# transistor run: no operating point with KLU ({error}), "
+              "run again with the sparse solver")
+        text = runner.ngspice("loop_sparse.sp", loop_deck(header, netlist, vdd, tstep, tstop,
+                                                          control, held, klu=False),
+                              "transistor")
     if "loop_logic: error" in text:
         raise BenchError("the transistor run's logic stopped on its preset file")
     check_hold_end(text, held, vdd, "transistor run")
