@@ -62,12 +62,12 @@ package prilok_pkg;
   // Tracking gains at ratios 6, 7 and 8 from the calibration count difference D:
   // kp = KpTime x N / D and ki = KiTime x N / (10 D), in 2^-12 of a fine LSB.
   // scripts/set_tracking_step.py writes these six from the model's step search.
-  localparam int KpTime6 = 5911;
-  localparam int KpTime7 = 5911;
-  localparam int KpTime8 = 5911;
-  localparam int KiTime6 = 1382;
-  localparam int KiTime7 = 1077;
-  localparam int KiTime8 = 1909;
+  localparam int KpTime6 = 5559;
+  localparam int KpTime7 = 5559;
+  localparam int KpTime8 = 5559;
+  localparam int KiTime6 = 1379;
+  localparam int KiTime7 = 1271;
+  localparam int KiTime8 = 1317;
 
   function automatic int kp_time(input logic [1:0] ratio_code);
     return ratio_code == 2'd0 ? KpTime6 : ratio_code == 2'd1 ? KpTime7 : KpTime8;

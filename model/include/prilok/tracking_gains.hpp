@@ -5,7 +5,7 @@ namespace prilok {
 
 // Ratios 6, 7 and 8: kp = KpTime N / D and
 // ki = KiTime N / (10 D) in 2^-12 fine LSB, D being the calibration count difference
-constexpr int tracking_kp_time[3] = {5911, 5911, 5911};
-constexpr int tracking_ki_time[3] = {1382, 1077, 1909};
+constexpr int tracking_kp_time[3] = {5559, 5559, 5559};
+constexpr int tracking_ki_time[3] = {1379, 1271, 1317};
 
 }  // namespace prilok
