@@ -1501,17 +1501,32 @@ def write_table(path, columns, rows, notes):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_tables(folder, corner_name, table, detector_result, divider_result, noise, spectrum):
-    """The model's tables; any of the last five may be None to leave its file out."""
+def netlist_source(netlist):
+    """What the cells netlist holds: the DCO as extracted or every block as a schematic.
+
+    signoff heads an extracted cell with a line that says so."""
+    text = Path(netlist).read_text()
+    if not re.search(r"^\.subckt pll_dco\b", text, re.M):
+        raise BenchError(f"{netlist} holds no pll_dco")
+    if re.search(r"^\* pll_dco, extracted\b", text, re.M):
+        return "the DCO extracted from its layout, the other blocks schematics with estimated wire loads"
+    return "schematics with estimated wire loads"
+
+
+def write_tables(folder, corner_name, table, detector_result, divider_result, noise, spectrum,
+                 source):
+    """The model's tables; any of the five results may be None to leave its file out.
+
+    source says what the netlist held (netlist_source)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     origin = f"Written by benches/pll_blocks.py at corner {corner_name}."
     estimate = ("Every value below is an estimate from simulated sensitivities and device "
-                "noise (schematic with estimated wire loads).")
+                f"noise ({source}).")
     write_table(folder / "dco.tsv", ["band", "fine", "period_s"],
                 sorted((row["band"], row["fine"], row["period"]) for row in table),
                 [origin, "Periods from transients of bias, DAC and ring with the loop's loads "
-                 "(schematic with estimated wire loads)."])
+                 f"({source})."])
     named = ["name", "value"]
     if detector_result is not None:
         write_table(folder / "detector.tsv", named,
@@ -1672,15 +1687,16 @@ def model_bench(run_dir, header, netlist, vdd, corner_name):
             raise BenchError(f"{MODEL} is missing: build it with make")
         blocks = measure_blocks(corner)
         tables = corner.runner.path("tables")
+        source = netlist_source(netlist)
         write_tables(tables, corner_name, blocks["oscillator"]["table"], blocks["detector"],
-                     blocks["divider"], blocks["noise"], blocks["spectrum"])
+                     blocks["divider"], blocks["noise"], blocks["spectrum"], source)
         lines, failures = model_figures(corner.runner, tables)
     except BenchError as error:
         raise SystemExit(f"pll_model: error: {error}")
 
     found = blocks["oscillator"]
     record = [
-        (f"# corner {corner_name}: blocks from the schematic with estimated wire loads, "
+        (f"# corner {corner_name}: blocks from {source}, "
          "figures from the model on their tables", "dco_band_800", blocks["band"]),
         (None, "dco_fine_800", found["fine"]),
         (None, "fine_step_khz", found["step"] / 1e3),

@@ -891,7 +891,8 @@ def model_tables(runner, inputs, dco):
         table = [row for row in found["table"] if row["fine"] not in own]
         table += [{"band": band, "fine": fine, "period": 1 / frequency}
                   for fine, frequency in dco["curve"]]
-        pll_blocks.write_tables(run_dir, corner_name, table, detector, divider, None, None)
+        pll_blocks.write_tables(run_dir, corner_name, table, detector, divider, None, None,
+                                 pll_blocks.netlist_source(netlist))
     except pll_blocks.BenchError as error:
         raise BenchError(f"the model's tables: {error}")
     finally:
