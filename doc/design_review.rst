@@ -312,6 +312,119 @@ that covers it in this revision.
      - bbpd_offset with 30 samples at both crossings: -4.1 to +5.3 ps at slow and cold, -3.7
        to +4.6 ps at fast and hot at low supply.
 
+Review of the loop on the drawn DCO and of the revised plan (R26 to R38)
+-------------------------------------------------------------------------
+
+The landed loop on the drawn DCO and the plan revised for it were read by reviewers who had no part
+in them, and their findings R26 to R38 were fixed in the plan. R29 and R31 to R34 concern the loop
+bench and CI, the rest the quiet DCO and the logic that follows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 38 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and its state
+   * - R26
+     - high
+     - The tracking step was sized for a ring with white noise only, while the drawn ring had a
+       flicker corner near 4 MHz, so the loop had no jitter fixed point and the bandwidth,
+       jitter, lock-time and logic bench rows failed at every corner.
+     - A noise budget with flicker and every current into the ring counted, and the tracking step
+       chosen by the model's fixed point from 0.4 to 2.5 ps with ki for a damping of 1.
+     - pll_model prints a and b by source group at every corner (core, rails, DAC legs, filter,
+       bias, total). On the drawn DCO the total b is 1.48e9 to 1.56e9, the budget's 4e8 is missed
+       (pending row dco_noise_budget), and with a step of 1.42 ps the bandwidth is 1.54 to 2.85
+       MHz and the jitter 9.7 to 12.4 ps at every corner and ratio (attempt 3 in the jitter
+       attempts).
+   * - R27
+     - medium
+     - The 1.25 GHz schematic target at slow pushed the core to minimum length, whose flicker
+       alone was three times the new budget.
+     - The schematic target at slow is 1.0 GHz, with core length and width from the budget.
+     - A 0.26 um core ran out of headroom at the top code at slow (design failures), so the core
+       is at minimum length and twice the width, and its b is 0.8e8 to 1.2e8. The drawn top at
+       slow is 1037.6 MHz (range_high_drawn).
+   * - R28
+     - high
+     - After filter_bypass fell the gate line leaked 60 to 194 uV below the bias and slowed the
+       DCO by 0.45 to 2.5 kHz a cycle in the tracking gear.
+     - A MIM capacitor that does not leak, the filter's corner near 0.1 to 0.3 of the bandwidth,
+       and every gate on the line counted.
+     - make dac-settle on the schematic: the ramp 2.5 us after the release is -41, -31 and -40 Hz
+       a cycle at tt, slow and fast and -65 Hz at ff, 1.14 V, 105 C, against 160 Hz. make loop-
+       corners was not rerun on the quiet DCO.
+   * - R29
+     - high
+     - The model's step comparison started two reference edges after the transistor run's divider
+       release, so the two took different decisions before the step.
+     - The model runs from the divider's release with the same reference edges.
+     - Not built yet: model_agreement reads 27.7 to 44.5% (pending).
+   * - R30
+     - medium
+     - .ci/run installed gdstk with pip into a distribution's own python3, which refuses it.
+     - gdstk goes into a virtual environment under build/, with python3-venv by apt where
+       missing.
+     - .ci/run on a clean clone with an empty HOME and a plain PATH.
+   * - R31
+     - medium
+     - CI's CPU time was near its limit on a slower machine, and the comparison measured all 32
+       bands for a step that uses one.
+     - pll_loop measures only what its runs use.
+     - The comparison's table now holds the bands up to the preset band at fine 0 and the preset
+       band's codes, and the model's step command accepts such a table (model tests). CI's CPU
+       time is in the README.
+   * - R32
+     - medium
+     - The band-bits fault made dco_tune divide by zero instead of missing band_overlap.
+     - Each code is measured in its own window.
+     - The fault dac_band_bits_swapped, caught on band_overlap (CI).
+   * - R33
+     - medium
+     - The stuck-bypass fault patched the schematic only, and every bench simulates the drawn
+       DCO.
+     - The fault is patched in both views and its build redraws and extracts.
+     - The fault dac_filter_bypass_stuck, caught on jitter (63 ps at tt in a patched copy,
+       pll_model).
+   * - R34
+     - high
+     - Dropping straight from the held 64x gear to the tracking gear left a one-sided ramp that
+       was read as the limit cycle.
+     - The transistor run steps down through 16x and 4x, and the limit cycle is counted from the
+       first sign change in the tracking gear.
+     - pll_loop at every corner: limit cycles of 6.2 to 7.0 ps where the straight drop read 80 ps
+       at tt.
+   * - R35
+     - critical
+     - Starving devices in strong inversion leave too little swing for the top band at slow.
+     - Gate area at a moderate gm/ID, both starving devices at least 50 mV above VDsat at the top
+       band at ss, 1.14 V at both temperatures.
+     - dco_tune prints both margins. The source keeps 55.9 mV at slow and 40.5 mV at ss, 1.14 V,
+       -40 C (pending row source_margin_cold).
+   * - R36
+     - high
+     - From a 1.6 ns restart error at slow the free 64x integrator reached the guard.
+     - In the 64x gear the integrator is held until early first changes sign, for at most 64
+       decisions.
+     - RTL unit cases and the logic bench's starts at codes 171 and 341 with restart errors up to
+       2 ns on the slow corner's tables.
+   * - R37
+     - high
+     - With two band steps of fine range the reach from the window's edge to the guard at slow
+       was smaller than the drift.
+     - A fine range of three band steps with the accepted window at 171 to 341.
+     - dco_tune: 2.97 to 3.15 band steps at every corner and at ss, 1.14 V, -40 C; the logic
+       bench's 1.6% drift ramps from both edges of the window.
+   * - R38
+     - high
+     - The legs' own thin-oxide gates leak through the filter resistor too.
+     - Every gate on the line is counted in the filter's settling.
+     - make dac-settle (R28): the legs leak 0.5 to 8.4 nA, and the 13.3 kOhm resistor keeps the
+       ramp within the limit.
+
 Changes to the plan
 -------------------
 

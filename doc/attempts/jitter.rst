@@ -110,55 +110,57 @@ give about 480 and 1.2e9, already above what a 0.4 ps step can hold.
 Attempt 3
 ---------
 
-Design: the ring redrawn for the noise budget of Prilok architecture (section Budgets). The core is
-at minimum length and twice the first ring's width, the idco diode, rail mirrors, source and sink
-are 0.5 um long at gm/ID near 10 at the top code at slow, the sink is 3% stronger than the source,
-and a switch pair parks the rails while the ring is stopped. The bias's resistors are trimmed for
-the new ring's temperature slope. DAC and filter as in attempt 2.
+Design: the quiet DCO, drawn and extracted. The ring's core is at minimum length and twice the
+first ring's width, the idco diode, rail mirrors, source and sink are 0.5 um long, the sink is 3%
+stronger than the source, and a switch pair parks the rails while the ring is stopped. The DAC has
+band legs of four times the area at gm/ID near 8, a fine range of three band steps, and a 13.3 kOhm
+and 33.8 pF MIM gate-line filter. The bias's output branch leaves through a 1:1 mirror, which cuts
+its noise about 6.5 times in power at 100 kHz. The tracking step is chosen by the model's search
+from 0.4 to 2.5 ps for about 2 MHz at tt, with ki for a damping of 1 (1.42 ps at every ratio).
 
-Run: ``signoff sim signoff/prilok.toml pll_model --corner CORNER --schematic`` (schematic tables,
-model estimate), with the DCO's phase noise at 800 MHz printed by source group.
+Run: ``signoff sim signoff/prilok.toml pll_model --corner CORNER`` on the drawn DCO (commit 914fea9
+with the bias of 7a5215c), then ``scripts/set_tracking_step.py`` on its tables and
+``prilok_model budget`` and ``lock`` at the chosen step (model estimate). CI's clean-clone run
+repeats these figures on its own tables.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Ring core b (rad^2 Hz^2)
-     - Rails and idco diode b
-     - DAC and bias b
-     - Total a and b
-     - Fixed point at ratio 8
+     - DCO total a, b
+     - Bandwidth over ratios 6, 7, 8 (MHz)
+     - Jitter at 800 MHz (ps)
+     - Worst lock from reset, 20 seeds (us)
    * - tt
-     - 6.9e7
-     - 1.26e9
-     - 3.1e8
-     - 839, 1.63e9
-     - none below 1 ns
+     - 918, 1.56e9
+     - 2.12, 1.94, 2.01
+     - 12.4
+     - 8.9
    * - slow
-     - 1.18e8
-     - 1.24e9
-     - 2.2e8
-     - 865, 1.58e9
-     - none below 1 ns
+     - 919, 1.53e9
+     - 2.17, 2.66, 2.85
+     - 9.7
+     - 10.9 (ratio 8)
    * - fast
-     - 4.6e7
-     - 1.18e9
-     - 3.7e8
-     - 758, 1.60e9
-     - none below 1 ns
+     - 869, 1.48e9
+     - 1.54, 1.72, 1.99
+     - 12.4
+     - 9.5
 
-Result: missed at every corner. The total flicker coefficient fell by about 2.4 times, against
-about 4e8 that the budget asks. The rail source is the largest source. It must stay near gm/ID 10
-at the top code at slow to keep its saturation margin, so at 800 MHz it runs in weak inversion,
-where its relative flicker is high. Longer rails (0.8 to 1 um) were two to four times quieter, but
-their gates on idco and the rails' high output resistance settled over 10 to 30 cycles after a
-start, longer than dco_tune and pll_model wait before they read a period.
+Result: tracking_bandwidth and jitter are met at every corner, and lock_time at tt and fast. At
+slow one seed of twenty at ratio 8 locks at 10.9 us: it calibrates the neighbour band (1.4 us),
+and then waits a lock window while the tracking integrator works off the code that the 4x gear's
+window mean left, because the one-sided runs of the tracking gear hold off the lock rule. The
+DCO's own budget (b at most 4e8) is still missed about four times, all of it in the rails, whose
+source must keep its saturation margin at the top code at slow and so runs near weak inversion.
+Most of the gain over attempt 2 comes from setting ki for a damping of 1 with the larger step,
+which the first search held at 80N Hz a cycle: a type-II loop with that integral path takes the
+flicker down well below its bandwidth. This is the third recorded attempt at lock_time, which
+stays on the pending list with its best figure of 10.9 us at slow.
 
 Next attempt
 ------------
 
-The next attempt needs all three: the DAC's current noise below 100 kHz down about three times
-(a larger filter capacitor with a smaller resistor, and about four times the band legs' gate
-area), the idco diode, rail source and core at longer length with a bias whose temperature
-slope is retuned for them, and the tracking step raised towards the 0.7 ps that Prilok
-architecture (section Budgets) allows.
+The lock time at slow needs the lock windows to follow the 4x gear sooner, for example by loading
+the tracking integrator from a longer 4x mean, or a quieter rail source, which needs rails that
+settle within the benches' reads or benches that wait longer for them.

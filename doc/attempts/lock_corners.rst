@@ -94,3 +94,18 @@ error -1.7, 1.3 and 26.5 ps in the tracking gear), so lock_typical, lock_corners
 limit_cycle are met at every corner. The same gate-line kick from the band search is the likely cause of the
 whole loop's failure to assert lock (pending row filter_settling), because the real loop also
 closes a few cycles after its last band step.
+
+The larger tracking step
+------------------------
+
+With the quiet DCO the model's search sets a tracking step of about 1.4 to 1.5 ps, so the held
+64x gear steps about 96 ps. Dropping straight from it to the tracking gear left up to about
+100 ps, which the tracking step removed over about 60 cycles, and the transistor run at tt on the
+schematic read a limit cycle of 80 ps, a mean phase error of 51 ps and locked = 0 (finding R34).
+The register port now steps down through 16x and 4x, each write timed for the edge at which the
+integrator is back where that gear found it, and the limit cycle is taken over 28 cycles from the
+first change of sign in the tracking gear. On the drawn DCO (pll_loop at tt, slow and fast on the
+branch that made the change, before merging) the run locks at every corner, with limit cycles
+of 6.2, 6.8 and 7.0 ps and mean phase errors of -0.8, -2.0 and -0.8 ps. KLU found no operating
+point for the tt deck (singular at the enable inverter's output), so the deck is run once more
+with the default solver when that happens.
