@@ -784,3 +784,20 @@ Bias: large core devices settled slowly
   Core devices of 770 to 1440 um2 crept for 150 to 200 ns after the kick released, so the
   bias took 450 to 720 ns to settle within 1%. 6u/4u units at the higher core current
   settle within 222 ns at every corner and crossing.
+
+Loop: no operating point for the transistor deck at tt
+  With the quiet DCO, KLU found the transistor run's deck singular at the enable inverter's
+  output at tt, with the old run length as well. The deck is now run once more with the default
+  sparse solver when KLU finds no operating point, which changes no circuit.
+
+Loop: the transistor run at slow ends before its window (not fixed yet)
+  With the final tracking gains (KpTime 5559) the transistor run at slow reaches the tracking
+  gear's first change of sign too late for its 28-cycle window, and loop_measure finds 11
+  reference edges where 28 are needed (clean-clone run on c06f987). The run's length must follow
+  the step-down schedule's worst case.
+
+Bench: the duty search read one code twice, 10% apart (not fixed yet)
+  In mismatch sample 6 at slow, clock_duty read band 9 at 567 MHz and later at 517 MHz, found
+  no code for 840 MHz and printed a duty of 0 (clean-clone run on c06f987). The quiet DCO's rails
+  take longer to settle after a start than the bench waits, so its reads must wait for the
+  settled period, as the DCO tables now do by their edge count.
