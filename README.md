@@ -279,7 +279,16 @@ tracking step removed over 60 cycles, and read 80 ps of limit cycle at tt (findi
 
 ## CI time
 
-CI_TIME_TEXT
+The clean-clone run of `.ci/run` on commit c06f987, with an empty HOME and a plain PATH, took
+2094 s of wall time and 8931 s of CPU time (149 minutes, user plus system of everything it
+started) on this machine's 8 cores, and ended in SIGNOFF FAIL for prilok (SIGNOFF PASS for
+prilok_dco). That is far over the 63 minutes of the first drawn DCO's run and over what a machine
+twice as slow could finish within 150 minutes, so CI's CPU must be cut before the next landing.
+The quiet DCO's larger ring and rails make every transient slower. pll_loop's transistor run
+alone took 633 s at tt and 749 s at fast (249 to 330 s before), its block measurements about
+200 s a corner, and pll_model about 270 s a corner, which the fault dac_filter_bypass_stuck
+now repeats at every corner. The faults took 553 s of wall time in all. The comparison's DCO
+table fell to 55 to 71 s a corner, and the DCO tables stop at their fifth edge.
 
 ## Tools
 
