@@ -72,7 +72,7 @@ LOWER_MAX = 12
 # guard ends a gear that never turns.
 LIMIT_CYCLES = 28
 TURN_CYCLES = LIMIT_CYCLES + 2
-TRACK_GUARD_CYCLES = 50
+TRACK_GUARD_CYCLES = 80
 
 # Whole transistor loop through the gears, outside CI
 WHOLE_GUARD_CYCLES = 700
@@ -191,6 +191,7 @@ def print_group(comment, values):
 # the fine code dithers as the loop dithers it
 
 PATTERN_CYCLES = 6
+DITHER_REACH = 8
 PATTERN_SETTLE = 12e-9
 
 
@@ -249,7 +250,7 @@ def dither_deck(header, netlist, vdd, band, codes, steps=STEPS):
         pwl = " ".join(f"{time:.6e} {level:g}" for time, level in points)
         lines.append(f"vfine{index} fine{index}_in 0 pwl({pwl})")
         lines.append(f"xfine{index} fine{index} fine{index}_in vddd 0 sg13g2_buf_1")
-    lines += analog_lines(vdd) + ["", ".control"]
+    lines += analog_lines(vdd, loop_tolerance=True) + ["", ".control"]
     start = PATTERN_SETTLE + REF_PERIOD
     stop = start + (len(codes) - 2) * REF_PERIOD
     tstep = TARGET_PERIOD / steps
@@ -345,11 +346,16 @@ def static_deck(header, netlist, vdd, codes, settle, periods, lowest, divider):
     return "\n".join(lines)
 
 
-def analog_lines(vdd, divider=True):
+def analog_lines(vdd, divider=True, loop_tolerance=False):
     """Bias, DCO, divider, detector and output buffer with the top's wire loads.
 
     Without the divider, a kit inv_2 stands for its clock input on ph1 and the
-    detector goes too, because the divider takes most of the simulation time."""
+    detector goes too, because the divider takes most of the simulation time.
+    ngspice runs a deck with XSPICE devices, as the loop's, at trtol 1, where the
+    ring runs 160 ppm (one fine LSB) faster at tt than at the default of 7, so
+    the dithered runs that set the preset code take that tolerance too. At the
+    default the slow transistor run needed 39 tracking cycles to work off the
+    difference. Held at 7, the loop deck's Icarus stopped on a time reversal."""
     lines = [
         "",
         "xbias vdda 0 pd ibias pll_bias",
@@ -376,7 +382,8 @@ def analog_lines(vdd, divider=True):
     ]
     if divider:
         lines += ["cw_fb fb_clk 0 10f", "cw_early early 0 10f", "cw_early_b early_b 0 10f"]
-    return lines + [f".ic v(xdco.n0)={vdd}", ".options method=trap"]
+    return lines + [f".ic v(xdco.n0)={vdd}",
+                    ".options method=trap" + (" trtol=1" if loop_tolerance else "")]
 
 
 def measure_static(runner, inputs, codes, tag, settle, periods, lowest, divider=False):
@@ -437,14 +444,16 @@ def find_codes(runner, inputs):
     fine = centre - 16 + (TARGET - local[0]["freq"]) / step
     nearest = min(local, key=lambda point: abs(point["freq"] - TARGET))
 
-    # Dithered runs, a second one where the first landed more than half a code away
+    # Dithered runs, a second one where the first landed far from the code it found. The
+    # switching offset (0.5 to 0.8 MHz, 3 to 5 codes) is near constant over a few codes, so
+    # the local step carries a landing within DITHER_REACH codes to the code.
     _, header, netlist, vdd, _ = inputs
     points = []
     for attempt in range(2):
         mean, frequency, fine = dithered_code(runner, header, netlist, vdd, band, fine, step,
                                               str(attempt))
         points.append((mean, frequency))
-        if abs(fine - mean) <= 0.5:
+        if abs(fine - mean) <= DITHER_REACH:
             break
     if not 1 <= fine <= 510:
         raise BenchError(f"the 800 MHz fine code {fine:.2f} is outside the DAC")

@@ -790,11 +790,16 @@ Loop: no operating point for the transistor deck at tt
   output at tt, with the old run length as well. The deck is now run once more with the default
   sparse solver when KLU finds no operating point, which changes no circuit.
 
-Loop: the transistor run at slow ends before its window (not fixed yet)
-  With the final tracking gains (KpTime 5559) the transistor run at slow reaches the tracking
-  gear's first change of sign too late for its 28-cycle window, and loop_measure finds 11
-  reference edges where 28 are needed (clean-clone run on c06f987). The run's length must follow
-  the step-down schedule's worst case.
+Loop: the transistor run at slow ends before its window
+  With the final tracking gains the transistor run at slow stayed one-sided for 39 cycles in the
+  tracking gear, and the wrapper's guard of 50 ended it with 11 reference edges where 28 were
+  needed (clean-clone run on c06f987). The preset was about a fine LSB off the code that the
+  loop deck's DCO needed, because ngspice runs a deck with XSPICE devices at trtol 1, where the
+  ring runs 160 ppm faster than at the default of 7 of the dithered runs that set the preset.
+  The dithered runs now take trtol 1, and the slow run turns after 1 cycle. The guard is 80
+  cycles. Loading the integrator with a window mean of 8 or 16 cycles at each GEAR write, tried
+  first on the settling run's fitted DCO, left the tracking gear one-sided more often than the
+  preset did, and was dropped.
 
 Bench: the duty search read one code twice, 10% apart (not fixed yet)
   In mismatch sample 6 at slow, clock_duty read band 9 at 567 MHz and later at 517 MHz, found
