@@ -78,16 +78,31 @@ xload_early_b q_early_b qn_early_b ref_clk early_b vdd vdd 0 sg13g2_dfrbp_1
 * vectors die with their plot at each tran, so the search state is kept in variables. The fb_clk
 * side moves by rewriting its two sources, which keeps the circuit and its mismatch as parsed.
 
-* pin crossings at zero shift
-tran 10p 0.8n
-let vhalf = v(vdd)[0] / 2
-set vhalf = $&vhalf
-let level = v(vdd)[0]
+* Runs end on stop conditions as soon as their figure is in, and hold the same time points as
+* the full runs up to there. The stops are on node voltages only, because a stop on time adds a
+* breakpoint and moves the time points. A stop met on the last point of a run stops the next
+* run at its first point instead, so a run cut that short is run again in full.
+
+* levels
+let level = @vsup[dc]
 set v_high = $&level
-let level = 0.19 * v(vdd)[0]
+let level = @vsup[dc] / 2
+set vhalf = $&level
+let level = 0.19 * @vsup[dc]
 set v_ring_low = $&level
-let level = 0.85 * v(vdd)[0]
+let level = 0.85 * @vsup[dc]
 set v_ring_high = $&level
+let level = 0.1 * @vsup[dc]
+set v_rail_low = $&level
+let level = 0.9 * @vsup[dc]
+set v_rail_high = $&level
+let level = 0.4 * @vsup[dc]
+set v_split = $&level
+
+* pin crossings at zero shift
+stop when v(ref_clk) > $vhalf when v(fb_clk) > $vhalf
+tran 10p 0.8n
+delete all
 meas tran t_ref when v(ref_clk)=$vhalf rise=1
 meas tran t_fb when v(fb_clk)=$vhalf rise=1
 let skew = t_fb - t_ref
@@ -97,22 +112,30 @@ set t_ref = $&t_ref_run
 
 * The latch difference out_a - out_b grows as the fb_clk offset times a common gain until it
 * nears 0.2 V, so at a fixed time it is linear in the fb_clk position near the flip. We take
-* that time where the aligned run first splits by 0.1 V and search by secant on the difference,
-* keeping a bracket from its sign.
+* that time where the aligned run first splits by 0.1 V. That run stops once one output is
+* below 0.4 vdd, a few steps after the split, and is run again in full if the split is not in
+* its data.
 let shift = 0 - $skew
 let edge = 100e-12 + shift
 set rst_start = $&edge
 let edge = 150e-12 + shift
 set rst_end = $&edge
-let edge = 150e-12 + shift
-set ring_start = $&edge
 let edge = 470e-12 + shift
 set ring_end = $&edge
 alter @vrst[pwl] = [ 0 $v_high $rst_start $v_high $rst_end 0 ]
-alter @vring[pwl] = [ 0 $v_ring_low $ring_start $v_ring_low $ring_end $v_ring_high ]
+alter @vring[pwl] = [ 0 $v_ring_low $rst_end $v_ring_low $ring_end $v_ring_high ]
+stop when v(xbbpd.out_a) < $v_split
+stop when v(xbbpd.out_b) < $v_split
 tran 10p 1.05n
+delete all
 let dlatch = v(xbbpd.out_a) - v(xbbpd.out_b)
 let split = (abs(dlatch) ge 0.1) * (time gt $t_ref)
+let cut_short = time[length(time) - 1] lt 1.04e-9
+if (vecmax(split) = 0) & cut_short
+  tran 10p 1.05n
+  let dlatch = v(xbbpd.out_a) - v(xbbpd.out_b)
+  let split = (abs(dlatch) ge 0.1) * (time gt $t_ref)
+end
 let t_cand = time * split + (1 - split) * ($t_ref + 0.3e-9)
 let t_obs = vecmin(t_cand)
 set t_obs = $&t_obs
@@ -120,6 +143,20 @@ let t_stop = t_obs + 30e-12
 set t_stop = $&t_stop
 meas tran d_a find dlatch at=$t_obs
 set d_a = $&d_a
+
+* ngspice takes its first step from the smaller of the print step and a hundredth of the stop
+* time. Trials that run on to the pin decision pass t_stop / 100 as the print step and 10 ps as
+* the largest step, so that they start as a run to t_stop and match it to the last digit.
+let first_step = t_stop / 100
+if first_step gt 10e-12
+  let first_step = 10e-12
+end
+set first_step = $&first_step
+
+* Secant on the difference, keeping a bracket from its sign. From the second trial on, the
+* trials lie near the root and run on to the pin decision, which can then stand in for a pin
+* check below. A pin run ends once the latch outputs and the pin have settled to the rails on
+* one side, and runs its full 1.5 ns otherwise.
 set x_a = 0
 set early_side = -12e-12
 set late_side = 12e-12
@@ -130,7 +167,8 @@ else
   set late_side = 0
   set x_b = -2e-12
 end
-
+set called_early = -1e-9
+set called_late = 1e-9
 set steps = 0
 set done = 0
 while $done = 0
@@ -139,13 +177,34 @@ while $done = 0
   set rst_start = $&edge
   let edge = 150e-12 + shift
   set rst_end = $&edge
-  let edge = 150e-12 + shift
-  set ring_start = $&edge
   let edge = 470e-12 + shift
   set ring_end = $&edge
   alter @vrst[pwl] = [ 0 $v_high $rst_start $v_high $rst_end 0 ]
-  alter @vring[pwl] = [ 0 $v_ring_low $ring_start $v_ring_low $ring_end $v_ring_high ]
-  tran 10p $t_stop
+  alter @vring[pwl] = [ 0 $v_ring_low $rst_end $v_ring_low $ring_end $v_ring_high ]
+  if $steps = 0
+    tran 10p $t_stop
+    if length(time) lt 3
+      tran 10p $t_stop
+    end
+  else
+    stop when v(early) > $v_rail_high when v(xbbpd.out_a) < $v_rail_low when v(xbbpd.out_b) > $v_rail_high
+    stop when v(early) < $v_rail_low when v(xbbpd.hold_q) < $v_rail_low when v(xbbpd.out_b) < $v_rail_low when v(xbbpd.out_a) > $v_rail_high
+    tran $first_step 1.5n 0 10p
+    delete all
+    if time[length(time) - 1] lt $t_obs
+      tran $first_step 1.5n 0 10p
+    end
+    let decision = v(early)[length(v(early)) - 1] gt $vhalf
+    if decision
+      if $x_b gt $called_early
+        set called_early = $x_b
+      end
+    else
+      if $x_b lt $called_late
+        set called_late = $x_b
+      end
+    end
+  end
   let dlatch = v(xbbpd.out_a) - v(xbbpd.out_b)
   meas tran d_b find dlatch at=$t_obs
   set d_b = $&d_b
@@ -179,116 +238,153 @@ while $done = 0
   end
 end
 
-* the pin decision must flip within 0.2 ps of the root
-let shift = $x_b - 0.2e-12 - $skew
-let edge = 100e-12 + shift
-set rst_start = $&edge
-let edge = 150e-12 + shift
-set rst_end = $&edge
-let edge = 150e-12 + shift
-set ring_start = $&edge
-let edge = 470e-12 + shift
-set ring_end = $&edge
-alter @vrst[pwl] = [ 0 $v_high $rst_start $v_high $rst_end 0 ]
-alter @vring[pwl] = [ 0 $v_ring_low $ring_start $v_ring_low $ring_end $v_ring_high ]
-tran 10p 1.5n
-let decision = v(early)[length(v(early)) - 1] gt $vhalf
-set decision_early = $&decision
-let shift = $x_b + 0.2e-12 - $skew
-let edge = 100e-12 + shift
-set rst_start = $&edge
-let edge = 150e-12 + shift
-set rst_end = $&edge
-let edge = 150e-12 + shift
-set ring_start = $&edge
-let edge = 470e-12 + shift
-set ring_end = $&edge
-alter @vrst[pwl] = [ 0 $v_high $rst_start $v_high $rst_end 0 ]
-alter @vring[pwl] = [ 0 $v_ring_low $ring_start $v_ring_low $ring_end $v_ring_high ]
-tran 10p 1.5n
-let decision = v(early)[length(v(early)) - 1] gt $vhalf
-set decision_late = $&decision
+* The pin decision must flip within 0.2 ps of the root. Since the pin flips once, a trial called
+* early at or above root - 0.2 ps settles that end of the window, and one called late at or below
+* root + 0.2 ps the other. An end that no trial settles is run.
+let edge = $x_b - 0.2e-12
+set low_end = $&edge
+let edge = $x_b + 0.2e-12
+set high_end = $&edge
+set decision_early = -1
+set decision_late = -1
+if $called_early lt $called_late
+  if $called_early ge $low_end
+    set decision_early = 1
+  end
+  if $called_late le $low_end
+    set decision_early = 0
+  end
+  if $called_late le $high_end
+    set decision_late = 0
+  end
+  if $called_early ge $high_end
+    set decision_late = 1
+  end
+end
 
-* On some samples the pin flips up to a few tenths of a picosecond away from the latch's root.
-* There the pin is bisected over 1.5 ps beyond the failed check.
+* On some samples the pin flips up to a few tenths of a picosecond away from the latch root.
+* There the pin is bisected over 1.5 ps beyond the failed end of the window.
+* stages: 1 and 2 run the early and late ends of the window, 3 a bisection step, 4 the far end
+* of the bisection, 5 judges the window without a run, 0 ends
 set found = 1
-let offset = $x_b
-set offset = $&offset
-if $decision_early = 0 | $decision_late = 1
-  set found = 0
-  set far_seen = 0
-  if $decision_early = 0 & $decision_late = 0
-    let early_side = $x_b - 1.7e-12
-    let late_side = $x_b - 0.2e-12
-    set found = 1
-  end
-  if $decision_early = 1 & $decision_late = 1
-    let early_side = $x_b + 0.2e-12
-    let late_side = $x_b + 1.7e-12
-    set found = 2
-  end
-  set early_side = $&early_side
-  set late_side = $&late_side
-  if $found gt 0
-    repeat 4
-      let mid = ($early_side + $late_side) / 2
-      set mid = $&mid
-      let shift = $mid - $skew
-      let edge = 100e-12 + shift
-      set rst_start = $&edge
-      let edge = 150e-12 + shift
-      set rst_end = $&edge
-      let edge = 150e-12 + shift
-      set ring_start = $&edge
-      let edge = 470e-12 + shift
-      set ring_end = $&edge
-      alter @vrst[pwl] = [ 0 $v_high $rst_start $v_high $rst_end 0 ]
-      alter @vring[pwl] = [ 0 $v_ring_low $ring_start $v_ring_low $ring_end $v_ring_high ]
+set offset = $x_b
+set stage = 5
+while $stage gt 0
+  if $stage lt 5
+    let shift = $x_run - $skew
+    let edge = 100e-12 + shift
+    set rst_start = $&edge
+    let edge = 150e-12 + shift
+    set rst_end = $&edge
+    let edge = 470e-12 + shift
+    set ring_end = $&edge
+    alter @vrst[pwl] = [ 0 $v_high $rst_start $v_high $rst_end 0 ]
+    alter @vring[pwl] = [ 0 $v_ring_low $rst_end $v_ring_low $ring_end $v_ring_high ]
+    stop when v(early) > $v_rail_high when v(xbbpd.out_a) < $v_rail_low when v(xbbpd.out_b) > $v_rail_high
+    stop when v(early) < $v_rail_low when v(xbbpd.hold_q) < $v_rail_low when v(xbbpd.out_b) < $v_rail_low when v(xbbpd.out_a) > $v_rail_high
+    tran 10p 1.5n
+    delete all
+    if length(time) lt 3
       tran 10p 1.5n
-      let decision = v(early)[length(v(early)) - 1] gt $vhalf
-      if decision
-        set early_side = $mid
-        if $found = 1
-          set far_seen = 1
-        end
-      else
-        set late_side = $mid
-        if $found = 2
-          set far_seen = 1
-        end
-      end
     end
+    let decision = v(early)[length(v(early)) - 1] gt $vhalf
+    set decision = $&decision
+  end
+  set next = 0
+  if $stage = 1
+    set decision_early = $decision
+    set next = 5
+  end
+  if $stage = 2
+    set decision_late = $decision
+    set next = 5
+  end
+  if $stage = 5
+    set next = 5
+  end
 
-    * the far end is checked once if no step reached it
-    if $far_seen = 0
+  * bisection
+  if $stage = 3
+    if $decision = 1
+      set early_side = $x_run
       if $found = 1
-        set far_end = $early_side
-      else
-        set far_end = $late_side
+        set far_seen = 1
       end
-      let shift = $far_end - $skew
-      let edge = 100e-12 + shift
-      set rst_start = $&edge
-      let edge = 150e-12 + shift
-      set rst_end = $&edge
-      let edge = 150e-12 + shift
-      set ring_start = $&edge
-      let edge = 470e-12 + shift
-      set ring_end = $&edge
-      alter @vrst[pwl] = [ 0 $v_high $rst_start $v_high $rst_end 0 ]
-      alter @vring[pwl] = [ 0 $v_ring_low $ring_start $v_ring_low $ring_end $v_ring_high ]
-      tran 10p 1.5n
-      let decision = v(early)[length(v(early)) - 1] gt $vhalf
-      if $found = 1 & decision = 0
-        set found = 0
-      end
-      if $found = 2 & decision = 1
-        set found = 0
+    else
+      set late_side = $x_run
+      if $found = 2
+        set far_seen = 1
       end
     end
+    let bisect_steps = $bisect_steps + 1
+    set bisect_steps = $&bisect_steps
+    let mid = ($early_side + $late_side) / 2
+    set x_run = $&mid
+    set next = 3
+    if $bisect_steps ge 4
+      set next = 0
+      if $far_seen = 0
+        set next = 4
+        if $found = 1
+          set x_run = $early_side
+        else
+          set x_run = $late_side
+        end
+      end
+    end
+  end
+
+  * far end, run once if no step reached it
+  if $stage = 4
+    if $found = 1 & $decision = 0
+      set found = 0
+    end
+    if $found = 2 & $decision = 1
+      set found = 0
+    end
+  end
+  if ($stage = 3 | $stage = 4) & ($next = 0)
     let offset = ($early_side + $late_side) / 2
     set offset = $&offset
   end
+
+  * judge the window
+  if $next = 5
+    if $decision_early lt 0
+      set x_run = $low_end
+      set next = 1
+    else
+      if $decision_late lt 0
+        set x_run = $high_end
+        set next = 2
+      else
+        set next = 0
+        if $decision_early = 0 | $decision_late = 1
+          set found = 0
+          set far_seen = 0
+          set bisect_steps = 0
+          if $decision_early = 0 & $decision_late = 0
+            let edge = $x_b - 1.7e-12
+            set early_side = $&edge
+            set late_side = $low_end
+            set found = 1
+          end
+          if $decision_early = 1 & $decision_late = 1
+            set early_side = $high_end
+            let edge = $x_b + 1.7e-12
+            set late_side = $&edge
+            set found = 2
+          end
+          if $found gt 0
+            let mid = ($early_side + $late_side) / 2
+            set x_run = $&mid
+            set next = 3
+          end
+        end
+      end
+    end
+  end
+  set stage = $next
 end
 
 * positive offset: fb_clk may come this late and still be called early
