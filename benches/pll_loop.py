@@ -437,7 +437,7 @@ def find_codes(runner, inputs):
     centre = round(centre)
 
     local = measure_static(runner, inputs, [(band, centre - 16), (band, centre + 16)], "step",
-                           8e-9, 16, 700e6, divider=True)
+                           8e-9, 8, 700e6, divider=True)
     step = (local[1]["freq"] - local[0]["freq"]) / 32.0
     if step <= 0:
         raise BenchError("the fine step at the 800 MHz code is not positive")

@@ -315,7 +315,7 @@ ref_clk edge is linear in the fb_clk position within a few picoseconds of the fl
 takes that time from the run with aligned pins and searches by secant on the difference, within a
 bracket kept from its sign. The pin must then give early 0.2 ps before the root and late 0.2 ps
 after it. On 12 of the 150 samples below it flipped a little further out, and there the pin is
-bisected over 1.5 ps beyond the failed check. A starting guess for the operating point saves the
+bisected over 1.5 ps beyond the failed check. The secant trials after the first run on to the pin decision, and one that lies within the window and agrees with the pin stands for the check at that end. Each run stops once its figure is known, on node voltages only, because a stop on time adds a breakpoint that moved the latch difference by 0.01 V. A starting guess for the operating point saves the
 gmin stepping that every run needed, and the fb_clk side is moved by rewriting its two sources
 rather than reparsing the circuit. The nominal tt figure at the bench's 10 ps step was 0.59 ps,
 against 0.55 ps with a pin bisection at 1 ps steps (1.17 against 1.07 ps at slow).
@@ -376,6 +376,11 @@ temp=105`` for the crossings (schematic).
      - 1.38
      - -3.7 to +4.6
      - 4.4
+
+The CPU column is from the runs of that design on an idle machine. With the early stops, 90 samples
+at tt, slow and fast gave the same offset in every sample to the last printed digit, at 6.7, 7.6
+and 4.8 s a sample against 8.1, 8.9 and 6.6 s for the deck before them, run side by side on a
+machine loaded with other runs (``signoff sim ... --samples 30 -j 1``).
 
 Result: met at every corner and at both crossings, with at least 3.6 ps to spare. The nominal
 offset stays within 0.06 to 1.17 ps from fast to slow and across the crossings, against -8.8 to
