@@ -32,6 +32,33 @@ STEPS = 50
 RESET_CYCLES = 1
 CLOSE_CYCLE = 10
 
+# In the transistor decks the reference's first cycles, which carry only the
+# reset and the register writes while the DCO's inputs are held at the preset,
+# come every 2 ns, so the ring runs 38 ns before the close instead of 102 ns.
+FAST_CYCLES = 9
+FAST_PERIOD = 2e-9
+
+
+def ref_edge(cycle):
+    """Rising edge of the transistor decks' reference source in a cycle."""
+    if cycle < FAST_CYCLES:
+        return REF_DELAY + cycle * FAST_PERIOD
+    return REF_DELAY + (FAST_CYCLES - 1) * FAST_PERIOD + (cycle - FAST_CYCLES + 1) * REF_PERIOD
+
+
+def reference_lines(vdd):
+    """The reference through 50 ohm: a burst of fast cycles, then the 100 MHz pulse."""
+    points = []
+    for cycle in range(FAST_CYCLES):
+        edge = ref_edge(cycle)
+        points += [(edge, 0.0), (edge + 300e-12, vdd), (edge + 1.0e-9, vdd), (edge + 1.3e-9, 0.0)]
+    pwl = " ".join(f"{time:.6e} {level:g}" for time, level in points)
+    return [
+        f"vref ref_src ref_burst pulse(0 {vdd} {ref_edge(FAST_CYCLES):.6e} 300p 300p 4.7n 10n)",
+        f"vburst ref_burst 0 pwl(0 0 {pwl})",
+        "rref ref_src ref_in 50",
+    ]
+
 # Settling run. The logic asserts lock at the end of its second 64-cycle
 # window in the tracking gear, so the run goes on for 200 cycles there.
 SETTLE_TRACK_CYCLES = 200
@@ -54,7 +81,7 @@ HOLD_MAX = 18
 # DCO's code and filter_bypass therefore hold the preset from the operating
 # point until a cycle and a half before the close, when the logic drives the
 # same levels, as in a loop that has sat on its band long before it locks.
-PRESET_HOLD_END = REF_DELAY + (CLOSE_CYCLE - 1.5) * REF_PERIOD
+PRESET_HOLD_END = ref_edge(CLOSE_CYCLE) - 1.5 * REF_PERIOD
 CORRECTION_CYCLES = 10
 
 # After the held 64x gear the register port steps down through 16x and 4x.
@@ -676,9 +703,8 @@ def loop_deck(header, netlist, vdd, tstep, tstop, control, held=None, klu=True):
         f"vdig vddd 0 {vdd}",
         "bianalog ianalog 0 v=i(vana)",
         "",
-        "* 100 MHz reference through 50 ohm",
-        f"vref ref_src 0 pulse(0 {vdd} {REF_DELAY:.6e} 300p 300p 4.7n 10n)",
-        "rref ref_src ref_in 50",
+        "* 100 MHz reference through 50 ohm, its first cycles fast",
+        *reference_lines(vdd),
         "",
         "xana vdda 0 ref_in band4 band3 band2 band1 band0",
         "+ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0",
@@ -752,7 +778,7 @@ def step_control(vdd, tstep, tstop, target, wave, held=()):
     altered while both its old and its new pulse are high, which keeps
     ref_in free of any extra edge."""
     half = vdd / 2
-    close = REF_DELAY + CLOSE_CYCLE * REF_PERIOD
+    close = ref_edge(CLOSE_CYCLE)
     return [
         f"stop when time > {close - 2e-9:.6e}",
         f"tran {tstep:.4g} {tstop:.4g} 0 {tstep:.4g}",
@@ -778,7 +804,7 @@ def step_control(vdd, tstep, tstop, target, wave, held=()):
         "let ref_from = fb_step - 5n",
         f"meas tran ref_step when v(ref)={half} rise=1 td=$&ref_from",
         f"let reference_shift = fb_step - ref_step - {target:.6e}",
-        f"let reference_delay = {REF_DELAY:.6e} + reference_shift",
+        f"let reference_delay = {ref_edge(FAST_CYCLES):.6e} + reference_shift",
         "let alter_at = fb_step + 2.5n",
         "print release fb_release fb_step ref_step reference_shift",
         "delete all",
@@ -815,7 +841,7 @@ def transistor_run(runner, header, netlist, vdd, dco, kp, ki):
                      gear_from=FIRST_CYCLE + HOLD_MIN, gear_until=FIRST_CYCLE + HOLD_MAX,
                      lower=(LOWER_MIN, LOWER_MAX), track_guard=TRACK_GUARD_CYCLES))
     tstep = TARGET_PERIOD / STEPS
-    tstop = (FIRST_CYCLE + HOLD_MAX + 2 * LOWER_MAX + TRACK_GUARD_CYCLES + 10) * REF_PERIOD
+    tstop = ref_edge(FIRST_CYCLE + HOLD_MAX + 2 * LOWER_MAX + TRACK_GUARD_CYCLES + 10)
     held = preset_levels(dco)
     control = step_control(vdd, tstep, tstop, STEP_ERROR, "loop.wave", held)
     # KLU found no operating point at tt on the extracted DCO (singular at the
@@ -1010,7 +1036,7 @@ def whole_loop():
     copy_program(LOGIC, run_dir)
     (run_dir / "loop_preset.hex").write_text(preset_words(dco, 0, kp, ki, SETTLE_TRACK_CYCLES))
     tstep = TARGET_PERIOD / STEPS
-    tstop = (CLOSE_CYCLE + WHOLE_GUARD_CYCLES) * REF_PERIOD
+    tstop = ref_edge(CLOSE_CYCLE + WHOLE_GUARD_CYCLES)
     control = [
         f"stop when v(done) > {vdd / 2}",
         f"tran {tstep:.4g} {tstop:.4g} 0 {tstep:.4g}",
@@ -1046,7 +1072,7 @@ def slice_loop():
     # starts), so the 10 cycles measured follow them. The ring runs a little
     # faster at finer steps, so each step count takes its own dithered code;
     # with the other's code the tracking gear would drift.
-    tstop = (CLOSE_CYCLE + 34) * REF_PERIOD
+    tstop = ref_edge(CLOSE_CYCLE + 34)
     results = {}
     slices = {}
     for steps in (50, 200):
