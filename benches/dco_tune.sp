@@ -9,9 +9,10 @@ vss vss 0 0
 * bias, DAC and ring
 * pll_bias is a schematic block outside the drawn DCO's configuration, so the deck brings it.
 .include $ROOT/spice/pll_bias.sp
-xbias vdd_bias vss pd ibias pll_bias
+xbias vdd_bias vss held_low ibias pll_bias
 xdco vdd_dco vss ibias band4 band3 band2 band1 band0
-+ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 filter_bypass en ph0 ph1 ph2 pll_dco
++ fine8 fine7 fine6 fine_low fine_low fine_low fine_low fine_low fine_low held_low en ph0 ph1 ph2
++ pll_dco
 
 * wire loads, estimated as in the analog top
 cw_ibias ibias vss 10f
@@ -37,47 +38,37 @@ vrep_ng rep_ng 0 0
 vrep_nd rep_nd 0 {vdd}
 xrep_sink rep_nd rep_ng vss vss sg13_lv_nmos w=8.03u l=0.5u ng=1 ad=2.73p as=2.73p pd=16.74u ps=16.74u
 
-* power-down and enable from kit cells
-vpd_bias pd_bias_in 0 {vdd}
-xpd_bias pd pd_bias_in vdd_logic vss sg13g2_inv_1
+* ring enable from a kit inverter
 vpd_ring pd_ring_in 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0)
 xpd_ring en pd_ring_in vdd_logic vss sg13g2_inv_1
 
-* gate-line filter in circuit, as while locked
-vbypass bypass_in 0 {vdd}
-xdrive_bypass filter_bypass bypass_in vdd_logic vss sg13g2_inv_1
+* bias on, gate-line filter in circuit as while locked, and the code
+* Static lines come straight from sources. Kit inverters on them moved no frequency by more than
+* 20 ppm and were a seventh of the bench's transistors. Fine bits 5 to 0 share a source, since
+* every code of the deck sets them alike (fine 0, 192, 256, 320 and 511).
+vheld held_low 0 0
+vcode_b4 band4 0 0
+vcode_b3 band3 0 0
+vcode_b2 band2 0 0
+vcode_b1 band1 0 0
+vcode_b0 band0 0 0
+vcode_f8 fine8 0 0
+vcode_f7 fine7 0 0
+vcode_f6 fine6 0 0
+vcode_f5 fine_low 0 0
 
-* code bits, each through a kit inverter
-* The sources hold the complement of each bit. Inverters rather than buffers keep the bench's
-* transistor count, and so its CPU time, down.
-vcode_b4 code_b4 0 {vdd}
-vcode_b3 code_b3 0 {vdd}
-vcode_b2 code_b2 0 {vdd}
-vcode_b1 code_b1 0 {vdd}
-vcode_b0 code_b0 0 {vdd}
-xdrive_b4 band4 code_b4 vdd_logic vss sg13g2_inv_1
-xdrive_b3 band3 code_b3 vdd_logic vss sg13g2_inv_1
-xdrive_b2 band2 code_b2 vdd_logic vss sg13g2_inv_1
-xdrive_b1 band1 code_b1 vdd_logic vss sg13g2_inv_1
-xdrive_b0 band0 code_b0 vdd_logic vss sg13g2_inv_1
-vcode_f8 code_f8 0 {vdd}
-vcode_f7 code_f7 0 {vdd}
-vcode_f6 code_f6 0 {vdd}
-vcode_f5 code_f5 0 {vdd}
-vcode_f4 code_f4 0 {vdd}
-vcode_f3 code_f3 0 {vdd}
-vcode_f2 code_f2 0 {vdd}
-vcode_f1 code_f1 0 {vdd}
-vcode_f0 code_f0 0 {vdd}
-xdrive_f8 fine8 code_f8 vdd_logic vss sg13g2_inv_1
-xdrive_f7 fine7 code_f7 vdd_logic vss sg13g2_inv_1
-xdrive_f6 fine6 code_f6 vdd_logic vss sg13g2_inv_1
-xdrive_f5 fine5 code_f5 vdd_logic vss sg13g2_inv_1
-xdrive_f4 fine4 code_f4 vdd_logic vss sg13g2_inv_1
-xdrive_f3 fine3 code_f3 vdd_logic vss sg13g2_inv_1
-xdrive_f2 fine2 code_f2 vdd_logic vss sg13g2_inv_1
-xdrive_f1 fine1 code_f1 vdd_logic vss sg13g2_inv_1
-xdrive_f0 fine0 code_f0 vdd_logic vss sg13g2_inv_1
+* starting guess for every operating point
+* From scratch each code's operating point took about 600 Newton iterations of gmin stepping, a
+* third of the code's cost. These voltages, from band 16 at fine 256 at tt, where both sides of
+* the fine steering carry current, bring it to 20 to 40 at every code and corner. Only nodes that
+* the schematic and the extracted DCO both name are listed, and none that the code drives.
+.nodeset v(ibias)=0.458 v(xdco.gline)=0.458 v(xdco.fgate)=0.626 v(xdco.idco)=0.782
++ v(xdco.vbn)=0.309 v(xdco.pv)=0.626 v(xdco.sv)=0.315 v(xdco.db)=0.633 v(xdco.fsum)=0.384
++ v(xdco.sum)=0.855 v(xdco.dump)=0.855 v(xdco.sumgate)=0.406 v(xdco.dumpgate)=0.424
++ v(xdco.n0)=1.04 v(xdco.n1)=0.315 v(xdco.n2)=0.626 v(xdco.a0)=0.708 v(xdco.a1)=0.315
++ v(xdco.a2)=0.315 v(ph0)=0.315 v(ph1)=0.626 v(ph2)=0.315 v(xbias.beta_n)=0.407
++ v(xbias.beta_p)=0.551 v(xbias.ctat_drive)=0.527 v(xbias.ctat_p)=0.534
++ v(xbias.ctat_sense)=0.229 v(xbias.degen)=0.109 v(xbias.start)=0.00956
 
 .control
 option method=trap
@@ -90,7 +81,9 @@ let vmid = vh/2
 * takes its window from a low guess of its frequency and its time step from a high one, so that it
 * gets both its cycles and its points. A code slower than the one before it, such as a band below
 * the band under it, misses its edges in that window and is run again in the window of the lowest
-* code, so it is measured in a window of its own and shows as a negative overlap.
+* code, so it is measured in a window of its own and shows as a negative overlap. Each run pauses
+* at the window's start and at every crossing of ph0 after it, and ends at the last rising edge the
+* window needs, so its stop time is only a guard.
 set fest = 150
 set ffloor = 150
 set fgrid = 400
@@ -108,7 +101,7 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let code = $band
   let weight = 16
   foreach source vcode_b4 vcode_b3 vcode_b2 vcode_b1 vcode_b0
-    let level = (1 - floor(code/weight) + 2*floor(code/(2*weight)))*vh
+    let level = (floor(code/weight) - 2*floor(code/(2*weight)))*vh
     alter $source dc = $&level
     let weight = weight/2
   end
@@ -117,8 +110,8 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   foreach fine 0 511
     let code = $fine
     let weight = 256
-    foreach source vcode_f8 vcode_f7 vcode_f6 vcode_f5 vcode_f4 vcode_f3 vcode_f2 vcode_f1 vcode_f0
-      let level = (1 - floor(code/weight) + 2*floor(code/(2*weight)))*vh
+    foreach source vcode_f8 vcode_f7 vcode_f6 vcode_f5
+      let level = (floor(code/weight) - 2*floor(code/(2*weight)))*vh
       alter $source dc = $&level
       let weight = weight/2
     end
@@ -130,7 +123,23 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
         let tstart = 0.8e-9 + 2/($window*1e6)
         let tstop = tstart + 3.3/($window*1e6)
         let tmax = 1/(40*$fgrid*1e6)
+        stop when time > $&tstart
         tran $&tmax $&tstop 0 $&tmax
+        repeat 3
+          delete all
+          stop when v(ph0) < $&vmid
+          let now = vecmax(time)
+          if now < tstop
+            resume
+          end
+          delete all
+          stop when v(ph0) > $&vmid
+          let now = vecmax(time)
+          if now < tstop
+            resume
+          end
+        end
+        delete all
 
         let trise1 = -1
         let trise3 = -1
@@ -251,22 +260,38 @@ end
 let code = $bbest
 let weight = 16
 foreach source vcode_b4 vcode_b3 vcode_b2 vcode_b1 vcode_b0
-  let level = (1 - floor(code/weight) + 2*floor(code/(2*weight)))*vh
+  let level = (floor(code/weight) - 2*floor(code/(2*weight)))*vh
   alter $source dc = $&level
   let weight = weight/2
 end
 foreach fine 192 320
   let code = $fine
   let weight = 256
-  foreach source vcode_f8 vcode_f7 vcode_f6 vcode_f5 vcode_f4 vcode_f3 vcode_f2 vcode_f1 vcode_f0
-    let level = (1 - floor(code/weight) + 2*floor(code/(2*weight)))*vh
+  foreach source vcode_f8 vcode_f7 vcode_f6 vcode_f5
+    let level = (floor(code/weight) - 2*floor(code/(2*weight)))*vh
     alter $source dc = $&level
     let weight = weight/2
   end
   let tstart = 0.8e-9 + 2/($fbest*0.9e6)
   let tstop = tstart + 9.5/($fbest*0.9e6)
   let tmax = 1/(40*$fbest*1e6)
+  stop when time > $&tstart
   tran $&tmax $&tstop 0 $&tmax
+  repeat 9
+    delete all
+    stop when v(ph0) < $&vmid
+    let now = vecmax(time)
+    if now < tstop
+      resume
+    end
+    delete all
+    stop when v(ph0) > $&vmid
+    let now = vecmax(time)
+    if now < tstop
+      resume
+    end
+  end
+  delete all
   let trise1 = -1
   let trise9 = -1
   meas tran trise1 when v(ph0)=$&vmid rise=1 td=$&tstart
@@ -295,34 +320,61 @@ end
 * The temperature is stepped at this corner's process and supply, then the drift figures give each
 * end against 27 C.
 foreach code_bit vcode_b4 vcode_f8
-  alter $code_bit dc = 0
-end
-foreach code_bit vcode_b3 vcode_b2 vcode_b1 vcode_b0 vcode_f7 vcode_f6 vcode_f5 vcode_f4 vcode_f3 vcode_f2 vcode_f1 vcode_f0
   alter $code_bit dc = $&vh
 end
+foreach code_bit vcode_b3 vcode_b2 vcode_b1 vcode_b0 vcode_f7 vcode_f6 vcode_f5
+  alter $code_bit dc = 0
+end
+* A step to the corner's own temperature would repeat the first run, so it takes that run's frequency.
+set own_temp = $temp
 set run = 0
 foreach temperature own -40 27 105
+  set repeated = 0
   if $run > 0
-    option temp=$temperature
+    if $temperature = $own_temp
+      set repeated = 1
+    else
+      option temp=$temperature
+    end
   end
-  let tstart = 0.8e-9 + 2/($ffixed_estimate*0.8e6)
-  let tstop = tstart + 3.3/($ffixed_estimate*0.8e6)
-  let tmax = 1/(40*$ffixed_estimate*1e6)
-  tran $&tmax $&tstop 0 $&tmax
-  let trise1 = -1
-  let trise3 = -1
-  let tfall = -1
-  meas tran trise1 when v(ph0)=$&vmid rise=1 td=$&tstart
-  meas tran trise3 when v(ph0)=$&vmid rise=3 td=$&tstart
-  meas tran tfall when v(ph0)=$&vmid fall=1 td=$&trise1
-  if trise1 < 0 | trise3 < 0 | tfall < 0
-    let failures = $fails + 1
-    set fails = "$&failures"
-    let freq = 0
-    let duty = 0
+  if $repeated = 0
+    let tstart = 0.8e-9 + 2/($ffixed_estimate*0.8e6)
+    let tstop = tstart + 3.3/($ffixed_estimate*0.8e6)
+    let tmax = 1/(40*$ffixed_estimate*1e6)
+    stop when time > $&tstart
+    tran $&tmax $&tstop 0 $&tmax
+    repeat 3
+      delete all
+      stop when v(ph0) < $&vmid
+      let now = vecmax(time)
+      if now < tstop
+        resume
+      end
+      delete all
+      stop when v(ph0) > $&vmid
+      let now = vecmax(time)
+      if now < tstop
+        resume
+      end
+    end
+    delete all
+    let trise1 = -1
+    let trise3 = -1
+    let tfall = -1
+    meas tran trise1 when v(ph0)=$&vmid rise=1 td=$&tstart
+    meas tran trise3 when v(ph0)=$&vmid rise=3 td=$&tstart
+    meas tran tfall when v(ph0)=$&vmid fall=1 td=$&trise1
+    if trise1 < 0 | trise3 < 0 | tfall < 0
+      let failures = $fails + 1
+      set fails = "$&failures"
+      let freq = 0
+      let duty = 0
+    else
+      let freq = 2/(trise3 - trise1)/1e6
+      let duty = 100*(tfall - trise1)*2/(trise3 - trise1)
+    end
   else
-    let freq = 2/(trise3 - trise1)/1e6
-    let duty = 100*(tfall - trise1)*2/(trise3 - trise1)
+    let freq = $ffixed
   end
   echo code 16 256 temp $temperature MHz $&freq
   if $run = 0

@@ -36,6 +36,11 @@ SETTLE_CYCLES = 10.3
 KICK_SPACING = 2
 RAIL_SPACING = 7
 
+# The rail gains are read over the 20 cycles before the last two of this many. From cycle 8
+# the pv gain stayed within 0.1% of the gain from cycle 23 on, the sv gain within 0.7% and the
+# vbn gain within 2%, less than the scatter of their own 10-cycle windows.
+RAIL_CYCLES = 30
+
 # Bias points over one ring cycle for .noise
 NOISE_POINTS = 12
 RAIL_POINTS = 4
@@ -305,49 +310,81 @@ class Corner:
         self.netlist = netlist
         self.vdd = float(vdd)
         self.name = name
+        self.guess = None
 
     def head(self, title):
         return [f"* {title}", f".include {self.header}", f".include {self.netlist}", ""]
 
 
-# Oscillator: bias, DAC and ring with the loop's loads, codes from kit buffers
+# Oscillator: bias, DAC and ring with the loop's loads
 
-def oscillator_lines(corner, kick=False, shared_fine=False):
+CODE_LINES = (tuple(f"band{i}" for i in range(4, -1, -1)) +
+              tuple(f"fine{i}" for i in range(8, -1, -1)))
+HELD_LOW = ("pd", "filter_bypass")
+DRIVER_NAMES = {"pd": "pd", "filter_bypass": "bypass"}
+
+
+def code_drivers(codes=None):
+    """Net of each code line, of pd and of filter_bypass.
+
+    Without codes every line has a kit buffer of its own. With the codes
+    that a transient deck sets, the lines come from ideal sources, and lines
+    that every one of those codes sets alike share one. A line that does not
+    move needs no more. Kit cells on the static lines of dco_tune moved no
+    frequency by more than 20 ppm, and here they were a fifth to a third of
+    the transistors of each transient."""
+    if codes is None:
+        return {line: line for line in CODE_LINES + HELD_LOW}
+    levels = {line: tuple(code_bits(band, fine)[line] for band, fine in codes)
+              for line in CODE_LINES}
+    levels.update({line: (0,) * len(codes) for line in HELD_LOW})
+    fine_lines = [line for line in CODE_LINES if line.startswith("fine")]
+    first, nets = {}, {}
+    for line in CODE_LINES + HELD_LOW:
+        key = levels[line]
+        if key not in first:
+            together = [other for other in CODE_LINES + HELD_LOW if levels[other] == key]
+            if together == fine_lines:
+                first[key] = "fine_all"
+            elif len(together) > 1 and len(set(key)) == 1:
+                first[key] = "held_high" if key[0] else "held_low"
+            else:
+                first[key] = line
+        nets[line] = first[key]
+    return nets
+
+
+def oscillator_lines(corner, kick=False, drivers=None):
     vdd = corner.vdd
+    nets = drivers or code_drivers()
     lines = [
         "* supplies, and the logic's supply for the kit cells",
         f"vana vdda 0 {vdd}",
         f"vdig vddd 0 {vdd}",
         "",
-        "* bias on, ring enabled just after the operating point",
-        "vpd pd_in 0 0",
-        "xpd pd pd_in vddd 0 sg13g2_buf_1",
+        "* ring enabled just after the operating point",
         f"vstart start_in 0 pwl(0 {vdd} 20p {vdd} 40p 0)",
         "xstart stop start_in vddd 0 sg13g2_buf_1",
         "xen en stop vddd 0 sg13g2_inv_1",
         "",
-        "* gate-line filter in circuit, as while locked",
-        "vbypass bypass_in 0 0",
-        "xbypass filter_bypass bypass_in vddd 0 sg13g2_buf_1",
-        "",
-        "* code bits, each through a kit buffer",
+        "* code bits, and pd and filter_bypass held low (bias on, gate-line filter in circuit)",
     ]
-    fine_nets = [f"fine{i}" for i in range(8, -1, -1)]
-    drivers = [f"band{i}" for i in range(4, -1, -1)]
-    if shared_fine:
-        lines.append("* Fine 0 and 511 set every fine bit alike, so one buffer drives them all.")
-        drivers.append("fine_all")
-        fine_nets = ["fine_all"] * 9
-    else:
-        drivers += fine_nets
-    for name in drivers:
-        lines.append(f"v{name} {name}_in 0 0")
-        lines.append(f"x{name} {name} {name}_in vddd 0 sg13g2_buf_1")
+    for net in dict.fromkeys(nets.values()):
+        shared = [line for line, own in nets.items() if own == net]
+        name = DRIVER_NAMES.get(net, net)
+        if drivers is None:
+            lines.append(f"v{name} {name}_in 0 0")
+            lines.append(f"x{name} {net} {name}_in vddd 0 sg13g2_buf_1")
+            continue
+        if shared != [net]:
+            lines.append(f"* one source for {', '.join(shared)}")
+        lines.append(f"v{name} {net} 0 0")
     lines += [
         "",
-        "xbias vdda 0 pd ibias pll_bias",
-        "xdco vdda 0 ibias band4 band3 band2 band1 band0",
-        "+ " + " ".join(fine_nets) + " filter_bypass en ph0 ph1 ph2 pll_dco",
+        f"xbias vdda 0 {nets['pd']} ibias pll_bias",
+        "xdco vdda 0 ibias " + " ".join(nets[f"band{i}"] for i in range(4, -1, -1)),
+        "+ " + " ".join(nets[f"fine{i}"] for i in range(8, -1, -1)) +
+        f" {nets['filter_bypass']} en ph0 ph1 ph2 pll_dco",
         "",
         "* next stages",
         "* A kit inv_2 stands in for the divider's clock inverter on ph1. The whole divider",
@@ -374,34 +411,51 @@ def oscillator_lines(corner, kick=False, shared_fine=False):
     return lines
 
 
-def set_code(corner, band, fine, shared_fine=False):
+def set_code(corner, band, fine, drivers=None):
+    nets = drivers or code_drivers()
     bits = code_bits(band, fine)
-    if shared_fine:
-        if fine not in (0, FINE_TOP):
-            raise BenchError(f"fine {fine} needs a buffer for each fine bit")
-        bits = {node: bit for node, bit in bits.items() if node.startswith("band")}
-        bits["fine_all"] = fine // FINE_TOP
-    return [f"alter v{node} dc = {corner.vdd * bit}" for node, bit in bits.items()]
+    levels = {}
+    for line in CODE_LINES:
+        if levels.setdefault(nets[line], bits[line]) != bits[line]:
+            raise BenchError(f"band {band} fine {fine} sets {line} apart from the lines that "
+                             f"share its buffer")
+    for line in HELD_LOW:
+        if levels.get(nets[line], 0) != 0:
+            raise BenchError(f"band {band} fine {fine} would raise {line}")
+    return [f"alter v{DRIVER_NAMES.get(net, net)} dc = {corner.vdd * bit}"
+            for net, bit in levels.items()]
 
 
-def nodeset(corner, lines, setup, tag):
-    """A .nodeset line from the operating point of a deck's circuit at one setting.
+# nodes that the starting guess holds
+GUESS_NODE = re.compile(r"^(ibias|ph[012]|clk_out|ck_load|"
+                        r"(xdco|xbias|xoutbuf)\.(?!(dband|dfine|nfine)\d+$)\S+)$")
 
-    Each transient of a deck starts from its own operating point, which took
-    about 500 Newton iterations of gmin stepping from scratch, a quarter of a
-    code's whole cost. From the nodes of one code in the middle of the deck it
-    converges in a few iterations at every code."""
-    deck = lines + [".options method=trap", "", ".control"] + setup + \
-        ["op", "print all", ".endc", ".end", ""]
-    text = corner.runner.ngspice(f"{tag}_op.sp", "\n".join(deck), "dco")
-    nodes = []
-    for line in text.splitlines():
-        match = re.match(r"^([A-Za-z0-9_.]+) = ([-+0-9.eE]+)$", line.strip())
-        if match and not match.group(1).startswith("n."):
-            nodes.append(f"v({match.group(1)})={float(match.group(2)):.6g}")
-    if len(nodes) < 20:
-        raise BenchError(f"{tag}_op printed {len(nodes)} node voltages")
-    return ".nodeset " + " ".join(nodes)
+
+def operating_guess(corner):
+    """A .nodeset line for the oscillator decks of a corner, from one operating point.
+
+    Without one, or with one from a code at fine 0, each transient's operating
+    point took 400 to 800 Newton iterations of gmin stepping, a third of a
+    code's cost. Band 16 at fine
+    256, where both sides of the fine steering carry current, leaves each
+    code about 40. Nets that the code drives are left out, since held at the
+    wrong level they brought the gmin stepping back."""
+    if corner.guess is None:
+        drivers = code_drivers([(16, 256)])
+        lines = corner.head("Prilok oscillator: operating point for the decks' starting guess")
+        lines += oscillator_lines(corner, drivers=drivers)
+        lines += [".options method=trap", "", ".control"] + set_code(corner, 16, 256, drivers)
+        lines += ["op", "print all", ".endc", ".end", ""]
+        text = corner.runner.ngspice("dco_guess.sp", "\n".join(lines), "dco")
+        nodes = []
+        for line in text.splitlines():
+            match = re.match(r"^([A-Za-z0-9_.]+) = ([-+0-9.eE]+)$", line.strip())
+            if match and GUESS_NODE.match(match.group(1)):
+                nodes.append(f"v({match.group(1)})={float(match.group(2)):.6g}")
+        if len(nodes) < 20:
+            raise BenchError(f"dco_guess printed {len(nodes)} node voltages")
+        corner.guess = ".nodeset " + " ".join(nodes)
+    return corner.guess
 
 
 def settled_period(first, second, third):
@@ -448,15 +502,14 @@ def measure_codes(corner, codes, tag, first_period=None, guesses=None):
     periods of a low guess and only for its estimate. guesses, a period for
     each code that is not shorter than the code's own, replaces all of that."""
     vdd = corner.vdd
-    shared = all(fine in (0, FINE_TOP) for _, fine in codes)
+    drivers = code_drivers(codes)
     lines = corner.head(f"Prilok oscillator at {len(codes)} codes, with the loop's loads")
-    lines += oscillator_lines(corner, shared_fine=shared)
-    middle = codes[len(codes) // 2]
+    lines += oscillator_lines(corner, drivers=drivers)
     lines += [".options method=trap",
               "* The output buffer's coupling capacitor starts charged as it runs, with ph0 at",
               "* mid-rail, so the period is within 0.1% by the third cycle instead of the sixth.",
               f".ic v(ph0)={vdd / 2}",
-              nodeset(corner, lines, set_code(corner, *middle, shared), f"dco_{tag}"),
+              operating_guess(corner),
               "", ".control",
               f"set floor = {first_period or 1 / 150e6:.6e}",
               f"set estimate = {first_period or 1 / 150e6:.6e}"]
@@ -469,7 +522,7 @@ def measure_codes(corner, codes, tag, first_period=None, guesses=None):
             source = f"{guesses[(band, fine)]:.6e}"
         else:
             source = "$" + source
-        lines += set_code(corner, band, fine, shared)
+        lines += set_code(corner, band, fine, drivers)
         lines += [
             f"let guess_{index} = {source}",
             f"let step = guess_{index} / {FREQUENCY_STEPS}",
@@ -794,8 +847,9 @@ def ring_kicks(corner, band, fine, period):
     rail_kicks = {"pv": rails_start + 0.25 * period,
                   "sv": rails_start + (RAIL_SPACING + 0.25) * period}
     stop = rails_start + (2 * RAIL_SPACING + 0.5) * period
+    drivers = code_drivers([(band, fine)])
     lines = corner.head("Prilok ring: phase response to charge kicks")
-    for line in oscillator_lines(corner, kick=True):
+    for line in oscillator_lines(corner, kick=True, drivers=drivers):
         if line.startswith("ikick "):
             line = f"ikick 0 xdco.n0 {kick_pulses(node_kicks, KICK_CHARGE)}"
         elif line.startswith("ikick_pv "):
@@ -804,14 +858,18 @@ def ring_kicks(corner, band, fine, period):
             line = f"ikick_sv 0 xdco.sv {kick_pulses([rail_kicks['sv']], RAIL_CHARGE)}"
         lines.append(line)
     step = period / KICK_STEPS
+    # Code lines that share a source are read from it under their own names.
     nodes = wave_nodes(corner.netlist, "xdco", "pll_dco", DCO_PORTS.split(), RING_RAILS)
-    lines += [".options method=trap", "", ".control"]
-    lines += set_code(corner, band, fine)
+    net = {node: drivers.get(node, node) for node in nodes}
+    written = list(dict.fromkeys(net.values()))
+    lines += [".options method=trap", operating_guess(corner), "", ".control"]
+    lines += set_code(corner, band, fine, drivers)
     lines += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}"]
-    lines += write_wave("ring_kicks.wave", nodes)
+    lines += write_wave("ring_kicks.wave", written)
     lines += [".endc", ".end", ""]
     corner.runner.ngspice("ring_kicks.sp", "\n".join(lines), "ring")
-    wave = wave_columns(corner.runner.path("ring_kicks.wave"), nodes)
+    columns = wave_columns(corner.runner.path("ring_kicks.wave"), written)
+    wave = {"time": columns["time"], **{node: columns[net[node]] for node in nodes}}
     return wave, node_kicks, rail_kicks
 
 
@@ -866,25 +924,32 @@ def rail_gains(corner, band, fine, period, injections):
     A charge kick into a rail settles through the source's and sink's output
     conductances, which can take longer than the kick run's spacing, so the
     rails' low-frequency gains come from the settled period with and without a
-    DC current into the node."""
-    cycles = 45
+    DC current into the node. One deck runs the ring without a current and
+    then with each node's current alone, each run from its own operating point."""
+    cycles = RAIL_CYCLES
     step = period / FREQUENCY_STEPS
-    periods = {}
-    for label, node, amount in [("none", None, 0.0)] + list(injections):
-        lines = corner.head(f"Prilok ring: settled gain of a DC current into {label}")
-        lines += oscillator_lines(corner)
-        if node:
-            lines.append(f"iinject 0 {node} dc {amount:.6g}")
-        lines += [".options method=trap", "", ".control"]
-        lines += set_code(corner, band, fine)
+    first, last = cycles - 22, cycles - 2
+    drivers = code_drivers([(band, fine)])
+    lines = corner.head("Prilok ring: settled gain of a DC current into each bias node")
+    lines += oscillator_lines(corner, drivers=drivers)
+    lines += [f"iinject_{label} 0 {node} dc 0" for label, node, _ in injections]
+    lines += [".options method=trap", operating_guess(corner), "", ".control"]
+    lines += set_code(corner, band, fine, drivers)
+    for label, _, amount in [("none", None, 0.0)] + list(injections):
+        lines += [f"alter iinject_{other} dc = {amount if other == label else 0:.6g}"
+                  for other, _, _ in injections]
         lines.append(f"tran {step:.4g} {cycles * period:.4g} 0 {step:.4g}")
-        first, last = cycles - 22, cycles - 2
         for edge in (first, last):
-            lines.append(f"meas tran edge{edge} when v(xdco.n0)={corner.vdd / 2} rise={edge}")
-        lines += [f"let settled = (edge{last} - edge{first}) / {last - first}", "print settled",
-                  ".endc", ".end", ""]
-        text = corner.runner.ngspice(f"rail_gain_{label}.sp", "\n".join(lines), "ring")
-        (periods[label],) = need(figures(text), ["settled"], f"rail_gain_{label}")
+            lines.append(f"meas tran edge{edge}_{label} when v(xdco.n0)={corner.vdd / 2} "
+                         f"rise={edge}")
+        lines += [f"let settled_{label} = (edge{last}_{label} - edge{first}_{label}) / "
+                  f"{last - first}",
+                  f"print settled_{label}", "destroy all"]
+    lines += [".endc", ".end", ""]
+    text = corner.runner.ngspice("rail_gain.sp", "\n".join(lines), "ring")
+    labels = ["none"] + [label for label, _, _ in injections]
+    periods = dict(zip(labels, need(figures(text), [f"settled_{label}" for label in labels],
+                                    "rail_gain")))
     base = 1 / periods["none"]
     return {node: (1 / periods[label] - base) / amount for label, node, amount in injections}
 
@@ -1249,13 +1314,14 @@ def detector_lines(corner, delay):
     ]
 
 
-def detector(corner, search_steps=10):
+def detector(corner, search_steps=10, noise=True):
     """Offset, regeneration time constant, clock to decision, window and time noise.
 
     One deck: a run with aligned sources finds the pins' edges, a bisection
     of the feedback delay finds the offset, and every run of the bisection
     also gives the latch's resolution time at its input difference, from which
-    tau follows. A last run at the offset records the edges for .noise."""
+    tau follows. A last run at the offset records the edges for .noise.
+    Without noise the .noise runs are left out and jitter_s is None."""
     vdd = corner.vdd
     half = vdd / 2
     step = 5e-12
@@ -1364,6 +1430,11 @@ def detector(corner, search_steps=10):
     log_window = smallest[0] - (available - smallest[1]) / tau
     window = math.exp(max(log_window, math.log(1e-300)))
 
+    found = {"offset_s": offset, "tau_s": tau, "clk_to_q_s": clk_to_q, "window_s": window,
+             "jitter_s": None}
+    if not noise:
+        return found
+
     # time noise of the two clock paths at their switching points
     nodes_wave = wave_columns(corner.runner.path("detector.wave"), nodes)
     refbuf = (f"xrefbuf {REFBUF_PORTS} pll_refbuf", "xrefbuf", "pll_refbuf",
@@ -1382,9 +1453,9 @@ def detector(corner, search_steps=10):
     start = {"fb_clk": crossings(nodes_wave["time"], nodes_wave["fb_clk"], half, True)[0]}
     fb_rms, fb_stages = edge_jitter(corner, "fbbuf_noise", [refbuf, bbpd], nodes_wave,
                                     feedback, start, vdd)
-    return {"offset_s": offset, "tau_s": tau, "clk_to_q_s": clk_to_q, "window_s": window,
-            "jitter_s": math.hypot(ref_rms, fb_rms), "reference_path_s": ref_rms,
-            "feedback_path_s": fb_rms, "stages": ref_stages + fb_stages}
+    found.update({"jitter_s": math.hypot(ref_rms, fb_rms), "reference_path_s": ref_rms,
+                  "feedback_path_s": fb_rms, "stages": ref_stages + fb_stages})
+    return found
 
 
 # Divider on a ring-like clock, with its loads
@@ -1392,14 +1463,15 @@ def detector(corner, search_steps=10):
 DIV_PORTS = "vdda 0 ph1 div_sel1 div_sel0 div_rst fb_clk"
 
 
-def divider(corner, period, ratio_code=(1, 0)):
+def divider(corner, period, ratio_code=(1, 0), noise=True):
     """Delay and restart latency of pll_div, and the time noise of its output edge.
 
     ph1 comes from a tap inverter like the ring's, driven by a source with
     ring-like edges at the 800 MHz period. div_rst is held for five cycles
     and falls half a period before a falling ph1 edge, on which the divider
     loads; two fb_clk rising edges follow, the first from the restart and the
-    second from the running count."""
+    second from the running count. Without noise the .noise run is left out
+    and jitter_s is None."""
     vdd = corner.vdd
     ratio = {(0, 0): 6, (0, 1): 7, (1, 0): 8}[ratio_code]
     first_fall = 200e-12 + 0.5 * period
@@ -1443,6 +1515,9 @@ def divider(corner, period, ratio_code=(1, 0)):
         "cw_early early 0 10f",
         "cw_early_b early_b 0 10f",
         ".options method=trap",
+        "* Both gmin steppings fail on the divider's operating point at every corner, and source",
+        "* stepping then finds the same one in a tenth of the iterations.",
+        ".options gminsteps=0",
         "",
         ".control",
     ]
@@ -1473,6 +1548,8 @@ def divider(corner, period, ratio_code=(1, 0)):
     if not 0 < restart < period:
         raise BenchError(f"divider: restart latency of {restart:.4g} s is not within one period")
 
+    if not noise:
+        return {"delay_s": running, "restart_latency_s": restart, "jitter_s": None}
     instance = (f"xdiv {DIV_PORTS} pll_div", "xdiv", "pll_div", DIV_PORTS.split(), ())
     path = causal_path(corner.netlist, "pll_div", "xdiv", DIV_PORTS.split(), wave, "fb_clk",
                        after[1], "ph1", vdd)
@@ -1517,29 +1594,49 @@ def write_tables(folder, corner_name, table, detector_result, divider_result, no
                  source):
     """The model's tables; any of the five results may be None to leave its file out.
 
-    source says what the netlist held (netlist_source)."""
+    source says what the netlist held (netlist_source). A detector or divider
+    measured without its .noise run has a jitter_s of None, which is written
+    as 0 with a note, because the model's step run reads the row but adds no
+    random jitter. The noise tables, which a budget would read alongside, are
+    then refused."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    unmeasured = [name for name, result in (("detector", detector_result),
+                                            ("divider", divider_result))
+                  if result is not None and result["jitter_s"] is None]
+    if unmeasured and (noise is not None or spectrum is not None):
+        raise BenchError(f"the {' and '.join(unmeasured)} time noise was not measured, so no "
+                         "noise table may go with it")
     origin = f"Written by benches/pll_blocks.py at corner {corner_name}."
     estimate = ("Every value below is an estimate from simulated sensitivities and device "
                 f"noise ({source}).")
+    not_run = ("jitter_s was not measured (no .noise run) and is written as 0 for a run "
+               "without random jitter.")
     write_table(folder / "dco.tsv", ["band", "fine", "period_s"],
                 sorted((row["band"], row["fine"], row["period"]) for row in table),
                 [origin, "Periods from transients of bias, DAC and ring with the loop's loads "
                  f"({source})."])
     named = ["name", "value"]
     if detector_result is not None:
+        notes = [origin, "Offset, tau, clock to decision and window come from transients, "
+                 "and jitter_s is an estimate from .noise at the switching points."]
+        if detector_result["jitter_s"] is None:
+            notes[1] = "Offset, tau, clock to decision and window come from transients."
+            notes.append(not_run)
         write_table(folder / "detector.tsv", named,
-                    [(name, detector_result[name]) for name in
-                     ("offset_s", "tau_s", "clk_to_q_s", "window_s", "jitter_s")],
-                    [origin, "Offset, tau, clock to decision and window come from transients, "
-                     "and jitter_s is an estimate from .noise at the switching points."])
+                    [(name, detector_result[name] or 0.0) if name == "jitter_s" else
+                     (name, detector_result[name]) for name in
+                     ("offset_s", "tau_s", "clk_to_q_s", "window_s", "jitter_s")], notes)
     if divider_result is not None:
+        notes = [origin, "Delay and restart latency come from one transient, and jitter_s "
+                 "is an estimate from .noise at the switching points."]
+        if divider_result["jitter_s"] is None:
+            notes[1] = "Delay and restart latency come from one transient."
+            notes.append(not_run)
         write_table(folder / "divider.tsv", named,
-                    [(name, divider_result[name]) for name in
-                     ("delay_s", "restart_latency_s", "jitter_s")],
-                    [origin, "Delay and restart latency come from one transient, and jitter_s "
-                     "is an estimate from .noise at the switching points."])
+                    [(name, divider_result[name] or 0.0) if name == "jitter_s" else
+                     (name, divider_result[name]) for name in
+                     ("delay_s", "restart_latency_s", "jitter_s")], notes)
     if noise is not None:
         write_table(folder / "dco_noise.tsv", named,
                     [(name, noise[name]) for name in
