@@ -920,8 +920,9 @@ def model_tables(runner, inputs, dco):
             "preset")
         found = pll_blocks.oscillator(corner, table=[row for row in ends if row["band"] == band])
         period = pll_blocks.code_period(found["table"], int(round(found["fine"])))
-        detector = pll_blocks.detector(corner)
-        divider = pll_blocks.divider(corner, period)
+        # The step takes no time noise, so the .noise runs are left out
+        detector = pll_blocks.detector(corner, noise=False)
+        divider = pll_blocks.divider(corner, period, noise=False)
         own = {fine for fine, _ in dco["curve"]}
         table = [row for row in found["table"] if row["fine"] not in own]
         table += [{"band": band, "fine": fine, "period": 1 / frequency}
