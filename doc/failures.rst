@@ -806,3 +806,26 @@ Bench: the duty search read one code twice, 10% apart (not fixed yet)
   no code for 840 MHz and printed a duty of 0 (clean-clone run on c06f987). The quiet DCO's rails
   take longer to settle after a start than the bench waits, so its reads must wait for the
   settled period, as the DCO tables now do by their edge count.
+
+Bench: a stop on time moved the detector's latch
+  The first early stops of bbpd_offset paused on the time, which adds a breakpoint, and the latch
+  difference moved by 0.01 V. Every stop is now on a node voltage. A stop that fell on a run's
+  last point also stayed pending and ended the next run at its first point (slow sample 26), so a
+  run cut to under three points is run again.
+
+Bench: the secant's interpolated root moved on tt sample 30
+  Interpolating the root between trials 0.1 ps either side put it 0.025 ps from the old value,
+  because the latch difference steps by about 3 mV between neighbouring shifts. The deck replays
+  the old trial sequence exactly.
+
+DCO decks: a starting guess from a fine-0 code
+  A .nodeset taken at fine 0 left the fine-511 and fine-256 codes at 450 to 900 iterations of gmin
+  stepping, because the fine steering's sumgate and dumpgate swap state, and a guess that held
+  the code-driven nets brought gmin stepping back. The guess now comes from band 16, fine 256,
+  without those nets, and each operating point takes 20 to 40 iterations.
+
+DCO decks: shared code nets lost their names
+  With static lines on shared sources, ring_kicks asked for a vector band4 that no longer
+  existed, and a destroy inside the drift branch wiped the frequency before it was printed. The
+  wave is read from the shared net under each port's name, and the destroy moved to the loop's
+  end.
