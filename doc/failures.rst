@@ -801,11 +801,27 @@ Loop: the transistor run at slow ends before its window
   first on the settling run's fitted DCO, left the tracking gear one-sided more often than the
   preset did, and was dropped.
 
-Bench: the duty search read one code twice, 10% apart (not fixed yet)
-  In mismatch sample 6 at slow, clock_duty read band 9 at 567 MHz and later at 517 MHz, found
-  no code for 840 MHz and printed a duty of 0 (clean-clone run on c06f987). The quiet DCO's rails
-  take longer to settle after a start than the bench waits, so its reads must wait for the
-  settled period, as the DCO tables now do by their edge count.
+Bench: the duty search read one code twice, 10% apart
+  In mismatch samples 6 and 7 at slow, clock_duty read band 9 at 567 MHz and later at 517 MHz,
+  found no code for 840 MHz and printed a duty of 0 (clean-clone run on c06f987). The search read
+  a code zero to two cycles after a band change, while idco and the rails need 5 to 16 cycles and
+  the gate line, kicked about 0.5 mV a band unit, takes microseconds to recover through the
+  filter and about 90 ns through the bypass. clock_duty now holds the gate line at its operating
+  point and reads a code only once two-cycle means agree in period and duty.
+
+Bench: the duty test missed the buffer's slow tail
+  Three successive cycles within 0.08 points accepted 49.07% where band 17 settles to 48.99%,
+  because the output buffer's coupling capacitor recovers over some 20 cycles after the start.
+  The test compares two-cycle means, and the buffer's gate starts at the level that gives the
+  capacitor its running charge.
+
+Bench: the duty deck's running start hung
+  With the ring running at the operating point, source stepping failed once (with pll_div at
+  slow, band 21) and ngspice's transient fallback was still running after 16 minutes. The ring
+  is held at the operating point. A preset of vbn beside idco moved the reads by up to 0.2
+  points through the rails' common level, which the settle test cannot see, so only idco is
+  preset. With pll_div removed outright fb_clk floated and the fallback dropped the deck's .ic,
+  so the divider's input inverter and its flip-flops' clock gates stand in for it.
 
 Bench: a stop on time moved the detector's latch
   The first early stops of bbpd_offset paused on the time, which adds a breakpoint, and the latch
