@@ -94,11 +94,13 @@ LOWER_MIN = 4
 LOWER_MAX = 12
 
 # The limit cycle is taken over the tracking cycles that follow the first
-# change of sign there. The wrapper stops two cycles after the window, since
-# its own decisions may turn a cycle before the measured error does, and the
-# guard ends a gear that never turns.
+# change of sign there. The wrapper stops six cycles after the window, since
+# its own decisions may turn before the measured error does: the gear bits
+# reach the wave a cycle after the write, and near zero the detector's offset
+# can set the decision apart from the measured sign (seven cycles at slow in
+# the clean-clone run on 81cbcd3). The guard ends a gear that never turns.
 LIMIT_CYCLES = 28
-TURN_CYCLES = LIMIT_CYCLES + 2
+TURN_CYCLES = LIMIT_CYCLES + 6
 TRACK_GUARD_CYCLES = 80
 
 # Whole transistor loop through the gears, outside CI

@@ -54,7 +54,7 @@ The preset code comes from one or two further runs, at the loop deck's trtol of 
 
 In the transistor decks the reference's first nine cycles come every 2 ns, because they carry only the reset and the register writes while the DCO's inputs are held at the preset. The close then comes 38 ns into the run instead of 102 ns, and every later cycle is 10 ns long. The settling run keeps a plain 100 MHz reference. The reference step is made in ngspice itself. The transient stops at the divider's second fb edge after its release (the first can come late when the release meets a ph1 edge), measures its error against the reference edge before it, and moves the reference source later by that error less 150 ps while both the old and the new pulse are high, so no extra edge reaches ref_in.
 
-The settling run judges lock by the logic's own lock output, which must rise in the tracking gear and stay high to the end of the run. The logic asserts it at the end of its second 64-cycle window in that gear, hence the 200 cycles. `loop_measure`'s rule (every fb edge of the first 100 tracking cycles within 100 ps of its reference edge, eight DCO cycles in every reference cycle, and the gear held at 3) is printed beside it. With a tracking step near 1.5 ps the 64x gear swings about 100 ps either side, and a straight drop from 64x to the tracking gear leaves a one-sided ramp of up to 60 cycles, which the window would read as the limit cycle. The step down removes most of it in the 16x and 4x gears, and the window waits for the tracking gear's first change of sign. The wrapper stops 30 cycles after its own first change of decision there, or after 80 tracking cycles. The tracking gear starts from the preset's integrator, so a preset a fine LSB or more off the code that the loop deck's DCO needs leaves the error one-sided until the tracking integrator has walked there. ngspice runs the loop deck at trtol 1, because it holds XSPICE devices, and the ring runs 160 ppm faster there than at the default of 7, so the dithered runs that set the preset take trtol 1 as well. With the dithered runs at the default, the slow run's tracking gear took 39 cycles to turn (clean-clone run on c06f987), against 1 with them at trtol 1 (signoff sim of pll_loop at slow with this change). The transistor run counts as locked when the error crosses zero within ten cycles of the first error (a correction of the wrong sign runs away instead, and with the loop's latency the error may still grow for a cycle or two before it turns), eight DCO cycles fall in each of those reference cycles, and the tracking gear then keeps every edge within 100 ps with eight DCO cycles a reference cycle.
+The settling run judges lock by the logic's own lock output, which must rise in the tracking gear and stay high to the end of the run. The logic asserts it at the end of its second 64-cycle window in that gear, hence the 200 cycles. `loop_measure`'s rule (every fb edge of the first 100 tracking cycles within 100 ps of its reference edge, eight DCO cycles in every reference cycle, and the gear held at 3) is printed beside it. With a tracking step near 1.5 ps the 64x gear swings about 100 ps either side, and a straight drop from 64x to the tracking gear leaves a one-sided ramp of up to 60 cycles, which the window would read as the limit cycle. The step down removes most of it in the 16x and 4x gears, and the window waits for the tracking gear's first change of sign. The wrapper stops 34 cycles after its own first change of decision there, or after 80 tracking cycles, since its own turn can come a few cycles before the measured error's. The tracking gear starts from the preset's integrator, so a preset a fine LSB or more off the code that the loop deck's DCO needs leaves the error one-sided until the tracking integrator has walked there. ngspice runs the loop deck at trtol 1, because it holds XSPICE devices, and the ring runs 160 ppm faster there than at the default of 7, so the dithered runs that set the preset take trtol 1 as well. With the dithered runs at the default, the slow run's tracking gear took 39 cycles to turn (clean-clone run on c06f987), against 1 with them at trtol 1 (signoff sim of pll_loop at slow with this change). The transistor run counts as locked when the error crosses zero within ten cycles of the first error (a correction of the wrong sign runs away instead, and with the loop's latency the error may still grow for a cycle or two before it turns), eight DCO cycles fall in each of those reference cycles, and the tracking gear then keeps every edge within 100 ps with eight DCO cycles a reference cycle.
 
 `make loop-corners` runs the whole transistor loop through the gears at each corner in turn, from the preset code and the divider's own restart error to 200 cycles in the tracking gear (lock by the logic's output, as in the settling run), and prints its figures and CPU time a corner. It takes tens of CPU minutes a corner, so it stays outside CI.
 
