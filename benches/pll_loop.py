@@ -97,8 +97,11 @@ LOWER_MAX = 12
 # change of sign there. The wrapper stops six cycles after the window, since
 # its own decisions may turn before the measured error does: the gear bits
 # reach the wave a cycle after the write, and near zero the detector's offset
-# can set the decision apart from the measured sign (seven cycles at slow in
-# the clean-clone run on 81cbcd3). The guard ends a gear that never turns.
+# can set the decision apart from the measured sign. At slow in the clean-clone
+# run on 81cbcd3 the wrapper turned at the gear's first decision, which the
+# measurement does not see, and the measured error seven cycles later. The
+# wrapper now counts its turn from the gear's second decision. The guard ends
+# a gear that never turns.
 LIMIT_CYCLES = 28
 TURN_CYCLES = LIMIT_CYCLES + 6
 TRACK_GUARD_CYCLES = 80

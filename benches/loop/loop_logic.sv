@@ -229,7 +229,9 @@ module loop_logic (
   endfunction
 
   // Tracking cycles, counted once the loop is closed in the last gear, or from
-  // the first change of decision there, with a guard on the whole gear
+  // the first change of decision there, with a guard on the whole gear. The
+  // turn is counted against the gear's second decision, because the wave's
+  // gear bits, from which the measurement starts, follow the write a cycle late.
   initial begin
     track_cycles  = 16'd0;
     turned_cycles = 16'd0;
@@ -243,7 +245,7 @@ module loop_logic (
     if (closed && gear == 2'd3 && !done) begin
       track_cycles <= track_cycles + 16'd1;
       last_early   <= early;
-      if (track_cycles != 16'd0 && early != last_early)
+      if (track_cycles > 16'd1 && early != last_early)
         track_turned <= 1'b1;
       if (track_turned)
         turned_cycles <= turned_cycles + 16'd1;
