@@ -375,8 +375,13 @@ bench and CI, the rest the quiet DCO and the logic that follows it.
        bands for a step that uses one.
      - pll_loop measures only what its runs use.
      - The comparison's table now holds the bands up to the preset band at fine 0 and the preset
-       band's codes, and the model's step command accepts such a table (model tests). CI's CPU
-       time is in the README.
+       band's codes, its detector and divider run without their .noise runs, and the model's step
+       command accepts such a table (model tests). One dithered run sets the preset where it lands
+       within 8 codes, the transistor decks' first nine reference cycles come every 2 ns, the DCO
+       decks start from a guessed operating point, the detector bench stops each run once its
+       figure is known, and the duty bench reads a code once it has settled. CI's CPU time and
+       each bench's share (scripts/cpu_shares.py) are in the README; the 110 minutes on the slower
+       machine are not reached yet.
    * - R32
      - medium
      - The band-bits fault made dco_tune divide by zero instead of missing band_overlap.
@@ -395,8 +400,12 @@ bench and CI, the rest the quiet DCO and the logic that follows it.
        was read as the limit cycle.
      - The transistor run steps down through 16x and 4x, and the limit cycle is counted from the
        first sign change in the tracking gear.
-     - pll_loop at every corner: limit cycles of 6.2 to 7.0 ps where the straight drop read 80 ps
-       at tt.
+     - pll_loop at every corner, in the clean-clone runs in the README. The integrator is not
+       loaded at the register's shifts: each write waits for the edge at which the integrator is
+       back where that gear found it, so the tracking gear starts from the preset, and a window
+       mean of 8 or 16 cycles, tried on the settling run, left the tracking gear one-sided more
+       often. The dithered runs that set the preset share the loop deck's trtol of 1, without
+       which the slow run stayed one-sided for 39 cycles.
    * - R35
      - critical
      - Starving devices in strong inversion leave too little swing for the top band at slow.
