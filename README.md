@@ -224,71 +224,84 @@ but not for the budget, so the budget stays on the pending list (dco_noise_budge
 
 ## Results
 
-The block and loop figures come from the clean-clone run of `.ci/run` on commit c06f987 (see
+The block and loop figures come from the clean-clone run of `.ci/run` on commit a971acb (see
 CI time), in which the DCO is simulated as extracted from its layout (Magic, capacitance only)
 and the other blocks as schematics with estimated wire loads, so every row that passes through
 the DCO is marked "extracted DCO" below. signoff's own table says "on the schematic" for these
 rows, because the other five blocks are not drawn. The model's figures come from prilok_model on
 tables that the pll_model bench measures at the corner, and every jitter figure is an estimate.
-Samples are fixed-seed mismatch runs.
+Samples are fixed-seed mismatch runs. The run ends in SIGNOFF OPEN for prilok, every failure
+being on the pending list, and SIGNOFF PASS for prilok_dco.
 
 | Row (limit) | tt | slow | fast | Bench | Source |
 |---|---|---|---|---|---|
-| range_low, MHz (at most 560) | | | 245.6 (worst) | dco_tune | extracted DCO |
-| range_high, MHz (at least 840) | | 1054.3 (worst) | | dco_tune | extracted DCO |
-| band_overlap, % of a band (at least 25) | | 200.2 (worst) | | dco_tune, 31 pairs | extracted DCO |
-| tracking_bandwidth, MHz (1 to 4) | 1.54 to 2.85 over every corner and ratio | | | pll_model | model on the drawn DCO's tables |
+| range_low, MHz (at most 560) | | | 245.5 (worst) | dco_tune | extracted DCO |
+| range_high, MHz (at least 840) | | 1054.7 (worst) | | dco_tune | extracted DCO |
+| band_overlap, % of a band (at least 25) | | 200.7 (worst) | | dco_tune, 31 pairs | extracted DCO |
+| tracking_bandwidth, MHz (1 to 4) | 1.53 to 2.85 over every corner and ratio | | | pll_model | model on the drawn DCO's tables |
 | jitter, ps rms (at most 15) | 12.4 | 9.7 | 12.4 | pll_model, 800 MHz | model, estimate |
 | jitter_stretch, ps rms (stretch, at most 12) | 12.4 (missed) | 9.7 | 12.4 (missed) | pll_model | model, estimate |
-| limit_cycle, ps peak to peak (at most 30) | 7.05 | no value (missed) | 5.35 | pll_loop, transistor run | extracted DCO |
-| lock_time, us (at most 10) | 9.5 or less | 10.9 (missed) | 9.5 or less | pll_model, worst of 20 seeds and 3 ratios | model |
-| relock 6 to 8, us (stretch, at most 5) | 7.0 to 8.3 (missed) | | | pll_model | model |
+| limit_cycle, ps peak to peak (at most 30) | 6.92 | 7.03 | 6.08 | pll_loop, transistor run | extracted DCO |
+| lock_time, us (at most 10) | 8.9 or less | 10.87 (missed) | 9.6 or less | pll_model, worst of 20 seeds and 3 ratios | model |
+| relock 6 to 8, us (stretch, at most 5) | 6.4 to 7.6 (missed) | | | pll_model | model |
 | detector_offset, ps, mean and 3 sigma (within 10) | -4.4 to 6.4 over the corners | | | bbpd_offset, 30 samples | schematic |
-| duty_cycle, % (46 to 54) | met | 0 in sample 6 (missed) | met | clock_duty, 20 samples | extracted DCO |
+| duty_cycle, % (46 to 54) | 48.2 to 50.9 over the corners | | | clock_duty, 20 samples | extracted DCO |
 | power, mW (at most 9) | 3.69 | | | pll_loop, transistor run at 800 MHz | extracted DCO |
 | lock_typical (1) | 1 | | | pll_loop | extracted DCO and behavioural DCO |
-| lock_corners (1) | 1 | no value (missed) | 1 | pll_loop | extracted DCO and behavioural DCO |
-| model_agreement, % (at most 20) | 37.3 (missed) | no value | 41.7 (missed) | pll_loop, comparison | model against extracted DCO |
+| lock_corners (1) | 1 | 1 | 1 | pll_loop | extracted DCO and behavioural DCO |
+| model_agreement, % (at most 20) | 39.3 (missed) | 37.5 (missed) | 40.9 (missed) | pll_loop, comparison | model against extracted DCO |
 | logic_failures (0) | 3 of 1585 (missed) | | | logic_bench | model and RTL |
 | logic_checks, calibration_error, reset_unknowns | 1585, 1, 0 | | | logic_bench | model and RTL |
 | route_violations and the four slacks | not built | | | logic_flow | |
 
-Two rows met before regress in this run, and the run ends in SIGNOFF FAIL. At slow the transistor
-run of pll_loop with the final tracking gains reaches the tracking gear too late for its window
-(loop_measure found 11 reference edges where 28 are needed), so limit_cycle, lock_corners and
-model_agreement have no value there. In one mismatch sample at slow the duty bench's code search
-read band 9 at 567 and then at 517 MHz and found no code for 840 MHz, so it printed a duty of 0;
-the DCO had not settled within the bench's read after a start, the same slow start of the rails
-that limits their length. Both are open and not on the pending list, because both rows were met.
-
 The tracking step is 1.42 ps a reference cycle at every ratio (KpTime 5559), chosen by
 `prilok_model track-step` on the drawn DCO's tables at tt, slow and fast for a bandwidth of about
 2 MHz at tt, with ki set for a damping of 1 at the typical corner's fixed point. The worst lock
-from reset is 10.9 us at slow at ratio 8, one of 20 seeds, which calibrated the neighbour band
+from reset is 10.87 us at slow at ratio 8, one of 20 seeds, which calibrated the neighbour band
 and then waited a lock window while the tracking integrator worked off the code that the 4x
 gear's mean left (attempt 3 in `doc/attempts/jitter.rst`). The logic bench misses 3 of its 1585
 checks for the same reason (three search-residual starts at ratio 7 that lock at 10.25 to
-10.89 us).
+10.89 us). The DCO decks now start from a guessed operating point, which moved the model's lock
+times by up to 1.3 us against the run on c06f987. That is within the spread that a random change
+of 1e-4 in the tt tables gives (7.6 to 10.8 us over 20 seeds, prilok_model on perturbed copies of
+the tt tables), and no row changed its verdict.
 
 The transistor run of pll_loop starts in lock at the preset code, takes a 150 ps reference step in
 the 64x gear held by the gear hold, and then steps down through 16x and 4x by register, each write
 timed for the edge at which the integrator is back where that gear found it. The limit cycle is
-taken over 28 cycles from the first change of sign of the phase error in the tracking gear.
-Dropping straight from 64x to the tracking gear, as before, left about 100 ps that the 1.4 ps
-tracking step removed over 60 cycles, and read 80 ps of limit cycle at tt (finding R34).
+taken over 28 cycles from the first change of sign of the phase error in the tracking gear, which
+came 15, 7 and 19 cycles into the gear at tt, slow and fast. The preset comes from a dithered run
+at the loop deck's trtol of 1, which ngspice sets for any deck with XSPICE devices. With the
+dithered run at the default of 7, where the ring runs 160 ppm slower, the slow run stayed
+one-sided for 39 tracking cycles and ended before its window (run on c06f987).
 
 ## CI time
 
-The clean-clone run of `.ci/run` on commit c06f987, with an empty HOME and a plain PATH, took
-2094 s of wall time and 8931 s of CPU time (149 minutes, user plus system of everything it
-started) on this machine's 8 cores, and ended in SIGNOFF FAIL for prilok (SIGNOFF PASS for
-prilok_dco). That is far over the 63 minutes of the first drawn DCO's run and over what a machine
-twice as slow could finish within 150 minutes, so CI's CPU must be cut before the next landing.
-The quiet DCO's larger ring and rails make every transient slower. pll_loop's transistor run
-alone took 633 s at tt and 749 s at fast (249 to 330 s before), its block measurements about
-200 s a corner, and pll_model about 270 s a corner, which the fault dac_filter_bypass_stuck
-now repeats at every corner. The faults took 553 s of wall time in all. The comparison's DCO
-table fell to 55 to 71 s a corner, and the DCO tables stop at their fifth edge.
+The clean-clone run of `.ci/run` on commit a971acb, with an empty HOME and a plain PATH, took
+1556 s of wall time and 6174 s of CPU time (103 minutes, user plus system of everything it
+started) on this machine's 8 cores. That is 31% less than the 8931 s of the run on c06f987, but
+still over the 63 minutes of the first drawn DCO's run and over what a machine twice as slow
+could finish within 150 minutes. Each bench's share below is the sum of its run folders' spans
+(`python3 scripts/cpu_shares.py build/signoff`), each run being one thread. The rest, about
+300 s, is the build, the model and RTL unit tests and signoff's own work.
+
+| Bench | Runs | CPU, s |
+|---|---|---|
+| pll_loop (blocks 162, 208 and 142 s, transistor run 503, 471 and 689 s, tables 41 to 47 s) | 3 | 2339 |
+| clock_duty | 60 | 1134 |
+| bbpd_offset | 90 | 551 |
+| pll_model | 3 | 550 |
+| dco_tune | 3 | 242 |
+| fault dac_filter_bypass_stuck (pll_model at three corners) | 3 | 447 |
+| faults dac_band4_units and dac_band_bits_swapped (dco_tune at three corners each) | 6 | 387 |
+| fault band_end_index (logic_bench) | 1 | 32 |
+| logic_bench | 1 | 14 |
+| prilok_dco: dco_tune | 3 | 184 |
+
+The transistor run is the largest share and is set by its cycle counts: 38 ns before the close,
+the step and the held 64x gear, 4 to 12 cycles in each of 16x and 4x, and 34 tracking cycles from
+the wrapper's turn. The duty bench reads five codes a sample only once each has settled (5 to 16
+cycles after a band change), which costs 12 to 18 s a sample.
 
 ## Tools
 
@@ -322,6 +335,7 @@ Other targets:
 | `make layout-picture` | redraws `doc/pll_dco_layout.png` from the GDS with the kit's layer colours (`layout/picture.py`) |
 | `make dac-settle` | the gate line's ramp after filter_bypass falls, against a quarter of the tracking integral step, at tt, slow, fast and ff, 1.14 V, 105 C (schematic) |
 | `scripts/set_tracking_step.py` | runs `prilok_model track-step` on the tt, slow and fast tables of a pll_model run and writes KpTime and KiTime into the logic and the model |
+| `scripts/cpu_shares.py` | each bench's share of a signoff run, from the spans of its run folders under `build/signoff` |
 | `make dac-kick` | phase kick of the fine code toggled every cycle at the six major carries, tt |
 | `make rtl-test` | the logic's unit testbench in Icarus |
 | `make reset-test` | the reset test in Icarus (reset_unknown_outputs) |
