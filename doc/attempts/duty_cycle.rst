@@ -194,3 +194,29 @@ sample.
 CPU: 158 to 194 s for the 20 samples of one corner (user plus system, ``-j 2`` on a shared
 machine), so 7.9 to 9.7 s a sample and 8.7 minutes for the 60 samples of the row. Attempt 1
 took about 42 s a sample.
+
+Settled reads on the quiet DCO
+------------------------------
+
+On the quiet DCO the two settling cycles were no longer enough. After a band change idco settles
+with about 2.5 ns, the rails' common level with about 4 ns and the output buffer's coupling
+capacitor with about 6.5 ns, and a band step kicks the gate line by about 0.5 mV a band unit,
+which takes microseconds to leave through the filter. In samples 6 and 7 at slow of the
+clean-clone run on c06f987 the search read one band 10% apart on two visits and printed a duty
+of 0. The bench now holds the gate line at its operating point through an ideal switch, since
+in lock no band change moves it, and reads a code only once the mean of its last two cycles
+agrees with the mean of the two before within 0.1% in period and 0.05 points in duty, for at
+most 40 cycles. It starts at band 17 with the ring held at its running point, estimates the
+bands not read from a (band + 6.5)^0.82 law through those read, presets idco for the next band
+from the two nearest, and reads a target's other neighbour unless the estimate puts it a tenth
+of a band step further away. A code that does not settle, or a search of more than 10 codes,
+prints an error and no figure. duty_band0_pct is no longer printed. The divider's input inverter
+loaded by its flip-flops' clock gates stands in for pll_div, which gave the same codes in 9 of 9
+samples and duties within 0.07 points.
+
+Run: ``signoff sim signoff/prilok.toml clock_duty --corner CORNER --samples 20 -j 2``, drawn DCO
+as extracted. The 100 duties of each corner lay at 48.49 to 50.55% at tt, 48.17 to 50.69% at slow
+and 48.92 to 50.90% at fast, and the clean-clone run on a971acb gave 48.17 to 50.90% over the
+three corners. Checked against the same code run for 50 cycles from its own operating point with
+the filter free, the reads were within 0.09 points and 0.15%. A sample takes 12.6, 13.9 and
+18.4 s of CPU at slow, tt and fast (the deck before took 17.0, 16.3 and 18.4 s side by side).
