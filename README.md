@@ -279,7 +279,9 @@ one-sided for 39 tracking cycles and ended before its window (run on c06f987).
 
 The clean-clone run of `.ci/run` on commit a971acb, with an empty HOME and a plain PATH, took
 1556 s of wall time and 6174 s of CPU time (103 minutes, user plus system of everything it
-started) on this machine's 8 cores. That is 31% less than the 8931 s of the run on c06f987, but
+started) on this machine's 8 cores, and a second clean-clone run on 783fefd, which changed only
+documents and the pending list's reasons, took 1585 s and 6065 s with the same verdicts. That is
+31% less than the 8931 s of the run on c06f987, but
 still over the 63 minutes of the first drawn DCO's run and over what a machine twice as slow
 could finish within 150 minutes. Each bench's share below is the sum of its run folders' spans
 (`python3 scripts/cpu_shares.py build/signoff`), each run being one thread. The rest, about
