@@ -434,6 +434,25 @@ bench and CI, the rest the quiet DCO and the logic that follows it.
      - make dac-settle (R28): the legs leak 0.5 to 8.4 nA, and the 13.3 kOhm resistor keeps the
        ramp within the limit.
 
+Findings on the landed design
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 38 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and its state
+   * - R39
+     - medium
+     - No document limited the logic's clock load on ref_clk, and a larger load moves the
+       detector offset.
+     - The README gives the limit, 5.6 fF beside the wire.
+     - bbpd_offset, which loads ref_clk with that much.
+
 Changes to the plan
 -------------------
 

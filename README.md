@@ -30,6 +30,12 @@ SystemVerilog under `rtl/`, and the C++ model under `model/` simulates the loop 
 around the Verilated logic and estimates its jitter. Everything not yet built or not yet met is
 listed in `signoff/pending`, which CI prints.
 
+pll_refbuf drives ref_clk to the detector and to the logic's clock input. Besides the 20 fF wire
+of the analog top, the logic's clock input may load ref_clk with at most 5.6 fF, which is the two
+clock pins of sg13g2_dfrbp_1 (2.8 fF each in the kit's typical Liberty) that bbpd_offset puts on
+it, because the detector offset grows with that load. A larger clock tree must start at a buffer
+whose input stays within that load, such as sg13g2_buf_4 (3.7 fF).
+
 ## Start-up
 
 After reset the sequencer runs the steps below in normal mode, counted in reference cycles
