@@ -5,7 +5,7 @@
 vsup vdd 0 {vdd}
 
 * reference from a CMOS oscillator through 50 ohm
-vref_src ref_src 0 pulse(0 {vdd} 0.23n 300p 300p 4.7n 10n)
+vref_src ref_src 0 pulse(0 {vdd} 0.48n 300p 300p 4.7n 10n)
 rref_src ref_src ref_in 50
 xrefbuf vdd 0 ref_in ref_clk pll_refbuf
 cw_ref_clk ref_clk 0 20f
@@ -32,6 +32,10 @@ xload_fb fb_load fb_clk vdd 0 sg13g2_inv_1
 * the operating point is given them. div_rst ends 160 ps before the first ph1 fall, which is the
 * counted edge.
 .ic v(xdiv.q0)={vdd} v(xdiv.q1)=0 v(xdiv.q2)={vdd} v(xdiv.q3)={vdd}
+* The divider's clock input is AC-coupled, and with ph1 still its first stage would rest at its
+* trip point and leave ck undefined. Its gate starts as just after a rising ph1 edge instead, so
+* ck is low and the falling edge is the one counted.
+.ic v(xdiv.gate)={0.85*vdd}
 
 * Without a starting guess every run's operating point needs gmin stepping, which costs a
 * third of the run.
@@ -101,7 +105,7 @@ set v_split = $&level
 
 * pin crossings at zero shift
 stop when v(ref_clk) > $vhalf when v(fb_clk) > $vhalf
-tran 10p 0.8n
+tran 10p 1.05n
 delete all
 meas tran t_ref when v(ref_clk)=$vhalf rise=1
 meas tran t_fb when v(fb_clk)=$vhalf rise=1
@@ -126,13 +130,13 @@ alter @vrst[pwl] = [ 0 $v_high $rst_start $v_high $rst_end 0 ]
 alter @vring[pwl] = [ 0 $v_ring_low $rst_end $v_ring_low $ring_end $v_ring_high ]
 stop when v(xbbpd.out_a) < $v_split
 stop when v(xbbpd.out_b) < $v_split
-tran 10p 1.05n
+tran 10p 1.3n
 delete all
 let dlatch = v(xbbpd.out_a) - v(xbbpd.out_b)
 let split = (abs(dlatch) ge 0.1) * (time gt $t_ref)
-let cut_short = time[length(time) - 1] lt 1.04e-9
+let cut_short = time[length(time) - 1] lt 1.29e-9
 if (vecmax(split) = 0) & cut_short
-  tran 10p 1.05n
+  tran 10p 1.3n
   let dlatch = v(xbbpd.out_a) - v(xbbpd.out_b)
   let split = (abs(dlatch) ge 0.1) * (time gt $t_ref)
 end
@@ -156,7 +160,7 @@ set first_step = $&first_step
 * Secant on the difference, keeping a bracket from its sign. From the second trial on, the
 * trials lie near the root and run on to the pin decision, which can then stand in for a pin
 * check below. A pin run ends once the latch outputs and the pin have settled to the rails on
-* one side, and runs its full 1.5 ns otherwise.
+* one side, and runs its full 1.75 ns otherwise.
 set x_a = 0
 set early_side = -12e-12
 set late_side = 12e-12
@@ -189,10 +193,10 @@ while $done = 0
   else
     stop when v(early) > $v_rail_high when v(xbbpd.out_a) < $v_rail_low when v(xbbpd.out_b) > $v_rail_high
     stop when v(early) < $v_rail_low when v(xbbpd.hold_q) < $v_rail_low when v(xbbpd.out_b) < $v_rail_low when v(xbbpd.out_a) > $v_rail_high
-    tran $first_step 1.5n 0 10p
+    tran $first_step 1.75n 0 10p
     delete all
     if time[length(time) - 1] lt $t_obs
-      tran $first_step 1.5n 0 10p
+      tran $first_step 1.75n 0 10p
     end
     let decision = v(early)[length(v(early)) - 1] gt $vhalf
     if decision
@@ -238,6 +242,13 @@ while $done = 0
   end
 end
 
+* The shifts are referred to the pins through the zero-shift run, but the divider's clock input
+* starts from its .ic and relaxes, so fb_clk leaves the divider a little later the later its
+* edge comes. The last trial, next to the root, gives that drift at the pins.
+meas tran t_fb_root when v(fb_clk)=$vhalf rise=1
+let drift = t_fb_root - $t_ref - $x_a
+set pin_drift = $&drift
+
 * The pin decision must flip within 0.2 ps of the root. Since the pin flips once, a trial called
 * early at or above root - 0.2 ps settles that end of the window, and one called late at or below
 * root + 0.2 ps the other. An end that no trial settles is run.
@@ -282,10 +293,10 @@ while $stage gt 0
     alter @vring[pwl] = [ 0 $v_ring_low $rst_end $v_ring_low $ring_end $v_ring_high ]
     stop when v(early) > $v_rail_high when v(xbbpd.out_a) < $v_rail_low when v(xbbpd.out_b) > $v_rail_high
     stop when v(early) < $v_rail_low when v(xbbpd.hold_q) < $v_rail_low when v(xbbpd.out_b) < $v_rail_low when v(xbbpd.out_a) > $v_rail_high
-    tran 10p 1.5n
+    tran 10p 1.75n
     delete all
     if length(time) lt 3
-      tran 10p 1.5n
+      tran 10p 1.75n
     end
     let decision = v(early)[length(v(early)) - 1] gt $vhalf
     set decision = $&decision
@@ -389,7 +400,7 @@ end
 
 * positive offset: fb_clk may come this late and still be called early
 if $found gt 0
-  let offset_ps = $offset * 1e12
+  let offset_ps = ($offset + $pin_drift) * 1e12
   print offset_ps
 else
   echo bbpd_offset: no pin flip within 1.7 ps of the latch root $x_b

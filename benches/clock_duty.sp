@@ -34,12 +34,20 @@ xdco vdd vss ibias band4 band3 band2 band1 band0
 xoutbuf vdd vss ph0 clk_out pll_outbuf
 
 * divider input
-* ph1 sees only the divider's input inverter, so that inverter stands in for pll_div, loaded by
-* the clock gates of its four flip-flops (6.4 um of PMOS and 8.5 um of NMOS). The counter held
-* in reset still switches on every clock and took about 40% of the bench's CPU time. These
-* sizes must follow spice/pll_div.sp.
-xdiv_p ck ph1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
-xdiv_n ck ph1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+* ph1 sees only the divider's clock input, so that input stands in for pll_div, down to the
+* clock gates of its four flip-flops (6.4 um of PMOS and 8.5 um of NMOS). The counter held in
+* reset still switches on every clock and took about 40% of the bench's CPU time. These sizes
+* must follow spice/pll_div.sp.
+xdiv_cc ph1 div_gate cap_cmim w=8u l=8u
+xdiv_rbias div_gate div_trip vss rhigh w=0.5u l=6u b=0
+xdiv_rep_p div_trip div_trip vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xdiv_rep_n div_trip div_trip vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdiv_in_p div_slice div_gate vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xdiv_in_n div_slice div_gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdiv_rs_p div_restore div_slice vdd vdd sg13_lv_pmos w=1.25u l=0.13u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u
+xdiv_rs_n div_restore div_slice vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xdiv_p ck div_restore vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xdiv_n ck div_restore vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xck_p vdd ck vdd vdd sg13_lv_pmos w=6.4u l=0.13u ng=1 ad=2.176p as=2.176p pd=13.48u ps=13.48u
 xck_n vss ck vss vss sg13_lv_nmos w=8.5u l=0.13u ng=1 ad=2.89p as=2.89p pd=18.68u ps=18.68u
 

@@ -21,7 +21,7 @@ cw_ph1 ph1 vss 5f
 cw_ph2 ph2 vss 5f
 
 * next stages
-* inv_2 stands in for the output buffer's first stage and inv_1 for the divider's input inverter.
+* inv_2 stands in for the output buffer's first stage and inv_1 for the divider's clock input.
 xload0 load0 ph0 vdd_logic vss sg13g2_inv_2
 xload1 load1 ph1 vdd_logic vss sg13g2_inv_1
 

@@ -271,22 +271,48 @@ def inverter_tree(netlist, block, instance, port_nets, start, rising=True):
     return tree
 
 
+def couplings(netlist, name):
+    """Nets joined by a kit capacitor in one subcircuit, each way round."""
+    joined, inside = {}, False
+    for line in netlist_lines(netlist):
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt" and fields[1] == name:
+            inside = True
+            continue
+        if inside and fields[0].lower() == ".ends":
+            break
+        if inside and fields[0][0].lower() == "x" and len(fields) > 3 and fields[3] == "cap_cmim":
+            joined[fields[1]] = fields[2]
+            joined[fields[2]] = fields[1]
+    return joined
+
+
 def causal_path(netlist, block, instance, port_nets, wave, end, end_time, stop, vdd):
     """Stages behind one output edge, found backwards from the waveforms.
 
     Among the gates of the devices that drive a net, the one that crossed
     mid-rail last before the net did is taken as the stage's input, until the
-    stop net is reached. Entries are (net, rising, net before it), input first."""
+    stop net is reached. A gate that no device drives but a capacitor couples
+    to another net takes its edge from that net, which then stands as the
+    stage's input. Entries are (net, rising, net before it), input first."""
     devices = transistors(netlist, block)
     names = net_names(netlist, block, instance, port_nets)
     own = {bench: node for node, bench in names.items()}
+    driven = {drain for _, drain, _, _ in devices}
+    coupled = couplings(netlist, block)
     time = wave["time"]
     path, node, when = [], own[end], end_time
     for _ in range(len(devices)):
         rising = slope(time, wave[names[node]], when) > 0
         best = None
         for model, drain, gate, source in devices:
-            if drain != node or names[gate] not in wave:
+            if drain != node:
+                continue
+            if gate not in driven and gate in coupled:
+                gate = coupled[gate]
+            if names[gate] not in wave:
                 continue
             before = [t for t in crossings(time, wave[names[gate]], vdd / 2, True) +
                       crossings(time, wave[names[gate]], vdd / 2, False) if t < when]
@@ -387,8 +413,8 @@ def oscillator_lines(corner, kick=False, drivers=None):
         f" {nets['filter_bypass']} en ph0 ph1 ph2 pll_dco",
         "",
         "* next stages",
-        "* A kit inv_2 stands in for the divider's clock inverter on ph1. The whole divider",
-        "* costs five times the simulation time and moved the period by less than 0.05%.",
+        "* A kit inv_2 stands in for the divider's clock input on ph1. The whole divider",
+        "* costs five times the simulation time and moved the period by less than 0.1%.",
         "xoutbuf vdda 0 ph0 clk_out pll_outbuf",
         "xdivin ck_load ph1 vdda 0 sg13g2_inv_2",
         "cload clk_out 0 100f",

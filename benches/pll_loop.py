@@ -468,8 +468,11 @@ def find_codes(runner, inputs):
         raise BenchError(f"800 MHz lies at fine {centre:.1f} of band {band}, outside the fine range")
     centre = round(centre)
 
+    # The divider's clock input follows ph1's mean, which falls for about 20 ns after the ring
+    # starts from its operating point, so the divider is released only then. Released at 8 ns,
+    # its restart read 205 ps shorter than its delay at tt, against ph1's fixed mid-rail crossings.
     local = measure_static(runner, inputs, [(band, centre - 16), (band, centre + 16)], "step",
-                           8e-9, 8, 700e6, divider=True)
+                           24e-9, 8, 700e6, divider=True)
     step = (local[1]["freq"] - local[0]["freq"]) / 32.0
     if step <= 0:
         raise BenchError("the fine step at the 800 MHz code is not positive")

@@ -452,6 +452,12 @@ Findings on the landed design
        detector offset.
      - The README gives the limit, 5.6 fF beside the wire.
      - bbpd_offset, which loads ref_clk with that much.
+   * - R40
+     - high
+     - At ff and 105 C ph1 swings below the divider's inverter trip, so fb_clk never rose and no
+       band could be found.
+     - An AC-coupled, replica-biased clock input.
+     - div_count rows in CI, make div-crossings.
 
 Changes to the plan
 -------------------

@@ -845,3 +845,32 @@ DCO decks: shared code nets lost their names
   existed, and a destroy inside the drift branch wiped the frequency before it was printed. The
   wave is read from the shared net under each port's name, and the destroy moved to the loop's
   end.
+
+Divider: the clock inverter did not switch on ph1 at fast and hot
+  Since the ring's taps run from its starved rails, ph1 swings between sv and pv. With fast
+  devices at 105 C those rails sit about 0.45 V apart, near 0.15 to 0.6 V, and the divider's
+  plain clock inverter, whose trip point lies near mid-supply, kept ck between 1.04 and 1.26 V.
+  fb_clk never rose at any band at ff, 1.26 V, 105 C on the extracted DCO (div_count, 0 clocks
+  at all 35 codes), while clk_out ran, because the output buffer's input is AC-coupled. No bench
+  had counted fb_clk off the ring where its rails are narrowest. The clock input is now AC-coupled
+  and sliced by a stage that a replica of itself biases at its own trip point, so every code
+  counts 8 at every corner and crossing (make div-crossings). A first stage of 2u/4u loaded ph1
+  enough to cut its swing at band 13, ff, 1.26 V, 105 C from 0.45 to 0.27 V. A first stage with
+  twice its replica's NMOS, so that ck would rest low with the ring stopped, stopped following a
+  0.25 V ph1 at 1.35 GHz there (the stage alone). The stage now matches its replica, so ck is
+  undefined while ph1 is still. Checks of the stage alone that read a failure at ss and -40 C had
+  not let the coupling settle from the operating point.
+
+Bench: the detector's fb_clk side moved with the divider's clock input
+  bbpd_offset starts the divider from an .ic with ph1 high, and the AC-coupled clock input would
+  rest at its trip point there. Its gate starts above the trip point instead, as after a rising
+  ph1 edge, and relaxes from there, so fb_clk leaves the divider later the later its edge is
+  shifted, by about 2 ps over the search. Referred through the zero-shift run alone, the tt offset
+  read 2.57 ps against 0.62 ps at the pins. The offset is now referred to the pins from the trial
+  next to the root. The reference edge also moved 250 ps later, because the longer divider delay
+  put the fb_clk side's sources before time 0 at slow.
+
+Bench: div_count's operating point at slow and cold
+  With the detector and the divider in the deck, every stepping method failed on the operating
+  point at ss, 1.14 V, -40 C. A starting guess for the detector in precharge and an .ic for the
+  divider's cleared count let dynamic gmin stepping finish.

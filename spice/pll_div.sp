@@ -10,14 +10,31 @@
 * leave a single short fb_clk pulse (seen at 2.6 GHz, fast corner).
 
 * div_rst clears s0 at the next clock edge and the whole count within four cycles, with fb_clk low.
-* After release, fb_clk rises about 220 ps (typical) after the first falling edge of clk_in
-* that comes at least 100 ps after div_rst falls, and every N cycles after that. A release
-* nearer to that edge pushes the first rise out, and within about 25 ps it moves the rise
-* to the next falling edge.
+* After release, fb_clk rises about 300 ps (typical) after the first falling edge of clk_in that
+* comes at least 100 ps after div_rst falls, and every N cycles after that. A release nearer to
+* that edge pushes the first rise out. Because the clock input takes about 120 ps, a release up
+* to about 40 ps after the edge's crossing still counts from it, with the rise up to 200 ps late,
+* and a later one moves the rise to the next falling edge.
+
+* clock input
+* ph1 swings only between the ring's starved rails, as little as 0.2 V and well below
+* mid-supply at fast devices and 105 C, where a plain inverter never trips. It is coupled in
+* through xcc and sliced at the middle of its swing, because the replica holds the gate at the
+* first stage's trip point through xrbias whatever the code, supply and temperature. Note that
+* with clk_in still, the first stage rests at its trip point, so ck is undefined and the stage
+* draws its crossover current. A count is only defined from a clk_in edge that ck has followed.
+xcc clk_in gate cap_cmim w=8u l=8u $ 96 fF, large against the first stage's input with its Miller share
+xrbias gate trip vss rhigh w=0.5u l=6u b=0 $ 20 kOhm at tt, a time constant near 2 ns, so the slice is centred within 10 ns of a ring start
+xmp_rep trip trip vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ copy of xmp_in
+xmn_rep trip trip vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ copy of xmn_in
+xmp_in slice gate vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ near threshold at its trip point at ss and -40 C, so wide enough for 1.2 GHz there
+xmn_in slice gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ near threshold at its trip point at ss and -40 C, so wide enough for 1.2 GHz there
+xmp_rs restore slice vdd vdd sg13_lv_pmos w=1.25u l=0.13u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u $ restores full swing, fanout 2 into the clock inverter
+xmn_rs restore slice vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ restores full swing, fanout 2 into the clock inverter
 
 * clock inverter
-xmp_ck ck clk_in vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u $ about 50 ps into the sixteen clocked gates
-xmn_ck ck clk_in vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ about 50 ps into the sixteen clocked gates
+xmp_ck ck restore vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u $ about 50 ps into the sixteen clocked gates
+xmn_ck ck restore vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ about 50 ps into the sixteen clocked gates
 
 * Each flip-flop is a TSPC stage with q = not d. The xb device keeps the output stack off
 * while y is still precharged, so an output that stays high does not dip at the clock edge

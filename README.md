@@ -228,6 +228,41 @@ margin at the top code at slow). The total b is about three times below the firs
 (and its flicker corner about 1.7 MHz instead of 4 MHz), which is enough for the loop rows below
 but not for the budget, so the budget stays on the pending list (dco_noise_budget).
 
+## Divider clock input
+
+The ring's taps run from its starved rails, so ph1 swings between sv and pv, and with fast
+devices at 105 C by as little as 0.21 V and well below mid-supply, where a plain inverter never
+trips.
+pll_div therefore takes ph1 through a 96 fF MIM capacitor into an inverter whose gate a copy
+of that inverter, connected as a diode, holds at the trip point through 20 kOhm of rhigh. ph1
+is then sliced at the middle of its swing at every code, supply and temperature, and a restoring
+inverter and the clock inverter drive the flip-flops' clock. The time constant of about 2 ns
+centres the slice within 10 ns of a ring start.
+The input adds about 120 ps at tt (87 ps at fast, 170 ps at slow), so the divider's delay is
+300 ps at tt (pll_model's divider table on the schematic, `signoff sim signoff/prilok.toml
+pll_model --corner tt` on the tree of commit COMMIT), and its restart latency lies within 5 ps
+of the delay. Note that with ph1 still the first stage rests at its trip point, so ck is
+undefined and the stage draws its crossover current. The divider counts only from a ph1 edge
+that ck has followed, which the ring gives from its start on.
+
+The div_count bench runs the extracted DCO with its bias into pll_div as prilok_analog wires
+them, at ratio 8 with filter_bypass high, as in the band search. The ring runs on through every
+band at fine 256 and then the codes nearest 600, 700 and 800 MHz. At each code one fb_clk period
+settles and the next is counted in clk_out cycles. CI runs it at fast devices and 105 C at both
+supply ends and at slow devices and -40 C (rows divider_count_hot and divider_count_cold), and
+`make div-crossings` at every corner and crossing (tree of commit COMMIT):
+
+| Corner | Devices, passives, supply, temperature | Clocks per fb_clk period, 35 codes | Smallest ph1 swing, V |
+|---|---|---|---|
+| tt | tt, typical, 1.2 V, 27 C | 8 | 0.392 |
+| slow | ss, wcs, 1.14 V, 105 C | 8 | 0.363 |
+| fast | ff, bcs, 1.26 V, -40 C | 8 | 0.402 |
+| slow_cold | ss, wcs, 1.14 V, -40 C | 8 | 0.559 |
+| fast_hot_low | ff, bcs, 1.14 V, 105 C | 8 | 0.213 |
+| fast_hot | ff, bcs, 1.26 V, 105 C | 8 | 0.215 |
+| ff_wcs | ff, wcs, 1.14 V, 105 C | 8 | 0.222 |
+| ss_bcs | ss, bcs, 1.14 V, -40 C | 8 | 0.537 |
+
 ## Results
 
 The block and loop figures come from the clean-clone run of `.ci/run` on commit a971acb (see
@@ -345,6 +380,7 @@ Other targets:
 | `scripts/set_tracking_step.py` | runs `prilok_model track-step` on the tt, slow and fast tables of a pll_model run and writes KpTime and KiTime into the logic and the model |
 | `scripts/cpu_shares.py` | each bench's share of a signoff run, from the spans of its run folders under `build/signoff` |
 | `make dac-kick` | phase kick of the fine code toggled every cycle at the six major carries, tt |
+| `make div-crossings` | div_count at tt, slow, fast and the five crossings (run with -j) |
 | `make rtl-test` | the logic's unit testbench in Icarus |
 | `make reset-test` | the reset test in Icarus (reset_unknown_outputs) |
 | `make model-test` | the model's own tests and those of the loop measurement |
