@@ -240,7 +240,7 @@ inverter and the clock inverter drive the flip-flops' clock. The time constant o
 centres the slice within 10 ns of a ring start.
 The input adds about 120 ps at tt (87 ps at fast, 170 ps at slow), so the divider's delay is
 300 ps at tt (pll_model's divider table on the schematic, `signoff sim signoff/prilok.toml
-pll_model --corner tt` on the tree of commit COMMIT), and its restart latency lies within 5 ps
+pll_model --corner tt` on the tree of commit 5d9e2cb), and its restart latency lies within 5 ps
 of the delay. Note that with ph1 still the first stage rests at its trip point, so ck is
 undefined and the stage draws its crossover current. The divider counts only from a ph1 edge
 that ck has followed, which the ring gives from its start on.
@@ -250,7 +250,7 @@ them, at ratio 8 with filter_bypass high, as in the band search. The ring runs o
 band at fine 256 and then the codes nearest 600, 700 and 800 MHz. At each code one fb_clk period
 settles and the next is counted in clk_out cycles. CI runs it at fast devices and 105 C at both
 supply ends and at slow devices and -40 C (rows divider_count_hot and divider_count_cold), and
-`make div-crossings` at every corner and crossing (tree of commit COMMIT):
+`make div-crossings` at every corner and crossing (tree of commit 5d9e2cb):
 
 | Corner | Devices, passives, supply, temperature | Clocks per fb_clk period, 35 codes | Smallest ph1 swing, V |
 |---|---|---|---|
