@@ -265,7 +265,7 @@ supply ends and at slow devices and -40 C (rows divider_count_hot and divider_co
 
 ## Results
 
-The block and loop figures come from the clean-clone run of `.ci/run` on commit a971acb (see
+The block and loop figures come from the clean-clone run of `.ci/run` on commit 34da72c (see
 CI time), in which the DCO is simulated as extracted from its layout (Magic, capacitance only)
 and the other blocks as schematics with estimated wire loads, so every row that passes through
 the DCO is marked "extracted DCO" below. signoff's own table says "on the schematic" for these
@@ -282,23 +282,24 @@ being on the pending list, and SIGNOFF PASS for prilok_dco.
 | tracking_bandwidth, MHz (1 to 4) | 1.53 to 2.85 over every corner and ratio | | | pll_model | model on the drawn DCO's tables |
 | jitter, ps rms (at most 15) | 12.4 | 9.7 | 12.4 | pll_model, 800 MHz | model, estimate |
 | jitter_stretch, ps rms (stretch, at most 12) | 12.4 (missed) | 9.7 | 12.4 (missed) | pll_model | model, estimate |
-| limit_cycle, ps peak to peak (at most 30) | 6.92 | 7.03 | 6.08 | pll_loop, transistor run | extracted DCO |
-| lock_time, us (at most 10) | 8.9 or less | 10.87 (missed) | 9.6 or less | pll_model, worst of 20 seeds and 3 ratios | model |
-| relock 6 to 8, us (stretch, at most 5) | 6.4 to 7.6 (missed) | | | pll_model | model |
-| detector_offset, ps, mean and 3 sigma (within 10) | -4.4 to 6.4 over the corners | | | bbpd_offset, 30 samples | schematic |
+| limit_cycle, ps peak to peak (at most 30) | 3.93 | 6.69 | 5.70 | pll_loop, transistor run | extracted DCO |
+| lock_time, us (at most 10) | 8.9 or less | 10.85 (missed) | 9.5 or less | pll_model, worst of 20 seeds and 3 ratios | model |
+| relock 6 to 8, us (stretch, at most 5) | 7.59 (missed) | | | pll_model | model |
+| detector_offset, ps, mean and 3 sigma (within 10) | -3.1 to 4.3 | -4.0 to 6.1 | -2.4 to 3.0 | bbpd_offset, 30 samples | schematic |
 | duty_cycle, % (46 to 54) | 48.2 to 50.9 over the corners | | | clock_duty, 20 samples | extracted DCO |
-| power, mW (at most 9) | 3.69 | | | pll_loop, transistor run at 800 MHz | extracted DCO |
+| power, mW (at most 9) | 3.74 | | | pll_loop, transistor run at 800 MHz | extracted DCO |
 | lock_typical (1) | 1 | | | pll_loop | extracted DCO and behavioural DCO |
 | lock_corners (1) | 1 | 1 | 1 | pll_loop | extracted DCO and behavioural DCO |
-| model_agreement, % (at most 20) | 39.3 (missed) | 37.5 (missed) | 40.9 (missed) | pll_loop, comparison | model against extracted DCO |
+| model_agreement, % (at most 20) | 35.5 (missed) | 40.6 (missed) | 41.6 (missed) | pll_loop, comparison | model against extracted DCO |
 | logic_failures (0) | 3 of 1585 (missed) | | | logic_bench | model and RTL |
 | logic_checks, calibration_error, reset_unknowns | 1585, 1, 0 | | | logic_bench | model and RTL |
+| divider_count_hot and divider_count_cold, clocks per fb_clk period (8) | | 8 at every code, -40 C | 8 at every code, 105 C, 1.14 and 1.26 V | div_count, 35 codes | extracted DCO |
 | route_violations and the four slacks | not built | | | logic_flow | |
 
 The tracking step is 1.42 ps a reference cycle at every ratio (KpTime 5559), chosen by
 `prilok_model track-step` on the drawn DCO's tables at tt, slow and fast for a bandwidth of about
 2 MHz at tt, with ki set for a damping of 1 at the typical corner's fixed point. The worst lock
-from reset is 10.87 us at slow at ratio 8, one of 20 seeds, which calibrated the neighbour band
+from reset is 10.85 us at slow at ratio 8, one of 20 seeds, which calibrated the neighbour band
 and then waited a lock window while the tracking integrator worked off the code that the 4x
 gear's mean left (attempt 3 in `doc/attempts/jitter.rst`). The logic bench misses 3 of its 1585
 checks for the same reason (three search-residual starts at ratio 7 that lock at 10.25 to
@@ -311,35 +312,34 @@ The transistor run of pll_loop starts in lock at the preset code, takes a 150 ps
 the 64x gear held by the gear hold, and then steps down through 16x and 4x by register, each write
 timed for the edge at which the integrator is back where that gear found it. The limit cycle is
 taken over 28 cycles from the first change of sign of the phase error in the tracking gear, which
-came 15, 7 and 19 cycles into the gear at tt, slow and fast. The preset comes from a dithered run
+came 22, 26 and 4 cycles into the gear at tt, slow and fast. The preset comes from a dithered run
 at the loop deck's trtol of 1, which ngspice sets for any deck with XSPICE devices. With the
 dithered run at the default of 7, where the ring runs 160 ppm slower, the slow run stayed
 one-sided for 39 tracking cycles and ended before its window (run on c06f987).
 
 ## CI time
 
-The clean-clone run of `.ci/run` on commit a971acb, with an empty HOME and a plain PATH, took
-1556 s of wall time and 6174 s of CPU time (103 minutes, user plus system of everything it
-started) on this machine's 8 cores, and a second clean-clone run on 783fefd, which changed only
-documents and the pending list's reasons, took 1585 s and 6065 s with the same verdicts. That is
-31% less than the 8931 s of the run on c06f987, but
-still over the 63 minutes of the first drawn DCO's run and over what a machine twice as slow
-could finish within 150 minutes. Each bench's share below is the sum of its run folders' spans
-(`python3 scripts/cpu_shares.py build/signoff`), each run being one thread. The rest, about
-300 s, is the build, the model and RTL unit tests and signoff's own work.
+The clean-clone run of `.ci/run` on commit 34da72c, with an empty HOME and a plain PATH, took
+1132 s of wall time and 5279 s of CPU time (88 minutes, user plus system of everything it
+started) on this machine's 8 cores. That is still over the 63 minutes of the first drawn DCO's
+run and over what a machine twice as slow could finish within 150 minutes. Each bench's share
+below is the sum of its run folders' spans (`python3 scripts/cpu_shares.py build/signoff`), each
+run being one thread. The rest, about 200 s, is the build, the model and RTL unit tests and
+signoff's own work.
 
 | Bench | Runs | CPU, s |
 |---|---|---|
-| pll_loop (blocks 162, 208 and 142 s, transistor run 503, 471 and 689 s, tables 41 to 47 s) | 3 | 2339 |
-| clock_duty | 60 | 1134 |
-| bbpd_offset | 90 | 551 |
-| pll_model | 3 | 550 |
-| dco_tune | 3 | 242 |
-| fault dac_filter_bypass_stuck (pll_model at three corners) | 3 | 447 |
-| faults dac_band4_units and dac_band_bits_swapped (dco_tune at three corners each) | 6 | 387 |
-| fault band_end_index (logic_bench) | 1 | 32 |
-| logic_bench | 1 | 14 |
-| prilok_dco: dco_tune | 3 | 184 |
+| pll_loop (blocks 121, 88 and 123 s, transistor run 515, 470 and 472 s, tables 28 to 35 s) | 3 | 1914 |
+| clock_duty | 60 | 808 |
+| div_count (fast at 105 C at both supplies, slow at -40 C) | 3 | 607 |
+| bbpd_offset | 90 | 434 |
+| pll_model | 3 | 344 |
+| dco_tune | 3 | 139 |
+| fault dac_filter_bypass_stuck (pll_model at three corners) | 3 | 362 |
+| faults dac_band4_units and dac_band_bits_swapped (dco_tune at three corners each) | 6 | 303 |
+| fault band_end_index (logic_bench) | 1 | 27 |
+| logic_bench | 1 | 12 |
+| prilok_dco: dco_tune | 3 | 126 |
 
 The transistor run is the largest share and is set by its cycle counts: 38 ns before the close,
 the step and the held 64x gear, 4 to 12 cycles in each of 16x and 4x, and 34 tracking cycles from
