@@ -394,7 +394,7 @@ Other targets:
 | `layout/` | the DCO's gdstk script and the script that draws its picture |
 | `scripts/` | the kit set-up for development decks and the merge of the extracted netlist's fingers |
 | `rtl/` | the logic in SystemVerilog |
-| `benches/` | ngspice decks, the block and loop bench script (`pll_loop.py` with `pll_blocks.py`), the logic bench script, and the d_cosim wrappers under `benches/loop/` |
+| `benches/` | ngspice decks, the block and loop bench script (`pll_loop.py` with `pll_blocks.py`), the logic bench script, the d_cosim wrappers under `benches/loop/`, and `crossings.toml`, which adds the crossing corners for `signoff sim` |
 | `model/` | the C++ loop simulator around the Verilated logic, the jitter budget, the table reader, the step comparison, the loop measurement, their programs and tests |
 | `signoff/` | the two sign-off configurations (`prilok.toml` for the IP, `prilok_dco.toml` for the drawn DCO), the specification's locked limits and the pending list |
 | `doc/` | design review, design failures and the recorded attempts at missed rows |
