@@ -874,3 +874,10 @@ Bench: div_count's operating point at slow and cold
   With the detector and the divider in the deck, every stepping method failed on the operating
   point at ss, 1.14 V, -40 C. A starting guess for the detector in precharge and an .ic for the
   divider's cleared count let dynamic gmin stepping finish.
+
+Bench: the loop bench read the divider's restart during the ring's start
+  pll_loop released the divider 8 ns after the ring started from its operating point, while
+  ph1's mean still fell from about 0.6 V towards 0.53 V at tt. The AC-coupled clock input follows
+  that mean, but the bench times the divider from ph1's fixed mid-rail crossings, so the restart,
+  read at 9 ns, came 205 ps shorter than the delay, read at 19 ns (244 and 449 ps at tt). The
+  divider is now released at 24 ns, and the two read 468 and 476 ps.
