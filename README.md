@@ -321,7 +321,11 @@ one-sided for 39 tracking cycles and ended before its window (run on c06f987).
 
 The clean-clone run of `.ci/run` on commit 34da72c, with an empty HOME and a plain PATH, took
 1132 s of wall time and 5279 s of CPU time (88 minutes, user plus system of everything it
-started) on this machine's 8 cores. That is still over the 63 minutes of the first drawn DCO's
+started) on this machine's 8 cores. Two clean-clone runs on a2178ed, which changed only
+documents, one with the usual environment and one with an empty HOME, a plain PATH and the
+distribution's python3, ran side by side on the same 8 cores and gave the same verdicts in 1865
+and 1872 s of wall time and 6301 and 6267 s of CPU time (105 minutes each), the CPU time of a
+run growing when two share the machine. That is still over the 63 minutes of the first drawn DCO's
 run and over what a machine twice as slow could finish within 150 minutes. Each bench's share
 below is the sum of its run folders' spans (`python3 scripts/cpu_shares.py build/signoff`), each
 run being one thread. The rest, about 200 s, is the build, the model and RTL unit tests and
